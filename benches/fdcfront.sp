@@ -1,0 +1,89 @@
+FDC front end pump charge per reference period
+.option method=trap
+
+* SUPPLY AND BIAS
+vdd vdd 0 {vdd}
+vddf vddf 0 {vdd}
+iib ib_fdc 0 10u
+
+* REFERENCE AND CARRY
+vref ref_s 0 pulse(0 {vdd} 1n 100p 100p 9.9n 20n)
+vdiv div_s 0 pulse(0 {vdd} 11n 100p 100p 9.9n 20n)
+rref ref_s ref 50
+rdiv div_s div_out 50
+
+* CONTROLS
+ven en_s 0 {vdd}
+vrst rst_s 0 0
+ren en_s fdc_en 50
+rrst rst_s fdc_rst 50
+vih0 ih0 0 0
+vih1 ih1 0 0
+vih2 ih2 0 {vdd}
+vih3 ih3 0 {vdd}
+vih4 ih4 0 0
+
+* SUMMING NODE HELD AT THE INTEGRATOR'S REFERENCE
+vsum sum 0 {vdd*16/72}
+
+xfront vddf 0 fdc_en fdc_rst ib_fdc ref div_out ih0 ih1 ih2 ih3 ih4 rsti sum fdc_frontend
+xinvload vddf 0 rsti rstib fdc_frontend_inv
+
+.control
+set num_threads=1
+op
+let supply = v(vdd)
+set sv = $&supply
+
+* N = 12, CARRY ONLY, THEN FULL
+alter vref pulse = [ 0 0 1n 100p 100p 9.9n 20n ]
+tran 10p 101n
+meas tran qg12 integ i(vsum) from=80.5n to=100.5n > /dev/null
+set qg12v = $&qg12
+alter vref pulse = [ 0 $sv 1n 100p 100p 9.9n 20n ]
+tran 10p 101n
+meas tran qn12 integ i(vsum) from=80.5n to=100.5n > /dev/null
+set qn12v = $&qn12
+
+* N = 20
+alter vih3 dc = 0
+alter vih4 dc = $sv
+alter vref pulse = [ 0 0 1n 100p 100p 9.9n 20n ]
+tran 10p 101n
+meas tran qg20 integ i(vsum) from=80.5n to=100.5n > /dev/null
+set qg20v = $&qg20
+alter vref pulse = [ 0 $sv 1n 100p 100p 9.9n 20n ]
+tran 10p 101n
+meas tran qn20 integ i(vsum) from=80.5n to=100.5n > /dev/null
+set qn20v = $&qn20
+
+* OFF CURRENT
+alter ven dc = 0
+alter iib dc = 0
+op
+let front_off_na = abs(1e9*i(vddf)) + abs(1e9*i(vsum))
+echo "front_off_na = $&front_off_na"
+
+* RESULTS
+let gamma12 = 1e15*abs($qg12v)
+let source12 = 1e15*abs($qn12v - $qg12v)
+let gamma20 = 1e15*abs($qg20v)
+let source20 = 1e15*abs($qn20v - $qg20v)
+let net12 = abs(1e15*$qn12v/20)
+let net20 = abs(1e15*$qn20v/20)
+let h_err12 = 100*abs(source12/120 - 1)
+let g_err12 = 100*abs(gamma12/120 - 1)
+let h_err20 = 100*abs(source20/200 - 1)
+let g_err20 = 100*abs(gamma20/200 - 1)
+echo "pump_fc_n12 = $&source12"
+echo "gamma_fc_n12 = $&gamma12"
+echo "pump_fc_n20 = $&source20"
+echo "gamma_fc_n20 = $&gamma20"
+echo "pump_error_pct_n12 = $&h_err12"
+echo "gamma_error_pct_n12 = $&g_err12"
+echo "pump_error_pct_n20 = $&h_err20"
+echo "gamma_error_pct_n20 = $&g_err20"
+echo "net_lsb_n12 = $&net12"
+echo "net_lsb_n20 = $&net20"
+.endc
+.end

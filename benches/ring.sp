@@ -1,0 +1,135 @@
+Ring oscillator range and band overlap at ladder taps 0 and 31
+.option method=trap
+
+* SUPPLY AND BIAS
+vdd vdd 0 {vdd}
+ven en_source 0 pulse(0 {vdd} 0.2n 100p 100p 1 2)
+ren en_source en 50
+xbias vdd 0 en 0 ib_ring vdd vdd bias
+
+* CONTROL VOLTAGE
+* tap k of the ladder is VDD*(16+k)/64, fed through the ladder's 8 kohm
+vtap tap 0 dc 16
+btune tune_source 0 v = v(vdd)*v(tap)/64
+rtune tune_source vtune 8k
+
+* BAND CODE
+vcode0 code0 0 dc 0
+vcode1 code1 0 dc 0
+vcode2 code2 0 dc 0
+bband0 band0_source 0 v = v(vdd)*v(code0)
+bband1 band1_source 0 v = v(vdd)*v(code1)
+bband2 band2_source 0 v = v(vdd)*v(code2)
+rband0 band0_source band0 1k
+rband1 band1_source band1 1k
+rband2 band2_source band2 1k
+
+* DEVICE UNDER TEST
+xring vdd 0 en ib_ring vtune band0 band1 band2 osc ring
+
+* LOAD
+* the divider counting at N = 20 and the buffer driving 100 fF, as in the PLL
+xdiv vdd 0 en osc 0 0 0 vdd 0 vdd 0 vdd 0 vdd div_out divider
+xbuf vdd 0 en osc clk_out buffer
+cout clk_out 0 100f
+
+.control
+set num_threads=1
+
+* SWEEP
+* run k is band k/2 at tap 0 (k even) or tap 31 (k odd); 40 ns of start-up, then 12 periods
+let freq = vector(16)*0
+let k = 0
+dowhile k < 16
+  let band = floor(k/2)
+  let top = k - 2*band
+  let bit0 = band - 2*floor(band/2)
+  let bit1 = floor(band/2) - 2*floor(band/4)
+  let bit2 = floor(band/4)
+  alter vcode0 dc = bit0
+  alter vcode1 dc = bit1
+  alter vcode2 dc = bit2
+  if top = 0
+    alter vtap dc = 16
+    tran 20p 74n 0 20p
+  else
+    alter vtap dc = 47
+    tran 11p 74n 0 11p
+  end
+  let half = v(vdd)[0]/2
+  meas tran tstart when v(osc)=$&half rise=1 td=40n > /dev/null
+  meas tran tstop when v(osc)=$&half rise=13 td=40n > /dev/null
+  if tstop > tstart
+    let freq[k] = 12/(tstop - tstart)
+  end
+  destroy all
+  let k = k + 1
+end
+
+* BAND FIGURES
+let k = 0
+dowhile k < 8
+  let f0 = freq[2*k]/1e6
+  let f31 = freq[2*k + 1]/1e6
+  if k = 0
+    echo "f_b0_t0_mhz = $&f0"
+    echo "f_b0_t31_mhz = $&f31"
+  end
+  if k = 1
+    echo "f_b1_t0_mhz = $&f0"
+    echo "f_b1_t31_mhz = $&f31"
+  end
+  if k = 2
+    echo "f_b2_t0_mhz = $&f0"
+    echo "f_b2_t31_mhz = $&f31"
+  end
+  if k = 3
+    echo "f_b3_t0_mhz = $&f0"
+    echo "f_b3_t31_mhz = $&f31"
+  end
+  if k = 4
+    echo "f_b4_t0_mhz = $&f0"
+    echo "f_b4_t31_mhz = $&f31"
+  end
+  if k = 5
+    echo "f_b5_t0_mhz = $&f0"
+    echo "f_b5_t31_mhz = $&f31"
+  end
+  if k = 6
+    echo "f_b6_t0_mhz = $&f0"
+    echo "f_b6_t31_mhz = $&f31"
+  end
+  if k = 7
+    echo "f_b7_t0_mhz = $&f0"
+    echo "f_b7_t31_mhz = $&f31"
+  end
+  let k = k + 1
+end
+
+* RANGE AND OVERLAP
+* a run that did not oscillate leaves its frequency at zero, and then no row figure is printed
+if vecmin(freq) > 0
+  let f_low = freq[0]/1e6
+  let f_high = freq[15]/1e6
+  echo "f_low_mhz = $&f_low"
+  echo "f_high_mhz = $&f_high"
+  let k = 0
+  dowhile k < 7
+    let lo_a = freq[2*k]
+    let hi_a = freq[2*k + 1]
+    let lo_b = freq[2*k + 2]
+    let hi_b = freq[2*k + 3]
+    let top_min = (hi_a + hi_b - abs(hi_a - hi_b))/2
+    let bottom_max = (lo_a + lo_b + abs(lo_a - lo_b))/2
+    let span_a = hi_a - lo_a
+    let span_b = hi_b - lo_b
+    let span_min = (span_a + span_b - abs(span_a - span_b))/2
+    let overlap = 100*(top_min - bottom_max)/span_min
+    echo "overlap_pct = $&overlap"
+    let k = k + 1
+  end
+else
+  echo "ring did not oscillate in every run"
+end
+.endc
+.end

@@ -1,0 +1,143 @@
+Design review of the plan
+=========================
+
+The plan was read before design work by reviewers who had no part in it and who were given only the
+requirements and the plan. They worked concrete cases through it by hand and with small difference-equation
+models, and reported only faults with a failing case. The plan was fixed before any circuit was drawn. A second
+reading of the plan later added the cases of the second table. Each row names the run or test that covers the
+fix, or says that it is still open.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The modulus used a sample one carry late (y registered on the carry, used for the next count). The
+       loop polynomial has roots outside the unit circle, so at N = 20 and a mean output of 0.3 the carry
+       left the reference period after about 160 samples.
+     - high
+     - The count started by carry n uses y[n]: the quantizer decides within a ring period, y is registered
+       on the carry's falling edge and the divider latches the modulus three ring periods later.
+     - ``fdc`` bench at every corner (``fdc.error_pct``); RTL testbench of the modulus timing. The model test
+       in which the extra delay diverges is not built yet.
+   * - 2
+     - Modulus race: a modulus change from 01111 to 10000 at the reload could be loaded as 11111.
+     - high
+     - The modulus is only sampled at the terminal count and must be stable from 1 ns before it.
+     - ``divider`` bench (a 15 to 16 step at the latch and one ring period before it, ``divider.count_errors``);
+       ``fdc`` bench crosses multi-bit modulus steps.
+   * - 3
+     - A 40 to 60% wide carry with a level-sensitive clear masked the next reference edge, and an edge clear
+       with a dithered carry width made the gamma charge depend on y.
+     - high
+     - The flip-flop is cleared by a short pulse from the carry's rising edge; the carry is high for
+       floor(N/2) ring periods, set by N alone, and I_gamma = I_h.
+     - ``divider`` bench (high time of nhalf periods at every modulus); ``fdcfront`` bench (pump charge
+       at N = 12 and 20); ``fdc`` bench at N = 20. The model test that the gamma charge does not depend
+       on y is not built yet.
+   * - 4
+     - Ring gain from two adjacent taps: one tap is only 0.13 count at 250 MHz/V, so the reading error gives
+       up to 15% error in the gain.
+     - high
+     - Reading B is taken m taps above reading A (m from 1 to 4) so that the two readings differ by at least
+       0.25 count; each reading must be within 0.002 count.
+     - Open: it belongs to the model and the calibration logic, which are not built yet. The ``fdc`` bench
+       prints its error in counts.
+   * - 5
+     - A 6-bit pump DAC is too small at N = 20 and 250 MHz/V, and too coarse at N = 12 and 1000 MHz/V.
+     - high
+     - 7-bit DAC of 1.0 uA steps, calibration window of codes 12 to 127.
+     - ``pump`` bench at codes 12 and 127 at every corner (``pump.icp12_ua``, ``pump.icp127_ua``). The
+       calibration row belongs to the model, not built yet.
+   * - 6
+     - Tap window too narrow for the ring's spread, so a 1000 MHz target fell in no band's window at ss_hot.
+     - high
+     - 32 taps from VDD*16/64 to VDD*47/64; ring rows measured at taps 0 and 31; band search keeps the
+       nearer of its last two bands with one retry.
+     - ``ring`` bench at every corner (``range_low``, ``range_high``, ``band_overlap``). The search logic is
+       not built yet.
+   * - 7
+     - The integrator's swing left out the ramp inside each period, which overloaded it at N = 12, and fixed
+       thresholds gave the quantizer too much gain.
+     - medium
+     - I_h = N * I_unit keeps the quantizer step near 50 mV at every N; the integrator is linear over
+       (N/2 + 2.5) steps; the comparators are centred on the sampled end of the ramp.
+     - ``fdcint`` bench (linear range); ``fdc`` bench prints the integrator's excursion against its range at
+       N = 20. The N = 12 run is not built yet.
+   * - 8
+     - The jitter budget left out the loop's shaping, and a -3 dB reading of bandwidth is 1.6 to 2 times the
+       unity-gain frequency.
+     - medium
+     - Each noise source is integrated through the closed loop; bandwidth is the open-loop unity-gain
+       frequency, with the -3 dB figure printed beside it.
+     - Open: it belongs to the model, which is not built yet.
+   * - 9
+     - After a reset with the carry at a random phase, the FDC took 20 to 100 samples to pull in, so short
+       readings measured phase, not frequency.
+     - high
+     - At every FDC start the integrator is reset and the divider released so that its first carry falls
+       half a reference period after a reference edge.
+     - ``fdc`` bench, which starts from a released divider at mid-period.
+   * - 10
+     - Forcing the 34 pF filter from the ladder at each tap step gave a time constant of about 270 ns, so the
+       tap search read the ring at the wrong voltage.
+     - high
+     - The hold switch feeds only the ring's control input from the tap; the filter is precharged during
+       the readings.
+     - ``calhold`` bench (``calhold.vtune_settle_ns``); the ``fdc`` bench holds the ring through ``calhold``;
+       the ``loop`` bench starts from a precharged filter.
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With one tap code, the filter's precharge current flowed through the ladder that feeds the ring's
+       control input, so reading A was taken on a voltage still settling from a tap 280 mV away and the pump
+       code came out about 27% high.
+     - high
+     - The filter has its own ladder and mux, selected by ``pre_tap[4:0]``.
+     - ``calhold`` bench: ``vtune`` settles after a tap step while the filter is precharged from another tap.
+   * - 2
+     - ``phase_big`` was a bare pulse detector. With a 5 ns error the flag is low again long before the logic
+       samples it on the next reference edge, so lock is reported on an unlocked loop and loss of lock is
+       missed.
+     - high
+     - ``phase_big`` is held: a latch set by any UP or DN pulse wider than about 1 ns is moved to the output
+       on the reference's falling edge, which also clears it.
+     - ``phasebig`` bench with errors of +5 ns, -5 ns and 0.3 ns (``phasebig.phase_big_misses``).
+   * - 3
+     - A band chosen cold can run out of control range hot: at 125 C the control voltage must rise past the
+       pump's headroom and lock is lost.
+     - medium
+     - The ring's drift over temperature and supply must be budgeted in the band spacing, so that the
+       closing tap leaves that margin.
+     - Open, and listed: the drift bench and the band-spacing rule are not built yet.
+   * - 4
+     - Reading B can need a tap above 31, where the 5-bit code wraps and calibration fails.
+     - medium
+     - When k + m exceeds 31, the readings are taken at k + 1 and k + 1 - m.
+     - Not built yet (calibration logic); the rule is in the pending list.
+   * - 5
+     - The tap search's last step needs 72 cycles, not 36, and with a band move the lock time reaches
+       15.6 us.
+     - medium
+     - 72 cycles are budgeted for the last step, and a band move is made before the second tap is summed,
+       which gives 742 cycles (14.84 us) at worst.
+     - Not built yet (sequencer); the rule is in the pending list.

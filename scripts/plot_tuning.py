@@ -1,0 +1,55 @@
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+FIGURE = re.compile(r"^f_b(\d)_k(\d+)_mhz = ([-+0-9.eE]+)\s*$")
+TAPS = (0, 8, 16, 24, 31)
+
+
+def read_curves(log):
+    """Band -> {tap: MHz} from the ringtune bench's log."""
+    curves = {}
+    for line in Path(log).read_text().splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            band, tap, value = int(match[1]), int(match[2]), float(match[3])
+            curves.setdefault(band, {})[tap] = value
+    missing = [f"band {band} tap {tap}" for band in range(8) for tap in TAPS if tap not in curves.get(band, {})]
+    if missing:
+        raise ValueError(f"{log}: no figure for {', '.join(missing[:4])}{' and more' if len(missing) > 4 else ''}")
+    return curves
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Tuning curves of the ring from ringtune runs.")
+    parser.add_argument("logs", nargs="+", help="CORNER=run.log of the ringtune bench")
+    parser.add_argument("--output", default="doc/img/tuning_curves.png")
+    args = parser.parse_args(argv)
+
+    figure, axes = plt.subplots(1, len(args.logs), sharey=True, figsize=(3.2 * len(args.logs), 3.4), squeeze=False)
+    for axis, item in zip(axes[0], args.logs):
+        corner, _, log = item.partition("=")
+        curves = read_curves(log)
+        for band in sorted(curves):
+            taps = sorted(curves[band])
+            axis.plot(taps, [curves[band][tap] for tap in taps], "o-", markersize=3, linewidth=1, label=f"band {band}")
+        axis.axhspan(600, 1000, color="grey", alpha=0.12)
+        axis.set_title(corner, fontsize=9)
+        axis.set_xlabel("ladder tap")
+        axis.grid(alpha=0.3)
+    axes[0][0].set_ylabel("ring frequency (MHz)")
+    axes[0][-1].legend(fontsize=6, loc="upper left")
+    figure.tight_layout()
+    Path(args.output).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(args.output, dpi=90)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,81 @@
+import numpy as np
+import pytest
+
+from wadringclock import edges, fdcreading
+
+VDD = 1.8
+
+
+def bit_waves(values, width):
+    values = np.asarray(values, dtype=np.int64) & ((1 << width) - 1)
+    return [VDD * ((values >> index) & 1) for index in range(width)]
+
+
+def test_word_decodes_twos_complement():
+    values = np.array([0, 1, 1229, -1843, 4096, -4096, -1])
+    assert list(fdcreading.word(bit_waves(values, 14), VDD)) == list(values)
+
+
+def test_code_is_unsigned_and_lsb_first():
+    assert list(fdcreading.code(bit_waves([19, 20, 1], 5), VDD)) == [19, 20, 1]
+
+
+def test_word_rejects_garbled_bits():
+    bits = bit_waves([5, 6], 14)
+    bits[3] = bits[3][:1]
+    with pytest.raises(fdcreading.ReadingError, match="differ in length"):
+        fdcreading.word(bits, VDD)
+    bits = bit_waves([5, 6], 14)
+    bits[0] = np.array([0.0, np.nan])
+    with pytest.raises(fdcreading.ReadingError, match="non-finite"):
+        fdcreading.word(bits, VDD)
+
+
+def test_compare_known_answer_and_sign():
+    # 1006 MHz ring read as +0.3 count at N = 20: f_fdc = 50 MHz * 20.3 = 1015 MHz
+    result = fdcreading.compare(1229, 20, 50e6, 1006e6)
+    assert result.f_fdc == pytest.approx(50e6 * (20 + 1229 / 4096))
+    assert result.error_counts == pytest.approx(abs(20 + 1229 / 4096 - 20.12), rel=1e-9)
+    assert result.error_pct == pytest.approx(100 * abs(result.f_fdc - 1006e6) / 1006e6)
+
+    exact = fdcreading.compare(-1843, 20, 50e6, 50e6 * (20 - 1843 / 4096))
+    assert exact.error_pct == pytest.approx(0.0, abs=1e-12)
+    flipped = fdcreading.compare(1843, 20, 50e6, 50e6 * (20 - 1843 / 4096))
+    assert flipped.error_counts == pytest.approx(2 * 1843 / 4096)
+
+
+def test_compare_rejects_out_of_range():
+    with pytest.raises(fdcreading.ReadingError, match="outside"):
+        fdcreading.compare(5000, 20, 50e6, 1e9)
+    with pytest.raises(fdcreading.ReadingError, match="positive"):
+        fdcreading.compare(0, 20, 0.0, 1e9)
+
+
+def test_reading_at_done_takes_the_word_after_done():
+    time = np.arange(0, 100e-9, 10e-12)
+    done = VDD * (time > 60e-9)
+    reading = np.where(time > 59.99e-9, 1229, 77)
+    value, when = fdcreading.reading_at_done(time, done, reading, VDD)
+    assert value == 1229
+    assert when == pytest.approx(60e-9, abs=20e-12)
+
+
+def test_reading_at_done_fails_without_done():
+    time = np.arange(0, 10e-9, 10e-12)
+    with pytest.raises(fdcreading.ReadingError, match="never rose"):
+        fdcreading.reading_at_done(time, np.zeros_like(time), np.zeros_like(time), VDD)
+
+
+def test_window_frequency_of_known_ring():
+    time = np.arange(0, 200e-9, 2e-12)
+    osc = VDD * (np.sin(2 * np.pi * 1.0123e9 * time) > 0)
+    rising = edges.crossings(time, osc, 0.5 * VDD)
+    assert fdcreading.window_frequency(rising, 20e-9, 180e-9) == pytest.approx(1.0123e9, rel=2e-5)
+    with pytest.raises(fdcreading.ReadingError, match="ring edges"):
+        fdcreading.window_frequency(rising, 300e-9, 400e-9)
+
+
+def test_multibit_steps_finds_the_19_20_boundary_only():
+    codes = [20, 20, 19, 19, 20, 21, 20, 23, 17, 17]
+    assert fdcreading.multibit_steps(codes) == [(20, 19), (19, 20)]
+    assert fdcreading.multibit_steps([20, 21, 20, 22]) == []

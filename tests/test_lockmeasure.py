@@ -1,0 +1,160 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from wadringclock import lockmeasure
+from wadringclock.lockmeasure import LockError
+from wadringclock.spicedata import WaveformError
+
+CASES = Path(__file__).parent / "cases"
+T_REF = 20e-9
+
+
+def reference(cycles=14, start=5e-9):
+    return start + T_REF * np.arange(cycles)
+
+
+def output(ref, n, offset=0.0, deviation=0.0, harmonic=1):
+    period = T_REF / n
+    times = ref[0] + offset + period * np.arange(n * ref.size + n)
+    return times + deviation * np.sin(2 * np.pi * harmonic / T_REF * times + 0.3)
+
+
+# LOCK ERROR
+
+@pytest.mark.parametrize("late, early", [(60e-12, -85e-12), (85e-12, -60e-12)])
+def test_lock_error_is_largest_magnitude_in_last_cycles(late, early):
+    ref = reference()
+    error = np.full(ref.size, 10e-12)
+    error[0] = 3e-9
+    error[-7] = late
+    error[-3] = early
+    assert lockmeasure.lock_error(ref, ref + error) == pytest.approx(85e-12, abs=1e-15)
+
+
+def test_lock_error_ignores_edges_before_last_cycles():
+    ref = reference()
+    error = np.full(ref.size, 10e-12)
+    error[-11] = 900e-12
+    assert lockmeasure.lock_error(ref, ref + error) == pytest.approx(10e-12, abs=1e-15)
+
+
+def test_lock_error_fails_on_missing_divider_edge():
+    ref = reference()
+    divided = np.delete(ref + 5e-12, -4)
+    with pytest.raises(LockError, match="not locked"):
+        lockmeasure.lock_error(ref, divided)
+
+
+def test_lock_error_needs_enough_reference_edges():
+    ref = reference(cycles=8)
+    with pytest.raises(LockError, match="11 reference edges"):
+        lockmeasure.lock_error(ref, ref)
+
+
+# STEP
+
+@pytest.mark.parametrize("step", [2e-9, -2e-9])
+def test_step_is_first_error_magnitude(step):
+    ref = reference()
+    error = np.full(ref.size, 5e-12)
+    error[0] = step
+    error[1] = 0.5 * step
+    assert lockmeasure.step_error(ref, ref + error) == pytest.approx(2e-9, abs=1e-15)
+
+
+def test_step_fails_without_first_divider_edge():
+    ref = reference()
+    with pytest.raises(LockError, match="first reference edge"):
+        lockmeasure.step_error(ref, ref[1:] + 1e-12)
+
+
+# COUNT
+
+@pytest.mark.parametrize("offset", [0.0, 1e-12, -1e-12, 0.3e-9])
+def test_count_in_lock_is_exact_whatever_the_edge_phase(offset):
+    ref = reference()
+    assert lockmeasure.count_error(ref, output(ref, 20, offset), 20) == 0
+
+
+def test_count_error_of_wrong_modulus():
+    ref = reference()
+    assert lockmeasure.count_error(ref, output(ref, 21), 20) == 10
+    assert lockmeasure.count_error(ref, output(ref, 10), 20) == 100
+    assert lockmeasure.count_error(ref, output(ref, 20), 10) == 100
+
+
+def test_count_needs_output_edges():
+    ref = reference()
+    with pytest.raises(LockError, match="output edges"):
+        lockmeasure.count_error(ref, np.array([ref[-1] + 1e-9]), 20)
+
+
+# SPUR
+
+def test_spur_of_known_phase_modulation():
+    ref = reference()
+    # 1 ps peak on a 1 ns period: beta = 2 pi 1e-3, sideband beta / 2
+    expected = 20 * np.log10(np.pi * 1e-3)
+    assert lockmeasure.spur_dbc(ref, output(ref, 20, deviation=1e-12)) == pytest.approx(expected, abs=0.05)
+    assert lockmeasure.spur_dbc(ref, output(ref, 20, deviation=2e-12)) == pytest.approx(expected + 6.02, abs=0.05)
+
+
+def test_spur_ignores_second_harmonic_and_frequency_offset():
+    ref = reference()
+    times = output(ref, 20, deviation=1e-12, harmonic=2) * 1.0001
+    assert lockmeasure.spur_dbc(ref, times) < -80
+
+
+def test_spur_needs_output_edges():
+    ref = reference()
+    with pytest.raises(LockError, match="too few"):
+        lockmeasure.spur_dbc(ref, output(ref, 2))
+
+
+# POWER
+
+def test_power_over_whole_periods():
+    time = np.linspace(0, 100e-9, 10001)
+    current = 5e-3 + 4e-3 * np.sign(np.sin(2 * np.pi * time / T_REF))
+    assert lockmeasure.power_mw(time, current, 1.8, 20e-9, 80e-9) == pytest.approx(9.0, rel=2e-3)
+
+
+def test_power_fails_on_swapped_sign_and_bad_window():
+    time = np.linspace(0, 100e-9, 101)
+    current = np.full(time.size, 5e-3)
+    with pytest.raises(LockError, match="not positive"):
+        lockmeasure.power_mw(time, -current, 1.8, 20e-9, 80e-9)
+    with pytest.raises(LockError, match="outside"):
+        lockmeasure.power_mw(time, current, 1.8, 20e-9, 120e-9)
+    with pytest.raises(LockError, match="empty"):
+        lockmeasure.power_mw(time, current, 1.8, 80e-9, 20e-9)
+
+
+# WAVEFORM FILES
+
+def test_measure_known_file():
+    figures, failures = lockmeasure.measure(CASES / "lock_n4.txt", 1.8, 4)
+    assert failures == {}
+    assert figures["lock_error_ps"] == pytest.approx(40.0, abs=0.5)
+    assert figures["step_ps"] == pytest.approx(1500.0, abs=0.5)
+    assert figures["count_error"] == 0
+    # 5 ps peak on a 5 ns period
+    assert figures["spur_dbc"] == pytest.approx(20 * np.log10(np.pi * 1e-3), abs=0.1)
+    assert figures["power_mw"] == pytest.approx(3.6, rel=1e-6)
+
+
+def test_measure_reports_wrong_modulus():
+    figures, _ = lockmeasure.measure(CASES / "lock_n4.txt", 1.8, 8)
+    assert figures["count_error"] == 40
+
+
+@pytest.mark.parametrize("name, message", [
+    ("lock_garbled.txt", "unparsed number"),
+    ("lock_no_output.txt", "v\\(clk_out\\) missing"),
+    ("lock_absent.txt", "cannot read"),
+])
+def test_measure_fails_on_bad_file(name, message):
+    with pytest.raises(WaveformError, match=message):
+        lockmeasure.measure(CASES / name, 1.8, 4)

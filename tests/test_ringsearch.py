@@ -1,0 +1,52 @@
+import numpy as np
+import pytest
+
+from wadringclock import ringsearch
+from wadringclock.ringsearch import RingSearchError
+
+
+def ring_run(frequency, stop=50e-9, step=5e-12, vdd=1.8):
+    time = np.arange(0, stop, step)
+    volts = vdd * (np.sin(2 * np.pi * frequency * time) > 0)
+    return {"time": time, "v(osc)": volts}
+
+
+# FREQUENCY
+
+def test_ring_frequency_of_known_square():
+    assert ringsearch.ring_frequency(ring_run(1e9), 1.8) == pytest.approx(1e9, rel=1e-4)
+    assert ringsearch.ring_frequency(ring_run(0.5e9), 1.8) == pytest.approx(0.5e9, rel=1e-4)
+
+
+def test_ring_frequency_fails_when_ring_stops():
+    data = ring_run(1e9)
+    data["v(osc)"][data["time"] > 9e-9] = 0.0
+    with pytest.raises(RingSearchError, match="does not oscillate"):
+        ringsearch.ring_frequency(data, 1.8)
+
+
+# BAND CHOICE
+
+@pytest.mark.parametrize("ranges, band", [
+    ({3: (850e6, 1100e6), 4: (950e6, 1250e6)}, 3),
+    ({3: (950e6, 1250e6), 4: (850e6, 1100e6)}, 4),
+])
+def test_band_that_centres_target_wins_in_either_order(ranges, band):
+    assert ringsearch.choose_band(ranges, 1e9) == band
+
+
+def test_band_choice_fails_when_no_band_reaches_target():
+    with pytest.raises(RingSearchError, match="no band reaches 1000.0 MHz"):
+        ringsearch.choose_band({0: (500e6, 700e6), 7: (800e6, 990e6)}, 1e9)
+
+
+# TAPS
+
+def test_nearest_tap_on_ladder():
+    vdd = 1.8
+    assert ringsearch.nearest_tap(vdd * 16 / 64, vdd) == 0
+    assert ringsearch.nearest_tap(vdd / 2, vdd) == 16
+    assert ringsearch.nearest_tap(vdd * 47 / 64, vdd) == 31
+    assert ringsearch.nearest_tap(vdd * 36.4 / 64, vdd) == 20
+    assert ringsearch.nearest_tap(vdd * 0.9, vdd) == 31
+    assert ringsearch.window(vdd) == pytest.approx((0.45, 1.321875))

@@ -1,0 +1,1 @@
+"""wadringclock measurement and modelling code."""

@@ -1,0 +1,132 @@
+# Design notes
+
+Each note is a design failure met on the way, with its cause and the fix. Figures name the run that made them
+and whether they are schematic, extracted or model figures.
+
+## Ring
+
+- The ring sat at mid-rail after enable and never started. Every stage node was held low while disabled, so all
+  three rose together. The disable state now holds n1 high and n2, n3 low.
+- Oscillation stopped at ff_cold, band 7, tap 0 with L = 0.15 um inverters, because the starving devices sat in
+  triode at the DC point and the stage gain fell below what a three-stage ring needs. The inverters use
+  L = 0.2 um.
+- Inverters of L = 0.3 um capped the unstarved ring near 1.06 GHz at ss_hot, so L = 0.3 um was kept only for the
+  starving devices and mirrors.
+- The control stopped tuning near tap 31. The first single-level mirror ran its pfet diode at high current
+  density, which pushed the V-to-I device into triode. A two-level mirror with a low-density input diode
+  fixed it.
+- At 1.71 V in band 6 (tt), the vtune that gives 1 GHz moves by 370 mV between -40 C and 125 C, and the ring is
+  faster when hot (ringdrift bench, schematic). A lock closed hot above about tap 21 runs out of pump headroom
+  on cooling. This is the open case on temperature drift; the band spacing does not budget it yet.
+
+## Bias
+
+- A start-up pfet of w = 0.42 um, l = 20 um hits a model-bin error at ss (negative Pclm). It is now
+  w = 0.5 um, l = 8 um.
+- The bias bench showed a slow 1% drift that was only trap's alternating capacitor current; the bench sets
+  `xmu=0.4`.
+## Phase detector and pump
+
+- Matched arrays drawn with `nf` came out of different model bins: an nfet of L = 2 um gave 0.77 uA per finger
+  at W = 4, nf = 4 against 1.29 uA at W = 8, nf = 8, and a pfet of w = 4, nf = 2 has no bin at all. Every
+  matched array is now a unit device repeated with `m` (and `mult`, so mismatch scales with area).
+- The replica amplifier had a systematic offset because the unused drain of each input pair sat at another
+  voltage than the used one. Both sides now have diode loads.
+- Where the two complementary trim pairs hand over (mid taps) both ran starved, and the dummy node sat 30 to
+  65 mV off vctrl at ss_hot. Each pair now adds its vctrl-side current and subtracts its dummy-side current,
+  so the trim is zero at zero input, and the trim tails are scaled from the DAC reference.
+- The dummy-node offset times about 0.5 pF of DAC drain capacitance gave 27 to 86 ps of static phase error.
+  Both DACs and their reference diodes are cascoded.
+- With cascodes and a doubled trim gain, one pump pulse left a limit cycle of 60 to 130 mV and about 100 ns.
+  The trim tails were cut to two units and the dummy capacitor raised from 4 to 8 pF.
+- The pfet switches turn on near 0.2 V of gate voltage, so symmetric drivers left an 80 ps gap each cycle, in
+  which the source node charged and then dumped about 2 fC into vctrl (40 to 60 ps of phase error). The
+  UP/UPB drivers now cross low and the DN/DNB drivers cross high.
+- The first reset path gave a 400 ps reset pulse because the reset pull-up fought the clocked stack. The
+  reset now disarms the stack before it pulls the flip-flop node up. The reset NOR and the pulse-detect NAND
+  are split into halves with swapped inputs so that both flip-flops see the same load.
+- `phase_big` was taken from the wrong slave node, and the phasebig bench showed 18 misses. At the operating
+  point the lock-window latch also sat at 0.84 V and drew 29 uA with `pfd_en` low; a NAND3 now clears it.
+- Icp came out 2.4% low from the reference amplifier's offset and the enable switch's drop. The bottom
+  resistor of the reference divider is 3% longer, and code 127 gives 127.25 uA at tt (pump bench, schematic).
+## Control hold and FDC
+
+- The ring's control input settled in 23 ns after a tap change: a 16 kohm ladder and three transmission gates
+  near mid-rail were too slow. `mult` on res_high_po only scales its mismatch, not its resistance, so ladder A
+  is made of explicit parallel pairs (8 kohm), the hold switch is merged into the mux's second rank, and the
+  gates are wider. It now settles in 13 ns at tt and 17.5 ns at ss_hot (calhold bench, schematic).
+- Near VDD/2 at 1.71 V neither device of a transmission gate conducts well, since the pfet threshold is about
+  1 V. This ruled out an integrator reference of VDD/3 with a pfet-input OTA and of 1.0 V with an nfet input,
+  whose reset switch would not conduct. The reference is 0.4 V with pfet-input stages.
+- The tap voltages were off by the drop of the ladder's enable switch. Switches at both ends split that error.
+- Comparator kickback moved the hold capacitor by 60 mV. Each latch now has a preamplifier in front.
+- The gamma charge came out 15 to 33% low. The idle pump current was steered to a node near 1 V and dumped
+  charge into the summing node at every edge. It now goes to a clamped node just above the summing node, and
+  the sink diode is 6% narrower for channel-length modulation.
+- A 40 uA OTA output stage slewed on a 50 mV/ns ramp into the S/H and C_int. It is now 120 uA, with a 40 uA
+  input stage and a 0.2 pF hold capacitor.
+- About 4 pF of gate area on `ib_fdc` made the FDC bias settle in 0.5 us. The large sources now use L = 1 um
+  without decoupling capacitors, and it settles in about 120 ns.
+- Symmetric latches settled half-way at the operating point and drew 57 and 106 uA of false off-current. The
+  front-end flip-flop is held cleared and the quantizer latches are forced while `fdc_en` is low.
+- The quantizer's offset was 3 sigma = 30 to 45 mV over 16 mismatch samples at tt (fdcquant bench,
+  schematic) against a 12 mV target. A resistor-loaded pair in moderate inversion has a gain of about
+  (gm/I) times the load drop, so 10 kohm at 10 uA gave only 1.5 to 2, and the small latch devices passed their
+  own offset. The preamplifier pair is now W = 32 um, L = 0.5 um with 14 kohm loads and about 0.5 V across
+  each (gain near 6.5), and the latch devices are larger. The 3 sigma offset is 4.6 mV (low threshold) and
+  7.6 mV (high threshold) over 16 samples at tt. The quantizer draws 182 uA instead of 64 uA during
+  calibration.
+- A latch of L = 0.3 um took 0.99 ns to decide at ss_hot, past the one ring period it has. The same area at
+  minimum length with a wider cross-coupled pair decides in 0.73 ns.
+- The faster latch then decided too early at ff_cold (0.35 ns), eating into the rule that y holds until
+  0.4 ns after the next carry. The first clock delay inverter is L = 0.5 um, which puts it at 0.41 ns.
+## Divider and buffer
+
+- div_out stuck high at ss_hot and 1.3 GHz. The clear decode sat five gates behind flip-flop outputs that were
+  too weak (0.84/0.42 um inverters into about 12 fF), and the path used 0.75 ns of a 0.77 ns period. The
+  flip-flop output inverters are larger, and set and clear are decoded one count ahead into two extra
+  flip-flops, which leaves two gate levels before the output register.
+- A 15 to 16 modulus step 1 ns before the latch was loaded as 23 at ss_hot, because the mod input inverters
+  (l = 0.6 um) delayed mod by about 1 ns. They are l = 0.3 um. With l = 0.15 um, a change 0.1 ns before the
+  edge loaded 31 at ff_cold, so a little deliberate delay is kept and a change at the edge loads the old value
+  whole.
+- With en low and osc still running, the divider drew 11 uA because the first clock inverter was not gated.
+  The first clock stage is a NAND with en.
+- The output flip-flop's internal node dips by about 0.55 V each cycle while it holds a 1, a known weakness of
+  the nine-transistor TSPC flip-flop. The output inverter's low trip point filters it. The benches count
+  crossings at VDD/2 and do not print the dip.
+- The divider holds 568 transistors, the largest block, and sets much of the closed loop's run time.
+
+## Closed loop
+
+- The operating point of the whole loop was singular with the FDC powered down, because `fdc_y0` and `fdc_y1`
+  floated. The loop deck ties them to ground through 1 Gohm, as the logic's input would.
+- A net fed only by an ideal current source in a stand-in bias block made ngspice exit with a segmentation
+  fault and an empty log. The ring search now reports the exit code instead of failing silently.
+- The whole transistor loop (about 1,500 MOSFETs) ran 55 ns in 63 s at tt with KLU and 20 ps steps, so a 2 us
+  run takes about 38 minutes a corner. KLU cut the transient time by 31% against the default solver. The
+  loop bench runs 1.2 us from a 1.5 ns step with 25 ps steps.
+## FDC logic and co-simulation
+
+- ngspice's vlnggen names its library after a source that ends in `.v`, so SystemVerilog sources gave a file
+  called `.so`. The build script renames it.
+- Two d_cosim instances in one ngspice run crashed ngspice. Each deck holds one co-simulated library.
+- `>` in an ngspice control block is taken as output redirection; comparisons use `gt`.
+- `$finish(n)` does not set Icarus's exit code, so a failing testbench passed. The testbench ends with `$fatal`.
+- An asynchronous restart that starts high gives no edge at time 0 in Icarus, and the outputs stayed unknown.
+  The testbench drives it from 0 to 1.
+- A copy of the logic with the modulus one sample late (design-review finding 1) failed 187 checks of the RTL
+  testbench, so the testbench catches that fault.
+- The ring search inside the FDC bench first guessed the tap from a straight line between the end taps and
+  missed by one or two taps, because f(vtune) is curved. It now walks toward the target until the nearest tap
+  is bracketed.
+- At ss_hot the first loop run slipped cycles at once: vctrl fell from its 0.92 V preset to 0.51 V within
+  90 ns. The phase detector was enabled from the operating point, where both of its flip-flops sit set, so
+  the pump started with UP and DN high and the replica loop far from vctrl. The loop bench now raises
+  `pfd_en` 1 ns after the operating point, as the sequencer closes the loop.
+- A 2 ns phase step leaves a slow tail. After a phase step the integral of the phase error must return to
+  zero, so the first excursion is paid back by a tail of the other sign that decays with the filter zero
+  (R*C1 of about 320 ns). At tt the error is 147.8 ps after 0.72 us and about 80 ps after 0.68 us of the
+  tail (loop bench, 36 reference cycles, schematic); at ss_hot, where R and C1 are both high, it is still
+  290 ps after 0.68 us. The bench runs 50 reference cycles. An earlier tt run that settled without a tail had
+  a preset 12 mV below the lock voltage, whose frequency error happened to supply the integral.
