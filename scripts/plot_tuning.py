@@ -20,9 +20,11 @@ def read_curves(log):
         if match:
             band, tap, value = int(match[1]), int(match[2]), float(match[3])
             curves.setdefault(band, {})[tap] = value
+    if not curves:
+        raise ValueError(f"{log}: no tuning figure")
     missing = [f"band {band} tap {tap}" for band in range(8) for tap in TAPS if tap not in curves.get(band, {})]
     if missing:
-        raise ValueError(f"{log}: no figure for {', '.join(missing[:4])}{' and more' if len(missing) > 4 else ''}")
+        print(f"{log}: no figure for {', '.join(missing)}; plotted without them", file=sys.stderr)
     return curves
 
 

@@ -130,3 +130,22 @@ and whether they are schematic, extracted or model figures.
   tail (loop bench, 36 reference cycles, schematic); at ss_hot, where R and C1 are both high, it is still
   290 ps after 0.68 us. The bench runs 50 reference cycles. An earlier tt run that settled without a tail had
   a preset 12 mV below the lock voltage, whose frequency error happened to supply the integral.
+## FDC bench
+
+- The first transistor FDC runs did not finish: the bridges to the co-simulated logic make ngspice tighten
+  `trtol` from 7 to 1, the 20 ps step limit met about 1,250 transistors at 4.5 Newton iterations a step, and
+  the band and tap search took 21 runs. The bench sets `xtrtol=7` and device bypass, searches by bisection over
+  the bands at tap 16 and then secant steps on the taps (4 to 6 runs), and limits the step to 40 ps, which is
+  25 steps a ring period instead of the 50 we use elsewhere. The reading is compared with the held ring's
+  frequency from its own edges in the same run, so a step-size error in the ring's frequency does not enter
+  the error figure. With that, one corner takes 33 to 39 minutes.
+- The integrator swings past the range planned for it. Its amplifier cannot hold the summing node when the
+  pump current switches at the carry edges: the output keeps falling for about 1.7 ns after the sample is held
+  (about 85 mV) and overshoots by up to 165 mV after the carry falls. The held sample is not the bottom of the
+  ramp, as the range assumed, so the excursion is 13.4 steps at tt and 14.5 at ss_hot against 12.5 planned
+  (fdc bench, schematic). The integrated charge is unaffected and the readings meet the row. Not fixed yet: a
+  faster, better-damped amplifier is the next step.
+- The first samples after the start read about two steps high, and the carry phase swings from 7.2 to 11.8
+  ring periods over about 10 samples before it settles. The cause is not traced yet.
+- The sink delivers about 6% less gamma charge than the source, so the carry phase settles near 9.35 ring
+  periods instead of 10. That only shifts the FDC's phase offset.
