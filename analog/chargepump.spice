@@ -1,17 +1,17 @@
 .subckt chargepump_inv vdd vss a y
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; twice the nfet for equal edges
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum size, logic only
 .ends chargepump_inv
 
 * one DAC bit: gates of its source and sink follow the bias lines or are parked off
 .subckt chargepump_bit vdd vss vbp vbn code gate_p gate_n
 xcode_b vdd vss code code_b chargepump_inv
-xtg_pn vbp code gate_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtg_pp vbp code_b gate_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xpark_p gate_p code vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xtg_pn vbp code gate_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum size, passes a static bias
+xtg_pp vbp code_b gate_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; twice the nfet, passes a static bias
+xpark_p gate_p code vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum size, parks the source off
 xtg_nn vbn code gate_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; wide so the trim loop sees no extra pole
-xtg_np vbn code_b gate_n vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xpark_n gate_n code_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xtg_np vbn code_b gate_n vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; same as xtg_nn, no extra pole
+xpark_n gate_n code_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum size, parks the sink off
 cw_gate_p gate_p vss 1f ; wire estimate
 cw_gate_n gate_n vss 1f ; wire estimate
 .ends chargepump_bit
@@ -23,16 +23,16 @@ xen_b vdd vss en en_b chargepump_inv
 
 * BIAS FROM IB_CP
 xbias ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=2 as=0.725 ad=0.725 ps=5.58 pd=5.58 m=10 mult=10 ; ten 1 uA units, arrays use m since the kit bins on total width
-xbias_off ib_cp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xbias_off ib_cp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum size, static power-down only
 xtail_ref tail_ref ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=2 as=0.725 ad=0.725 ps=5.58 pd=5.58 m=5 mult=5 ; 5 uA
 xtail_p tail_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=2 mult=2 ; two DAC units, so the trim range follows the DAC over the corners
 xtail_nb nbias ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=2 as=0.725 ad=0.725 ps=5.58 pd=5.58 m=2 mult=2 ; 2 uA
-xnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=2 mult=2
-xnbias_off nbias en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=2 mult=2 ; two sink units carry 2 uA
+xnbias_off nbias en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum size, static power-down only
 xtail_n tail_n trim_nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=2 mult=2 ; two DAC units
-xtrim_nbias_source trim_nbias vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=2 mult=2
-xtrim_nbias trim_nbias trim_nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=2 mult=2
-xtrim_nbias_off trim_nbias en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xtrim_nbias_source trim_nbias vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=2 mult=2 ; two DAC units, like xtail_p
+xtrim_nbias trim_nbias trim_nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=2 mult=2 ; two sink units, mirrored by xtail_n
+xtrim_nbias_off trim_nbias en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum size, static power-down only
 cw_trim_nbias trim_nbias vss 1f ; wire estimate
 cw_tail_ref tail_ref vss 1f ; wire estimate
 cw_tail_p tail_p vss 1f ; wire estimate
@@ -41,37 +41,37 @@ cw_tail_n tail_n vss 1f ; wire estimate
 * REFERENCE CURRENT VDD/(4 R_REF)
 xdiv_on div_top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; wide so its drop stays under 0.3% of the divider
 xdiv3 div_top div2 vss sky130_fd_pr__res_high_po w=0.35 l=50 ; four equal pieces set VDD/4, about 200 kohm in all
-xdiv2 div2 div1 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xdiv1 div1 vquarter vss sky130_fd_pr__res_high_po w=0.35 l=50
+xdiv2 div2 div1 vss sky130_fd_pr__res_high_po w=0.35 l=50 ; one of four equal pieces
+xdiv1 div1 vquarter vss sky130_fd_pr__res_high_po w=0.35 l=50 ; one of four equal pieces
 xdiv0 vquarter vss vss sky130_fd_pr__res_high_po w=0.35 l=51.6 ; 3% long to take up the amplifier offset and the mirror's drain voltage difference
 xref_in ref_mirror vquarter tail_ref vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; pmos pair for an input near VDD/4
-xref_fb ref_gate vref tail_ref vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xref_mirror ref_mirror ref_mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xref_load ref_gate ref_mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xref_fb ref_gate vref tail_ref vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; same as xref_in, the pair's other half
+xref_mirror ref_mirror ref_mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; long channel load for matching
+xref_load ref_gate ref_mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; same as xref_mirror, the load's other half
 xref_comp ref_gate vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; about 1 pF, dominant pole of the reference loop
-xref_off ref_gate en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xref_follow vbp ref_gate vref vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xref_off ref_gate en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum size, static power-down only
+xref_follow vbp ref_gate vref vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; sized for the 10 uA reference current
 xrref8 vref rref7 vss sky130_fd_pr__res_high_po w=1.41 l=20.5 ; nine 5 kohm units of the filter resistor
-xrref7 rref7 rref6 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
-xrref6 rref6 rref5 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
-xrref5 rref5 rref4 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
-xrref4 rref4 rref3 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
-xrref3 rref3 rref2 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
-xrref2 rref2 rref1 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
-xrref1 rref1 rref0 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
-xrref0 rref0 vss vss sky130_fd_pr__res_high_po w=1.41 l=20.5
+xrref7 rref7 rref6 vss sky130_fd_pr__res_high_po w=1.41 l=20.5 ; 5 kohm unit, same as xrref8
+xrref6 rref6 rref5 vss sky130_fd_pr__res_high_po w=1.41 l=20.5 ; 5 kohm unit, same as xrref8
+xrref5 rref5 rref4 vss sky130_fd_pr__res_high_po w=1.41 l=20.5 ; 5 kohm unit, same as xrref8
+xrref4 rref4 rref3 vss sky130_fd_pr__res_high_po w=1.41 l=20.5 ; 5 kohm unit, same as xrref8
+xrref3 rref3 rref2 vss sky130_fd_pr__res_high_po w=1.41 l=20.5 ; 5 kohm unit, same as xrref8
+xrref2 rref2 rref1 vss sky130_fd_pr__res_high_po w=1.41 l=20.5 ; 5 kohm unit, same as xrref8
+xrref1 rref1 rref0 vss sky130_fd_pr__res_high_po w=1.41 l=20.5 ; 5 kohm unit, same as xrref8
+xrref0 rref0 vss vss sky130_fd_pr__res_high_po w=1.41 l=20.5 ; 5 kohm unit, same as xrref8
 cw_vquarter vquarter vss 1f ; wire estimate
 cw_vref vref vss 2f ; wire estimate
 
 * P AND N BIAS LINES
 xpdiode pref_mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=10 mult=10 ; ten units carry 10 uA, so one unit is 1 uA
 xpdiode_cas vbp vcas_p pref_mid vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=2 mult=2 ; cascoded like the DAC so both see the same drain voltage
-xvbp_off vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xvbp_off vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum size, static power-down only
 xp_refn refn_mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=20 mult=20 ; 20 uA into the sink diode
-xp_refn_cas vbn vcas_p refn_mid vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=4 mult=4
+xp_refn_cas vbn vcas_p refn_mid vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=4 mult=4 ; cascode, twice xpdiode_cas for 20 uA
 xndiode nref_mid vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=20 mult=20 ; one unit is 1 uA
 xndiode_cas vbn vcas_n nref_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=3 mult=3 ; cascoded like the DAC
-xvbn_off vbn en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xvbn_off vbn en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum size, static power-down only
 cw_vbp vbp vss 5f ; wire estimate
 cw_pref_mid pref_mid vss 1f ; wire estimate
 cw_refn_mid refn_mid vss 1f ; wire estimate
@@ -83,18 +83,18 @@ cw_vbn vbn vss 5f ; wire estimate
 * trim is zero at zero input wherever the tails stand, and the dummy node settles where the sink equals the source.
 * The nmos pair covers a high vctrl and the pmos pair a low one.
 xtrim_pd trim_pload vdum tail_p vdd sky130_fd_pr__pfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=8 mult=8 ; wide for weak inversion and tail headroom at mid taps
-xtrim_pc vbn vctrl tail_p vdd sky130_fd_pr__pfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=8 mult=8
+xtrim_pc vbn vctrl tail_p vdd sky130_fd_pr__pfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=8 mult=8 ; same as xtrim_pd, the pair's other half
 xtrim_nd trim_m vdum tail_n vss sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=8 mult=8 ; wide for weak inversion and tail headroom at mid taps
-xtrim_nc trim_nload vctrl tail_n vss sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=8 mult=8
-xtrim_m1 trim_m trim_m vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=2 as=0.725 ad=0.725 ps=5.58 pd=5.58 m=8 mult=8
-xtrim_m2 vbn trim_m vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=2 as=0.725 ad=0.725 ps=5.58 pd=5.58 m=8 mult=8
+xtrim_nc trim_nload vctrl tail_n vss sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=8 mult=8 ; same as xtrim_nd, the pair's other half
+xtrim_m1 trim_m trim_m vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=2 as=0.725 ad=0.725 ps=5.58 pd=5.58 m=8 mult=8 ; long channel mirror, matched to xtrim_m2
+xtrim_m2 vbn trim_m vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=2 as=0.725 ad=0.725 ps=5.58 pd=5.58 m=8 mult=8 ; same as xtrim_m1, the mirror's other half
 * diode loads give each pair's unused side the drain voltage of its used side, which avoids a systematic offset
 xtrim_pload trim_pload trim_pload vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=4 mult=4 ; holds the unused drain near the sink diode voltage
-xtrim_nload trim_nload trim_nload vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=2 as=0.725 ad=0.725 ps=5.58 pd=5.58 m=8 mult=8
-xtrim_psub vbn trim_pload vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=4 mult=4
-xtrim_nsub_source trim_nsub trim_nload vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=2 as=0.725 ad=0.725 ps=5.58 pd=5.58 m=8 mult=8
-xtrim_nsub_diode trim_nsub trim_nsub vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=4 mult=4
-xtrim_nsub vbn trim_nsub vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=4 mult=4
+xtrim_nload trim_nload trim_nload vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=2 as=0.725 ad=0.725 ps=5.58 pd=5.58 m=8 mult=8 ; same as xtrim_m1 for equal drain voltage
+xtrim_psub vbn trim_pload vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=4 mult=4 ; same as xtrim_pload, the mirror's other half
+xtrim_nsub_source trim_nsub trim_nload vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=2 as=0.725 ad=0.725 ps=5.58 pd=5.58 m=8 mult=8 ; same as xtrim_nload, mirrors its current
+xtrim_nsub_diode trim_nsub trim_nsub vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=4 mult=4 ; same as xtrim_pload, long channel diode
+xtrim_nsub vbn trim_nsub vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=4 mult=4 ; same as xtrim_nsub_diode, the mirror's other half
 cw_trim_nsub trim_nsub vss 1f ; wire estimate
 cw_trim_m trim_m vss 1f ; wire estimate
 cw_trim_pload trim_pload vss 1f ; wire estimate
@@ -109,19 +109,19 @@ xbit4 vdd vss vbp vbn icp4 gate_p4 gate_n4 chargepump_bit
 xbit5 vdd vss vbp vbn icp5 gate_p5 gate_n5 chargepump_bit
 xbit6 vdd vss vbp vbn icp6 gate_p6 gate_n6 chargepump_bit
 xsource0 dac_p gate_p0 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58 ; 1 uA unit, low overdrive for headroom at the top tap
-xsource1 dac_p gate_p1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=2 mult=2
-xsource2 dac_p gate_p2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=4 mult=4
-xsource3 dac_p gate_p3 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=8 mult=8
-xsource4 dac_p gate_p4 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=16 mult=16
-xsource5 dac_p gate_p5 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=32 mult=32
-xsource6 dac_p gate_p6 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=64 mult=64
+xsource1 dac_p gate_p1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=2 mult=2 ; 2 units of 1 uA
+xsource2 dac_p gate_p2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=4 mult=4 ; 4 units of 1 uA
+xsource3 dac_p gate_p3 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=8 mult=8 ; 8 units of 1 uA
+xsource4 dac_p gate_p4 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=16 mult=16 ; 16 units of 1 uA
+xsource5 dac_p gate_p5 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=32 mult=32 ; 32 units of 1 uA
+xsource6 dac_p gate_p6 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=64 mult=64 ; 64 units of 1 uA
 xsink0 dac_n gate_n0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 1 uA unit
-xsink1 dac_n gate_n1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=2 mult=2
-xsink2 dac_n gate_n2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=4 mult=4
-xsink3 dac_n gate_n3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=8 mult=8
-xsink4 dac_n gate_n4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=16 mult=16
-xsink5 dac_n gate_n5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=32 mult=32
-xsink6 dac_n gate_n6 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=64 mult=64
+xsink1 dac_n gate_n1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=2 mult=2 ; 2 units of 1 uA
+xsink2 dac_n gate_n2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=4 mult=4 ; 4 units of 1 uA
+xsink3 dac_n gate_n3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=8 mult=8 ; 8 units of 1 uA
+xsink4 dac_n gate_n4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=16 mult=16 ; 16 units of 1 uA
+xsink5 dac_n gate_n5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=32 mult=32 ; 32 units of 1 uA
+xsink6 dac_n gate_n6 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=64 mult=64 ; 64 units of 1 uA
 cw_dac_p dac_p vss 5f ; wire estimate
 cw_dac_n dac_n vss 5f ; wire estimate
 
@@ -132,10 +132,10 @@ xcascode_p source vcas_p dac_p vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 as=1.45 ad=
 xcascode_n sink vcas_n dac_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=16 mult=16 ; low overdrive at 160 uA for headroom at the bottom tap
 xcas_p_bias vcas_p vcas_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.3 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; narrow diode leaves the DAC about 0.2 V
 xcas_p_sink vcas_p nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=2 mult=2 ; 2 uA
-xcas_p_off vcas_p en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xcas_p_off vcas_p en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum size, static power-down only
 xcas_n_source vcas_n ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=2 as=0.725 ad=0.725 ps=5.58 pd=5.58 m=2 mult=2 ; 2 uA
 xcas_n_bias vcas_n vcas_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; narrow diode leaves the DAC about 0.2 V
-xcas_n_off vcas_n en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xcas_n_off vcas_n en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum size, static power-down only
 cw_source source vss 2f ; wire estimate
 cw_sink sink vss 2f ; wire estimate
 cw_vcas_p vcas_p vss 2f ; wire estimate
@@ -143,14 +143,14 @@ cw_vcas_n vcas_n vss 2f ; wire estimate
 
 * STEERING SWITCHES
 xsw_up vctrl upb source vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=4 mult=4 ; wide for headroom at the top tap
-xsw_up_dummy vdum up source vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=4 mult=4
+xsw_up_dummy vdum up source vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=4 mult=4 ; same as xsw_up for equal steering
 xsw_dn vctrl dn sink vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; wide for headroom at the bottom tap
-xsw_dn_dummy vdum dnb sink vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xsw_dn_dummy vdum dnb sink vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; same as xsw_dn for equal steering
 
 * DUMMY NODE
 xcdum0 vdum vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 8 pF, dominant pole of the trim loop
-xcdum1 vdum vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xcdum2 vdum vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xcdum3 vdum vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcdum1 vdum vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; unit of the 8 pF array
+xcdum2 vdum vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; unit of the 8 pF array
+xcdum3 vdum vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; unit of the 8 pF array
 cw_vdum vdum vss 2f ; wire estimate
 .ends chargepump

@@ -1,14 +1,14 @@
 .subckt ring vdd vss en ib_ring vtune band0 band1 band2 osc
 
 * ENABLE AND BAND DECODE
-xenbp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xenbn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xenbp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; small enable inverter, logic only
+xenbn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; half of the pfet for equal edges
 xbandp0 connect0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; unit cap connected while band0 is low
-xbandn0 connect0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xbandp1 connect1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xbandn1 connect1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xbandp2 connect2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xbandn2 connect2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xbandn0 connect0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; half of the pfet for equal edges
+xbandp1 connect1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; same as xbandp0, for band1
+xbandn1 connect1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; same as xbandn0, for band1
+xbandp2 connect2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; same as xbandp0, for band2
+xbandn2 connect2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; same as xbandn0, for band2
 
 * VOLTAGE TO CURRENT
 xvi ib_ring vtune vi_source vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; nearly off at tap 0, where ib_ring alone sets the floor
@@ -19,13 +19,13 @@ cw_vi_source vi_source vss 1f ; wire estimate
 * STARVING BIAS
 * ib_ring (10 uA from the bias) and the V-to-I current add in one diode.
 xpdiode ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; low density keeps xvi saturated at tap 31
-xpoff ib_ring en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpoff ib_ring en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; small switch, static power-down only
 xpmirror nbias ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.5 as=20.88 ad=20.88 ps=144.58 pd=144.58 ; 4.5 times the diode
-xndiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xnoff nbias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xnmirror pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xndiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; same length as the nfet starvers
+xnoff nbias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; small switch, static power-down only
+xnmirror pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; same as xndiode, one to one mirror
 xpdiode2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.3 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; density of the pfet starvers
-xpoff2 pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpoff2 pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; small switch, static power-down only
 cw_ib_ring ib_ring vss 2f ; wire estimate
 cw_nbias nbias vss 2f ; wire estimate
 cw_pbias pbias vss 2f ; wire estimate
@@ -35,53 +35,53 @@ cw_pbias pbias vss 2f ; wire estimate
 * starts from a state with one wrong node and never settles at mid-rail.
 xsp1 vp1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=102 l=0.3 as=29.58 ad=29.58 ps=204.58 pd=204.58 ; 10.2 times pbias diode
 xip1 n1 n3 vp1 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.2 as=6.96 ad=6.96 ps=48.58 pd=48.58 ; 0.2 um keeps loop gain at ff_cold and speed at ss_hot
-xin1 n1 n3 vn1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.2 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xin1 n1 n3 vn1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.2 as=3.48 ad=3.48 ps=24.58 pd=24.58 ; half of the pfet for equal edges
 xsn1 vn1 nbias vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.3 as=12.18 ad=12.18 ps=84.58 pd=84.58 ; 10.5 times nbias diode
-xstop1 n1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xstop1 n1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum size, static hold only
 xcb1_0 n1 bank1_0 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 ; unit of about 15 fF
-xsw1_0 bank1_0 connect0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xcb1_1 n1 bank1_1 sky130_fd_pr__cap_mim_m3_1 w=5.4 l=2.7
-xsw1_1 bank1_1 connect1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xcb1_2 n1 bank1_2 sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
-xsw1_2 bank1_2 connect2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xsw1_0 bank1_0 connect0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; wide switch, low on-resistance
+xcb1_1 n1 bank1_1 sky130_fd_pr__cap_mim_m3_1 w=5.4 l=2.7 ; two units, about 30 fF
+xsw1_1 bank1_1 connect1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; twice xsw1_0 for twice the capacitance
+xcb1_2 n1 bank1_2 sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 ; four units, about 60 fF
+xsw1_2 bank1_2 connect2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; four times xsw1_0 for the capacitance
 cw_n1 n1 vss 4f ; wire estimate
 
-xsp2 vp2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=102 l=0.3 as=29.58 ad=29.58 ps=204.58 pd=204.58
-xip2 n2 n1 vp2 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.2 as=6.96 ad=6.96 ps=48.58 pd=48.58
-xin2 n2 n1 vn2 vss sky130_fd_pr__nfet_01v8 w=12 l=0.2 as=3.48 ad=3.48 ps=24.58 pd=24.58
-xsn2 vn2 nbias vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.3 as=12.18 ad=12.18 ps=84.58 pd=84.58
-xstop2 n2 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xcb2_0 n2 bank2_0 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7
-xsw2_0 bank2_0 connect0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xcb2_1 n2 bank2_1 sky130_fd_pr__cap_mim_m3_1 w=5.4 l=2.7
-xsw2_1 bank2_1 connect1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xcb2_2 n2 bank2_2 sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
-xsw2_2 bank2_2 connect2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xsp2 vp2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=102 l=0.3 as=29.58 ad=29.58 ps=204.58 pd=204.58 ; same as xsp1, identical stages
+xip2 n2 n1 vp2 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.2 as=6.96 ad=6.96 ps=48.58 pd=48.58 ; same as xip1, identical stages
+xin2 n2 n1 vn2 vss sky130_fd_pr__nfet_01v8 w=12 l=0.2 as=3.48 ad=3.48 ps=24.58 pd=24.58 ; same as xin1, identical stages
+xsn2 vn2 nbias vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.3 as=12.18 ad=12.18 ps=84.58 pd=84.58 ; same as xsn1, identical stages
+xstop2 n2 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum size, static hold only
+xcb2_0 n2 bank2_0 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 ; same as xcb1_0, identical stages
+xsw2_0 bank2_0 connect0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; same as xsw1_0, identical stages
+xcb2_1 n2 bank2_1 sky130_fd_pr__cap_mim_m3_1 w=5.4 l=2.7 ; same as xcb1_1, identical stages
+xsw2_1 bank2_1 connect1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; same as xsw1_1, identical stages
+xcb2_2 n2 bank2_2 sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 ; same as xcb1_2, identical stages
+xsw2_2 bank2_2 connect2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; same as xsw1_2, identical stages
 cw_n2 n2 vss 4f ; wire estimate
 
-xsp3 vp3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=102 l=0.3 as=29.58 ad=29.58 ps=204.58 pd=204.58
-xip3 n3 n2 vp3 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.2 as=6.96 ad=6.96 ps=48.58 pd=48.58
-xin3 n3 n2 vn3 vss sky130_fd_pr__nfet_01v8 w=12 l=0.2 as=3.48 ad=3.48 ps=24.58 pd=24.58
-xsn3 vn3 nbias vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.3 as=12.18 ad=12.18 ps=84.58 pd=84.58
-xstop3 n3 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xcb3_0 n3 bank3_0 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7
-xsw3_0 bank3_0 connect0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xcb3_1 n3 bank3_1 sky130_fd_pr__cap_mim_m3_1 w=5.4 l=2.7
-xsw3_1 bank3_1 connect1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xcb3_2 n3 bank3_2 sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
-xsw3_2 bank3_2 connect2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xsp3 vp3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=102 l=0.3 as=29.58 ad=29.58 ps=204.58 pd=204.58 ; same as xsp1, identical stages
+xip3 n3 n2 vp3 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.2 as=6.96 ad=6.96 ps=48.58 pd=48.58 ; same as xip1, identical stages
+xin3 n3 n2 vn3 vss sky130_fd_pr__nfet_01v8 w=12 l=0.2 as=3.48 ad=3.48 ps=24.58 pd=24.58 ; same as xin1, identical stages
+xsn3 vn3 nbias vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.3 as=12.18 ad=12.18 ps=84.58 pd=84.58 ; same as xsn1, identical stages
+xstop3 n3 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum size, static hold only
+xcb3_0 n3 bank3_0 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 ; same as xcb1_0, identical stages
+xsw3_0 bank3_0 connect0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; same as xsw1_0, identical stages
+xcb3_1 n3 bank3_1 sky130_fd_pr__cap_mim_m3_1 w=5.4 l=2.7 ; same as xcb1_1, identical stages
+xsw3_1 bank3_1 connect1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; same as xsw1_1, identical stages
+xcb3_2 n3 bank3_2 sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 ; same as xcb1_2, identical stages
+xsw3_2 bank3_2 connect2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; same as xsw1_2, identical stages
 cw_n3 n3 vss 4f ; wire estimate
 
 * OUTPUT
 * Dummy inverters on n1 and n2 match the load that the isolating inverter puts on n3.
-xisop1 dummy1 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xison1 dummy1 n1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xisop2 dummy2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xison2 dummy2 n2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xisop1 dummy1 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; same as xisop3, equal load on n1
+xison1 dummy1 n1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; same as xison3, equal load on n1
+xisop2 dummy2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; same as xisop3, equal load on n2
+xison2 dummy2 n2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; same as xison3, equal load on n2
 xisop3 osc_b n3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; small, isolates n3 from the loads
-xison3 osc_b n3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xison3 osc_b n3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; half of the pfet for equal edges
 xdrvp osc osc_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58 ; drives divider and buffer inputs, about 30 fF
-xdrvn osc osc_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xdrvn osc osc_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; half of the pfet for equal edges
 cw_dummy1 dummy1 vss 1f ; wire estimate
 cw_dummy2 dummy2 vss 1f ; wire estimate
 cw_osc_b osc_b vss 1f ; wire estimate

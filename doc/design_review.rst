@@ -1,11 +1,11 @@
 Design review of the plan
 =========================
 
-The plan was read before design work by reviewers who had no part in it and who were given only the
-requirements and the plan. They worked concrete cases through it by hand and with small difference-equation
-models, and reported only faults with a failing case. The plan was fixed before any circuit was drawn. A second
-reading of the plan later added the cases of the second table. Each row names the run or test that covers the
-fix, or says that it is still open.
+Before design work the plan was checked against the requirements alone, independently of its writing.
+Concrete cases were worked through it by hand and with small difference-equation models, and only faults with a
+failing case were kept. The plan was fixed before any circuit was drawn. A second reading of the plan later
+added the cases of the second table. Each row names the run or test that covers the fix, or says that it is
+still open.
 
 Findings of the first review
 ----------------------------
@@ -41,7 +41,7 @@ Findings of the first review
      - The flip-flop is cleared by a short pulse from the carry's rising edge; the carry is high for
        floor(N/2) ring periods, set by N alone, and I_gamma = I_h.
      - ``divider`` bench (high time of nhalf periods at every modulus); ``fdcfront`` bench (pump charge
-       at N = 12 and 20); ``fdc`` bench at N = 20. The model test that the gamma charge does not depend
+       at N = 12 and 20, run at every corner during design, not in CI); ``fdc`` bench at N = 20. The model test that the gamma charge does not depend
        on y is not built yet.
    * - 4
      - Ring gain from two adjacent taps: one tap is only 0.13 count at 250 MHz/V, so the reading error gives
@@ -70,8 +70,9 @@ Findings of the first review
      - medium
      - I_h = N * I_unit keeps the quantizer step near 50 mV at every N; the integrator is linear over
        (N/2 + 2.5) steps; the comparators are centred on the sampled end of the ramp.
-     - ``fdcint`` bench (linear range); ``fdc`` bench prints the integrator's excursion against its range at
-       N = 20. The N = 12 run is not built yet.
+     - ``fdcint`` bench (linear range, run at every corner during design, not in CI); ``fdc`` bench prints the integrator's excursion against its range at
+       N = 20: 0.59, 0.53 and 0.76 V at tt, ss_hot and ff_cold against 0.625 V, so the range is still open
+       and listed. The N = 12 run is not built yet.
    * - 8
      - The jitter budget left out the loop's shaping, and a -3 dB reading of bandwidth is 1.6 to 2 times the
        unity-gain frequency.
