@@ -69,8 +69,8 @@ Phase error and control voltages of the tt run of the `loop` bench (schematic), 
 
 ![Tuning curves](doc/img/tuning_curves.png)
 
-Ring frequency of every band at taps 0, 8, 16, 24 and 31, loaded by the divider and the buffer, from the
-`ringtune` bench (schematic), drawn by `scripts/plot_tuning.py`.
+Ring frequency of every band at taps 0, 8, 16, 24 and 31, loaded by the divider and the buffer, from
+`signoff sim signoff/pll.toml ringtune --corner tt,ss_hot,ff_cold` (schematic), drawn by `scripts/plot_tuning.py`.
 
 Wall times of the CI run on this machine (8 cores, the benches of all corners at once), which the aims of
 20 minutes a loop corner and 30 minutes for CI do not yet meet:
@@ -98,8 +98,9 @@ RTL testbench). The design review of the plan and the run that covers each findi
   detection, registers) and its OpenROAD flow. The ring's layout. Each is listed in `signoff/pending`.
 - Lock at ss_hot: after the 2 ns step the phase error is still 240 ps at the end of the 1 us run, because the
   tail set by the filter zero is slowest at that corner.
-- Run times: the loop bench takes 20 to 35 minutes a corner and the FDC bench 33 to 39, against an aim of 20.
-  The FDC bench limits its time step to 40 ps (25 steps a ring period), where the other benches use 20 to 25 ps.
+- Run times: in CI the loop bench takes 24 to 29 minutes a corner against an aim of 20, and the FDC bench 38 to
+  58 minutes. The FDC bench limits its time step to 40 ps (25 steps a ring period), where the other benches use
+  20 to 25 ps.
 - The crossed corners (slow and cold, fast and hot at low supply) have been run for the ring only, in plain
   ngspice outside signoff.
 - The ring's frequency at fixed control voltage rises by about 20% from -40 C to 125 C, which the band
