@@ -25,6 +25,7 @@ and whether they are schematic, extracted or model figures.
   w = 0.5 um, l = 8 um.
 - The bias bench showed a slow 1% drift that was only trap's alternating capacitor current; the bench sets
   `xmu=0.4`.
+
 ## Phase detector and pump
 
 - Matched arrays drawn with `nf` came out of different model bins: an nfet of L = 2 um gave 0.77 uA per finger
@@ -105,7 +106,19 @@ and whether they are schematic, extracted or model figures.
   fault and an empty log. The ring search now reports the exit code instead of failing silently.
 - The whole transistor loop (about 1,500 MOSFETs) ran 55 ns in 63 s at tt with KLU and 20 ps steps, so a 2 us
   run takes about 38 minutes a corner. KLU cut the transient time by 31% against the default solver. The
-  loop bench runs 1.2 us from a 1.5 ns step with 25 ps steps.
+  loop bench runs 1 us from a 2 ns step with 25 ps steps.
+- At ss_hot the first loop run slipped cycles at once: vctrl fell from its 0.92 V preset to 0.51 V within
+  90 ns. The phase detector was enabled from the operating point, where both of its flip-flops sit set, so
+  the pump started with UP and DN high and the replica loop far from vctrl. The loop bench now raises
+  `pfd_en` 1 ns after the operating point, as the sequencer closes the loop.
+- A 2 ns phase step leaves a slow tail. After a phase step the integral of the phase error must return to
+  zero, so the first excursion is paid back by a tail of the other sign that decays with the filter zero
+  (R*C1 of about 320 ns). In a 36-cycle run the largest error over the last 10 cycles was 147.8 ps at tt, and
+  at 0.68 us the error was still 82 ps at tt and 290 ps at ss_hot, where R and C1 are both high (loop bench,
+  schematic). The bench now runs 50 cycles (1 us), which gives 56.0 ps at tt, 240.1 ps at ss_hot and 9.2 ps at
+  ff_cold (CI run, schematic). An earlier tt run that settled without a tail had a preset 12 mV below the lock
+  voltage, whose frequency error happened to supply the integral.
+
 ## FDC logic and co-simulation
 
 - ngspice's vlnggen names its library after a source that ends in `.v`, so SystemVerilog sources gave a file
@@ -118,18 +131,9 @@ and whether they are schematic, extracted or model figures.
 - A copy of the logic with the modulus one sample late (design-review finding 1) failed 187 checks of the RTL
   testbench, so the testbench catches that fault.
 - The ring search inside the FDC bench first guessed the tap from a straight line between the end taps and
-  missed by one or two taps, because f(vtune) is curved. It now walks toward the target until the nearest tap
-  is bracketed.
-- At ss_hot the first loop run slipped cycles at once: vctrl fell from its 0.92 V preset to 0.51 V within
-  90 ns. The phase detector was enabled from the operating point, where both of its flip-flops sit set, so
-  the pump started with UP and DN high and the replica loop far from vctrl. The loop bench now raises
-  `pfd_en` 1 ns after the operating point, as the sequencer closes the loop.
-- A 2 ns phase step leaves a slow tail. After a phase step the integral of the phase error must return to
-  zero, so the first excursion is paid back by a tail of the other sign that decays with the filter zero
-  (R*C1 of about 320 ns). At tt the error is 147.8 ps after 0.72 us and about 80 ps after 0.68 us of the
-  tail (loop bench, 36 reference cycles, schematic); at ss_hot, where R and C1 are both high, it is still
-  290 ps after 0.68 us. The bench runs 50 reference cycles. An earlier tt run that settled without a tail had
-  a preset 12 mV below the lock voltage, whose frequency error happened to supply the integral.
+  missed by one or two taps, because f(vtune) is curved. The search now works on measured taps only (see the
+  FDC bench).
+
 ## FDC bench
 
 - The first transistor FDC runs did not finish: the bridges to the co-simulated logic make ngspice tighten
