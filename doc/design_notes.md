@@ -50,6 +50,7 @@ and whether they are schematic, extracted or model figures.
   point the lock-window latch also sat at 0.84 V and drew 29 uA with `pfd_en` low; a NAND3 now clears it.
 - Icp came out 2.4% low from the reference amplifier's offset and the enable switch's drop. The bottom
   resistor of the reference divider is 3% longer, and code 127 gives 127.25 uA at tt (pump bench, schematic).
+
 ## Control hold and FDC
 
 - The ring's control input settled in 23 ns after a tap change: a 16 kohm ladder and three transmission gates
@@ -81,6 +82,7 @@ and whether they are schematic, extracted or model figures.
   minimum length with a wider cross-coupled pair decides in 0.73 ns.
 - The faster latch then decided too early at ff_cold (0.35 ns), eating into the rule that y holds until
   0.4 ns after the next carry. The first clock delay inverter is L = 0.5 um, which puts it at 0.41 ns.
+
 ## Divider and buffer
 
 - div_out stuck high at ss_hot and 1.3 GHz. The clear decode sat five gates behind flip-flop outputs that were
