@@ -99,7 +99,7 @@ RTL testbench). The design review of the plan and the run that covers each findi
 - Lock at ss_hot: after the 2 ns step the phase error is still 240 ps at the end of the 1 us run, because the
   tail set by the filter zero is slowest at that corner.
 - Run times: in CI the loop bench takes 24 to 29 minutes a corner against an aim of 20, and the FDC bench 38 to
-  58 minutes. The FDC bench limits its time step to 40 ps (25 steps a ring period), where the other benches use
+  61 minutes (ff_cold, second CI run). The FDC bench limits its time step to 40 ps (25 steps a ring period), where the other benches use
   20 to 25 ps.
 - The crossed corners (slow and cold, fast and hot at low supply) have been run for the ring only, in plain
   ngspice outside signoff.
