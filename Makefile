@@ -14,12 +14,11 @@ loop: rtl
 	mkdir -p build
 	signoff sim $(CONFIG) loop --corner tt | tee build/loop_tt.txt
 
-SIM := build/signoff/pll.sim
-
+# PLOTS
 plots: loop
-	signoff sim $(CONFIG) ringtune --corner tt,ss_hot,ff_cold -j 3
-	$(PYTHON) scripts/plot_tuning.py $(foreach c,tt ss_hot ff_cold,$(c)=$(SIM).ringtune/spec/ringtune/$(c)/run.log)
-	$(PYTHON) scripts/plot_lock.py $(SIM).loop/spec/loop/tt/loop.txt
+	signoff sim sweeps/plots.toml ringtune --corner tt,ss_hot,ff_cold -j 3
+	$(PYTHON) scripts/plot_tuning.py $(foreach c,tt ss_hot ff_cold,$(c)=build/signoff/plots.sim.ringtune/spec/ringtune/$(c)/run.log)
+	$(PYTHON) scripts/plot_lock.py build/signoff/pll.sim.loop/spec/loop/tt/loop.txt
 
 # TESTS AND SIGN-OFF
 check: tests signoff
