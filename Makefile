@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/pll.toml
 
-.PHONY: all check tests rtl loop plots signoff clean
+.PHONY: all check tests rtl loop plots crossings signoff clean
 
 all: rtl loop plots
 
@@ -19,6 +19,17 @@ plots: loop
 	signoff sim sweeps/plots.toml ringtune --corner tt,ss_hot,ff_cold -j 3
 	$(PYTHON) scripts/plot_tuning.py $(foreach c,tt ss_hot ff_cold,$(c)=build/signoff/plots.sim.ringtune/spec/ringtune/$(c)/run.log)
 	$(PYTHON) scripts/plot_lock.py build/signoff/pll.sim.loop/spec/loop/tt/loop.txt
+
+# CROSSED CORNERS, OUTSIDE CI
+CROSSINGS := bias ring pump phasebig divider buffer calhold fdcfront fdcint fdcsh fdcquant
+JOBS ?= 4
+
+crossings:
+	mkdir -p build/crossings
+	for bench in $(CROSSINGS); do \
+		signoff sim sweeps/crossings.toml $$bench --corner ss_cold,ff_hot_low,ss_passives_low,ff_passives_high -j $(JOBS) \
+			| tee build/crossings/$$bench.txt || exit 1; \
+	done
 
 # TESTS AND SIGN-OFF
 check: tests signoff
