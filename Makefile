@@ -27,8 +27,9 @@ JOBS ?= 4
 crossings:
 	mkdir -p build/crossings
 	for bench in $(CROSSINGS); do \
-		signoff sim sweeps/crossings.toml $$bench --corner ss_cold,ff_hot_low,ss_passives_low,ff_passives_high -j $(JOBS) \
-			| tee build/crossings/$$bench.txt || exit 1; \
+		signoff sim sweeps/crossings.toml $$bench --corner ss_cold,ff_hot_low,ss_passives_low,ff_passives_high \
+			-j $(JOBS) > build/crossings/$$bench.txt 2>&1; status=$$?; cat build/crossings/$$bench.txt; \
+		[ $$status -eq 0 ] || exit $$status; \
 	done
 
 # TESTS AND SIGN-OFF
