@@ -55,6 +55,7 @@ module pll_regs (
   logic       write;
   logic       table_hit;
   logic [2:0] table_index;
+  logic [4:0] n_written;
   logic [4:0] n_clipped;
 
   assign pready      = 1'b1;
@@ -62,11 +63,8 @@ module pll_regs (
   assign table_hit   = paddr >= 8'h10 && paddr <= ADDR_TABLE_LAST && paddr[1:0] == 2'b00;
   assign table_index = 3'((paddr - 8'h10) >> 2);
 
-  always_comb begin
-    if (pwdata[4:0] < 5'd12)      n_clipped = 5'd12;
-    else if (pwdata[4:0] > 5'd20) n_clipped = 5'd20;
-    else                          n_clipped = pwdata[4:0];
-  end
+  assign n_written = pwdata[4:0];
+  assign n_clipped = n_written < 5'd12 ? 5'd12 : n_written > 5'd20 ? 5'd20 : n_written;
 
   // WRITES
   always_ff @(posedge clk_ref or negedge rst_n) begin
