@@ -14,12 +14,17 @@ $(COSIM): $(FDC_SOURCES) ../scripts/build_cosim.tcl
 	tclsh ../scripts/build_cosim.tcl
 
 # TESTBENCHES
-test: $(BUILD)/rtl/fdc_logic_tb.vvp
-	vvp -n $<
+test: $(BUILD)/rtl/fdc_logic_tb.vvp $(BUILD)/rtl/pll_ctrl_tb.vvp
+	vvp -n $(BUILD)/rtl/fdc_logic_tb.vvp
+	vvp -n $(BUILD)/rtl/pll_ctrl_tb.vvp
 
 $(BUILD)/rtl/fdc_logic_tb.vvp: fdc_logic.sv tb/fdc_logic_tb.sv
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -o $@ $^
+
+$(BUILD)/rtl/pll_ctrl_tb.vvp: $(PLL_SOURCES) icp_table.svh tb/pll_ctrl_tb.sv
+	mkdir -p $(BUILD)/rtl
+	$(IVERILOG) -o $@ $(PLL_SOURCES) tb/pll_ctrl_tb.sv
 
 # RESET TEST
 reset: $(BUILD)/rtl/pll_ctrl_reset_tb.vvp

@@ -5,7 +5,7 @@ module gain_cal (
   input  logic              load_a,
   input  logic              load_b,
   input  logic signed [13:0] reading,      // crossed from the FDC logic
-  input  logic              start,         // the next cycle starts the division
+  input  logic              start,         // readings in place, the next cycle divides
   input  logic       [15:0] kcal,
   input  logic        [4:0] n,
   input  logic        [2:0] m,

@@ -93,11 +93,14 @@ module pll_ctrl (
   logic       lock_watching;
   logic       lock_found;
   logic       lock_lost;
+  logic       fdc_running;
+  logic       logic_restart;
 
   pll_sequencer sequencer (
     .clk_ref, .rst_n,
     .enable, .mode, .restart, .band_override, .n_register, .n, .state,
-    .en, .hold, .pre, .pfd_en, .fdc_en, .div_rst, .fdc_rst, .tap, .pre_tap,
+    .en, .hold, .pre, .pfd_en, .fdc_en, .div_rst, .fdc_rst, .fdc_running, .logic_restart,
+    .tap, .pre_tap,
     .band_begin, .band_up, .band_down, .band_done, .band,
     .tap_begin, .tap_step_end, .fdc_early, .fdc_late, .tap_trial, .tap_long_sum,
     .tap_last_step, .tap_end_hit, .tap_end_high, .tap_a, .tap_b, .tap_pre,
@@ -132,7 +135,7 @@ module pll_ctrl (
 
   fdc_sum sample_sum (
     .clk_div,
-    .restart  (fdc_rst),
+    .restart  (logic_restart),
     .long_sum (tap_long_sum),
     .fdc_y,
     .sum,
@@ -164,6 +167,7 @@ module pll_ctrl (
   // READINGS
   logic signed [13:0] reading;
   logic               reading_done;
+  logic         [4:0] modulus;
   // Code 10 is taken as 0 by fdc_logic; its count is not used here.
   /* verilator lint_off UNUSEDSIGNAL */
   logic         [3:0] illegal_count;
@@ -171,10 +175,10 @@ module pll_ctrl (
 
   fdc_logic readings (
     .clk_div,
-    .restart (fdc_rst),
+    .restart (logic_restart),
     .n,
     .fdc_y,
-    .modulus (mod),
+    .modulus,
     .reading,
     .done    (reading_done),
     .illegal_count
@@ -224,6 +228,9 @@ module pll_ctrl (
     .lock_found, .lock_lost
   );
 
+  // The modulus returns to N as soon as the divider is held, although the FDC
+  // logic keeps its last y until the step ends.
+  assign mod    = fdc_running ? modulus : n;
   assign nhalf  = n[4:1];
   assign fdc_ih = n;
 

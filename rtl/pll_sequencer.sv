@@ -20,6 +20,8 @@ module pll_sequencer (
   output logic       fdc_en,
   output logic       div_rst,
   output logic       fdc_rst,
+  output logic       fdc_running,     // divider and integrator released
+  output logic       logic_restart,   // clears the FDC logic and its held results
   output logic [4:0] tap,
   output logic [4:0] pre_tap,
 
@@ -91,13 +93,15 @@ module pll_sequencer (
   logic       fallback;             // mode taken at each start-up
   logic       div_free;
   logic       release_divider;
+  logic       results_held;
 
   // FDC STEP TIMING
   // A step holds its tap from the first cycle, releases the divider and the
   // integrator on the falling edge after cycle delay (the first carry then
   // falls half a reference period after a reference edge), counts its
-  // samples, and is reset again for two cycles before the next step. The
-  // result must be seen through the synchroniser by the last cycle.
+  // samples, and holds the divider and integrator reset for the last two
+  // cycles. The result must be seen through the synchroniser by the last
+  // cycle, so the FDC logic keeps its results until the step ends.
   logic       fdc_step;
   logic [7:0] samples;
   logic [7:0] delay;
@@ -116,11 +120,11 @@ module pll_sequencer (
   assign release_window = fdc_step && count >= delay && count <= samples + delay + 8'd1;
 
   // Samples that arrive before count samples + delay + 2 mean that the carries
-  // slipped ahead of the reference; the previous step's flag is still
-  // clearing through the synchroniser at count 0.
+  // slipped ahead of the reference. The previous step's flag is still
+  // clearing through the synchroniser at counts 0 and 1.
   logic early_now;
 
-  assign early_now     = fdc_step && count >= 8'd1 && count <= samples + delay + 8'd1 && ready;
+  assign early_now     = fdc_step && count >= 8'd2 && count <= samples + delay + 8'd1 && ready;
   assign fdc_early     = early_seen || early_now;
   assign fdc_late      = !ready;
   assign reading_valid = ready && !fdc_early;
@@ -176,7 +180,7 @@ module pll_sequencer (
   assign band_down    = tap_step_end && tap_end_hit && !tap_fail && !tap_end_high;
   assign read_a_load  = state == READ_A && step_end && reading_valid;
   assign read_b_load  = state == READ_B && step_end && reading_valid;
-  assign gain_start   = read_b_load;
+  assign gain_start   = state == GAIN && count == 8'd0 && !fallback && !cal_fail;
   assign code_load    = state == GAIN && count == GAIN_LAST;
   assign use_table    = fallback || cal_fail || gain_failed;
   assign lock_waiting  = state == SETTLE;
@@ -208,6 +212,7 @@ module pll_sequencer (
       pfd_en     <= 1'b0;
       fdc_en     <= 1'b0;
       div_free   <= 1'b0;
+      results_held <= 1'b0;
     end else begin
       state <= state_next;
 
@@ -249,6 +254,7 @@ module pll_sequencer (
       fdc_en   <= ((state_next == STARTUP || state_next == BAND) && !fallback_next)
                   || state_next == TAP || state_next == READ_A || state_next == READ_B;
       div_free <= free_next;
+      results_held <= fdc_step && !step_end && count >= samples + delay + 8'd1;
     end
   end
 
@@ -261,7 +267,9 @@ module pll_sequencer (
     else        release_divider <= release_window;
   end
 
-  assign fdc_rst = !release_divider;
+  assign fdc_rst       = !release_divider;
+  assign fdc_running   = release_divider;
+  assign logic_restart = !(release_divider || results_held);
   assign div_rst = !(release_divider || div_free);
 
   // TAPS
