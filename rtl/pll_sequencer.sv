@@ -130,13 +130,13 @@ module pll_sequencer (
   assign reading_valid = ready && !fdc_early;
 
   // NEXT STATE
-  logic starting;
+  logic       starting;
   logic [3:0] after_band;
   logic [3:0] after_startup;
-  logic can_move;
-  logic tap_fail;
-  logic reading_fail;
-  logic gain_failed;
+  logic       can_move;
+  logic       tap_fail;
+  logic       reading_fail;
+  logic       gain_failed;
 
   assign after_band    = fallback ? GAIN : TAP;
   assign after_startup = band_override ? after_band : BAND;
@@ -170,6 +170,7 @@ module pll_sequencer (
 
   assign starting = state_next == STARTUP && (state != STARTUP || restart);
 
+  // STROBES
   logic rerun;
 
   assign rerun        = state == LOCKED && lock_lost;
@@ -196,22 +197,22 @@ module pll_sequencer (
 
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
-      state      <= IDLE;
-      count      <= '0;
-      pass       <= 1'b0;
-      early_seen <= 1'b0;
-      n          <= 5'd20;
-      fallback   <= 1'b0;
-      pre_near   <= 1'b0;
-      cal_done   <= 1'b0;
-      cal_fail   <= 1'b0;
-      locked     <= 1'b0;
-      en         <= 1'b0;
-      hold       <= 1'b0;
-      pre        <= 1'b0;
-      pfd_en     <= 1'b0;
-      fdc_en     <= 1'b0;
-      div_free   <= 1'b0;
+      state        <= IDLE;
+      count        <= '0;
+      pass         <= 1'b0;
+      early_seen   <= 1'b0;
+      n            <= 5'd20;
+      fallback     <= 1'b0;
+      pre_near     <= 1'b0;
+      cal_done     <= 1'b0;
+      cal_fail     <= 1'b0;
+      locked       <= 1'b0;
+      en           <= 1'b0;
+      hold         <= 1'b0;
+      pre          <= 1'b0;
+      pfd_en       <= 1'b0;
+      fdc_en       <= 1'b0;
+      div_free     <= 1'b0;
       results_held <= 1'b0;
     end else begin
       state <= state_next;
@@ -246,14 +247,14 @@ module pll_sequencer (
       end
 
       // Analog controls, registered so that they never glitch
-      locked   <= state_next == LOCKED;
-      en       <= state_next != IDLE;
-      hold     <= state_next >= STARTUP && state_next <= GAIN;
-      pre      <= state_next >= STARTUP && state_next <= GAIN;
-      pfd_en   <= state_next >= CLOSE;
-      fdc_en   <= ((state_next == STARTUP || state_next == BAND) && !fallback_next)
-                  || state_next == TAP || state_next == READ_A || state_next == READ_B;
-      div_free <= free_next;
+      locked       <= state_next == LOCKED;
+      en           <= state_next != IDLE;
+      hold         <= state_next >= STARTUP && state_next <= GAIN;
+      pre          <= state_next >= STARTUP && state_next <= GAIN;
+      pfd_en       <= state_next >= CLOSE;
+      fdc_en       <= ((state_next == STARTUP || state_next == BAND) && !fallback_next)
+                      || state_next == TAP || state_next == READ_A || state_next == READ_B;
+      div_free     <= free_next;
       results_held <= fdc_step && !step_end && count >= samples + delay + 8'd1;
     end
   end
@@ -270,7 +271,7 @@ module pll_sequencer (
   assign fdc_rst       = !release_divider;
   assign fdc_running   = release_divider;
   assign logic_restart = !(release_divider || results_held);
-  assign div_rst = !(release_divider || div_free);
+  assign div_rst       = !(release_divider || div_free);
 
   // TAPS
   always_comb begin

@@ -39,6 +39,8 @@ module tap_search (
     else            counted = sum;
   end
 
+  // The fifth decision lands at an end when tap 31 is still slow or tap 1
+  // already fast. Tap 0 has not been summed by then, so k = 0 counts as an end.
   assign slow      = counted < 0;
   assign long_sum  = step >= 3'd4;
   assign last_step = step == 3'd5;
