@@ -89,10 +89,22 @@ module pll_ctrl_tb;
     return ring_hz(band_index, tap_volts(tap_index)) / F_REF - n_value;
   endfunction
 
-  // Held ring at its tap; a closed loop is taken as locked at N times f_ref
+  // Held ring at its tap, whose voltage settles with vtune_tau (ps); a closed
+  // loop is taken as locked at N times f_ref.
+  real vtune = 0.9;
+  real vtune_time = 0.0;
+  real vtune_tau = 0.0;
+
   function automatic real ring_period();
+    real target;
+    target = tap_volts(int'(tap));
+    if (vtune_tau > 0.0)
+      vtune = target + (vtune - target) * $exp(-($realtime - vtune_time) / vtune_tau);
+    else
+      vtune = target;
+    vtune_time = $realtime;
     if (!hold) return REF_PERIOD / n_value;
-    return 1.0e12 / ring_hz(int'(band), tap_volts(int'(tap)));
+    return 1.0e12 / ring_hz(int'(band), vtune);
   endfunction
 
   logic ring = 1'b0;
@@ -262,6 +274,7 @@ module pll_ctrl_tb;
     #30000 rst_n = 1'b1;
     ring_dead     = 1'b0;
     phase_wraps   = 1'b0;
+    vtune_tau     = 0.0;
     force_big     = 1'b0;
     settle_cycles = 40;
     n_value       = 20;
@@ -501,6 +514,13 @@ module pll_ctrl_tb;
     set_ring(800.0e6, 1.08, 0.5, 0.9, 1.0);
     run_sequence(1'b0, 1'b0, 3076, 0, 5'd0);
     if (lock_cycles > 750) fail("lock sequence over 15 us");
+
+    // Same with the ring's control input settling slowly after each tap change
+    // (3.3 ns, 1 mV after a 0.2 V step in 17.5 ns)
+    start_case("fdc_n20_vtune_settling", 20);
+    vtune_tau = 3300.0;
+    set_ring(800.0e6, 1.08, 0.5, 0.9, 1.0);
+    run_sequence(1'b0, 1'b0, 3076, 0, 5'd0);
 
     // N = 12 at 600 MHz
     start_case("fdc_n12", 12);
