@@ -159,6 +159,7 @@ module pll_ctrl_tb;
   // so an FDC past its range sees the carry's phase modulo a reference
   // period and can give the wrong sign.
   bit   phase_wraps = 1'b0;
+  bit   garbled_y = 1'b0;           // quantizer stuck at the illegal code 10
   real  reference_time = 0.0;
 
   always @(posedge clk_ref or negedge clk_ref or posedge carry or negedge carry
@@ -174,7 +175,8 @@ module pll_ctrl_tb;
           level = level + n_value * ($realtime - reference_time) / REF_PERIOD;
         flip_flop = 1'b0;
         sample    = level - int'(nhalf);
-        fdc_y <= #(ring_period() / 2.0) (sample < -0.5) ? 2'b11 : (sample > 0.5) ? 2'b00 : 2'b01;
+        fdc_y <= #(ring_period() / 2.0) garbled_y ? 2'b10
+                                   : (sample < -0.5) ? 2'b11 : (sample > 0.5) ? 2'b00 : 2'b01;
       end
       if (clk_ref && !reference_seen) begin
         if (flip_flop && phase_wraps) level = level - n_value;
@@ -274,6 +276,7 @@ module pll_ctrl_tb;
     #30000 rst_n = 1'b1;
     ring_dead     = 1'b0;
     phase_wraps   = 1'b0;
+    garbled_y     = 1'b0;
     vtune_tau     = 0.0;
     force_big     = 1'b0;
     settle_cycles = 40;
@@ -641,6 +644,14 @@ module pll_ctrl_tb;
     start_case("fail_end_twice", 20);
     set_ring(800.0e6, 1.2, 0.08, 0.9, 1.0);
     run_sequence(1'b0, 1'b1, 3076, 1, 5'd0);
+
+    // Quantizer stuck at code 10, taken as 0: the FDC loop is open, so the
+    // carries drift against the reference and reading A misses its time
+    start_case("fail_garbled_y", 20);
+    garbled_y = 1'b1;
+    set_ring(800.0e6, 1.08, 0.5, 0.9, 1.0);
+    run_sequence(1'b0, 1'b1, 3076, 0, 5'd0);
+    if (entered[GAIN] - entered[READ_A] != 136) fail("reading A with a garbled quantizer not refused");
 
     // Dead ring: no divider edges at all
     start_case("fail_no_carries", 20);
