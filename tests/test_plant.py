@@ -1,0 +1,194 @@
+import json
+
+import numpy as np
+import pytest
+
+from wadringclock.model.params import F_REF, CornerParameters, Filter, ParameterError, Pump, Ring, tap_volts
+from wadringclock.plant import PFD_RESET_DELAY, Plant, PlantError
+
+VDD = 1.8
+T_REF = 1 / F_REF
+
+
+def linear_parameters(f_mid=800e6, kvco=500e6, r=10e3, c1=32e-12, c2=2e-12):
+    """Every band the same straight line through f_mid at V_mid."""
+    vtune = [0.0, 0.9, 1.8]
+    row = [f_mid + kvco * (v - 0.9) for v in vtune]
+    return CornerParameters(corner="tt", vdd=VDD, temp_c=27.0, ring=Ring(vtune_v=vtune, f_hz=[row] * 8),
+                            pump=Pump(codes=[0, 127], current_a=[1e-12, 127e-6]), filter=Filter(r, c1, c2),
+                            fdc_error_count=0.0)
+
+
+def run(plant, until, on_edge=None):
+    edges = []
+    while plant.next_event()[0] <= until:
+        edge = plant.step()
+        edges.append(edge)
+        if on_edge:
+            on_edge(plant, edge)
+    return edges
+
+
+def held(plant, tap, n):
+    plant.set_controls(rst_n=1, en=1, band=3, hold=1, tap=tap, pre=1, pre_tap=16, mod=n, nhalf=n // 2, fdc_ih=n,
+                       div_rst=1)
+
+
+def times(edges, kind):
+    return np.array([edge.time for edge in edges if edge.kind == kind])
+
+
+# RING AND DIVIDER
+@pytest.mark.parametrize("tap, n", [(16, 16), (20, 12), (3, 20)])
+def test_held_ring_gives_the_carry_period(tap, n):
+    parameters = linear_parameters()
+    plant = Plant(parameters)
+    held(plant, tap, n)
+    plant.set_controls(div_rst=0)
+    edges = run(plant, 2e-6)
+
+    f_ring = 800e6 + 500e6 * (float(tap_volts(tap, VDD)) - 0.9)
+    rises, falls = times(edges, "carry_rise"), times(edges, "carry_fall")
+    assert rises[0] == pytest.approx(n / f_ring, rel=1e-9)
+    assert np.diff(rises) == pytest.approx(np.full(rises.size - 1, n / f_ring), rel=1e-9)
+    assert falls[:5] - rises[:5] == pytest.approx(np.full(5, (n // 2) / f_ring), rel=1e-9)
+
+
+def test_divider_holds_while_reset():
+    plant = Plant(linear_parameters())
+    held(plant, 16, 16)
+    assert not times(run(plant, 1e-6), "carry_rise").size
+
+
+def test_reference_edges_and_step():
+    plant = Plant(linear_parameters())
+    edges = run(plant, 1e-6)
+    rises = times(edges, "ref_rise")
+    assert np.diff(rises) == pytest.approx(np.full(rises.size - 1, T_REF), rel=1e-12)
+    plant.set_reference(52e6)
+    rises = times(run(plant, 2e-6), "ref_rise")
+    assert np.diff(rises)[1:] == pytest.approx(np.full(rises.size - 2, 1 / 52e6), rel=1e-12)
+
+
+# FDC
+class Counter:
+    """y registered on the carry's fall, modulus N + 2y[n] - y[n-1]."""
+
+    def __init__(self, n):
+        self.n, self.now, self.last, self.samples = n, 0, 0, []
+
+    def __call__(self, plant, edge):
+        if edge.kind == "carry_fall":
+            self.last, self.now = self.now, plant.y
+            self.samples.append(plant.y)
+            plant.set_controls(mod=self.n + 2 * self.now - self.last)
+        elif edge.kind == "ref_fall" and plant.controls["div_rst"]:
+            plant.set_controls(div_rst=0, fdc_rst=0)
+
+
+@pytest.mark.parametrize("n, offset", [(20, 0.3), (12, -0.59), (16, 0.05)])
+def test_fdc_mean_is_the_ring_offset(n, offset):
+    tap = 16
+    parameters = linear_parameters(f_mid=F_REF * (n + offset))
+    plant = Plant(parameters)
+    held(plant, tap, n)
+    plant.set_controls(fdc_en=1, fdc_rst=1)
+    counter = Counter(n)
+    run(plant, 300 * T_REF, counter)
+
+    samples = np.array(counter.samples[:256])
+    assert samples.size == 256
+    assert samples.mean() == pytest.approx(offset, abs=4 / 256)
+    assert set(np.unique(samples)) <= {-1, 0, 1}
+
+
+def test_fdc_carry_settles_at_mid_period():
+    n = 20
+    plant = Plant(linear_parameters(f_mid=F_REF * (n + 0.3)))
+    held(plant, 16, n)
+    plant.set_controls(fdc_en=1, fdc_rst=1)
+    edges = run(plant, 200 * T_REF, Counter(n))
+    rises, refs = times(edges, "carry_rise"), times(edges, "ref_rise")
+    phases = [(t - refs[refs < t][-1]) / T_REF for t in rises[20:]]
+    assert np.mean(phases) == pytest.approx((n // 2) / (n + 0.3), abs=0.05)
+
+
+# PFD, PUMP AND FILTER
+def locked_to_reference(offset):
+    """Ring held at exactly N*f_ref, its carries offset from the reference by a fixed time."""
+    n = 16
+    plant = Plant(linear_parameters(f_mid=F_REF * n))
+    plant.set_controls(rst_n=1, en=1, band=0, hold=1, tap=16, mod=n, nhalf=n // 2, div_rst=1, icp=50)
+    base = "ref_rise" if offset >= 0 else "ref_fall"
+    delay = offset if offset >= 0 else 0.5 * T_REF + offset
+    run(plant, T_REF)
+    while plant.step().kind != base:
+        pass
+    plant.advance(plant.time + delay)
+    plant.set_controls(div_rst=0)
+    while plant.step().kind != "ref_fall":
+        pass
+    plant.set_controls(pfd_en=1)
+    return plant
+
+
+@pytest.mark.parametrize("offset", [0.3e-9, -0.4e-9])
+def test_pump_charge_per_period(offset):
+    plant = locked_to_reference(offset)
+    start = plant.c1 * plant.v1 + plant.c2 * plant.v2
+    edges = run(plant, plant.time + 20 * T_REF + 1e-12)
+    charge = plant.c1 * plant.v1 + plant.c2 * plant.v2 - start
+    assert times(edges, "pfd_reset").size == 20
+
+    # the carry lags the reference by the offset, so the pump pushes vctrl up
+    current = float(plant.pump.current(50))
+    assert charge == pytest.approx(current * offset * 20, rel=1e-6)
+
+
+@pytest.mark.parametrize("offset, flagged", [(2e-9, 1), (-2e-9, 1), (0.5e-9, 0), (-0.5e-9, 0)])
+def test_phase_big_follows_pulse_width(offset, flagged):
+    plant = locked_to_reference(offset)
+    edges = run(plant, plant.time + 6 * T_REF)
+    levels = [edge.pins.get("phase_big", None) for edge in edges if edge.kind == "ref_fall"]
+    assert plant.phase_big == flagged
+    assert levels[-1] in (None, flagged)
+    width = abs(offset) + PFD_RESET_DELAY
+    assert (width > 1e-9) == bool(flagged)
+
+
+@pytest.mark.parametrize("n, code", [(16, 50), (12, 30), (20, 80)])
+def test_loop_settles(n, code):
+    parameters = linear_parameters(f_mid=F_REF * n)
+    plant = Plant(parameters)
+    plant.set_controls(rst_n=1, en=1, band=0, pre=1, pre_tap=14, mod=n, nhalf=n // 2, div_rst=1, icp=code)
+    run(plant, T_REF)
+    plant.set_controls(pre=0, div_rst=0, pfd_en=1)
+    run(plant, 8e-6)
+    assert plant.frequency() == pytest.approx(n * F_REF, rel=2e-5)
+    errors = np.array([error for _, error in plant.carries[-10:]])
+    assert np.max(np.abs(errors)) < 20e-12
+    assert plant.v2 == pytest.approx(0.9, abs=1e-3)
+
+
+# INPUTS
+def test_rejects_unknown_and_garbled_controls():
+    plant = Plant(linear_parameters())
+    with pytest.raises(PlantError, match="unknown"):
+        plant.set_controls(vctrl=1)
+    with pytest.raises(PlantError, match="logic level"):
+        plant.set_controls(band=None)
+    with pytest.raises(PlantError, match="out of range"):
+        plant.set_controls(tap=32)
+    plant.set_controls(rst_n=1, en=1, div_rst=1, nhalf=10, mod=20)
+    with pytest.raises(PlantError, match="no room"):
+        plant.set_controls(mod=12, div_rst=0)
+
+
+def test_rejects_missing_and_garbled_parameters(tmp_path):
+    with pytest.raises(ParameterError):
+        CornerParameters.load(tmp_path / "missing.json")
+    garbled = tmp_path / "garbled.json"
+    raw = json.loads(json.dumps({"corner": "tt", "vdd": 1.8, "temp_c": 27, "ring": {"vtune_v": [1, 0], "f_hz": []}}))
+    garbled.write_text(json.dumps(raw))
+    with pytest.raises(ParameterError):
+        CornerParameters.load(garbled)
