@@ -142,7 +142,7 @@ def test_pump_charge_per_period(offset):
 
     # the carry lags the reference by the offset, so the pump pushes vctrl up
     current = float(plant.pump.current(50))
-    assert charge == pytest.approx(current * offset * 20, rel=1e-6)
+    assert charge == pytest.approx(current * offset * 20, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("offset, flagged", [(2e-9, 1), (-2e-9, 1), (0.5e-9, 0), (-0.5e-9, 0)])
