@@ -102,6 +102,17 @@ def test_fdc_mean_is_the_ring_offset(n, offset):
     assert set(np.unique(samples)) <= {-1, 0, 1}
 
 
+@pytest.mark.parametrize("n, offset", [(20, 0.3), (12, -0.6), (16, 0.75)])
+def test_fdc_tracks_from_the_first_sample(n, offset):
+    plant = Plant(linear_parameters(f_mid=F_REF * (n + offset)))
+    held(plant, 16, n)
+    plant.set_controls(fdc_en=1, fdc_rst=1)
+    counter = Counter(n)
+    run(plant, 20 * T_REF, counter)
+    assert counter.samples[0] == 0
+    assert sum(counter.samples[:16]) == pytest.approx(16 * offset, abs=2)
+
+
 def test_fdc_carry_settles_at_mid_period():
     n = 20
     plant = Plant(linear_parameters(f_mid=F_REF * (n + 0.3)))

@@ -58,6 +58,8 @@ class Bench:
         self.history = []
         self.status = dict.fromkeys(STATUS_PORTS, 0)
         self.pending = {}
+        self.trace = []
+        self.controls = {}
 
     def level(self, name):
         value = getattr(self.dut, name).value
@@ -70,6 +72,8 @@ class Bench:
         self.error = None
         self.history = []
         self.pending = {}
+        self.trace = []
+        self.controls = {}
         for pin, level in self.plant.pins().items():
             getattr(self.dut, pin).value = level
         for pin in ("psel", "penable", "pwrite", "paddr", "pwdata"):
@@ -118,6 +122,10 @@ class Bench:
     def _observe(self):
         controls = {name: self.level(name) for name in CONTROL_PORTS}
         self.pending.update(self.plant.set_controls(rst_n=self.rst_n, **controls))
+        changed = {name: level for name, level in controls.items() if self.controls.get(name) != level}
+        if changed:
+            self.trace.append(f"{now() * 1e6:10.5f} us  " + " ".join(f"{k}={v}" for k, v in changed.items()))
+            self.controls = controls
         for name in STATUS_PORTS:
             level = self.level(name)
             if level != self.status[name]:
@@ -493,6 +501,8 @@ async def run_case(bench, name, case, parameters):
         checks.misses.append(traceback.format_exc(limit=3).strip().replace("\n", " | "))
     if bench.error:
         checks.misses.append(bench.error)
+    samples = [f"{time * 1e6:10.5f} us  y={y}" for time, y in bench.plant.samples] if bench.plant else []
+    result["trace"] = sorted(bench.trace + samples, key=lambda line: float(line.split()[0]))
     result["misses"] = checks.misses
     result["passed"] = not checks.misses
     return result

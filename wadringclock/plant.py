@@ -72,6 +72,7 @@ class Plant:
         # FDC
         self.q = 0
         self.integrator = 0.0             # inverting output, in steps of Delta_V
+        self.integrator_reset = True
         self.y = 0
 
         # PFD
@@ -82,6 +83,7 @@ class Plant:
         self.phase_big = 0
 
         self.carries = []                 # (time, ref phase error) of every carry while the loop is closed
+        self.samples = []                 # (time, y) of every FDC sample
 
     # CONTROLS
     def set_controls(self, **values):
@@ -118,11 +120,13 @@ class Plant:
             self.flag = False
         if not (c["fdc_en"] and c["en"] and c["rst_n"]):
             self.q = 0
-            self.integrator = 0.0
+            self.integrator_reset = True
             if self.y:
                 pins["fdc_y"] = Y_CODE[0]
             self.y = 0
         if c["fdc_rst"]:
+            self.integrator_reset = True
+        if self.integrator_reset:
             self.integrator = 0.0
         if old != self.controls:
             self._check_carry_width()
@@ -198,9 +202,7 @@ class Plant:
         current = self._pump_current()
         self.phase += self._cycles(seconds, current)
         self.v1, self.v2 = (float(v) for v in self._filter_at(seconds, current))
-        if self.controls["fdc_rst"]:
-            self.integrator = 0.0
-        else:
+        if not self.integrator_reset:
             # inverting integrator, Delta_V = I_unit*T_ref/C_int, I_h = I_gamma = fdc_ih*I_unit
             self.integrator -= self.controls["fdc_ih"] * (self.q - self.carry) * seconds / self.ref_period
         self.time = time
@@ -294,6 +296,11 @@ class Plant:
             if y != self.y:
                 pins["fdc_y"] = Y_CODE[y]
             self.y = y
+            self.samples.append((self.time, y))
+
+            # The integrator's reset latch is cleared by this carry, so the first sample after a start is 0
+            # and the first ramps are the carry's gamma charge and the next Q pulse.
+            self.integrator_reset = bool(c["fdc_rst"])
 
         if c["pfd_en"]:
             error = self.time - self.last_ref_rise

@@ -1,0 +1,54 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from wadringclock import logicbench  # noqa: E402
+
+PARAMETERS = logicbench.ROOT / "wadringclock" / "model" / "data" / "tt.json"
+
+
+def main():
+    parser = argparse.ArgumentParser(description="pll_ctrl's cases against the plant")
+    parser.add_argument("--parameters", default=str(PARAMETERS))
+    parser.add_argument("--cases", nargs="*", default=list(logicbench.CASES))
+    arguments = parser.parse_args()
+
+    unknown = [name for name in arguments.cases if name not in logicbench.CASES]
+    if unknown:
+        sys.exit(f"logic: unknown cases {unknown}")
+    parameters = Path(arguments.parameters)
+    if not parameters.is_file():
+        sys.exit(f"logic: no parameter file {parameters}")
+
+    workdir = Path(os.environ.get("SIGNOFF_DIR", logicbench.ROOT / "build" / "logic")).resolve()
+    build_dir = workdir / "logic_build"
+    try:
+        runner = logicbench.build(build_dir)
+        request = {"parameters": str(parameters.resolve()), "cases": arguments.cases}
+        results = logicbench.simulate(runner, build_dir, request, workdir / "cases")
+    except Exception as error:
+        sys.exit(f"logic: {type(error).__name__}: {error}")
+
+    # RESULTS
+    for result in results:
+        (workdir / "cases" / f"{result['case']}.trace").write_text("\n".join(result.pop("trace", [])) + "\n")
+    seen = [result["case"] for result in results]
+    if seen != arguments.cases:
+        sys.exit(f"logic: the simulation stopped after {seen}; see {workdir / 'cases' / 'sim.log'}")
+    print(f"parameters: {parameters} ({logicbench.CornerParameters.load(parameters).sources.get('ring', 'ring')})")
+    for result in results:
+        record = result.get("record") or {}
+        summary = ", ".join(f"{key} {record[key]}" for key in ("band", "icp", "tap_a", "tap_b", "m", "read_a",
+                                                                 "read_b", "cal_fail", "lock_us") if key in record)
+        verdict = "pass" if result["passed"] else "FAIL " + "; ".join(result["misses"])
+        print(f"{result['case']}: {verdict} ({summary})")
+    print(f"failures = {sum(not result['passed'] for result in results)}")
+    print(f"cases = {len(results)}")
+
+
+if __name__ == "__main__":
+    main()
