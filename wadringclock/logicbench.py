@@ -30,7 +30,7 @@ STATUS_PORTS = ("locked", "cal_done", "cal_fail")
 CTRL, N_REG, STATUS, KCAL, ICP_TABLE, CAL_TAPS, CAL_READ_A, CAL_READ_B, OVERRIDE = (
     0x00, 0x04, 0x08, 0x0C, 0x10, 0x30, 0x34, 0x38, 0x3C)
 ENABLE, FALLBACK, RESTART, BAND_OVERRIDE, ICP_OVERRIDE = 1, 2, 4, 8, 16
-READING_A, READING_B = 4, 5
+STARTUP, BAND_SEARCH, READING_A, READING_B = 1, 2, 4, 5
 
 
 class BenchError(RuntimeError):
@@ -412,12 +412,12 @@ async def restart_in_reading(bench, parameters, checks):
         return {"state": state}
     await bench.cycles(40)
     restart = await bench.write(CTRL, ENABLE | RESTART)
-    left = await bench.until(lambda: bench.level("fdc_en") == 0 or bench.level("hold") == 0, 20)
+    again = (await bench.read(STATUS)) >> 16 & 0xF
     await bench.until(lambda: bench.status["locked"], MAX_CYCLES)
     await bench.cycles(20)
     record = await bench.snapshot()
     record.update(n=n, lock_us=lock_time(bench, restart), restarted_in=state)
-    checks.expect(left is not None, "the reading went on after the restart")
+    checks.expect(again in (STARTUP, BAND_SEARCH), f"state {again} just after the restart")
     checks.expect(not bench.rises("locked", restart)[:1] or bench.rises("locked", restart)[0] > restart + 1e-6,
                   "locked within 1 us of the restart, so the sequence did not start again")
     check_lock(checks, record, n, F_REF)
@@ -449,9 +449,9 @@ async def registers_and_overrides(bench, parameters, checks):
     await bench.write(KCAL, expected.KCAL_RESET)
     table = [await bench.read(ICP_TABLE + 4 * band) for band in range(8)]
     for band in range(8):
-        await bench.write(ICP_TABLE + 4 * band, 0xFFFFFF80 | (17 * band + 9))
+        await bench.write(ICP_TABLE + 4 * band, 0xFFFFFF80 | (15 * band + 9))
     for band in range(8):
-        await expect_read(ICP_TABLE + 4 * band, 17 * band + 9, f"ICP_TABLE{band}")
+        await expect_read(ICP_TABLE + 4 * band, 15 * band + 9, f"ICP_TABLE{band}")
     for band in range(8):
         await bench.write(ICP_TABLE + 4 * band, table[band])
     await bench.write(OVERRIDE, 0xFFFFFFFF)

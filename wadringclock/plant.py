@@ -201,7 +201,8 @@ class Plant:
             raise PlantError(f"time runs back from {self.time} to {time}")
         current = self._pump_current()
         self.phase += self._cycles(seconds, current)
-        self.v1, self.v2 = (float(v) for v in self._filter_at(seconds, current))
+        # the pump runs out of headroom at the rails
+        self.v1, self.v2 = (float(np.clip(v, 0.0, self.vdd)) for v in self._filter_at(seconds, current))
         if not self.integrator_reset:
             # inverting integrator, Delta_V = I_unit*T_ref/C_int, I_h = I_gamma = fdc_ih*I_unit
             self.integrator -= self.controls["fdc_ih"] * (self.q - self.carry) * seconds / self.ref_period
