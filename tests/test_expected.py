@@ -27,7 +27,9 @@ def test_code_matches_the_bandwidth_formula():
     parameters = ring_parameters(800e6, 500e6)
     code = expected.expected_code(parameters, 0, 15, 17, 16, 2)
     assert code == pytest.approx(2 * np.pi * 2e6 * 17 / 16 / 10e3 / 1e-6 * 16 / 500e6, rel=2e-4)
-    assert expected.expected_code(parameters, 0, 17, 15, 16, 2) == pytest.approx(-code, rel=1e-12)
+    assert expected.expected_code(parameters, 0, 17, 15, 16, 2) == pytest.approx(code, rel=1e-12)
+    falling = ring_parameters(800e6, -500e6)
+    assert expected.expected_code(falling, 0, 15, 17, 16, 2) == pytest.approx(-code, rel=2e-4)
     assert expected.expected_code(parameters, 0, 15, 16, 16, 1, kcal=6152) == pytest.approx(2 * code, rel=1e-9)
 
 

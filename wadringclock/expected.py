@@ -22,10 +22,11 @@ def reading(parameters, band, tap, n, f_ref=F_REF):
 
 
 def expected_code(parameters, band, tap_a, tap_b, n, m, kcal=KCAL_RESET, f_ref=F_REF):
+    """Pump code of the gain calibration; the reading difference takes its sign from the order of the taps."""
     difference = reading(parameters, band, tap_b, n, f_ref) - reading(parameters, band, tap_a, n, f_ref)
-    if difference == 0:
+    if difference == 0 or tap_a == tap_b:
         raise ParameterError(f"taps {tap_a} and {tap_b} of band {band} read the same")
-    return kcal * n * m / difference
+    return kcal * n * m / (difference if tap_b > tap_a else -difference)
 
 
 def nearest_band(parameters, n, f_ref=F_REF):

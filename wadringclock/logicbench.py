@@ -2,6 +2,7 @@
 
 import json
 import os
+import sys
 import traceback
 from pathlib import Path
 
@@ -418,8 +419,7 @@ async def restart_in_reading(bench, parameters, checks):
     record = await bench.snapshot()
     record.update(n=n, lock_us=lock_time(bench, restart), restarted_in=state)
     checks.expect(again in (STARTUP, BAND_SEARCH), f"state {again} just after the restart")
-    checks.expect(not bench.rises("locked", restart)[:1] or bench.rises("locked", restart)[0] > restart + 1e-6,
-                  "locked within 1 us of the restart, so the sequence did not start again")
+    checks.expect(bench.rises("cal_done", restart), "no calibration finished after the restart")
     check_lock(checks, record, n, F_REF)
     check_calibration(checks, parameters, record, n, F_REF)
     return record
@@ -554,10 +554,13 @@ def simulate(runner, build_dir, request, workdir):
     result_path = workdir / "result.json"
     request_path.write_text(json.dumps(request, indent=1) + "\n")
     result_path.unlink(missing_ok=True)
+
+    # The runner hands this process's sys.path to the simulator as PYTHONPATH and drops ours.
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
     runner.test(test_module="wadringclock.logicbench", hdl_toplevel="pll_ctrl", build_dir=build_dir,
                 test_dir=workdir, results_xml=str(workdir / "results.xml"), log_file=workdir / "sim.log",
-                extra_env={"LOGICBENCH_REQUEST": str(request_path), "LOGICBENCH_RESULT": str(result_path),
-                           "PYTHONPATH": os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))})
+                extra_env={"LOGICBENCH_REQUEST": str(request_path), "LOGICBENCH_RESULT": str(result_path)})
     if not result_path.exists():
         raise BenchError(f"the simulation wrote no results; see {workdir / 'sim.log'}")
     return json.loads(result_path.read_text())

@@ -1,0 +1,98 @@
+import pytest
+
+from wadringclock import expected, logicbench
+from wadringclock.model.params import F_REF, CornerParameters, Filter, Pump, Ring
+
+
+def linear_parameters(f_mid=800e6, kvco=500e6):
+    vtune = [0.0, 0.9, 1.8]
+    row = [f_mid + kvco * (v - 0.9) for v in vtune]
+    return CornerParameters(corner="tt", vdd=1.8, temp_c=27.0, ring=Ring(vtune_v=vtune, f_hz=[row] * 8),
+                            pump=Pump(codes=[0, 127], current_a=[1e-12, 127e-6]), filter=Filter(10e3, 32e-12, 2e-12),
+                            fdc_error_count=0.0)
+
+
+def calibrated_record(parameters, n, tap_a, tap_b, m):
+    read_a = round(expected.reading(parameters, 0, tap_a, n))
+    read_b = round(expected.reading(parameters, 0, tap_b, n))
+    code = round(expected.KCAL_RESET * n * m / abs(read_b - read_a))
+    return {"band": 0, "tap_a": tap_a, "tap_b": tap_b, "m": m, "read_a": read_a, "read_b": read_b, "icp": code,
+            "kcal": expected.KCAL_RESET, "cal_done": 1, "cal_fail": 0}
+
+
+def misses(parameters, record, n=16):
+    checks = logicbench.Checks()
+    logicbench.check_calibration(checks, parameters, record, n, F_REF)
+    return checks.misses
+
+
+def test_signed_reading_words():
+    assert [logicbench.signed14(word) for word in (1229, 0x3FFF, 0x2000, 0x1FFF, 0xFFFF_C000)] == [
+        1229, -1, -8192, 8191, 0]
+
+
+def test_table_code_scales_rounds_and_clips():
+    assert [logicbench.table_code(48, n) for n in (12, 16, 20)] == [36, 48, 60]
+    assert logicbench.table_code(50, 13) == 41
+    assert logicbench.table_code(127, 20) == 127
+
+
+def test_calibration_known_answer_passes():
+    parameters = linear_parameters()
+    # target 800 MHz at V_mid, that is tap 16
+    record = calibrated_record(parameters, 16, 15, 17, 2)
+    assert misses(parameters, record) == []
+    assert record["expected_code"] == pytest.approx(42.7, abs=0.1)
+
+
+def test_calibration_from_the_upper_branch():
+    parameters = linear_parameters(f_mid=800e6 - 500e6 * 13.4 * 1.8 / 64)
+    record = calibrated_record(parameters, 16, 30, 27, 3)
+    assert misses(parameters, record) == []
+    record = calibrated_record(parameters, 16, 30, 29, 1)
+    assert any("k + m" in miss for miss in misses(parameters, record))
+
+
+@pytest.mark.parametrize("change, text", [
+    ({"icp": 2 * 43}, "code 86"),
+    ({"icp": 21}, "code 21"),
+    ({"read_a": "read_b", "read_b": "read_a"}, "read_a"),
+    ({"tap_a": 20, "tap_b": 22}, "tap search ended at 20"),
+    ({"m": 3}, "m = 3"),
+    ({"cal_fail": 1}, "cal_fail 1"),
+])
+def test_calibration_misses(change, text):
+    parameters = linear_parameters()
+    record = calibrated_record(parameters, 16, 15, 17, 2)
+    swapped = {key: record[value] if isinstance(value, str) else value for key, value in change.items()}
+    record.update(swapped)
+    assert any(text in miss for miss in misses(parameters, record)), misses(parameters, record)
+
+
+def lock_record(**changes):
+    record = {"locked": 1, "lock_us": 12.6, "f_ring": 16 * F_REF, "phase_errors_ps": [20.0, -35.0], "band": 4,
+              "band_port": 4, "icp": 40, "icp_port": 40}
+    record.update(changes)
+    return record
+
+
+@pytest.mark.parametrize("changes, text", [
+    ({}, None),
+    ({"lock_us": 15.2}, "lock time"),
+    ({"lock_us": None}, "lock time"),
+    ({"locked": 0}, "not locked"),
+    ({"f_ring": 16.04 * F_REF}, "off N*f_ref"),
+    ({"f_ring": 15.96 * F_REF}, "off N*f_ref"),
+    ({"phase_errors_ps": [20.0, -1200.0]}, "phase errors"),
+    ({"phase_errors_ps": [1200.0, 20.0]}, "phase errors"),
+    ({"phase_errors_ps": []}, "phase errors"),
+    ({"icp_port": 41}, "icp port"),
+    ({"band_port": 5}, "band port"),
+])
+def test_lock_checks(changes, text):
+    checks = logicbench.Checks()
+    logicbench.check_lock(checks, lock_record(**changes), 16, F_REF)
+    if text is None:
+        assert checks.misses == []
+    else:
+        assert any(text in miss for miss in checks.misses), checks.misses
