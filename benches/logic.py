@@ -21,8 +21,10 @@ def main():
     if unknown:
         sys.exit(f"logic: unknown cases {unknown}")
     parameters = Path(arguments.parameters)
-    if not parameters.is_file():
-        sys.exit(f"logic: no parameter file {parameters}")
+    try:
+        source = logicbench.CornerParameters.load(parameters).sources.get("ring", "no source given")
+    except logicbench.ParameterError as error:
+        sys.exit(f"logic: {error}")
 
     workdir = Path(os.environ.get("SIGNOFF_DIR", logicbench.ROOT / "build" / "logic")).resolve()
     build_dir = workdir / "logic_build"
@@ -39,7 +41,7 @@ def main():
     seen = [result["case"] for result in results]
     if seen != arguments.cases:
         sys.exit(f"logic: the simulation stopped after {seen}; see {workdir / 'cases' / 'sim.log'}")
-    print(f"parameters: {parameters} ({logicbench.CornerParameters.load(parameters).sources.get('ring', 'ring')})")
+    print(f"parameters: {parameters} (ring from {source})")
     for result in results:
         record = result.get("record") or {}
         summary = ", ".join(f"{key} {record[key]}" for key in ("band", "icp", "tap_a", "tap_b", "m", "read_a",

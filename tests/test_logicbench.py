@@ -1,3 +1,7 @@
+import subprocess
+import sys
+from pathlib import Path
+
 import pytest
 
 from wadringclock import expected, logicbench
@@ -96,3 +100,29 @@ def test_lock_checks(changes, text):
         assert checks.misses == []
     else:
         assert any(text in miss for miss in checks.misses), checks.misses
+
+
+def run_command(*arguments):
+    root = Path(__file__).resolve().parent.parent
+    return subprocess.run([sys.executable, str(root / "benches" / "logic.py"), *arguments], capture_output=True,
+                          text=True, cwd=root, timeout=60)
+
+
+def test_command_fails_without_parameters(tmp_path):
+    result = run_command("--parameters", str(tmp_path / "nokit.json"))
+    assert result.returncode != 0
+    assert "nokit.json" in result.stderr
+
+
+def test_command_fails_on_garbled_parameters(tmp_path):
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"corner": "tt", "vdd": 1.8}\n')
+    result = run_command("--parameters", str(garbled))
+    assert result.returncode != 0
+    assert "garbled.json" in result.stderr
+
+
+def test_command_fails_on_an_unknown_case():
+    result = run_command("--cases", "fdc_n13")
+    assert result.returncode != 0
+    assert "fdc_n13" in result.stderr

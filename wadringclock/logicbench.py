@@ -12,7 +12,7 @@ from cocotb.types import Logic
 from cocotb.utils import get_sim_time
 
 from wadringclock import expected
-from wadringclock.model.params import F_REF, CornerParameters
+from wadringclock.model.params import F_REF, CornerParameters, ParameterError
 from wadringclock.plant import Plant, PlantError
 
 ROOT = Path(__file__).resolve().parent.parent
