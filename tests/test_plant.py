@@ -113,6 +113,19 @@ def test_fdc_tracks_from_the_first_sample(n, offset):
     assert sum(counter.samples[:16]) == pytest.approx(16 * offset, abs=2)
 
 
+def test_quantizer_decides_after_the_carry_edge():
+    n = 16
+    f_ring = F_REF * (n + 0.4)
+    plant = Plant(linear_parameters(f_mid=f_ring))
+    held(plant, 16, n)
+    plant.set_controls(fdc_en=1, fdc_rst=1)
+    edges = run(plant, 40 * T_REF, Counter(n))
+    rises, decisions = times(edges, "carry_rise"), times(edges, "decide")
+    assert decisions[:20] - rises[:20] == pytest.approx(np.full(20, 0.5 / f_ring), rel=1e-9)
+    assert not any("fdc_y" in edge.pins for edge in edges if edge.kind != "decide")
+    assert any("fdc_y" in edge.pins for edge in edges)
+
+
 def test_fdc_carry_settles_at_mid_period():
     n = 20
     plant = Plant(linear_parameters(f_mid=F_REF * (n + 0.3)))

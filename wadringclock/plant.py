@@ -10,6 +10,7 @@ from wadringclock.model.params import BANDS, F_REF, TAPS, tap_volts
 PFD_RESET_DELAY = 150e-12     # middle of the PFD's 100 to 200 ps reset
 PHASE_BIG_WIDTH = 1e-9        # pulse width that sets the held lock-window flag
 LATCH_AFTER_FALL = 2          # ring periods from the carry's fall to the modulus latch
+QUANTIZER_DELAY = 0.5         # ring periods from the carry's rise to the quantizer's decision
 QUADRATURE = np.polynomial.legendre.leggauss(8)
 
 CONTROLS = ("rst_n", "en", "band", "icp", "mod", "nhalf", "fdc_ih", "div_rst", "pfd_en", "hold", "pre", "tap",
@@ -66,6 +67,7 @@ class Plant:
         self.rise_phase = None
         self.fall_phase = None
         self.latch_phase = None
+        self.decide_phase = None
         self.count_start = None
         self.modulus = None
 
@@ -74,6 +76,7 @@ class Plant:
         self.integrator = 0.0             # inverting output, in steps of Delta_V
         self.integrator_reset = True
         self.y = 0
+        self.decision = 0
 
         # PFD
         self.up_since = None
@@ -120,6 +123,7 @@ class Plant:
             self.flag = False
         if not (c["fdc_en"] and c["en"] and c["rst_n"]):
             self.q = 0
+            self.decide_phase = None
             self.integrator_reset = True
             if self.y:
                 pins["fdc_y"] = Y_CODE[0]
@@ -211,7 +215,8 @@ class Plant:
     # EVENTS
     def _next_phase_event(self):
         pending = [(p, kind) for p, kind in ((self.rise_phase, "carry_rise"), (self.fall_phase, "carry_fall"),
-                                               (self.latch_phase, "latch")) if p is not None]
+                                               (self.latch_phase, "latch"), (self.decide_phase, "decide"))
+                   if p is not None]
         return min(pending) if pending else (None, None)
 
     def next_event(self):
@@ -293,11 +298,8 @@ class Plant:
         if c["fdc_en"]:
             self.q = 0
             level = self.integrator
-            y = 1 if level > 0.5 else (-1 if level < -0.5 else 0)
-            if y != self.y:
-                pins["fdc_y"] = Y_CODE[y]
-            self.y = y
-            self.samples.append((self.time, y))
+            self.decision = 1 if level > 0.5 else (-1 if level < -0.5 else 0)
+            self.decide_phase = self.count_start + QUANTIZER_DELAY
 
             # The integrator's reset latch is cleared by this carry, so the first sample after a start is 0
             # and the first ramps are the carry's gamma charge and the next Q pulse.
@@ -312,6 +314,14 @@ class Plant:
                 self.down_since = self.time
                 self._arm_reset()
         return pins
+
+    def _decide(self):
+        self.decide_phase = None
+        self.samples.append((self.time, self.decision))
+        if self.decision == self.y:
+            return {}
+        self.y = self.decision
+        return {"fdc_y": Y_CODE[self.y]}
 
     def _carry_fall(self):
         self.carry = 0
