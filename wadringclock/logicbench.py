@@ -310,7 +310,7 @@ async def gain_out_of_range(bench, parameters, checks):
     record["expected_code"] = code
     checks.expect(record["cal_fail"], f"cal_fail clear with a code of {code:.0f}")
     await check_table(checks, bench, record, n)
-    check_lock(checks, record, n, F_REF, limit_us=MAX_CYCLES * REF_PERIOD * 1e6)
+    check_lock(checks, record, n, F_REF)
     return record
 
 
