@@ -64,6 +64,8 @@ def test_calibration_from_the_upper_branch():
     ({"tap_a": 20, "tap_b": 22}, "tap search ended at 20"),
     ({"m": 3}, "m = 3"),
     ({"cal_fail": 1}, "cal_fail 1"),
+    ({"read_b": 3100}, "beyond 0.75 count"),
+    ({"read_a": -3100}, "beyond 0.75 count"),
 ])
 def test_calibration_misses(change, text):
     parameters = linear_parameters()

@@ -21,7 +21,9 @@ LOCK_LIMIT_US = 15.0
 MAX_CYCLES = 1500                 # 30 us, twice the lock limit
 CODE_TOLERANCE = 0.03             # rounding, two 128-sample readings and the sequential divider
 READING_TOLERANCE = 8             # 1/4096 count, twice the sinc2 quantisation
+READING_LIMIT = 3072              # 0.75 count, past which calibration fails
 FREQUENCY_TOLERANCE = 1e-3
+CONVEX_RING = ROOT / "tests" / "cases" / "convex_ring.json"
 
 CONTROL_PORTS = ("en", "band", "icp", "mod", "nhalf", "fdc_ih", "div_rst", "pfd_en", "hold", "pre", "tap",
                  "pre_tap", "fdc_en", "fdc_rst")
@@ -258,6 +260,7 @@ def check_calibration(checks, parameters, record, n, f_ref):
     if tap_b < tap_a:
         checks.expect(k + m > 31, f"readings below tap {tap_a} with k + m = {k + m}")
     for name, tap in (("read_a", tap_a), ("read_b", tap_b)):
+        checks.expect(abs(record[name]) <= READING_LIMIT, f"{name} {record[name]} beyond 0.75 count")
         exact = expected.reading(parameters, band, tap, n, f_ref)
         checks.expect(abs(record[name] - exact) <= READING_TOLERANCE,
                       f"{name} {record[name]} at tap {tap}, plant {exact:.1f}")
@@ -339,8 +342,9 @@ async def taps_29_30(bench, parameters, checks):
     return record
 
 
-async def window_end(bench, parameters, checks):
-    n, band = 16, 3
+def window_end_ring(parameters, n, band):
+    """Ring that flattens above V_mid, so that N*f_ref lies past tap 31 of the band nearest at V_mid and
+    inside the next band's window."""
     flat = expected.reshape(parameters, gain_above=0.4)
     f_mid = expected.frequency(flat, band, 16)
     offset = 1.3 * (expected.frequency(flat, band, 31) - f_mid)
@@ -352,6 +356,12 @@ async def window_end(bench, parameters, checks):
             or position is None):
         raise BenchError(f"shaped ring: nearest band {expected.nearest_band(shaped, n)}, target at tap "
                          f"{expected.tap_position(shaped, band, n)} of band {band}, {position} of band {band + 1}")
+    return shaped
+
+
+async def window_end(bench, parameters, checks):
+    n, band = 16, 3
+    shaped = window_end_ring(parameters, n, band)
     await bench.start(shaped)
     record = await run_to_lock(bench, n, 0)
     check_lock(checks, record, n, F_REF)
@@ -371,6 +381,17 @@ async def slow_first_step(bench, parameters, checks):
     slow = n - expected.frequency(shaped, band, 16) / F_REF
     if expected.nearest_band(shaped, n) != band or abs(slow - 3) > 0.01:
         raise BenchError(f"shaped ring: nearest band {expected.nearest_band(shaped, n)}, {slow:.3f} counts slow")
+    await bench.start(shaped)
+    record = await run_to_lock(bench, n, 0)
+    check_lock(checks, record, n, F_REF)
+    check_calibration(checks, shaped, record, n, F_REF)
+    return record
+
+
+async def convex_ring(bench, parameters, checks):
+    """A fixed ring from tests/cases whose gain rises by about 9% a tap near the target."""
+    n = 16
+    shaped = CornerParameters.load(CONVEX_RING)
     await bench.start(shaped)
     record = await run_to_lock(bench, n, 0)
     check_lock(checks, record, n, F_REF)
@@ -484,6 +505,7 @@ CASES = {
     "taps_29_30": taps_29_30,
     "window_end_band_move": window_end,
     "n12_slow_first_step": slow_first_step,
+    "convex_ring_band_move": convex_ring,
     "reference_step_relock": reference_step,
     "restart_in_reading": restart_in_reading,
     "registers_overrides": registers_and_overrides,
