@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/pll.toml
 
-.PHONY: all check tests rtl loop plots signoff clean
+.PHONY: all check tests rtl loop plots params signoff clean
 
 all: rtl loop plots
 
@@ -20,6 +20,12 @@ plots: loop
 	signoff sim $(CONFIG) ringtune --corner tt,ss_hot,ff_cold -j 3
 	$(PYTHON) scripts/plot_tuning.py $(foreach c,tt ss_hot ff_cold,$(c)=$(SIM).ringtune/spec/ringtune/$(c)/run.log)
 	$(PYTHON) scripts/plot_lock.py $(SIM).loop/spec/loop/tt/loop.txt
+
+# MODEL PARAMETERS AT TT
+# wadringclock/model/data/tt.json is generated here and committed
+params:
+	signoff sim $(CONFIG) blocks --corner tt
+	cp $(SIM).blocks/spec/blocks/tt/parameters.json wadringclock/model/data/tt.json
 
 # TESTS AND SIGN-OFF
 check: tests signoff

@@ -52,6 +52,8 @@ class Pump:
     current_a: list
     noise_a2_per_hz: float = 0.0   # one-sided output current noise while both switches conduct, at noise_code
     noise_code: int = 0
+    noise_f_hz: list = field(default_factory=list)            # spectrum of the same noise
+    noise_psd_a2_per_hz: list = field(default_factory=list)
 
     def __post_init__(self):
         codes = np.asarray(self.codes, dtype=float)
