@@ -138,19 +138,22 @@ def test_fdc_carry_settles_at_mid_period():
 
 
 # PFD, PUMP AND FILTER
-def locked_to_reference(offset):
-    """Ring held at exactly N*f_ref, its carries offset from the reference by a fixed time."""
+def locked_to_reference(offset, enable_at="ref_fall"):
+    """Ring held at exactly N*f_ref, its carries offset from the reference rises by a fixed time."""
     n = 16
     plant = Plant(linear_parameters(f_mid=F_REF * n))
     plant.set_controls(rst_n=1, en=1, band=0, hold=1, tap=16, mod=n, nhalf=n // 2, div_rst=1, icp=50)
-    base = "ref_rise" if offset >= 0 else "ref_fall"
-    delay = offset if offset >= 0 else 0.5 * T_REF + offset
-    run(plant, T_REF)
-    while plant.step().kind != base:
+    while plant.step().kind != "ref_rise":
         pass
-    plant.advance(plant.time + delay)
+
+    # the first carry comes one reference period after the release
+    release = plant.time + offset % T_REF
+    run(plant, release)
+    plant.advance(release)
     plant.set_controls(div_rst=0)
-    while plant.step().kind != "ref_fall":
+    while plant.step().kind != "carry_rise":
+        pass
+    while plant.step().kind != enable_at:
         pass
     plant.set_controls(pfd_en=1)
     return plant
@@ -178,6 +181,15 @@ def test_phase_big_follows_pulse_width(offset, flagged):
     assert levels[-1] in (None, flagged)
     width = abs(offset) + PFD_RESET_DELAY
     assert (width > 1e-9) == bool(flagged)
+
+
+def test_phase_big_set_by_a_pulse_still_running():
+    # a DN pulse from 12 ns before the reference's rise is 2 ns old at its fall
+    plant = locked_to_reference(-12e-9, enable_at="ref_rise")
+    edges = run(plant, plant.time + 0.6 * T_REF)
+    assert [edge.kind for edge in edges if edge.pins] == ["carry_rise", "ref_fall"]
+    assert plant.down_since is not None
+    assert edges[-1].pins.get("phase_big") == 1
 
 
 @pytest.mark.parametrize("n, code", [(16, 50), (12, 30), (20, 80)])
