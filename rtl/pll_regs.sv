@@ -76,8 +76,8 @@ module pll_regs (
       icp_override  <= 1'b0;
       n             <= 5'd20;
       kcal          <= 16'd3076;
-      icp_table     <= {ICP_TABLE_RESET_7, ICP_TABLE_RESET_6, ICP_TABLE_RESET_5, ICP_TABLE_RESET_4,
-                        ICP_TABLE_RESET_3, ICP_TABLE_RESET_2, ICP_TABLE_RESET_1, ICP_TABLE_RESET_0};
+      icp_table     <= {ICP_TABLE7, ICP_TABLE6, ICP_TABLE5, ICP_TABLE4,
+                        ICP_TABLE3, ICP_TABLE2, ICP_TABLE1, ICP_TABLE0};
       override_band <= 3'd0;
       override_icp  <= 7'd0;
     end else begin

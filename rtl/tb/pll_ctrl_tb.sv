@@ -17,6 +17,11 @@ module pll_ctrl_tb;
   localparam logic [7:0] ADDR_CAL_READ_B = 8'h38;
   localparam logic [7:0] ADDR_OVERRIDE   = 8'h3c;
 
+  `include "icp_table.svh"
+
+  localparam logic [55:0] TABLE_RESET = {ICP_TABLE7, ICP_TABLE6, ICP_TABLE5, ICP_TABLE4,
+                                         ICP_TABLE3, ICP_TABLE2, ICP_TABLE1, ICP_TABLE0};
+
   localparam int IDLE = 0, STARTUP = 1, BAND = 2, TAP = 3, READ_A = 4, READ_B = 5, GAIN = 6,
                  CLOSE = 7, SETTLE = 8, LOCKED = 9;
 
@@ -499,9 +504,12 @@ module pll_ctrl_tb;
     apb_write(ADDR_CTRL, 32'h1e);
     expect_read(ADDR_CTRL, 32'h1a, "CTRL restart reads 0");
     apb_write(ADDR_CTRL, 32'h0);
+    for (int entry = 0; entry < 8; entry++)
+      expect_read(ADDR_TABLE + 8'(4 * entry), 32'(TABLE_RESET[7 * entry +: 7]),
+                  $sformatf("ICP_TABLE%0d after reset", entry));
     apb_write(ADDR_TABLE + 8'd8, 32'h7f);
     expect_read(ADDR_TABLE + 8'd8, 32'h7f, "ICP_TABLE2");
-    expect_read(ADDR_TABLE + 8'd12, 32'd48, "ICP_TABLE3");
+    expect_read(ADDR_TABLE + 8'd12, 32'(TABLE_RESET[21 +: 7]), "ICP_TABLE3");
     apb_write(ADDR_OVERRIDE, 32'h0000_5a05);
     expect_read(ADDR_OVERRIDE, 32'h0000_5a05, "OVERRIDE");
     apb_write(ADDR_KCAL, 32'h0001_1234);
