@@ -18,8 +18,8 @@ module tap_search (
   output logic        [4:0] pre_tap
 );
 
-  // Largest sum of samples within 0.6 count of N for reading B
-  localparam logic signed [9:0] B_LIMIT = 10'sd19;
+  // 0.6 count of N over 32 samples, in eighths of a sample
+  localparam logic [13:0] B_LIMIT = 14'd153;
 
   logic       [2:0] step;          // 0 to 3: 16 samples, 4 and 5: 32 samples
   logic       [4:0] result;
@@ -48,13 +48,19 @@ module tap_search (
   assign end_high  = slow;
 
   // READING TAPS
-  // m is the largest gap whose predicted sum at k+m stays within B_LIMIT
+  // m is the largest gap whose predicted sum at reading B, widened by the
+  // margin, stays within B_LIMIT. Each 32-sample sum may be one count off,
+  // which moves the prediction by up to 2m - 1 counts, and the ring's gain
+  // may grow by up to 1/8 a tap, which adds gain*m*(m - 1)/16.
   logic signed [6:0] sum_k_next;
   logic signed [6:0] sum_k1_next;
   logic signed [7:0] gain;
+  logic        [7:0] gain_size;
   logic       [4:0] k_next;
   logic       [2:0] m_next;
-  logic signed [9:0] predicted;
+  logic signed [10:0] predicted;
+  logic       [10:0] predicted_size;
+  logic       [13:0] margin;
 
   always_comb begin
     k_next      = k;
@@ -71,14 +77,23 @@ module tap_search (
     end
   end
 
-  assign gain = 8'(sum_k1_next) - 8'(sum_k_next);
+  assign gain      = 8'(sum_k1_next) - 8'(sum_k_next);
+  assign gain_size = gain < 0 ? -gain : gain;
 
+  // Reading B lies below k + 1 where k + gap passes tap 31
   always_comb begin
-    m_next    = 3'd1;
-    predicted = '0;
+    m_next         = 3'd1;
+    predicted      = '0;
+    predicted_size = '0;
+    margin         = '0;
     for (int gap = 2; gap <= 4; gap++) begin
-      predicted = 10'(sum_k_next) + 10'(gap) * 10'(gain);
-      if (predicted <= B_LIMIT && predicted >= -B_LIMIT)
+      if (6'(k_next) + 6'(gap) > 6'd31)
+        predicted = 11'(sum_k1_next) - 11'(gap) * 11'(gain);
+      else
+        predicted = 11'(sum_k_next) + 11'(gap) * 11'(gain);
+      predicted_size = predicted < 0 ? -predicted : predicted;
+      margin = 14'(8 * (2 * gap - 1)) + 14'(gain_size) * 14'(gap * (gap - 1) / 2);
+      if (14'(predicted_size) * 14'd8 + margin <= B_LIMIT)
         m_next = 3'(gap);
     end
   end

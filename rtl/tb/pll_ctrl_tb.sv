@@ -422,8 +422,10 @@ module pll_ctrl_tb;
       if (ybar(band_found, k) > 0.15 || ybar(band_found, k + 1) < -0.15)
         fail($sformatf("taps %0d and %0d do not bracket N f_ref (%0.3f, %0.3f)", k, k + 1,
                        ybar(band_found, k), ybar(band_found, k + 1)));
-      if (abs_value(y_b) > 0.7)
+      if (abs_value(y_b) > 0.6)
         fail($sformatf("reading B at %0.3f count", y_b));
+      if (abs_value(y_b - y_a) < 0.25)
+        fail($sformatf("readings %0.3f count apart", abs_value(y_b - y_a)));
       if (abs_value(read_a - 4096.0 * y_a) > 8.0 || abs_value(read_b - 4096.0 * y_b) > 8.0)
         fail($sformatf("readings %0d and %0d, model %0.1f and %0.1f", read_a, read_b,
                        4096.0 * y_a, 4096.0 * y_b));
@@ -543,12 +545,13 @@ module pll_ctrl_tb;
     set_ring(700.0e6, 1.08, 0.6, 0.9, 1.0);
     run_sequence(1'b0, 1'b0, 3076, 0, 5'd0);
 
-    // Low ring gain, about 0.134 count a tap at N = 20: m = 4
+    // Low ring gain, about 0.134 count a tap at N = 20: m = 3, since the
+    // margin for the sums' errors rules out 4
     start_case("fdc_low_gain", 20);
     set_ring(800.0e6, 1.03, 0.24, 0.9, 1.0);
     run_sequence(1'b0, 1'b0, 3076, 0, 5'd0);
     apb_read(ADDR_CAL_TAPS, data);
-    if (data[18:16] != 3'd4) fail($sformatf("m %0d at low gain, expected 4", data[18:16]));
+    if (data[18:16] != 3'd3) fail($sformatf("m %0d at low gain, expected 3", data[18:16]));
 
     // High ring gain, about 0.59 count a tap at N = 20: m = 1
     start_case("fdc_high_gain", 20);
