@@ -82,7 +82,7 @@ module pll_sequencer (
   localparam logic [3:0] LOCKED  = 4'd9;
 
   localparam logic [7:0] STARTUP_LAST = 8'd15;
-  localparam logic [7:0] GAIN_LAST    = 8'd15;
+  localparam logic [7:0] GAIN_LAST    = 8'd10;   // nine quotient bits after the operands load
   localparam logic [4:0] TAP_MID      = 5'd16;
 
   logic [3:0] state_next;
@@ -102,6 +102,8 @@ module pll_sequencer (
   // samples, and holds the divider and integrator reset for the last two
   // cycles. The result must be seen through the synchroniser by the last
   // cycle, so the FDC logic keeps its results until the step ends.
+  // A tap-search step waits one cycle, so the divider is released 30 ns after
+  // the tap changes, because vtune takes up to 17.5 ns to settle to 1 mV.
   logic       fdc_step;
   logic [7:0] samples;
   logic [7:0] delay;
@@ -113,7 +115,7 @@ module pll_sequencer (
 
   assign fdc_step       = state == TAP || state == READ_A || state == READ_B;
   assign samples        = state != TAP ? 8'd128 : tap_long_sum ? 8'd32 : 8'd16;
-  assign delay          = state == TAP ? 8'd0 : 8'd4;
+  assign delay          = state == TAP ? 8'd1 : 8'd4;
   assign step_last      = samples + delay + 8'd3;
   assign step_end       = fdc_step && count == step_last;
   assign ready          = state == TAP ? sum_ready : reading_ready;
