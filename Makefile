@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/pll.toml
 
-.PHONY: all check tests rtl loop plots crossings signoff clean
+.PHONY: all check tests rtl loop plots crossings params signoff clean
 
 all: rtl loop plots
 
@@ -31,6 +31,12 @@ crossings:
 			-j $(JOBS) > build/crossings/$$bench.txt 2>&1; status=$$?; cat build/crossings/$$bench.txt; \
 		[ $$status -eq 0 ] || exit $$status; \
 	done
+
+# MODEL PARAMETERS AT TT
+# wadringclock/model/data/tt.json is generated here and committed
+params:
+	signoff sim $(CONFIG) blocks --corner tt
+	cp build/signoff/pll.sim.blocks/spec/blocks/tt/parameters.json wadringclock/model/data/tt.json
 
 # TESTS AND SIGN-OFF
 check: tests signoff

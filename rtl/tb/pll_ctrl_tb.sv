@@ -17,6 +17,11 @@ module pll_ctrl_tb;
   localparam logic [7:0] ADDR_CAL_READ_B = 8'h38;
   localparam logic [7:0] ADDR_OVERRIDE   = 8'h3c;
 
+  `include "icp_table.svh"
+
+  localparam logic [55:0] TABLE_RESET = {ICP_TABLE7, ICP_TABLE6, ICP_TABLE5, ICP_TABLE4,
+                                         ICP_TABLE3, ICP_TABLE2, ICP_TABLE1, ICP_TABLE0};
+
   localparam int IDLE = 0, STARTUP = 1, BAND = 2, TAP = 3, READ_A = 4, READ_B = 5, GAIN = 6,
                  CLOSE = 7, SETTLE = 8, LOCKED = 9;
 
@@ -361,7 +366,7 @@ module pll_ctrl_tb;
 
     if (!fallback_mode && !expect_fail) begin
       wait_state(READ_A, 300);
-      if (entered[READ_A] - entered[TAP] != 152 + moves_expected * 116)
+      if (entered[READ_A] - entered[TAP] != 158 + moves_expected * 121)
         fail($sformatf("tap search took %0d cycles", entered[READ_A] - entered[TAP]));
       if (int'(band) != band_found + moves_expected)
         fail($sformatf("band %0d after the tap search, %0d before, %0d moves expected", band,
@@ -373,11 +378,11 @@ module pll_ctrl_tb;
     end
 
     wait_state(CLOSE, 700);
-    if (!expect_fail && entered[CLOSE] - entered[GAIN] != 16)
+    if (!expect_fail && entered[CLOSE] - entered[GAIN] != 11)
       fail($sformatf("gain step took %0d cycles", entered[CLOSE] - entered[GAIN]));
-    if (fallback_mode && !band_forced && entered[CLOSE] - entered[STARTUP] != 134)
+    if (fallback_mode && !band_forced && entered[CLOSE] - entered[STARTUP] != 129)
       fail($sformatf("fallback closed %0d cycles after start-up", entered[CLOSE] - entered[STARTUP]));
-    if (expect_fail && moves_expected > 0 && entered[GAIN] - entered[TAP] != 116 * (moves_expected + 1))
+    if (expect_fail && moves_expected > 0 && entered[GAIN] - entered[TAP] != 121 * (moves_expected + 1))
       fail($sformatf("failed tap search took %0d cycles", entered[GAIN] - entered[TAP]));
     @(negedge clk_ref);
     if (hold || pre || !pfd_en || div_rst || fdc_en) fail("controls wrong after close");
@@ -417,8 +422,10 @@ module pll_ctrl_tb;
       if (ybar(band_found, k) > 0.15 || ybar(band_found, k + 1) < -0.15)
         fail($sformatf("taps %0d and %0d do not bracket N f_ref (%0.3f, %0.3f)", k, k + 1,
                        ybar(band_found, k), ybar(band_found, k + 1)));
-      if (abs_value(y_b) > 0.7)
+      if (abs_value(y_b) > 0.6)
         fail($sformatf("reading B at %0.3f count", y_b));
+      if (abs_value(y_b - y_a) < 0.25)
+        fail($sformatf("readings %0.3f count apart", abs_value(y_b - y_a)));
       if (abs_value(read_a - 4096.0 * y_a) > 8.0 || abs_value(read_b - 4096.0 * y_b) > 8.0)
         fail($sformatf("readings %0d and %0d, model %0.1f and %0.1f", read_a, read_b,
                        4096.0 * y_a, 4096.0 * y_b));
@@ -499,9 +506,12 @@ module pll_ctrl_tb;
     apb_write(ADDR_CTRL, 32'h1e);
     expect_read(ADDR_CTRL, 32'h1a, "CTRL restart reads 0");
     apb_write(ADDR_CTRL, 32'h0);
+    for (int entry = 0; entry < 8; entry++)
+      expect_read(ADDR_TABLE + 8'(4 * entry), 32'(TABLE_RESET[7 * entry +: 7]),
+                  $sformatf("ICP_TABLE%0d after reset", entry));
     apb_write(ADDR_TABLE + 8'd8, 32'h7f);
     expect_read(ADDR_TABLE + 8'd8, 32'h7f, "ICP_TABLE2");
-    expect_read(ADDR_TABLE + 8'd12, 32'd48, "ICP_TABLE3");
+    expect_read(ADDR_TABLE + 8'd12, 32'(TABLE_RESET[21 +: 7]), "ICP_TABLE3");
     apb_write(ADDR_OVERRIDE, 32'h0000_5a05);
     expect_read(ADDR_OVERRIDE, 32'h0000_5a05, "OVERRIDE");
     apb_write(ADDR_KCAL, 32'h0001_1234);
@@ -535,12 +545,14 @@ module pll_ctrl_tb;
     set_ring(700.0e6, 1.08, 0.6, 0.9, 1.0);
     run_sequence(1'b0, 1'b0, 3076, 0, 5'd0);
 
-    // Low ring gain, about 0.134 count a tap at N = 20: m = 4
+    // Low ring gain, about 0.134 count a tap at N = 20: m of 2 or 3, since
+    // the margin for the sums' errors rules out 4
     start_case("fdc_low_gain", 20);
     set_ring(800.0e6, 1.03, 0.24, 0.9, 1.0);
     run_sequence(1'b0, 1'b0, 3076, 0, 5'd0);
     apb_read(ADDR_CAL_TAPS, data);
-    if (data[18:16] != 3'd4) fail($sformatf("m %0d at low gain, expected 4", data[18:16]));
+    if (data[18:16] < 3'd2 || data[18:16] > 3'd3)
+      fail($sformatf("m %0d at low gain, expected 2 or 3", data[18:16]));
 
     // High ring gain, about 0.59 count a tap at N = 20: m = 1
     start_case("fdc_high_gain", 20);
