@@ -157,3 +157,14 @@ def phase_step(loop, step_s, cycles):
     numerator, denominator = loop.sampled_coefficients()
     error = lfilter(denominator, denominator + np.append(numerator, 0.0), np.full(cycles, float(step_s)))
     return np.arange(cycles) * loop.t_ref, error
+
+
+def agreement(model_error, transistor_error, step_s):
+    """Largest difference of two phase-step responses at the same reference edges, in % of the step."""
+    model_error = np.asarray(model_error, dtype=float)
+    transistor_error = np.asarray(transistor_error, dtype=float)
+    if model_error.size == 0 or model_error.shape != transistor_error.shape:
+        raise LoopError(f"responses of {model_error.size} and {transistor_error.size} edges cannot be compared")
+    if not (np.all(np.isfinite(model_error)) and np.all(np.isfinite(transistor_error))) or step_s == 0:
+        raise LoopError("responses must be finite and the step non-zero")
+    return 100.0 * float(np.max(np.abs(model_error - transistor_error))) / abs(step_s)

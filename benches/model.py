@@ -1,0 +1,146 @@
+import importlib.util
+import os
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from wadringclock.model import calibration, figures  # noqa: E402
+from wadringclock.model.loop import LoopError, phase_step  # noqa: E402
+from wadringclock.model.params import ParameterError  # noqa: E402
+
+ROWS = ("bw_mhz", "pm_deg", "cal_failures", "jitter_ps", "lock_fdc_us", "lock_fallback_us", "fdc_slope_db",
+        "fdc_gamma0_q_lsb")
+STEP_S = 2e-9
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def say(text):
+    print(f"model: {text}", file=sys.stderr, flush=True)
+
+
+def print_figures(values, stream=sys.stdout):
+    for name, value in values.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4g}", file=stream, flush=True)
+
+
+# PIECES OF OTHER BLOCKS
+
+def block_parameters(corner, workdir):
+    """Ring, pump, filter and noise of this corner from the block benches' runs on $SIGNOFF_NETLIST."""
+    try:
+        from wadringclock.model.measure import measure_corner
+    except ImportError as missing:
+        raise BenchError(f"the block measurement (wadringclock.model.measure) is not in this tree: {missing}")
+    params = measure_corner(corner["header"], corner["netlist"], corner["vdd"], corner["temp"], corner["name"],
+                            workdir / "blocks")
+    params.save(workdir / "parameters.json")
+    return params
+
+
+def sequence_runner():
+    """run_sequence of the logic's cocotb bench, which runs the RTL's lock sequence around the model."""
+    for path in (ROOT / "benches" / "logic.py", ROOT / "wadringclock" / "logic.py"):
+        if path.exists():
+            spec = importlib.util.spec_from_file_location("logic_bench", path)
+            module = importlib.util.module_from_spec(spec)
+            spec.loader.exec_module(module)
+            if hasattr(module, "run_sequence"):
+                return module.run_sequence
+    raise BenchError("the RTL's lock sequence (run_sequence of the logic bench) is not in this tree")
+
+
+def lock_figures(params, workdir):
+    """Longest enable-to-lock time of each mode over N, and the N at which the RTL's calibration failed."""
+    run_sequence = sequence_runner()
+    worst = {"fdc": 0.0, "fallback": 0.0}
+    failed = []
+    for n in calibration.N_VALUES:
+        for mode in worst:
+            result = run_sequence(params, n=n, mode=mode, workdir=workdir / f"sequence_{mode}_{n}")
+            if result["lock_us"] is None:
+                raise BenchError(f"N = {n}, {mode} mode: the RTL never locked")
+            worst[mode] = max(worst[mode], result["lock_us"])
+            if mode == "fdc" and result["cal_fail"]:
+                failed.append(n)
+    return {"lock_fdc_us": worst["fdc"], "lock_fallback_us": worst["fallback"]}, failed
+
+
+# MODEL
+
+def model_figures(params):
+    """Every model row of the corner, with the specification's FDC error bound as the reading error."""
+    say(f"{params.corner}: reading error taken as the specification's FDC bound, N * 0.0005 count, with the worse "
+        f"sign on each reading (measured transistor errors are smaller, so this is conservative)")
+    loop = figures.loop_figures(params, calibration.spec_error)
+    if loop.failed_n:
+        say(f"{params.corner}: model calibration failed at N = {loop.failed_n}")
+    missing = [name for name in ("bw_mhz", "pm_deg", "jitter_ps") if name not in loop.rows]
+    if missing:
+        raise BenchError(f"no {', '.join(missing)}: calibration failed at every N that gives them")
+    say(f"{params.corner}: jitter_ps is an estimate from device noise; the reference floor of "
+        f"{params.reference_floor_dbc_hz:.0f} dBc/Hz and the divider floor are assumed, not measured")
+    return {**loop.rows, **figures.fdc_figures()}, loop.extras, loop.failed_n
+
+
+def model_bench(corner, workdir):
+    params = block_parameters(corner, workdir)
+    lock, rtl_failed = lock_figures(params, workdir)
+    rows, extras, model_failed = model_figures(params)
+    rows.update(lock)
+    rows["cal_failures"] = len(set(rtl_failed) | set(model_failed))
+    say(f"{params.corner}: calibration failed at N = {sorted(rtl_failed)} in the RTL run, "
+        f"{sorted(model_failed)} in the model's own search")
+    print_figures(extras, sys.stderr)
+    print_figures({name: rows[name] for name in ROWS})
+
+
+# TRANSISTOR LOOP
+
+def model_step(params, n, pump_code, cycles):
+    """The model's phase error at each reference edge after a STEP_S phase step, at the loop bench's N and pump
+    code, for the comparison with the transistor loop."""
+    loop = calibration.loop_at(params, n, pump_code)
+    return phase_step(loop, STEP_S, cycles)
+
+
+def loop_bench(corner, workdir):
+    """The model's block runs, then the whole transistor loop from preset codes and its comparison with
+    model_step by agreement_pct. The transistor loop is not in this tree, so this mode gives no figure."""
+    block_parameters(corner, workdir)
+    raise BenchError("the transistor loop run is not in this tree, so there is no response to compare")
+
+
+# BENCH
+
+def main():
+    modes = {"model": model_bench, "loop": loop_bench}
+    if len(sys.argv) != 2 or sys.argv[1] not in modes:
+        say(f"usage: python3 benches/model.py {'|'.join(modes)}")
+        return 2
+    try:
+        corner = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
+                  "vdd": float(os.environ["SIGNOFF_VDD"]), "temp": float(os.environ["SIGNOFF_TEMP"]),
+                  "name": os.environ["SIGNOFF_CORNER"]}
+        workdir = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    except KeyError as missing:
+        say(f"{missing.args[0]} is not set")
+        return 2
+
+    started = time.monotonic()
+    try:
+        modes[sys.argv[1]](corner, workdir)
+    except (BenchError, ParameterError, LoopError, calibration.CalibrationError) as failure:
+        say(f"{corner['name']}: {failure}")
+        return 1
+    say(f"{corner['name']}: bench took {(time.monotonic() - started) / 60:.1f} min")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,58 @@
+import importlib.util
+import io
+import sys
+from pathlib import Path
+
+import pytest
+
+from wadringclock.model.params import CornerParameters
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+
+
+def bench():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_model_figures_of_a_corner():
+    rows, extras, failed = bench().model_figures(CornerParameters.load(CASES / "model_corner.json"))
+    assert failed == []
+    assert set(rows) == {"bw_mhz", "pm_deg", "cal_failures", "jitter_ps", "fdc_slope_db", "fdc_gamma0_q_lsb"}
+    assert 1.9 < rows["bw_mhz"] < 2.2
+    assert extras["bw_low_mhz"] <= rows["bw_mhz"] <= extras["bw_high_mhz"]
+    assert 55 < rows["pm_deg"] < 65
+    assert extras["pm_delay_form_deg"] < rows["pm_deg"]
+    assert rows["cal_failures"] == 0
+    assert 2 < rows["jitter_ps"] < 10
+    assert rows["jitter_ps"] > extras["jitter_ring_ps"] > extras["jitter_resistor_ps"]
+
+
+def test_model_figures_fail_when_calibration_fails_everywhere():
+    params = CornerParameters.load(CASES / "model_corner.json")
+    params.ring.f_hz = [[value * 3 for value in row] for row in params.ring.f_hz]
+    params.ring.__post_init__()
+    module = bench()
+    with pytest.raises(module.BenchError, match="calibration failed"):
+        module.model_figures(params)
+
+
+def test_figures_print_as_name_equals_number():
+    stream = io.StringIO()
+    bench().print_figures({"cal_failures": 0, "bw_mhz": 2.04567}, stream)
+    assert stream.getvalue() == "cal_failures = 0\nbw_mhz = 2.046\n"
+
+
+@pytest.mark.parametrize("arguments", [[], ["fast"], ["model", "loop"]])
+def test_bad_mode_fails(monkeypatch, arguments):
+    monkeypatch.setattr(sys, "argv", ["model.py", *arguments])
+    assert bench().main() == 2
+
+
+def test_missing_environment_fails(monkeypatch):
+    monkeypatch.setattr(sys, "argv", ["model.py", "model"])
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert bench().main() == 2

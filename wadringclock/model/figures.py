@@ -1,0 +1,53 @@
+from dataclasses import dataclass, field
+
+from wadringclock.model import calibration, fdc, noise
+from wadringclock.model.loop import response
+
+JITTER_N = 20        # 1 GHz
+
+
+@dataclass
+class Figures:
+    rows: dict = field(default_factory=dict)      # figures of the specification's rows
+    extras: dict = field(default_factory=dict)    # printed beside them
+    failed_n: list = field(default_factory=list)
+
+
+def loop_figures(params, error_of_n):
+    """Worst bandwidth and phase margin over N and both signs of the reading error, jitter at 1 GHz."""
+    figures = Figures()
+    cases = calibration.sweep(params, error_of_n)
+    figures.failed_n = calibration.failures(cases)
+    figures.rows["cal_failures"] = len(figures.failed_n)
+
+    done = [case for case in cases if not case.calibration.failure]
+    if done:
+        widest = calibration.worst_bandwidth(cases)
+        lowest = calibration.worst_phase_margin(cases)
+        figures.rows["bw_mhz"] = widest.bw_hz / 1e6
+        figures.rows["pm_deg"] = lowest.pm_deg
+        figures.extras.update({
+            "bw_low_mhz": min(case.bw_hz for case in done) / 1e6,
+            "bw_high_mhz": max(case.bw_hz for case in done) / 1e6,
+            "bw_worst_n": widest.n,
+            "pm_worst_n": lowest.n,
+            "pm_delay_form_deg": min(response(case.loop, "delayed").phase_margin_deg for case in done),
+            "closed_loop_3db_low_mhz": min(case.closed_3db_hz for case in done) / 1e6,
+            "closed_loop_3db_high_mhz": max(case.closed_3db_hz for case in done) / 1e6,
+            "peaking_db": max(case.peaking_db for case in done),
+            "code_low": min(case.calibration.code for case in done),
+            "code_high": max(case.calibration.code for case in done),
+        })
+
+    at_1ghz = [case for case in done if case.n == JITTER_N]
+    if at_1ghz:
+        results = [noise.jitter(case.loop, params, case.calibration.code) for case in at_1ghz]
+        worst = max(results, key=lambda result: result.total_s)
+        figures.rows["jitter_ps"] = worst.total_s * 1e12
+        figures.extras.update({f"jitter_{name}_ps": value * 1e12 for name, value in worst.shares_s.items()})
+    return figures
+
+
+def fdc_figures():
+    _, slope = fdc.galton_figure()
+    return {"fdc_slope_db": slope, "fdc_gamma0_q_lsb": fdc.gamma_zero_excursion()}
