@@ -61,3 +61,56 @@ def test_short_or_bad_input_fails():
     omega = np.linspace(0, np.pi, 9)
     with pytest.raises(fdc.FdcError, match="too few bins"):
         fdc.in_band_power(omega, np.ones(9), 64)
+
+
+# FDC OF THE PLL
+
+@pytest.mark.parametrize("n, count", [(20, 0.3), (20, -0.7), (12, 0.59), (12, -0.59)])
+def test_pll_fdc_reads_the_ring_with_its_sign(n, count):
+    fdc_model = fdc.PllFdc(n, (n + count) * 50e6)
+    y = fdc_model.samples(4096)
+    assert np.mean(y) == pytest.approx(count, abs=1e-3)
+    assert abs(fdc.reading_error(n, (n + count) * 50e6)) < 1e-3
+
+
+def excursion(fdc_model, steps=400):
+    largest = 0.0
+    for _ in range(steps):
+        fdc_model.step()
+        largest = max(largest, abs(fdc_model.integrator))
+    return largest
+
+
+@pytest.mark.parametrize("n, count", [(20, 0.3), (12, 0.59)])
+def test_pll_fdc_one_sample_late_diverges(n, count):
+    assert excursion(fdc.PllFdc(n, (n + count) * 50e6)) < 2.5
+    assert excursion(fdc.PllFdc(n, (n + count) * 50e6, late=1)) > 4
+
+
+def test_pll_fdc_modulus_follows_y():
+    fdc_model = fdc.PllFdc(20, 20.3 * 50e6)
+    fdc_model.history = [1, -1, 0]
+    assert fdc_model.modulus() == 23
+    fdc_model.late = 1
+    assert fdc_model.modulus() == 18
+
+
+def test_sinc2_reading_known_answers():
+    assert fdc.sinc2_weights().sum() == 4096
+    assert fdc.reading(np.ones(128, dtype=int)) == 4096
+    assert fdc.reading(-np.ones(127, dtype=int)) == -4096
+    y = np.zeros(127, dtype=int)
+    y[-1] = 1                                       # newest sample has weight 1
+    assert fdc.reading(y) == 1
+    y = np.zeros(127, dtype=int)
+    y[63] = 1                                       # the middle one has weight 64
+    assert fdc.reading(y) == 64
+    with pytest.raises(fdc.FdcError, match="needs 127"):
+        fdc.reading(np.ones(100, dtype=int))
+
+
+def test_pll_fdc_rejects_bad_settings():
+    with pytest.raises(fdc.FdcError):
+        fdc.PllFdc(30, 1e9)
+    with pytest.raises(fdc.FdcError):
+        fdc.PllFdc(20, -1e9)

@@ -64,6 +64,62 @@ def run(samples, m=8, v_h=1.0, phi=None, gamma_scale=1.0, late=0):
     return Run(y=y, q=q, input_lsb=phi_hat / k_v, overloads=int(np.sum(np.abs(q) >= 1.5)))
 
 
+# FDC OF THE PLL
+
+class PllFdc:
+    """The PLL's FDC carry by carry: the ring clocks the divider, the reference sets the flip-flop and y = +1
+    means the ring is fast. The divider is released so that its first carry falls half a reference period after
+    a reference edge, with the integrator reset. The integrator is kept in LSB, one ring period of I_h = N I_unit
+    on C_int, and the gamma charge lasts the carry's high time of floor(N/2) ring periods."""
+
+    def __init__(self, n, ring_hz, f_ref=50e6, late=0):
+        if not 9 <= n <= 23 or ring_hz <= 0 or f_ref <= 0 or late not in (0, 1):
+            raise FdcError("N from 9 to 23, positive frequencies and late 0 or 1")
+        self.n, self.late = n, late
+        self.t_ring, self.t_ref = 1.0 / ring_hz, 1.0 / f_ref
+        self.carry = 0.5 * self.t_ref
+        self.integrator = 0.0
+        self.history = [0, 0, 0]            # y[n], y[n-1], y[n-2]
+
+    def modulus(self):
+        """N + 2 y[n] - y[n-1], or one sample later with late = 1."""
+        return self.n + 2 * self.history[self.late] - self.history[self.late + 1]
+
+    def step(self):
+        """Count one modulus, integrate its charge and sample y at the carry that ends it."""
+        previous = self.carry
+        self.carry = previous + self.modulus() * self.t_ring
+        edge = self.t_ref * (math.floor(previous / self.t_ref) + 1)
+        high = self.carry - edge if edge < self.carry else 0.0
+        self.integrator += self.n * (high - (self.n // 2) * self.t_ring) / self.t_ref
+        y = -quantize(self.integrator)
+        self.history = [y] + self.history[:2]
+        return y
+
+    def samples(self, count):
+        return np.array([self.step() for _ in range(count)])
+
+
+def sinc2_weights(ratio=64):
+    """Triangular weights of a sinc^2 decimator, summing to ratio^2."""
+    box = np.ones(ratio, dtype=int)
+    return np.convolve(box, box)
+
+
+def reading(y):
+    """Sinc^2 reading of the last 127 samples in 1/4096 count."""
+    weights = sinc2_weights()
+    if len(y) < weights.size:
+        raise FdcError(f"a reading needs {weights.size} samples, got {len(y)}")
+    return int(np.dot(weights, np.asarray(y)[-weights.size:][::-1]))
+
+
+def reading_error(n, ring_hz, f_ref=50e6, samples=128):
+    """A 128-sample reading from reset less the ring's count above N, in count."""
+    y = PllFdc(n, ring_hz, f_ref).samples(samples)
+    return reading(y) / 4096 - (ring_hz / f_ref - n)
+
+
 # SPECTRUM
 
 def error_psd(result, segment=8192, segments=5):

@@ -2,6 +2,7 @@ from dataclasses import dataclass, field
 
 from wadringclock.model import calibration, fdc, noise
 from wadringclock.model.loop import response
+from wadringclock.model.params import tap_volts
 
 JITTER_N = 20        # 1 GHz
 
@@ -38,6 +39,11 @@ def loop_figures(params, error_of_n):
             "code_low": min(case.calibration.code for case in done),
             "code_high": max(case.calibration.code for case in done),
         })
+
+    errors = [fdc.reading_error(case.n, float(params.ring.frequency(case.calibration.band, tap_volts(tap, params.vdd))))
+              for case in done if case.sign == 1 for tap in (case.calibration.tap_a, case.calibration.tap_b)]
+    if errors:
+        figures.extras["fdc_model_reading_error_count"] = max(abs(error) for error in errors)
 
     at_1ghz = [case for case in done if case.n == JITTER_N]
     if at_1ghz:
