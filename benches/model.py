@@ -105,8 +105,10 @@ def model_bench(corner, workdir):
 def model_step(params, n, pump_code, cycles):
     """The model's phase error at each reference edge after a STEP_S phase step, at the loop bench's N and pump
     code, for the comparison with the transistor loop."""
-    loop = calibration.loop_at(params, n, pump_code)
-    return phase_step(loop, STEP_S, cycles)
+    search = calibration.search(params, n)
+    if search.failure:
+        raise BenchError(f"N = {n}: {search.failure}")
+    return phase_step(calibration.loop_at(params, search.band, n, pump_code), STEP_S, cycles)
 
 
 def loop_bench(corner, workdir):

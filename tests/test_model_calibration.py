@@ -46,7 +46,7 @@ def test_calibrated_loop_lands_on_2_mhz():
         assert (result.reading_b - result.reading_a) / 4096 == pytest.approx(result.m * gain_per_tap, abs=2 / 4096)
         exact = calibration.KCAL * n * 4096 / (gain_per_tap * 4096 * 4096)
         assert result.code == pytest.approx(exact, abs=1.0)
-        loop = calibration.loop_at(params, n, result.code)
+        loop = calibration.loop_at(params, result.band, n, result.code)
         assert loop.kvco == pytest.approx(KVCO, rel=1e-6)
         b = loop.c1 / loop.c2
         f_c = loop.icp * loop.r * loop.kvco * b / ((b + 1) * 2 * math.pi * n)

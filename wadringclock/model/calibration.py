@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 from scipy.optimize import brentq
@@ -46,7 +46,6 @@ class Case:
     pm_deg: float = math.nan
     closed_3db_hz: float = math.nan
     peaking_db: float = math.nan
-    extra: dict = field(default_factory=dict)
 
 
 # SEARCH
@@ -89,15 +88,15 @@ def search(params, n):
             break
         step = -1 if k < 0 else 1
         if attempt == 1 or not 0 <= calibration.band + step < BANDS:
-            calibration.failure = f"tap search ends at the {'bottom' if k < 0 else 'top'} of the window in band {calibration.band}"
-            return calibration, None
+            end = "bottom" if k < 0 else "top"
+            calibration.failure = f"tap search ends at the {end} of the window in band {calibration.band}"
+            return calibration
         calibration.band += step
     try:
         calibration.tap_a, calibration.tap_b, calibration.m = reading_taps(params, calibration.band, k, n)
     except CalibrationError as failure:
         calibration.failure = str(failure)
-        return calibration, None
-    return calibration, k
+    return calibration
 
 
 # GAIN CALIBRATION
@@ -120,7 +119,7 @@ def code(n, m, reading_a, reading_b, tap_a, tap_b):
 def calibrate(params, n, error_count, sign):
     """Calibration at N with each reading moved by error_count, with the sign that widens (+1) or narrows (-1)
     the difference r_B - r_A."""
-    calibration, _ = search(params, n)
+    calibration = search(params, n)
     if calibration.failure:
         return calibration
     order = 1 if calibration.tap_b > calibration.tap_a else -1
@@ -149,12 +148,10 @@ def lock_voltage(params, band, n):
     return brentq(offset, low, high, xtol=1e-6)
 
 
-def loop_at(params, n, pump_code):
-    calibration, _ = search(params, n)
-    if calibration.failure:
-        raise CalibrationError(calibration.failure)
-    volts = lock_voltage(params, calibration.band, n)
-    return Loop(icp=float(params.pump.current(pump_code)), kvco=float(params.ring.gain(calibration.band, volts)),
+def loop_at(params, band, n, pump_code):
+    """The loop locked at N f_ref in a band, with the ring's local gain there."""
+    volts = lock_voltage(params, band, n)
+    return Loop(icp=float(params.pump.current(pump_code)), kvco=float(params.ring.gain(band, volts)),
                 n=n, r=params.filter.r_ohm, c1=params.filter.c1_f, c2=params.filter.c2_f)
 
 
@@ -171,7 +168,7 @@ def sweep(params, error_of_n, form="sampled"):
             calibration = calibrate(params, n, error_of_n(n), sign)
             case = Case(n=n, sign=sign, calibration=calibration)
             if not calibration.failure:
-                case.loop = loop_at(params, n, calibration.code)
+                case.loop = loop_at(params, calibration.band, n, calibration.code)
                 result = response(case.loop, form)
                 case.bw_hz, case.pm_deg = result.unity_gain_hz, result.phase_margin_deg
                 case.closed_3db_hz, case.peaking_db = result.closed_loop_3db_hz, result.peaking_db
