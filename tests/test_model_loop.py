@@ -136,11 +136,11 @@ def pulse_loop(loop, step, cycles, dt=0.5e-12):
     return np.array(divider[:cycles - 1]) - np.array(reference[:cycles - 1])
 
 
-def test_phase_step_matches_a_pulse_level_loop():
+@pytest.mark.parametrize("step, dt", [(40e-12, 0.5e-12), (2e-9, 1e-12), (-2e-9, 1e-12)])
+def test_phase_step_matches_a_pulse_level_loop(step, dt):
     loop, _ = balanced_loop()
-    step = 40e-12
-    _, error = model.phase_step(loop, step, 29)
-    assert np.max(np.abs(error - pulse_loop(loop, step, 30))) < 0.02 * step
+    _, error = model.phase_step(loop, step, 39)
+    assert np.max(np.abs(error - pulse_loop(loop, step, 40, dt))) < 0.02 * abs(step)
 
 
 def test_phase_step_sign_and_settling():

@@ -1,0 +1,85 @@
+# Phase-domain model
+
+The model lives in `wadringclock/model/` and takes every block figure from a `CornerParameters` set, which the
+block benches measure at the corner. It gives the bandwidth, phase margin, calibration, jitter and FDC rows of the
+specification, and the phase-step response that the transistor loop is compared with.
+
+## Loop
+
+The open-loop gain of the charge-pump loop with R in series with C1, and C2 across both, is
+
+L(s) = A (1 + s τz) / (s² (1 + s τp)), with A = Icp Kvco / (N (C1 + C2)), τz = R C1 and τp = R C1 C2 / (C1 + C2).
+
+The phase detector samples once a reference period, so we use the exact sampled form. A phase error e[n] puts a
+charge Icp T e[n] / 2π on the filter, and L(z) is T times the z-transform of the impulse response of L(s) taken at
+kT for k ≥ 1:
+
+L(z) = T A [T w / (1 − w)² + (τz − τp)(w / (1 − w) − p w / (1 − p w))], with w = 1/z and p = exp(−T / τp).
+
+Bandwidth is the unity-gain frequency of L on the unit circle, and the phase margin is read there. The closed-loop
+−3 dB frequency and the peaking of L / (1 + L) are printed beside them, as is the phase margin of the older form
+L(s) exp(−s T/2).
+
+Note that the two forms differ by about 6° at 2 MHz. The delay form charges half a reference period on top of the
+C2 pole, while in the sampled loop most of the pole's lag falls inside the period that the sampling already costs.
+The sampled form was checked against a loop stepped in time with a tri-state PFD, real pump pulse widths and the
+filter's own equations. Over 39 reference cycles after a phase step of 40 ps or 2 ns the two differ by at most
+0.8% and 1.3% of the step (`tests/test_model_loop.py`, model), so we take the delay form as pessimistic.
+
+The phase-step response is E(z) = 1 / (1 + L(z)) applied to the step, read at each reference edge.
+
+## Calibration
+
+The model repeats the sequencer's choices from the ring table. The band is the one whose frequency at VDD/2 is
+nearest N f_ref, the tap pair k, k + 1 brackets N f_ref (one band move is allowed when it does not), and m is the
+largest of 1 to 4 that keeps tap B within 0.6 count of N. When k + m exceeds 31 the readings are taken at k + 1 and
+k + 1 − m. Each reading is the ring's count above N, moved by the reading error and rounded to 1/4096 count. The
+code is round(KCAL N m / (r_B − r_A)) with KCAL = 3076, and the difference takes its sign from the order of the taps.
+Calibration fails when a reading exceeds 0.75 count, or when the code falls outside 12 to 127.
+
+The reading error is added to both readings with each sign, once widening and once narrowing r_B − r_A. We judge
+the bandwidth on the case farthest from 2 MHz over N = 12 to 20 and both signs, and the phase margin on the lowest.
+The loop then runs at the lock voltage of the chosen band with the ring's local gain there, so the difference
+between the secant that calibration measures and the local gain is part of the figure.
+
+The `model` bench carries the specification's FDC error bound, 0.05% of the reading (N × 0.0005 count), as the
+reading error. The transistor FDC bench takes too long to run inside this bench, and its measured errors are
+smaller, so the bound is conservative.
+
+## Noise
+
+Each source is integrated from 10 kHz to 25 MHz through its own transfer to the ring's output phase. The jitter
+figure is an estimate from device noise.
+
+| Source | Input | Transfer to the output phase |
+|---|---|---|
+| ring | free-running L(f) at 1 GHz from the ISF and .noise, S_φ = 2 × 10^(L/10) | 1 / (1 + L) |
+| filter resistor | 4kTR at the corner's temperature | 2π Kvco / s × C1 / (C1 + C2) / (1 + s τp) × 1 / (1 + L) |
+| pump | output noise while both switches conduct, scaled by the code, times 200 ps × f_ref | 2π Kvco Z(s) / s × 1 / (1 + L) |
+| reference | −150 dBc/Hz, assumed | N² L / (1 + L) |
+| divider | −150 dBc/Hz at its output, assumed | N² L / (1 + L) |
+
+The pump's duty is the PFD's upper reset delay of 200 ps, because no bench measures the overlap in lock yet.
+
+## FDC
+
+Galton's mechanisation is run as event equations (A Practical Second-Order Delta-Sigma Frequency-to-Digital
+Converter, sections "The Proposed Mechanization" and "Simulation Results"). The flip-flop is set by the input's
+first rising edge after a carry and cleared by the next carry. The count started by carry n lasts M − v[n] master
+periods, with v[n] = 2 y[n] − y[n − 1], and the integrator gains V_h (τn − tn) − γ A_p T_p in each interval, with
+γ chosen as in the paper for β = 0.4 K_v T_s Δ. With one more sample of delay in the count the loop polynomial
+becomes 1 − 2z⁻¹ + 3z⁻² − z⁻³, which diverges, and a test keeps it so.
+
+The PLL's own FDC is the same loop with the roles swapped: the ring clocks the divider, the reference sets the
+flip-flop, y = +1 means the ring is fast, and the modulus is N + 2y[n] − y[n − 1]. It starts with the first carry
+half a reference period after a reference edge, and a reading is the sinc² sum of ratio 64 over 127 samples, which
+is in 1/4096 count. Its error from quantisation and start-up is printed beside the bandwidth.
+
+| Figure | Model result | Specification's limit |
+|---|---|---|
+| fall of the in-band quantisation error, oversampling ratios 4 to 64 | 15.78 dB/octave | 13.5 to 16.5 |
+| integrator excursion with γ = 0, 8192 samples | 26,043 LSB | at least 100 |
+| largest 128-sample reading error of the PLL's FDC, N = 12 to 20, −0.75 to +0.75 count | 2.9e-4 count | |
+
+These figures are from the model alone (`wadringclock.model.figures.fdc_figures()` and
+`wadringclock.model.fdc.reading_error`) and do not depend on the corner.
