@@ -24,7 +24,7 @@ Note that the two forms differ by about 6° at 2 MHz. The delay form charges hal
 C2 pole, while in the sampled loop most of the pole's lag falls inside the period that the sampling already costs.
 The sampled form was checked against a loop stepped in time with a tri-state PFD, real pump pulse widths and the
 filter's own equations. Over 39 reference cycles after a phase step of 40 ps or 2 ns the two differ by at most
-0.8% and 1.3% of the step (`tests/test_model_loop.py`, model), so we take the delay form as pessimistic.
+0.9% and 1.3% of the step (`tests/test_model_loop.py`, model), so we take the delay form as pessimistic.
 
 The phase-step response is E(z) = 1 / (1 + L(z)) applied to the step, read at each reference edge.
 
