@@ -1,4 +1,3 @@
-import importlib.util
 import os
 import sys
 import time
@@ -40,34 +39,36 @@ def block_parameters(corner, workdir):
     params = measure_corner(corner["header"], corner["netlist"], corner["vdd"], corner["temp"], corner["name"],
                             workdir / "blocks")
     params.save(workdir / "parameters.json")
-    return params
+    return params, workdir / "parameters.json"
 
 
 def sequence_runner():
-    """run_sequence of the logic's cocotb bench, which runs the RTL's lock sequence around the model."""
-    for path in (ROOT / "benches" / "logic.py", ROOT / "wadringclock" / "logic.py"):
-        if path.exists():
-            spec = importlib.util.spec_from_file_location("logic_bench", path)
-            module = importlib.util.module_from_spec(spec)
-            spec.loader.exec_module(module)
-            if hasattr(module, "run_sequence"):
-                return module.run_sequence
-    raise BenchError("the RTL's lock sequence (run_sequence of the logic bench) is not in this tree")
+    """run_sequence of the logic's cocotb bench, which runs the RTL's lock sequence around the plant."""
+    try:
+        from wadringclock.logicbench import run_sequence
+    except ImportError as missing:
+        raise BenchError(f"the RTL's lock sequence (wadringclock.logicbench) cannot be loaded: {missing}")
+    return run_sequence
 
 
-def lock_figures(params, workdir):
+def lock_figures(parameters_path, workdir):
     """Longest enable-to-lock time of each mode over N, and the N at which the RTL's calibration failed."""
     run_sequence = sequence_runner()
     worst = {"fdc": 0.0, "fallback": 0.0}
     failed = []
     for n in calibration.N_VALUES:
         for mode in worst:
-            result = run_sequence(params, n=n, mode=mode, workdir=workdir / f"sequence_{mode}_{n}")
-            if result["lock_us"] is None:
-                raise BenchError(f"N = {n}, {mode} mode: the RTL never locked")
+            try:
+                result = run_sequence(parameters_path, n, mode, workdir / "sequence" / f"{mode}_{n}")
+            except RuntimeError as failure:
+                raise BenchError(f"N = {n}, {mode} mode: {failure}") from failure
+            if result["lock_us"] is None or not result["locked"]:
+                raise BenchError(f"N = {n}, {mode} mode: the RTL did not lock within its run")
             worst[mode] = max(worst[mode], result["lock_us"])
             if mode == "fdc" and result["cal_fail"]:
                 failed.append(n)
+            say(f"N = {n}, {mode}: band {result['band']}, taps {result['taps']}, readings {result['readings']}, "
+                f"code {result['code']}, lock {result['lock_us']:.2f} us")
     return {"lock_fdc_us": worst["fdc"], "lock_fallback_us": worst["fallback"]}, failed
 
 
@@ -89,8 +90,8 @@ def model_figures(params):
 
 
 def model_bench(corner, workdir):
-    params = block_parameters(corner, workdir)
-    lock, rtl_failed = lock_figures(params, workdir)
+    params, parameters_path = block_parameters(corner, workdir)
+    lock, rtl_failed = lock_figures(parameters_path, workdir)
     rows, extras, model_failed = model_figures(params)
     rows.update(lock)
     rows["cal_failures"] = len(set(rtl_failed) | set(model_failed))
