@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from wadringclock.model import calibration
+from wadringclock.model import calibration, figures
 from wadringclock.model.calibration import Calibration, Case
 from wadringclock.model.params import BANDS, CornerParameters, Filter, ParameterError, Pump, Ring, tap_volts
 
@@ -21,7 +21,8 @@ def linear_corner():
     return CornerParameters(corner="tt", vdd=VDD, temp_c=27.0, ring=Ring(vtune_v=vtune, f_hz=table),
                             pump=Pump(codes=[0, 127], current_a=[1e-15, 127e-6], noise_a2_per_hz=1e-23,
                                       noise_code=64),
-                            filter=Filter(r_ohm=10e3, c1_f=32e-12, c2_f=2e-12), fdc_error_count=0.0)
+                            filter=Filter(r_ohm=10e3, c1_f=32e-12, c2_f=2e-12), fdc_error_count=0.0,
+                            ring_noise={"offset_hz": [1e4, 1e7], "l_dbc_hz": [-40.0, -120.0]})
 
 
 # CODE
@@ -134,3 +135,13 @@ def test_parameter_file_without_a_part_fails(tmp_path, key):
 def test_tap_volts_of_the_ladder():
     assert tap_volts(16, VDD) == pytest.approx(VDD / 2)
     assert tap_volts(0, VDD) == pytest.approx(VDD / 4)
+
+
+def test_kvco_estimate_error_of_a_straight_ring():
+    params = linear_corner()
+    plain = figures.loop_figures(params, lambda n: 0.0).extras["kvco_estimate_error_pct"]
+    assert abs(plain) < 0.5                         # readings rounded to 1/4096 count only
+    worst = figures.loop_figures(params, lambda n: 0.01).extras["kvco_estimate_error_pct"]
+    smallest_m = min(calibration.search(params, n).m for n in calibration.N_VALUES)
+    one_tap = KVCO * VDD / 64 / calibration.F_REF
+    assert abs(worst) == pytest.approx(100 * 0.02 / (smallest_m * one_tap), rel=0.05)

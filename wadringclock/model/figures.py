@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 from wadringclock.model import calibration, fdc, noise
 from wadringclock.model.loop import response
-from wadringclock.model.params import tap_volts
+from wadringclock.model.params import F_REF, LADDER, tap_volts
 
 JITTER_N = 20        # 1 GHz
 
@@ -39,6 +39,12 @@ def loop_figures(params, error_of_n):
             "code_low": min(case.calibration.code for case in done),
             "code_high": max(case.calibration.code for case in done),
         })
+
+    # secant gain that calibration reads against the local gain at lock
+    estimates = [F_REF * abs(case.calibration.reading_b - case.calibration.reading_a) / calibration.FULL_SCALE
+                 / (case.calibration.m * params.vdd / LADDER) / case.loop.kvco - 1 for case in done]
+    if estimates:
+        figures.extras["kvco_estimate_error_pct"] = 100 * max(estimates, key=abs)
 
     errors = [fdc.reading_error(case.n, float(params.ring.frequency(case.calibration.band, tap_volts(tap, params.vdd))))
               for case in done if case.sign == 1 for tap in (case.calibration.tap_a, case.calibration.tap_b)]
