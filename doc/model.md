@@ -42,9 +42,30 @@ the bandwidth on the case farthest from 2 MHz over N = 12 to 20 and both signs, 
 The loop then runs at the lock voltage of the chosen band with the ring's local gain there, so the difference
 between the secant that calibration measures and the local gain is part of the figure.
 
+We also print the error of the calibrated gain, the secant that the two readings give against the ring's local
+gain at lock, because it carries both the reading error and the curvature of the tuning curve.
+
 The `model` bench carries the specification's FDC error bound, 0.05% of the reading (N × 0.0005 count), as the
 reading error. The transistor FDC bench takes too long to run inside this bench, and its measured errors are
 smaller, so the bound is conservative.
+
+## Bench
+
+`python3 benches/model.py model` measures the blocks of the corner through `$SIGNOFF_HEADER` and
+`$SIGNOFF_NETLIST`, runs the RTL's lock sequence through cocotb around the logic bench's plant at every N in both
+modes, and then runs the model. It prints these figures, and the extras above on stderr.
+
+| Figure | Meaning |
+|---|---|
+| bw_mhz | unity-gain frequency farthest from 2 MHz, N = 12 to 20, both signs of the reading error |
+| pm_deg | lowest phase margin over the same cases |
+| cal_failures | values of N at which calibration failed, in the RTL run or in the model's own search |
+| jitter_ps | integrated jitter at 1 GHz, an estimate from device noise |
+| lock_fdc_us, lock_fallback_us | longest time from enable to `locked` in the RTL run, over N |
+| fdc_slope_db, fdc_gamma0_q_lsb | Galton's test case and its run with γ = 0 |
+
+`python3 benches/model.py loop` is the comparison with the whole transistor loop. It stops after the block runs
+until the transistor loop is part of the tree, and prints no figure.
 
 ## Noise
 
