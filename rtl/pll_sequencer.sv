@@ -20,6 +20,8 @@ module pll_sequencer (
   output logic       fdc_en,
   output logic       div_rst,
   output logic       fdc_rst,
+  output logic       fdc_running,     // divider and integrator released
+  output logic       logic_restart,   // clears the FDC logic and its held results
   output logic [4:0] tap,
   output logic [4:0] pre_tap,
 
@@ -91,13 +93,15 @@ module pll_sequencer (
   logic       fallback;             // mode taken at each start-up
   logic       div_free;
   logic       release_divider;
+  logic       results_held;
 
   // FDC STEP TIMING
   // A step holds its tap from the first cycle, releases the divider and the
   // integrator on the falling edge after cycle delay (the first carry then
   // falls half a reference period after a reference edge), counts its
-  // samples, and is reset again for two cycles before the next step. The
-  // result must be seen through the synchroniser by the last cycle.
+  // samples, and holds the divider and integrator reset for the last two
+  // cycles. The result must be seen through the synchroniser by the last
+  // cycle, so the FDC logic keeps its results until the step ends.
   logic       fdc_step;
   logic [7:0] samples;
   logic [7:0] delay;
@@ -116,23 +120,23 @@ module pll_sequencer (
   assign release_window = fdc_step && count >= delay && count <= samples + delay + 8'd1;
 
   // Samples that arrive before count samples + delay + 2 mean that the carries
-  // slipped ahead of the reference; the previous step's flag is still
-  // clearing through the synchroniser at count 0.
+  // slipped ahead of the reference. The previous step's flag is still
+  // clearing through the synchroniser at counts 0 and 1.
   logic early_now;
 
-  assign early_now     = fdc_step && count >= 8'd1 && count <= samples + delay + 8'd1 && ready;
+  assign early_now     = fdc_step && count >= 8'd2 && count <= samples + delay + 8'd1 && ready;
   assign fdc_early     = early_seen || early_now;
   assign fdc_late      = !ready;
   assign reading_valid = ready && !fdc_early;
 
   // NEXT STATE
-  logic starting;
+  logic       starting;
   logic [3:0] after_band;
   logic [3:0] after_startup;
-  logic can_move;
-  logic tap_fail;
-  logic reading_fail;
-  logic gain_failed;
+  logic       can_move;
+  logic       tap_fail;
+  logic       reading_fail;
+  logic       gain_failed;
 
   assign after_band    = fallback ? GAIN : TAP;
   assign after_startup = band_override ? after_band : BAND;
@@ -166,6 +170,7 @@ module pll_sequencer (
 
   assign starting = state_next == STARTUP && (state != STARTUP || restart);
 
+  // STROBES
   logic rerun;
 
   assign rerun        = state == LOCKED && lock_lost;
@@ -176,7 +181,7 @@ module pll_sequencer (
   assign band_down    = tap_step_end && tap_end_hit && !tap_fail && !tap_end_high;
   assign read_a_load  = state == READ_A && step_end && reading_valid;
   assign read_b_load  = state == READ_B && step_end && reading_valid;
-  assign gain_start   = read_b_load;
+  assign gain_start   = state == GAIN && count == 8'd0 && !fallback && !cal_fail;
   assign code_load    = state == GAIN && count == GAIN_LAST;
   assign use_table    = fallback || cal_fail || gain_failed;
   assign lock_waiting  = state == SETTLE;
@@ -192,22 +197,23 @@ module pll_sequencer (
 
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
-      state      <= IDLE;
-      count      <= '0;
-      pass       <= 1'b0;
-      early_seen <= 1'b0;
-      n          <= 5'd20;
-      fallback   <= 1'b0;
-      pre_near   <= 1'b0;
-      cal_done   <= 1'b0;
-      cal_fail   <= 1'b0;
-      locked     <= 1'b0;
-      en         <= 1'b0;
-      hold       <= 1'b0;
-      pre        <= 1'b0;
-      pfd_en     <= 1'b0;
-      fdc_en     <= 1'b0;
-      div_free   <= 1'b0;
+      state        <= IDLE;
+      count        <= '0;
+      pass         <= 1'b0;
+      early_seen   <= 1'b0;
+      n            <= 5'd20;
+      fallback     <= 1'b0;
+      pre_near     <= 1'b0;
+      cal_done     <= 1'b0;
+      cal_fail     <= 1'b0;
+      locked       <= 1'b0;
+      en           <= 1'b0;
+      hold         <= 1'b0;
+      pre          <= 1'b0;
+      pfd_en       <= 1'b0;
+      fdc_en       <= 1'b0;
+      div_free     <= 1'b0;
+      results_held <= 1'b0;
     end else begin
       state <= state_next;
 
@@ -241,14 +247,15 @@ module pll_sequencer (
       end
 
       // Analog controls, registered so that they never glitch
-      locked   <= state_next == LOCKED;
-      en       <= state_next != IDLE;
-      hold     <= state_next >= STARTUP && state_next <= GAIN;
-      pre      <= state_next >= STARTUP && state_next <= GAIN;
-      pfd_en   <= state_next >= CLOSE;
-      fdc_en   <= ((state_next == STARTUP || state_next == BAND) && !fallback_next)
-                  || state_next == TAP || state_next == READ_A || state_next == READ_B;
-      div_free <= free_next;
+      locked       <= state_next == LOCKED;
+      en           <= state_next != IDLE;
+      hold         <= state_next >= STARTUP && state_next <= GAIN;
+      pre          <= state_next >= STARTUP && state_next <= GAIN;
+      pfd_en       <= state_next >= CLOSE;
+      fdc_en       <= ((state_next == STARTUP || state_next == BAND) && !fallback_next)
+                      || state_next == TAP || state_next == READ_A || state_next == READ_B;
+      div_free     <= free_next;
+      results_held <= fdc_step && !step_end && count >= samples + delay + 8'd1;
     end
   end
 
@@ -261,8 +268,10 @@ module pll_sequencer (
     else        release_divider <= release_window;
   end
 
-  assign fdc_rst = !release_divider;
-  assign div_rst = !(release_divider || div_free);
+  assign fdc_rst       = !release_divider;
+  assign fdc_running   = release_divider;
+  assign logic_restart = !(release_divider || results_held);
+  assign div_rst       = !(release_divider || div_free);
 
   // TAPS
   always_comb begin
