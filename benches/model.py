@@ -75,30 +75,41 @@ def lock_figures(parameters_path, workdir):
 # MODEL
 
 def model_figures(params):
-    """Every model row of the corner, with the specification's FDC error bound as the reading error."""
+    """Model rows of the corner with the specification's FDC error bound as the reading error, the extras, the N
+    at which the model's calibration failed and the rows that could not be made, each with its reason."""
     say(f"{params.corner}: reading error taken as the specification's FDC bound, N * 0.0005 count, with the worse "
         f"sign on each reading (measured transistor errors are smaller, so this is conservative)")
     loop = figures.loop_figures(params, calibration.spec_error)
     if loop.failed_n:
         say(f"{params.corner}: model calibration failed at N = {loop.failed_n}")
-    missing = [name for name in ("bw_mhz", "pm_deg", "jitter_ps") if name not in loop.rows]
-    if missing:
-        raise BenchError(f"no {', '.join(missing)}: calibration failed at every N that gives them")
-    say(f"{params.corner}: jitter_ps is an estimate from device noise; the reference floor of "
-        f"{params.reference_floor_dbc_hz:.0f} dBc/Hz and the divider floor are assumed, not measured")
-    return {**loop.rows, **figures.fdc_figures()}, loop.extras, loop.failed_n
+    if "jitter_ps" in loop.rows:
+        say(f"{params.corner}: jitter_ps is an estimate from device noise; the reference floor of "
+            f"{params.reference_floor_dbc_hz:.0f} dBc/Hz and the divider floor are assumed, not measured")
+    return {**loop.rows, **figures.fdc_figures()}, loop.extras, loop.failed_n, loop.missing
 
 
 def model_bench(corner, workdir):
     params, parameters_path = block_parameters(corner, workdir)
-    lock, rtl_failed = lock_figures(parameters_path, workdir)
-    rows, extras, model_failed = model_figures(params)
+    missing = {}
+    try:
+        lock, rtl_failed = lock_figures(parameters_path, workdir)
+    except BenchError as failure:
+        lock, rtl_failed = {}, None
+        missing.update(dict.fromkeys(("lock_fdc_us", "lock_fallback_us", "cal_failures"), str(failure)))
+    rows, extras, model_failed, model_missing = model_figures(params)
     rows.update(lock)
-    rows["cal_failures"] = len(set(rtl_failed) | set(model_failed))
-    say(f"{params.corner}: calibration failed at N = {sorted(rtl_failed)} in the RTL run, "
-        f"{sorted(model_failed)} in the model's own search")
+    missing.update(model_missing)
+    if rtl_failed is None:
+        rows.pop("cal_failures")
+    else:
+        rows["cal_failures"] = len(set(rtl_failed) | set(model_failed))
+        say(f"{params.corner}: calibration failed at N = {sorted(rtl_failed)} in the RTL run, "
+            f"{sorted(model_failed)} in the model's own search")
+
     print_figures(extras, sys.stderr)
-    print_figures({name: rows[name] for name in ROWS})
+    print_figures({name: rows[name] for name in ROWS if name in rows})
+    if missing:
+        raise BenchError("; ".join(f"no {name}: {reason}" for name, reason in missing.items()))
 
 
 # TRANSISTOR LOOP

@@ -19,8 +19,8 @@ def bench():
 
 
 def test_model_figures_of_a_corner():
-    rows, extras, failed = bench().model_figures(CornerParameters.load(CASES / "model_corner.json"))
-    assert failed == []
+    rows, extras, failed, missing = bench().model_figures(CornerParameters.load(CASES / "model_corner.json"))
+    assert failed == [] and missing == {}
     assert set(rows) == {"bw_mhz", "pm_deg", "cal_failures", "jitter_ps", "fdc_slope_db", "fdc_gamma0_q_lsb"}
     assert 1.9 < rows["bw_mhz"] < 2.2
     assert extras["bw_low_mhz"] <= rows["bw_mhz"] <= extras["bw_high_mhz"]
@@ -31,13 +31,22 @@ def test_model_figures_of_a_corner():
     assert rows["jitter_ps"] > extras["jitter_ring_ps"] > extras["jitter_resistor_ps"]
 
 
-def test_model_figures_fail_when_calibration_fails_everywhere():
+def test_model_figures_name_what_is_missing():
     params = CornerParameters.load(CASES / "model_corner.json")
     params.ring.f_hz = [[value * 3 for value in row] for row in params.ring.f_hz]
     params.ring.__post_init__()
-    module = bench()
-    with pytest.raises(module.BenchError, match="calibration failed"):
-        module.model_figures(params)
+    rows, _, failed, missing = bench().model_figures(params)
+    assert failed == list(range(12, 21))
+    assert set(missing) == {"bw_mhz", "pm_deg", "jitter_ps"}
+    assert "bw_mhz" not in rows and "jitter_ps" not in rows
+
+
+def test_missing_ring_noise_leaves_jitter_out():
+    params = CornerParameters.load(CASES / "model_corner.json")
+    params.ring_noise = {}
+    rows, _, _, missing = bench().model_figures(params)
+    assert "ring noise" in missing["jitter_ps"]
+    assert "jitter_ps" not in rows and "bw_mhz" in rows
 
 
 def test_figures_print_as_name_equals_number():

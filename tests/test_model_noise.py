@@ -112,3 +112,23 @@ def test_missing_pump_noise_fails():
 def test_ring_l_interpolates_in_log_frequency_and_extends_end_slopes():
     table = {"offset_hz": [1e5, 1e6], "l_dbc_hz": [-70.0, -90.0]}
     assert noise.ring_l(table, [math.sqrt(1e11), 1e4, 1e7]) == pytest.approx([-80.0, -50.0, -110.0])
+
+
+def test_pump_spectrum_is_used_where_measured():
+    pump = copy.copy(corner().pump)
+    pump.noise_f_hz = [1e3, 1e5, 1e7]
+    pump.noise_psd_a2_per_hz = [1e-20, 1e-22, 1e-22]
+    assert noise.pump_psd(pump, [1e4, 1e6]) == pytest.approx([1e-21, 1e-22])
+    pump.noise_f_hz, pump.noise_psd_a2_per_hz = [], []
+    assert noise.pump_psd(pump, [1e4, 1e6]) == pytest.approx([pump.noise_a2_per_hz] * 2)
+
+
+def test_garbled_pump_spectrum_fails():
+    pump = copy.copy(corner().pump)
+    pump.noise_f_hz = [1e3, 1e5]
+    pump.noise_psd_a2_per_hz = [1e-20]
+    with pytest.raises(ParameterError, match="spectrum"):
+        noise.pump_psd(pump, [1e4])
+    pump.noise_psd_a2_per_hz = [1e-20, float("nan")]
+    with pytest.raises(ParameterError, match="spectrum"):
+        noise.pump_psd(pump, [1e4])

@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 from wadringclock.model import calibration, fdc, noise
 from wadringclock.model.loop import response
-from wadringclock.model.params import F_REF, LADDER, tap_volts
+from wadringclock.model.params import F_REF, LADDER, ParameterError, tap_volts
 
 JITTER_N = 20        # 1 GHz
 
@@ -12,6 +12,7 @@ class Figures:
     rows: dict = field(default_factory=dict)      # figures of the specification's rows
     extras: dict = field(default_factory=dict)    # printed beside them
     failed_n: list = field(default_factory=list)
+    missing: dict = field(default_factory=dict)   # figure and the reason it could not be made
 
 
 def loop_figures(params, error_of_n):
@@ -22,7 +23,9 @@ def loop_figures(params, error_of_n):
     figures.rows["cal_failures"] = len(figures.failed_n)
 
     done = [case for case in cases if not case.calibration.failure]
-    if done:
+    if not done:
+        figures.missing.update(dict.fromkeys(("bw_mhz", "pm_deg"), "calibration failed at every N"))
+    else:
         widest = calibration.worst_bandwidth(cases)
         lowest = calibration.worst_phase_margin(cases)
         figures.rows["bw_mhz"] = widest.bw_hz / 1e6
@@ -52,11 +55,17 @@ def loop_figures(params, error_of_n):
         figures.extras["fdc_model_reading_error_count"] = max(abs(error) for error in errors)
 
     at_1ghz = [case for case in done if case.n == JITTER_N]
-    if at_1ghz:
+    if not at_1ghz:
+        figures.missing["jitter_ps"] = f"calibration failed at N = {JITTER_N}"
+        return figures
+    try:
         results = [noise.jitter(case.loop, params, case.calibration.code) for case in at_1ghz]
-        worst = max(results, key=lambda result: result.total_s)
-        figures.rows["jitter_ps"] = worst.total_s * 1e12
-        figures.extras.update({f"jitter_{name}_ps": value * 1e12 for name, value in worst.shares_s.items()})
+    except ParameterError as failure:
+        figures.missing["jitter_ps"] = str(failure)
+        return figures
+    worst = max(results, key=lambda result: result.total_s)
+    figures.rows["jitter_ps"] = worst.total_s * 1e12
+    figures.extras.update({f"jitter_{name}_ps": value * 1e12 for name, value in worst.shares_s.items()})
     return figures
 
 

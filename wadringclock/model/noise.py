@@ -65,6 +65,24 @@ def ring_l(ring_noise, frequencies):
     return np.where(at < x[0], below, np.where(at > x[-1], above, inside))
 
 
+def pump_psd(pump, frequencies):
+    """Pump output noise with both switches on, A^2/Hz, from its spectrum where measured, else flat.
+
+    Gated by the reset pulse (duty d), a slow noise enters as d^2 S(f) and a fast one as d S, so d S(f) with the
+    spectrum falling in f is an upper bound.
+    """
+    if pump.noise_code <= 0 or pump.noise_a2_per_hz <= 0:
+        raise ParameterError("pump: no output noise measured")
+    spectrum_f = np.asarray(pump.noise_f_hz, dtype=float)
+    spectrum = np.asarray(pump.noise_psd_a2_per_hz, dtype=float)
+    if spectrum_f.size == 0:
+        return np.full(np.shape(frequencies), pump.noise_a2_per_hz)
+    if (spectrum_f.size < 2 or spectrum.shape != spectrum_f.shape or np.any(np.diff(spectrum_f) <= 0)
+            or np.any(spectrum_f <= 0) or not np.all(np.isfinite(spectrum)) or np.any(spectrum <= 0)):
+        raise ParameterError("pump: noise spectrum must have rising positive frequencies and positive levels")
+    return 10 ** np.interp(np.log10(frequencies), np.log10(spectrum_f), np.log10(spectrum))
+
+
 # TRANSFERS TO THE RING'S OUTPUT PHASE
 
 def filter_impedance(loop, f):
@@ -90,9 +108,7 @@ def shares(loop, params, pump_code, form="sampled"):
     error = np.abs(loop.error_transfer(f, form)) ** 2
     closed = np.abs(loop.closed_loop(f, form)) ** 2
 
-    if params.pump.noise_code <= 0 or params.pump.noise_a2_per_hz <= 0:
-        raise ParameterError("pump: no output noise measured")
-    pump_a2 = params.pump.noise_a2_per_hz * pump_code / params.pump.noise_code * RESET_PULSE_S * loop.f_ref
+    pump_a2 = pump_psd(params.pump, f) * pump_code / params.pump.noise_code * RESET_PULSE_S * loop.f_ref
     resistor_v2 = 4 * BOLTZMANN * (params.temp_c + 273.15) * loop.r
 
     ring = phase_psd(ring_l(params.ring_noise, f)) * (loop.n * loop.f_ref / 1e9) ** 2
