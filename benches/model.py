@@ -52,10 +52,11 @@ def sequence_runner():
 
 
 def lock_figures(parameters_path, workdir):
-    """Longest enable-to-lock time of each mode over N, and the N at which the RTL's calibration failed."""
+    """Longest enable-to-lock time of each mode over N, and what the RTL's calibration chose at each N: band,
+    taps and m, with its code, or None where it failed."""
     run_sequence = sequence_runner()
     worst = {"fdc": 0.0, "fallback": 0.0}
-    failed = []
+    chosen = {}
     for n in calibration.N_VALUES:
         for mode in worst:
             try:
@@ -65,23 +66,31 @@ def lock_figures(parameters_path, workdir):
             if result["lock_us"] is None or not result["locked"]:
                 raise BenchError(f"N = {n}, {mode} mode: the RTL did not lock within its run")
             worst[mode] = max(worst[mode], result["lock_us"])
-            if mode == "fdc" and result["cal_fail"]:
-                failed.append(n)
+            if mode == "fdc":
+                chosen[n] = None if result["cal_fail"] else ((result["band"], *result["taps"]), result["code"])
             say(f"N = {n}, {mode}: band {result['band']}, taps {result['taps']}, readings {result['readings']}, "
-                f"code {result['code']}, lock {result['lock_us']:.2f} us")
-    return {"lock_fdc_us": worst["fdc"], "lock_fallback_us": worst["fallback"]}, failed
+                f"code {result['code']}, cal_fail {result['cal_fail']}, lock {result['lock_us']:.2f} us")
+    return {"lock_fdc_us": worst["fdc"], "lock_fallback_us": worst["fallback"]}, chosen
+
+
+def code_difference(params, chosen):
+    """Largest difference between the RTL's code and the model's at the same taps without reading error."""
+    differences = [abs(calibration.calibrate(params, n, 0.0, 1, taps).code - code)
+                   for n, (taps, code) in ((n, pick) for n, pick in chosen.items() if pick is not None)]
+    return max(differences) if differences else None
 
 
 # MODEL
 
-def model_figures(params):
+def model_figures(params, taps_of_n=None):
     """Model rows of the corner with the specification's FDC error bound as the reading error, the extras, the N
-    at which the model's calibration failed and the rows that could not be made, each with its reason."""
+    at which calibration failed and the rows that could not be made, each with its reason. taps_of_n holds the
+    RTL's band, taps and m at each N (None where it failed); without it the model searches on its own."""
     say(f"{params.corner}: reading error taken as the specification's FDC bound, N * 0.0005 count, with the worse "
         f"sign on each reading (measured transistor errors are smaller, so this is conservative)")
-    loop = figures.loop_figures(params, calibration.spec_error)
+    loop = figures.loop_figures(params, calibration.spec_error, taps_of_n)
     if loop.failed_n:
-        say(f"{params.corner}: model calibration failed at N = {loop.failed_n}")
+        say(f"{params.corner}: calibration failed at N = {loop.failed_n}")
     if "jitter_ps" in loop.rows:
         say(f"{params.corner}: jitter_ps is an estimate from device noise; the reference floor of "
             f"{params.reference_floor_dbc_hz:.0f} dBc/Hz and the divider floor are assumed, not measured")
@@ -90,21 +99,21 @@ def model_figures(params):
 
 def model_bench(corner, workdir):
     params, parameters_path = block_parameters(corner, workdir)
-    missing = {}
     try:
-        lock, rtl_failed = lock_figures(parameters_path, workdir)
+        lock, chosen = lock_figures(parameters_path, workdir)
     except BenchError as failure:
-        lock, rtl_failed = {}, None
-        missing.update(dict.fromkeys(("lock_fdc_us", "lock_fallback_us", "cal_failures"), str(failure)))
-    rows, extras, model_failed, model_missing = model_figures(params)
-    rows.update(lock)
-    missing.update(model_missing)
-    if rtl_failed is None:
+        say(f"{corner['name']}: {failure}")
+        say(f"{corner['name']}: no lock_fdc_us, lock_fallback_us or cal_failures; the model searches on its own")
+        rows, extras, _, missing = model_figures(params)
         rows.pop("cal_failures")
+        missing.update(dict.fromkeys(("lock_fdc_us", "lock_fallback_us", "cal_failures"), str(failure)))
     else:
-        rows["cal_failures"] = len(set(rtl_failed) | set(model_failed))
-        say(f"{params.corner}: calibration failed at N = {sorted(rtl_failed)} in the RTL run, "
-            f"{sorted(model_failed)} in the model's own search")
+        taps_of_n = {n: pick and pick[0] for n, pick in chosen.items()}
+        rows, extras, _, missing = model_figures(params, taps_of_n)
+        rows.update(lock)
+        difference = code_difference(params, chosen)
+        if difference is not None:
+            extras["rtl_code_difference"] = difference
 
     print_figures(extras, sys.stderr)
     print_figures({name: rows[name] for name in ROWS if name in rows})

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from wadringclock.model import calibration
 from wadringclock.model.params import CornerParameters
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -65,3 +66,24 @@ def test_missing_environment_fails(monkeypatch):
     monkeypatch.setattr(sys, "argv", ["model.py", "model"])
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert bench().main() == 2
+
+
+def test_rtl_choices_replace_the_model_search():
+    module = bench()
+    params = CornerParameters.load(CASES / "model_corner.json")
+    own = {n: calibration.search(params, n) for n in calibration.N_VALUES}
+    taps = {n: (found.band, found.tap_a, found.tap_b, found.m) for n, found in own.items()}
+    codes = {n: calibration.calibrate(params, n, 0.0, 1).code for n in calibration.N_VALUES}
+    chosen = {n: (taps[n], codes[n]) for n in calibration.N_VALUES}
+    assert module.code_difference(params, chosen) == 0
+    chosen[16] = (taps[16], codes[16] + 2)
+    chosen[17] = (taps[17], codes[17] - 1)
+    assert module.code_difference(params, chosen) == 2
+
+    taps[14] = None
+    taps[15] = (taps[15][0], taps[15][1] + 1, taps[15][2] + 1, taps[15][3])
+    rows, _, failed, _ = module.model_figures(params, taps)
+    assert failed == [14]
+    assert rows["cal_failures"] == 1
+    moved = calibration.calibrate(params, 15, 0.0, 1, taps[15])
+    assert (moved.tap_a, moved.tap_b) == (taps[15][1], taps[15][2])

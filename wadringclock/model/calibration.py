@@ -116,10 +116,14 @@ def code(n, m, reading_a, reading_b, tap_a, tap_b):
     return int(round(KCAL * n * m / difference))
 
 
-def calibrate(params, n, error_count, sign):
+def calibrate(params, n, error_count, sign, taps=None):
     """Calibration at N with each reading moved by error_count, with the sign that widens (+1) or narrows (-1)
-    the difference r_B - r_A."""
-    calibration = search(params, n)
+    the difference r_B - r_A. taps (band, tap A, tap B, m) replaces the model's own search, as when the RTL has
+    chosen them."""
+    if taps is None:
+        calibration = search(params, n)
+    else:
+        calibration = Calibration(n, *taps)
     if calibration.failure:
         return calibration
     order = 1 if calibration.tap_b > calibration.tap_a else -1
@@ -160,12 +164,18 @@ def spec_error(n):
     return SPEC_ERROR_FRACTION * n
 
 
-def sweep(params, error_of_n, form="sampled"):
-    """Every N and both signs of the reading error: the calibrated loop and its response."""
+def sweep(params, error_of_n, taps_of_n=None, form="sampled"):
+    """Every N and both signs of the reading error: the calibrated loop and its response. taps_of_n maps N to
+    the band, taps and m that the RTL chose, or to None where its calibration failed."""
     cases = []
     for n in N_VALUES:
         for sign in (1, -1):
-            calibration = calibrate(params, n, error_of_n(n), sign)
+            if taps_of_n is None:
+                calibration = calibrate(params, n, error_of_n(n), sign)
+            elif taps_of_n[n] is None:
+                calibration = Calibration(n, failure="the RTL's calibration failed")
+            else:
+                calibration = calibrate(params, n, error_of_n(n), sign, taps_of_n[n])
             case = Case(n=n, sign=sign, calibration=calibration)
             if not calibration.failure:
                 case.loop = loop_at(params, calibration.band, n, calibration.code)

@@ -15,10 +15,10 @@ class Figures:
     missing: dict = field(default_factory=dict)   # figure and the reason it could not be made
 
 
-def loop_figures(params, error_of_n):
+def loop_figures(params, error_of_n, taps_of_n=None):
     """Worst bandwidth and phase margin over N and both signs of the reading error, jitter at 1 GHz."""
     figures = Figures()
-    cases = calibration.sweep(params, error_of_n)
+    cases = calibration.sweep(params, error_of_n, taps_of_n)
     figures.failed_n = calibration.failures(cases)
     figures.rows["cal_failures"] = len(figures.failed_n)
 
