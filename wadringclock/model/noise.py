@@ -46,6 +46,8 @@ def grid():
 def ring_l(ring_noise, frequencies):
     """Free-running L(f) in dBc/Hz at 1 GHz, straight in log f between the measured offsets and along the end
     segments beyond them."""
+    if not ring_noise:
+        raise ParameterError("ring noise: not in the parameters (no ISF and .noise run of the ring)")
     try:
         offsets = np.asarray(ring_noise["offset_hz"], dtype=float)
         levels = np.asarray(ring_noise["l_dbc_hz"], dtype=float)
