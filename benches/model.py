@@ -52,11 +52,11 @@ def sequence_runner():
 
 
 def lock_figures(parameters_path, workdir):
-    """Longest enable-to-lock time of each mode over N, and what the RTL's calibration chose at each N: band,
-    taps and m, with its code, or None where it failed."""
+    """Longest enable-to-lock time of each mode over N, what the RTL's calibration chose at each N (band, taps
+    and m with its code, or None where it failed) and the band and table code of fallback mode."""
     run_sequence = sequence_runner()
     worst = {"fdc": 0.0, "fallback": 0.0}
-    chosen = {}
+    chosen, table = {}, {}
     for n in calibration.N_VALUES:
         for mode in worst:
             try:
@@ -68,9 +68,11 @@ def lock_figures(parameters_path, workdir):
             worst[mode] = max(worst[mode], result["lock_us"])
             if mode == "fdc":
                 chosen[n] = None if result["cal_fail"] else ((result["band"], *result["taps"]), result["code"])
+            else:
+                table[n] = (result["band"], result["code"])
             say(f"N = {n}, {mode}: band {result['band']}, taps {result['taps']}, readings {result['readings']}, "
                 f"code {result['code']}, cal_fail {result['cal_fail']}, lock {result['lock_us']:.2f} us")
-    return {"lock_fdc_us": worst["fdc"], "lock_fallback_us": worst["fallback"]}, chosen
+    return {"lock_fdc_us": worst["fdc"], "lock_fallback_us": worst["fallback"]}, chosen, table
 
 
 def code_difference(params, chosen):
@@ -100,7 +102,7 @@ def model_figures(params, taps_of_n=None):
 def model_bench(corner, workdir):
     params, parameters_path = block_parameters(corner, workdir)
     try:
-        lock, chosen = lock_figures(parameters_path, workdir)
+        lock, chosen, table = lock_figures(parameters_path, workdir)
     except BenchError as failure:
         say(f"{corner['name']}: {failure}")
         say(f"{corner['name']}: no lock_fdc_us, lock_fallback_us or cal_failures; the model searches on its own")
@@ -114,6 +116,7 @@ def model_bench(corner, workdir):
         difference = code_difference(params, chosen)
         if difference is not None:
             extras["rtl_code_difference"] = difference
+        extras.update(figures.fallback_figures(params, table))
 
     print_figures(extras, sys.stderr)
     print_figures({name: rows[name] for name in ROWS if name in rows})

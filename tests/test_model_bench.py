@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from wadringclock.model import calibration
+from wadringclock.model import calibration, figures
 from wadringclock.model.params import CornerParameters
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -87,3 +87,13 @@ def test_rtl_choices_replace_the_model_search():
     assert rows["cal_failures"] == 1
     moved = calibration.calibrate(params, 15, 0.0, 1, taps[15])
     assert (moved.tap_a, moved.tap_b) == (taps[15][1], taps[15][2])
+
+
+def test_fallback_bandwidth_follows_the_table_code():
+    params = CornerParameters.load(CASES / "model_corner.json")
+    found = calibration.search(params, 20)
+    code = calibration.calibrate(params, 20, 0.0, 1).code
+    same = figures.fallback_figures(params, {20: (found.band, code)})
+    double = figures.fallback_figures(params, {20: (found.band, 2 * code)})
+    assert 1.9 < same["fallback_bw_low_mhz"] == same["fallback_bw_high_mhz"] < 2.2
+    assert double["fallback_bw_high_mhz"] > 1.7 * same["fallback_bw_high_mhz"]

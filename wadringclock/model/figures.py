@@ -69,6 +69,13 @@ def loop_figures(params, error_of_n, taps_of_n=None):
     return figures
 
 
+def fallback_figures(params, picks):
+    """Unity-gain range in fallback mode, from the band and table code at each N."""
+    bandwidths = [response(calibration.loop_at(params, band, n, code)).unity_gain_hz
+                  for n, (band, code) in picks.items()]
+    return {"fallback_bw_low_mhz": min(bandwidths) / 1e6, "fallback_bw_high_mhz": max(bandwidths) / 1e6}
+
+
 def fdc_figures():
     _, slope = fdc.galton_figure()
     return {"fdc_slope_db": slope, "fdc_gamma0_q_lsb": fdc.gamma_zero_excursion()}
