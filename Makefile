@@ -22,10 +22,11 @@ plots: loop
 	$(PYTHON) scripts/plot_lock.py $(SIM).loop/spec/loop/tt/loop.txt
 
 # MODEL PARAMETERS AT TT
-# wadringclock/model/data/tt.json is generated here and committed
+# wadringclock/model/data/tt.json and rtl/icp_table.svh are generated here and committed
 params:
 	signoff sim $(CONFIG) blocks --corner tt
 	cp $(SIM).blocks/spec/blocks/tt/parameters.json wadringclock/model/data/tt.json
+	$(PYTHON) scripts/icp_table.py
 
 # TESTS AND SIGN-OFF
 check: tests signoff

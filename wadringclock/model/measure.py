@@ -8,7 +8,7 @@ import time
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import least_squares, nnls
 
 from wadringclock import edges
 from wadringclock.model.params import (BANDS, LADDER, TAP_OFFSET, TAPS, CornerParameters, Filter, Pump, Ring,
@@ -234,14 +234,14 @@ def pump_deck(header, netlist, vdd, workdir, noise):
 
 
 def pulse_currents(time, current):
-    """Up and down currents from the pulsed run, over the last 2.5 ns of each pulse."""
+    """Up and down currents from the pulsed run, from 3 to 5.5 ns into each pulse as in the pump bench."""
     time = np.asarray(time, dtype=float)
     current = np.asarray(current, dtype=float)
     if time.size < 2 or time[-1] < 18e-9:
         raise MeasureError("pump run ends before its second pulse")
     grid = np.linspace(0, 2.5e-9, 251)
-    net = np.mean(np.interp(5.5e-9 + grid, time, current))
-    up = np.mean(np.interp(15.5e-9 + grid, time, current))
+    net = np.mean(np.interp(5e-9 + grid, time, current))
+    up = np.mean(np.interp(15e-9 + grid, time, current))
     down = up - net
     if up <= 0 or down <= 0:
         raise MeasureError(f"pump current has the wrong sign: up {up:.3g} A, down {down:.3g} A")
@@ -334,6 +334,220 @@ def measure_filter(header, netlist, workdir):
     data = read_table(workdir / "filter.txt", ["yr", "yi"])
     r, c1, c2 = fit_filter(data["frequency"], data["yr"] + 1j * data["yi"])
     return Filter(r_ohm=r, c1_f=c1, c2_f=c2)
+# PHASE NOISE
+
+def nearest_setting(ring, vdd, target=TARGET_HZ):
+    """Band whose mid-tap frequency is nearest the target, then its tap nearest the target."""
+    middle = float(tap_volts(TAPS // 2, vdd))
+    band = int(np.argmin([abs(ring.frequency(b, middle) - target) for b in range(BANDS)]))
+    taps = np.arange(TAPS)
+    tap = int(taps[np.argmin(np.abs(ring.frequency(band, tap_volts(taps, vdd)) - target))])
+    return band, tap
+
+
+def kick_deck(header, netlist, vdd, band, tap, period, workdir):
+    """The loaded ring run twice, with small charge kicks into n1 and with kicks of zero charge.
+
+    Each kick is a trapezoid with equal rise, top and fall, since a pulse
+    width of zero would mean the whole run.
+    The empty run has the same pulse corners, so both runs share their time
+    step breakpoints and the difference of their edges is the kicks' alone.
+    """
+    spacing = (KICK_PERIODS + 1 / KICKS) * period
+    stop = KICK_SETTLE + (KICKS + 1) * spacing
+    step = period / KICK_STEPS
+    current = KICK_CHARGE / (2 * KICK_EDGE)
+    pulse = f"{KICK_SETTLE:.6g} {KICK_EDGE:.3g} {KICK_EDGE:.3g} {KICK_EDGE:.3g} {spacing:.6g} {KICKS}"
+    lines = deck_head("* impulse sensitivity of the loaded ring", header, netlist)
+    lines += ring_lines(vdd, f"dc {float(tap_volts(tap, vdd)):.6f}", enable=f"dc {vdd}")
+    lines += [f".ic v(xring.n1)={vdd} v(xring.n2)=0 v(xring.n3)=0",
+              f"ikick 0 xring.n1 pulse(0 {current:.6g} {pulse})",
+              "", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    lines += band_alters(band, vdd)
+    for name, amplitude in [("kicked", current), ("plain", 0.0)]:
+        lines += [f"alter @ikick[pulse] = [ 0 {amplitude:.6g} {pulse} ]",
+                  f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+                  f"wrdata {Path(workdir) / f'{name}.txt'} v(xring.n1) v(xring.n2) v(xring.n3)",
+                  "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), spacing
+
+
+def kick_shifts(plain_edges, kicked_edges, kick_times, skip=KICK_SKIP):
+    """Delay that each kick adds to the edges after it.
+
+    The edges of the kicked run are compared with those of the plain run, and
+    the shift of each kick is the change in that difference over the edges
+    that lie skip periods or more after it and a tenth of a period or more
+    before the next kick, which the next kick's rise could still move.
+    """
+    plain_edges = np.asarray(plain_edges, dtype=float)
+    kicked_edges = np.asarray(kicked_edges, dtype=float)
+    kick_times = np.asarray(kick_times, dtype=float)
+    count = min(plain_edges.size, kicked_edges.size)
+    if count < 10 or abs(plain_edges.size - kicked_edges.size) > 1:
+        raise MeasureError(f"kicked and plain runs give {kicked_edges.size} and {plain_edges.size} edges")
+    plain_edges, kicked_edges = plain_edges[:count], kicked_edges[:count]
+    period = np.median(np.diff(plain_edges))
+    delay = kicked_edges - plain_edges
+    if np.max(np.abs(delay)) > 0.25 * period:
+        raise MeasureError("kicked run slipped by more than a quarter period")
+
+    bounds = np.concatenate([kick_times, [plain_edges[-1] + period]])
+    levels = []
+    for start, stop in zip(bounds[:-1], bounds[1:]):
+        settled = (plain_edges >= start + skip * period) & (plain_edges < stop - 0.1 * period)
+        if not np.any(settled):
+            raise MeasureError(f"no settled edge after the kick at {start * 1e9:.3f} ns")
+        levels.append(np.mean(delay[settled]))
+    before = (plain_edges < kick_times[0]) & (plain_edges >= kick_times[0] - 3 * period)
+    if not np.any(before):
+        raise MeasureError("no edge before the first kick")
+    return np.diff(np.concatenate([[np.mean(delay[before])], levels]))
+
+
+def periodic_interpolate(phases, values, at):
+    order = np.argsort(phases)
+    phases, values = np.asarray(phases)[order], np.asarray(values)[order]
+    return np.interp(np.mod(at, 1.0), phases, values, period=1.0)
+
+
+def measure_isf(header, netlist, vdd, band, tap, f_estimate, workdir):
+    """ISF of n1 in s/C against phase from n1's rising edge, and one cycle of n1..n3 from the plain run."""
+    workdir = Path(workdir)
+    for name in ("kicked", "plain"):
+        (workdir / f"{name}.txt").unlink(missing_ok=True)
+    deck, spacing = kick_deck(header, netlist, vdd, band, tap, 1 / f_estimate, workdir)
+    run_ngspice(deck, workdir, "kicks")
+    names = ["v(xring.n1)", "v(xring.n2)", "v(xring.n3)"]
+    plain = read_table(workdir / "plain.txt", names)
+    kicked = read_table(workdir / "kicked.txt", names)
+    level = 0.5 * vdd
+    plain_edges = edges.crossings(plain["time"], plain["v(xring.n1)"], level)
+    kicked_edges = edges.crossings(kicked["time"], kicked["v(xring.n1)"], level)
+    plain_edges = plain_edges[plain_edges >= RING_SETTLE]
+    kicked_edges = kicked_edges[kicked_edges >= RING_SETTLE]
+
+    kick_times = KICK_SETTLE + 1.5 * KICK_EDGE + spacing * np.arange(KICKS)
+    shifts = kick_shifts(plain_edges, kicked_edges, kick_times)
+    previous = plain_edges[np.searchsorted(plain_edges, kick_times) - 1]
+    period = np.median(np.diff(plain_edges))
+    phases = np.mod((kick_times - previous) / period, 1.0)
+    return phases, shifts / KICK_CHARGE, plain, plain_edges, period
+
+
+def cycle_states(plain, plain_edges, period, vdd, points=PHASE_POINTS):
+    """n1..n3 at evenly spaced phases of the last whole cycle, and the phase lag of n2 and n3 behind n1."""
+    start = plain_edges[-2]
+    at = start + period * np.arange(points) / points
+    names = ["v(xring.n1)", "v(xring.n2)", "v(xring.n3)"]
+    states = np.array([[np.interp(t, plain["time"], plain[name]) for name in names] for t in at])
+    lags = []
+    for name in names[1:]:
+        rising = edges.crossings(plain["time"], plain[name], 0.5 * vdd)
+        following = rising[rising > start]
+        if following.size == 0:
+            raise MeasureError(f"{name} has no rising edge after {start * 1e9:.3f} ns")
+        lags.append(np.mod((following[0] - start) / period, 1.0))
+    return states, lags
+
+
+def noise_deck(header, netlist, vdd, band, tap, states, weights, workdir):
+    """Device noise into n1..n3, held at each phase's voltages, summed with the ISF of each node as weight.
+
+    No KLU, because it breaks .noise.
+    """
+    low, high = NOISE_FREQUENCIES
+    lines = deck_head("* ring device noise at the bias points of one cycle", header, netlist, klu=False)
+    lines += ring_lines(vdd, f"dc {float(tap_volts(tap, vdd)):.6f}", enable=f"dc {vdd}")
+    lines[lines.index(f"vsupply vdd 0 dc {vdd}")] = f"vsupply vdd 0 dc {vdd} ac 1"
+    lines += [f"vforce{k} xring.n{k} 0 dc {states[0][k - 1]:.6f}" for k in (1, 2, 3)]
+    lines += ["hweight1 sum1 0 vforce1 0", "hweight2 sum2 sum1 vforce2 0", "hweight3 sum sum2 vforce3 0",
+              "", ".control", "set num_threads=1", "set sqrnoise", "set wr_singlescale", "set wr_vecnames"]
+    lines += band_alters(band, vdd)
+    for index, (state, weight) in enumerate(zip(states, weights)):
+        lines += [f"alter vforce{k} dc={state[k - 1]:.6f}" for k in (1, 2, 3)]
+        lines += [f"alter hweight{k} gain={weight[k - 1]:.6g}" for k in (1, 2, 3)]
+        lines += [f"noise v(sum) vsupply dec 5 {low:.3g} 1e9",
+                  "setplot previous",
+                  f"wrdata {Path(workdir) / f'ringnoise{index}.txt'} onoise_spectrum",
+                  "setplot const"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def fit_white_flicker(frequency, psd, band=NOISE_FREQUENCIES):
+    """A and B of psd = A + B/f over the band, by relative least squares with A, B >= 0."""
+    frequency = np.asarray(frequency, dtype=float)
+    psd = np.asarray(psd, dtype=float)
+    keep = (frequency >= band[0] * 0.999) & (frequency <= band[1] * 1.001)
+    if np.count_nonzero(keep) < 3 or not np.all(np.isfinite(psd[keep])) or np.any(psd[keep] <= 0):
+        raise MeasureError("noise fit needs three or more positive points in its band")
+    f, s = frequency[keep], psd[keep]
+    matrix = np.stack([1 / s, 1 / (f * s)], axis=1)
+    (white, flicker), _ = nnls(matrix, np.ones_like(s))
+    return white, flicker
+
+
+def phase_noise(f0, white, flicker, wideband, offsets):
+    """L(f) in dBc/Hz from the ISF-weighted noise at each phase of the cycle.
+
+    The timing rate dt/dt = sum over nodes of h_k(x) i_k(t) is integrated, so
+    S_phi(f) = (2 pi f0)^2 S_rate(f) / (2 pi f)^2 and L = S_phi / 2, as in
+    "A general theory of phase noise in electrical oscillators" (Hajimiri and
+    Lee). Noise that stays near baseband (the bias chain's, which sets most of
+    the density) enters through the cycle mean of its weighted amplitude, which
+    takes every source with one sign over the cycle. Wideband noise, the part
+    still present at the top of the .noise sweep, enters through the cycle mean
+    of its weighted density, as white cyclostationary noise does.
+    """
+    white = np.asarray(white, dtype=float)[:, None]
+    flicker = np.asarray(flicker, dtype=float)[:, None]
+    wideband = np.minimum(np.asarray(wideband, dtype=float), white[:, 0])[:, None]
+    offsets = np.asarray(offsets, dtype=float)
+    baseband = np.maximum(white + flicker / offsets - wideband, 0.0)
+    rate = np.mean(np.sqrt(baseband), axis=0) ** 2 + np.mean(wideband)
+    return 10 * np.log10(0.5 * (2 * np.pi * f0) ** 2 * rate / (2 * np.pi * offsets) ** 2)
+
+
+def measure_ring_noise(header, netlist, vdd, ring, workdir):
+    workdir = Path(workdir)
+    band, tap = nearest_setting(ring, vdd)
+    f_estimate = float(ring.frequency(band, tap_volts(tap, vdd)))
+    phases, isf, plain, plain_edges, period = measure_isf(header, netlist, vdd, band, tap, f_estimate, workdir)
+    states, lags = cycle_states(plain, plain_edges, period, vdd)
+
+    grid = np.arange(PHASE_POINTS) / PHASE_POINTS
+    weights = np.stack([periodic_interpolate(phases, isf, grid - lag) for lag in [0.0, *lags]], axis=1)
+    for index in range(PHASE_POINTS):
+        (workdir / f"ringnoise{index}.txt").unlink(missing_ok=True)
+    run_ngspice(noise_deck(header, netlist, vdd, band, tap, states, weights, workdir), workdir, "ringnoise")
+    white, flicker, wideband = [], [], []
+    for index in range(PHASE_POINTS):
+        data = read_table(workdir / f"ringnoise{index}.txt", ["onoise_spectrum"])
+        a, b = fit_white_flicker(data["frequency"], data["onoise_spectrum"])
+        white.append(a)
+        flicker.append(b)
+        wideband.append(data["onoise_spectrum"][-1])
+
+    f0 = 1 / period
+    level = phase_noise(f0, white, flicker, wideband, OFFSETS) + 20 * np.log10(TARGET_HZ / f0)
+    return {
+        "estimate": True,
+        "offset_hz": list(OFFSETS),
+        "l_dbc_hz": [float(v) for v in level],
+        "f0_hz": float(f0),
+        "band": band,
+        "tap": tap,
+        "isf_phase": [float(v) for v in phases],
+        "isf_s_per_c": [float(v) for v in isf],
+        "node_lag_cycles": [float(v) for v in lags],
+        "white_per_hz": [float(v) for v in white],
+        "flicker": [float(v) for v in flicker],
+        "wideband_per_hz": [float(v) for v in wideband],
+    }
+
+
 # CORNER
 
 def measure_corner(header, netlist, vdd, temp_c, corner, workdir):
@@ -348,19 +562,64 @@ def measure_corner(header, netlist, vdd, temp_c, corner, workdir):
     ring = measure_ring(header, netlist, vdd, workdir)
     pump, mismatch = measure_pump(header, netlist, vdd, workdir)
     loop_filter = measure_filter(header, netlist, workdir)
+    ring_noise = measure_ring_noise(header, netlist, vdd, ring, workdir)
     sources = {
-        "generated": "python3 -m wadringclock.model.measure, through the netlists of signoff's corner",
+        "generated": "by python3 -m wadringclock.model.measure through signoff's netlists of the corner "
+                     "(make params for tt); not edited by hand",
         "ring": f"loaded ring (bias, ring, buffer into 100 fF) at taps {RING_TAPS}, each run from its operating "
                 f"point with the ring's disable state, mean frequency from {RING_SETTLE * 1e9:.0f} to "
                 f"{RING_STOP * 1e9:.0f} ns, schematic",
-        "pump": f"pulsed pump runs at tap {PUMP_TAP}, mean of up and down over the last 2.5 ns of 6 ns pulses "
+        "pump": f"pulsed pump runs at tap {PUMP_TAP}, mean of up and down from 3 to 5.5 ns into 6 ns pulses "
                 f"(largest up/down difference {100 * mismatch:.2f}%); noise from .noise with both switches on at "
                 f"code {NOISE_CODE}, schematic",
         "filter": "R, C1 and C2 fitted to the admittance of an AC run of the loopfilter subcircuit, schematic",
+        "ring_noise": f"estimate: ISF from {KICKS} kicks of {KICK_CHARGE * 1e15:.0f} fC into n1 of the loaded ring at "
+                      f"band {ring_noise['band']}, tap {ring_noise['tap']} (n2 and n3 by the ring's symmetry), device "
+                      f"noise from .noise with n1..n3 held at {PHASE_POINTS} points of the cycle, scaled to 1 GHz, "
+                      f"schematic",
         "fdc_error_count": "the specification's fdc_error bound at N = 20 (0.05% of the reading), not measured here",
     }
     return CornerParameters(corner=corner, vdd=float(vdd), temp_c=float(temp_c), ring=ring, pump=pump,
-                            filter=loop_filter, fdc_error_count=FDC_ERROR_BOUND, sources=sources)
+                            filter=loop_filter, fdc_error_count=FDC_ERROR_BOUND, ring_noise=ring_noise,
+                            sources=sources)
+
+
+# CHECK OF THE RING TABLE
+
+def check_deck(header, netlist, vdd, points, stop, workdir):
+    """Long runs of the ring loaded by the divider at N = 20 as well, started by en as in the ring bench."""
+    lines = deck_head("* ring table check: long runs with the divider load", header, netlist)
+    lines += ring_lines(vdd, "dc 0")
+    lines += [
+        "* DIVIDER AT N = 20",
+        "vdivrst div_rst 0 dc 0",
+        *[f"vmod{i} mod{i} 0 dc {vdd * b}" for i, b in enumerate(bits(20, 5))],
+        *[f"vnhalf{i} nhalf{i} 0 dc {vdd * b}" for i, b in enumerate(bits(10, 4))],
+        "xdiv vdd 0 en osc div_rst mod0 mod1 mod2 mod3 mod4 nhalf0 nhalf1 nhalf2 nhalf3 div_out divider",
+        "cdiv div_out 0 10f ; phase detector input",
+        "", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for band, tap in points:
+        lines += band_alters(band, vdd)
+        lines += [f"alter vtune dc={float(tap_volts(tap, vdd)):.6f}",
+                  f"tran {RING_STEP:.3g} {stop:.6g} 0 {RING_STEP:.3g}",
+                  f"wrdata {Path(workdir) / f'check_{band}_{tap}.txt'} v(osc)",
+                  "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def check_ring(header, netlist, vdd, ring, points, workdir, stop=200e-9, window=50e-9):
+    """Table frequency against the mean over the last window of a long loaded run, at each point."""
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    run_ngspice(check_deck(str(Path(header).resolve()), str(Path(netlist).resolve()), vdd, points, stop, workdir),
+                workdir, "check")
+    rows = []
+    for band, tap in points:
+        data = read_table(workdir / f"check_{band}_{tap}.txt", ["v(osc)"])
+        loaded = settled_frequency(data["time"], data["v(osc)"], vdd, settle=stop - window)
+        rows.append((band, tap, float(ring.frequency(band, tap_volts(tap, vdd))), loaded))
+    return rows
 
 
 # COMMAND
@@ -374,10 +633,14 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR", "build/measure"))
     parser.add_argument("--write", help="parameter file to write")
+    parser.add_argument("--check", help="parameter file whose ring table is checked against long loaded runs")
     args = parser.parse_args(argv)
     missing = [name for name in ("header", "netlist", "vdd", "temp", "corner") if getattr(args, name) is None]
     if missing:
         parser.error(f"--{', --'.join(missing)} (or the SIGNOFF_ variables) are needed")
+
+    if args.check:
+        return main_check(args)
 
     start = time.monotonic()
     try:
@@ -405,7 +668,26 @@ def main(argv=None):
     print(f"filter_r_kohm = {parameters.filter.r_ohm / 1e3:.3f}")
     print(f"filter_c1_pf = {parameters.filter.c1_f * 1e12:.3f}")
     print(f"filter_c2_pf = {parameters.filter.c2_f * 1e12:.4f}")
+    noise = parameters.ring_noise
+    print(f"ring_l_1mhz_dbc_hz = {np.interp(6.0, np.log10(noise['offset_hz']), noise['l_dbc_hz']):.1f}")
     print(f"measure_s = {elapsed:.1f}")
+    return 0
+
+
+def main_check(args):
+    parameters = CornerParameters.load(args.check)
+    band, tap = nearest_setting(parameters.ring, parameters.vdd)
+    points = [(0, 0), (3, 16), (band, tap), (BANDS - 1, TAPS - 1)]
+    try:
+        rows = check_ring(args.header, args.netlist, float(args.vdd), parameters.ring, points, args.workdir)
+    except MeasureError as failure:
+        print(f"measure: {failure}", file=sys.stderr)
+        return 1
+    for band, tap, table, loaded in rows:
+        print(f"band {band} tap {tap}: table {table / 1e6:.2f} MHz, loaded long run {loaded / 1e6:.2f} MHz, "
+              f"table error {100 * (table / loaded - 1):+.3f}%")
+    worst = max(abs(table / loaded - 1) for _, _, table, loaded in rows)
+    print(f"ring_table_error_pct = {100 * worst:.3f}")
     return 0
 
 
