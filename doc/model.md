@@ -67,6 +67,37 @@ modes, and then runs the model. It prints these figures, and the extras above on
 `python3 benches/model.py loop` is the comparison with the whole transistor loop. It stops after the block runs
 until the transistor loop is part of the tree, and prints no figure.
 
+## Results
+
+Model figures from `signoff sim signoff/pll.toml model --corner CORNER`, one run a corner, with the block
+parameters measured on the schematics in the same run. Bandwidth and phase margin are the worst over N = 12 to 20
+and both signs of the reading error, at the taps that the RTL chose.
+
+| Figure | Specification's limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| bw_mhz | 1.6 to 2.4 | 2.158 | 1.907 | 2.233 |
+| unity-gain range over N, FDC mode (MHz) | | 1.966 to 2.158 | 1.907 to 2.039 | 2.039 to 2.233 |
+| unity-gain range over N, fallback mode (MHz) | | 1.958 to 2.993 | 1.449 to 1.930 | 2.861 to 4.066 |
+| pm_deg | at least 50 | 61.47 | 60.85 | 60.19 |
+| phase margin of the delay form (deg) | | 54.99 | 54.48 | 54.18 |
+| closed-loop −3 dB range (MHz) | | 3.08 to 3.42 | 3.05 to 3.30 | 3.15 to 3.49 |
+| peaking (dB) | | 1.59 | 1.32 | 1.94 |
+| cal_failures | 0 | 0 | 0 | 0 |
+| calibrated gain against local gain (%) | | −5.5 | +3.8 | +4.2 |
+| RTL code less the model's at the same taps | | 0 | 1 | 0 |
+| jitter_ps, estimate from device noise | at most 12 (stretch 9) | 111.9 | 89.9 | 106.3 |
+| ring's share of it (ps) | | 111.9 | 89.9 | 106.3 |
+| lock_fdc_us | at most 15 | 11.52 | 11.52 | 11.52 |
+| lock_fallback_us | at most 15 | 3.62 | 3.84 | 3.44 |
+| fdc_slope_db | 13.5 to 16.5 | 15.78 | 15.78 | 15.78 |
+| fdc_gamma0_q_lsb | at least 100 | 26,040 | 26,040 | 26,040 |
+| bench run time (min) | | 5.0 | 4.8 | 4.7 |
+
+The jitter misses the specification's row at every corner. The ring's free-running noise from its ISF and .noise
+estimate is −65.6 dBc/Hz at 1 MHz at tt, against the −93 dBc/Hz that the jitter budget needs, and it sets the
+whole figure. The resistor gives 1.0 to 1.3 ps, the pump 1.4 to 1.7 ps, and the reference and divider floors,
+which are assumed, 0.3 ps each.
+
 ## Noise
 
 Each source is integrated from 10 kHz to 25 MHz through its own transfer to the ring's output phase. The jitter
