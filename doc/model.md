@@ -94,8 +94,8 @@ and both signs of the reading error, at the taps that the RTL chose.
 | bench run time (min) | | 5.0 | 4.8 | 4.7 |
 
 The jitter misses the specification's row at every corner. The ring's free-running noise from its ISF and .noise
-estimate is −65.6 dBc/Hz at 1 MHz at tt, against the −93 dBc/Hz that the jitter budget needs, and it sets the
-whole figure. The resistor gives 1.0 to 1.3 ps, the pump 1.4 to 1.7 ps, and the reference and divider floors,
+estimate is −65.6 dBc/Hz at 1 MHz in the parameters of the ff_cold run and in the committed tt parameters, against
+the −93 dBc/Hz that the jitter budget needs, and it sets the whole figure. The resistor gives 1.0 to 1.3 ps, the pump 1.4 to 1.7 ps, and the reference and divider floors,
 which are assumed, 0.3 ps each.
 
 ## Noise
