@@ -36,8 +36,11 @@ def block_parameters(corner, workdir):
         from wadringclock.model.measure import measure_corner
     except ImportError as missing:
         raise BenchError(f"the block measurement (wadringclock.model.measure) is not in this tree: {missing}")
-    params = measure_corner(corner["header"], corner["netlist"], corner["vdd"], corner["temp"], corner["name"],
-                            workdir / "blocks")
+    try:
+        params = measure_corner(corner["header"], corner["netlist"], corner["vdd"], corner["temp"], corner["name"],
+                                workdir / "blocks")
+    except RuntimeError as failure:
+        raise BenchError(f"block measurement: {failure}") from failure
     params.save(workdir / "parameters.json")
     return params, workdir / "parameters.json"
 
@@ -77,8 +80,11 @@ def lock_figures(parameters_path, workdir):
 
 def code_difference(params, chosen):
     """Largest difference between the RTL's code and the model's at the same taps without reading error."""
-    differences = [abs(calibration.calibrate(params, n, 0.0, 1, taps).code - code)
-                   for n, (taps, code) in ((n, pick) for n, pick in chosen.items() if pick is not None)]
+    differences = []
+    for n, pick in chosen.items():
+        if pick is not None:
+            taps, code = pick
+            differences.append(abs(calibration.calibrate(params, n, 0.0, 1, taps).code - code))
     return max(differences) if differences else None
 
 
@@ -110,7 +116,7 @@ def model_bench(corner, workdir):
         rows.pop("cal_failures")
         missing.update(dict.fromkeys(("lock_fdc_us", "lock_fallback_us", "cal_failures"), str(failure)))
     else:
-        taps_of_n = {n: pick and pick[0] for n, pick in chosen.items()}
+        taps_of_n = {n: pick[0] if pick else None for n, pick in chosen.items()}
         rows, extras, _, missing = model_figures(params, taps_of_n)
         rows.update(lock)
         difference = code_difference(params, chosen)
@@ -126,13 +132,10 @@ def model_bench(corner, workdir):
 
 # TRANSISTOR LOOP
 
-def model_step(params, n, pump_code, cycles):
-    """The model's phase error at each reference edge after a STEP_S phase step, at the loop bench's N and pump
-    code, for the comparison with the transistor loop."""
-    search = calibration.search(params, n)
-    if search.failure:
-        raise BenchError(f"N = {n}: {search.failure}")
-    return phase_step(calibration.loop_at(params, search.band, n, pump_code), STEP_S, cycles)
+def model_step(params, band, n, pump_code, cycles):
+    """The model's phase error at each reference edge after a STEP_S phase step, in the loop bench's band and at
+    its N and pump code, for the comparison with the transistor loop."""
+    return phase_step(calibration.loop_at(params, band, n, pump_code), STEP_S, cycles)
 
 
 def loop_bench(corner, workdir):
