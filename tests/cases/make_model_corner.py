@@ -1,4 +1,5 @@
-"""Writes model_corner.json, a made-up corner for the model's tests (not a measured one)."""
+"""Writes model_corner.json, a made-up corner for the model's tests (not a measured one), and
+model_corner_garbled.json, its first half."""
 
 from pathlib import Path
 
@@ -28,4 +29,7 @@ def corner():
 
 
 if __name__ == "__main__":
-    corner().save(Path(__file__).with_name("model_corner.json"))
+    whole = Path(__file__).with_name("model_corner.json")
+    corner().save(whole)
+    text = whole.read_text()
+    Path(__file__).with_name("model_corner_garbled.json").write_text(text[:len(text) // 2])
