@@ -91,11 +91,11 @@ and both signs of the reading error, at the taps that the RTL chose.
 | lock_fallback_us | at most 15 | 3.62 | 3.84 | 3.44 |
 | fdc_slope_db | 13.5 to 16.5 | 15.78 | 15.78 | 15.78 |
 | fdc_gamma0_q_lsb | at least 100 | 26,040 | 26,040 | 26,040 |
-| bench run time (min) | | 5.0 | 4.8 | 4.7 |
+| bench run time (min) | | 4.5 | 4.8 | 4.7 |
 
 The jitter misses the specification's row at every corner. The ring's free-running noise from its ISF and .noise
-estimate is −65.6 dBc/Hz at 1 MHz in the parameters of the ff_cold run and in the committed tt parameters, against
-the −93 dBc/Hz that the jitter budget needs, and it sets the whole figure. The resistor gives 1.0 to 1.3 ps, the pump 1.4 to 1.7 ps, and the reference and divider floors,
+estimate is −65.6 dBc/Hz at 1 MHz in the parameters of the tt and ff_cold runs, against the −93 dBc/Hz that the
+jitter budget needs, and it sets the whole figure. The resistor gives 1.0 to 1.3 ps, the pump 1.4 to 1.7 ps, and the reference and divider floors,
 which are assumed, 0.3 ps each.
 
 ## Noise
