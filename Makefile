@@ -33,10 +33,11 @@ crossings:
 	done
 
 # MODEL PARAMETERS AT TT
-# wadringclock/model/data/tt.json is generated here and committed
+# wadringclock/model/data/tt.json and rtl/icp_table.svh are generated here and committed
 params:
-	signoff sim $(CONFIG) blocks --corner tt
-	cp build/signoff/pll.sim.blocks/spec/blocks/tt/parameters.json wadringclock/model/data/tt.json
+	signoff sim sweeps/plots.toml blocks --corner tt
+	cp build/signoff/plots.sim.blocks/spec/blocks/tt/parameters.json wadringclock/model/data/tt.json
+	$(PYTHON) scripts/icp_table.py
 
 # TESTS AND SIGN-OFF
 check: tests signoff

@@ -1,0 +1,175 @@
+import os
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from wadringclock.model import calibration, figures  # noqa: E402
+from wadringclock.model.loop import LoopError, phase_step  # noqa: E402
+from wadringclock.model.params import ParameterError  # noqa: E402
+
+ROWS = ("bw_mhz", "pm_deg", "cal_failures", "jitter_ps", "lock_fdc_us", "lock_fallback_us", "fdc_slope_db",
+        "fdc_gamma0_q_lsb")
+STEP_S = 2e-9
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def say(text):
+    print(f"model: {text}", file=sys.stderr, flush=True)
+
+
+def print_figures(values, stream=sys.stdout):
+    for name, value in values.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4g}", file=stream, flush=True)
+
+
+# PIECES OF OTHER BLOCKS
+
+def block_parameters(corner, workdir):
+    """Ring, pump, filter and noise of this corner from the block benches' runs on $SIGNOFF_NETLIST."""
+    try:
+        from wadringclock.model.measure import measure_corner
+    except ImportError as missing:
+        raise BenchError(f"the block measurement (wadringclock.model.measure) is not in this tree: {missing}")
+    try:
+        params = measure_corner(corner["header"], corner["netlist"], corner["vdd"], corner["temp"], corner["name"],
+                                workdir / "blocks")
+    except RuntimeError as failure:
+        raise BenchError(f"block measurement: {failure}") from failure
+    params.save(workdir / "parameters.json")
+    return params, workdir / "parameters.json"
+
+
+def sequence_runner():
+    """run_sequence of the logic's cocotb bench, which runs the RTL's lock sequence around the plant."""
+    try:
+        from wadringclock.logicbench import run_sequence
+    except ImportError as missing:
+        raise BenchError(f"the RTL's lock sequence (wadringclock.logicbench) cannot be loaded: {missing}")
+    return run_sequence
+
+
+def lock_figures(parameters_path, workdir):
+    """Longest enable-to-lock time of each mode over N, what the RTL's calibration chose at each N (band, taps
+    and m with its code, or None where it failed) and the band and table code of fallback mode."""
+    run_sequence = sequence_runner()
+    worst = {"fdc": 0.0, "fallback": 0.0}
+    chosen, table = {}, {}
+    for n in calibration.N_VALUES:
+        for mode in worst:
+            try:
+                result = run_sequence(parameters_path, n, mode, workdir / "sequence" / f"{mode}_{n}")
+            except RuntimeError as failure:
+                raise BenchError(f"N = {n}, {mode} mode: {failure}") from failure
+            if result["lock_us"] is None or not result["locked"]:
+                raise BenchError(f"N = {n}, {mode} mode: the RTL did not lock within its run")
+            worst[mode] = max(worst[mode], result["lock_us"])
+            if mode == "fdc":
+                chosen[n] = None if result["cal_fail"] else ((result["band"], *result["taps"]), result["code"])
+            else:
+                table[n] = (result["band"], result["code"])
+            say(f"N = {n}, {mode}: band {result['band']}, taps {result['taps']}, readings {result['readings']}, "
+                f"code {result['code']}, cal_fail {result['cal_fail']}, lock {result['lock_us']:.2f} us")
+    return {"lock_fdc_us": worst["fdc"], "lock_fallback_us": worst["fallback"]}, chosen, table
+
+
+def code_difference(params, chosen):
+    """Largest difference between the RTL's code and the model's at the same taps without reading error."""
+    differences = []
+    for n, pick in chosen.items():
+        if pick is not None:
+            taps, code = pick
+            differences.append(abs(calibration.calibrate(params, n, 0.0, 1, taps).code - code))
+    return max(differences) if differences else None
+
+
+# MODEL
+
+def model_figures(params, taps_of_n=None):
+    """Model rows of the corner with the specification's FDC error bound as the reading error, the extras, the N
+    at which calibration failed and the rows that could not be made, each with its reason. taps_of_n holds the
+    RTL's band, taps and m at each N (None where it failed); without it the model searches on its own."""
+    say(f"{params.corner}: reading error taken as the specification's FDC bound, N * 0.0005 count, with the worse "
+        f"sign on each reading (measured transistor errors are smaller, so this is conservative)")
+    loop = figures.loop_figures(params, calibration.spec_error, taps_of_n)
+    if loop.failed_n:
+        say(f"{params.corner}: calibration failed at N = {loop.failed_n}")
+    if "jitter_ps" in loop.rows:
+        say(f"{params.corner}: jitter_ps is an estimate from device noise; the reference floor of "
+            f"{params.reference_floor_dbc_hz:.0f} dBc/Hz and the divider floor are assumed, not measured")
+    return {**loop.rows, **figures.fdc_figures()}, loop.extras, loop.failed_n, loop.missing
+
+
+def model_bench(corner, workdir):
+    params, parameters_path = block_parameters(corner, workdir)
+    try:
+        lock, chosen, table = lock_figures(parameters_path, workdir)
+    except BenchError as failure:
+        say(f"{corner['name']}: {failure}")
+        say(f"{corner['name']}: no lock_fdc_us, lock_fallback_us or cal_failures; the model searches on its own")
+        rows, extras, _, missing = model_figures(params)
+        rows.pop("cal_failures")
+        missing.update(dict.fromkeys(("lock_fdc_us", "lock_fallback_us", "cal_failures"), str(failure)))
+    else:
+        taps_of_n = {n: pick[0] if pick else None for n, pick in chosen.items()}
+        rows, extras, _, missing = model_figures(params, taps_of_n)
+        rows.update(lock)
+        difference = code_difference(params, chosen)
+        if difference is not None:
+            extras["rtl_code_difference"] = difference
+        extras.update(figures.fallback_figures(params, table))
+
+    print_figures(extras, sys.stderr)
+    print_figures({name: rows[name] for name in ROWS if name in rows})
+    if missing:
+        raise BenchError("; ".join(f"no {name}: {reason}" for name, reason in missing.items()))
+
+
+# TRANSISTOR LOOP
+
+def model_step(params, band, n, pump_code, cycles):
+    """The model's phase error at each reference edge after a STEP_S phase step, in the loop bench's band and at
+    its N and pump code, for the comparison with the transistor loop."""
+    return phase_step(calibration.loop_at(params, band, n, pump_code), STEP_S, cycles)
+
+
+def loop_bench(corner, workdir):
+    """The model's block runs, then the whole transistor loop from preset codes and its comparison with
+    model_step by agreement_pct. The transistor loop is not in this tree, so this mode gives no figure."""
+    block_parameters(corner, workdir)
+    raise BenchError("the transistor loop run is not in this tree, so there is no response to compare")
+
+
+# BENCH
+
+def main():
+    modes = {"model": model_bench, "loop": loop_bench}
+    if len(sys.argv) != 2 or sys.argv[1] not in modes:
+        say(f"usage: python3 benches/model.py {'|'.join(modes)}")
+        return 2
+    try:
+        corner = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
+                  "vdd": float(os.environ["SIGNOFF_VDD"]), "temp": float(os.environ["SIGNOFF_TEMP"]),
+                  "name": os.environ["SIGNOFF_CORNER"]}
+        workdir = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    except KeyError as missing:
+        say(f"{missing.args[0]} is not set")
+        return 2
+
+    started = time.monotonic()
+    try:
+        modes[sys.argv[1]](corner, workdir)
+    except (BenchError, ParameterError, LoopError, calibration.CalibrationError) as failure:
+        say(f"{corner['name']}: {failure}")
+        return 1
+    say(f"{corner['name']}: bench took {(time.monotonic() - started) / 60:.1f} min")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,109 @@
+import importlib.util
+import io
+import sys
+from pathlib import Path
+
+import pytest
+
+from wadringclock.model import calibration, figures
+from wadringclock.model.params import CornerParameters
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+
+
+def bench():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_model_figures_of_a_corner():
+    rows, extras, failed, missing = bench().model_figures(CornerParameters.load(CASES / "model_corner.json"))
+    assert failed == [] and missing == {}
+    assert set(rows) == {"bw_mhz", "pm_deg", "cal_failures", "jitter_ps", "fdc_slope_db", "fdc_gamma0_q_lsb"}
+    assert 1.9 < rows["bw_mhz"] < 2.2
+    assert extras["bw_low_mhz"] <= rows["bw_mhz"] <= extras["bw_high_mhz"]
+    assert 55 < rows["pm_deg"] < 65
+    assert extras["pm_delay_form_deg"] < rows["pm_deg"]
+    assert rows["cal_failures"] == 0
+    assert 2 < rows["jitter_ps"] < 10
+    assert rows["jitter_ps"] > extras["jitter_ring_ps"] > extras["jitter_resistor_ps"]
+
+
+def test_model_figures_name_what_is_missing():
+    params = CornerParameters.load(CASES / "model_corner.json")
+    params.ring.f_hz = [[value * 3 for value in row] for row in params.ring.f_hz]
+    params.ring.__post_init__()
+    rows, _, failed, missing = bench().model_figures(params)
+    assert failed == list(range(12, 21))
+    assert set(missing) == {"bw_mhz", "pm_deg", "jitter_ps"}
+    assert "bw_mhz" not in rows and "jitter_ps" not in rows
+
+
+def test_missing_ring_noise_leaves_jitter_out():
+    params = CornerParameters.load(CASES / "model_corner.json")
+    params.ring_noise = {}
+    rows, _, _, missing = bench().model_figures(params)
+    assert "ring noise" in missing["jitter_ps"]
+    assert "jitter_ps" not in rows and "bw_mhz" in rows
+
+
+def test_figures_print_as_name_equals_number():
+    stream = io.StringIO()
+    bench().print_figures({"cal_failures": 0, "bw_mhz": 2.04567}, stream)
+    assert stream.getvalue() == "cal_failures = 0\nbw_mhz = 2.046\n"
+
+
+@pytest.mark.parametrize("arguments", [[], ["fast"], ["model", "loop"]])
+def test_bad_mode_fails(monkeypatch, arguments):
+    monkeypatch.setattr(sys, "argv", ["model.py", *arguments])
+    assert bench().main() == 2
+
+
+def test_missing_environment_fails(monkeypatch):
+    monkeypatch.setattr(sys, "argv", ["model.py", "model"])
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert bench().main() == 2
+
+
+def test_rtl_choices_replace_the_model_search():
+    module = bench()
+    params = CornerParameters.load(CASES / "model_corner.json")
+    own = {n: calibration.search(params, n) for n in calibration.N_VALUES}
+    taps = {n: (found.band, found.tap_a, found.tap_b, found.m) for n, found in own.items()}
+    codes = {n: calibration.calibrate(params, n, 0.0, 1).code for n in calibration.N_VALUES}
+    chosen = {n: (taps[n], codes[n]) for n in calibration.N_VALUES}
+    assert module.code_difference(params, chosen) == 0
+    chosen[16] = (taps[16], codes[16] + 2)
+    chosen[17] = (taps[17], codes[17] - 1)
+    assert module.code_difference(params, chosen) == 2
+
+    taps[14] = None
+    taps[15] = (taps[15][0], taps[15][1] + 1, taps[15][2] + 1, taps[15][3])
+    rows, _, failed, _ = module.model_figures(params, taps)
+    assert failed == [14]
+    assert rows["cal_failures"] == 1
+    moved = calibration.calibrate(params, 15, 0.0, 1, taps[15])
+    assert (moved.tap_a, moved.tap_b) == (taps[15][1], taps[15][2])
+
+
+def test_fallback_bandwidth_follows_the_table_code():
+    params = CornerParameters.load(CASES / "model_corner.json")
+    found = calibration.search(params, 20)
+    code = calibration.calibrate(params, 20, 0.0, 1).code
+    same = figures.fallback_figures(params, {20: (found.band, code)})
+    double = figures.fallback_figures(params, {20: (found.band, 2 * code)})
+    assert 1.9 < same["fallback_bw_low_mhz"] == same["fallback_bw_high_mhz"] < 2.2
+    assert double["fallback_bw_high_mhz"] > 1.7 * same["fallback_bw_high_mhz"]
+
+
+def test_model_step_starts_at_the_step_and_settles():
+    params = CornerParameters.load(CASES / "model_corner.json")
+    found = calibration.search(params, 20)
+    code = calibration.calibrate(params, 20, 0.0, 1).code
+    times, error = bench().model_step(params, found.band, 20, code, 200)
+    assert times[1] == pytest.approx(20e-9)
+    assert error[0] == pytest.approx(2e-9)
+    assert abs(error[-1]) < 1e-12
