@@ -62,7 +62,22 @@ class Pump:
             raise ParameterError("pump: codes must rise, with one positive current each")
 
     def current(self, code):
-        return np.interp(code, self.codes, self.current_a)
+        """Current of a code: the trend of the measured codes plus the code's own bit pattern.
+
+        Where every single-bit code was measured, a bit drawn at the wrong weight shows between the sampled codes
+        too, because the sum of the code's bit currents is compared with the trend of that sum.
+        """
+        trend = np.interp(code, self.codes, self.current_a)
+        bits = [1 << i for i in range(7)]
+        if not all(bit in self.codes for bit in bits):
+            return trend
+        bit_current = {bit: self.current_a[self.codes.index(bit)] for bit in bits}
+
+        def bit_sum(value):
+            value = np.rint(np.asarray(value)).astype(int)
+            return sum(np.where(value & bit, bit_current[bit], 0.0) for bit in bits)
+
+        return trend + bit_sum(code) - np.interp(code, self.codes, bit_sum(self.codes))
 
 
 @dataclass
