@@ -3,6 +3,16 @@ xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.2
 xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum width
 .ends
 
+.subckt divider_buf vdd vss a y
+xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 ; fanout of six to eight gates
+xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; fanout of six to eight gates
+.ends
+
+.subckt divider_delay vdd vss a y
+xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; long channel holds mod past the sampling edge
+xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; long channel holds mod past the sampling edge
+.ends
+
 .subckt divider_nand2 vdd vss a b y
 xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; matches the inverter pull-up
 xmpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; matches the inverter pull-up
@@ -14,9 +24,31 @@ xmnb x1 b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2
 xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; matches the inverter pull-up
 xmpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; matches the inverter pull-up
 xmpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; matches the inverter pull-up
-xmna y a x1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; three in series, kept small for load
-xmnb x1 b x2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; three in series, kept small for load
-xmnc x2 c vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; three in series, kept small for load
+xmna y a x1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; three in series
+xmnb x1 b x2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; three in series
+xmnc x2 c vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; three in series
+.ends
+
+.subckt divider_nand4 vdd vss a b c d y
+xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; matches the inverter pull-up
+xmpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; matches the inverter pull-up
+xmpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; matches the inverter pull-up
+xmpd y d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; matches the inverter pull-up
+xmna y a x1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 ; four in series
+xmnb x1 b x2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 ; four in series
+xmnc x2 c x3 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 ; four in series
+xmnd x3 d vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 ; four in series
+.ends
+
+.subckt divider_nand4w vdd vss a b c d y
+xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 ; drives the five select pfets
+xmpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 ; drives the five select pfets
+xmpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 ; drives the five select pfets
+xmpd y d vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 ; drives the five select pfets
+xmna y a x1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; four in series
+xmnb x1 b x2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; four in series
+xmnc x2 c x3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; four in series
+xmnd x3 d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; four in series
 .ends
 
 .subckt divider_nor2 vdd vss a b y
@@ -26,42 +58,24 @@ xmna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.
 xmnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum width
 .ends
 
-.subckt divider_aoi21 vdd vss a b c y
-xmpa x1 a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 ; two in series
-xmpb x1 b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 ; two in series
-xmpc y c x1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 ; two in series
-xmna y a x2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; two in series
-xmnb x2 b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; two in series
+.subckt divider_nor3 vdd vss a b c y
+xmpa x1 a vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; three in series
+xmpb x2 b x1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; three in series
+xmpc y c x2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; three in series
+xmna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum width
+xmnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum width
 xmnc y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum width
 .ends
 
-.subckt divider_aoi22 vdd vss a b c d y
-xmpa x1 a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; static load path, not timed
-xmpb x1 b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; static load path, not timed
-xmpc y c x1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; static load path, not timed
-xmpd y d x1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; static load path, not timed
-xmna y a x2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum width
-xmnb x2 b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum width
-xmnc y c x3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum width
-xmnd x3 d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum width
-.ends
-
-.subckt divider_aoi221 vdd vss a b c d e y
-xmpa x1 a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 ; three in series
-xmpb x1 b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 ; three in series
-xmpc x2 c x1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 ; three in series
-xmpd x2 d x1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 ; three in series
-xmpe y e x2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 ; three in series
-xmna y a x3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; two in series
-xmnb x3 b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; two in series
-xmnc y c x4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; two in series
-xmnd x4 d vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; two in series
-xmne y e vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum width
-.ends
-
-.subckt divider_delay vdd vss a y
-xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; long channel delays mod past the clock edge
-xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; long channel delays mod past the clock edge
+.subckt divider_nor4 vdd vss a b c d y
+xmpa x1 a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 ; four in series
+xmpb x2 b x1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 ; four in series
+xmpc x3 c x2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 ; four in series
+xmpd y d x3 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 ; four in series
+xmna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum width
+xmnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum width
+xmnc y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum width
+xmnd y d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum width
 .ends
 
 .subckt divider_mux2 vdd vss s sb d1 d0 y
@@ -71,27 +85,76 @@ xmn0 y sb d0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.
 xmp0 y s d0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; balances the nfet
 .ends
 
-.subckt divider_tspc vdd vss en ck d q qn
-* INPUT STAGE
+.subckt divider_mux2w vdd vss s sb d1 d0 y
+xmn1 y s d1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; wide, drives a flip-flop input within the period
+xmp1 y sb d1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 ; balances the nfet
+xmn0 y sb d0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; wide, drives a flip-flop input within the period
+xmp0 y s d0 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 ; balances the nfet
+.ends
+
+* The nine-transistor TSPC flip-flop samples on the rising edge of ck and gives qb, the inverse of its
+* input. Its input stage carries the logic in front of it.
+
+.subckt divider_ff_reset vdd vss ck d enb qb
 xmp1 x1 d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; stacked pull-up sets the setup time
 xmp2 a ck x1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; stacked pull-up sets the setup time
 xmn1 a d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum width
-* PRECHARGE STAGE
 xmp3 b ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; precharge in half a period at 2 GHz
 xmn2 b a x2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 ; fast discharge keeps the qb dip small
 xmn3 x2 ck vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 ; fast discharge keeps the qb dip small
-* OUTPUT LATCH
+xmp4 qb b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; drives six reset gates
+xmn4 qb ck x3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; weaker than the b discharge so that qb dips little
+xmn5 x3 b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; weaker than the b discharge so that qb dips little
+xmnh qb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; holds the counter in reset while en is low
+xmna qb d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; asserts reset at once, also at power-up
+cw_qb qb vss 2f ; wire estimate
+.ends
+
+.subckt divider_ff_count vdd vss ck d rstb en qb
+* INPUT STAGE, D AND NOT RESET
+xmp2 a ck x1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; stacked pull-up sets the setup time
+xmp1 x1 d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; stacked pull-up sets the setup time
+xmp1r x1 rstb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; loads zero in reset
+xmn1 a d xr vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; two in series
+xmn1r xr rstb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; two in series
+* PRECHARGE AND OUTPUT
+xmp3 b ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; precharge in half a period at 2 GHz
+xmn2 b a x2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 ; fast discharge keeps the qb dip small
+xmn3 x2 ck vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 ; fast discharge keeps the qb dip small
 xmp4 qb b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; drives the output inverter
 xmn4 qb ck x3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; weaker than the b discharge so that qb dips little
 xmn5 x3 b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; weaker than the b discharge so that qb dips little
-xmp5 qb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; holds qb high with en low, so q is low and nothing floats
-* STATIC OUTPUTS
-xmp6 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; fanout of eight gates; trip point below the qb dip
-xmn6 q qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; fanout of eight gates
-xmp7 qn q vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 ; fanout of six gates
-xmn7 qn q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; fanout of six gates
+xmph qb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; holds qb high with en low, so nothing floats
 cw_qb qb vss 0.5f ; wire estimate
 .ends
+
+.subckt divider_ff_carry vdd vss ck rstb eq q fallb en qb
+* INPUT STAGE, NOT RESET AND (EQ OR Q AND NOT FALL)
+xmpc a ck x1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; three in series on the slowest pull-up
+xmpr x1 rstb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; clears the carry in reset
+xmpe x1 eq x4 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; three in series on the slowest pull-up
+xmpq x4 q vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; three in series on the slowest pull-up
+xmpf x4 fallb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; three in series on the slowest pull-up
+xmnr a rstb x5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; three in series
+xmne x5 eq vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; two in series
+xmnq x5 q x6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; three in series
+xmnf x6 fallb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; three in series
+* PRECHARGE AND OUTPUT
+xmp3 b ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; precharge in half a period at 2 GHz
+xmn2 b a x2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 ; fast discharge keeps the qb dip small
+xmn3 x2 ck vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 ; fast discharge keeps the qb dip small
+xmp4 qb b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; drives the output inverter
+xmn4 qb ck x3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; weaker than the b discharge so that qb dips little
+xmn5 x3 b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; weaker than the b discharge so that qb dips little
+xmph qb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; holds the carry low with en low
+cw_qb qb vss 0.5f ; wire estimate
+.ends
+
+* The counter Q is loaded with mod at Q = 1 and counts down. The carry rises as Q reaches nhalf + 3 and
+* falls as Q reaches 3, so mod is latched three ring periods after the fall. Both events are decoded from
+* the counter's next state, which covers a carry that must rise at the load itself (mod = nhalf + 3). Reset
+* clears Q, and from Q = 0 the counter loads nhalf + 3, so the first carry rises on the first edge after
+* the release.
 
 .subckt divider vdd vss en osc div_rst mod0 mod1 mod2 mod3 mod4 nhalf0 nhalf1 nhalf2 nhalf3 div_out
 
@@ -100,182 +163,141 @@ xmpc1 cka osc vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=
 xmpc2 cka en vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98 ; matches the osc pull-up
 xmnc1 cka osc xc vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98 ; small, sets the load on osc
 xmnc2 xc en vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98 ; two in series
-xmpc3 ckc cka vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 ; fanout of three
-xmnc3 ckc cka vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; fanout of three
-xmpc4 ckb ckc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; fanout of three
-xmnc4 ckb ckc vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; fanout of three
-xmpc5 ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; ten flip-flop clocks, about 60 fF, with sharp edges
-xmnc5 ck ckb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58 ; ten flip-flop clocks, about 60 fF, with sharp edges
-cw_cka cka vss 0.5f ; wire estimate
-cw_ckc ckc vss 0.5f ; wire estimate
-cw_ckb ckb vss 1f ; wire estimate
-cw_ck ck vss 6f ; wire estimate
+xmpc3 ck cka vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58 ; seven flip-flop clocks, about 45 fF
+xmnc3 ck cka vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58 ; seven flip-flop clocks, about 45 fF
+cw_cka cka vss 1f ; wire estimate
+cw_ck ck vss 5f ; wire estimate
+xenb vdd vss en enb divider_inv
 
-* INPUT BUFFERS
-* The mod buffers are slow on purpose. A mod change that comes with the latching osc edge reaches the
-* counter after that edge, so the old modulus is loaded whole and 01111 to 10000 never reads as 11111.
-xmodn0 vdd vss mod0 modn0 divider_delay
-xmodp0 vdd vss modn0 modp0 divider_delay
-xmodn1 vdd vss mod1 modn1 divider_delay
-xmodp1 vdd vss modn1 modp1 divider_delay
-xmodn2 vdd vss mod2 modn2 divider_delay
-xmodp2 vdd vss modn2 modp2 divider_delay
-xmodn3 vdd vss mod3 modn3 divider_delay
-xmodp3 vdd vss modn3 modp3 divider_delay
-xmodn4 vdd vss mod4 modn4 divider_delay
-xmodp4 vdd vss modn4 modp4 divider_delay
-xhalfn0 vdd vss nhalf0 hn0 divider_inv
-xhalfp0 vdd vss hn0 hp0 divider_inv
-xhalfn1 vdd vss nhalf1 hn1 divider_inv
-xhalfp1 vdd vss hn1 hp1 divider_inv
-xhalfn2 vdd vss nhalf2 hn2 divider_inv
-xhalfp2 vdd vss hn2 hp2 divider_inv
-xhalfn3 vdd vss nhalf3 hn3 divider_inv
-xhalfp3 vdd vss hn3 hp3 divider_inv
+* MODULUS INPUTS
+xmodd0 vdd vss mod0 modn0 divider_delay
+xmodb0 vdd vss modn0 m0 divider_inv
+xmodd1 vdd vss mod1 modn1 divider_delay
+xmodb1 vdd vss modn1 m1 divider_inv
+xmodd2 vdd vss mod2 modn2 divider_delay
+xmodb2 vdd vss modn2 m2 divider_inv
+xmodd3 vdd vss mod3 modn3 divider_delay
+xmodb3 vdd vss modn3 m3 divider_inv
+xmodd4 vdd vss mod4 modn4 divider_delay
+xmodb4 vdd vss modn4 m4 divider_inv
 
 * NHALF PLUS 3
-xk3m1 vdd vss hp0 hn0 hp1 hn1 k3_1 divider_mux2
-xk3m1n vdd vss hp0 hn0 hn1 hp1 k3n_1 divider_mux2
-xk3c2n vdd vss hp1 hp0 k3c2n divider_nor2
-xk3c2 vdd vss k3c2n k3c2 divider_inv
-xk3m2 vdd vss k3c2 k3c2n hn2 hp2 k3_2 divider_mux2
-xk3m2n vdd vss k3c2 k3c2n hp2 hn2 k3n_2 divider_mux2
-xk3c3n vdd vss hp2 k3c2 k3c3n divider_nand2
-xk3c3 vdd vss k3c3n k3c3 divider_inv
-xk3m3 vdd vss k3c3 k3c3n hn3 hp3 k3_3 divider_mux2
-xk3m3n vdd vss k3c3 k3c3n hp3 hn3 k3n_3 divider_mux2
-xk3a4 vdd vss hp3 k3c3 k3n_4 divider_nand2
-xk3i4 vdd vss k3n_4 k3_4 divider_inv
-
-* NHALF PLUS 4
-xk4m3 vdd vss hp2 hn2 hn3 hp3 k4_3 divider_mux2
-xk4m3n vdd vss hp2 hn2 hp3 hn3 k4n_3 divider_mux2
-xk4a4 vdd vss hp3 hp2 k4n_4 divider_nand2
-xk4i4 vdd vss k4n_4 k4_4 divider_inv
-
-* NHALF PLUS 5
-xk5m1 vdd vss hp0 hn0 hn1 hp1 k5_1 divider_mux2
-xk5m1n vdd vss hp0 hn0 hp1 hn1 k5n_1 divider_mux2
-xk5c2n vdd vss hp1 hp0 k5c2n divider_nand2
-xk5c2 vdd vss k5c2n k5c2 divider_inv
-xk5m2 vdd vss k5c2 k5c2n hp2 hn2 k5_2 divider_mux2
-xk5m2n vdd vss k5c2 k5c2n hn2 hp2 k5n_2 divider_mux2
-xk5c3 vdd vss hn2 k5c2n k5c3 divider_nand2
-xk5c3n vdd vss k5c3 k5c3n divider_inv
-xk5m3 vdd vss k5c3 k5c3n hn3 hp3 k5_3 divider_mux2
-xk5m3n vdd vss k5c3 k5c3n hp3 hn3 k5n_3 divider_mux2
-xk5a4 vdd vss hp3 k5c3 k5n_4 divider_nand2
-xk5i4 vdd vss k5n_4 k5_4 divider_inv
+xh0b vdd vss nhalf0 h0b divider_inv
+xh1b vdd vss nhalf1 h1b divider_inv
+xh2b vdd vss nhalf2 h2b divider_inv
+xh3b vdd vss nhalf3 h3b divider_inv
+xt1 vdd vss nhalf0 h0b nhalf1 h1b t1 divider_mux2
+xt1b vdd vss t1 t1b divider_inv
+xc2b vdd vss nhalf1 nhalf0 c2b divider_nor2
+xc2 vdd vss c2b c2 divider_inv
+xt2 vdd vss c2 c2b h2b nhalf2 t2 divider_mux2
+xt2b vdd vss t2 t2b divider_inv
+xc3b vdd vss nhalf2 c2 c3b divider_nand2
+xc3 vdd vss c3b c3 divider_inv
+xt3 vdd vss c3 c3b h3b nhalf3 t3 divider_mux2
+xt3b vdd vss t3 t3b divider_inv
+xt4b vdd vss nhalf3 c3 t4b divider_nand2
+xt4 vdd vss t4b t4 divider_inv
 
 * FLIP-FLOPS
-xffr vdd vss en ck div_rst rst rstn divider_tspc
-xfft vdd vss en ck tcd tc tcn divider_tspc
-xffs vdd vss en ck setd setq setqn divider_tspc
-xffk vdd vss en ck keepd keep keepn divider_tspc
-xffo vdd vss en ck outd outq outn divider_tspc
-xffc0 vdd vss en ck cd0 q0 qn0 divider_tspc
-xffc1 vdd vss en ck cd1 q1 qn1 divider_tspc
-xffc2 vdd vss en ck cd2 q2 qn2 divider_tspc
-xffc3 vdd vss en ck cd3 q3 qn3 divider_tspc
-xffc4 vdd vss en ck cd4 q4 qn4 divider_tspc
+xffr vdd vss ck div_rst enb rstb divider_ff_reset
+xff0 vdd vss ck d0 rstb en qb0 divider_ff_count
+xff1 vdd vss ck d1 rstb en qb1 divider_ff_count
+xff2 vdd vss ck d2 rstb en qb2 divider_ff_count
+xff3 vdd vss ck d3 rstb en qb3 divider_ff_count
+xff4 vdd vss ck d4 rstb en qb4 divider_ff_count
+xq0 vdd vss qb0 q0 divider_buf
+xq1 vdd vss qb1 q1 divider_buf
+xq2 vdd vss qb2 q2 divider_buf
+xq3 vdd vss qb3 q3 divider_buf
+xq4 vdd vss qb4 q4 divider_buf
+xqn0 vdd vss q0 qn0 divider_buf
+xqn1 vdd vss q1 qn1 divider_buf
+xqn2 vdd vss q2 qn2 divider_buf
+xqn3 vdd vss q3 qn3 divider_buf
+xqn4 vdd vss q4 qn4 divider_buf
 cw_q0 q0 vss 1f ; wire estimate
-cw_qn0 qn0 vss 1f ; wire estimate
 cw_q1 q1 vss 1f ; wire estimate
-cw_qn1 qn1 vss 1f ; wire estimate
 cw_q2 q2 vss 1f ; wire estimate
-cw_qn2 qn2 vss 1f ; wire estimate
 cw_q3 q3 vss 1f ; wire estimate
-cw_qn3 qn3 vss 1f ; wire estimate
 cw_q4 q4 vss 1f ; wire estimate
-cw_qn4 qn4 vss 1f ; wire estimate
+cw_qn0 qn0 vss 1f ; wire estimate
+cw_qn1 qn1 vss 0.5f ; wire estimate
+cw_qn2 qn2 vss 0.5f ; wire estimate
+cw_qn3 qn3 vss 0.5f ; wire estimate
+cw_qn4 qn4 vss 0.5f ; wire estimate
 
-* LOAD SELECT
-xldn vdd vss rst tc ldn divider_nor2
-xld vdd vss ldn ld divider_inv
-cw_ld ld vss 1f ; wire estimate
-cw_ldn ldn vss 1f ; wire estimate
+* LOAD AT Q = 1, OR AT Q = 0 AFTER RESET
+xtcb vdd vss qb4 qb3 qb2 qb1 tcb divider_nand4w
+xtc vdd vss tcb tc divider_buf
+cw_tc tc vss 1f ; wire estimate
 
 * DECREMENT
-xo01 vdd vss qn0 qn1 o01 divider_nand2
-xo23 vdd vss qn2 qn3 o23 divider_nand2
-xz2 vdd vss q0 q1 z2 divider_nor2
-xz23 vdd vss q2 q3 z23 divider_nor2
-xz3 vdd vss o01 q2 z3 divider_nor2
-xz3n vdd vss z2 qn2 z3n divider_nand2
-xz4 vdd vss o01 o23 z4 divider_nor2
-xz4n vdd vss z2 z23 z4n divider_nand2
-xdec1 vdd vss q0 qn0 qn1 q1 decn1 divider_mux2
-xdec2 vdd vss z2 o01 q2 qn2 decn2 divider_mux2
-xdec3 vdd vss z3 z3n q3 qn3 decn3 divider_mux2
-xdec4 vdd vss z4 z4n q4 qn4 decn4 divider_mux2
+xz2 vdd vss q1 q0 z2 divider_nor2
+xz2b vdd vss qb1 qb0 z2b divider_nand2
+xz3 vdd vss q2 q1 q0 z3 divider_nor3
+xz3b vdd vss qb2 qb1 qb0 z3b divider_nand3
+xz4 vdd vss q3 q2 q1 q0 z4 divider_nor4
+xz4b vdd vss qb3 qb2 qb1 qb0 z4b divider_nand4
+xdec1 vdd vss q0 qn0 q1 qn1 dec1 divider_mux2w
+xdec2 vdd vss z2 z2b qn2 q2 dec2 divider_mux2w
+xdec3 vdd vss z3 z3b qn3 q3 dec3 divider_mux2w
+xdec4 vdd vss z4 z4b qn4 q4 dec4 divider_mux2w
 
-* NEXT COUNT
-xload0 vdd vss rst hp0 rstn modp0 loadn0 divider_aoi22
-xnext0 vdd vss ld ldn loadn0 q0 nextn0 divider_mux2
-xcd0 vdd vss nextn0 cd0 divider_inv
-xload1 vdd vss rst hp1 rstn modp1 loadn1 divider_aoi22
-xnext1 vdd vss ld ldn loadn1 decn1 nextn1 divider_mux2
-xcd1 vdd vss nextn1 cd1 divider_inv
-xload2 vdd vss rst hn2 rstn modp2 loadn2 divider_aoi22
-xnext2 vdd vss ld ldn loadn2 decn2 nextn2 divider_mux2
-xcd2 vdd vss nextn2 cd2 divider_inv
-xload3 vdd vss rst k4_3 rstn modp3 loadn3 divider_aoi22
-xnext3 vdd vss ld ldn loadn3 decn3 nextn3 divider_mux2
-xcd3 vdd vss nextn3 cd3 divider_inv
-xload4 vdd vss rst k4_4 rstn modp4 loadn4 divider_aoi22
-xnext4 vdd vss ld ldn loadn4 decn4 nextn4 divider_mux2
-xcd4 vdd vss nextn4 cd4 divider_inv
+* NEXT STATE
+xload0 vdd vss q0 qn0 m0 h0b load0 divider_mux2
+xload1 vdd vss q0 qn0 m1 t1 load1 divider_mux2
+xload2 vdd vss q0 qn0 m2 t2 load2 divider_mux2
+xload3 vdd vss q0 qn0 m3 t3 load3 divider_mux2
+xload4 vdd vss q0 qn0 m4 t4 load4 divider_mux2
+xd0 vdd vss tc tcb load0 qn0 d0 divider_mux2w
+xd1 vdd vss tc tcb load1 dec1 d1 divider_mux2w
+xd2 vdd vss tc tcb load2 dec2 d2 divider_mux2w
+xd3 vdd vss tc tcb load3 dec3 d3 divider_mux2w
+xd4 vdd vss tc tcb load4 dec4 d4 divider_mux2w
 
-* TERMINAL COUNT AT 2
-xtca vdd vss qn4 qn3 qn2 tca divider_nand3
-xtcb vdd vss q1 qn0 tcb divider_nand2
-xtcd vdd vss tca tcb tcd divider_nor2
+* NHALF PLUS 4
+xs3 vdd vss nhalf2 h2b h3b nhalf3 s3 divider_mux2
+xs3b vdd vss s3 s3b divider_inv
+xs4b vdd vss nhalf3 nhalf2 s4b divider_nand2
+xs4 vdd vss s4b s4 divider_inv
 
-* MODULUS MATCHES
-xm3_0 vdd vss hn0 hp0 modp0 modn0 m3_0 divider_mux2
-xm3_1 vdd vss k3_1 k3n_1 modp1 modn1 m3_1 divider_mux2
-xm3_2 vdd vss k3_2 k3n_2 modp2 modn2 m3_2 divider_mux2
-xm3_3 vdd vss k3_3 k3n_3 modp3 modn3 m3_3 divider_mux2
-xm3_4 vdd vss k3_4 k3n_4 modp4 modn4 m3_4 divider_mux2
-xm3a vdd vss m3_0 m3_1 m3_2 m3a divider_nand3
-xm3b vdd vss m3_3 m3_4 m3b divider_nand2
-xm3 vdd vss m3a m3b eqm3 divider_nor2
-xm4_0 vdd vss hp0 hn0 modp0 modn0 m4_0 divider_mux2
-xm4_1 vdd vss hp1 hn1 modp1 modn1 m4_1 divider_mux2
-xm4_2 vdd vss hn2 hp2 modp2 modn2 m4_2 divider_mux2
-xm4_3 vdd vss k4_3 k4n_3 modp3 modn3 m4_3 divider_mux2
-xm4_4 vdd vss k4_4 k4n_4 modp4 modn4 m4_4 divider_mux2
-xm4a vdd vss m4_0 m4_1 m4_2 m4a divider_nand3
-xm4b vdd vss m4_3 m4_4 m4b divider_nand2
-xm4 vdd vss m4a m4b eqm4 divider_nor2
-xl4n vdd vss rst eqm4 eql4n divider_nor2
-xl4 vdd vss eql4n eql4 divider_inv
+* COUNT EQUALS NHALF PLUS 4
+xeqq0 vdd vss nhalf0 h0b q0 qn0 eqq0 divider_mux2w
+xeqq1 vdd vss nhalf1 h1b q1 qn1 eqq1 divider_mux2w
+xeqq2 vdd vss h2b nhalf2 q2 qn2 eqq2 divider_mux2w
+xeqq3 vdd vss s3 s3b q3 qn3 eqq3 divider_mux2w
+xeqq4 vdd vss s4 s4b q4 qn4 eqq4 divider_mux2w
+xeqqa vdd vss eqq0 eqq1 eqq2 eqqa divider_nand3
+xeqqb vdd vss eqq3 eqq4 eqqb divider_nand2
+xeqq vdd vss eqqa eqqb eqq divider_nor2
 
-* SET ONE COUNT AHEAD
-xc5_0 vdd vss hn0 hp0 q0 qn0 c5_0 divider_mux2
-xc5_1 vdd vss k5_1 k5n_1 q1 qn1 c5_1 divider_mux2
-xc5_2 vdd vss k5_2 k5n_2 q2 qn2 c5_2 divider_mux2
-xc5_3 vdd vss k5_3 k5n_3 q3 qn3 c5_3 divider_mux2
-xc5_4 vdd vss k5_4 k5n_4 q4 qn4 c5_4 divider_mux2
-xc5a vdd vss c5_0 c5_1 c5_2 c5a divider_nand3
-xc5b vdd vss c5_3 c5_4 c5b divider_nand2
-xc5 vdd vss c5a c5b eqc5 divider_nor2
-xsetd vdd vss ld ldn eql4 eqc5 setd divider_mux2
+* MOD EQUALS NHALF PLUS 3
+* A carry that must rise at the load itself (mod = nhalf + 3) is decoded from mod, which is stable from
+* 1 ns before the load. After reset the load of nhalf + 3 raises the first carry.
+xeqm0 vdd vss h0b nhalf0 m0 modn0 eqm0 divider_mux2
+xeqm1 vdd vss t1 t1b m1 modn1 eqm1 divider_mux2
+xeqm2 vdd vss t2 t2b m2 modn2 eqm2 divider_mux2
+xeqm3 vdd vss t3 t3b m3 modn3 eqm3 divider_mux2
+xeqm4 vdd vss t4 t4b m4 modn4 eqm4 divider_mux2
+xeqma vdd vss eqm0 eqm1 eqm2 eqma divider_nand3
+xeqmb vdd vss eqm3 eqm4 eqmb divider_nand2
+xeqm vdd vss eqma eqmb eqm divider_nor2
+xeqmn vdd vss eqm eqmn divider_inv
+xeql vdd vss q0 eqmn eql divider_nand2
+xeq vdd vss tc tcb eql eqq eq divider_mux2w
 
-* CLEAR ONE COUNT AHEAD
-xkpa vdd vss q0 qn1 q2 kpa divider_nand3
-xkpb vdd vss qn3 qn4 kpb divider_nand2
-xkp vdd vss kpa kpb eq5 divider_nor2
-xkpd vdd vss eq5 keepd divider_inv
+* NEXT STATE EQUALS 3
+xfa vdd vss q4 q3 qn2 fa divider_nor3
+xfallb vdd vss fa z2 fallb divider_nand2
 
-* OUTPUT REGISTER
-xouty vdd vss tc eqm3 outq keep setq outy divider_aoi221
-xoutd vdd vss rst outy outd divider_nor2
-
-* OUTPUT DRIVER
-xmpo1 divn outq vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 ; fanout of four from the flip-flop
-xmno1 divn outq vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; fanout of four from the flip-flop
+* CARRY REGISTER AND DRIVER
+xffc vdd vss ck rstb eq carry fallb en carryb divider_ff_carry
+xcarry vdd vss carryb carry divider_buf
+xmpo1 divn carry vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 ; fanout of four
+xmno1 divn carry vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; fanout of four
 xmpo2 div_out divn vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58 ; drives the PFD, FDC and logic wiring
 xmno2 div_out divn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58 ; drives the PFD, FDC and logic wiring
+cw_carry carry vss 1f ; wire estimate
 cw_divn divn vss 1f ; wire estimate
 .ends
