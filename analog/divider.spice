@@ -3,6 +3,11 @@ xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.2
 xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum width
 .ends
 
+.subckt divider_bufw vdd vss a y
+xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; fanout of about twelve gates
+xmn y a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; fanout of about twelve gates
+.ends
+
 .subckt divider_buf vdd vss a y
 xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 ; fanout of six to eight gates
 xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; fanout of six to eight gates
@@ -49,6 +54,19 @@ xmna y a x1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.
 xmnb x1 b x2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; four in series
 xmnc x2 c x3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; four in series
 xmnd x3 d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; four in series
+.ends
+
+.subckt divider_nand5 vdd vss a b c d e y
+xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; matches the inverter pull-up
+xmpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; matches the inverter pull-up
+xmpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; matches the inverter pull-up
+xmpd y d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; matches the inverter pull-up
+xmpe y e vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; matches the inverter pull-up
+xmna y a x1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; five in series
+xmnb x1 b x2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; five in series
+xmnc x2 c x3 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; five in series
+xmnd x3 d x4 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; five in series
+xmne x4 e vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; five in series
 .ends
 
 .subckt divider_nor2 vdd vss a b y
@@ -119,22 +137,22 @@ xmn1 a d xr vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.2
 xmn1r xr rstb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; two in series
 * PRECHARGE AND OUTPUT
 xmp3 b ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; precharge in half a period at 2 GHz
-xmn2 b a x2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 ; fast discharge keeps the qb dip small
-xmn3 x2 ck vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 ; fast discharge keeps the qb dip small
-xmp4 qb b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; drives the output inverter
-xmn4 qb ck x3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; weaker than the b discharge so that qb dips little
-xmn5 x3 b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; weaker than the b discharge so that qb dips little
+xmn2 b a x2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; faster than the qb pull-down so that qb dips little
+xmn3 x2 ck vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; faster than the qb pull-down so that qb dips little
+xmp4 qb b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; drives the output buffer and three decode gates
+xmn4 qb ck x3 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; drives the output buffer and three decode gates
+xmn5 x3 b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; drives the output buffer and three decode gates
 xmph qb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; holds qb high with en low, so nothing floats
 cw_qb qb vss 0.5f ; wire estimate
 .ends
 
 .subckt divider_ff_carry vdd vss ck rstb eq q fallb en qb
 * INPUT STAGE, NOT RESET AND (EQ OR Q AND NOT FALL)
-xmpc a ck x1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; three in series on the slowest pull-up
+xmpc a ck x1 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58 ; three in series on the slowest pull-up
 xmpr x1 rstb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; clears the carry in reset
-xmpe x1 eq x4 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; three in series on the slowest pull-up
-xmpq x4 q vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; three in series on the slowest pull-up
-xmpf x4 fallb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; three in series on the slowest pull-up
+xmpe x1 eq x4 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58 ; three in series on the slowest pull-up
+xmpq x4 q vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58 ; three in series on the slowest pull-up
+xmpf x4 fallb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58 ; three in series on the slowest pull-up
 xmnr a rstb x5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; three in series
 xmne x5 eq vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; two in series
 xmnq x5 q x6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; three in series
@@ -206,12 +224,12 @@ xff1 vdd vss ck d1 rstb en qb1 divider_ff_count
 xff2 vdd vss ck d2 rstb en qb2 divider_ff_count
 xff3 vdd vss ck d3 rstb en qb3 divider_ff_count
 xff4 vdd vss ck d4 rstb en qb4 divider_ff_count
-xq0 vdd vss qb0 q0 divider_buf
-xq1 vdd vss qb1 q1 divider_buf
-xq2 vdd vss qb2 q2 divider_buf
-xq3 vdd vss qb3 q3 divider_buf
-xq4 vdd vss qb4 q4 divider_buf
-xqn0 vdd vss q0 qn0 divider_buf
+xq0 vdd vss qb0 q0 divider_bufw
+xq1 vdd vss qb1 q1 divider_bufw
+xq2 vdd vss qb2 q2 divider_bufw
+xq3 vdd vss qb3 q3 divider_bufw
+xq4 vdd vss qb4 q4 divider_bufw
+xqn0 vdd vss q0 qn0 divider_bufw
 xqn1 vdd vss q1 qn1 divider_buf
 xqn2 vdd vss q2 qn2 divider_buf
 xqn3 vdd vss q3 qn3 divider_buf
@@ -288,8 +306,7 @@ xeql vdd vss q0 eqmn eql divider_nand2
 xeq vdd vss tc tcb eql eqq eq divider_mux2w
 
 * NEXT STATE EQUALS 3
-xfa vdd vss q4 q3 qn2 fa divider_nor3
-xfallb vdd vss fa z2 fallb divider_nand2
+xfallb vdd vss qb4 qb3 q2 qb1 qb0 fallb divider_nand5
 
 * CARRY REGISTER AND DRIVER
 xffc vdd vss ck rstb eq carry fallb en carryb divider_ff_carry
