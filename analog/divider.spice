@@ -169,8 +169,8 @@ cw_qb qb vss 0.5f ; wire estimate
 .ends
 
 * The counter Q is loaded with mod at Q = 1 and counts down. The carry rises as Q reaches nhalf + 3 and
-* falls as Q reaches 3, so mod is latched three ring periods after the fall. Both events are decoded from
-* the counter's next state, which covers a carry that must rise at the load itself (mod = nhalf + 3). Reset
+* falls as Q reaches 3, so mod is latched three ring periods after the fall. The rise is decoded one count
+* ahead (Q = nhalf + 4), or from mod itself where the carry must rise at the load (mod = nhalf + 3). Reset
 * clears Q, and from Q = 0 the counter loads nhalf + 3, so the first carry rises on the first edge after
 * the release.
 
@@ -188,6 +188,8 @@ cw_ck ck vss 5f ; wire estimate
 xenb vdd vss en enb divider_inv
 
 * MODULUS INPUTS
+* The delay is deliberate. A mod change that comes with the loading edge reaches the counter after that
+* edge, so the old modulus is loaded whole and 01111 to 10000 never reads as 11111.
 xmodd0 vdd vss mod0 modn0 divider_delay
 xmodb0 vdd vss modn0 m0 divider_inv
 xmodd1 vdd vss mod1 modn1 divider_delay
@@ -290,9 +292,7 @@ xeqqa vdd vss eqq0 eqq1 eqq2 eqqa divider_nand3
 xeqqb vdd vss eqq3 eqq4 eqqb divider_nand2
 xeqq vdd vss eqqa eqqb eqq divider_nor2
 
-* MOD EQUALS NHALF PLUS 3
-* A carry that must rise at the load itself (mod = nhalf + 3) is decoded from mod, which is stable from
-* 1 ns before the load. After reset the load of nhalf + 3 raises the first carry.
+* MOD EQUALS NHALF PLUS 3, OR FIRST LOAD AFTER RESET
 xeqm0 vdd vss h0b nhalf0 m0 modn0 eqm0 divider_mux2
 xeqm1 vdd vss t1 t1b m1 modn1 eqm1 divider_mux2
 xeqm2 vdd vss t2 t2b m2 modn2 eqm2 divider_mux2
