@@ -305,7 +305,7 @@ xeqmn vdd vss eqm eqmn divider_inv
 xeql vdd vss q0 eqmn eql divider_nand2
 xeq vdd vss tc tcb eql eqq eq divider_mux2w
 
-* NEXT STATE EQUALS 3
+* COUNT EQUALS 4
 xfallb vdd vss qb4 qb3 q2 qb1 qb0 fallb divider_nand5
 
 * CARRY REGISTER AND DRIVER
