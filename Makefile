@@ -19,6 +19,9 @@ plots: loop
 	signoff sim sweeps/plots.toml ringtune --corner tt,ss_hot,ff_cold -j 3
 	$(PYTHON) scripts/plot_tuning.py $(foreach c,tt ss_hot ff_cold,$(c)=build/signoff/plots.sim.ringtune/spec/ringtune/$(c)/run.log)
 	$(PYTHON) scripts/plot_lock.py build/signoff/pll.sim.loop/spec/loop/tt/loop.txt
+	signoff sim $(CONFIG) model --corner tt
+	$(PYTHON) scripts/plot_noise.py build/signoff/pll.sim.model/spec/model/tt/phase_noise.txt --corner tt
+	$(PYTHON) scripts/plot_sequence.py wadringclock/model/data/tt.json --n 20
 
 # CROSSED CORNERS, OUTSIDE CI
 CROSSINGS := bias ring pump phasebig divider buffer calhold fdcfront fdcint fdcsh fdcquant

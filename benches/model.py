@@ -3,16 +3,20 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from wadringclock.model import calibration, figures  # noqa: E402
+from wadringclock.model import calibration, figures, noise  # noqa: E402
 from wadringclock.model.loop import LoopError, phase_step  # noqa: E402
 from wadringclock.model.params import ParameterError  # noqa: E402
 
 ROWS = ("bw_mhz", "pm_deg", "cal_failures", "jitter_ps", "lock_fdc_us", "lock_fallback_us", "fdc_slope_db",
         "fdc_gamma0_q_lsb")
 STEP_S = 2e-9
+NOISE_OFFSETS_HZ = np.geomspace(10e3, 100e6, 161)
+SOURCES = ("ring", "resistor", "pump", "reference", "divider")
 
 
 class BenchError(RuntimeError):
@@ -115,6 +119,7 @@ def model_bench(corner, workdir):
         rows, extras, _, missing = model_figures(params)
         rows.pop("cal_failures")
         missing.update(dict.fromkeys(("lock_fdc_us", "lock_fallback_us", "cal_failures"), str(failure)))
+        taps_of_n = None
     else:
         taps_of_n = {n: pick[0] if pick else None for n, pick in chosen.items()}
         rows, extras, _, missing = model_figures(params, taps_of_n)
@@ -124,10 +129,52 @@ def model_bench(corner, workdir):
             extras["rtl_code_difference"] = difference
         extras.update(figures.fallback_figures(params, table))
 
+    # NOISE TABLE FOR THE PLOTS
+    taps = taps_of_n.get(figures.JITTER_N) if taps_of_n else None
+    if taps_of_n and taps is None:
+        say(f"{corner['name']}: no phase noise table, the RTL's calibration failed at N = {figures.JITTER_N}")
+    else:
+        try:
+            write_noise_table(params, taps, workdir / "phase_noise.txt")
+        except (BenchError, ParameterError, LoopError, calibration.CalibrationError) as failure:
+            say(f"{corner['name']}: no phase noise table: {failure}")
+
     print_figures(extras, sys.stderr)
     print_figures({name: rows[name] for name in ROWS if name in rows})
     if missing:
         raise BenchError("; ".join(f"no {name}: {reason}" for name, reason in missing.items()))
+
+
+def write_noise_table(params, taps, path):
+    """Output phase noise of each source at 1 GHz in dBc/Hz, for the sign of the reading error that gives the
+    jitter row, with the jitter of each source over the integration band in the header."""
+    n = figures.JITTER_N
+    cases = []
+    for sign in (1, -1):
+        pick = calibration.calibrate(params, n, calibration.spec_error(n), sign, taps)
+        if pick.failure:
+            raise BenchError(f"calibration failed at N = {n}: {pick.failure}")
+        loop = calibration.loop_at(params, pick.band, n, pick.code)
+        cases.append((noise.jitter(loop, params, pick.code), loop, pick.code))
+    estimate, loop, code = max(cases, key=lambda case: case[0].total_s)
+
+    # The sampled form repeats every f_ref, so the delayed form is taken above f_ref / 2.
+    nyquist = NOISE_OFFSETS_HZ <= loop.f_ref / 2
+    _, low = noise.shares(loop, params, code, frequencies=NOISE_OFFSETS_HZ[nyquist])
+    _, high = noise.shares(loop, params, code, "delayed", NOISE_OFFSETS_HZ[~nyquist])
+    offsets = NOISE_OFFSETS_HZ
+    psds = {name: np.concatenate((low[name], high[name])) for name in SOURCES}
+
+    levels = {name: 10 * np.log10(psds[name] / 2) for name in SOURCES}
+    levels["total"] = 10 * np.log10(sum(psds.values()) / 2)
+    jitter_ps = {"total": estimate.total_s * 1e12, **{name: estimate.shares_s[name] * 1e12 for name in SOURCES}}
+    lines = [f"# closed-loop phase noise by source, model estimate, corner {params.corner}, N = {n}, pump code {code}",
+             f"# band_hz {noise.F_LOW:.6g} {noise.F_HIGH:.6g}",
+             "# jitter_ps " + " ".join(f"{name}={value:.4g}" for name, value in jitter_ps.items()),
+             "offset_hz " + " ".join(levels)]
+    lines += [f"{offset:.6e} " + " ".join(f"{levels[name][index]:.2f}" for name in levels)
+              for index, offset in enumerate(offsets)]
+    path.write_text("\n".join(lines) + "\n")
 
 
 # TRANSISTOR LOOP

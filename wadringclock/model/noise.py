@@ -104,9 +104,9 @@ def resistor_to_vctrl(loop, f):
     return loop.c1 / (loop.c1 + loop.c2) / (1 + s * loop.tau_p)
 
 
-def shares(loop, params, pump_code, form="sampled"):
-    """Output phase noise of each source at N f_ref, rad^2/Hz on the grid."""
-    f = grid()
+def shares(loop, params, pump_code, form="sampled", frequencies=None):
+    """Output phase noise of each source at N f_ref, rad^2/Hz on the grid or at the frequencies given."""
+    f = grid() if frequencies is None else np.asarray(frequencies, dtype=float)
     error = np.abs(loop.error_transfer(f, form)) ** 2
     closed = np.abs(loop.closed_loop(f, form)) ** 2
 
