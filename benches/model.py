@@ -159,10 +159,9 @@ def write_noise_table(params, taps, path):
     estimate, loop, code = max(cases, key=lambda case: case[0].total_s)
 
     # The sampled form repeats every f_ref, so the delayed form is taken above f_ref / 2.
-    nyquist = NOISE_OFFSETS_HZ <= loop.f_ref / 2
-    _, low = noise.shares(loop, params, code, frequencies=NOISE_OFFSETS_HZ[nyquist])
-    _, high = noise.shares(loop, params, code, "delayed", NOISE_OFFSETS_HZ[~nyquist])
-    offsets = NOISE_OFFSETS_HZ
+    below_half = NOISE_OFFSETS_HZ <= loop.f_ref / 2
+    _, low = noise.shares(loop, params, code, frequencies=NOISE_OFFSETS_HZ[below_half])
+    _, high = noise.shares(loop, params, code, "delayed", NOISE_OFFSETS_HZ[~below_half])
     psds = {name: np.concatenate((low[name], high[name])) for name in SOURCES}
 
     levels = {name: 10 * np.log10(psds[name] / 2) for name in SOURCES}
@@ -173,7 +172,7 @@ def write_noise_table(params, taps, path):
              "# jitter_ps " + " ".join(f"{name}={value:.4g}" for name, value in jitter_ps.items()),
              "offset_hz " + " ".join(levels)]
     lines += [f"{offset:.6e} " + " ".join(f"{levels[name][index]:.2f}" for name in levels)
-              for index, offset in enumerate(offsets)]
+              for index, offset in enumerate(NOISE_OFFSETS_HZ)]
     path.write_text("\n".join(lines) + "\n")
 
 
