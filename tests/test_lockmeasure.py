@@ -132,6 +132,21 @@ def test_power_fails_on_swapped_sign_and_bad_window():
         lockmeasure.power_mw(time, current, 1.8, 80e-9, 20e-9)
 
 
+# HELD FREQUENCY
+
+def test_held_frequency_over_whole_divider_cycles():
+    divided = 7e-9 + 20.1e-9 * np.arange(4)
+    assert lockmeasure.held_frequency(divided, 20) == pytest.approx(20 / 20.1e-9, rel=1e-12)
+    assert lockmeasure.held_frequency(divided, 10) == pytest.approx(10 / 20.1e-9, rel=1e-12)
+
+
+def test_held_frequency_fails_on_too_few_or_unordered_edges():
+    with pytest.raises(LockError, match="two or more"):
+        lockmeasure.held_frequency([7e-9], 20)
+    with pytest.raises(LockError, match="rise in time"):
+        lockmeasure.held_frequency([7e-9, 47e-9, 27e-9], 20)
+
+
 # WAVEFORM FILES
 
 def test_measure_known_file():
@@ -158,3 +173,40 @@ def test_measure_reports_wrong_modulus():
 def test_measure_fails_on_bad_file(name, message):
     with pytest.raises(WaveformError, match=message):
         lockmeasure.measure(CASES / name, 1.8, 4)
+
+
+# STEP RESPONSE
+
+LOCK_N4_ERRORS = [1.5e-9, 0.5e-9, 20e-12, -40e-12, 25e-12, -10e-12, 30e-12, 15e-12, -20e-12, 5e-12, 10e-12, -5e-12]
+
+
+def test_step_response_of_known_file():
+    time, error = lockmeasure.step_response(CASES / "lock_n4.txt", 1.8)
+    assert time == pytest.approx(T_REF * np.arange(12), abs=1e-15)
+    assert error == pytest.approx(LOCK_N4_ERRORS, abs=0.5e-12)
+
+
+def test_step_response_sign_follows_the_lagging_edge():
+    _, error = lockmeasure.step_response(CASES / "lock_n4.txt", 1.8, ref="v(div_out)", feedback="v(ref)")
+    assert error[:2] == pytest.approx([-1.5e-9, -0.5e-9], abs=0.5e-12)
+
+
+def test_step_response_fails_without_divider_edge_at_the_step(tmp_path):
+    rows = ["time v(ref) v(div_out)"]
+    for t in np.arange(0, 100e-9, 0.5e-9):
+        ref = 1.8 if (t % T_REF) >= 5e-9 and (t % T_REF) < 15e-9 else 0.0
+        divided = 1.8 if t > 30e-9 and ((t - 5e-9) % T_REF) < 10e-9 else 0.0
+        rows.append(f"{t:.6e} {ref} {divided}")
+    path = tmp_path / "late.txt"
+    path.write_text("\n".join(rows) + "\n")
+    with pytest.raises(LockError, match="no divider edge"):
+        lockmeasure.step_response(path, 1.8)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("lock_garbled.txt", "unparsed number"),
+    ("lock_absent.txt", "cannot read"),
+])
+def test_step_response_fails_on_bad_file(name, message):
+    with pytest.raises(WaveformError, match=message):
+        lockmeasure.step_response(CASES / name, 1.8)

@@ -50,3 +50,22 @@ def test_nearest_tap_on_ladder():
     assert ringsearch.nearest_tap(vdd * 36.4 / 64, vdd) == 20
     assert ringsearch.nearest_tap(vdd * 0.9, vdd) == 31
     assert ringsearch.window(vdd) == pytest.approx((0.45, 1.321875))
+
+
+# START STATE
+
+def test_plate_preset_follows_its_stage():
+    assert ringsearch.plate_preset(0.0) == pytest.approx(ringsearch.PLATE_MARGIN)
+    assert ringsearch.plate_preset(1.0) - ringsearch.plate_preset(0.0) == pytest.approx(ringsearch.PLATE_COUPLING)
+
+
+def test_ring_deck_starts_every_stage_and_plate_preset():
+    deck = ringsearch.ring_deck("header.spice", "cells.spice", 1.8, [(6, 0.9)], "work")
+    presets = [line for line in deck.splitlines() if line.startswith(".ic")]
+    assert len(presets) == 1
+    values = dict(item.split("=") for item in presets[0].split()[1:])
+    for stage in (1, 2, 3):
+        assert float(values[f"v(xring.n{stage})"]) == pytest.approx(0.9, abs=1e-4)
+        for bit in (0, 1, 2):
+            assert float(values[f"v(xring.bank{stage}_{bit})"]) == pytest.approx(0.84 * 0.9 + 0.05, abs=1e-4)
+    assert "ven en 0 dc 1.8" in deck

@@ -117,7 +117,36 @@ def power_mw(time, current, vdd, start, stop):
     return 1e3 * vdd * mean
 
 
+def held_frequency(divided, n):
+    """Ring frequency over the whole divider cycles between the first and last divider edge."""
+    divided = np.asarray(divided, dtype=float)
+    if divided.size < 2:
+        raise LockError(f"need two or more divider edges for a held frequency, got {divided.size}")
+    if np.any(np.diff(divided) <= 0):
+        raise LockError("divider edges must rise in time")
+    return n * (divided.size - 1) / (divided[-1] - divided[0])
+
+
 # WAVEFORM FILE
+
+def step_response(path, vdd, ref="v(ref)", feedback="v(div_out)"):
+    """Phase error after the step, from a wrdata file of the loop run.
+
+    Returns (time, error) in seconds: time from the first reference edge,
+    which carries the step, and feedback minus reference at each reference
+    edge that has a feedback edge within half a period.
+    """
+    data = read_wrdata(path, [ref, feedback])
+    time = next(iter(data.values()))
+    reference = rising_edges(time, data[ref.lower()], vdd)
+    divided = rising_edges(time, data[feedback.lower()], vdd)
+    if reference.size < 2:
+        raise LockError(f"{path}: {reference.size} reference edges, too few for a step response")
+    times, error = phase_track(reference, divided)
+    if times[0] != reference[0]:
+        raise LockError(f"{path}: no divider edge within half a period of the step at {reference[0] * 1e9:.3f} ns")
+    return times - reference[0], error
+
 
 def measure(path, vdd, n, cycles=10, ref="v(ref)", feedback="v(div_out)", output="v(clk_out)", supply="isupply"):
     """Lock figures from a wrdata file of the loop run.

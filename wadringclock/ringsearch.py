@@ -17,6 +17,9 @@ RUN = 40e-9
 STEP = 20e-12
 TOLERANCE = 2e6
 KVCO_DELTA = 0.015
+STAGES = 3
+PLATE_COUPLING = 0.84
+PLATE_MARGIN = 0.05
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -44,6 +47,21 @@ def bits(value, width):
     return [(value >> i) & 1 for i in range(width)]
 
 
+def plate_preset(stage_volts):
+    """Level of a band plate whose switch is off, for a stage node at stage_volts.
+
+    Such a plate follows its stage node through the capacitor and settles where
+    its lowest point is about 0 V. From the 0 V of an operating point it pumps up
+    over microseconds, dragging the ring's frequency with it, so every run starts
+    it a little above that level (swing ratio 0.84 from a 600 ns ss_hot ring run).
+    """
+    return PLATE_COUPLING * stage_volts + PLATE_MARGIN
+
+
+def plate_nodes(prefix="xring"):
+    return {stage: [f"{prefix}.bank{stage}_{bit}" for bit in range(3)] for stage in range(1, STAGES + 1)}
+
+
 def ring_deck(header, netlist, vdd, runs, workdir, n=20, stop=RUN):
     """Deck that runs the loaded ring once for each (band, vtune) in runs.
 
@@ -67,7 +85,7 @@ def ring_deck(header, netlist, vdd, runs, workdir, n=20, stop=RUN):
         "vibfdc ib_fdc vdd dc 0",
         "",
         "* RING WITH ITS LOADS",
-        f"ven en 0 pwl(0 0 0.5n 0 0.6n {vdd})",
+        f"ven en 0 dc {vdd}",
         f"vtune vtune 0 dc {runs[0][1]:.6f}",
         "vband0 band0 0 dc 0",
         "vband1 band1 0 dc 0",
@@ -80,6 +98,12 @@ def ring_deck(header, netlist, vdd, runs, workdir, n=20, stop=RUN):
         "cdiv div_out 0 10f ; phase detector input",
         "xbuf vdd 0 en osc clk_out buffer",
         "cload clk_out 0 100f",
+        "",
+        "* STAGES AND BAND PLATES",
+        # Started from its disabled state, the ring took 19 ns to oscillate at ss_hot, past the settling time.
+        # It starts at mid-rail instead, as in the loop deck.
+        ".ic " + " ".join([*(f"v(xring.n{stage})={0.5 * vdd:.4f}" for stage in plate_nodes()),
+                           *(f"v({node})={plate_preset(0.5 * vdd):.4f}" for nodes in plate_nodes().values() for node in nodes)]),
         "",
         ".control",
         "set num_threads=1",

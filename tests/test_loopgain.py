@@ -1,0 +1,39 @@
+import math
+
+import pytest
+
+from wadringclock import loopgain
+from wadringclock.loopgain import LoopGainError
+
+DESIGN = {"icp": 61e-6, "kvco": 438e6, "r": 10e3, "c1": 32e-12, "c2": 2e-12, "n": 20}
+
+
+# UNITY GAIN
+
+def test_unity_gain_of_pure_integrator_pair():
+    # with R = 0 the loop is icp kvco / (n C s^2), which crosses 1 at sqrt(icp kvco / (n C)) / (2 pi)
+    icp, kvco, c1, c2, n = 50e-6, 500e6, 30e-12, 1e-15, 20
+    expected = math.sqrt(icp * kvco / (n * (c1 + c2))) / (2 * math.pi)
+    assert loopgain.unity_gain_hz(icp, kvco, 1e-9, c1, c2, n) == pytest.approx(expected, rel=1e-6)
+
+
+def test_unity_gain_above_the_zero_follows_icp_r():
+    # well above the zero and below the pole the gain is icp kvco r b / ((b + 1) n 2 pi f)
+    icp, kvco, r, c1, c2, n = 50e-6, 500e6, 10e3, 1e-9, 1e-15, 20
+    expected = icp * kvco * r / (n * 2 * math.pi)
+    assert loopgain.unity_gain_hz(icp, kvco, r, c1, c2, n) == pytest.approx(expected, rel=1e-3)
+    assert loopgain.unity_gain_hz(2 * icp, kvco, r, c1, c2, n) == pytest.approx(2 * expected, rel=1e-3)
+
+
+def test_design_values_give_about_two_megahertz():
+    fc = loopgain.unity_gain_hz(**DESIGN)
+    assert 1.9e6 < fc < 2.3e6
+    assert 50 < loopgain.phase_margin_deg(**DESIGN) < 70
+
+
+# BAD INPUT
+
+@pytest.mark.parametrize("name, value", [("icp", 0.0), ("kvco", -438e6), ("c1", float("nan")), ("n", 0)])
+def test_bad_parameter_fails(name, value):
+    with pytest.raises(LoopGainError, match=name):
+        loopgain.unity_gain_hz(**{**DESIGN, name: value})

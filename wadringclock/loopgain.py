@@ -1,0 +1,41 @@
+import math
+
+import numpy as np
+from scipy.optimize import brentq
+
+
+class LoopGainError(ValueError):
+    pass
+
+
+def open_loop_gain(frequency, icp, kvco, r, c1, c2, n):
+    """|L(j 2 pi f)| of the pump, second-order filter, ring and divider.
+
+    icp in A, kvco in Hz/V; the phase detector gives icp / (2 pi) per radian.
+    """
+    s = 2j * math.pi * np.asarray(frequency, dtype=float)
+    series = c1 * c2 / (c1 + c2)
+    impedance = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * series))
+    return np.abs(icp * kvco * impedance / (n * s))
+
+
+def unity_gain_hz(icp, kvco, r, c1, c2, n):
+    """Frequency at which the open-loop gain falls to 1."""
+    values = {"icp": icp, "kvco": kvco, "r": r, "c1": c1, "c2": c2, "n": n}
+    bad = [name for name, value in values.items() if not (math.isfinite(value) and value > 0)]
+    if bad:
+        raise LoopGainError(f"loop parameters must be positive and finite: {', '.join(bad)}")
+
+    low, high = 1e3, 1e10
+    excess = lambda f: math.log(float(open_loop_gain(f, icp, kvco, r, c1, c2, n)))
+    if excess(low) <= 0 or excess(high) >= 0:
+        raise LoopGainError(f"open-loop gain does not cross 1 between {low:.0e} and {high:.0e} Hz")
+    return brentq(excess, low, high, xtol=1.0, rtol=1e-9)
+
+
+def phase_margin_deg(icp, kvco, r, c1, c2, n):
+    """Phase margin at the unity-gain frequency (continuous time)."""
+    fc = unity_gain_hz(icp, kvco, r, c1, c2, n)
+    omega = 2 * math.pi * fc
+    series = c1 * c2 / (c1 + c2)
+    return math.degrees(math.atan(omega * r * c1) - math.atan(omega * r * series))
