@@ -78,13 +78,8 @@ def loop_deck(header, netlist, vdd, setting, code, first_ref, stop, wavefile, cl
     for name, value in [("en", 1), ("hold", 0), ("pre", 0), ("fdc_en", 0), ("fdc_rst", 1)]:
         level(name, value)
 
-    # ring stages at mid-rail, band plates at their settled level
-    middle = 0.5 * vdd
     plates = floating_plates(setting.band)
-    presets = [f"v(xpll.vctrl)={setting.vtune:.5f}", f"v(xpll.c1)={setting.vtune:.5f}",
-               *[f"v(xpll.xring.n{stage})={middle:.4f}" for stage in ringsearch.plate_nodes()],
-               *[f"v({node})={ringsearch.plate_preset(middle):.4f}"
-                 for nodes in ringsearch.plate_nodes("xpll.xring").values() for node in nodes]]
+    presets = f"v(xpll.vctrl)={setting.vtune:.5f} v(xpll.c1)={setting.vtune:.5f} {ringsearch.start_state(vdd, 'xpll.xring')}"
 
     ports = ("ref clk_out div_out en band0 band1 band2 icp0 icp1 icp2 icp3 icp4 icp5 icp6 mod0 mod1 mod2 mod3 mod4 "
              "nhalf0 nhalf1 nhalf2 nhalf3 fdc_ih0 fdc_ih1 fdc_ih2 fdc_ih3 fdc_ih4 div_rst pfd_en hold pre "
@@ -119,7 +114,7 @@ def loop_deck(header, netlist, vdd, setting, code, first_ref, stop, wavefile, cl
         *[f"c{name} {name} 0 5f ; logic input" for name in ("fdc_y0", "fdc_y1", "phase_big")],
         # outputs of the powered-down FDC may float, which leaves the operating point singular
         *[f"r{name} {name} 0 1g" for name in ("fdc_y0", "fdc_y1")],
-        f".ic {' '.join(presets)}",
+        f".ic {presets}",
         "",
         ".control",
         "set num_threads=1",
@@ -272,13 +267,17 @@ def pump_and_filter(header, netlist, vdd, vtune, code, workdir):
 
 @dataclass
 class LoopRun:
-    """One corner's run; response_time and response_error are the phase error after the step."""
+    """One corner's run.
+
+    response_time and response_error are the phase error after the step (s against s), and parameters
+    holds what a model needs to repeat the run: icp_a, kvco_hz_per_v, r_ohm, c1_f, c2_f, n, step_s.
+    """
     figures: dict
     failures: dict
-    wavefile: Path = None
-    response_time: np.ndarray = None
-    response_error: np.ndarray = None
-    notes: list = field(default_factory=list)
+    wavefile: Path
+    response_time: np.ndarray
+    response_error: np.ndarray
+    parameters: dict = field(default_factory=dict)
 
 
 def first_divider_edge(wavefile, vdd):
@@ -330,7 +329,10 @@ def run(header, netlist, vdd, workdir, corner="?"):
     figures, failures = lockmeasure.measure(wavefile, vdd, N)
     figures["expected_fc_mhz"] = expected / 1e6
     response_time, response_error = step_response(wavefile, vdd)
-    return LoopRun(figures, failures, wavefile, response_time, response_error)
+    parameters = {"band": preset.band, "vtune_v": preset.vtune, "code": code, "icp_a": icp,
+                  "kvco_hz_per_v": setting.kvco_hz_per_v, "r_ohm": parts["r_ohm"], "c1_f": parts["c1_f"],
+                  "c2_f": parts["c2_f"], "n": N, "step_s": STEP}
+    return LoopRun(figures, failures, wavefile, response_time, response_error, parameters)
 
 
 # BENCH

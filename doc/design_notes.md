@@ -108,7 +108,9 @@ and whether they are schematic, extracted or model figures.
   fault and an empty log. The ring search now reports the exit code instead of failing silently.
 - The whole transistor loop (about 1,500 MOSFETs) ran 55 ns in 63 s at tt with KLU and 20 ps steps, so a 2 us
   run takes about 38 minutes a corner. KLU cut the transient time by 31% against the default solver. The
-  loop bench runs 1 us from a 2 ns step with 25 ps steps.
+  loop bench runs 1 us from a 2 ns step. It first used 25 ps steps, which is 40 steps a ring period, and now
+  uses 20 ps (50 steps). At 25 ps the loaded ring read 0.07% slower than at 20 ps, and at 10 ps 0.09% faster
+  (ring search deck, ss_hot, schematic).
 - At ss_hot the first loop run slipped cycles at once: vctrl fell from its 0.92 V preset to 0.51 V within
   90 ns. The phase detector was enabled from the operating point, where both of its flip-flops sit set, so
   the pump started with UP and DN high and the replica loop far from vctrl. The loop bench now raises
@@ -116,10 +118,35 @@ and whether they are schematic, extracted or model figures.
 - A 2 ns phase step leaves a slow tail. After a phase step the integral of the phase error must return to
   zero, so the first excursion is paid back by a tail of the other sign that decays with the filter zero
   (R*C1 of about 320 ns). In a 36-cycle run the largest error over the last 10 cycles was 147.8 ps at tt, and
-  at 0.68 us the error was still 82 ps at tt and 290 ps at ss_hot, where R and C1 are both high (loop bench,
-  schematic). The bench now runs 50 cycles (1 us), which gives 56.0 ps at tt, 240.1 ps at ss_hot and 9.2 ps at
-  ff_cold (CI run, schematic). An earlier tt run that settled without a tail had a preset 12 mV below the lock
-  voltage, whose frequency error happened to supply the integral.
+  at 0.68 us the error was still 82 ps at tt and 290 ps at ss_hot (loop bench, schematic). The bench now runs
+  50 cycles (1 us), which gave 56.0 ps at tt, 240.1 ps at ss_hot and 9.2 ps at ff_cold (first CI run,
+  schematic). A continuous-time model with the same R, C1, C2, Kvco and Icp*R leaves 45 ps at tt and 70 to
+  77 ps at ss_hot after 1 us (design review, model), so the tail alone does not explain ss_hot.
+- The rest at ss_hot came from the ring's band plates. A plate whose switch is off floats, and the operating
+  point leaves it at 0 V. Once the ring runs, the plate swings with 0.84 of its stage's swing and its switch
+  conducts whenever the plate goes below ground, so the plate pumps itself up over microseconds and the ring
+  speeds up with it. In a 600 ns run of the loaded ring (ss_hot, band 6, 0.9237 V) the frequency rose from
+  1000.6 to 1013.3 MHz and was still rising, while the lowest point of stage 1's floating plates rose from
+  -0.58 V to -0.22 V (ring search deck, schematic). The search had read 1000.1 MHz at that voltage in its
+  10 to 40 ns window, and the loop deck's held ring ran 1019.9 MHz there with its plates settled. The loop
+  thus started about 2% off in frequency and followed a ring that kept speeding up, which is why the C1 node
+  was still falling at 1 us. The fdc bench's held ring, read over a longer run, was 1.08% faster than the
+  search for the same reason.
+- Both the ring search and the loop deck now start the ring with n1 high and n2, n3 low, and every band plate
+  at 0.84 of its stage node's level plus 50 mV, a little above the level where it settles. The held ring's
+  frequency is then flat within 0.04 MHz over three divider cycles. The plate's level still moves the
+  frequency a little through the switch's junction capacitance (about 0.3 MHz between lowest points of
+  29 mV and 48 mV on every floating plate, ss_hot).
+- Enabled from its disabled state with the plates preset, the ring took 19 ns to start at ss_hot, past the
+  search's 10 ns settling time, and the search read 993.9 MHz where the settled ring ran 998.6 MHz. The
+  search's ring is now enabled from the operating point and released from the disabled state's levels, and
+  it starts within 2 ns.
+- The loop bench measures its preset in its own deck: the whole `pll_analog` with `pfd_en` low, the
+  reference held low and the filter preset, read over three whole divider cycles. It steps vctrl with the
+  search's gain, then by secant, until the held ring is within 0.25 MHz of 1 GHz, and the last held run times
+  the first divider edge for the step. At ss_hot the search read 1000.111 MHz at 0.88153 V and the held ring
+  ran 1000.175 MHz there, so loads, supply, hold path and bias sharing move the frequency by under 0.01%
+  (loop bench, schematic).
 
 ## FDC logic and co-simulation
 
