@@ -64,8 +64,8 @@ def test_ring_deck_starts_every_stage_and_plate_preset():
     presets = [line for line in deck.splitlines() if line.startswith(".ic")]
     assert len(presets) == 1
     values = dict(item.split("=") for item in presets[0].split()[1:])
-    for stage in (1, 2, 3):
-        assert float(values[f"v(xring.n{stage})"]) == pytest.approx(0.9, abs=1e-4)
+    for stage, volts in [(1, 1.8), (2, 0.0), (3, 0.0)]:
+        assert float(values[f"v(xring.n{stage})"]) == pytest.approx(volts, abs=1e-4)
         for bit in (0, 1, 2):
-            assert float(values[f"v(xring.bank{stage}_{bit})"]) == pytest.approx(0.84 * 0.9 + 0.05, abs=1e-4)
+            assert float(values[f"v(xring.bank{stage}_{bit})"]) == pytest.approx(0.84 * volts + 0.05, abs=1e-4)
     assert "ven en 0 dc 1.8" in deck

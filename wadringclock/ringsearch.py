@@ -62,6 +62,14 @@ def plate_nodes(prefix="xring"):
     return {stage: [f"{prefix}.bank{stage}_{bit}" for bit in range(3)] for stage in range(1, STAGES + 1)}
 
 
+def start_state(vdd, prefix):
+    """Initial conditions of the ring: n1 high, n2 and n3 low, each band plate at its settled level."""
+    stages = {1: vdd, 2: 0.0, 3: 0.0}
+    return " ".join([*(f"v({prefix}.n{stage})={volts:.4f}" for stage, volts in stages.items()),
+                     *(f"v({node})={plate_preset(stages[stage]):.4f}" for stage, nodes in plate_nodes(prefix).items()
+                       for node in nodes)])
+
+
 def ring_deck(header, netlist, vdd, runs, workdir, n=20, stop=RUN):
     """Deck that runs the loaded ring once for each (band, vtune) in runs.
 
@@ -100,10 +108,9 @@ def ring_deck(header, netlist, vdd, runs, workdir, n=20, stop=RUN):
         "cload clk_out 0 100f",
         "",
         "* STAGES AND BAND PLATES",
-        # Started from its disabled state, the ring took 19 ns to oscillate at ss_hot, past the settling time.
-        # It starts at mid-rail instead, as in the loop deck.
-        ".ic " + " ".join([*(f"v(xring.n{stage})={0.5 * vdd:.4f}" for stage in plate_nodes()),
-                           *(f"v({node})={plate_preset(0.5 * vdd):.4f}" for nodes in plate_nodes().values() for node in nodes)]),
+        # Enabled from its disabled state, the ring took 19 ns to oscillate at ss_hot, past the settling time,
+        # so it is enabled from the start and released from the disabled state's node levels instead.
+        ".ic " + start_state(vdd, "xring"),
         "",
         ".control",
         "set num_threads=1",
