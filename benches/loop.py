@@ -329,6 +329,12 @@ def run(header, netlist, vdd, workdir, corner="?"):
     figures, failures = lockmeasure.measure(wavefile, vdd, N)
     figures["expected_fc_mhz"] = expected / 1e6
     response_time, response_error = step_response(wavefile, vdd)
+    model = loopgain.step_error(response_time, response_error[0], icp, setting.kvco_hz_per_v, parts["r_ohm"],
+                                parts["c1_f"], parts["c2_f"], N)
+    tail = response_time >= response_time[-1] - 9.5 / F_REF
+    say(f"{corner}: a continuous-time loop with these parameters gives {1e12 * np.max(np.abs(model[tail])):.1f} ps over "
+        f"the last 10 cycles; it differs from the transistor loop by at most "
+        f"{100 * np.max(np.abs(model - response_error)) / abs(response_error[0]):.1f}% of the step")
     parameters = {"band": preset.band, "vtune_v": preset.vtune, "code": code, "icp_a": icp,
                   "kvco_hz_per_v": setting.kvco_hz_per_v, "r_ohm": parts["r_ohm"], "c1_f": parts["c1_f"],
                   "c2_f": parts["c2_f"], "n": N, "step_s": STEP}

@@ -1,5 +1,6 @@
 import math
 
+import numpy as np
 import pytest
 
 from wadringclock import loopgain
@@ -37,3 +38,22 @@ def test_design_values_give_about_two_megahertz():
 def test_bad_parameter_fails(name, value):
     with pytest.raises(LoopGainError, match=name):
         loopgain.unity_gain_hz(**{**DESIGN, name: value})
+
+
+# STEP RESPONSE
+
+def test_step_error_of_undamped_loop_is_a_cosine():
+    # with R = 0 the error is step cos(w t), w^2 = icp kvco / (n C)
+    icp, kvco, c1, c2, n = 50e-6, 500e6, 30e-12, 1e-15, 20
+    omega = math.sqrt(icp * kvco / (n * (c1 + c2)))
+    times = np.linspace(0, 4 * 2 * math.pi / omega, 400)
+    expected = 2e-9 * np.cos(omega * times)
+    assert loopgain.step_error(times, 2e-9, icp, kvco, 1e-9, c1, c2, n) == pytest.approx(expected, abs=2e-12)
+
+
+def test_step_error_starts_at_the_step_and_settles():
+    times = np.linspace(0, 5e-6, 2001)
+    error = loopgain.step_error(times, -2e-9, **DESIGN)
+    assert error[0] == pytest.approx(-2e-9, rel=1e-6)
+    assert abs(error[-1]) < 2e-12
+    assert error.max() > 0

@@ -1,6 +1,7 @@
 import math
 
 import numpy as np
+from scipy import signal
 from scipy.optimize import brentq
 
 
@@ -39,3 +40,12 @@ def phase_margin_deg(icp, kvco, r, c1, c2, n):
     omega = 2 * math.pi * fc
     series = c1 * c2 / (c1 + c2)
     return math.degrees(math.atan(omega * r * c1) - math.atan(omega * r * series))
+
+
+def step_error(times, step, icp, kvco, r, c1, c2, n):
+    """Continuous-time phase error after a phase step at time 0, in the unit of step."""
+    series = c1 * c2 / (c1 + c2)
+    gain = np.array([icp * kvco * r * c1, icp * kvco])
+    poles = np.polymul([n * (c1 + c2) * r * series, n * (c1 + c2)], [1, 0, 0])
+    _, error = signal.step((poles, np.polyadd(poles, gain)), T=np.asarray(times, dtype=float))
+    return step * error
