@@ -269,8 +269,9 @@ def pump_and_filter(header, netlist, vdd, vtune, code, workdir):
 class LoopRun:
     """One corner's run.
 
-    response_time and response_error are the phase error after the step (s against s), and parameters
-    holds what a model needs to repeat the run: icp_a, kvco_hz_per_v, r_ohm, c1_f, c2_f, n, step_s.
+    response_time and response_error are the phase error after the step (s against s, None when the
+    waveform gives none). parameters holds what a model needs to repeat the run: icp_a, kvco_hz_per_v,
+    r_ohm, c1_f, c2_f, n and step_s.
     """
     figures: dict
     failures: dict
@@ -328,16 +329,22 @@ def run(header, netlist, vdd, workdir, corner="?"):
 
     figures, failures = lockmeasure.measure(wavefile, vdd, N)
     figures["expected_fc_mhz"] = expected / 1e6
-    response_time, response_error = step_response(wavefile, vdd)
+    parameters = {"band": preset.band, "vtune_v": preset.vtune, "code": code, "icp_a": icp,
+                  "kvco_hz_per_v": setting.kvco_hz_per_v, "r_ohm": parts["r_ohm"], "c1_f": parts["c1_f"],
+                  "c2_f": parts["c2_f"], "n": N, "step_s": STEP}
+
+    # step response against a continuous-time loop
+    try:
+        response_time, response_error = step_response(wavefile, vdd)
+    except (lockmeasure.LockError, edges.EdgeError) as failure:
+        failures["step_response"] = str(failure)
+        return LoopRun(figures, failures, wavefile, None, None, parameters)
     model = loopgain.step_error(response_time, response_error[0], icp, setting.kvco_hz_per_v, parts["r_ohm"],
                                 parts["c1_f"], parts["c2_f"], N)
     tail = response_time >= response_time[-1] - 9.5 / F_REF
     say(f"{corner}: a continuous-time loop with these parameters gives {1e12 * np.max(np.abs(model[tail])):.1f} ps over "
         f"the last 10 cycles; it differs from the transistor loop by at most "
         f"{100 * np.max(np.abs(model - response_error)) / abs(response_error[0]):.1f}% of the step")
-    parameters = {"band": preset.band, "vtune_v": preset.vtune, "code": code, "icp_a": icp,
-                  "kvco_hz_per_v": setting.kvco_hz_per_v, "r_ohm": parts["r_ohm"], "c1_f": parts["c1_f"],
-                  "c2_f": parts["c2_f"], "n": N, "step_s": STEP}
     return LoopRun(figures, failures, wavefile, response_time, response_error, parameters)
 
 
