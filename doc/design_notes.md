@@ -147,6 +147,13 @@ and whether they are schematic, extracted or model figures.
   the first divider edge for the step. At ss_hot the search read 1000.111 MHz at 0.88153 V and the held ring
   ran 1000.175 MHz there, so loads, supply, hold path and bias sharing move the frequency by under 0.01%
   (loop bench, schematic).
+- With the plates preset and the preset measured in the loop's own deck, the 2 ns step leaves 20.8 ps at tt,
+  65.3 ps at ss_hot and 18.2 ps at ff_cold over the last 10 of 50 cycles (loop bench, schematic). A
+  continuous-time loop with each run's measured Kvco, Icp, R, C1 and C2 (`loopgain.step_error`) gives 43.2,
+  70.0 and 11.2 ps, and differs from the transistor response by at most 4.5%, 6.0% and 5.6% of the step.
+  The transistor loop undershoots further (-384 ps against -304 ps at ss_hot).
+- The 1 us transistor run took 32.1 minutes at tt, 32.5 at ss_hot and 35.5 at ff_cold, with the machine's
+  8 cores fully loaded, against 18 to 23 minutes at 25 ps steps in the CI run.
 
 ## FDC logic and co-simulation
 
