@@ -128,10 +128,10 @@ and whether they are schematic, extracted or model figures.
   speeds up with it. In a 600 ns run of the loaded ring (ss_hot, band 6, 0.9237 V) the frequency rose from
   1000.6 to 1013.3 MHz and was still rising, while the lowest point of stage 1's floating plates rose from
   -0.58 V to -0.22 V (ring search deck, schematic). The search had read 1000.1 MHz at that voltage in its
-  10 to 40 ns window, and the loop deck's held ring ran 1019.9 MHz there with its plates settled. The loop
+  10 to 40 ns window, and the loop deck's held ring ran 1019.9 MHz there with its plates preset. The loop
   thus started about 2% off in frequency and followed a ring that kept speeding up, which is why the C1 node
-  was still falling at 1 us. The fdc bench's held ring, read over a longer run, was 1.08% faster than the
-  search for the same reason.
+  was still falling at 1 us. The same settling probably explains why the fdc bench's held ring, read over a
+  longer run, was 1.08% faster than the search; the fdc bench was not rerun.
 - Both the ring search and the loop deck now start the ring with n1 high and n2, n3 low, and every band plate
   at 0.84 of its stage node's level plus 50 mV, a little above the level where it settles. The held ring's
   frequency is then flat within 0.04 MHz over three divider cycles. The plate's level still moves the
