@@ -11,21 +11,56 @@ xbandp2 connect2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.2
 xbandn2 connect2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; same as xbandn0, for band2
 
 * VOLTAGE TO CURRENT
-xvi ib_ring vtune vi_source vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; nearly off at tap 0, where ib_ring alone sets the floor
-xrdeg vi_source vi_bottom vss sky130_fd_pr__res_high_po w=0.69 l=92 ; about 44 kohm, 11 uA at tap 31 sets Kvco
+* The replica at V_mid takes back what xvi draws at V_mid, so their threshold drifts cancel and
+* the ring current at V_mid is the floor alone.
+xvi ib_sum vtune vi_source vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; nearly off at tap 0, where the floor alone is left
+xrdeg vi_source vi_bottom vss sky130_fd_pr__res_high_po w=0.69 l=60 ; about 29 kohm, sets Kvco
 xvien vi_bottom en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; under 1% of the degeneration
+xvir ib_replica v_mid replica_source vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; same as xvi, so the threshold drifts cancel
+xrdegr replica_source replica_bottom vss sky130_fd_pr__res_high_po w=0.69 l=60 ; same as xrdeg
+xvienr replica_bottom en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; same as xvien
+xprdiode ib_replica ib_replica vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; same density as xpdiode
+xprmirror ib_sum ib_replica vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; one to one, returns the replica current to ib_sum
+xproff ib_replica en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; small switch, static power-down only
 cw_vi_source vi_source vss 1f ; wire estimate
+cw_replica_source replica_source vss 1f ; wire estimate
+cw_ib_replica ib_replica vss 2f ; wire estimate
+
+* V_MID FOR THE REPLICA
+xmidtop mid_top enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; small switch, static power-down only
+xrmidtop mid_top v_mid vss sky130_fd_pr__res_high_po w=0.35 l=100 ; about 100 kohm, 8 uA in the pair at 1.71 V
+xrmidbottom v_mid mid_bottom vss sky130_fd_pr__res_high_po w=0.35 l=100 ; same as xrmidtop, VDD/2 like tap 16
+xmidbottom mid_bottom en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; small switch, static power-down only
+xcmid v_mid vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; about 1 pF, filters the divider's noise, settles in 0.25 us
+cw_v_mid v_mid vss 2f ; wire estimate
+
+* FLOOR CURRENT
+* A falling floor is what holds the frequency at V_mid from -40 to 125 C, because the ring's
+* frequency at fixed current rises about 25% over that range. Two low-density diodes less one
+* denser gate-source drop leave a voltage that falls with temperature across xrfloor.
+xpbias ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; takes the bias current
+xpstack stack_top ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; one to one copy into the stack
+xnstack2 stack_top stack_top stack_mid vss sky130_fd_pr__nfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 ; low density, so its drop falls fast with temperature
+xnstack1 stack_mid stack_mid vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 ; same as xnstack2
+xnfloor ib_sum stack_top floor_source vss sky130_fd_pr__nfet_01v8 w=3.2 l=4 as=0.928 ad=0.928 ps=6.98 pd=6.98 ; far denser than the stack, so its drop falls less with temperature; long for flicker
+xrfloor floor_source floor_bottom vss sky130_fd_pr__res_high_po w=0.69 l=50 ; about 24 kohm, about 10 uA of floor at tt
+xfloren floor_bottom en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; under 1% of xrfloor
+xstackoff stack_top enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; small switch, static power-down only
+cw_stack_top stack_top vss 1f ; wire estimate
+cw_stack_mid stack_mid vss 1f ; wire estimate
+cw_floor_source floor_source vss 1f ; wire estimate
 
 * STARVING BIAS
-* ib_ring (10 uA from the bias) and the V-to-I current add in one diode.
-xpdiode ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; low density keeps xvi saturated at tap 31
-xpoff ib_ring en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; small switch, static power-down only
-xpmirror nbias ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.5 as=20.88 ad=20.88 ps=144.58 pd=144.58 ; 4.5 times the diode
+* The floor and the V-to-I current add in one diode.
+xpdiode ib_sum ib_sum vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; low density keeps xvi saturated at tap 31
+xpoff ib_sum en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; small switch, static power-down only
+xpmirror nbias ib_sum vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.5 as=20.88 ad=20.88 ps=144.58 pd=144.58 ; 4.5 times the diode
 xndiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; same length as the nfet starvers
 xnoff nbias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; small switch, static power-down only
 xnmirror pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; same as xndiode, one to one mirror
 xpdiode2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.3 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; density of the pfet starvers
 xpoff2 pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; small switch, static power-down only
+cw_ib_sum ib_sum vss 2f ; wire estimate
 cw_ib_ring ib_ring vss 2f ; wire estimate
 cw_nbias nbias vss 2f ; wire estimate
 cw_pbias pbias vss 2f ; wire estimate
