@@ -31,7 +31,6 @@ xmidtop mid_top enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 p
 xrmidtop mid_top v_mid vss sky130_fd_pr__res_high_po w=0.35 l=100 ; about 100 kohm, 8 uA in the pair at 1.71 V
 xrmidbottom v_mid mid_bottom vss sky130_fd_pr__res_high_po w=0.35 l=100 ; same as xrmidtop, VDD/2 like tap 16
 xmidbottom mid_bottom en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; small switch, static power-down only
-xcmid v_mid vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; about 1 pF, filters the divider's noise, settles in 0.25 us
 cw_v_mid v_mid vss 2f ; wire estimate
 
 * FLOOR CURRENT
