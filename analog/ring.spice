@@ -14,10 +14,10 @@ xbandn2 connect2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=
 * The replica at V_mid takes back what xvi draws at V_mid, so their threshold drifts cancel and
 * the ring current at V_mid is the floor alone.
 xvi ib_sum vtune vi_source vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; nearly off at tap 0, where the floor alone is left
-xrdeg vi_source vi_bottom vss sky130_fd_pr__res_high_po w=0.69 l=60 ; about 29 kohm, sets Kvco
+xrdeg vi_source vi_bottom vss sky130_fd_pr__res_high_po w=0.69 l=80 ; about 38 kohm, sets Kvco
 xvien vi_bottom en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; under 1% of the degeneration
 xvir ib_replica v_mid replica_source vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; same as xvi, so the threshold drifts cancel
-xrdegr replica_source replica_bottom vss sky130_fd_pr__res_high_po w=0.69 l=60 ; same as xrdeg
+xrdegr replica_source replica_bottom vss sky130_fd_pr__res_high_po w=0.69 l=80 ; same as xrdeg
 xvienr replica_bottom en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; same as xvien
 xprdiode ib_replica ib_replica vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; same density as xpdiode
 xprmirror ib_sum ib_replica vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; one to one, returns the replica current to ib_sum

@@ -51,7 +51,8 @@ dowhile k < 16
   alter vcode2 dc = bit2
   if top = 0
     alter vtap dc = 16
-    tran 20p 74n 0 20p
+    * the slowest band at tap 0 runs near 300 MHz at ss_hot, so 12 periods need the longer run
+    tran 20p 110n 0 20p
   else
     alter vtap dc = 47
     tran 11p 74n 0 11p

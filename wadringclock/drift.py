@@ -1,0 +1,218 @@
+"""Band choice, pump window and margins of the temperature drift bench."""
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+COUNT_CYCLES = 32
+PUMP_TOLERANCE = 0.10
+TOLERANCE = 1e6
+KVCO_GUESS = 0.6          # Hz/V for each Hz at V_mid, the first secant step only
+VTUNE_LIMIT = 0.1         # the search keeps this far from the rails
+
+
+class DriftError(ValueError):
+    pass
+
+
+# BAND CHOICE
+
+def band_counts(frequencies, target, cycles=COUNT_CYCLES):
+    """Divider edges counted over cycles reference periods, with the divider set for target."""
+    return [math.floor(cycles * f / target) for f in frequencies]
+
+
+def choose_band(frequencies, target, cycles=COUNT_CYCLES):
+    """Band whose count at V_mid is nearest the count of the target, as the band search does."""
+    if len(frequencies) == 0 or not all(math.isfinite(f) and f > 0 for f in frequencies):
+        raise DriftError(f"band frequencies must be positive numbers, got {list(frequencies)}")
+    counts = band_counts(frequencies, target, cycles)
+    return min(range(len(frequencies)), key=lambda b: (abs(counts[b] - cycles), abs(frequencies[b] - target)))
+
+
+def half_step_target(frequencies, near):
+    """Frequency half-way between the two adjacent bands at V_mid that bracket near."""
+    frequencies = list(frequencies)
+    if len(frequencies) < 2 or np.any(np.diff(frequencies) <= 0):
+        raise DriftError(f"band frequencies at V_mid must rise with the band, got {frequencies}")
+    pairs = list(zip(frequencies[:-1], frequencies[1:]))
+    inside = [(a, b) for a, b in pairs if a <= near < b]
+    low, high = inside[0] if inside else min(pairs, key=lambda p: abs(0.5 * (p[0] + p[1]) - near))
+    return 0.5 * (low + high)
+
+
+# PUMP WINDOW
+
+def staircase(v_mid, step, low, high):
+    """Levels from v_mid down to low, then from v_mid up to high."""
+    if step <= 0 or not low < v_mid < high:
+        raise DriftError(f"staircase needs a positive step and {low} < {v_mid} < {high}")
+    count_down = int(math.floor((v_mid - low) / step + 1e-9))
+    count_up = int(math.floor((high - v_mid) / step + 1e-9))
+    return ([v_mid - k * step for k in range(count_down + 1)]
+            + [v_mid + k * step for k in range(count_up + 1)])
+
+
+def settled_values(time, values, hold, count, tail):
+    """Mean of values over the last tail of each of count steps held for hold."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.size < 2 or not np.all(np.isfinite(values)):
+        raise DriftError("waveform must hold equal-length, finite time and value arrays")
+    if time[-1] < count * hold - 0.5 * tail:
+        raise DriftError(f"waveform ends at {time[-1] * 1e9:.1f} ns, before the last step at {count * hold * 1e9:.1f} ns")
+    means = []
+    for k in range(count):
+        end = (k + 1) * hold
+        keep = (time >= end - tail) & (time <= end)
+        if not np.any(keep):
+            raise DriftError(f"no sample in the last {tail * 1e9:.1f} ns of step {k}")
+        means.append(float(values[keep].mean()))
+    return means
+
+
+def sweep_from_staircase(levels, currents):
+    """Levels and currents sorted by level, each level once."""
+    if len(levels) != len(currents):
+        raise DriftError(f"{len(levels)} levels against {len(currents)} currents")
+    table = dict(zip(np.round(levels, 9), currents))
+    ordered = sorted(table)
+    return np.array(ordered), np.array([table[v] for v in ordered])
+
+
+def pump_window(vctrl, current_up, current_down, v_mid, tolerance=PUMP_TOLERANCE):
+    """Span of vctrl around v_mid where both pump currents stay within tolerance of their value at v_mid.
+
+    Current signs are ignored. The edges are interpolated between sweep points.
+    """
+    vctrl = np.asarray(vctrl, dtype=float)
+    sweeps = [np.abs(np.asarray(current, dtype=float)) for current in (current_up, current_down)]
+    if vctrl.size < 3 or any(s.shape != vctrl.shape for s in sweeps):
+        raise DriftError("vctrl and both currents must be equal-length sweeps of three or more points")
+    if not (np.all(np.isfinite(vctrl)) and all(np.all(np.isfinite(s)) for s in sweeps)):
+        raise DriftError("sweep holds a non-finite value")
+    if np.any(np.diff(vctrl) <= 0):
+        raise DriftError("vctrl sweep must rise")
+    if not vctrl[0] < v_mid < vctrl[-1]:
+        raise DriftError(f"V_mid {v_mid:.3f} V is outside the sweep {vctrl[0]:.3f} to {vctrl[-1]:.3f} V")
+
+    low, high = vctrl[0], vctrl[-1]
+    for current in sweeps:
+        reference = np.interp(v_mid, vctrl, current)
+        if reference <= 0:
+            raise DriftError("pump current at V_mid is zero")
+        error = np.abs(current / reference - 1) - tolerance
+        middle = int(np.searchsorted(vctrl, v_mid))
+        below = np.nonzero(error[:middle] > 0)[0]
+        above = np.nonzero(error[middle:] > 0)[0]
+        if below.size:
+            i = below[-1]
+            low = max(low, _crossing(vctrl, error, i, i + 1))
+        if above.size:
+            i = middle + above[0]
+            high = min(high, _crossing(vctrl, error, i - 1, i))
+    return float(low), float(high)
+
+
+def _crossing(x, y, i, j):
+    return x[i] + (0 - y[i]) * (x[j] - x[i]) / (y[j] - y[i]) if y[j] != y[i] else x[i]
+
+
+# VTUNE SEARCH
+
+@dataclass
+class Search:
+    band: int
+    temperature: float
+    target: float
+    points: list = field(default_factory=list)
+    vtune: float = None
+    kvco: float = None
+    failure: str = None
+    note: str = None
+
+    def next_vtune(self, vdd):
+        """Secant step on the two points nearest the target, or None when done."""
+        if self.vtune is not None or self.failure:
+            return None
+        ordered = sorted(self.points, key=lambda p: abs(p[1] - self.target))
+        v_best, f_best = ordered[0]
+        if abs(f_best - self.target) <= TOLERANCE:
+            self.vtune = v_best
+            return None
+        if len(ordered) == 1:
+            slope = KVCO_GUESS * f_best
+        else:
+            (v_a, f_a), (v_b, f_b) = ordered[0], ordered[1]
+            slope = (f_a - f_b) / (v_a - v_b) if v_a != v_b else 0.0
+            if slope <= 0:
+                self.failure = f"the ring's frequency does not rise with vtune near {v_best:.3f} V"
+                return None
+        proposal = v_best + (self.target - f_best) / slope
+        low, high = VTUNE_LIMIT, vdd - VTUNE_LIMIT
+        if not low <= proposal <= high:
+            edge = low if proposal < low else high
+            if any(abs(v - edge) < 1e-6 for v, _ in self.points):
+                # the margin is then taken at the search limit, which lies outside any pump window
+                self.vtune = edge
+                self.note = f"out of reach, taken at the search limit {edge:.2f} V"
+                return None
+            proposal = edge
+        return proposal
+
+    def finish(self):
+        """Local gain from the two points nearest the answer."""
+        ordered = sorted(self.points, key=lambda p: abs(p[0] - self.vtune))
+        if len(ordered) >= 2 and ordered[0][0] != ordered[1][0]:
+            self.kvco = (ordered[0][1] - ordered[1][1]) / (ordered[0][0] - ordered[1][0])
+
+
+# MARGINS
+
+def margin(vtune, window):
+    """Distance from vtune to the nearer edge of window, negative outside it."""
+    low, high = window
+    return min(vtune - low, high - vtune)
+
+
+@dataclass
+class Case:
+    vdd: float
+    target: float
+    closing: float
+    running: float
+    band: int
+    vtune_close: float
+    vtune_run: float
+    window_close: tuple
+    window_run: tuple
+    kvco_close: float = None
+    kvco_run: float = None
+    failure: str = None
+    note: str = None
+
+    @property
+    def margin_run(self):
+        if self.failure:
+            raise DriftError(f"{self.describe()}")
+        return margin(self.vtune_run, self.window_run)
+
+    def describe(self):
+        head = (f"{self.vdd:.2f} V, {self.target / 1e6:.1f} MHz, closed at {self.closing:g} C in band {self.band}, "
+                f"run at {self.running:g} C")
+        if self.failure:
+            return f"{head}: {self.failure}"
+        gains = "" if self.kvco_close is None else f", Kvco {self.kvco_close / 1e6:.0f} MHz/V"
+        return (f"{head}: vtune {self.vtune_close:.3f} V then {self.vtune_run:.3f} V "
+                f"(drift {1000 * (self.vtune_run - self.vtune_close):+.0f} mV{gains}), "
+                f"window {self.window_run[0]:.3f} to {self.window_run[1]:.3f} V, "
+                f"margin {1000 * margin(self.vtune_close, self.window_close):.0f} mV closed, "
+                f"{1000 * self.margin_run:.0f} mV run" + (f" ({self.note})" if self.note else ""))
+
+
+def worst_margin(cases):
+    """Smallest margin at the running temperature over every case, in volts."""
+    if not cases:
+        raise DriftError("no drift case was run")
+    return min(case.margin_run for case in cases)
