@@ -17,10 +17,18 @@ TARGETS = (600e6, 800e6, 1000e6)
 HALF_STEP_NEAR = 1000e6   # the half-step target sits between the two bands around this frequency
 N = 20
 NHALF = 10
-SETTLE = 10e-9
-STOP = 26e-9
-SEARCH_STEP = 12.5e-12    # 50 steps a period up to 1.6 GHz, for the band table
-ITERATIONS = 6
+START = 10e-9             # ring start-up before the first level
+TABLE_LEVEL = 10e-9       # each band at V_mid; 8 ns hold three periods of the slowest band
+TABLE_MEASURE = 8e-9
+LEVEL = 9e-9              # each control voltage of a search; the mirrors settle within 3 ns of a step
+MEASURE = 6e-9
+EDGE = 0.1e-9
+TABLE_STEP = 12.5e-12     # 50 steps a period up to 1.6 GHz, for the band table
+TOP_RATIO = 1.25          # highest level of a search against its highest target, for the time step
+KVCO_GUESS = 0.6          # Hz/V for each Hz at V_mid, for the first levels only
+LEVEL_OFFSETS = (-0.08, 0.08)
+VTUNE_LOW = 0.1           # levels keep this far from the rails
+PASSES = 3
 PUMP_CODE = 127
 PUMP_LEVEL_STEP = 0.025   # vctrl staircase for the pump window
 PUMP_MARGIN = 0.1
@@ -40,10 +48,19 @@ def bits(value, width):
 
 # RING RUNS
 
-def ring_deck(header, netlist, vdd, runs, workdir):
-    """Loaded ring once for each (band, vtune, temperature, step); run i writes run<i>.txt."""
+def ring_deck(header, netlist, vdd, temperature, levels, step, length, output):
+    """Loaded ring stepped through (band, vtune) levels in one run, written to output."""
+    bounds = drift.level_bounds(len(levels), START, length)
+
+    def pwl(values):
+        points = [f"0 {values[0]:.6f}"]
+        for k in range(1, len(values)):
+            points += [f"{bounds[k]:.6g} {values[k - 1]:.6f}", f"{bounds[k] + EDGE:.6g} {values[k]:.6f}"]
+        return f"pwl({' '.join(points)})"
+
+    band_bits = [[vdd * bits(band, 3)[i] for band, _ in levels] for i in range(3)]
     lines = [
-        "* ring at both temperature ends",
+        "* ring stepped through bands and control voltages",
         f".include {header}",
         f".include {netlist}",
         ".option method=trap",
@@ -60,9 +77,9 @@ def ring_deck(header, netlist, vdd, runs, workdir):
         "* RING WITH ITS LOADS",
         f"ven en_source 0 pwl(0 0 0.5n 0 0.6n {vdd})",
         "ren en_source en 50",
-        f"vtune tune_source 0 dc {runs[0][1]:.6f}",
+        f"vtune tune_source 0 {pwl([vtune for _, vtune in levels])}",
         "rtune tune_source vtune 8k ; ladder A at its middle taps",
-        *[f"vband{i} band{i}_source 0 dc 0" for i in range(3)],
+        *[f"vband{i} band{i}_source 0 {pwl(band_bits[i])}" for i in range(3)],
         *[f"rband{i} band{i}_source band{i} 1k" for i in range(3)],
         "xring vdd 0 en ib_ring vtune band0 band1 band2 osc ring",
         "vdivrst div_rst 0 dc 0",
@@ -78,30 +95,27 @@ def ring_deck(header, netlist, vdd, runs, workdir):
         "set wr_singlescale",
         "set wr_vecnames",
         "save v(osc)",
+        f"option temp={temperature:g}",
+        f"tran {step:.4g} {bounds[-1]:.6g} 0 {step:.4g}",
+        f"wrdata {output} v(osc)",
+        ".endc",
+        ".end",
+        "",
     ]
-    for index, (band, vtune, temperature, step) in enumerate(runs):
-        lines += [f"option temp={temperature:g}", f"alter vtune dc={vtune:.6f}"]
-        lines += [f"alter vband{i} dc={vdd * b}" for i, b in enumerate(bits(band, 3))]
-        lines += [f"tran {step:.4g} {STOP:.4g} 0 {step:.4g}",
-                  f"wrdata {Path(workdir) / f'run{index}.txt'} v(osc)",
-                  "destroy all"]
-    return "\n".join(lines + [".endc", ".end", ""])
+    return "\n".join(lines)
 
 
-def ring_frequencies(header, netlist, vdd, runs, workdir, name):
+def ring_levels(header, netlist, vdd, temperature, levels, step, workdir, name, length=LEVEL, measure=MEASURE):
+    """Ring frequency at each (band, vtune) level, from one stepped run."""
     folder = Path(workdir) / name
     folder.mkdir(parents=True, exist_ok=True)
-    for index in range(len(runs)):
-        (folder / f"run{index}.txt").unlink(missing_ok=True)
-    ringsearch.run_ngspice(ring_deck(header, netlist, vdd, runs, folder), folder, "ring")
-    frequencies = []
-    for index, (band, vtune, temperature, _) in enumerate(runs):
-        data = read_wrdata(folder / f"run{index}.txt", ["v(osc)"])
-        rising = edges.window(edges.crossings(data["time"], data["v(osc)"], 0.5 * vdd), SETTLE, None)
-        if rising.size < 4:
-            raise drift.DriftError(f"band {band}, vtune {vtune:.3f} V, {temperature:g} C: the ring does not oscillate")
-        frequencies.append(edges.frequency(rising))
-    return frequencies
+    output = folder / "levels.txt"
+    output.unlink(missing_ok=True)
+    ringsearch.run_ngspice(ring_deck(header, netlist, vdd, temperature, levels, step, length, output), folder, "ring")
+    data = read_wrdata(output, ["v(osc)"])
+    rising = edges.crossings(data["time"], data["v(osc)"], 0.5 * vdd)
+    bounds = drift.level_bounds(len(levels), START, length)
+    return drift.level_frequencies(rising, bounds, measure)
 
 
 # PUMP WINDOW
@@ -174,21 +188,41 @@ def pump_windows(header, netlist, vdd, workdir):
 
 # SEARCH
 
-def solve(header, netlist, vdd, searches, workdir, label):
-    for iteration in range(ITERATIONS):
-        pending = [(search, search.next_vtune(vdd)) for search in searches]
-        pending = [(search, vtune) for search, vtune in pending if vtune is not None]
-        if not pending:
+def solve(header, netlist, vdd, temperature, wanted, known, workdir, label):
+    """Vtune for each (band, target) in wanted at one temperature, with the local gain.
+
+    wanted maps (band, target) to a first guess of vtune, and known maps each band to the points
+    measured already. Each pass runs levels around the guesses that are not yet bracketed.
+    """
+    measured = {band: list(known[band]) for band, _ in wanted}
+    guesses = dict(wanted)
+    answers = {}
+    for attempt in range(PASSES):
+        levels = sorted({(band, round(min(max(guess + offset, VTUNE_LOW), vdd - VTUNE_LOW), 4))
+                         for (band, _), guess in guesses.items() for offset in LEVEL_OFFSETS})
+        top = max(target for _, target in guesses)
+        frequencies = ring_levels(header, netlist, vdd, temperature, levels, 1 / (50 * TOP_RATIO * top),
+                                  workdir, f"{label}_pass{attempt}")
+        for (band, vtune), frequency in zip(levels, frequencies):
+            measured[band].append((vtune, frequency))
+        guesses = {}
+        for band, target in wanted:
+            if (band, target) in answers:
+                continue
+            answer = drift.vtune_for(measured[band], target)
+            if answer.found:
+                answers[(band, target)] = answer
+            elif answer.vtune is None or not VTUNE_LOW <= answer.vtune <= vdd - VTUNE_LOW:
+                answers[(band, target)] = drift.Answer(None, None, False,
+                                                       f"{target / 1e6:.1f} MHz is out of reach in band {band}")
+            else:
+                guesses[(band, target)] = answer.vtune
+        if not guesses:
             break
-        runs = [(s.band, v, s.temperature, 1 / (50 * 1.1 * s.target)) for s, v in pending]
-        frequencies = ring_frequencies(header, netlist, vdd, runs, workdir, f"{label}_step{iteration}")
-        for (search, vtune), frequency in zip(pending, frequencies):
-            search.points.append((vtune, frequency))
-    for search in searches:
-        if search.vtune is None and not search.failure:
-            search.failure = f"no convergence within {ITERATIONS} runs"
-        if search.vtune is not None:
-            search.finish()
+    for key in wanted:
+        if key not in answers:
+            answers[key] = drift.Answer(None, None, False, f"not bracketed after {PASSES} passes")
+    return answers
 
 
 # BENCH
@@ -201,9 +235,11 @@ def supply_cases(header, netlist, vdd, workdir):
         say(f"{vdd:.2f} V, {temperature:g} C: pump window {low:.3f} to {high:.3f} V")
 
     # band table at V_mid
-    runs = [(band, v_mid, temperature, SEARCH_STEP) for temperature in TEMPERATURES for band in range(8)]
-    table = ring_frequencies(header, netlist, vdd, runs, workdir, f"bands_{vdd:.2f}")
-    at_mid = {(band, temperature): f for (band, _, temperature, _), f in zip(runs, table)}
+    at_mid = {}
+    for temperature in TEMPERATURES:
+        table = ring_levels(header, netlist, vdd, temperature, [(band, v_mid) for band in range(8)], TABLE_STEP,
+                            workdir, f"bands_{vdd:.2f}_{temperature:g}", TABLE_LEVEL, TABLE_MEASURE)
+        at_mid.update({(band, temperature): f for band, f in enumerate(table)})
     for temperature in TEMPERATURES:
         say(f"{vdd:.2f} V, {temperature:g} C: MHz at V_mid by band "
             + " ".join(f"{at_mid[(band, temperature)] / 1e6:.0f}" for band in range(8)))
@@ -217,22 +253,25 @@ def supply_cases(header, netlist, vdd, workdir):
             band = drift.choose_band(row, target)
             cases.append((target, closing, band))
 
-    # vtune for each case at both ends, one search for each band, temperature and target
-    searches = {}
-    for target, closing, band in cases:
-        for temperature in TEMPERATURES:
-            key = (band, temperature, target)
-            if key not in searches:
-                searches[key] = drift.Search(band, temperature, target, [(v_mid, at_mid[(band, temperature)])])
-    solve(header, netlist, vdd, list(searches.values()), workdir, f"search_{vdd:.2f}")
+    # vtune for each case at both ends
+    answers = {}
+    for temperature in TEMPERATURES:
+        wanted = {}
+        for target, _, band in cases:
+            f_mid = at_mid[(band, temperature)]
+            wanted[(band, target)] = v_mid + (target - f_mid) / (KVCO_GUESS * f_mid)
+        known = {band: [(v_mid, at_mid[(band, temperature)])] for band in range(8)}
+        for (band, target), answer in solve(header, netlist, vdd, temperature, wanted, known, workdir,
+                                            f"search_{vdd:.2f}_{temperature:g}").items():
+            answers[(band, temperature, target)] = answer
 
     results = []
     for target, closing, band in cases:
         running = [t for t in TEMPERATURES if t != closing][0]
-        close, run = searches[(band, closing, target)], searches[(band, running, target)]
+        close, run = answers[(band, closing, target)], answers[(band, running, target)]
         results.append(drift.Case(vdd, target, closing, running, band, close.vtune, run.vtune,
                                   window[closing], window[running], close.kvco, run.kvco,
-                                  close.failure or run.failure, close.note or run.note))
+                                  close.failure or run.failure))
     return results
 
 

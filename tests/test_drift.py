@@ -86,39 +86,62 @@ def test_half_step_target_fails_when_bands_do_not_rise():
         drift.half_step_target(ROW[::-1], 1000e6)
 
 
-# VTUNE SEARCH
+# RING LEVELS
 
-def run_search(frequency_of, target, vdd=1.8, limit=8):
-    search = drift.Search(band=0, temperature=27, target=target, points=[(vdd / 2, frequency_of(vdd / 2))])
-    for _ in range(limit):
-        vtune = search.next_vtune(vdd)
-        if vtune is None:
-            break
-        search.points.append((vtune, frequency_of(vtune)))
-    if search.vtune is not None:
-        search.finish()
-    return search
+def test_level_bounds_hold_start_up_in_first_level():
+    assert drift.level_bounds(3, 10e-9, 9e-9) == pytest.approx([0, 19e-9, 28e-9, 37e-9])
 
 
-def test_search_finds_vtune_of_curved_tuning():
-    def frequency_of(v):
-        return 500e6 + 600e6 * v ** 2
-
-    search = run_search(frequency_of, 1000e6)
-    assert search.vtune == pytest.approx(np.sqrt(500 / 600), abs=2e-3)
-    assert search.kvco == pytest.approx(1200e6 * np.sqrt(500 / 600), rel=0.02)
-
-
-def test_search_takes_search_limit_when_target_is_out_of_reach():
-    search = run_search(lambda v: 800e6 + 100e6 * v, 1000e6)
-    assert search.vtune == pytest.approx(1.8 - drift.VTUNE_LIMIT)
-    assert "out of reach" in search.note
+def test_level_frequencies_of_known_edges():
+    bounds = drift.level_bounds(2, 10e-9, 9e-9)
+    first = np.arange(0.3e-9, 19e-9, 1e-9)            # 1 GHz
+    second = np.arange(19.2e-9, 28e-9, 1 / 600e6)     # 600 MHz
+    frequencies = drift.level_frequencies(np.concatenate([first, second]), bounds, 5e-9)
+    assert frequencies == pytest.approx([1e9, 600e6], rel=1e-9)
 
 
-def test_search_fails_when_frequency_falls_with_vtune():
-    search = run_search(lambda v: 1200e6 - 300e6 * v, 1000e6)
-    assert search.vtune is None
-    assert "does not rise" in search.failure
+def test_level_frequencies_fail_when_ring_stops():
+    bounds = drift.level_bounds(2, 10e-9, 9e-9)
+    with pytest.raises(DriftError, match="level 1"):
+        drift.level_frequencies(np.arange(0.3e-9, 19e-9, 1e-9), bounds, 5e-9)
+
+
+# TUNING CURVE
+
+def curve_points(volts):
+    return [(v, 500e6 + 600e6 * v ** 2) for v in volts]
+
+
+def test_vtune_for_curved_tuning():
+    answer = drift.vtune_for(curve_points([0.7, 0.8, 0.9, 1.0, 1.1]), 1000e6)
+    assert answer.found
+    assert answer.vtune == pytest.approx(np.sqrt(500 / 600), abs=1e-3)
+    assert answer.kvco == pytest.approx(1200e6 * np.sqrt(500 / 600), rel=0.02)
+
+
+def test_vtune_for_in_any_point_order():
+    points = curve_points([1.1, 0.7, 0.9, 1.0, 0.8])
+    assert drift.vtune_for(points, 1000e6).vtune == pytest.approx(np.sqrt(500 / 600), abs=1e-3)
+
+
+def test_vtune_for_outside_span_guesses_on_the_right_side():
+    points = curve_points([0.7, 0.8])
+    above = drift.vtune_for(points, 1000e6)
+    below = drift.vtune_for(points, 700e6)
+    assert not above.found and above.vtune > 0.8
+    assert not below.found and below.vtune < 0.7
+
+
+def test_vtune_for_fails_when_frequency_falls_with_vtune():
+    answer = drift.vtune_for([(0.7, 1.1e9), (0.8, 1.0e9), (0.9, 0.9e9)], 1e9)
+    assert answer.vtune is None and "does not rise" in answer.failure
+
+
+def test_vtune_for_fails_on_garbled_curve():
+    with pytest.raises(DriftError):
+        drift.vtune_for([(0.7, 1e9)], 1e9)
+    with pytest.raises(DriftError):
+        drift.vtune_for([(0.7, 1e9), (0.8, float("nan"))], 1e9)
 
 
 # MARGINS

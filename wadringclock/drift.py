@@ -1,15 +1,13 @@
 """Band choice, pump window and margins of the temperature drift bench."""
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 
 COUNT_CYCLES = 32
 PUMP_TOLERANCE = 0.10
-TOLERANCE = 1e6
-KVCO_GUESS = 0.6          # Hz/V for each Hz at V_mid, the first secant step only
-VTUNE_LIMIT = 0.1         # the search keeps this far from the rails
 
 
 class DriftError(ValueError):
@@ -119,53 +117,69 @@ def _crossing(x, y, i, j):
     return x[i] + (0 - y[i]) * (x[j] - x[i]) / (y[j] - y[i]) if y[j] != y[i] else x[i]
 
 
-# VTUNE SEARCH
+# RING LEVELS
+
+def level_bounds(count, start, length):
+    """Start and end times of count levels; the first level also holds the start-up."""
+    return [0.0] + [start + k * length for k in range(1, count + 1)]
+
+
+def level_frequencies(rising, bounds, measure):
+    """Frequency from the rising edges in the last measure of each level."""
+    rising = np.asarray(rising, dtype=float)
+    frequencies = []
+    for k in range(len(bounds) - 1):
+        end = bounds[k + 1]
+        inside = rising[(rising >= end - measure) & (rising < end)]
+        if inside.size < 3:
+            raise DriftError(f"level {k}: {inside.size} rising edges in the last {measure * 1e9:.1f} ns, "
+                             "the ring does not oscillate")
+        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
+    return frequencies
+
 
 @dataclass
-class Search:
-    band: int
-    temperature: float
-    target: float
-    points: list = field(default_factory=list)
-    vtune: float = None
-    kvco: float = None
+class Answer:
+    vtune: float
+    kvco: float
+    found: bool
     failure: str = None
-    note: str = None
 
-    def next_vtune(self, vdd):
-        """Secant step on the two points nearest the target, or None when done."""
-        if self.vtune is not None or self.failure:
-            return None
-        ordered = sorted(self.points, key=lambda p: abs(p[1] - self.target))
-        v_best, f_best = ordered[0]
-        if abs(f_best - self.target) <= TOLERANCE:
-            self.vtune = v_best
-            return None
-        if len(ordered) == 1:
-            slope = KVCO_GUESS * f_best
+
+def vtune_for(points, target):
+    """Vtune where the measured tuning curve meets target, with its local gain.
+
+    Outside the measured span the answer is a guess from the nearest two points, with found False.
+    """
+    table = {}
+    for vtune, frequency in points:
+        table[round(vtune, 6)] = frequency
+    volts = np.array(sorted(table))
+    freqs = np.array([table[v] for v in volts])
+    if volts.size < 2:
+        raise DriftError("a tuning curve needs two or more levels")
+    if not np.all(np.isfinite(freqs)):
+        raise DriftError("tuning curve holds a non-finite frequency")
+    if np.any(np.diff(freqs) <= 0):
+        return Answer(None, None, False, f"the ring's frequency does not rise with vtune between "
+                                         f"{volts[0]:.3f} and {volts[-1]:.3f} V")
+    if not freqs[0] <= target <= freqs[-1]:
+        i = 0 if target < freqs[0] else volts.size - 2
+        slope = (freqs[i + 1] - freqs[i]) / (volts[i + 1] - volts[i])
+        end = 0 if target < freqs[0] else -1
+        return Answer(float(volts[end] + (target - freqs[end]) / slope), float(slope), False)
+
+    curve = PchipInterpolator(volts, freqs)
+    i = min(int(np.searchsorted(freqs, target)), volts.size - 1)
+    low, high = volts[max(i - 1, 0)], volts[i]
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if curve(middle) < target:
+            low = middle
         else:
-            (v_a, f_a), (v_b, f_b) = ordered[0], ordered[1]
-            slope = (f_a - f_b) / (v_a - v_b) if v_a != v_b else 0.0
-            if slope <= 0:
-                self.failure = f"the ring's frequency does not rise with vtune near {v_best:.3f} V"
-                return None
-        proposal = v_best + (self.target - f_best) / slope
-        low, high = VTUNE_LIMIT, vdd - VTUNE_LIMIT
-        if not low <= proposal <= high:
-            edge = low if proposal < low else high
-            if any(abs(v - edge) < 1e-6 for v, _ in self.points):
-                # the margin is then taken at the search limit, which lies outside any pump window
-                self.vtune = edge
-                self.note = f"out of reach, taken at the search limit {edge:.2f} V"
-                return None
-            proposal = edge
-        return proposal
-
-    def finish(self):
-        """Local gain from the two points nearest the answer."""
-        ordered = sorted(self.points, key=lambda p: abs(p[0] - self.vtune))
-        if len(ordered) >= 2 and ordered[0][0] != ordered[1][0]:
-            self.kvco = (ordered[0][1] - ordered[1][1]) / (ordered[0][0] - ordered[1][0])
+            high = middle
+    vtune = 0.5 * (low + high)
+    return Answer(float(vtune), float(curve.derivative()(vtune)), True)
 
 
 # MARGINS
@@ -190,7 +204,6 @@ class Case:
     kvco_close: float = None
     kvco_run: float = None
     failure: str = None
-    note: str = None
 
     @property
     def margin_run(self):
@@ -208,7 +221,7 @@ class Case:
                 f"(drift {1000 * (self.vtune_run - self.vtune_close):+.0f} mV{gains}), "
                 f"window {self.window_run[0]:.3f} to {self.window_run[1]:.3f} V, "
                 f"margin {1000 * margin(self.vtune_close, self.window_close):.0f} mV closed, "
-                f"{1000 * self.margin_run:.0f} mV run" + (f" ({self.note})" if self.note else ""))
+                f"{1000 * self.margin_run:.0f} mV run")
 
 
 def worst_margin(cases):

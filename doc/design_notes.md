@@ -15,9 +15,30 @@ and whether they are schematic, extracted or model figures.
 - The control stopped tuning near tap 31. The first single-level mirror ran its pfet diode at high current
   density, which pushed the V-to-I device into triode. A two-level mirror with a low-density input diode
   fixed it.
-- At 1.71 V in band 6 (tt), the vtune that gives 1 GHz moves by 370 mV between -40 C and 125 C, and the ring is
-  faster when hot (ringdrift bench, schematic). A lock closed hot above about tap 21 runs out of pump headroom
-  on cooling. This is the open case on temperature drift; the band spacing does not budget it yet.
+- At 1.71 V in band 6 (tt), the vtune that gives 1 GHz moved by 370 mV between -40 C and 125 C, and the ring was
+  faster when hot (ringdrift bench, schematic). A lock closed hot above about tap 21 ran out of pump headroom
+  on cooling. Two causes added up. At a fixed starving current the ring itself runs about 25% faster at 125 C
+  than at -40 C (703 against 881 MHz at 10 uA in band 6, tt, 1.71 V), because the next stage switches earlier
+  as the threshold falls. The floor current from the constant-gm bias rose by about 47% over the same range
+  (8.2 to 12.0 uA into the ring's diode at tap 0). The V-to-I stage itself drifted little, since the rise of
+  its gate drive is mostly offset by the positive temperature coefficient of res_high_po in this kit
+  (+514 ppm/K). The fix is a floor that falls with temperature: a copy of the bias current runs through two
+  low-density nfet diodes, and a denser nfet with a 24 kohm degeneration takes their voltage less its own
+  gate-source drop, which falls by about 35% from -40 C to 125 C. A replica of the V-to-I device, with its
+  gate at VDD/2 from a resistor divider, returns the current that the V-to-I device draws at V_mid, so the
+  current at V_mid is the floor alone and the threshold drift of the V-to-I device cancels there. At tt,
+  1.71 V the ring's diode current at V_mid now falls from 15.4 to 12.2 uA between -40 C and 125 C, and the
+  vtune for a fixed frequency near V_mid moves by tens of millivolts (drift bench, schematic).
+- The compensation removes the old design's luck at the combined corners, where the slow process was hot and
+  the fast one cold. The spread between ss_hot and ff_cold therefore grew: band 7 at tap 31 runs about
+  1.25 GHz at ss_hot and about 1.9 GHz at ff_cold, and the slowest band at tap 0 runs near 330 MHz at ss_hot.
+  The ring bench's tap-0 runs are 110 ns long, so that 12 periods still fit after the 40 ns start-up.
+- A 1 pF capacitor on the replica's VDD/2 node would have filtered the divider's noise, but it settled for
+  about 250 ns after enable, longer than the benches that measure the ring 10 to 40 ns after enable. It is
+  left out.
+- The floor's diode stack was first held low while disabled and had 40 um2 of gate area, so the bias current
+  needed about 100 ns to charge it and the ring started late and slow at -40 C. The stack is no longer held
+  low and its diodes are W = 10 um, L = 0.5 um.
 
 ## Bias
 
