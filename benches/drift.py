@@ -17,22 +17,22 @@ TARGETS = (600e6, 800e6, 1000e6)
 HALF_STEP_NEAR = 1000e6   # the half-step target sits between the two bands around this frequency
 N = 20
 NHALF = 10
-START = 10e-9             # ring start-up before the first level
-TABLE_LEVEL = 10e-9       # each band at V_mid; 8 ns hold three periods of the slowest band
-TABLE_MEASURE = 8e-9
+START = 30e-9             # the ring starts within about 20 ns of enable at -40 C
+TABLE_LEVEL = 9e-9        # each band at V_mid; 7 ns hold three periods of the slowest band
+TABLE_MEASURE = 7e-9
 LEVEL = 9e-9              # each control voltage of a search; the mirrors settle within 3 ns of a step
 MEASURE = 6e-9
 EDGE = 0.1e-9
 TABLE_STEP = 12.5e-12     # 50 steps a period up to 1.6 GHz, for the band table
-TOP_RATIO = 1.25          # highest level of a search against its highest target, for the time step
+TOP_RATIO = 1.15          # highest level of a search against its highest target, for the time step
 KVCO_GUESS = 0.6          # Hz/V for each Hz at V_mid, for the first levels only
 LEVEL_OFFSETS = (-0.08, 0.08)
 VTUNE_LOW = 0.1           # levels keep this far from the rails
 PASSES = 3
 PUMP_CODE = 127
-PUMP_LEVEL_STEP = 0.025   # vctrl staircase for the pump window
+PUMP_LEVEL_STEP = 0.04    # vctrl staircase for the pump window
 PUMP_MARGIN = 0.1
-PUMP_HOLD = 100e-9        # the replica loop settles to about 1% in 50 ns
+PUMP_HOLD = 60e-9         # the replica loop settles to about 1% in 50 ns
 PUMP_TAIL = 5e-9
 PUMP_EDGE = 1e-9
 PUMP_STEP = 1e-9
@@ -188,13 +188,14 @@ def pump_windows(header, netlist, vdd, workdir):
 
 # SEARCH
 
-def solve(header, netlist, vdd, temperature, wanted, known, workdir, label):
+def solve(header, netlist, vdd, temperature, wanted, workdir, label):
     """Vtune for each (band, target) in wanted at one temperature, with the local gain.
 
-    wanted maps (band, target) to a first guess of vtune, and known maps each band to the points
-    measured already. Each pass runs levels around the guesses that are not yet bracketed.
+    wanted maps (band, target) to a first guess of vtune. Each pass runs levels around the guesses
+    that are not yet bracketed. The band table's points are left out, since their time step and
+    settling differ by a few tenths of a percent in frequency.
     """
-    measured = {band: list(known[band]) for band, _ in wanted}
+    measured = {band: [] for band, _ in wanted}
     guesses = dict(wanted)
     answers = {}
     for attempt in range(PASSES):
@@ -210,7 +211,7 @@ def solve(header, netlist, vdd, temperature, wanted, known, workdir, label):
             if (band, target) in answers:
                 continue
             answer = drift.vtune_for(measured[band], target)
-            if answer.found:
+            if answer.found or answer.failure:
                 answers[(band, target)] = answer
             elif answer.vtune is None or not VTUNE_LOW <= answer.vtune <= vdd - VTUNE_LOW:
                 answers[(band, target)] = drift.Answer(None, None, False,
@@ -260,8 +261,7 @@ def supply_cases(header, netlist, vdd, workdir):
         for target, _, band in cases:
             f_mid = at_mid[(band, temperature)]
             wanted[(band, target)] = v_mid + (target - f_mid) / (KVCO_GUESS * f_mid)
-        known = {band: [(v_mid, at_mid[(band, temperature)])] for band in range(8)}
-        for (band, target), answer in solve(header, netlist, vdd, temperature, wanted, known, workdir,
+        for (band, target), answer in solve(header, netlist, vdd, temperature, wanted, workdir,
                                             f"search_{vdd:.2f}_{temperature:g}").items():
             answers[(band, temperature, target)] = answer
 
