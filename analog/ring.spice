@@ -13,7 +13,7 @@ xbandn2 connect2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=
 * VOLTAGE TO CURRENT
 * The replica at V_mid takes back what xvi draws at V_mid, so their threshold drifts cancel and
 * the ring current at V_mid is the floor alone.
-xvi ib_sum vtune vi_source vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; nearly off at tap 0, where the floor alone is left
+xvi ib_sum vtune vi_source vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; nearly off at tap 0, where the floor less the replica current is left
 xrdeg vi_source vi_bottom vss sky130_fd_pr__res_high_po w=0.69 l=80 ; about 38 kohm, sets Kvco
 xvien vi_bottom en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; under 1% of the degeneration
 xvir ib_replica v_mid replica_source vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; same as xvi, so the threshold drifts cancel
@@ -42,7 +42,7 @@ xpstack stack_top ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.1
 xnstack2 stack_top stack_top stack_mid vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; low density, so its drop falls fast with temperature; small area charges in tens of ns
 xnstack1 stack_mid stack_mid vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; same as xnstack2
 xnfloor ib_sum stack_top floor_source vss sky130_fd_pr__nfet_01v8 w=3.2 l=4 as=0.928 ad=0.928 ps=6.98 pd=6.98 ; far denser than the stack, so its drop falls less with temperature; long for flicker
-xrfloor floor_source floor_bottom vss sky130_fd_pr__res_high_po w=0.69 l=50 ; about 24 kohm, about 10 uA of floor at tt
+xrfloor floor_source floor_bottom vss sky130_fd_pr__res_high_po w=0.69 l=50 ; about 24 kohm, about 14 uA of floor at tt and 27 C
 xfloren floor_bottom en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; under 1% of xrfloor
 cw_stack_top stack_top vss 1f ; wire estimate
 cw_stack_mid stack_mid vss 1f ; wire estimate

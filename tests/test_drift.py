@@ -100,10 +100,17 @@ def test_level_frequencies_of_known_edges():
     assert frequencies == pytest.approx([1e9, 600e6], rel=1e-9)
 
 
+def test_level_frequencies_from_one_whole_period():
+    bounds = drift.level_bounds(1, 10e-9, 9e-9)
+    assert drift.level_frequencies([14.5e-9, 16.5e-9], bounds, 5e-9) == pytest.approx([500e6])
+
+
 def test_level_frequencies_fail_when_ring_stops():
     bounds = drift.level_bounds(2, 10e-9, 9e-9)
     with pytest.raises(DriftError, match="level 1"):
         drift.level_frequencies(np.arange(0.3e-9, 19e-9, 1e-9), bounds, 5e-9)
+    with pytest.raises(DriftError, match="level 1"):
+        drift.level_frequencies(list(np.arange(0.3e-9, 19e-9, 1e-9)) + [25e-9], bounds, 5e-9)
 
 
 # TUNING CURVE

@@ -125,13 +125,13 @@ def level_bounds(count, start, length):
 
 
 def level_frequencies(rising, bounds, measure):
-    """Frequency from the rising edges in the last measure of each level."""
+    """Frequency from the rising edges in the last measure of each level, one whole period or more."""
     rising = np.asarray(rising, dtype=float)
     frequencies = []
     for k in range(len(bounds) - 1):
         end = bounds[k + 1]
         inside = rising[(rising >= end - measure) & (rising < end)]
-        if inside.size < 3:
+        if inside.size < 2:
             raise DriftError(f"level {k}: {inside.size} rising edges in the last {measure * 1e9:.1f} ns, "
                              "the ring does not oscillate")
         frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
