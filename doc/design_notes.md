@@ -39,6 +39,22 @@ and whether they are schematic, extracted or model figures.
 - The floor's diode stack was first held low while disabled and had 40 um2 of gate area, so the bias current
   needed about 100 ns to charge it and the ring started late and slow at -40 C. The stack is no longer held
   low and its diodes are W = 10 um, L = 0.5 um.
+- The ring starts oscillating about 20 ns after enable at -40 C (tt, 1.71 V, band 0), because the starving
+  mirror's diode node is pulled to VDD while disabled and the floor current must discharge about 0.4 pF of
+  mirror gates. The drift bench lets 30 ns pass before its first measurement.
+
+## Drift bench
+
+- A DC sweep of vctrl through the pump needed dynamic gmin stepping at every point, about 0.4 s a point, so a
+  pump window took minutes. The bench drives vctrl with a staircase in one transient instead (40 mV steps held
+  60 ns, the last 5 ns of each step averaged), which agrees with the DC sweep within about 1% of the current
+  near the window's edge.
+- One ngspice run for each band and control voltage took about 22 s, so the first bench took about 28 minutes a
+  corner. The ring is now stepped through its levels in one run (bands at V_mid for the band table, then
+  control voltages around the expected answer), and a corner takes about 11 minutes.
+- The band table's frequency at V_mid and a search level 6 mV away came out in the wrong order by 1.3 MHz,
+  since the two runs differ in time step and settling, and the search stopped on a falling curve. The
+  searches now use their own levels only.
 
 ## Bias
 
