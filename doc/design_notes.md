@@ -27,11 +27,15 @@ and whether they are schematic, extracted or model figures.
   gate-source drop, which falls by about 35% from -40 C to 125 C. A replica of the V-to-I device, with its
   gate at VDD/2 from a resistor divider, returns the current that the V-to-I device draws at V_mid, so the
   current at V_mid is the floor alone and the threshold drift of the V-to-I device cancels there. At tt,
-  1.71 V the ring's diode current at V_mid now falls from 15.4 to 12.2 uA between -40 C and 125 C, and the
-  vtune for a fixed frequency near V_mid moves by tens of millivolts (drift bench, schematic).
+  1.71 V the ring's diode current at V_mid now falls from 15.4 to 12.2 uA between -40 C and 125 C. At tt the
+  vtune for a fixed frequency moves by 13 to 59 mV at 1.71 V and by 100 to 134 mV at 1.89 V, where the ring
+  runs faster cold than hot, so the floor overcompensates there. The largest move at any corner is 226 mV
+  (ff_cold, 1.89 V, 600 MHz in band 0, 320 mV below V_mid), and the worst margin to the pump's working window
+  is 436.8 mV at ss_hot (drift bench, schematic).
 - The compensation removes the old design's luck at the combined corners, where the slow process was hot and
-  the fast one cold. The spread between ss_hot and ff_cold therefore grew: band 7 at tap 31 runs about
-  1.25 GHz at ss_hot and about 1.9 GHz at ff_cold, and the slowest band at tap 0 runs near 330 MHz at ss_hot.
+  the fast one cold. The spread between ss_hot and ff_cold therefore grew: band 7 at tap 31 runs 1289.9 MHz
+  at ss_hot and RING_FF_HIGH MHz at ff_cold, and band 0 at tap 0 runs 326.8 MHz at ss_hot (ring bench,
+  schematic).
   The ring bench's tap-0 runs are 110 ns long, so that 12 periods still fit after the 40 ns start-up.
 - A 1 pF capacitor on the replica's VDD/2 node would have filtered the divider's noise, but it settled for
   about 250 ns after enable, longer than the benches that measure the ring 10 to 40 ns after enable. It is
