@@ -15,9 +15,50 @@ and whether they are schematic, extracted or model figures.
 - The control stopped tuning near tap 31. The first single-level mirror ran its pfet diode at high current
   density, which pushed the V-to-I device into triode. A two-level mirror with a low-density input diode
   fixed it.
-- At 1.71 V in band 6 (tt), the vtune that gives 1 GHz moves by 370 mV between -40 C and 125 C, and the ring is
-  faster when hot (ringdrift bench, schematic). A lock closed hot above about tap 21 runs out of pump headroom
-  on cooling. This is the open case on temperature drift; the band spacing does not budget it yet.
+- At 1.71 V in band 6 (tt), the vtune that gives 1 GHz moved by 370 mV between -40 C and 125 C, and the ring was
+  faster when hot (ringdrift bench, schematic). A lock closed hot above about tap 21 ran out of pump headroom
+  on cooling. Two causes added up. At a fixed starving current the ring itself runs about 25% faster at 125 C
+  than at -40 C (703 against 881 MHz at 10 uA in band 6, tt, 1.71 V), because the next stage switches earlier
+  as the threshold falls. The floor current from the constant-gm bias rose by about 47% over the same range
+  (8.2 to 12.0 uA into the ring's diode at tap 0). The V-to-I stage itself drifted little, since the rise of
+  its gate drive is mostly offset by the positive temperature coefficient of res_high_po in this kit
+  (+514 ppm/K). The fix is a floor that falls with temperature: a copy of the bias current runs through two
+  low-density nfet diodes, and a denser nfet with a 24 kohm degeneration takes their voltage less its own
+  gate-source drop, which falls by about 35% from -40 C to 125 C. A replica of the V-to-I device, with its
+  gate at VDD/2 from a resistor divider, returns the current that the V-to-I device draws at V_mid, so the
+  current at V_mid is the floor alone and the threshold drift of the V-to-I device cancels there. At tt,
+  1.71 V the ring's diode current at V_mid now falls from 15.4 to 12.2 uA between -40 C and 125 C. At tt the
+  vtune for a fixed frequency moves by 13 to 59 mV at 1.71 V and by 100 to 134 mV at 1.89 V, where the ring
+  runs faster cold than hot, so the floor overcompensates there. The largest move at any corner is 226 mV
+  (ff_cold, 1.89 V, 600 MHz in band 0, 320 mV below V_mid), and the worst margin to the pump's working window
+  is 436.8 mV at ss_hot (drift bench, schematic).
+- The compensation removes the old design's luck at the combined corners, where the slow process was hot and
+  the fast one cold. The spread between ss_hot and ff_cold therefore grew: band 7 at tap 31 runs 1289.9 MHz
+  at ss_hot and RING_FF_HIGH MHz at ff_cold, and band 0 at tap 0 runs 326.8 MHz at ss_hot (ring bench,
+  schematic).
+  The ring bench's tap-0 runs are 110 ns long, so that 12 periods still fit after the 40 ns start-up.
+- A 1 pF capacitor on the replica's VDD/2 node would have filtered the divider's noise, but it settled for
+  about 250 ns after enable, longer than the benches that measure the ring 10 to 40 ns after enable. It is
+  left out.
+- The floor's diode stack was first held low while disabled and had 40 um2 of gate area, so the bias current
+  needed about 100 ns to charge it and the ring started late and slow at -40 C. The stack is no longer held
+  low and its diodes are W = 10 um, L = 0.5 um.
+- The ring starts oscillating about 20 ns after enable at -40 C (tt, 1.71 V, band 0), because the starving
+  mirror's diode node is pulled to VDD while disabled and the floor current must discharge about 0.4 pF of
+  mirror gates. The drift bench lets 30 ns pass before its first measurement.
+
+## Drift bench
+
+- A DC sweep of vctrl through the pump needed dynamic gmin stepping at every point, about 0.4 s a point, so a
+  pump window took minutes. The bench drives vctrl with a staircase in one transient instead (40 mV steps held
+  60 ns, the last 5 ns of each step averaged), which agrees with the DC sweep within about 1% of the current
+  near the window's edge.
+- One ngspice run for each band and control voltage took about 22 s, so the first bench took about 28 minutes a
+  corner. The ring is now stepped through its levels in one run (bands at V_mid for the band table, then
+  control voltages around the expected answer), and a corner takes about 11 minutes.
+- The band table's frequency at V_mid and a search level 6 mV away came out in the wrong order by 1.3 MHz,
+  since the two runs differ in time step and settling, and the search stopped on a falling curve. The
+  searches now use their own levels only.
 
 ## Bias
 
