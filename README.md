@@ -65,13 +65,15 @@ between the two bands around 1 GHz. These figures are from `signoff sim signoff/
 | Worst drift margin to the pump window (limit at least 0) | 488.8 mV | 436.8 mV | 469.1 mV |
 | Largest move of the control voltage between -40 and 125 C | 134 mV | 112 mV | 226 mV |
 | Ring gain at the closing points | 318 to 824 MHz/V | 277 to 800 MHz/V | 199 to 903 MHz/V |
-| Lowest frequency, band 0 at tap 0 (ring bench) | 434.4 MHz | 326.8 MHz | RING_FF_LOW |
-| Highest frequency, band 7 at tap 31 (ring bench) | 1569.2 MHz | 1289.9 MHz | RING_FF_HIGH |
-| Overlap of adjacent bands, worst pair (ring bench) | 69.4% | 62.2% | RING_FF_OVERLAP |
+| Lowest frequency, band 0 at tap 0 (ring bench) | 434.4 MHz | 326.8 MHz | 575.5 MHz |
+| Highest frequency, band 7 at tap 31 (ring bench) | 1569.2 MHz | 1289.9 MHz | 1967.5 MHz |
+| Overlap of adjacent bands, worst pair (ring bench) | 69.4% | 62.2% | 76.5% |
 | Run time of the `drift` bench | 12.2 min | 10.8 min | 10.3 min |
 
 The largest move at ff_cold is at 1.89 V and 600 MHz, where band 0 closes 320 mV below V_mid and the ring's
-gain there is 199 MHz/V, under the 250 MHz/V that the plan aims at.
+gain there is 199 MHz/V, under the 250 MHz/V that the plan aims at. With the compensation the ring no longer
+runs slower at ff_cold and faster at ss_hot, so the lowest frequency at ff_cold is 575.5 MHz, close to the
+specification's 600 MHz, and the highest is 1967.5 MHz, which asks the divider to count up to about 2.56 GHz.
 
 The pump gives 12.2 uA at code 12 and 127.2 uA at code 127 at tt (9.6 and 100.9 uA at ss_hot, 15.5 and
 159.6 uA at ff_cold; pump bench), since its current follows VDD/R, as does the filter resistor. Run with its
@@ -127,7 +129,7 @@ RTL testbench). The design review of the plan and the run that covers each findi
   ngspice outside signoff.
 - The ring's figures in the tables above come from the CI run before its V-to-I was compensated for
   temperature. The `drift` bench and the ring bench have since been run at every corner with `signoff sim`
-  (see below), and CI has not been run again.
+  (see below), and CI has not been run again. The tuning plot also predates the change.
 
 ## Use
 
