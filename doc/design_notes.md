@@ -34,8 +34,8 @@ and whether they are schematic, extracted or model figures.
   is 436.8 mV at ss_hot (drift bench, schematic).
 - The compensation removes the old design's luck at the combined corners, where the slow process was hot and
   the fast one cold. The spread between ss_hot and ff_cold therefore grew: band 7 at tap 31 runs 1289.9 MHz
-  at ss_hot and 1967.5 MHz at ff_cold, and band 0 at tap 0 runs 326.8 MHz at ss_hot (ring bench,
-  schematic).
+  at ss_hot and 1967.5 MHz at ff_cold, and band 0 at tap 0 runs 326.8 MHz at ss_hot and 575.5 MHz at ff_cold,
+  which leaves only 4% to the specification's 600 MHz (ring bench, schematic). Not fixed yet.
   The ring bench's tap-0 runs are 110 ns long, so that 12 periods still fit after the 40 ns start-up.
 - A 1 pF capacitor on the replica's VDD/2 node would have filtered the divider's noise, but it settled for
   about 250 ns after enable, longer than the benches that measure the ring 10 to 40 ns after enable. It is
