@@ -20,14 +20,15 @@ and whether they are schematic, extracted or model figures.
   on cooling. Two causes added up. At a fixed starving current the ring itself runs about 25% faster at 125 C
   than at -40 C (703 against 881 MHz at 10 uA in band 6, tt, 1.71 V), because the next stage switches earlier
   as the threshold falls. The floor current from the constant-gm bias rose by about 47% over the same range
-  (8.2 to 12.0 uA into the ring's diode at tap 0). The V-to-I stage itself drifted little, since the rise of
-  its gate drive is mostly offset by the positive temperature coefficient of res_high_po in this kit
+  (8.2 to 12.0 uA into the ring's diode at tap 0). The V-to-I stage's own current rose by only about 13% at
+  1.05 V (6.3 to 7.1 uA), partly because res_high_po has a positive temperature coefficient in this kit
   (+514 ppm/K). The fix is a floor that falls with temperature: a copy of the bias current runs through two
   low-density nfet diodes, and a denser nfet with a 24 kohm degeneration takes their voltage less its own
-  gate-source drop, which falls by about 35% from -40 C to 125 C. A replica of the V-to-I device, with its
+  gate-source drop, which falls with temperature. A replica of the V-to-I device, with its
   gate at VDD/2 from a resistor divider, returns the current that the V-to-I device draws at V_mid, so the
   current at V_mid is the floor alone and the threshold drift of the V-to-I device cancels there. At tt,
-  1.71 V the ring's diode current at V_mid now falls from 15.4 to 12.2 uA between -40 C and 125 C. At tt the
+  1.71 V the ring's diode current now falls from 15.4 to 12.2 uA at V_mid and from 12.3 to 7.6 uA at tap 0
+  between -40 C and 125 C (operating points, schematic). At tt the
   vtune for a fixed frequency moves by 13 to 59 mV at 1.71 V and by 100 to 134 mV at 1.89 V, where the ring
   runs faster cold than hot, so the floor overcompensates there. The largest move at any corner is 226 mV
   (ff_cold, 1.89 V, 600 MHz in band 0, 320 mV below V_mid), and the worst margin to the pump's working window
@@ -37,26 +38,29 @@ and whether they are schematic, extracted or model figures.
   at ss_hot and 1967.5 MHz at ff_cold, and band 0 at tap 0 runs 326.8 MHz at ss_hot and 575.5 MHz at ff_cold,
   which leaves only 4% to the specification's 600 MHz (ring bench, schematic). Not fixed yet.
   The ring bench's tap-0 runs are 110 ns long, so that 12 periods still fit after the 40 ns start-up.
-- A 1 pF capacitor on the replica's VDD/2 node would have filtered the divider's noise, but it settled for
-  about 250 ns after enable, longer than the benches that measure the ring 10 to 40 ns after enable. It is
-  left out.
-- The floor's diode stack was first held low while disabled and had 40 um2 of gate area, so the bias current
-  needed about 100 ns to charge it and the ring started late and slow at -40 C. The stack is no longer held
-  low and its diodes are W = 10 um, L = 0.5 um.
-- The ring starts oscillating about 20 ns after enable at -40 C (tt, 1.71 V, band 0), because the starving
+- A 1 pF capacitor on the replica's VDD/2 node would filter the divider's noise, but with 50 kohm it needs
+  about 250 ns to settle after enable, longer than the benches that measure the ring 10 to 40 ns after
+  enable. It is left out, and the divider's noise is not assessed yet.
+- The floor's diode stack was first held low while disabled and had about 0.5 pF of gate load, which the
+  bias current would need about 100 ns to charge. The stack is no longer held low, so it sits at its
+  operating point whenever the bias runs, and its diodes are W = 10 um, L = 0.5 um.
+- The ring gave its first edge 21 ns after enable at -40 C (tt, 1.71 V, band 0, bias running from the
+  operating point), so the drift bench's first level found no edges. The likely cause is that the starving
   mirror's diode node is pulled to VDD while disabled and the floor current must discharge about 0.4 pF of
-  mirror gates. The drift bench lets 30 ns pass before its first measurement.
+  mirror gates. The drift bench lets 30 ns pass before its first measurement. The ring search of the loop
+  bench measures from 10 ns and has not been checked against this.
 
 ## Drift bench
 
 - A DC sweep of vctrl through the pump needed dynamic gmin stepping at every point, about 0.4 s a point, so a
   pump window took minutes. The bench drives vctrl with a staircase in one transient instead (40 mV steps held
-  60 ns, the last 5 ns of each step averaged), which agrees with the DC sweep within about 1% of the current
-  near the window's edge.
-- One ngspice run for each band and control voltage took about 22 s, so the first bench took about 28 minutes a
-  corner. The ring is now stepped through its levels in one run (bands at V_mid for the band table, then
+  60 ns, the last 5 ns of each step averaged). With 50 ns steps it read about 2% below the DC sweep near the
+  window's edge (tt, -40 C, 1.71 V).
+- One ngspice run for each band and control voltage took about 22 s, so the first form of the bench would have
+  taken about 28 minutes a corner. The ring is now stepped through its levels in one run (bands at V_mid for the band table, then
   control voltages around the expected answer), and a corner takes about 11 minutes.
-- The band table's frequency at V_mid and a search level 6 mV away came out in the wrong order by 1.3 MHz,
+- The band table's frequency at V_mid and a search level 6 mV above it came out in the wrong order by about
+  1.3 MHz,
   since the two runs differ in time step and settling, and the search stopped on a falling curve. The
   searches now use their own levels only.
 
