@@ -64,7 +64,7 @@ between the two bands around 1 GHz. These figures are from `signoff sim signoff/
 |---|---|---|---|
 | Worst drift margin to the pump window (limit at least 0) | 488.8 mV | 436.8 mV | 469.1 mV |
 | Largest move of the control voltage between -40 and 125 C | 134 mV | 112 mV | 226 mV |
-| Ring gain at the closing points | 318 to 824 MHz/V | 277 to 800 MHz/V | 199 to 903 MHz/V |
+| Ring gain where each case closes and runs | 318 to 824 MHz/V | 277 to 800 MHz/V | 199 to 903 MHz/V |
 | Lowest frequency, band 0 at tap 0 (ring bench) | 434.4 MHz | 326.8 MHz | 575.5 MHz |
 | Highest frequency, band 7 at tap 31 (ring bench) | 1569.2 MHz | 1289.9 MHz | 1967.5 MHz |
 | Overlap of adjacent bands, worst pair (ring bench) | 69.4% | 62.2% | 76.5% |
