@@ -49,21 +49,23 @@ Findings of the first review
      - high
      - Reading B is taken m taps above reading A (m from 1 to 4) so that the two readings differ by at least
        0.25 count; each reading must be within 0.002 count.
-     - Open: it belongs to the model and the calibration logic, which are not built yet. The ``fdc`` bench
-       prints its error in counts.
+     - ``logic`` bench (the tap search picks m from its 32-sample sums with a margin for their rounding and for
+       a gain that grows along the taps; every case keeps reading B within 0.6 count); ``model`` bench
+       (``model.bw_mhz`` at every N and corner, with the FDC reading error added to each reading with the worse
+       sign). The ``fdc`` bench prints its error in counts.
    * - 5
      - A 6-bit pump DAC is too small at N = 20 and 250 MHz/V, and too coarse at N = 12 and 1000 MHz/V.
      - high
      - 7-bit DAC of 1.0 uA steps, calibration window of codes 12 to 127.
-     - ``pump`` bench at codes 12 and 127 at every corner (``pump.icp12_ua``, ``pump.icp127_ua``). The
-       calibration row belongs to the model, not built yet.
+     - ``pump`` bench at codes 12 and 127 at every corner (``pump.icp12_ua``, ``pump.icp127_ua``);
+       ``model.cal_failures`` at every N and corner.
    * - 6
      - Tap window too narrow for the ring's spread, so a 1000 MHz target fell in no band's window at ss_hot.
      - high
      - 32 taps from VDD*16/64 to VDD*47/64; ring rows measured at taps 0 and 31; band search keeps the
        nearer of its last two bands with one retry.
-     - ``ring`` bench at every corner (``range_low``, ``range_high``, ``band_overlap``). The search logic is
-       not built yet.
+     - ``ring`` bench at every corner (``range_low``, ``range_high``, ``band_overlap``); ``logic`` bench cases
+       for a band move at a window end and a target between taps 29 and 30.
    * - 7
      - The integrator's swing left out the ramp inside each period, which overloaded it at N = 12, and fixed
        thresholds gave the quantizer too much gain.
@@ -79,7 +81,9 @@ Findings of the first review
      - medium
      - Each noise source is integrated through the closed loop; bandwidth is the open-loop unity-gain
        frequency, with the -3 dB figure printed beside it.
-     - Open: it belongs to the model, which is not built yet.
+     - ``model`` bench: ``model.jitter_ps`` integrates each source through its own closed-loop transfer
+       function and prints each source's share; ``model.bw_mhz`` is the unity-gain frequency, with the -3 dB
+       frequency and the peaking printed beside it; model tests against a closed-form loop.
    * - 9
      - After a reset with the carry at a random phase, the FDC took 20 to 100 samples to pull in, so short
        readings measured phase, not frequency.
@@ -129,16 +133,64 @@ Cases of the second reading
      - medium
      - The ring's drift over temperature and supply must be budgeted in the band spacing, so that the
        closing tap leaves that margin.
-     - Open, and listed: the drift bench and the band-spacing rule are not built yet.
+     - The ring's V-to-I is compensated for temperature. ``drift`` bench at every corner
+       (``drift.drift_margin_mv``, at least 0), at 1.71 and 1.89 V, both directions, 600, 800 and 1000 MHz and a
+       target between bands.
    * - 4
      - Reading B can need a tap above 31, where the 5-bit code wraps and calibration fails.
      - medium
      - When k + m exceeds 31, the readings are taken at k + 1 and k + 1 - m.
-     - Not built yet (calibration logic); the rule is in the pending list.
+     - ``logic`` bench case ``taps_29_30`` (readings taken at k + 1 and k + 1 - m, the difference signed by the
+       order of the taps).
    * - 5
      - The tap search's last step needs 72 cycles, not 36, and with a band move the lock time reaches
        15.6 us.
      - medium
-     - 72 cycles are budgeted for the last step, and a band move is made before the second tap is summed,
-       which gives 742 cycles (14.84 us) at worst.
-     - Not built yet (sequencer); the rule is in the pending list.
+     - The last step sums 32 samples at each tap of the pair, and a band move is made before the second tap is
+       summed. With a settling cycle before each tap step's release the worst case is 748 cycles (14.96 us).
+     - RTL testbench (cycle counts of the normal, band-move and fallback sequences); ``logic`` bench case
+       ``window_end_band_move``; ``model.lock_fdc_us`` at every N and corner.
+
+Findings of the review of the revised plan
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The FDC and loop benches alone took 152 to 231 CPU-minutes, so CI's wall time could not fall under
+       35 minutes and a 2-core machine would pass CI's 120 minutes.
+     - high
+     - The FDC bench reads on the ring side of calhold alone, the divider is leaner (387 transistors instead
+       of 568), the plot-only sweep left the sign-off configuration, and the longest benches start first.
+     - ``.ci/run`` prints the sum of the bench runs and its wall time; while over, listed as ``run_time`` in
+       the pending list.
+   * - 12
+     - A lock closed at one temperature end needs a control voltage past the tap window at the other end
+       (370 mV of drift at 1.71 V).
+     - high
+     - The ring's floor current falls with temperature and a replica of the V-to-I device at V_mid cancels
+       its threshold drift.
+     - ``drift`` bench at every corner (``drift.drift_margin_mv``).
+   * - 13
+     - 240 ps remained at ss_hot after the phase step, because the preset was about 2% off the lock
+       frequency.
+     - high
+     - The cause was the ring's band plates, which float while their switch is off and charge over
+       microseconds. The loop bench presets them and measures the filter's preset in the loop's own deck.
+       The plates themselves are still open in the pending list.
+     - ``loop`` bench at every corner (``loop.lock_error_ps``, ``loop.agreement_pct``).
+   * - 14
+     - The transistor readings err by about 0.004 count, twice the calibration's allowance, and the model's
+       FDC had only quantisation error.
+     - medium
+     - The model adds a reading error to each reading with the worse sign before the bandwidth is computed.
+       Benches share no results, so it carries the specification's bound of the FDC row (0.05% of the
+       reading), which is larger than the measured error.
+     - ``model`` bench at every corner (``model.bw_mhz``).
