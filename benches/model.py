@@ -1,18 +1,22 @@
+import importlib.util
 import os
 import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from wadringclock.model import calibration, figures  # noqa: E402
-from wadringclock.model.loop import LoopError, phase_step  # noqa: E402
+from wadringclock.model.loop import Loop, LoopError, agreement, phase_step  # noqa: E402
 from wadringclock.model.params import ParameterError  # noqa: E402
 
 ROWS = ("bw_mhz", "pm_deg", "cal_failures", "jitter_ps", "lock_fdc_us", "lock_fallback_us", "fdc_slope_db",
         "fdc_gamma0_q_lsb")
-STEP_S = 2e-9
+LOOP_FIGURES = ("lock_error_ps", "count_error", "step_ps", "spur_dbc", "power_mw", "expected_fc_mhz")
+EDGE_TOLERANCE = 0.1
 
 
 class BenchError(RuntimeError):
@@ -105,7 +109,8 @@ def model_figures(params, taps_of_n=None):
     return {**loop.rows, **figures.fdc_figures()}, loop.extras, loop.failed_n, loop.missing
 
 
-def model_bench(corner, workdir):
+def model_part(corner, workdir):
+    """Model rows, extras and the rows that could not be made, each with its reason."""
     params, parameters_path = block_parameters(corner, workdir)
     try:
         lock, chosen, table = lock_figures(parameters_path, workdir)
@@ -123,7 +128,11 @@ def model_bench(corner, workdir):
         if difference is not None:
             extras["rtl_code_difference"] = difference
         extras.update(figures.fallback_figures(params, table))
+    return rows, extras, missing
 
+
+def model_bench(corner, workdir):
+    rows, extras, missing = model_part(corner, workdir)
     print_figures(extras, sys.stderr)
     print_figures({name: rows[name] for name in ROWS if name in rows})
     if missing:
@@ -132,17 +141,83 @@ def model_bench(corner, workdir):
 
 # TRANSISTOR LOOP
 
-def model_step(params, band, n, pump_code, cycles):
-    """The model's phase error at each reference edge after a STEP_S phase step, in the loop bench's band and at
-    its N and pump code, for the comparison with the transistor loop."""
-    return phase_step(calibration.loop_at(params, band, n, pump_code), STEP_S, cycles)
+def transistor_module():
+    """benches/loop.py, the transistor loop run."""
+    path = ROOT / "benches" / "loop.py"
+    if not path.is_file():
+        raise BenchError(f"the transistor loop ({path.relative_to(ROOT)}) is not in this tree")
+    spec = importlib.util.spec_from_file_location("transistor_loop", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def run_loop(corner, workdir):
+    module = transistor_module()
+    failures = (module.BenchError, module.ringsearch.RingSearchError, module.lockmeasure.LockError,
+                module.edges.EdgeError, module.WaveformError, module.loopgain.LoopGainError)
+    try:
+        return module.run(corner["header"], corner["netlist"], corner["vdd"], workdir, corner["name"])
+    except failures as failure:
+        raise BenchError(f"transistor loop: {failure}") from failure
+
+
+def model_step(parameters, response_time):
+    """The model's phase error at the reference edges of a transistor response, from the run's own Icp, Kvco,
+    R, C1, C2, N and step. Every edge from the step on must be there, one reference period apart."""
+    try:
+        loop = Loop(icp=parameters["icp_a"], kvco=parameters["kvco_hz_per_v"], n=parameters["n"],
+                    r=parameters["r_ohm"], c1=parameters["c1_f"], c2=parameters["c2_f"])
+        step = float(parameters["step_s"])
+    except KeyError as missing:
+        raise LoopError(f"the transistor run gives no {missing.args[0]}") from missing
+    response_time = np.asarray(response_time, dtype=float)
+    if response_time.ndim != 1 or response_time.size < 2 or not np.all(np.isfinite(response_time)):
+        raise LoopError(f"a transistor response of {response_time.size} edges cannot be compared")
+    cycles = np.rint(response_time / loop.t_ref)
+    if np.max(np.abs(response_time - cycles * loop.t_ref)) > EDGE_TOLERANCE * loop.t_ref:
+        raise LoopError("the transistor response's edges are not one reference period apart")
+    if not np.array_equal(cycles, np.arange(cycles.size)):
+        raise LoopError(f"the transistor response skips reference edges (cycles {cycles.astype(int).tolist()})")
+    return phase_step(loop, step, cycles.size)[1], step
+
+
+def loop_agreement(parameters, response_time, response_error):
+    """Largest difference of the model's and the transistors' phase-step responses, in % of the step."""
+    if response_time is None or response_error is None:
+        raise LoopError("the transistor run gives no step response")
+    model_error, step = model_step(parameters, response_time)
+    return agreement(model_error, response_error, step)
 
 
 def loop_bench(corner, workdir):
-    """The model's block runs, then the whole transistor loop from preset codes and its comparison with
-    model_step by agreement_pct. The transistor loop is not in this tree, so this mode gives no figure."""
-    block_parameters(corner, workdir)
-    raise BenchError("the transistor loop run is not in this tree, so there is no response to compare")
+    """The model's block runs and figures, then the transistor loop from preset codes and its agreement with
+    the model's phase step. A model failure does not stop the transistor loop, so every figure that can be made
+    is printed."""
+    missing = {}
+    try:
+        rows, extras, model_missing = model_part(corner, workdir)
+    except (BenchError, ParameterError, LoopError, calibration.CalibrationError) as failure:
+        say(f"{corner['name']}: model: {failure}")
+        missing["model"] = str(failure)
+    else:
+        print_figures(extras, sys.stderr)
+        print_figures({name: rows[name] for name in ROWS if name in rows})
+        missing.update(model_missing)
+
+    run = run_loop(corner, workdir / "loop")
+    say(f"{corner['name']}: transistor run's parameters: "
+        + ", ".join(f"{name} {value:.5g}" for name, value in run.parameters.items()))
+    print_figures({name: run.figures[name] for name in LOOP_FIGURES if name in run.figures})
+    missing.update(run.failures)
+    try:
+        percent = loop_agreement(run.parameters, run.response_time, run.response_error)
+    except LoopError as failure:
+        missing["agreement_pct"] = str(failure)
+    else:
+        print_figures({"agreement_pct": percent})
+    if missing:
+        raise BenchError("; ".join(f"no {name}: {reason}" for name, reason in missing.items()))
 
 
 # BENCH

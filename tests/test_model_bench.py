@@ -97,13 +97,3 @@ def test_fallback_bandwidth_follows_the_table_code():
     double = figures.fallback_figures(params, {20: (found.band, 2 * code)})
     assert 1.9 < same["fallback_bw_low_mhz"] == same["fallback_bw_high_mhz"] < 2.2
     assert double["fallback_bw_high_mhz"] > 1.7 * same["fallback_bw_high_mhz"]
-
-
-def test_model_step_starts_at_the_step_and_settles():
-    params = CornerParameters.load(CASES / "model_corner.json")
-    found = calibration.search(params, 20)
-    code = calibration.calibrate(params, 20, 0.0, 1).code
-    times, error = bench().model_step(params, found.band, 20, code, 200)
-    assert times[1] == pytest.approx(20e-9)
-    assert error[0] == pytest.approx(2e-9)
-    assert abs(error[-1]) < 1e-12
