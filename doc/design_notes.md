@@ -128,10 +128,10 @@ and whether they are schematic, extracted or model figures.
   speeds up with it. In a 600 ns run of the loaded ring (ss_hot, band 6, 0.9237 V) the frequency rose from
   1000.6 to 1013.3 MHz and was still rising, while the lowest point of stage 1's floating plates rose from
   -0.58 V to -0.22 V (ring search deck, schematic). The search had read 1000.1 MHz at that voltage in its
-  10 to 40 ns window, and the loop deck's held ring ran 1019.9 MHz there with its plates settled. The loop
+  10 to 40 ns window, and the loop deck's held ring ran 1019.9 MHz there with its plates preset. The loop
   thus started about 2% off in frequency and followed a ring that kept speeding up, which is why the C1 node
-  was still falling at 1 us. The fdc bench's held ring, read over a longer run, was 1.08% faster than the
-  search for the same reason.
+  was still falling at 1 us. The same settling probably explains why the fdc bench's held ring, read over a
+  longer run, was 1.08% faster than the search; the fdc bench was not rerun.
 - Both the ring search and the loop deck now start the ring with n1 high and n2, n3 low, and every band plate
   at 0.84 of its stage node's level plus 50 mV, a little above the level where it settles. The held ring's
   frequency is then flat within 0.04 MHz over three divider cycles. The plate's level still moves the
@@ -147,6 +147,13 @@ and whether they are schematic, extracted or model figures.
   the first divider edge for the step. At ss_hot the search read 1000.111 MHz at 0.88153 V and the held ring
   ran 1000.175 MHz there, so loads, supply, hold path and bias sharing move the frequency by under 0.01%
   (loop bench, schematic).
+- With the plates preset and the preset measured in the loop's own deck, the 2 ns step leaves 20.8 ps at tt,
+  65.3 ps at ss_hot and 18.2 ps at ff_cold over the last 10 of 50 cycles (loop bench, schematic). A
+  continuous-time loop with each run's measured Kvco, Icp, R, C1 and C2 (`loopgain.step_error`) gives 43.2,
+  70.0 and 11.2 ps, and differs from the transistor response by at most 4.5%, 6.0% and 5.6% of the step.
+  The transistor loop undershoots further (-384 ps against -304 ps at ss_hot).
+- The 1 us transistor run took 32.1 minutes at tt, 32.5 at ss_hot and 35.5 at ff_cold, with the machine's
+  8 cores fully loaded, against 18 to 23 minutes at 25 ps steps in the CI run.
 
 ## FDC logic and co-simulation
 
