@@ -333,30 +333,39 @@ cw_g7 g7 vss 2f ; wire estimate
 cw_out out vss 5f ; wire estimate
 .ends calhold_mux
 
-.subckt calhold vdd vss hold pre fdc_en tap0 tap1 tap2 tap3 tap4 pre_tap0 pre_tap1 pre_tap2 pre_tap3 pre_tap4 vctrl c1 vtune
+* The ring's side (enable, ladder A, its mux and the hold switch) is a subcircuit of its own, so that a
+* reading of the held ring can be simulated without the precharge side.
+.subckt calhold_ring vdd vss hold pre fdc_en tap0 tap1 tap2 tap3 tap4 vctrl vtune en enb
 
 * LADDER ENABLE
 xnor vdd vss fdc_en hold pre enb calhold_nor3
 xien vdd vss enb en calhold_inv
 xihold vdd vss hold holdb calhold_inv
-xipre vdd vss pre preb calhold_inv
 
 * RING INPUT LADDER
 xla vdd vss en enb ta0 ta1 ta2 ta3 ta4 ta5 ta6 ta7 ta8 ta9 ta10 ta11 ta12 ta13 ta14 ta15 ta16 ta17 ta18 ta19 ta20 ta21 ta22 ta23 ta24 ta25 ta26 ta27 ta28 ta29 ta30 ta31 calhold_ladder_fast ; 8 kohm, a 2 kohm source at the middle for 20 ns settling
 xma vdd vss hold tap0 tap1 tap2 tap3 tap4 ta0 ta1 ta2 ta3 ta4 ta5 ta6 ta7 ta8 ta9 ta10 ta11 ta12 ta13 ta14 ta15 ta16 ta17 ta18 ta19 ta20 ta21 ta22 ta23 ta24 ta25 ta26 ta27 ta28 ta29 ta30 ta31 vtune calhold_mux wfirst=6 wsecond=8 ; two switches near mid-rail, about 1.2 kohm each at ss and 1.71 V
 
+* HOLD SWITCH, THE TAP SIDE IS THE MUX'S OWN SECOND RANK
+xhctl vdd vss vctrl vtune holdb hold calhold_tgate wn=4 wp=8 ; about 0.5 kohm, 3 fF of channel charge
+cw_vtune vtune vss 5f ; wire estimate
+cw_enb enb vss 2f ; wire estimate
+
+.ends calhold_ring
+
+.subckt calhold vdd vss hold pre fdc_en tap0 tap1 tap2 tap3 tap4 pre_tap0 pre_tap1 pre_tap2 pre_tap3 pre_tap4 vctrl c1 vtune
+
+* RING SIDE
+xring vdd vss hold pre fdc_en tap0 tap1 tap2 tap3 tap4 vctrl vtune en enb calhold_ring
+xipre vdd vss pre preb calhold_inv
+
 * FILTER PRECHARGE LADDER
 xlb vdd vss en enb tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 tb16 tb17 tb18 tb19 tb20 tb21 tb22 tb23 tb24 tb25 tb26 tb27 tb28 tb29 tb30 tb31 calhold_ladder ; 16 kohm, the filter settles in about 1 us
 xmb vdd vss pre pre_tap0 pre_tap1 pre_tap2 pre_tap3 pre_tap4 tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 tb16 tb17 tb18 tb19 tb20 tb21 tb22 tb23 tb24 tb25 tb26 tb27 tb28 tb29 tb30 tb31 mtb calhold_mux wfirst=3 wsecond=3 ; small beside the ladder's source resistance
-
-* HOLD SWITCH, THE TAP SIDE IS THE MUX'S OWN SECOND RANK
-xhctl vdd vss vctrl vtune holdb hold calhold_tgate wn=4 wp=8 ; about 0.5 kohm, 3 fF of channel charge
 
 * PRECHARGE SWITCHES
 xpctl vdd vss mtb vctrl pre preb calhold_tgate wn=4 wp=8 ; C2 only
 xpc1 vdd vss mtb c1 pre preb calhold_tgate wn=8 wp=16 ; C1, under 10% of the ladder's source
 cw_mtb mtb vss 3f ; wire estimate
-cw_vtune vtune vss 5f ; wire estimate
-cw_enb enb vss 2f ; wire estimate
 
 .ends calhold

@@ -12,16 +12,17 @@ sys.path.insert(0, str(ROOT))
 from wadringclock import edges, fdcreading, ringsearch  # noqa: E402
 from wadringclock.spicedata import read_wrdata  # noqa: E402
 
-N = 20
-NHALF = 10
-FDC_IH = 20
-F_TARGET = 1e9
+# N = 12 is run by hand with WADRINGCLOCK_FDC_N=12; signoff runs the bench at N = 20.
+N = int(os.environ.get("WADRINGCLOCK_FDC_N", "20"))
+NHALF = N // 2
+FDC_IH = N
 REF_PERIOD = 20e-9
+F_TARGET = N / REF_PERIOD
 REF_DELAY = 1e-9
 # 25 steps a ring period: the reading and the ring frequency it is compared with come from the same
 # waveform, and 20 ps would take about 50 minutes a corner for the 1250 transistors.
 STEP = 40e-12
-SETTLE = 60e-9            # ladder and ring before the release; the bias starts settled
+SETTLE = 25e-9            # ladder and ring before the release, past the vtune_settle row; the bias starts settled
 SEARCH_SETTLE = 10e-9
 SEARCH_STOP = 30e-9
 TAPS = 32
@@ -29,6 +30,7 @@ TAP_OFFSET = 16
 LADDER = 64
 LOGIC_DELAY = 1e-9        # clock to modulus of the synthesised logic, roughly
 DELTA_V = 0.05            # quantizer step of the integrator
+START_SAMPLES = 10        # ring frequency over these first samples against the whole reading
 SAMPLE_SETTLE = 0.3e-9    # held sample after the carry's rising edge
 DECISION_DELAY = 1.0e-9   # quantizer output after the sample
 # The logic's bridges would otherwise make ngspice tighten trtol from 7 to 1 for the whole deck.
@@ -199,7 +201,8 @@ def fdc_deck(header, netlist, vdd, band, tap, release, start, stop, output):
         f".include {header}",
         f".include {netlist}",
         ".option method=trap",
-        "* Most of the 1250 transistors (ladder decoders, code switches) sit still; bypass skips them.",
+        "* KLU is not used: it took eight times the Newton iterations of the default solver on this deck.",
+        "* Many of the transistors (mux decoder, code switches) sit still; bypass skips them.",
         ".option bypass=1",
         "",
         "* SUPPLY AND BIAS",
@@ -209,13 +212,15 @@ def fdc_deck(header, netlist, vdd, band, tap, release, start, stop, output):
         "xbias vdd 0 en fdc_en ib_ring ib_cp ib_fdc bias",
         "vibcp ib_cp vdd dc 0",
         "",
-        "* RING HELD AT THE TAP, FILTER PRECHARGED",
+        "* RING HELD AT THE TAP",
+        "* Only the ring's side of calhold is simulated. The precharge ladder and its mux carry no signal in a",
+        "* reading, so the filter starts at the tap's voltage and holds it behind the open hold switch.",
         f"vhold hold 0 dc {vdd}",
         f"vpre pre 0 dc {vdd}",
         *sources("tap", tap, 5, vdd),
-        *sources("pre_tap", tap, 5, vdd),
-        "xhold vdd 0 hold pre fdc_en tap0 tap1 tap2 tap3 tap4 pre_tap0 pre_tap1 pre_tap2 pre_tap3 pre_tap4 vctrl c1 vtune calhold",
+        "xhold vdd 0 hold pre fdc_en tap0 tap1 tap2 tap3 tap4 vctrl vtune hold_en hold_enb calhold_ring",
         "xlf vctrl c1 0 loopfilter",
+        f".ic v(vctrl)={tap_volts(tap, vdd):.6f} v(c1)={tap_volts(tap, vdd):.6f}",
         *sources("band", band, 3, vdd),
         "xring vdd 0 en ib_ring vtune band0 band1 band2 osc ring",
         "xbuf vdd 0 en osc clk_out buffer",
@@ -255,7 +260,7 @@ def fdc_deck(header, netlist, vdd, band, tap, release, start, stop, output):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save v(osc) v(div_out) v(ref) v(fdc_int) v(fdc_sh) v(fdc_y0) v(fdc_y1) v(fdc_rsti) v(done)",
+        "save v(osc) v(div_out) v(ref) v(fdc_int) v(fdc_sh) v(fdc_y0) v(fdc_y1) v(fdc_rsti) v(done) v(fdc_sum) v(fdc_vr)",
         "save v(mod0) v(mod1) v(mod2) v(mod3) v(mod4)",
         "save " + " ".join(f"v(r{i})" for i in range(14)) + " v(i0) v(i1) v(i2) v(i3)",
         f"tran {STEP:.3g} {stop:.6g} {start:.6g} {STEP:.3g}",
@@ -269,7 +274,7 @@ def fdc_deck(header, netlist, vdd, band, tap, release, start, stop, output):
         "let word = word - 8192 * (v(r13) gt half)",
         "let modulus = 16*(v(mod4) gt half) + 8*(v(mod3) gt half) + 4*(v(mod2) gt half) + 2*(v(mod1) gt half) + (v(mod0) gt half)",
         "let illegal = 8*(v(i3) gt half) + 4*(v(i2) gt half) + 2*(v(i1) gt half) + (v(i0) gt half)",
-        f"wrdata {output} v(osc) v(div_out) v(ref) v(fdc_int) v(fdc_sh) v(fdc_y0) v(fdc_y1) v(fdc_rsti) v(done)"
+        f"wrdata {output} v(osc) v(div_out) v(ref) v(fdc_int) v(fdc_sh) v(fdc_y0) v(fdc_y1) v(fdc_rsti) v(done) v(fdc_sum) v(fdc_vr)"
         " word modulus illegal",
         ".endc",
         ".end",
@@ -288,7 +293,8 @@ def run_deck(deck_text, workdir, name):
 # MEASUREMENT
 
 def measure(path, vdd, release):
-    data = read_wrdata(path, ["v(osc)", "v(div_out)", "v(ref)", "v(fdc_int)", "v(done)", "word", "modulus", "illegal"])
+    data = read_wrdata(path, ["v(osc)", "v(div_out)", "v(ref)", "v(fdc_int)", "v(fdc_sh)", "v(fdc_y0)", "v(fdc_y1)",
+                              "v(done)", "v(fdc_sum)", "v(fdc_vr)", "word", "modulus", "illegal"])
     time_axis = data["time"]
     reading, done_at = fdcreading.reading_at_done(time_axis, data["v(done)"], data["word"], vdd)
 
@@ -300,6 +306,7 @@ def measure(path, vdd, release):
 
     ring_edges = edges.crossings(time_axis, data["v(osc)"], 0.5 * vdd)
     f_ring = fdcreading.window_frequency(ring_edges, *window)
+    f_start = fdcreading.window_frequency(ring_edges, carries[0], carries[START_SAMPLES])
     f_ref = edges.frequency(edges.window(edges.crossings(time_axis, data["v(ref)"], 0.5 * vdd), *window))
     result = fdcreading.compare(reading, N, f_ref, f_ring)
 
@@ -316,6 +323,8 @@ def measure(path, vdd, release):
     ref_before = np.array([ref_edges[ref_edges < c][-1] if np.any(ref_edges < c) else np.nan
                            for c in carries[:fdcreading.SAMPLES]])
     phases = (carries[:fdcreading.SAMPLES] - ref_before) / REF_PERIOD
+    summing = (data["v(fdc_sum)"] - data["v(fdc_vr)"])[keep]
+    at_carries = np.interp(carries[:fdcreading.SAMPLES], time_axis, data["v(fdc_sum)"] - data["v(fdc_vr)"])
     lowest = time_axis[keep][np.argmin(integrator)]
     highest = time_axis[keep][np.argmax(integrator)]
     steps = fdcreading.multibit_steps(data["modulus"][(time_axis >= release) & (time_axis <= done_at)])
@@ -323,9 +332,13 @@ def measure(path, vdd, release):
         "reading": reading,
         "result": result,
         "first_phase": first_phase,
+        "start_ppm": 1e6 * (f_start / f_ring - 1),
         "excursion": float(integrator.max() - integrator.min()),
         "steps": steps,
         "illegal": int(data["illegal"][time_axis <= done_at][-1]),
+        "summing_low": float(summing.min()),
+        "summing_high": float(summing.max()),
+        "start_offset": float(np.mean(at_carries[START_SAMPLES:]) - at_carries[0]),
         "low": float(integrator.min()),
         "high": float(integrator.max()),
         "lowest_at": float(lowest - window[0]),
@@ -382,8 +395,14 @@ def main():
     print(f"error_pct = {result.error_pct:.5f}")
     print(f"error_counts = {result.error_counts:.5f}")
     print(f"first_carry_phase = {figures['first_phase']:.3f}")
+    print(f"ring_start_ppm = {abs(figures['start_ppm']):.2f}")
     print(f"integrator_excursion_v = {figures['excursion']:.4f}")
     print(f"integrator_range_v = {(N / 2 + 2.5) * DELTA_V:.4f}")
+    print(f"integrator_excursion_steps = {figures['excursion'] / DELTA_V:.2f}")
+    print(f"integrator_range_steps = {N / 2 + 2.5:.2f}")
+    print(f"summing_node_low_mv = {1e3 * figures['summing_low']:.1f}")
+    print(f"summing_node_high_mv = {1e3 * figures['summing_high']:.1f}")
+    print(f"start_offset_mv = {1e3 * figures['start_offset']:.1f}")
     print(f"modulus_multibit_steps = {len(figures['steps'])}")
     print(f"modulus_19_20_crossed = {int(crossed)}")
     print(f"illegal_codes = {figures['illegal']}")
