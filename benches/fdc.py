@@ -323,8 +323,10 @@ def measure(path, vdd, release):
     ref_before = np.array([ref_edges[ref_edges < c][-1] if np.any(ref_edges < c) else np.nan
                            for c in carries[:fdcreading.SAMPLES]])
     phases = (carries[:fdcreading.SAMPLES] - ref_before) / REF_PERIOD
-    summing = (data["v(fdc_sum)"] - data["v(fdc_vr)"])[keep]
-    at_carries = np.interp(carries[:fdcreading.SAMPLES], time_axis, data["v(fdc_sum)"] - data["v(fdc_vr)"])
+    summing = data["v(fdc_sum)"] - data["v(fdc_vr)"]
+    summing_low, summing_high = fdcreading.swing(summing[keep])
+    start_offset = fdcreading.start_offset(time_axis, summing, carries[:fdcreading.SAMPLES], START_SAMPLES)
+    low, high = fdcreading.swing(integrator)
     lowest = time_axis[keep][np.argmin(integrator)]
     highest = time_axis[keep][np.argmax(integrator)]
     steps = fdcreading.multibit_steps(data["modulus"][(time_axis >= release) & (time_axis <= done_at)])
@@ -333,14 +335,14 @@ def measure(path, vdd, release):
         "result": result,
         "first_phase": first_phase,
         "start_ppm": 1e6 * (f_start / f_ring - 1),
-        "excursion": float(integrator.max() - integrator.min()),
+        "excursion": high - low,
         "steps": steps,
         "illegal": int(data["illegal"][time_axis <= done_at][-1]),
-        "summing_low": float(summing.min()),
-        "summing_high": float(summing.max()),
-        "start_offset": float(np.mean(at_carries[START_SAMPLES:]) - at_carries[0]),
-        "low": float(integrator.min()),
-        "high": float(integrator.max()),
+        "summing_low": summing_low,
+        "summing_high": summing_high,
+        "start_offset": start_offset,
+        "low": low,
+        "high": high,
         "lowest_at": float(lowest - window[0]),
         "highest_at": float(highest - window[0]),
         "samples": samples,

@@ -79,3 +79,35 @@ def test_multibit_steps_finds_the_19_20_boundary_only():
     codes = [20, 20, 19, 19, 20, 21, 20, 23, 17, 17]
     assert fdcreading.multibit_steps(codes) == [(20, 19), (19, 20)]
     assert fdcreading.multibit_steps([20, 21, 20, 22]) == []
+
+
+def test_swing_either_order():
+    assert fdcreading.swing([0.31, 0.72, 0.25, 0.6]) == (0.25, 0.72)
+    assert fdcreading.swing([0.6, 0.25, 0.72, 0.31]) == (0.25, 0.72)
+    with pytest.raises(fdcreading.ReadingError, match="no samples"):
+        fdcreading.swing([])
+    with pytest.raises(fdcreading.ReadingError, match="non-finite"):
+        fdcreading.swing([0.3, np.nan])
+
+
+def test_start_offset_of_a_node_that_settles_high():
+    # 0.40 V at the first carry, then 0.472 V at the carries that follow
+    time = np.arange(0, 400e-9, 10e-12)
+    carries = 10e-9 + 20e-9 * np.arange(16)
+    volts = np.where(time < 12e-9, 0.40, 0.472)
+    assert fdcreading.start_offset(time, volts, carries, 4) == pytest.approx(0.072, abs=1e-9)
+    assert fdcreading.start_offset(time, 0.872 - volts, carries, 4) == pytest.approx(-0.072, abs=1e-9)
+
+
+def test_start_offset_fails_on_short_or_garbled_input():
+    time = np.arange(0, 100e-9, 10e-12)
+    volts = np.full_like(time, 0.4)
+    with pytest.raises(fdcreading.ReadingError, match="carries"):
+        fdcreading.start_offset(time, volts, [10e-9, 30e-9], 4)
+    with pytest.raises(fdcreading.ReadingError, match="outside"):
+        fdcreading.start_offset(time, volts, 10e-9 + 20e-9 * np.arange(8), 4)
+    with pytest.raises(fdcreading.ReadingError, match="equal-length"):
+        fdcreading.start_offset(time, volts[:-1], [10e-9, 30e-9, 50e-9], 1)
+    volts[5] = np.nan
+    with pytest.raises(fdcreading.ReadingError, match="non-finite"):
+        fdcreading.start_offset(time, volts, [10e-9, 30e-9, 50e-9], 1)

@@ -94,3 +94,30 @@ def multibit_steps(codes, least_bits=3):
         if bin(before ^ after).count("1") >= least_bits:
             steps.append((before, after))
     return steps
+
+
+def swing(values):
+    """Lowest and highest value of a waveform."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise ReadingError("swing: no samples")
+    if not np.all(np.isfinite(values)):
+        raise ReadingError("swing: non-finite sample")
+    return float(values.min()), float(values.max())
+
+
+def start_offset(time, volts, carries, settled_from):
+    """Mean of volts at carries[settled_from:] less its value at the first carry."""
+    time = np.asarray(time, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    carries = np.asarray(carries, dtype=float)
+    if time.size < 2 or time.shape != volts.shape:
+        raise ReadingError("start_offset: time and volts must be equal-length arrays of two or more samples")
+    if not np.all(np.isfinite(volts)):
+        raise ReadingError("start_offset: non-finite sample")
+    if carries.size <= settled_from:
+        raise ReadingError(f"start_offset: {carries.size} carries, more than {settled_from} needed")
+    if carries[0] < time[0] or carries[-1] > time[-1]:
+        raise ReadingError("start_offset: carries outside the waveform")
+    at_carries = np.interp(carries, time, volts)
+    return float(np.mean(at_carries[settled_from:]) - at_carries[0])
