@@ -300,8 +300,8 @@ def measure(path, vdd, release):
 
     carries = edges.crossings(time_axis, data["v(div_out)"], 0.5 * vdd)
     carries = carries[carries > release]
-    if carries.size < fdcreading.SAMPLES:
-        raise BenchError(f"{carries.size} carries after the release, {fdcreading.SAMPLES} needed")
+    if carries.size < fdcreading.SAMPLES + 1:
+        raise BenchError(f"{carries.size} carries after the release, {fdcreading.SAMPLES + 1} needed")
     window = (carries[0], carries[fdcreading.SAMPLES - 1])
 
     ring_edges = edges.crossings(time_axis, data["v(osc)"], 0.5 * vdd)
@@ -309,6 +309,8 @@ def measure(path, vdd, release):
     f_start = fdcreading.window_frequency(ring_edges, carries[0], carries[START_SAMPLES])
     f_ref = edges.frequency(edges.window(edges.crossings(time_axis, data["v(ref)"], 0.5 * vdd), *window))
     result = fdcreading.compare(reading, N, f_ref, f_ring)
+    f_weighted = fdcreading.weighted_frequency(ring_edges, carries[:fdcreading.SAMPLES + 1])
+    weighted = fdcreading.compare(reading, N, f_ref, f_weighted)
 
     ref_edges = edges.crossings(time_axis, data["v(ref)"], 0.5 * vdd)
     before = ref_edges[ref_edges < carries[0]]
@@ -333,6 +335,8 @@ def measure(path, vdd, release):
     return {
         "reading": reading,
         "result": result,
+        "weighted": weighted,
+        "drift_counts": (f_weighted - f_ring) / f_ref,
         "first_phase": first_phase,
         "start_ppm": 1e6 * (f_start / f_ring - 1),
         "excursion": high - low,
@@ -388,6 +392,7 @@ def main():
 
     result = figures["result"]
     crossed = any({before, after} == {19, 20} for before, after in figures["steps"])
+    print(f"n = {N}")
     print(f"band = {band}")
     print(f"tap = {tap}")
     print(f"f_tap_mhz = {f_tap / 1e6:.4f}")
@@ -396,6 +401,8 @@ def main():
     print(f"reading_counts = {figures['reading'] / fdcreading.FULL_SCALE:.5f}")
     print(f"error_pct = {result.error_pct:.5f}")
     print(f"error_counts = {result.error_counts:.5f}")
+    print(f"weighted_error_counts = {figures['weighted'].error_counts:.5f}")
+    print(f"ring_drift_counts = {abs(figures['drift_counts']):.5f}")
     print(f"first_carry_phase = {figures['first_phase']:.3f}")
     print(f"ring_start_ppm = {abs(figures['start_ppm']):.2f}")
     print(f"integrator_excursion_v = {figures['excursion']:.4f}")

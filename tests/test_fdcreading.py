@@ -111,3 +111,38 @@ def test_start_offset_fails_on_short_or_garbled_input():
     volts[5] = np.nan
     with pytest.raises(fdcreading.ReadingError, match="non-finite"):
         fdcreading.start_offset(time, volts, [10e-9, 30e-9, 50e-9], 1)
+
+
+def test_sinc2_weights_add_up_to_full_scale():
+    weights = fdcreading.sinc2_weights()
+    assert weights.sum() == fdcreading.FULL_SCALE
+    assert weights[0] == 0 and weights[64] == 64 and weights[127] == 1
+
+
+def test_weighted_frequency_of_steady_and_stepped_rings():
+    carries = 20e-9 * np.arange(fdcreading.SAMPLES + 1) + 5e-9
+    steady = np.arange(0, 2.7e-6, 1 / 1.0123e9)
+    assert fdcreading.weighted_frequency(steady, carries) == pytest.approx(1.0123e9, rel=1e-9)
+    # 1.000 GHz over the first 64 intervals (weights 0 to 63, 2016 in all), then 1.010 GHz (2080)
+    middle = carries[64]
+    slow = np.arange(0, middle, 1 / 1.0e9)
+    fast = slow[-1] + np.arange(1, 1.4e-6 * 1.01e9) / 1.01e9
+    rising = fdcreading.weighted_frequency(np.concatenate([slow, fast]), carries)
+    assert rising == pytest.approx((2016 * 1.0e9 + 2080 * 1.01e9) / 4096, rel=2e-5)
+    # a step after the first 16 intervals, whose weights 0 to 15 add up to 120
+    early = carries[16]
+    slow = np.arange(0, early, 1 / 1.0e9)
+    fast = slow[-1] + np.arange(1, 2.5e-6 * 1.01e9) / 1.01e9
+    expected = (120 * 1.0e9 + (4096 - 120) * 1.01e9) / 4096
+    assert fdcreading.weighted_frequency(np.concatenate([slow, fast]), carries) == pytest.approx(expected, rel=2e-5)
+
+
+def test_weighted_frequency_fails_on_short_or_garbled_input():
+    carries = 20e-9 * np.arange(fdcreading.SAMPLES + 1) + 5e-9
+    ring = np.arange(0, 2.7e-6, 1e-9)
+    with pytest.raises(fdcreading.ReadingError, match="carries"):
+        fdcreading.weighted_frequency(ring, carries[:-1])
+    with pytest.raises(fdcreading.ReadingError, match="outside"):
+        fdcreading.weighted_frequency(ring[:1000], carries)
+    with pytest.raises(fdcreading.ReadingError, match="order"):
+        fdcreading.weighted_frequency(ring, carries[::-1])

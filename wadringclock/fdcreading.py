@@ -121,3 +121,31 @@ def start_offset(time, volts, carries, settled_from):
         raise ReadingError("start_offset: carries outside the waveform")
     at_carries = np.interp(carries, time, volts)
     return float(np.mean(at_carries[settled_from:]) - at_carries[0])
+
+
+def sinc2_weights(samples=SAMPLES):
+    """Weights of the sinc2 decimator over its samples, as the logic applies them."""
+    half = samples // 2
+    weights = np.array([index if index < half else samples - index for index in range(samples)], dtype=float)
+    weights[-1] = 1.0
+    return weights
+
+
+def weighted_frequency(ring_edges, carries):
+    """Ring frequency over each carry interval, averaged with the sinc2 weights.
+
+    This is what a decimated reading measures; it differs from the plain mean frequency only while the
+    ring's frequency moves during the reading.
+    """
+    ring_edges = np.asarray(ring_edges, dtype=float)
+    carries = np.asarray(carries, dtype=float)
+    if carries.size != SAMPLES + 1:
+        raise ReadingError(f"{carries.size} carries, {SAMPLES + 1} needed")
+    if ring_edges.size < 2 or carries[0] < ring_edges[0] or carries[-1] > ring_edges[-1]:
+        raise ReadingError("carries outside the ring's edges")
+    if np.any(np.diff(carries) <= 0) or np.any(np.diff(ring_edges) <= 0):
+        raise ReadingError("edges out of order")
+    cycles = np.interp(carries, ring_edges, np.arange(ring_edges.size))
+    per_interval = np.diff(cycles) / np.diff(carries)
+    weights = sinc2_weights()
+    return float(np.sum(weights * per_interval) / np.sum(weights))
