@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import os
+import resource
 import sys
 import time
 from pathlib import Path
@@ -19,8 +20,8 @@ FDC_IH = N
 REF_PERIOD = 20e-9
 F_TARGET = N / REF_PERIOD
 REF_DELAY = 1e-9
-# 25 steps a ring period: the reading and the ring frequency it is compared with come from the same
-# waveform, and 20 ps would take about 50 minutes a corner for the 1250 transistors.
+# 25 steps a ring period at most: the reading and the ring frequency it is compared with come from the same
+# waveform, and the solver adds its own steps at the edges (about 30 a ring period in all).
 STEP = 40e-12
 SETTLE = 25e-9            # ladder and ring before the release, past the vtune_settle row; the bias starts settled
 SEARCH_SETTLE = 10e-9
@@ -420,6 +421,7 @@ def main():
     print(f"sample_low_v = {figures['samples'].min():.4f}")
     print(f"sample_high_v = {figures['samples'].max():.4f}")
     print(f"bench_minutes = {(time.time() - started) / 60:.2f}")
+    print(f"ngspice_cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.2f}")
     with open(workdir / "samples.txt", "w") as handle:
         handle.write("index carry_ns phase_ref sample_v y\n")
         for index, values in enumerate(zip(figures["carries"], figures["phases"], figures["samples"],
