@@ -72,6 +72,19 @@ Phase error and control voltages of the tt run of the `loop` bench (schematic), 
 Ring frequency of every band at taps 0, 8, 16, 24 and 31, loaded by the divider and the buffer, from
 `signoff sim signoff/pll.toml ringtune --corner tt,ss_hot,ff_cold` (schematic), drawn by `scripts/plot_tuning.py`.
 
+The FDC bench was run again, alone, after its reading deck was trimmed (`signoff sim signoff/pll.toml fdc
+--corner C`, schematic, with other work sharing the machine). The N = 12 run was made by hand with
+`WADRINGCLOCK_FDC_N=12` set, which signoff/pll.toml does not use. Against the sinc2-weighted ring frequency, the
+readings err by much less than against the run's plain mean, because the held ring's frequency still rises
+during the run (see `doc/design_notes.md`).
+
+| Run | error_pct | error in counts | against the sinc2-weighted ring | ring drift in counts | integrator excursion | wall time |
+|---|---|---|---|---|---|---|
+| tt, N = 20 | 0.0202 | 0.0041 | 0.0013 | 0.0054 | 0.601 V | 59.8 min |
+| ss_hot, N = 20 | 0.0277 | 0.0056 | 0.0025 | 0.0080 | 0.528 V | 56.7 min |
+| ff_cold, N = 20 | 0.0069 | 0.0014 | 0.0005 | 0.0019 | 0.751 V | 75.4 min |
+| tt, N = 12 | 0.0030 | 0.0004 | 0.0007 | 0.0004 | 0.424 V | 41.0 min |
+
 Wall times of the CI run on this machine (8 cores, the benches of all corners at once), which the aims of
 20 minutes a loop corner and 30 minutes for CI do not yet meet:
 
@@ -98,9 +111,10 @@ RTL testbench). The design review of the plan and the run that covers each findi
   detection, registers) and its OpenROAD flow. The ring's layout. Each is listed in `signoff/pending`.
 - Lock at ss_hot: after the 2 ns step the phase error is still 240 ps at the end of the 1 us run, because the
   tail set by the filter zero is slowest at that corner.
-- Run times: in CI the loop bench takes 24 to 29 minutes a corner against an aim of 20, and the FDC bench 38 to
-  61 minutes (ff_cold, second CI run). The FDC bench limits its time step to 40 ps (25 steps a ring period), where the other benches use
-  20 to 25 ps.
+- Run times: in CI the loop bench takes 24 to 29 minutes a corner against an aim of 20. The FDC bench took 38 to
+  61 minutes a corner in CI, and alone after its deck was trimmed 41 to 75 minutes on this machine, still against an
+  aim of 20. The divider's transistors set most of it. The FDC bench limits its time step to 40 ps, where the
+  other benches use 20 to 25 ps.
 - The crossed corners (slow and cold, fast and hot at low supply) have been run for the ring only, in plain
   ngspice outside signoff.
 - The ring's frequency at fixed control voltage rises by about 20% from -40 C to 125 C, which the band

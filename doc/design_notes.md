@@ -145,13 +145,56 @@ and whether they are schematic, extracted or model figures.
   25 steps a ring period instead of the 50 we use elsewhere. The reading is compared with the held ring's
   frequency from its own edges in the same run, so a step-size error in the ring's frequency does not enter
   the error figure. With that, one corner takes 33 to 39 minutes.
-- The integrator swings past the range planned for it. Its amplifier cannot hold the summing node when the
-  pump current switches at the carry edges: the output keeps falling for about 1.7 ns after the sample is held
-  (about 85 mV) and overshoots by up to 165 mV after the carry falls. The held sample is not the bottom of the
-  ramp, as the range assumed, so the excursion is 13.4 steps at tt and 14.5 at ss_hot against 12.5 planned
-  (fdc bench, schematic). The integrated charge is unaffected and the readings meet the row. Not fixed yet: a
-  faster, better-damped amplifier is the next step.
-- The first samples after the start read about two steps high, and the carry phase swings from 7.2 to 11.8
-  ring periods over about 10 samples before it settles. The cause is not traced yet.
+- KLU made the reading deck slower. Over its first 150 ns at tt it took 220,553 Newton iterations against
+  28,942 with the default solver, and 457 s against 155 s (plain ngspice, schematic). The FDC bench uses the
+  default solver, while the loop bench keeps KLU.
+- The reading deck held the whole of calhold, although its precharge ladder, the precharge mux and their
+  switches carry no signal during a reading. The ring's side of calhold (enable, ladder A, its mux and the
+  hold switch) is now the subcircuit `calhold_ring`, which `calhold` instantiates and the reading deck uses
+  alone. The loop filter starts at the tap's voltage behind the open hold switch. The calhold bench still
+  gives 12.97, 17.45 and 8.84 ns of vtune settling at tt, ss_hot and ff_cold. The deck now settles 25 ns
+  before the divider's release instead of 60 ns, which is past the 20 ns of the vtune_settle row. A corner
+  still takes 41 to 75 minutes of wall time on this machine (59.8 at tt, 56.7 at ss_hot and 75.4 at ff_cold for
+  N = 20, and 41.0 at tt for N = 12), because the divider's 568 transistors switch at the ring's frequency through all
+  2.6 us. The step limit stays at 40 ps. The solver adds its own steps around the edges (about 30 accepted
+  steps a ring period), and the reading is compared with the ring edges of the same waveform.
+- The held ring is not steady during a reading. Its frequency rises by about 0.8% over the 2.6 us run at
+  N = 20, most of it in the first microsecond (1001.8 MHz over the first 100 ns and 1009.5 MHz over the last
+  at ss_hot, fdc bench, schematic). This is why the reading deck's ring runs faster than the short search
+  runs measured at the same tap. A sinc2 reading weighs the middle of the run most, so against the plain
+  mean frequency of the run the drift alone accounts for 0.0054, 0.0080 and 0.0019 count at tt, ss_hot and
+  ff_cold. The
+  bench prints this as `ring_drift_counts`, and the reading's error against the sinc2-weighted ring
+  frequency as `weighted_error_counts` (0.0013, 0.0025 and 0.0005 count, where the row's figure is 0.0041,
+  0.0056 and 0.0014 count). The row's `error_pct` is still taken against the plain mean. The
+  drift's source in the ring is not traced yet. At N = 12 (band 1) the drift is only 0.0004 count.
+- The first samples after the start read about 1.5 steps high, and the carry phase reaches 11.6 ring periods
+  at tt and 12.3 at ss_hot at the third sample, against at most 10.7 and 10.9 after the tenth. The cause is
+  the amplifier's lag on the ramps. On the 49 mV/ns ramps at tt the summing node sits about 75 mV above vr
+  at the end of each Q ramp and about 80 mV below it during the gamma ramp, and takes about 2 ns to turn,
+  which puts the amplifier's unity-gain frequency near 100 MHz. In reset the amplifier is at rest with the
+  summing node at vr. The charge on C_int at the first carry is therefore 1.5 to 1.9 steps away from where
+  the running FDC holds it at the same point of the cycle. The bench prints this offset of the summing node
+  as `start_offset_mv`: 76 mV at tt, 94 mV at ss_hot and 61 mV at ff_cold for N = 20, and 45 mV at tt for N = 12, so it scales
+  with N as the ramp's slope does. The loop works it off within about 10 samples. The sinc2 window's second
+  difference is one at its start, so an initial offset of k steps moves a reading by about k/4096 count,
+  the same for both readings of a calibration, and most of it cancels in their difference. Not fixed yet.
+  A reset through a resistor of about 1/(2 pi f_u C_int) would give the reset state the same lag, but the
+  first sample would then read one step low, so the logic would have to skip it, which changes the start
+  sequence.
+- The integrator's excursion over a reading at N = 20 is 0.601 V at tt and 0.528 V at ss_hot (12.0 and
+  10.6 steps of 50 mV) against the 0.625 V (12.5 steps) planned, and 0.424 V at tt for N = 12 against
+  8.5 steps. It is the sampled span, the gamma ramp of N/2 steps and the summing node's turn at each carry
+  edge, which the output follows through C_int. The deepest dips of the summing node come when the sink
+  switches off at the carry's falling edge (204 mV below vr at tt). The fdcint bench measures the
+  amplifier's linear range with a slow ramp: 0.23 to 1.525 V at tt, 0.225 to 1.375 V at ss_hot and 0.255
+  to 1.65 V at ff_cold (plain ngspice on the fdc runs' netlists, schematic). At ss_hot the low side was
+  searched from 0.35 V in a copy of the deck, because vr is 0.378 V there and the bench starts that search
+  at 0.38 V. The integrator's lowest point stays inside the range at tt (0.258 V) and at ss_hot (0.227 V,
+  within one 25 mV band of its end). At ff_cold it runs from 0.239 to 0.990 V (0.751 V, 15.0 steps), so its lowest point is 16 mV below
+  the range's low end of 0.255 V. The held samples lie between 0.31 and 0.48 V, far inside
+  the range, and the summing node recovers within about 2 ns of each edge, long before the next sample, so
+  the brief dips do not change the charge that is read. We keep the amplifier for now, and the
+  margin at the bottom is listed as open.
 - The sink delivers about 6% less gamma charge than the source, so the carry phase settles near 9.35 ring
   periods instead of 10. That only shifts the FDC's phase offset.
