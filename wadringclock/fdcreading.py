@@ -94,3 +94,58 @@ def multibit_steps(codes, least_bits=3):
         if bin(before ^ after).count("1") >= least_bits:
             steps.append((before, after))
     return steps
+
+
+def swing(values):
+    """Lowest and highest value of a waveform."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise ReadingError("swing: no samples")
+    if not np.all(np.isfinite(values)):
+        raise ReadingError("swing: non-finite sample")
+    return float(values.min()), float(values.max())
+
+
+def start_offset(time, volts, carries, settled_from):
+    """Mean of volts at carries[settled_from:] less its value at the first carry."""
+    time = np.asarray(time, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    carries = np.asarray(carries, dtype=float)
+    if time.size < 2 or time.shape != volts.shape:
+        raise ReadingError("start_offset: time and volts must be equal-length arrays of two or more samples")
+    if not np.all(np.isfinite(volts)):
+        raise ReadingError("start_offset: non-finite sample")
+    if carries.size <= settled_from:
+        raise ReadingError(f"start_offset: {carries.size} carries, more than {settled_from} needed")
+    if carries[0] < time[0] or carries[-1] > time[-1]:
+        raise ReadingError("start_offset: carries outside the waveform")
+    at_carries = np.interp(carries, time, volts)
+    return float(np.mean(at_carries[settled_from:]) - at_carries[0])
+
+
+def sinc2_weights(samples=SAMPLES):
+    """Weights of the sinc2 decimator over its samples, as the logic applies them."""
+    half = samples // 2
+    weights = np.array([index if index < half else samples - index for index in range(samples)], dtype=float)
+    weights[-1] = 1.0
+    return weights
+
+
+def weighted_frequency(ring_edges, carries):
+    """Ring frequency over each carry interval, averaged with the sinc2 weights.
+
+    This is what a decimated reading measures; it differs from the plain mean frequency only while the
+    ring's frequency moves during the reading.
+    """
+    ring_edges = np.asarray(ring_edges, dtype=float)
+    carries = np.asarray(carries, dtype=float)
+    if carries.size != SAMPLES + 1:
+        raise ReadingError(f"{carries.size} carries, {SAMPLES + 1} needed")
+    if ring_edges.size < 2 or carries[0] < ring_edges[0] or carries[-1] > ring_edges[-1]:
+        raise ReadingError("carries outside the ring's edges")
+    if np.any(np.diff(carries) <= 0) or np.any(np.diff(ring_edges) <= 0):
+        raise ReadingError("edges out of order")
+    cycles = np.interp(carries, ring_edges, np.arange(ring_edges.size))
+    per_interval = np.diff(cycles) / np.diff(carries)
+    weights = sinc2_weights()
+    return float(np.sum(weights * per_interval) / np.sum(weights))
