@@ -143,7 +143,25 @@ and whether they are schematic, extracted or model figures.
 - The output flip-flop's internal node dips by about 0.55 V each cycle while it holds a 1, a known weakness of
   the nine-transistor TSPC flip-flop. The output inverter's low trip point filters it. The benches count
   crossings at VDD/2 and do not print the dip.
-- The divider holds 568 transistors, the largest block, and sets much of the closed loop's run time.
+- The divider is now a synchronous five-bit down-counter of TSPC flip-flops with 387 transistors, down from 568. It
+  loads mod at Q = 1 and counts down. The carry rises as Q reaches nhalf + 3 and falls as Q reaches 3, so mod is
+  latched three ring periods after the fall. The rise is decoded one count ahead (Q = nhalf + 4), or from mod
+  itself when the carry must rise at the load (mod = nhalf + 3).
+- A spurious carry appeared at the start of the divider bench (33 carries). With the clock low at the operating
+  point the reset flip-flop's output floated high, so the first edge loaded the counter before div_rst was
+  registered. An nfet pulled by div_rst now asserts the reset at once, and the release stays synchronous.
+- The carry rose one period late at 1.6 GHz at tt, because it compared the counter's next state, behind the
+  decrement and load multiplexers (about 640 ps), with nhalf + 3. The count is now compared with nhalf + 4 one
+  count ahead.
+- After the multiplexers were widened the counter toggled between 6 and 7: the qn0 inverter was too weak for the
+  wider select lines and left the next-state node near 0.7 V. The load multiplexers are narrow again and every
+  counter output has a buffer.
+- At 2.0 GHz at tt the carry never fell, because the fall decode sat two levels behind the counter and settled 160
+  ps before the edge. The fall is now one NAND5 of the flip-flop nodes.
+- Open: at ss_hot the divider counts every modulus up to 1.5 GHz and fails at 1.6 GHz, short of 1.3 times the top
+  band (1.76 GHz). The load select decoded from Q = 1 arrives late, so a load and a decrement mix. A registered
+  load select with a single-gate carry-set path (407 transistors) still failed at 1.76 GHz and was not kept (plain
+  ngspice, schematic).
 
 ## Closed loop
 
@@ -277,3 +295,80 @@ and whether they are schematic, extracted or model figures.
   margin at the bottom is listed as open.
 - The sink delivers about 6% less gamma charge than the source, so the carry phase settles near 9.35 ring
   periods instead of 10. That only shifts the FDC's phase offset.
+
+## Logic
+
+- The first pll_ctrl cleared the FDC logic's sums and readings with fdc_rst, which goes high again two cycles
+  before each step ends, so the sequencer read zeros (every reading 0 in the logic bench, 9 of 11 cases failing).
+  The sums and readings are now held until the step ends.
+- The gain division started on the edge that loaded reading B, so it divided by the previous reading (code 80 at N
+  = 20 where 37.7 was expected). It now starts in the first cycle of the gain step.
+- With an FDC front end whose phase wraps, a 16-sample sign at N = 12 came out wrong with the ring 3.9 counts fast
+  or 3 counts slow (RTL testbench model). Each FDC step now also checks when its result arrives: late counts as
+  slow and early as fast.
+- The m rule put reading B past 0.75 count in the logic bench's convex_ring_band_move case (B at 3273/4096, so
+  calibration fell back to the table). It predicted B from the 32-sample sums at k and k + 1 (-1 and 4) with no
+  room for their rounding, which m multiplies, nor for a gain that grows about 9% a tap. The rule now adds 2m - 1
+  counts for a one-count error in each sum and gain x m(m - 1)/16 for a gain that grows by up to 1/8 a tap, and
+  predicts in the direction in which B is taken. The case now takes m = 2 and code 63 against the plant's 63.16
+  (logic bench, tt, model).
+- Open: below tap 5 the tt ring's gain grows 38 to 130% a tap, past the 1/8 a tap that the m rule allows for. A
+  sweep of the rule over the tt parameters (model) puts reading B past 0.75 count at 7 of 19,312 targets, all with
+  k from 2 to 4, where calibration falls back to the table.
+- The tap search released the divider 10 ns after each tap change while vtune needs up to 17.5 ns to settle to 1 mV
+  at ss_hot (calhold bench). Each tap step now waits one cycle, so the release comes 30 ns after the change. The
+  gain step was cut from 16 to the 11 cycles that the nine-bit division needs, so the worst FDC sequence is 748
+  cycles (14.96 us).
+
+## Logic testbench and plant
+
+- The first plant released the FDC integrator together with fdc_rst, so its first sample held a whole Q ramp with
+  no gamma ramp and the FDC needed many samples to recover. The transistor front end keeps the integrator reset
+  until the first carry, and the plant now does the same.
+- The plant first changed fdc_y in the same simulator step as the carry's rising edge, so logic that registered y
+  on that edge (the planted one-sample-late fault) still saw the new sample and the fault passed every case. The
+  quantizer now decides half a ring period after the carry, and that fault fails 10 of 12 cases.
+- When the loop could not reach its target the plant's control voltage ran up to 7 V. The filter is now held within
+  the rails.
+- cocotb's runner passes the calling process's sys.path to the simulator as PYTHONPATH and drops a PYTHONPATH given
+  in extra_env, so the testbench puts the project's root on sys.path before it runs.
+
+## Model
+
+- The phase margin with the reference sampling taken as a T/2 delay is 55 degrees, where the exact sampled loop
+  gives 61.5 degrees at tt. The delay form counts half a period of lag on top of the C2 pole, but in the sampled
+  loop most of the pole's lag falls within the sampling period. A loop stepped in time with real PFD pulse widths
+  matches the sampled form within 1.3% of a 2 ns step, so we judge on the sampled form and print the delay form
+  beside it.
+- The model's own tap search chose other bands and taps than the RTL, because the RTL picks m from coarse tap-
+  search sums. The model now calibrates at the RTL's band and taps, and the RTL's code matches the model's within
+  1.
+- A pump DAC bit planted at half weight showed that the model's pump table, interpolated between 12 sampled codes,
+  hid the error at codes 49 to 63 and invented one at codes 25 to 31. The current of a code is now the trend of the
+  sampled codes plus the code's own bit pattern against that trend, since every single-bit code is measured.
+
+## Block measurements
+
+- A slow ramp of vtune gave rising and falling sweeps 4.4% apart, because the V-to-I mirrors lag by about 3 ns. The
+  ring table is made at fixed taps, within 0.34% of long runs loaded by the divider.
+- With one pump switch held on at a DC operating point, code 12 gave 12.3 uA up and 14.1 uA down, because the
+  replica loop settles where pulses never take it. Pump currents are taken from pulses, as in the pump bench.
+- .noise aborted with "Too many iterations" because its input source had no AC value; the source now has `ac 1`.
+- A charge kick with a pulse width of 0 lasted the whole run, because ngspice takes a zero width as the stop time.
+  Kicks are trapezoids of 1 fC; the ISF's mean grows by about 2.6% per fC of kick.
+- With the noise of the ring's bias chain now summed over the cycle, the first estimate of the ring's phase noise
+  was -66.3 dBc/Hz at 1 MHz at tt (blocks bench, schematic, ISF and .noise). The bias block gave 70% of it and the
+  ring's starving mirrors 26%, because the mirrors multiply the bias current by about 47 on its way to the stages
+  and carry its relative noise in full. See the ring's notes for the redesign.
+- The noise plot's sampled loop repeats every f_ref and is infinite at whole multiples of it, so its error
+  transfer drops to zero at 50 and 100 MHz. We plot the sampled form up to f_ref / 2 and the delayed form above
+  it. The jitter integral ends at 25 MHz in either case.
+
+## Model against the transistor loop
+
+- We compare the model's phase step with the transistor loop through the sampled model built from the run's own
+  measured Icp, Kvco, R, C1 and C2. In the 1 us tt run the largest difference was 115 ps (5.8% of the 2 ns step)
+  at the fourth reference edge (loop bench through the model bench, schematic against model). The transistor
+  loop pulls in more slowly over the first edges, and its tail sits 12 to 30 ps above the model. A
+  continuous-time model differs by 4.5%, so the two models bracket the transistor response. The cause of the
+  slower start is not traced yet.
