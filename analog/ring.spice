@@ -42,7 +42,7 @@ xpstack stack_top ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.1
 xnstack2 stack_top stack_top stack_mid vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; low density, so its drop falls fast with temperature; small area charges in tens of ns
 xnstack1 stack_mid stack_mid vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; same as xnstack2
 xnfloor ib_sum stack_top floor_source vss sky130_fd_pr__nfet_01v8 w=12.8 l=4 as=3.712 ad=3.712 ps=26.18 pd=26.18 ; far denser than the stack, so its drop falls less with temperature; long for flicker
-xrfloor floor_source floor_bottom vss sky130_fd_pr__res_high_po w=0.69 l=11.2 ; about 24 kohm, about 14 uA of floor at tt and 27 C
+xrfloor floor_source floor_bottom vss sky130_fd_pr__res_high_po w=0.69 l=11.2 ; about 5.4 kohm for about 55 uA of floor at tt and 27 C
 xfloren floor_bottom en vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; about 1% of xrfloor
 cw_stack_top stack_top vss 1f ; wire estimate
 cw_stack_mid stack_mid vss 1f ; wire estimate

@@ -43,6 +43,31 @@ and whether they are schematic, extracted or model figures.
   mirror's diode node is pulled to VDD while disabled and the floor current must discharge about 0.4 pF of
   mirror gates. The drift bench lets 30 ns pass before its first measurement.
 
+- The model's jitter was 51.95 ps at tt against the specification's 12 ps (model bench, with the schematic
+  ring after the temperature-compensated V-to-I), and the ring set all of it. We split the ISF-weighted
+  `.noise` of the ring's phase-noise estimate by device at 1 MHz (tt, band 5, tap 19). The nbias diode xndiode
+  gave 61%, xnmirror 10%, xpdiode 7% and the bias core's xn1 6%. xndiode carried about 68 uA in 1.2 um2, and
+  its noise reaches both the nfet and the pfet starvers of all three stages. The starving chain now runs at
+  four times the current from ib_sum on (about 60 uA at V_mid, with the floor, V-to-I and replica widened
+  and their resistors shortened to match), the nbias and pbias diodes carry about 340 uA at L = 0.6 um, and
+  the bias core is 1.5 um long with xr trimmed so that its outputs stay within 1% of their old currents at
+  the three corners. The jitter fell to 27.79 ps at tt (model bench, schematic). The chain adds about
+  0.7 mA of static current.
+- Three steps were tried on the way, each estimated from the same ISF-weighted `.noise` at 1 MHz and 1 GHz
+  (tt). Four times the chain current with the diodes at L = 0.3 um gave 3.8 dB less noise. Diodes of
+  L = 0.6 um at the same W/L as the L = 0.3 um starvers gave another 1.5 dB but slowed every band by about
+  12%, because the mirror ratio depends on length. W trimmed for that (xndiode 35 um, xpdiode2 88 um) gave
+  6.2 dB in all, which is the design now.
+- Larger devices help less than their area in this kit. A 1:1 nfet mirror at 10 uA gives -125.1 dB/Hz of
+  relative current noise at 1 MHz at W/L = 4/1 and -129.4 dB/Hz at 16/4, so 16 times the area buys 4.3 dB
+  (tt). A pfet mirror of 4/1 at 10 uA gives -135.2 dB/Hz, so an nfet is about 10 dB noisier than a pfet of
+  the same size and current.
+- What is left at tt is spread out. The nbias diode gives 25%, the bias block 38% (xn1 alone 21%), xpdiode 9%,
+  the floor's stack 6%, the replica's mirror 5% and the starvers 8%. The bias reaches the ring only through
+  the floor, and a low-pass on that path would take most of its share. We left it out, because a pole below
+  1 MHz settles for microseconds after enable and the ring benches measure 40 ns after it. Such a filter
+  needs a bypass during start-up.
+
 ## Drift bench
 
 - A DC sweep of vctrl through the pump needed dynamic gmin stepping at every point, about 0.4 s a point, so a
