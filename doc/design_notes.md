@@ -51,8 +51,12 @@ and whether they are schematic, extracted or model figures.
   four times the current from ib_sum on (about 60 uA at V_mid, with the floor, V-to-I and replica widened
   and their resistors shortened to match), the nbias and pbias diodes carry about 340 uA at L = 0.6 um, and
   the bias core is 1.5 um long with xr trimmed so that its outputs stay within 1% of their old currents at
-  the three corners. The jitter fell to 27.79 ps at tt (model bench, schematic). The chain adds about
-  0.7 mA of static current.
+  the three corners. The jitter fell to 27.79 ps at tt and 22.73 ps at ff_cold (model bench, schematic), and
+  to 34.61 ps at ss_hot (model bench with its ring table run for 30 ns, see below). The estimated L(1 MHz) at
+  1 GHz is -76.3 dBc/Hz at ss_hot and -79.1 dBc/Hz at ff_cold. The chain adds about 0.7 mA of static current.
+- The model bench stops at ss_hot with "ring does not oscillate: 5 edges after 4 ns". Its ring table runs
+  20 ns and needs seven edges after 4 ns, but band 0 at tap 0 runs at 337 MHz at ss_hot since the
+  temperature-compensated V-to-I. The ss_hot figures above come from the same bench with 30 ns runs.
 - Three steps were tried on the way, each estimated from the same ISF-weighted `.noise` at 1 MHz and 1 GHz
   (tt). Four times the chain current with the diodes at L = 0.3 um gave 3.8 dB less noise. Diodes of
   L = 0.6 um at the same W/L as the L = 0.3 um starvers gave another 1.5 dB but slowed every band by about
