@@ -13,14 +13,14 @@ xbandn2 connect2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=
 * VOLTAGE TO CURRENT
 * The replica at V_mid takes back what xvi draws at V_mid, so their threshold drifts cancel and
 * the ring current at V_mid is the floor alone.
-xvi ib_sum vtune vi_source vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; nearly off at tap 0, where the floor less the replica current is left
-xrdeg vi_source vi_bottom vss sky130_fd_pr__res_high_po w=0.69 l=20 ; about 9.5 kohm, sets Kvco
-xvien vi_bottom en vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; about 1% of the degeneration
-xvir ib_replica v_mid replica_source vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; same as xvi, so the threshold drifts cancel
-xrdegr replica_source replica_bottom vss sky130_fd_pr__res_high_po w=0.69 l=20 ; same as xrdeg
-xvienr replica_bottom en vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; same as xvien
-xprdiode ib_replica ib_replica vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 as=18.56 ad=18.56 ps=128.6 pd=128.6 ; same density as xpdiode
-xprmirror ib_sum ib_replica vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 as=18.56 ad=18.56 ps=128.6 pd=128.6 ; one to one, returns the replica current to ib_sum
+xvi ib_sum vtune vi_source vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; nearly off at tap 0, where the floor less the replica current is left
+xrdeg vi_source vi_bottom vss sky130_fd_pr__res_high_po w=0.69 l=80 ; about 38 kohm, sets Kvco
+xvien vi_bottom en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; under 1% of the degeneration
+xvir ib_replica v_mid replica_source vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; same as xvi, so the threshold drifts cancel
+xrdegr replica_source replica_bottom vss sky130_fd_pr__res_high_po w=0.69 l=80 ; same as xrdeg
+xvienr replica_bottom en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; same as xvien
+xprdiode ib_replica ib_replica vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; same density as xpdiode
+xprmirror ib_sum ib_replica vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; one to one, returns the replica current to ib_sum
 xproff ib_replica en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; small switch, static power-down only
 cw_vi_source vi_source vss 1f ; wire estimate
 cw_replica_source replica_source vss 1f ; wire estimate
@@ -41,24 +41,22 @@ xpbias ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 p
 xpstack stack_top ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; one to one copy into the stack
 xnstack2 stack_top stack_top stack_mid vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; low density, so its drop falls fast with temperature; small area charges in tens of ns
 xnstack1 stack_mid stack_mid vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; same as xnstack2
-xnfloor ib_sum stack_top floor_source vss sky130_fd_pr__nfet_01v8 w=12.8 l=4 as=3.712 ad=3.712 ps=26.18 pd=26.18 ; far denser than the stack, so its drop falls less with temperature; long for flicker
-xrfloor floor_source floor_bottom vss sky130_fd_pr__res_high_po w=0.69 l=11.2 ; about 5.4 kohm for about 55 uA of floor at tt and 27 C
-xfloren floor_bottom en vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; about 1% of xrfloor
+xnfloor ib_sum stack_top floor_source vss sky130_fd_pr__nfet_01v8 w=3.2 l=4 as=0.928 ad=0.928 ps=6.98 pd=6.98 ; far denser than the stack, so its drop falls less with temperature; long for flicker
+xrfloor floor_source floor_bottom vss sky130_fd_pr__res_high_po w=0.69 l=50 ; about 24 kohm, about 14 uA of floor at tt and 27 C
+xfloren floor_bottom en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; under 1% of xrfloor
 cw_stack_top stack_top vss 1f ; wire estimate
 cw_stack_mid stack_mid vss 1f ; wire estimate
 cw_floor_source floor_source vss 1f ; wire estimate
 
 * STARVING BIAS
-* The floor and the V-to-I current add in one diode. Flicker in this chain sets the ring's phase noise,
-* because each mirror passes its relative noise to all three stages. The chain therefore runs at 60 uA
-* and 340 uA with low mirror ratios, so its diodes can be large.
-xpdiode ib_sum ib_sum vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 as=18.56 ad=18.56 ps=128.6 pd=128.6 ; low density keeps xvi saturated at tap 31
+* The floor and the V-to-I current add in one diode.
+xpdiode ib_sum ib_sum vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; low density keeps xvi saturated at tap 31
 xpoff ib_sum en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; small switch, static power-down only
-xpmirror nbias ib_sum vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=0.5 as=104.4 ad=104.4 ps=720.6 pd=720.6 ; 5.6 times the diode
-xndiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=35 l=0.6 as=10.15 ad=10.15 ps=70.58 pd=70.58 ; long and wide for flicker, common to every stage; W/L trimmed to the starvers' shorter length
+xpmirror nbias ib_sum vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.5 as=20.88 ad=20.88 ps=144.58 pd=144.58 ; 4.5 times the diode
+xndiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; same length as the nfet starvers
 xnoff nbias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; small switch, static power-down only
-xnmirror pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=35 l=0.6 as=10.15 ad=10.15 ps=70.58 pd=70.58 ; same as xndiode, one to one mirror
-xpdiode2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=88 l=0.6 as=25.52 ad=25.52 ps=176.6 pd=176.6 ; long and wide for flicker; W/L trimmed like xndiode
+xnmirror pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; same as xndiode, one to one mirror
+xpdiode2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.3 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; density of the pfet starvers
 xpoff2 pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; small switch, static power-down only
 cw_ib_sum ib_sum vss 2f ; wire estimate
 cw_ib_ring ib_ring vss 2f ; wire estimate
@@ -68,10 +66,10 @@ cw_pbias pbias vss 2f ; wire estimate
 * STAGES
 * Stage 1 is held high and stages 2 and 3 low while disabled, so the ring
 * starts from a state with one wrong node and never settles at mid-rail.
-xsp1 vp1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=102 l=0.3 as=29.58 ad=29.58 ps=204.58 pd=204.58 ; about 2.3 times the pbias diode's W/L
+xsp1 vp1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=102 l=0.3 as=29.58 ad=29.58 ps=204.58 pd=204.58 ; 10.2 times pbias diode
 xip1 n1 n3 vp1 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.2 as=6.96 ad=6.96 ps=48.58 pd=48.58 ; 0.2 um keeps loop gain at ff_cold and speed at ss_hot
 xin1 n1 n3 vn1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.2 as=3.48 ad=3.48 ps=24.58 pd=24.58 ; half of the pfet for equal edges
-xsn1 vn1 nbias vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.3 as=12.18 ad=12.18 ps=84.58 pd=84.58 ; about 2.4 times the nbias diode's W/L
+xsn1 vn1 nbias vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.3 as=12.18 ad=12.18 ps=84.58 pd=84.58 ; 10.5 times nbias diode
 xstop1 n1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum size, static hold only
 xcb1_0 n1 bank1_0 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 ; unit of about 15 fF
 xsw1_0 bank1_0 connect0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; wide switch, low on-resistance

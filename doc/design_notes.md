@@ -43,34 +43,43 @@ and whether they are schematic, extracted or model figures.
   mirror's diode node is pulled to VDD while disabled and the floor current must discharge about 0.4 pF of
   mirror gates. The drift bench lets 30 ns pass before its first measurement.
 
-- The model's jitter was 51.95 ps at tt against the specification's 12 ps (model bench, with the schematic
-  ring after the temperature-compensated V-to-I), and the ring set all of it. We split the ISF-weighted
-  `.noise` of the ring's phase-noise estimate by device at 1 MHz (tt, band 5, tap 19). The nbias diode xndiode
-  gave 61%, xnmirror 10%, xpdiode 7% and the bias core's xn1 6%. xndiode carried about 68 uA in 1.2 um2, and
-  its noise reaches both the nfet and the pfet starvers of all three stages. The starving chain now runs at
-  four times the current from ib_sum on (about 60 uA at V_mid, with the floor, V-to-I and replica widened
-  and their resistors shortened to match), the nbias and pbias diodes carry about 340 uA at L = 0.6 um, and
-  the bias core is 1.5 um long with xr trimmed so that its outputs stay within 1% of their old currents at
-  the three corners. The jitter fell to 27.79 ps at tt and 22.73 ps at ff_cold (model bench, schematic), and
-  to 34.61 ps at ss_hot (model bench with its ring table run for 30 ns, see below). The estimated L(1 MHz) at
-  1 GHz is -76.3 dBc/Hz at ss_hot and -79.1 dBc/Hz at ff_cold. The chain adds about 0.7 mA of static current.
+- The model's jitter is 51.95 ps at tt against the specification's 12 ps (model bench, schematic), and the
+  ring sets all of it. We split the ISF-weighted `.noise` of the ring's phase-noise estimate by device at
+  1 MHz (tt, band 5, tap 19). The nbias diode xndiode gives 61%, xnmirror 10%, xpdiode 7% and the bias core's
+  xn1 6%. xndiode carries about 68 uA in 1.2 um2, and its noise reaches the nfet and the pfet starvers of
+  all three stages.
+- Three attempts lowered the noise, each estimated from the same ISF-weighted `.noise` at 1 MHz and 1 GHz
+  (tt). In the first, the chain from ib_sum on ran at four times the current (about 60 uA at V_mid, with
+  the floor, V-to-I and replica widened and their resistors shortened to match) and the nbias and pbias
+  diodes carried about 340 uA at L = 0.3 um, which gave 3.8 dB less noise. The second also made those diodes
+  L = 0.6 um at the starvers' W/L, and the bias core 1.5 um long with xr trimmed so that its outputs stayed
+  within 1% at the three corners. That gave another 1.5 dB, but every band ran about 12% slower, because
+  the mirror ratio depends on length. The third trimmed W for that (xndiode 35 um, xpdiode2 88 um) and gave
+  6.2 dB in all. Its jitter was 27.79 ps at tt, 22.73 ps at ff_cold (model bench, schematic) and 34.61 ps
+  at ss_hot (model bench with its ring table run for 30 ns, see below), and the ring and drift rows were
+  met at tt (drift margin 382.9 mV against 488.8 mV before). The chain added about 0.65 mA of static
+  current, and the vtune to nbias response kept its pole near 106 MHz (1.3 degrees at 2 MHz).
+- The third attempt failed the drift bench at ss_hot and at ff_cold. At ss_hot, 1.71 V and -40 C it ran
+  slower than the old sizing, so 800 MHz needed band 7 instead of band 6, and at 125 C the search met a
+  tuning curve that did not rise between 0.409 and 0.948 V. At ff_cold the search for 1000 MHz at 1.71 V,
+  closed at -40 C in band 6 and run at 125 C, met the same between 0.529 and 0.716 V. The old sizing passes
+  the ss_hot case (drift margin 436.8 mV). Mirrors of two lengths, and the core's longer devices, change how the stage current
+  moves with temperature and process, which the floor's compensation was set for. The ring and bias keep
+  their old sizing until a version of the lower-noise chain with one length in each mirror passes the drift
+  bench at every corner.
 - The model bench stops at ss_hot with "ring does not oscillate: 5 edges after 4 ns". Its ring table runs
-  20 ns and needs seven edges after 4 ns, but band 0 at tap 0 runs at 337 MHz at ss_hot since the
+  20 ns and needs seven edges after 4 ns, but band 0 at tap 0 runs near 337 MHz at ss_hot since the
   temperature-compensated V-to-I. The ss_hot figures above come from the same bench with 30 ns runs.
-- Three steps were tried on the way, each estimated from the same ISF-weighted `.noise` at 1 MHz and 1 GHz
-  (tt). Four times the chain current with the diodes at L = 0.3 um gave 3.8 dB less noise. Diodes of
-  L = 0.6 um at the same W/L as the L = 0.3 um starvers gave another 1.5 dB but slowed every band by about
-  12%, because the mirror ratio depends on length. W trimmed for that (xndiode 35 um, xpdiode2 88 um) gave
-  6.2 dB in all, which is the design now.
 - Larger devices help less than their area in this kit. A 1:1 nfet mirror at 10 uA gives -125.1 dB/Hz of
   relative current noise at 1 MHz at W/L = 4/1 and -129.4 dB/Hz at 16/4, so 16 times the area buys 4.3 dB
   (tt). A pfet mirror of 4/1 at 10 uA gives -135.2 dB/Hz, so an nfet is about 10 dB noisier than a pfet of
   the same size and current.
-- What is left at tt is spread out. The nbias diode gives 25%, the bias block 38% (xn1 alone 21%), xpdiode 9%,
-  the floor's stack 6%, the replica's mirror 5% and the starvers 8%. The bias reaches the ring only through
-  the floor, and a low-pass on that path would take most of its share. We left it out, because a pole below
-  1 MHz settles for microseconds after enable and the ring benches measure 40 ns after it. Such a filter
-  needs a bypass during start-up.
+- After the third attempt the rest was spread out at tt. The nbias diode gave 25%, the bias block 38% (xn1
+  alone 21%), xpdiode 9%, the floor's stack 6%, the replica's mirror 5% and the starvers 8%. The bias
+  reaches the ring only through the floor, and a low-pass on that path would take most of its share. It
+  was left out, because a pole below 1 MHz settles for microseconds after enable and the ring benches
+  measure 40 ns after it. Such a filter needs a bypass during start-up. Reaching 12 ps needs about 7 dB
+  more than the third attempt, at every corner.
 
 ## Drift bench
 
