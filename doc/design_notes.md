@@ -57,16 +57,16 @@ and whether they are schematic, extracted or model figures.
   the mirror ratio depends on length. The third trimmed W for that (xndiode 35 um, xpdiode2 88 um) and gave
   6.2 dB in all. Its jitter was 27.79 ps at tt, 22.73 ps at ff_cold (model bench, schematic) and 34.61 ps
   at ss_hot (model bench with its ring table run for 30 ns, see below), and the ring and drift rows were
-  met at tt (drift margin 382.9 mV against 488.8 mV before). The chain added about 0.65 mA of static
+  met at tt (drift margin 382.9 mV at tt). The chain added about 0.65 mA of static
   current, and the vtune to nbias response kept its pole near 106 MHz (1.3 degrees at 2 MHz).
-- The third attempt failed the drift bench at ss_hot and at ff_cold. At ss_hot, 1.71 V and -40 C it ran
-  slower than the old sizing, so 800 MHz needed band 7 instead of band 6, and at 125 C the search met a
-  tuning curve that did not rise between 0.409 and 0.948 V. At ff_cold the search for 1000 MHz at 1.71 V,
-  closed at -40 C in band 6 and run at 125 C, met the same between 0.529 and 0.716 V. The old sizing passes
-  the ss_hot case (drift margin 436.8 mV). Mirrors of two lengths, and the core's longer devices, change how the stage current
-  moves with temperature and process, which the floor's compensation was set for. The ring and bias keep
-  their old sizing until a version of the lower-noise chain with one length in each mirror passes the drift
-  bench at every corner.
+- The third attempt failed the drift bench at ss_hot and at ff_cold. At ss_hot, 1.71 V and -40 C it ran slower
+  than the old sizing, so 800 MHz needed band 7 instead of band 6, and at 125 C the search met a tuning curve
+  that did not rise between 0.409 and 0.948 V. At ff_cold the search for 1000 MHz at 1.71 V, closed at -40 C in
+  band 6 and run at 125 C, met the same between 0.529 and 0.716 V. The old sizing passes the ss_hot case (drift
+  margin 436.8 mV). Mirrors of two lengths, and the core's longer devices, change how the stage current moves
+  with temperature and process, which the floor's compensation was set for. The ring and bias keep their old
+  sizing until a version of the lower-noise chain with one length in each mirror passes the drift bench at every
+  corner.
 - The model bench stops at ss_hot with "ring does not oscillate: 5 edges after 4 ns". Its ring table runs
   20 ns and needs seven edges after 4 ns, but band 0 at tap 0 runs near 337 MHz at ss_hot since the
   temperature-compensated V-to-I. The ss_hot figures above come from the same bench with 30 ns runs.
