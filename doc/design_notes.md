@@ -78,8 +78,8 @@ and whether they are schematic, extracted or model figures.
   alone 21%), xpdiode 9%, the floor's stack 6%, the replica's mirror 5% and the starvers 8%. The bias
   reaches the ring only through the floor, and a low-pass on that path would take most of its share. It
   was left out, because a pole below 1 MHz settles for microseconds after enable and the ring benches
-  measure 40 ns after it. Such a filter needs a bypass during start-up. Reaching 12 ps needs about 7 dB
-  more than the third attempt, at every corner.
+  measure 40 ns after it. Such a filter needs a bypass during start-up. Reaching 12 ps needs 9.2 dB less
+  ring noise than the third attempt at ss_hot, 7.3 dB at tt and 5.5 dB at ff_cold.
 
 ## Drift bench
 
