@@ -9,12 +9,14 @@ class TimesError(RuntimeError):
 
 
 def run_minutes(folder):
-    """Minutes of each bench run under folder, from its command file (written at the start) and its log."""
+    """Minutes of each deck run (run.log) and command bench run (command.log) under folder, from the command file
+    written at its start and the log's last write."""
     runs = {}
-    for log in sorted(Path(folder).rglob("run.log")):
-        command = log.with_name("run.log.cmd")
+    logs = sorted([*Path(folder).rglob("run.log"), *Path(folder).rglob("command.log")])
+    for log in logs:
+        command = log.with_name(log.name + ".cmd")
         if not command.exists():
-            raise TimesError(f"{log}: no run.log.cmd beside it, so the run's start is unknown")
+            raise TimesError(f"{log}: no {command.name} beside it, so the run's start is unknown")
         seconds = log.stat().st_mtime - command.stat().st_mtime
         if seconds < 0:
             raise TimesError(f"{log}: written before its command file")

@@ -11,12 +11,12 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import bench_times  # noqa: E402
 
 
-def make_run(folder, start, end):
+def make_run(folder, start, end, log="run.log"):
     folder.mkdir(parents=True)
-    (folder / "run.log.cmd").write_text("ngspice -b run.sp\n")
-    (folder / "run.log").write_text("x = 1\n")
-    os.utime(folder / "run.log.cmd", (start, start))
-    os.utime(folder / "run.log", (end, end))
+    (folder / f"{log}.cmd").write_text("ngspice -b run.sp\n")
+    (folder / log).write_text("x = 1\n")
+    os.utime(folder / f"{log}.cmd", (start, start))
+    os.utime(folder / log, (end, end))
 
 
 def test_minutes_from_command_and_log(tmp_path):
@@ -52,3 +52,10 @@ def test_log_older_than_command_fails(tmp_path):
     make_run(tmp_path / "x", 100, 50)
     with pytest.raises(bench_times.TimesError):
         bench_times.run_minutes(tmp_path)
+
+
+def test_command_bench_runs_count(tmp_path):
+    make_run(tmp_path / "spec" / "loop" / "tt", 0, 3000, log="command.log")
+    make_run(tmp_path / "spec" / "ring" / "tt", 0, 600)
+    runs = bench_times.run_minutes(tmp_path)
+    assert runs == {"spec/loop/tt": pytest.approx(50.0), "spec/ring/tt": pytest.approx(10.0)}
