@@ -64,38 +64,40 @@ modes, and then runs the model. It prints these figures, and the extras above on
 | lock_fdc_us, lock_fallback_us | longest time from enable to `locked` in the RTL run, over N |
 | fdc_slope_db, fdc_gamma0_q_lsb | Galton's test case and its run with γ = 0 |
 
-`python3 benches/model.py loop` is the comparison with the whole transistor loop. It stops after the block runs
-until the transistor loop is part of the tree, and prints no figure.
+`python3 benches/model.py loop` is the `loop` bench. It makes the same block runs and model figures, then runs
+the whole transistor loop (`benches/loop.py`) and prints its figures with `agreement_pct`, the largest difference
+between the model's phase-step response, built from the transistor run's own Icp, Kvco, R, C1 and C2, and the
+transistors' response, as a share of the step.
 
 ## Results
 
-Model figures from `signoff sim signoff/pll.toml model --corner CORNER`, one run a corner, with the block
-parameters measured on the schematics in the same run. Bandwidth and phase margin are the worst over N = 12 to 20
-and both signs of the reading error, at the taps that the RTL chose.
+Model figures from the model bench in the run of `.ci/run` on a clean clone of this tree, one run a corner, with
+the block parameters measured on the schematics (temperature-compensated ring) in the same run. Bandwidth and
+phase margin are the worst over N = 12 to 20 and both signs of the reading error, at the taps that the RTL chose.
 
 | Figure | Specification's limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| bw_mhz | 1.6 to 2.4 | 2.158 | 1.907 | 2.233 |
-| unity-gain range over N, FDC mode (MHz) | | 1.966 to 2.158 | 1.907 to 2.039 | 2.039 to 2.233 |
-| unity-gain range over N, fallback mode (MHz) | | 1.958 to 2.993 | 1.449 to 1.930 | 2.861 to 4.066 |
-| pm_deg | at least 50 | 61.47 | 60.85 | 60.19 |
-| phase margin of the delay form (deg) | | 54.99 | 54.48 | 54.18 |
-| closed-loop −3 dB range (MHz) | | 3.08 to 3.42 | 3.05 to 3.30 | 3.15 to 3.49 |
-| peaking (dB) | | 1.59 | 1.32 | 1.94 |
+| bw_mhz | 1.6 to 2.4 | 2.153 | 1.865 | 2.245 |
+| unity-gain range over N, FDC mode (MHz) | | 1.952 to 2.153 | 1.865 to 2.076 | 1.991 to 2.245 |
+| unity-gain range over N, fallback mode (MHz) | | 2.172 to 2.254 | 1.609 to 1.687 | 2.090 to 3.098 |
+| pm_deg | at least 50 | 61.48 | 60.71 | 60.06 |
+| phase margin of the delay form (deg) | | 55.01 | 54.23 | 54.16 |
+| closed-loop −3 dB range (MHz) | | 3.05 to 3.42 | 2.97 to 3.36 | 3.07 to 3.51 |
+| peaking (dB) | | 1.60 | 1.34 | 1.97 |
 | cal_failures | 0 | 0 | 0 | 0 |
-| calibrated gain against local gain (%) | | −5.5 | +3.8 | +4.2 |
-| RTL code less the model's at the same taps | | 0 | 1 | 0 |
-| jitter_ps, estimate from device noise | at most 12 (stretch 9) | 111.9 | 89.9 | 106.3 |
-| ring's share of it (ps) | | 111.9 | 89.9 | 106.3 |
-| lock_fdc_us | at most 15 | 11.52 | 11.52 | 11.52 |
-| lock_fallback_us | at most 15 | 3.62 | 3.84 | 3.44 |
+| calibrated gain against local gain (%) | | −5.8 | +5.7 | +6.9 |
+| RTL code less the model's at the same taps | | 0 | 0 | 0 |
+| jitter_ps, estimate from device noise | at most 12 (stretch 9) | 51.65 | 61.3 | 47.53 |
+| ring's share of it (ps) | | 51.62 | 61.26 | 47.49 |
+| lock_fdc_us | at most 15 | 11.54 | 11.54 | 11.54 |
+| lock_fallback_us | at most 15 | 3.46 | 3.82 | 3.76 |
 | fdc_slope_db | 13.5 to 16.5 | 15.78 | 15.78 | 15.78 |
 | fdc_gamma0_q_lsb | at least 100 | 26,040 | 26,040 | 26,040 |
-| bench run time (min) | | 4.5 | 4.8 | 4.7 |
+| bench run time (min) | | 5.9 | 5.8 | 6.4 |
 
-The jitter misses the specification's row at every corner. The ring's free-running noise from its ISF and .noise
-estimate is −65.6 dBc/Hz at 1 MHz in the parameters of the tt and ff_cold runs, against the −93 dBc/Hz that the
-jitter budget needs, and it sets the whole figure. The resistor gives 1.0 to 1.3 ps, the pump 1.4 to 1.7 ps, and the reference and divider floors,
+The jitter misses the specification's row at every corner, and the ring's noise sets it. Its flicker reaches the
+stages through the starving bias chain (the ring's notes in `doc/design_notes.md` give the split by device and
+three attempts). The resistor gives 1.1 to 1.5 ps, the pump 1.4 to 1.7 ps, and the reference and divider floors,
 which are assumed, 0.3 ps each.
 
 ## Noise
