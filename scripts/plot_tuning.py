@@ -1,4 +1,5 @@
 import argparse
+import json
 import re
 import sys
 from pathlib import Path
@@ -12,8 +13,22 @@ FIGURE = re.compile(r"^f_b(\d)_k(\d+)_mhz = ([-+0-9.eE]+)\s*$")
 TAPS = (0, 8, 16, 24, 31)
 
 
+def read_parameters(path):
+    """Band -> {tap: MHz} from the ring table of a model bench's parameters.json."""
+    try:
+        raw = json.loads(Path(path).read_text())
+        vdd = float(raw["vdd"])
+        taps = [round(volts * 64 / vdd - 16) for volts in raw["ring"]["vtune_v"]]
+        table = raw["ring"]["f_hz"]
+        return {band: {tap: float(hz) / 1e6 for tap, hz in zip(taps, row)} for band, row in enumerate(table)}
+    except (OSError, KeyError, TypeError, ValueError) as error:
+        raise ValueError(f"{path}: no ring table: {error}") from error
+
+
 def read_curves(log):
-    """Band -> {tap: MHz} from the ringtune bench's log."""
+    """Band -> {tap: MHz} from the ringtune bench's log, or from a model bench's parameters.json."""
+    if str(log).endswith(".json"):
+        return read_parameters(log)
     curves = {}
     for line in Path(log).read_text().splitlines():
         match = FIGURE.match(line.strip())
@@ -30,7 +45,7 @@ def read_curves(log):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Tuning curves of the ring from ringtune runs.")
-    parser.add_argument("logs", nargs="+", help="CORNER=run.log of the ringtune bench")
+    parser.add_argument("logs", nargs="+", help="CORNER=run.log of the ringtune bench, or CORNER=parameters.json of the model bench")
     parser.add_argument("--output", default="doc/img/tuning_curves.png")
     args = parser.parse_args(argv)
 
