@@ -2,46 +2,69 @@
 
 wadringclock is an integer-N charge-pump PLL for SKY130 1.8 V systems on chip. It makes a 600 to 1000 MHz
 clock from a 50 MHz reference with N from 12 to 20, at 1.71 to 1.89 V and -40 to 125 C. The oscillator is a
-three-stage current-starved ring with eight bands. The loop bandwidth is held at 2 MHz by setting the pump
-current from the ring's gain, which a second-order delta-sigma frequency-to-digital converter (FDC) measures
-during calibration, reusing the loop's divider as its counter. Every circuit is a hand-written SPICE
-subcircuit on the kit's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1, simulated in ngspice.
+three-stage current-starved ring with eight bands and a temperature-compensated V-to-I. The loop bandwidth is
+held at 2 MHz by setting the pump current from the ring's gain, which a second-order delta-sigma
+frequency-to-digital converter (FDC) measures during calibration, reusing the loop's divider as its counter.
+Every circuit is a hand-written SPICE subcircuit on the kit's nfet_01v8, pfet_01v8, res_high_po and
+cap_mim_m3_1, simulated in ngspice. The control logic `pll_ctrl` is synthesisable SystemVerilog.
 
 ```
  ref ──┬──► PFD ──► pump ──► filter ──vctrl──► calhold ──vtune──► ring (band[2:0]) ──osc──► buffer ──► clk_out
-       │     ▲                  ▲                 ▲ tap, pre_tap            │
-       │     └────── div_out ◄──┼──── divider ◄───┼─────────────────────────┘
-       │                        │      ▲ mod[4:0]  │
-       │                        │      │           └── ladders A and B (calibration only)
-       └──► FDC: flip-flop (set by ref, cleared by the carry) ─► pump (+I_h, -I_gamma) ─► integrator ─► S/H ─► quantizer ─► y
-                                       │                                                                         │
-                                       └──── FDC logic (RTL): mod = N + 2y[n] - y[n-1], sinc2 decimator ◄─────────┘
+       │     ▲        ▲ icp[6:0]       ▲ tap, pre_tap            │
+       │     └──── div_out ◄──── divider ◄──── mod[4:0] ◄────────┼──────────────┐
+       │              │                                          │              │
+       └──► FDC: flip-flop ─► pump (+I_h, -I_gamma) ─► integrator ─► S/H ─► quantizer ─► fdc_y
+                      │                                                                   │
+                      ▼                                                                   ▼
+        pll_ctrl (50 MHz): sequencer, band and tap search, sinc2 readings, gain calibration, lock detect, registers
 ```
 
 ## Results
 
-All figures below are from transistor-level schematics simulated in ngspice (no layout is drawn yet), by
-the sign-off run `signoff run signoff/pll.toml` inside `.ci/run` on a clean clone, at the three corners of
-the specification: tt (1.8 V, 27 C),
-ss_hot (ss, 1.71 V, 125 C, resistors and capacitors high) and ff_cold (ff, 1.89 V, -40 C, low). The model
-figures do not exist yet, because the phase-domain model is not built; those rows stand in `signoff/pending`.
-The five `loop` rows are from the revised loop bench, run by `signoff sim signoff/pll.toml loop --corner C`
-once at each corner.
+Every figure below is from one run of `.ci/run` on a clean clone of commit 0572ad3 (`signoff run
+signoff/pll.toml`, 20 December 2026; later commits change only documents, plots, the pending list and the
+run-time script), at the specification's three corners: tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, resistors and
+capacitors high) and ff_cold (ff, 1.89 V, -40 C, low). Circuit figures are from the transistor-level schematics
+(no layout is drawn yet); model figures come from the phase-domain model with block parameters measured on the
+same schematics in the same run.
 
-| Row | Specification's limit | tt | ss_hot | ff_cold | Bench (schematic) | Status |
-|---|---|---|---|---|---|---|
-| Lowest frequency, band 0 at tap 0 | at most 600 MHz | 428.1 | 421.4 | 460.8 | ring | met |
-| Highest frequency, band 7 at tap 31 | at least 1000 MHz | 1513.3 | 1352.0 | 1768.6 | ring | met |
-| Overlap of adjacent bands, worst pair | at least 15% | 68.8 | 48.3 | 79.1 | ring | met |
-| Static phase error, worst of 16 mismatch samples | at most 120 ps | 33.5 | 39.4 | 22.4 | pfdcp | met |
-| FDC error, one 128-cycle reading at N = 20 | at most 0.05% | 0.0193 | 0.0205 | 0.0058 | fdc | met |
-| Lock error over the last 10 reference cycles | at most 100 ps | 20.8 | 65.3 | 18.2 | loop | met |
-| Output cycles over the last 10 reference cycles, less 10 N | 0 | 0 | 0 | 0 | loop | met |
-| Phase step at the start of the run | at least 1000 ps | 2000 | 2000 | 1999 | loop | met |
-| Reference spur at 1 GHz | at most -32 dBc (stretch -35) | -60.6 | -57.9 | -67.3 | loop | met, stretch met |
-| Power at 1 GHz, FDC off | at most 14 mW at tt | 3.24 | 2.92 | 3.58 | loop | met |
-| Bandwidth, phase margin, jitter, lock time, calibration, FDC model figures, model agreement | see the specification | | | | model | not built yet |
-| Logic bench, reset test, flow violations and slack | see the specification | | | | logic, flow | not built yet |
+| Row | Specification's limit | tt | ss_hot | ff_cold | Bench | Kind | Status |
+|---|---|---|---|---|---|---|---|
+| Lowest frequency, band 0 at tap 0 | at most 600 MHz | 434.4 | 326.8 | 575.5 | ring | schematic | met |
+| Highest frequency, band 7 at tap 31 | at least 1000 MHz | 1569.2 | 1289.9 | 1967.5 | ring | schematic | met |
+| Overlap of adjacent bands, worst pair | at least 15% | 69.4 | 62.2 | 76.5 | ring | schematic | met |
+| Static phase error, worst of 16 mismatch samples | at most 120 ps | 33.5 | 39.4 | 22.4 | pfdcp | schematic | met |
+| FDC error, one 128-cycle reading at N = 20 | at most 0.05% | 0.0193 | 0.0608 | FDC_FF | fdc | schematic | not met at ss_hot |
+| Bandwidth (unity gain), worst over N = 12 to 20 | 1.6 to 2.4 MHz | 2.153 | 1.865 | 2.245 | model | model | met |
+| Phase margin, worst over N | at least 50 deg | 61.48 | 60.71 | 60.06 | model | model | met |
+| Calibration failures over N | 0 | 0 | 0 | 0 | model | model | met |
+| Integrated jitter at 1 GHz, 10 kHz to 25 MHz (estimate) | at most 12 ps (stretch 9) | 51.65 | 61.3 | 47.53 | model | model | not met |
+| Lock time from enable, FDC mode, worst over N | at most 15 us | 11.54 | 11.54 | 11.54 | model | model | met |
+| Lock time from enable, fallback mode, worst over N | at most 15 us | 3.46 | 3.82 | 3.76 | model | model | met |
+| FDC quantization error slope at M = 8 | 13.5 to 16.5 dB/octave | 15.78 | 15.78 | 15.78 | model | model | met |
+| FDC integrator excursion with gamma = 0 | at least 100 LSB | 26040 | 26040 | 26040 | model | model | met |
+| Lock error over the last 10 reference cycles | at most 100 ps | 20.6 | 45.3 | 22.3 | loop | schematic | met |
+| Output cycles over the last 10 reference cycles, less 10 N | 0 | 0 | 0 | 0 | loop | schematic | met |
+| Phase step at the start of the run | at least 1000 ps | 2000 | 2001 | 1999 | loop | schematic | met |
+| Reference spur at 1 GHz | at most -32 dBc (stretch -35) | -61.1 | -58.3 | -69.9 | loop | schematic | met, stretch met |
+| Power at 1 GHz, FDC off | at most 14 mW at tt | 3.26 | 2.67 | 3.78 | loop | schematic | met |
+| Model against transistors, phase-step response | at most 20% | 5.36 | 4.99 | 4.14 | loop | model and schematic | met |
+| Logic bench failures and cases | 0 failures, at least 6 cases | 0 of 12 | | | logic | RTL with the model | met |
+| Unknown outputs after reset | 0 | 0 | | | reset | RTL | met |
+| Flow violations and slack | see the specification | | | | flow | | not built yet |
+
+Bandwidth and phase margin are judged with the specification's FDC error bound added to each reading with the
+worse sign. Beside them the model bench prints:
+
+| Figure (model) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| unity-gain frequency over N, FDC mode (MHz) | 1.952 to 2.153 | 1.865 to 2.076 | 1.991 to 2.245 |
+| unity-gain frequency over N, fallback mode (MHz) | 2.172 to 2.254 | 1.609 to 1.687 | 2.090 to 3.098 |
+| closed-loop -3 dB frequency (MHz) | 3.05 to 3.42 | 2.97 to 3.36 | 3.07 to 3.51 |
+| peaking (dB) | 1.60 | 1.34 | 1.97 |
+| phase margin with the sampling as a T/2 delay (deg) | 55.0 | 54.2 | 54.2 |
+| pump codes chosen over N | 33 to 42 | 34 to 48 | 29 to 38 |
+| jitter by source, ring / resistor / pump / reference and divider (assumed floors) (ps) | 51.6 / 1.2 / 1.4 / 0.3 | 61.3 / 1.5 / 1.7 / 0.3 | 47.5 / 1.1 / 1.6 / 0.3 |
 
 Rows of our own configuration, which hold the fixes of the design review:
 
@@ -52,108 +75,157 @@ Rows of our own configuration, which hold the fixes of the design review:
 | Divider count errors, moduli 9 to 23 and a 15 to 16 step | 0 | 0 | 0 | 0 | divider |
 | clk_out rise and fall, 20 to 80%, 100 fF at 1 GHz | at most 120 ps | 45.0 / 37.1 | 54.8 / 46.9 | 37.6 / 29.1 | buffer |
 | vtune settling to 1 mV after a tap step, filter precharged from another tap | at most 20 ns | 13.0 | 17.5 | 8.8 | calhold |
+| Drift margin to the pump's window after a move across -40 to 125 C | at least 0 mV | 488.9 | 436.7 | 469.1 | drift |
 
-The ring's V-to-I is compensated for temperature, so that a lock closed at one end of the temperature range
-holds at the other. The `drift` bench sets the band at V_mid as the band search does and the control voltage
-for the target at one temperature end, moves to the other end, and measures the margin from the control
-voltage now needed to the edge of the pump's working window. The window is the span of vctrl where the pump's
-up and down currents at code 127 both stay within 10% of their values at V_mid. The bench covers 1.71 and
-1.89 V, closing cold and running hot and the reverse, at 600, 800 and 1000 MHz and at a target half-way
-between the two bands around 1 GHz. These figures are from `signoff sim signoff/pll.toml BENCH --corner C`
-(schematic), not from CI:
+At ss_hot 1 GHz now falls in band 7, and the held ring drifts from 1002 to 1020 MHz during the FDC run, most
+likely because its floating band plates charge after the band is set. Against the ring's frequency weighted as
+the sinc2 weights it, the reading errs by 0.0017 count (0.0085%), so the miss is the ring's hold and not the FDC.
+The model's bandwidth row carries the specification's FDC bound as the reading error, not this figure.
 
-| Figure | tt | ss_hot | ff_cold |
+The `loop` bench's transistor run of 0.99 us took 29.9 min at tt and 27.9 min at ss_hot in this CI run
+(34.7 min at ff_cold), with its expected unity-gain frequency from the measured Kvco and Icp at 2.04, 1.92 and
+2.08 MHz.
+
+## Operation
+
+After `CTRL.enable` the sequencer holds the ring at V_mid (tap 16), searches the band by counting divider
+edges over 32 reference cycles, and in FDC mode searches the pair of ladder taps that brackets N f_ref from
+the sign of the FDC's samples. It then takes two 128-sample sinc2 readings, A at tap k and B at tap k + m, and
+sets the pump code to KCAL N m / (r_B - r_A). The filter is precharged to the closing tap during the
+readings, so the loop closes with a small phase step and settles in about 50 reference cycles. Fallback mode
+skips the tap search and the readings and takes the code from the per-band table, scaled by N/16.
+Calibration falls back to the table and sets `cal_fail` when the tap search ends at a window end twice, a
+reading exceeds 0.75 count, or the code falls outside 12 to 127. `locked` is set after 16 reference cycles in
+a row without the held `phase_big` flag, and 4 cycles with it in 8 restart the sequence at the band search.
+
+| Step | Reference cycles |
+|---|---|
+| start-up, ring at V_mid | 16 |
+| band search, three trials of 34 | 102 |
+| tap search, four steps of 21 and a last step of 37 for each tap of the pair | 158 (121 more with a band move) |
+| readings A and B | 2 x 136 |
+| gain calibration | 11 |
+| close, settle and lock detection | about 66 |
+
+The worst FDC sequence takes 748 cycles (14.96 us) against the specification's 15 us.
+
+![Lock sequence](doc/img/lock_sequence.png)
+
+Enable to lock in FDC and fallback modes at N = 20, drawn by `scripts/plot_sequence.py` from the RTL on
+Verilator against the behavioural plant with the typical parameters (model).
+
+### Registers
+
+Registers are on an APB-style port (psel, penable, pwrite, paddr, pwdata, prdata, pready) clocked by
+`clk_ref`, with byte addresses.
+
+| Address | Name | Access | Fields (reset) |
 |---|---|---|---|
-| Worst drift margin to the pump window (limit at least 0) | 488.8 mV | 436.8 mV | 469.1 mV |
-| Largest move of the control voltage between -40 and 125 C | 134 mV | 112 mV | 226 mV |
-| Ring gain where each case closes and runs | 318 to 824 MHz/V | 277 to 800 MHz/V | 199 to 903 MHz/V |
-| Lowest frequency, band 0 at tap 0 (ring bench) | 434.4 MHz | 326.8 MHz | 575.5 MHz |
-| Highest frequency, band 7 at tap 31 (ring bench) | 1569.2 MHz | 1289.9 MHz | 1967.5 MHz |
-| Overlap of adjacent bands, worst pair (ring bench) | 69.4% | 62.2% | 76.5% |
-| Run time of the `drift` bench | 12.2 min | 10.8 min | 10.3 min |
+| 0x00 | CTRL | RW | [0] enable (0), [1] mode, 0 FDC and 1 fallback (0), [2] restart (pulse, reads 0), [3] band_override (0), [4] icp_override (0) |
+| 0x04 | N | RW | [4:0] n (20), clipped to 12 to 20 and taken at the next start-up |
+| 0x08 | STATUS | RO | [0] locked, [1] cal_done, [2] cal_fail, [5:3] band, [12:6] icp, [19:16] sequencer state |
+| 0x0C | KCAL | RW | [15:0] (3076) |
+| 0x10 + 4b | ICP_TABLE0 to 7 | RW | [6:0] pump code of band b for N = 16 (from `rtl/icp_table.svh`) |
+| 0x30 | CAL_TAPS | RO | [4:0] tap of reading A, [12:8] tap of reading B, [18:16] m |
+| 0x34, 0x38 | CAL_READ_A, CAL_READ_B | RO | [13:0] signed, 1/4096 count |
+| 0x3C | OVERRIDE | RW | [2:0] band, [14:8] icp, used while the override bits of CTRL are set |
 
-The largest move at ff_cold is at 1.89 V and 600 MHz, where band 0 closes 320 mV below V_mid and the ring's
-gain there is 199 MHz/V, under the 250 MHz/V that the plan aims at. With the compensation the ring no longer
-runs slower at ff_cold and faster at ss_hot, so the lowest frequency at ff_cold is 575.5 MHz, close to the
-specification's 600 MHz, and the highest is 1967.5 MHz, which asks the divider to count up to about 2.56 GHz.
+Sequencer states are 0 idle, 1 start-up, 2 band search, 3 tap search, 4 reading A, 5 reading B, 6 gain
+calibration, 7 close, 8 lock wait and 9 locked. KCAL = 3076 gives 2 MHz with R = 10 kohm, C1/C2 = 16 and a
+pump step of 1 uA at 1.8 V, with the readings in 1/4096 count and a tap step of VDD/64. VDD and the absolute
+resistance cancel, because the taps and the pump's reference both follow them. The table's reset values are
+generated by `scripts/icp_table.py` from the typical parameters.
 
-The pump gives 12.2 uA at code 12 and 127.2 uA at code 127 at tt (9.6 and 100.9 uA at ss_hot, 15.5 and
-159.6 uA at ff_cold; pump bench), since its current follows VDD/R, as does the filter resistor. Run with its
-test frequency forced in plain ngspice, the divider bench counts every modulus correctly up to 1.9 GHz at tt,
-1.45 GHz at ss_hot and 2.4 GHz at ff_cold, and fails at 2.05, 1.6 and 2.8 GHz.
+## Model
 
-The closed loop is the whole `pll_analog` on transistors (about 1,500 MOSFETs, every block, the FDC powered
-down), at N = 20 and 1 GHz. The `loop` bench first finds the band, the control voltage for 1 GHz and the ring
-gain from short runs of the loaded ring at the corner, and sets the pump code for 2 MHz from that gain. It
-then measures the preset in the loop's own deck, with the loop open and the reference held low, and steps the
-filter's preset until the held ring runs within 0.25 MHz of 1 GHz. Both decks start the ring with its
-floating band plates preset near their settled level, because from 0 V those plates take microseconds to
-settle and the ring speeds up by 1 to 2% meanwhile (see `doc/design_notes.md`). The bench measures the pump
-current, R, C1 and C2 at the corner and prints the unity-gain frequency that they give with the ring gain
-(`expected_fc_mhz`). It closes the loop with a 2 ns phase step. Lock error is the largest phase error of
-div_out against ref over the last 10 of 50 reference cycles.
+The phase-domain model in `wadringclock/model/` takes every parameter from block runs at the same corner: the
+ring's frequency at nine taps of every band, the pump's current at every single-bit code and at composite
+codes with its output noise, R, C1 and C2 fitted from an AC run of the filter, and the ring's phase noise from
+its impulse sensitivity function (1 fC kicks in one transient) and `.noise` at 24 points of its cycle. The loop
+gain uses the exact sampled form of the phase detector. The calibration repeats the RTL's choice of band and
+taps, and the bandwidth is judged with the specification's FDC error bound added to each reading with the worse
+sign. Lock times come from the RTL itself, run through cocotb against the behavioural plant at the corner's
+parameters. The equations and their checks are in `doc/model.md`.
 
-| Corner | Band | Preset | Search, at the preset | Held ring in the loop deck | Ring gain | Pump code, current | Expected unity gain, phase margin |
-|---|---|---|---|---|---|---|---|
-| tt | 5 | 1.02982 V | 999.971 MHz | 1000.023 MHz | 609.7 MHz/V | 44, 44.42 uA | 2.03 MHz, 62.7 deg |
-| ss_hot | 6 | 0.88153 V | 1000.111 MHz | 1000.175 MHz | 461.3 MHz/V | 61, 48.32 uA | 1.94 MHz, 62.0 deg |
-| ff_cold | 4 | 1.03951 V | 1000.016 MHz | 1000.006 MHz | 778.0 MHz/V | 33, 42.09 uA | 2.12 MHz, 61.9 deg |
+![Phase noise by source](doc/img/phase_noise.png)
 
-The figures are from the `loop` runs above (schematic); the phase margin is continuous-time, without the
-reference sampling. `loop.run` in `benches/loop.py` returns the run's phase error against time after the step,
-with the parameters above, for the comparison with the model.
+Closed-loop phase noise of each source at 1 GHz at tt, drawn by `scripts/plot_noise.py` from the `model` bench
+(model, an estimate from device noise; the reference floor of -150 dBc/Hz is assumed). The ring's flicker,
+carried by its starving bias chain, sets the jitter, which misses the specification's 12 ps.
+
+## Transistor loop
+
+The closed loop is the whole `pll_analog` on transistors (about 1,300 MOSFETs, every block, the FDC powered
+down), at N = 20 and 1 GHz. The `loop` bench finds the band, the control voltage and the ring's gain from
+short runs of the loaded ring, sets the pump code for 2 MHz, and measures the filter's preset in the loop's own
+deck with the loop open. It closes the loop with a 2 ns phase step and runs 50 reference cycles. Lock error is
+the largest phase error of div_out against ref over the last 10 cycles. The same bench compares the phase-step
+response with the model's, built from the run's own measured Icp, Kvco, R, C1 and C2.
 
 ![Lock transient at tt](doc/img/lock_transient.png)
 
-Phase error and control voltages of the tt run of the `loop` bench (schematic), drawn by
-`scripts/plot_lock.py` from the run's waveform file.
+Phase error and control voltages of the tt run of the `loop` bench (schematic), drawn by `scripts/plot_lock.py`.
+
+## Ring and drift
 
 ![Tuning curves](doc/img/tuning_curves.png)
 
 Ring frequency of every band at taps 0, 8, 16, 24 and 31, loaded by the divider and the buffer, from
-`signoff sim signoff/pll.toml ringtune --corner tt,ss_hot,ff_cold` (schematic), drawn by `scripts/plot_tuning.py`.
+`signoff sim sweeps/plots.toml ringtune --corner tt,ss_hot,ff_cold` (schematic), drawn by
+`scripts/plot_tuning.py`.
 
-Wall times on this machine, which the aims of 20 minutes a loop corner and 30 minutes for CI do not yet meet.
-The `loop` rows are from the runs above, made two corners at a time while the machine's 8 cores were fully
-loaded (load average about 10). The other rows are from the CI run (8 cores, the benches of all corners at once).
-
-| Run | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| `loop` bench (ring search, held preset, pump and filter, loop) | 46.5 min | 43.2 min | 48.7 min |
-| its transistor loop run of 1 us, 20 ps steps | 32.1 min | 32.5 min | 35.5 min |
-| `fdc` bench | 42.8 min | 38.4 min | 57.9 min |
-| whole of `.ci/run` | 61.8 min | | |
+The ring's floor current falls with temperature and a replica of the V-to-I device returns its current at
+V_mid, so a lock closed at one end of the temperature range holds at the other. The `drift` bench sets the
+band at V_mid as the band search does and the control voltage for the target at one temperature end, moves to
+the other end, and measures the margin to the edge of the pump's working window (the span of vctrl where the
+pump's up and down currents at code 127 stay within 10% of their values at V_mid). It covers 1.71 and 1.89 V,
+both directions, 600, 800 and 1000 MHz and a target half-way between two bands.
 
 ## Verification
 
-`make check` runs the unit tests of the measurement code (`tests/`), the RTL testbench of the FDC logic
-(`rtl/tb/`, Icarus) and `signoff run signoff/pll.toml`. Two planted faults, each a patch that signoff applies
-to a copy of the project, were caught in the CI run: the held lock-window flag taken from the wrong node of its
-flip-flop (caught by the `phasebig` row at every corner) and the FDC modulus one sample late (caught by the
-RTL testbench). The design review of the plan and the run that covers each finding are in
-`doc/design_review.rst`, and each design failure met on the way is in `doc/design_notes.md`.
+`make check` runs the unit tests (`tests/`), the RTL testbenches (`rtl/tb/`, Icarus) and
+`signoff run signoff/pll.toml`. The `logic` bench runs 12 cases of `pll_ctrl` on Verilator through cocotb
+around the behavioural plant, among them FDC mode at N = 12, 16 and 20, fallback, a gain that calibration
+cannot reach, a target between taps 29 and 30, a band move at a window end, a ring 3 counts slow at N = 12, loss
+and regain of lock, a restart in a reading and the register overrides. The `reset` bench checks in Icarus that
+every output of `pll_ctrl` is known after reset.
+
+Four planted faults, each a patch that signoff applies to a copy of the project, must be caught:
+
+| Fault | Caught by |
+|---|---|
+| held lock-window flag taken from the wrong node of its flip-flop | `phasebig` row at every corner |
+| bit 5 of the pump DAC drawn at the weight of bit 4 | `model` bandwidth row at every corner |
+| FDC modulus one sample late | RTL testbench, and the `logic` bench's failures row |
+
+The design review of the plan and the run that covers each finding are in `doc/design_review.rst`, and each
+design failure met on the way is in `doc/design_notes.md`. The crossed corners have a configuration
+(`sweeps/crossings.toml`) and a make target (`make crossings`) but have not been run.
 
 ## What is not done yet
 
-- The phase-domain model, and with it bandwidth, phase margin, jitter, lock time, calibration and the model's
-  agreement with the transistor loop. The rest of the logic (sequencer, searches, gain calibration, lock
-  detection, registers) and its OpenROAD flow. The ring's layout. Each is listed in `signoff/pending`.
-- The transistor loop run takes 32.1, 32.5 and 35.5 minutes at tt, ss_hot and ff_cold on the loaded machine,
-  over the specification's 30 minutes. It cannot be trimmed: the step's tail needs the whole 1 us (the continuous-time
-  response, `loopgain.step_error` with the ss_hot run's parameters, gives 94 ps over the last 10 cycles of a
-  0.9 us run), and 20 ps is the coarsest step that keeps 50 steps a ring period. If a CI run confirms the
-  time, the specification's two-run form is needed.
-- The ring's band plates float when their switch is off and take microseconds to settle from 0 V, so the
-  ring's frequency drifts by up to 2% after every band change. The benches preset the plates; the ring, the
-  band search and the ring's own benches do not handle it yet.
-- Run times: the loop bench takes 43 to 49 minutes a corner against an aim of 20 (loaded machine), and the
-  FDC bench 38 to 61 minutes in CI (ff_cold, second CI run). The FDC bench limits its time step to 40 ps
-  (25 steps a ring period), where the loop bench uses 20 ps.
-- The crossed corners (slow and cold, fast and hot at low supply) have been run for the ring only, in plain
-  ngspice outside signoff.
-- The ring's figures in the tables above come from the CI run before its V-to-I was compensated for
-  temperature. The `drift` bench and the ring bench have since been run at every corner with `signoff sim`
-  (see below), and CI has not been run again. The tuning plot also predates the change.
+Each item is in `signoff/pending` with its figures.
+
+- Jitter. The model's estimate is 51.7 ps at tt, 61.3 ps at ss_hot and 47.5 ps at ff_cold against the specification's 12 ps. The
+  ring's flicker reaches the stages through the starving bias chain (the nbias diode gives 61% at 1 MHz at tt).
+  Three recorded attempts at the bias chain reached 28 ps at tt but broke the drift row at ss_hot and ff_cold,
+  so the sizing before them stays. A low-pass on the floor path with a start-up bypass and a quieter nbias
+  diode are next.
+- The logic's OpenROAD flow, the ring's layout, the datasheet and the layout fault.
+- Run times. In the clean-clone CI run the loop bench took 44 to 52 minutes a corner and its transistor run 27.9 to 34.7 minutes, over the specification's 30 at ff_cold, and the FDC bench 34 to over 70 minutes. The bench runs add up to about 450 minutes against an aim of 200, and CI's wall time is about 80 minutes against 35. The specification's two-run form for the transistor loop is not built.
+- The ring's band plates float while their switch is off and charge over microseconds, so the ring speeds up by
+  up to 2% after a band change. The loop bench presets them; the circuit does not define them yet. The held
+  ring's rise during an FDC run (1.8% at ss_hot in band 7) is probably the same effect, and it fails the FDC
+  row at ss_hot.
+- After the temperature compensation the ring's spread over corners grew: band 0 at tap 0 runs 575.5 MHz at
+  ff_cold (4% below the specification's 600 MHz), and the gain falls to 199 MHz/V at 1.89 V, -40 C, 600 MHz.
+  The divider counts up to 2.0, 1.5 and 2.4 GHz at tt, ss_hot and ff_cold, short of 1.3 times the top band.
+- The FDC's first samples start 1.5 to 1.9 steps from where the running FDC holds its integrator, and the
+  integrator leaves its linear range by 16 mV at ff_cold. Both readings meet the FDC row.
+- Below tap 5 the ring's gain grows faster than the tap search's m rule allows for, so a few targets there
+  fall back to the table (model sweep of the rule).
+- The typical parameters of the logic bench and the table's reset values predate the temperature compensation.
+- The crossed corners have not been run.
 
 ## Use
 
@@ -162,12 +234,16 @@ Two commands do all the set-up on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make` | builds the FDC logic for co-simulation, runs the closed transistor loop at the typical corner and draws the plots |
-| `make check` | the unit tests, the RTL testbench and `signoff run signoff/pll.toml` at every corner |
+| `make check` | the unit tests, the RTL testbenches and `signoff run signoff/pll.toml` at every corner |
 
-The project needs these tools on the machine: ngspice 45 with d_cosim, Verilator (through ngspice's
-vlnggen), Icarus Verilog, Tcl, Python 3.11 with the packages in `requirements.txt`, and `signoff`, the sign-off
-command installed on this machine. `signoff run` prints a verdict as its last line. Only SIGNOFF PASS is
-signed off; SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`, which CI prints.
+Other targets are `make params` (the typical parameters and the fallback table from tt block runs) and
+`make crossings` (block benches at the crossed corners, outside CI).
+
+The project needs these tools on the machine: ngspice 45 with d_cosim, Verilator (through ngspice's vlnggen
+and cocotb), Icarus Verilog, Tcl, Python 3.11 with the packages in `requirements.txt`, and `signoff`, the
+sign-off command installed on this machine. `signoff run` prints a verdict as its last line. Only SIGNOFF PASS
+is signed off. SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`, which CI prints
+together with the sum of the bench runs and its own wall time.
 
 ## Layout of the project
 
@@ -175,8 +251,10 @@ signed off; SIGNOFF OPEN means that every failing item is on the list in `signof
 |---|---|
 | `analog/` | one block a file; `pll_analog.spice` connects them |
 | `benches/` | ngspice decks and the command benches of `signoff/pll.toml` |
-| `rtl/` | the FDC logic (SystemVerilog), its testbench and co-simulation build |
-| `wadringclock/` | measurement code: edges, lock figures, FDC readings, ring search |
-| `tests/` | unit tests of the measurement code; `tests/cases/` holds their inputs |
+| `rtl/` | `pll_ctrl` and its modules (SystemVerilog), testbenches and the co-simulation build |
+| `wadringclock/` | measurement code, the behavioural plant and the logic's cocotb testbench |
+| `wadringclock/model/` | the phase-domain model, the block measurements and the typical parameters |
+| `tests/` | unit tests; `tests/cases/` holds their inputs and `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design notes, the design review table, plots |
+| `sweeps/` | configurations outside sign-off: plots, typical parameters, crossed corners |
+| `doc/` | design notes, the design review table, the model's notes, plots |
