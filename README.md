@@ -34,7 +34,7 @@ same schematics in the same run.
 | Highest frequency, band 7 at tap 31 | at least 1000 MHz | 1569.2 | 1289.9 | 1967.5 | ring | schematic | met |
 | Overlap of adjacent bands, worst pair | at least 15% | 69.4 | 62.2 | 76.5 | ring | schematic | met |
 | Static phase error, worst of 16 mismatch samples | at most 120 ps | 33.5 | 39.4 | 22.4 | pfdcp | schematic | met |
-| FDC error, one 128-cycle reading at N = 20 | at most 0.05% | 0.0193 | 0.0608 | FDC_FF | fdc | schematic | not met at ss_hot |
+| FDC error, one 128-cycle reading at N = 20 | at most 0.05% | 0.0193 | 0.0608 | 0.0037 | fdc | schematic | not met at ss_hot |
 | Bandwidth (unity gain), worst over N = 12 to 20 | 1.6 to 2.4 MHz | 2.153 | 1.865 | 2.245 | model | model | met |
 | Phase margin, worst over N | at least 50 deg | 61.48 | 60.71 | 60.06 | model | model | met |
 | Calibration failures over N | 0 | 0 | 0 | 0 | model | model | met |
