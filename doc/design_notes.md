@@ -333,6 +333,12 @@ and whether they are schematic, extracted or model figures.
   margin at the bottom is listed as open.
 - The sink delivers about 6% less gamma charge than the source, so the carry phase settles near 9.35 ring
   periods instead of 10. That only shifts the FDC's phase offset.
+- After the ring's temperature compensation the FDC row failed at ss_hot: 0.0608% against 0.05% (clean-clone CI
+  run, schematic), where it had been 0.0205%. At ss_hot 1 GHz now falls in band 7, and the held ring ran from
+  1002 to 1020 MHz during the 2.6 us run, so the run's mean frequency is not the frequency that the reading's
+  window saw (0.0141 count of drift). Against the ring's frequency weighted as the sinc2 weights it, the reading
+  errs by 0.0017 count. The cause is most likely the floating band plates charging after the band is set, which
+  the loop bench presets and the circuit does not yet define. Open, with the plates.
 
 ## Logic
 
