@@ -394,12 +394,13 @@ and whether they are schematic, extracted or model figures.
 ## Block measurements
 
 - A slow ramp of vtune gave rising and falling sweeps 4.4% apart, because the V-to-I mirrors lag by about 3 ns. The
-  ring table is made at fixed taps, within 0.34% of long runs loaded by the divider.
+  ring table is made at fixed taps (nine a band).
 - With one pump switch held on at a DC operating point, code 12 gave 12.3 uA up and 14.1 uA down, because the
   replica loop settles where pulses never take it. Pump currents are taken from pulses, as in the pump bench.
 - .noise aborted with "Too many iterations" because its input source had no AC value; the source now has `ac 1`.
 - A charge kick with a pulse width of 0 lasted the whole run, because ngspice takes a zero width as the stop time.
-  Kicks are trapezoids of 1 fC; the ISF's mean grows by about 2.6% per fC of kick.
+  Kicks are trapezoids of 2 fC. The ISF's mean grows by about 2.6% per fC of kick, so the 1 MHz figure reads
+  about 0.75 dB higher than with 1 fC kicks (blocks bench at tt), which leaves the jitter estimate pessimistic.
 - With the noise of the ring's bias chain now summed over the cycle, the first estimate of the ring's phase noise
   was -66.3 dBc/Hz at 1 MHz at tt (blocks bench, schematic, ISF and .noise). The bias block gave 70% of it and the
   ring's starving mirrors 26%, because the mirrors multiply the bias current by about 47 on its way to the stages
