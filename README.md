@@ -212,7 +212,7 @@ Each item is in `signoff/pending` with its figures.
   so the sizing before them stays. A low-pass on the floor path with a start-up bypass and a quieter nbias
   diode are next.
 - The logic's OpenROAD flow, the ring's layout, the datasheet and the layout fault.
-- Run times. In the clean-clone CI run the loop bench took 44 to 52 minutes a corner and its transistor run 27.9 to 34.7 minutes, over the specification's 30 at ff_cold, and the FDC bench 34 to 67 minutes. The bench runs add up to about 450 minutes against an aim of 200, and CI's wall time is about 80 minutes against 35. The specification's two-run form for the transistor loop is not built.
+- Run times. In the clean-clone CI run the loop bench took 44 to 52 minutes a corner and its transistor run 27.9 to 34.7 minutes, over the specification's 30 at ff_cold, and the FDC bench 34 to 67 minutes. The bench runs add up to 465.8 minutes with the faults against an aim of 200, and CI's wall time was 82.9 minutes against 35. The specification's two-run form for the transistor loop is not built.
 - The ring's band plates float while their switch is off and charge over microseconds, so the ring speeds up by
   up to 2% after a band change. The loop bench presets them; the circuit does not define them yet. The held
   ring's rise during an FDC run (1.8% at ss_hot in band 7) is probably the same effect, and it fails the FDC
