@@ -190,7 +190,8 @@ cannot reach, a target between taps 29 and 30, a band move at a window end, a ri
 and regain of lock, a restart in a reading and the register overrides. The `reset` bench checks in Icarus that
 every output of `pll_ctrl` is known after reset.
 
-Four planted faults, each a patch that signoff applies to a copy of the project, must be caught:
+Four `[[fault]]` entries, each a patch that signoff applies to a copy of the project, were all caught in the
+clean-clone CI run (3 slips, one of them checked by two tests):
 
 | Fault | Caught by |
 |---|---|
