@@ -22,8 +22,8 @@ cap_mim_m3_1, simulated in ngspice. The control logic `pll_ctrl` is synthesisabl
 ## Results
 
 Every figure below is from one run of `.ci/run` on a clean clone of commit 0572ad3 (`signoff run
-signoff/pll.toml`, 20 December 2026; later commits change only documents, plots, the pending list and the
-run-time script), at the specification's three corners: tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, resistors and
+signoff/pll.toml`, 20 December 2026; later commits change only documents, plots and their scripts, the
+pending list and the run-time script), at the specification's three corners: tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, resistors and
 capacitors high) and ff_cold (ff, 1.89 V, -40 C, low). Circuit figures are from the transistor-level schematics
 (no layout is drawn yet); model figures come from the phase-domain model with block parameters measured on the
 same schematics in the same run.
