@@ -112,7 +112,8 @@ The worst FDC sequence takes 748 cycles (14.96 us) against the specification's 1
 ![Lock sequence](doc/img/lock_sequence.png)
 
 Enable to lock in FDC and fallback modes at N = 20, drawn by `scripts/plot_sequence.py` from the RTL on
-Verilator against the behavioural plant with the typical parameters (model).
+Verilator against the behavioural plant with the typical parameters (model), by `scripts/plot_sequence.py
+wadringclock/model/data/tt.json --n 20`. Those parameters predate the ring's temperature compensation.
 
 ### Registers
 
@@ -150,6 +151,7 @@ parameters. The equations and their checks are in `doc/model.md`.
 ![Phase noise by source](doc/img/phase_noise.png)
 
 Closed-loop phase noise of each source at 1 GHz at tt, drawn by `scripts/plot_noise.py` from the `model` bench
+of the clean-clone CI run
 (model, an estimate from device noise; the reference floor of -150 dBc/Hz is assumed). The ring's flicker,
 carried by its starving bias chain, sets the jitter, which misses the specification's 12 ps.
 
@@ -164,15 +166,17 @@ response with the model's, built from the run's own measured Icp, Kvco, R, C1 an
 
 ![Lock transient at tt](doc/img/lock_transient.png)
 
-Phase error and control voltages of the tt run of the `loop` bench (schematic), drawn by `scripts/plot_lock.py`.
+Phase error and control voltages of the tt run of the `loop` bench in the clean-clone CI run (schematic), drawn
+by `scripts/plot_lock.py`.
 
 ## Ring and drift
 
 ![Tuning curves](doc/img/tuning_curves.png)
 
-Ring frequency of every band at taps 0, 8, 16, 24 and 31, loaded by the divider and the buffer, from
-`signoff sim sweeps/plots.toml ringtune --corner tt,ss_hot,ff_cold` (schematic), drawn by
-`scripts/plot_tuning.py`.
+Ring frequency of every band at nine taps, loaded by the buffer, from the ring tables that the `model` bench
+measured in the clean-clone CI run (schematic), drawn by `scripts/plot_tuning.py` from each corner's
+`parameters.json`. The divider is left out of those runs; it moved the frequency by at most 0.014% in a check
+against runs with it. `make plots` draws the same figure from the `ringtune` sweep of `sweeps/plots.toml`.
 
 The ring's floor current falls with temperature and a replica of the V-to-I device returns its current at
 V_mid, so a lock closed at one end of the temperature range holds at the other. The `drift` bench sets the
