@@ -13,6 +13,9 @@ def run_minutes(folder):
     written at its start and the log's last write."""
     runs = {}
     logs = sorted([*Path(folder).rglob("run.log"), *Path(folder).rglob("command.log")])
+    # A fault's own log spans the bench runs below it, so only the innermost logs are counted.
+    folders = {log.parent for log in logs}
+    logs = [log for log in logs if not any(log.parent in other.parents for other in folders)]
     for log in logs:
         command = log.with_name(log.name + ".cmd")
         if not command.exists():

@@ -59,3 +59,12 @@ def test_command_bench_runs_count(tmp_path):
     make_run(tmp_path / "spec" / "ring" / "tt", 0, 600)
     runs = bench_times.run_minutes(tmp_path)
     assert runs == {"spec/loop/tt": pytest.approx(50.0), "spec/ring/tt": pytest.approx(10.0)}
+
+
+def test_fault_log_over_its_runs_not_counted_twice(tmp_path):
+    make_run(tmp_path / "faults" / "bit", 0, 900)
+    make_run(tmp_path / "faults" / "bit" / "run" / "spec" / "model" / "tt", 0, 300, log="command.log")
+    make_run(tmp_path / "faults" / "bit" / "run" / "spec" / "model" / "ss_hot", 300, 900, log="command.log")
+    runs = bench_times.run_minutes(tmp_path)
+    assert runs == {"faults/bit/run/spec/model/tt": pytest.approx(5.0),
+                    "faults/bit/run/spec/model/ss_hot": pytest.approx(10.0)}
