@@ -1,5 +1,5 @@
 calhold settling, tap accuracy and off current
-.option method=trap
+.option method=trap klu
 
 * SUPPLY
 vdd vdd 0 {vdd}
@@ -94,7 +94,7 @@ alter vt1 dc = $&vdd
 alter vt2 dc = $&vdd
 alter vt3 dc = 0
 alter vt4 dc = 0
-tran 20p 3u 0 100p
+tran 20p 3u 0 200p
 meas tran vfin find v(vtune) at=400n > /dev/null
 meas tran ffin find v(xhold.mtb) at=3u > /dev/null
 let verr = abs(v(vtune) - vfin)

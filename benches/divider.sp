@@ -13,7 +13,7 @@
 .csparam rel_b_c = {328.5*per}
 .csparam off_c = {546*per}
 .csparam vdd_c = {vdd}
-.options method=trap
+.options method=trap klu
 
 * SUPPLIES
 vdd vdd 0 {vdd}

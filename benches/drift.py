@@ -15,7 +15,7 @@ TARGETS = (600e6, 800e6, 1000e6)
 HALF_STEP_NEAR = 1000e6   # the half-step target sits between the two bands around this frequency
 N = 20
 NHALF = 10
-START = 30e-9             # the ring starts within about 20 ns of enable at -40 C
+START = 5e-9              # released from its disabled state's levels, the ring runs within 2 ns
 TABLE_LEVEL = 9e-9        # each band at V_mid; 7 ns hold three periods of the slowest band
 TABLE_MEASURE = 7e-9
 LEVEL = 9e-9              # each control voltage of a search; the mirrors settle within 3 ns of a step
@@ -73,7 +73,7 @@ def ring_deck(header, netlist, vdd, temperature, levels, step, length, output):
         "vibfdc ib_fdc vdd dc 0",
         "",
         "* RING WITH ITS LOADS",
-        f"ven en_source 0 pwl(0 0 0.5n 0 0.6n {vdd})",
+        f"ven en_source 0 dc {vdd}",
         "ren en_source en 50",
         f"vtune tune_source 0 {pwl([vtune for _, vtune in levels])}",
         "rtune tune_source vtune 8k ; ladder A at its middle taps",
@@ -87,6 +87,11 @@ def ring_deck(header, netlist, vdd, temperature, levels, step, length, output):
         "cdiv div_out 0 10f ; phase detector input",
         "xbuf vdd 0 en osc clk_out buffer",
         "cload clk_out 0 100f",
+        "",
+        "* START STATE",
+        "* The ring is enabled from the start and released from the levels that it holds while disabled, because a",
+        "* start from power-down took up to 27 ns (ff_cold, 125 C). The band plates keep their operating point.",
+        f".ic v(xring.n1)={vdd} v(xring.n2)=0 v(xring.n3)=0",
         "",
         ".control",
         "set num_threads=1",

@@ -1,6 +1,6 @@
 lock window flag of the pfd for large and small phase errors
 .param lag=5n
-.option method=trap
+.option method=trap klu
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
@@ -50,7 +50,8 @@ foreach case 1 2 3
     let expected = 0
   end
   reset
-  tran 10p 168n
+  * the flag is read on the 10 ps grid of linearize, while the solver's step follows the edges
+  tran 10p 168n 0 100p
   linearize v(phase_big) v(vdd) v(up) v(dn)
   let flag = v(phase_big)/v(vdd)
   * sample at each rising ref edge from the third on (7 ns + k 20 ns, mid-edge)
