@@ -1,5 +1,8 @@
 static phase error of the pfd and charge pump into the loop filter
-.option method=trap
+.option method=trap klu
+* The tolerances are tightened so that the step can follow the edges; the charge sums then agree
+* with a 5 ps step to 0.1 ps.
+.option reltol=1e-4 chgtol=1e-16
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
@@ -38,7 +41,7 @@ xfilter vctrl c1 0 loopfilter
 
 .control
 set num_threads=1
-tran 10p 99n
+tran 10p 99n 0 100p
 linearize i(vsense) v(xpfd.q_up) v(xpfd.q_dn) i(vdd) v(vdd)
 let out = i(vsense)
 

@@ -1,9 +1,13 @@
 Ring oscillator range and band overlap at ladder taps 0 and 31
 .option method=trap
+.option klu
 
 * SUPPLY AND BIAS
+* The ring is enabled from the start and released from the levels that it holds while disabled. Started
+* from power-down it took 42 ns to oscillate (tt, band 7 at tap 0), so 12 periods after 40 ns held its
+* start-up. The band plates start from their operating point, as after a power-down.
 vdd vdd 0 {vdd}
-ven en_source 0 pulse(0 {vdd} 0.2n 100p 100p 1 2)
+ven en_source 0 dc {vdd}
 ren en_source en 50
 xbias vdd 0 en 0 ib_ring vdd vdd bias
 
@@ -33,12 +37,25 @@ xdiv vdd 0 en osc 0 0 0 vdd 0 vdd 0 vdd 0 vdd div_out divider
 xbuf vdd 0 en osc clk_out buffer
 cout clk_out 0 100f
 
+* START STATE
+.ic v(xring.n1)={vdd} v(xring.n2)=0 v(xring.n3)=0
+
 .control
 set num_threads=1
 
 * SWEEP
-* run k is band k/2 at tap 0 (k even) or tap 31 (k odd); 40 ns of start-up, then 12 periods
+* Run k is band k/2 at tap 0 (k even) or tap 31 (k odd), 10 ns of settling and then 12 periods.
+* The step is a 52nd of the period expected from the runs before, and a run is repeated with a finer
+* step if it had fewer than 50 steps a period, or with a longer stop if it had fewer than 12 periods.
 let freq = vector(16)*0
+let steps = vector(16)*0
+let settle = 10n
+let f_up = 0
+let f_down = 0
+let step = 0
+let stop = 0
+let edges = vector(4)*0
+let done = 0
 let k = 0
 dowhile k < 16
   let band = floor(k/2)
@@ -51,21 +68,68 @@ dowhile k < 16
   alter vcode2 dc = bit2
   if top = 0
     alter vtap dc = 16
-    * the slowest band at tap 0 runs near 300 MHz at ss_hot, so 12 periods need the longer run
-    tran 20p 110n 0 20p
   else
     alter vtap dc = 47
-    tran 11p 74n 0 11p
   end
-  let half = v(vdd)[0]/2
-  meas tran tstart when v(osc)=$&half rise=1 td=40n > /dev/null
-  meas tran tstop when v(osc)=$&half rise=13 td=40n > /dev/null
-  if tstop > tstart
-    let freq[k] = 12/(tstop - tstart)
+
+  * expected frequency
+  if top = 0
+    if k = 0
+      let f_up = 700e6
+      let f_down = 250e6
+    end
+    if k = 2
+      let f_up = 1.3*freq[0]
+      let f_down = freq[0]
+    end
+    if k > 2
+      let f_up = 1.05*freq[k - 2]*freq[k - 2]/freq[k - 4]
+      let f_down = freq[k - 2]
+    end
+  else
+    if k = 1
+      let f_up = 2.1*freq[0]
+      let f_down = 1.2*freq[0]
+    else
+      let f_up = 1.05*freq[k - 1]*freq[k - 2]/freq[k - 3]
+      let f_down = freq[k - 1]*freq[k - 2]/freq[k - 3]/1.1
+    end
   end
-  destroy all
+  let step = 1/(52*f_up)
+  let stop = settle + 13.5/f_down
+
+  let done = 0
+  dowhile done = 0
+    tran $&step $&stop 0 $&step
+    let half = v(vdd)[0]/2
+    meas tran tstart when v(osc)=$&half rise=1 td=$&settle > /dev/null
+    meas tran tsecond when v(osc)=$&half rise=2 td=$&settle > /dev/null
+    meas tran tlast when v(osc)=$&half rise=last > /dev/null
+    let edges[0] = tstart
+    let edges[1] = tsecond
+    let edges[2] = tlast
+    if tlast - tstart > 11.5*(tsecond - tstart)
+      meas tran tstop when v(osc)=$&half rise=13 td=$&settle > /dev/null
+      let edges[3] = tstop
+    else
+      let edges[3] = 0
+    end
+    destroy all
+    if edges[3] > edges[0]
+      let freq[k] = 12/(edges[3] - edges[0])
+      if freq[k]*step < 0.02
+        let done = 1
+        let steps[k] = 1/(freq[k]*step)
+      else
+        let step = 1/(52*freq[k])
+      end
+    else
+      let stop = settle + 14*(edges[1] - edges[0])
+    end
+  end
   let k = k + 1
 end
+echo "steps a period by run: $&steps"
 
 * BAND FIGURES
 let k = 0
