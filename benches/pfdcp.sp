@@ -1,7 +1,7 @@
 static phase error of the pfd and charge pump into the loop filter
 .option method=trap klu
-* The tolerances are tightened so that the step can follow the edges; the charge sums then agree
-* with a 5 ps step to 0.1 ps.
+* Tight charge tolerances let the step follow the edges. The charge sums then agree with those of a
+* 5 ps step to 0.1 ps.
 .option reltol=1e-4 chgtol=1e-16
 
 * SUPPLY AND BIAS

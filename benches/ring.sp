@@ -45,8 +45,10 @@ set num_threads=1
 
 * SWEEP
 * Run k is band k/2 at tap 0 (k even) or tap 31 (k odd), 10 ns of settling and then 12 periods.
-* The step is a 52nd of the period expected from the runs before, and a run is repeated with a finer
+* The step is a 60th of the period expected from the runs before, and a run is repeated with a finer
 * step if it had fewer than 50 steps a period, or with a longer stop if it had fewer than 12 periods.
+* The aim is above the rule's 50 because band 0 at tap 31 (ff_cold) moved by 0.2% between 61 and 89
+* steps a period.
 let freq = vector(16)*0
 let steps = vector(16)*0
 let settle = 10n
@@ -95,7 +97,7 @@ dowhile k < 16
       let f_down = freq[k - 1]*freq[k - 2]/freq[k - 3]/1.1
     end
   end
-  let step = 1/(52*f_up)
+  let step = 1/(60*f_up)
   let stop = settle + 13.5/f_down
 
   let done = 0
@@ -121,7 +123,7 @@ dowhile k < 16
         let done = 1
         let steps[k] = 1/(freq[k]*step)
       else
-        let step = 1/(52*freq[k])
+        let step = 1/(60*freq[k])
       end
     else
       let stop = settle + 14*(edges[1] - edges[0])
