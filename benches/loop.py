@@ -12,6 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from wadringclock import edges, lockmeasure, loopgain, ringsearch  # noqa: E402
+from wadringclock.model import measure  # noqa: E402
+from wadringclock.model.params import tap_volts  # noqa: E402
 from wadringclock.spicedata import WaveformError, read_wrdata  # noqa: E402
 
 N = 20
@@ -22,15 +24,22 @@ C1 = 32e-12
 C2 = 2e-12
 UNIT_CURRENT = 1e-6
 CODE_MIN, CODE_MAX = 12, 127
-STEP = 2e-9
 RELEASE = 5e-9
 PFD_CLOSE = 1e-9
-REF_CYCLES = 50
+
+# STEP AND RUN LENGTH
+# The 1.1 ns step keeps the start 10% above the specification's 1000 ps. The run length comes from the slow tail
+# of the filter zero: the continuous-time loop (loopgain.step_error) with the run's own Kvco, Icp, R, C1 and C2
+# leaves about 46 ps per 1.1 ns step over the last 10 of 44 cycles at ss_hot (unity gain 1.92 MHz), half the
+# limit, and the 0.99 us transistor runs of the CI run sat at or below that model at every corner.
+STEP = 1.1e-9
+REF_CYCLES = 44
 TIME_STEP = 20e-12
 EDGE = 80e-12
-HELD_CYCLES = 3
+HELD_CYCLES = 2
 HELD_RUNS = 4
 HELD_TOLERANCE = 0.25e6
+SEARCH_TOLERANCE = 0.1e6       # ring deck and held loop deck agree within about 0.1 MHz, so one held run is usual
 PLATE_FLOOR = -0.02
 
 
@@ -93,6 +102,7 @@ def loop_deck(header, netlist, vdd, setting, code, first_ref, stop, wavefile, cl
         f".include {ROOT / 'analog' / 'pll_analog.spice'}",
         ".option method=trap",
         ".option klu",
+        ".option bypass=1",
         "",
         "* SUPPLY",
         f"vsupply vdd 0 dc {vdd}",
@@ -295,11 +305,32 @@ def step_response(wavefile, vdd):
     return lockmeasure.step_response(wavefile, vdd)
 
 
+def table_start(header, netlist, vdd, workdir):
+    """Band, control voltage and gain for N f_ref from the block runs' ring table deck: every band at both
+    window ends, then the chosen band's other taps."""
+    low, high = measure.RING_TAPS[0], measure.RING_TAPS[-1]
+    ends = [(band, tap) for band in range(8) for tap in (low, high)]
+    frequencies = measure.ring_frequencies(header, netlist, vdd, ends, workdir, "ends")
+    band = ringsearch.choose_band({band: (frequencies[band, low], frequencies[band, high]) for band in range(8)},
+                                  N * F_REF)
+    inner = [(band, tap) for tap in measure.RING_TAPS[1:-1]]
+    frequencies.update(measure.ring_frequencies(header, netlist, vdd, inner, workdir, "band"))
+    curve = [frequencies[band, tap] for tap in measure.RING_TAPS]
+    vtune, gain = ringsearch.curve_start(tap_volts(measure.RING_TAPS, vdd), curve, N * F_REF)
+    return band, vtune, gain
+
+
 def run(header, netlist, vdd, workdir, corner="?"):
     workdir = Path(workdir).resolve()
+    header, netlist = str(Path(header).resolve()), str(Path(netlist).resolve())
 
     # band, tuning voltage and ring gain
-    setting = ringsearch.find_setting(header, netlist, vdd, N * F_REF, workdir / "ringsearch")
+    # The ring table's deck (ring and buffer alone) runs about five times faster than the search deck with its
+    # divider, so it finds the band and a first control voltage, and the search deck only refines them.
+    band, vtune, gain = table_start(header, netlist, vdd, workdir / "ringtable")
+    say(f"{corner}: ring table gives band {band}, {vtune:.4f} V, {gain / 1e6:.1f} MHz/V")
+    setting = ringsearch.refine(header, netlist, vdd, N * F_REF, band, vtune, workdir / "ringsearch",
+                                SEARCH_TOLERANCE, gain)
     code = pump_code(setting.kvco_hz_per_v, vdd)
     say(f"{corner}: search gives band {setting.band}, vtune {setting.vtune:.4f} V (tap {setting.tap}), "
         f"{setting.f_at_vtune / 1e6:.3f} MHz, Kvco {setting.kvco_hz_per_v / 1e6:.1f} MHz/V, pump code {code}")
@@ -364,8 +395,8 @@ def main():
 
     try:
         result = run(header, netlist, vdd, workdir, corner)
-    except (ringsearch.RingSearchError, lockmeasure.LockError, edges.EdgeError, WaveformError, BenchError,
-            loopgain.LoopGainError) as failure:
+    except (ringsearch.RingSearchError, measure.MeasureError, lockmeasure.LockError, edges.EdgeError, WaveformError,
+            BenchError, loopgain.LoopGainError) as failure:
         say(str(failure))
         return 1
 

@@ -198,8 +198,8 @@ def transistor_module():
 
 def run_loop(corner, workdir):
     module = transistor_module()
-    failures = (module.BenchError, module.ringsearch.RingSearchError, module.lockmeasure.LockError,
-                module.edges.EdgeError, module.WaveformError, module.loopgain.LoopGainError)
+    failures = (module.BenchError, module.ringsearch.RingSearchError, module.measure.MeasureError,
+                module.lockmeasure.LockError, module.edges.EdgeError, module.WaveformError, module.loopgain.LoopGainError)
     try:
         return module.run(corner["header"], corner["netlist"], corner["vdd"], workdir, corner["name"])
     except failures as failure:
@@ -235,20 +235,9 @@ def loop_agreement(parameters, response_time, response_error):
 
 
 def loop_bench(corner, workdir):
-    """The model's block runs and figures, then the transistor loop from preset codes and its agreement with
-    the model's phase step. A model failure does not stop the transistor loop, so every figure that can be made
-    is printed."""
+    """The transistor loop from preset codes and its agreement with the model's phase step. The model's rows
+    come from the model bench, so its block runs and the RTL's sequence are not repeated here."""
     missing = {}
-    try:
-        rows, extras, model_missing = model_part(corner, workdir)
-    except (BenchError, ParameterError, LoopError, calibration.CalibrationError) as failure:
-        say(f"{corner['name']}: model: {failure}")
-        missing["model"] = str(failure)
-    else:
-        print_figures(extras, sys.stderr)
-        print_figures({name: rows[name] for name in ROWS if name in rows})
-        missing.update(model_missing)
-
     run = run_loop(corner, workdir / "loop")
     say(f"{corner['name']}: transistor run's parameters: "
         + ", ".join(f"{name} {value:.5g}" for name, value in run.parameters.items()))

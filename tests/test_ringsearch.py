@@ -69,3 +69,66 @@ def test_ring_deck_starts_every_stage_and_plate_preset():
         for bit in (0, 1, 2):
             assert float(values[f"v(xring.bank{stage}_{bit})"]) == pytest.approx(0.84 * volts + 0.05, abs=1e-4)
     assert "ven en 0 dc 1.8" in deck
+
+
+# START FROM A SAMPLED CURVE
+
+def test_curve_start_inverts_the_curve():
+    volts = np.linspace(0.45, 1.32, 9)
+    freqs = 600e6 + 800e6 * (volts - 0.45) + 200e6 * (volts - 0.45) ** 2
+    vtune, gain = ringsearch.curve_start(volts, freqs, 1e9)
+    assert 600e6 + 800e6 * (vtune - 0.45) + 200e6 * (vtune - 0.45) ** 2 == pytest.approx(1e9, rel=1e-4)
+    assert gain == pytest.approx(800e6 + 400e6 * (vtune - 0.45), rel=0.01)
+
+
+def test_curve_start_fails_on_a_falling_curve():
+    with pytest.raises(RingSearchError, match="gain"):
+        ringsearch.curve_start([0.5, 0.7, 0.9], [1300e6, 1100e6, 900e6], 1e9)
+
+
+def test_crossing_of_falling_then_rising_curve():
+    assert ringsearch.crossing([0.5, 0.7, 0.9], [900e6, 1100e6, 1300e6], 1e9) == pytest.approx(0.6)
+    assert ringsearch.crossing([0.5, 0.7, 0.9], [900e6, 800e6, 1300e6], 1e9) == pytest.approx(0.78)
+
+
+def fake_ring(monkeypatch, curve):
+    calls = []
+
+    def measure(header, netlist, vdd, runs, workdir, name):
+        calls.append([vtune for _, vtune in runs])
+        return [curve(vtune) for _, vtune in runs]
+
+    monkeypatch.setattr(ringsearch, "measure", measure)
+    return calls
+
+
+def test_refine_measures_gain_near_target(monkeypatch):
+    curve = lambda vtune: 1e9 + 900e6 * (vtune - 0.9) + 400e6 * (vtune - 0.9) ** 2
+    calls = fake_ring(monkeypatch, curve)
+    setting = ringsearch.refine("h", "n", 1.8, 1e9, 5, 0.95, "w", tolerance=0.1e6, gain=700e6)
+    assert abs(curve(setting.vtune) - 1e9) <= 0.1e6
+    assert setting.band == 5
+    assert len(calls[0]) == 1
+    gain_points = [points for points in calls if len(points) == 3]
+    assert len(gain_points) == 1
+    assert abs(curve(gain_points[0][0]) - 1e9) <= ringsearch.TOLERANCE
+    assert setting.kvco_hz_per_v == pytest.approx(900e6 + 800e6 * (gain_points[0][0] - 0.9), rel=1e-6)
+
+
+def test_refine_without_gain_measures_it_first(monkeypatch):
+    calls = fake_ring(monkeypatch, lambda vtune: 1e9 + 900e6 * (vtune - 0.9))
+    setting = ringsearch.refine("h", "n", 1.8, 1e9, 5, 0.95, "w")
+    assert len(calls[0]) == 3
+    assert setting.kvco_hz_per_v == pytest.approx(900e6)
+
+
+def test_refine_fails_on_a_dead_ring_gain(monkeypatch):
+    fake_ring(monkeypatch, lambda vtune: 1e9 - 900e6 * (vtune - 0.9))
+    with pytest.raises(RingSearchError, match="not positive"):
+        ringsearch.refine("h", "n", 1.8, 1e9, 5, 0.905, "w")
+
+
+def test_refine_fails_when_it_leaves_the_window(monkeypatch):
+    fake_ring(monkeypatch, lambda vtune: 1e9 - 5e6 + 1e6 * (vtune - 0.9))
+    with pytest.raises(RingSearchError, match="left the tap window"):
+        ringsearch.refine("h", "n", 1.8, 1e9, 5, 0.95, "w")

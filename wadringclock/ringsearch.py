@@ -215,30 +215,54 @@ def find_setting(header, netlist, vdd, target_hz, workdir):
     f_inner = measure(header, netlist, vdd, [(band, v) for v in inner], workdir, "sweep")
     volts = np.array([low, *inner, high])
     freqs = np.array([ranges[band][0], *f_inner, ranges[band][1]])
-    if np.all(np.diff(freqs) > 0):
-        vtune = float(PchipInterpolator(freqs, volts)(target_hz))
-    else:
-        above = int(np.argmax(freqs >= target_hz))
-        below = max(above - 1, 0)
-        vtune = float(np.interp(target_hz, freqs[[below, above]], volts[[below, above]]))
+    return refine(header, netlist, vdd, target_hz, band, crossing(volts, freqs, target_hz), workdir)
 
-    # local gain and Newton steps
+
+def crossing(volts, freqs, target_hz):
+    """Control voltage at which a sampled tuning curve reaches the target."""
+    volts, freqs = np.asarray(volts, dtype=float), np.asarray(freqs, dtype=float)
+    if np.all(np.diff(freqs) > 0):
+        return float(PchipInterpolator(freqs, volts)(target_hz))
+    above = int(np.argmax(freqs >= target_hz))
+    below = max(above - 1, 0)
+    return float(np.interp(target_hz, freqs[[below, above]], volts[[below, above]]))
+
+
+def curve_start(volts, freqs, target_hz):
+    """Control voltage and gain for the target on a band's sampled tuning curve, as a starting point for
+    refine."""
+    volts, freqs = np.asarray(volts, dtype=float), np.asarray(freqs, dtype=float)
+    vtune = crossing(volts, freqs, target_hz)
+    gain = float(PchipInterpolator(volts, freqs).derivative()(vtune))
+    if not gain > 0:
+        raise RingSearchError(f"the sampled tuning curve gives a gain of {gain:.3g} Hz/V at {vtune:.3f} V")
+    return vtune, gain
+
+
+def refine(header, netlist, vdd, target_hz, band, vtune, workdir, tolerance=TOLERANCE, gain=None):
+    """Newton steps on the loaded ring from vtune until it runs within tolerance of the target.
+
+    The local gain is measured once, at the first point within TOLERANCE of the target, or at the start when no
+    gain is given. A given gain (from a table) serves only for the steps before that.
+    """
+    low, high = window(vdd)
     kvco = None
-    for attempt in range(4):
-        delta = KVCO_DELTA
-        points = [vtune, vtune - delta, vtune + delta] if kvco is None else [vtune]
+    for attempt in range(6):
+        near = gain is None or (attempt > 0 and abs(f_here - target_hz) <= TOLERANCE)
+        points = [vtune, vtune - KVCO_DELTA, vtune + KVCO_DELTA] if kvco is None and near else [vtune]
         f_points = measure(header, netlist, vdd, [(band, v) for v in points], workdir, f"refine{attempt}")
-        if kvco is None:
-            kvco = (f_points[2] - f_points[1]) / (2 * delta)
+        if len(points) == 3:
+            kvco = (f_points[2] - f_points[1]) / (2 * KVCO_DELTA)
             if kvco <= 0:
                 raise RingSearchError(f"ring gain {kvco:.3g} Hz/V at {vtune:.3f} V is not positive")
         f_here = f_points[0]
-        if abs(f_here - target_hz) <= TOLERANCE:
+        if kvco is not None and abs(f_here - target_hz) <= tolerance:
             return Setting(band, vtune, nearest_tap(vtune, vdd), kvco, f_here)
-        vtune += (target_hz - f_here) / kvco
+        vtune += (target_hz - f_here) / (kvco or gain)
         if not low - 0.05 <= vtune <= high + 0.05:
             raise RingSearchError(f"search for {target_hz / 1e6:.1f} MHz left the tap window at {vtune:.3f} V in band {band}")
-    raise RingSearchError(f"band {band}: {f_here / 1e6:.3f} MHz at {vtune:.4f} V after 4 steps, target {target_hz / 1e6:.3f} MHz")
+    raise RingSearchError(f"band {band}: {f_here / 1e6:.3f} MHz at {vtune:.4f} V after {attempt + 1} steps, "
+                          f"target {target_hz / 1e6:.3f} MHz")
 
 
 # COMMAND

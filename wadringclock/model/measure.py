@@ -121,23 +121,26 @@ def band_alters(band, vdd):
 
 # RING TABLE
 
-def ring_table_deck(header, netlist, vdd, workdir, stop=RING_STOP):
-    """One run for each band and tap of the table.
+def ring_table_deck(header, netlist, vdd, workdir, stop=RING_STOP, points=None):
+    """One run for each (band, tap) in points, by default every band and tap of the table.
 
     Every run starts from its own operating point with n1 high and n2, n3 low,
     as the ring's disable state leaves them, so the bias is settled at t = 0.
     """
+    points = points or [(band, tap) for band in range(BANDS) for tap in RING_TAPS]
     lines = deck_head("* ring frequency against vtune at fixed taps", header, netlist)
     lines += ring_lines(vdd, "dc 0", enable=f"dc {vdd}")
     lines += [f".ic v(xring.n1)={vdd} v(xring.n2)=0 v(xring.n3)=0", ""]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    for band in range(BANDS):
-        lines += band_alters(band, vdd)
-        for tap in RING_TAPS:
-            lines += [f"alter vtune dc={float(tap_volts(tap, vdd)):.6f}",
-                      f"tran {RING_STEP:.3g} {stop:.6g} 0 {RING_STEP:.3g}",
-                      f"wrdata {Path(workdir) / f'ring_{band}_{tap}.txt'} v(osc)",
-                      "destroy all"]
+    band_set = None
+    for band, tap in points:
+        if band != band_set:
+            lines += band_alters(band, vdd)
+            band_set = band
+        lines += [f"alter vtune dc={float(tap_volts(tap, vdd)):.6f}",
+                  f"tran {RING_STEP:.3g} {stop:.6g} 0 {RING_STEP:.3g}",
+                  f"wrdata {Path(workdir) / f'ring_{band}_{tap}.txt'} v(osc)",
+                  "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -151,19 +154,23 @@ def settled_frequency(time, osc, vdd, settle=RING_SETTLE):
     return edges.frequency(rising)
 
 
-def measure_ring(header, netlist, vdd, workdir):
+def ring_frequencies(header, netlist, vdd, points, workdir, name="ringtable"):
+    """Loaded ring frequency at each (band, tap) of points, from the ring table's deck."""
     workdir = Path(workdir)
-    names = [f"ring_{band}_{tap}.txt" for band in range(BANDS) for tap in RING_TAPS]
-    for name in names:
-        (workdir / name).unlink(missing_ok=True)
-    run_ngspice(ring_table_deck(header, netlist, vdd, workdir), workdir, "ringtable")
-    table = []
-    for band in range(BANDS):
-        row = []
-        for tap in RING_TAPS:
-            data = read_table(workdir / f"ring_{band}_{tap}.txt", ["v(osc)"])
-            row.append(settled_frequency(data["time"], data["v(osc)"], vdd))
-        table.append(row)
+    for band, tap in points:
+        (workdir / f"ring_{band}_{tap}.txt").unlink(missing_ok=True)
+    run_ngspice(ring_table_deck(header, netlist, vdd, workdir, points=points), workdir, name)
+    frequencies = {}
+    for band, tap in points:
+        data = read_table(workdir / f"ring_{band}_{tap}.txt", ["v(osc)"])
+        frequencies[band, tap] = settled_frequency(data["time"], data["v(osc)"], vdd)
+    return frequencies
+
+
+def measure_ring(header, netlist, vdd, workdir):
+    points = [(band, tap) for band in range(BANDS) for tap in RING_TAPS]
+    frequencies = ring_frequencies(header, netlist, vdd, points, workdir)
+    table = [[frequencies[band, tap] for tap in RING_TAPS] for band in range(BANDS)]
     return Ring(vtune_v=[float(v) for v in tap_volts(RING_TAPS, vdd)], f_hz=table)
 
 
