@@ -29,11 +29,12 @@ PFD_CLOSE = 1e-9
 
 # STEP AND RUN LENGTH
 # The 1.1 ns step keeps the start 10% above the specification's 1000 ps. The run length comes from the slow tail
-# of the filter zero: the continuous-time loop (loopgain.step_error) with the run's own Kvco, Icp, R, C1 and C2
-# leaves about 46 ps per 1.1 ns step over the last 10 of 44 cycles at ss_hot (unity gain 1.92 MHz), half the
-# limit, and the 0.99 us transistor runs of the CI run sat at or below that model at every corner.
+# of the filter zero. With ss_hot's Kvco, Icp, R, C1 and C2 (662 MHz/V, 33.3 uA, 12.0 kohm, 36.0 pF, 2.25 pF)
+# the continuous-time loop (loopgain.step_error) leaves 50 ps over the last 10 of 46 cycles, half the limit, and
+# 34 ps at tt. The transistor loop settled below that model at every corner in the CI run's 50 cycles. The whole
+# run then takes well under the 30 minutes a corner beyond which the two-run form would serve.
 STEP = 1.1e-9
-REF_CYCLES = 44
+REF_CYCLES = 46
 TIME_STEP = 20e-12
 EDGE = 80e-12
 HELD_CYCLES = 2
@@ -102,7 +103,6 @@ def loop_deck(header, netlist, vdd, setting, code, first_ref, stop, wavefile, cl
         f".include {ROOT / 'analog' / 'pll_analog.spice'}",
         ".option method=trap",
         ".option klu",
-        ".option bypass=1",
         "",
         "* SUPPLY",
         f"vsupply vdd 0 dc {vdd}",
@@ -131,7 +131,14 @@ def loop_deck(header, netlist, vdd, setting, code, first_ref, stop, wavefile, cl
         "set wr_singlescale",
         "set wr_vecnames",
         f"save v(ref) v(div_out) v(clk_out) vsupply#branch v(xpll.vctrl) v(xpll.c1) {' '.join(f'v({plate})' for plate in plates)}",
+        # Bypass is set after the first time step. Set from the start it left the operating point in a false
+        # state (bias start-up node half way, ring stalled for 12 ns); the pause prints a spurious "too many
+        # iterations" line.
+        f"stop when time > {TIME_STEP:.3g}",
         f"tran {TIME_STEP:.3g} {stop:.6g} 0 {TIME_STEP:.3g}",
+        "option bypass=1",
+        "delete all",
+        "resume",
         "rusage traniter tranpoints trantime",
         "let isupply = -vsupply#branch",
         f"wrdata {wavefile} {vectors}",
