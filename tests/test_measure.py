@@ -177,6 +177,30 @@ def test_phase_noise_counts_baseband_noise_coherently():
     assert full[0] - half[0] == pytest.approx(10 * np.log10(4), abs=1e-6)
 
 
+# RING TABLE DECK
+
+def test_ring_table_deck_runs_each_point_once_with_its_band():
+    deck = measure.ring_table_deck("h", "n", 1.8, "/w", points=[(3, 0), (3, 31), (6, 8)])
+    runs = [line for line in deck.splitlines() if line.startswith("wrdata")]
+    assert [run.split()[1] for run in runs] == ["/w/ring_3_0.txt", "/w/ring_3_31.txt", "/w/ring_6_8.txt"]
+    alters = [line for line in deck.splitlines() if line.startswith("alter")]
+    assert alters == ["alter vband0 dc=1.8", "alter vband1 dc=1.8", "alter vband2 dc=0.0", "alter vtune dc=0.450000",
+                      "alter vtune dc=1.321875",
+                      "alter vband0 dc=0.0", "alter vband1 dc=1.8", "alter vband2 dc=1.8", "alter vtune dc=0.675000"]
+
+
+def test_ring_table_deck_defaults_to_every_band_and_tap():
+    deck = measure.ring_table_deck("h", "n", 1.8, "/w")
+    assert deck.count("wrdata") == measure.BANDS * len(measure.RING_TAPS)
+    assert deck.count("alter vband0") == measure.BANDS
+
+
+def test_ring_frequencies_fail_without_waveforms(tmp_path, monkeypatch):
+    monkeypatch.setattr(measure, "run_ngspice", lambda text, workdir, name: "")
+    with pytest.raises(MeasureError):
+        measure.ring_frequencies("h", "n", 1.8, [(0, 0)], tmp_path)
+
+
 # NGSPICE OUTPUT
 
 def test_garbled_ngspice_table_fails():

@@ -1,0 +1,62 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from wadringclock import ringsearch
+from wadringclock.model import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def bench():
+    spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def control_lines(deck):
+    lines = deck.splitlines()
+    return lines[lines.index(".control"):]
+
+
+# DECK
+
+@pytest.mark.parametrize("closed", [True, False])
+def test_bypass_only_after_the_operating_point(closed):
+    loop = bench()
+    setting = ringsearch.Setting(5, 0.97, 19, 675e6, 1e9)
+    deck = loop.loop_deck("h", "n", 1.8, setting, 40, 5e-9, 1e-6, "w.txt", closed)
+    assert "bypass" not in "\n".join(deck.splitlines()[:deck.splitlines().index(".control")])
+    control = control_lines(deck)
+    order = [next(i for i, line in enumerate(control) if line.startswith(word))
+             for word in ("stop when time", "tran ", "option bypass=1", "delete all", "resume", "wrdata")]
+    assert order == sorted(order)
+
+
+# START FROM THE RING TABLE'S DECK
+
+def test_table_start_picks_band_then_its_taps(monkeypatch):
+    loop = bench()
+    calls = []
+
+    def ring_frequencies(header, netlist, vdd, points, workdir, name):
+        calls.append(points)
+        return {(band, tap): 600e6 + 100e6 * band + 20e6 * tap for band, tap in points}
+
+    monkeypatch.setattr(measure, "ring_frequencies", ring_frequencies)
+    band, vtune, gain = loop.table_start("h", "n", 1.8, "w")
+    assert band == 1
+    assert calls[0] == [(b, tap) for b in range(8) for tap in (0, 31)]
+    assert calls[1] == [(1, tap) for tap in measure.RING_TAPS[1:-1]]
+    assert vtune == pytest.approx(1.8 * (16 + 15) / 64, abs=1e-4)
+    assert gain == pytest.approx(20e6 * 64 / 1.8, rel=1e-3)
+
+
+def test_table_start_fails_when_no_band_reaches(monkeypatch):
+    loop = bench()
+    monkeypatch.setattr(measure, "ring_frequencies",
+                        lambda header, netlist, vdd, points, workdir, name: {point: 500e6 for point in points})
+    with pytest.raises(ringsearch.RingSearchError, match="no band reaches"):
+        loop.table_start("h", "n", 1.8, "w")
