@@ -29,10 +29,11 @@ PFD_CLOSE = 1e-9
 
 # STEP AND RUN LENGTH
 # The 1.1 ns step keeps the start 10% above the specification's 1000 ps. The run length comes from the slow tail
-# of the filter zero. With ss_hot's Kvco, Icp, R, C1 and C2 (662 MHz/V, 33.3 uA, 12.0 kohm, 36.0 pF, 2.25 pF)
-# the continuous-time loop (loopgain.step_error) leaves 50 ps over the last 10 of 46 cycles, half the limit, and
-# 34 ps at tt. The transistor loop settled below that model at every corner in the CI run's 50 cycles. The whole
-# run then takes well under the 30 minutes a corner beyond which the two-run form would serve.
+# of the filter zero, slowest at ss_hot, where 12.0 kohm and 36.0 pF put the zero at 370 kHz. With that corner's
+# Kvco, Icp, R, C1 and C2 the continuous-time loop (loopgain.step_error) leaves 50 ps over the last 10 of 46
+# cycles, half the limit, against 34 ps at tt and 14 ps at ff_cold. At ff_cold the transistor loop ends near its
+# static phase error (about 22 ps) instead. The whole transistor run takes 22 to 25 minutes a corner, under the
+# 30 minutes beyond which the two-run form would serve.
 STEP = 1.1e-9
 REF_CYCLES = 46
 TIME_STEP = 20e-12
