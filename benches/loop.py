@@ -28,14 +28,14 @@ RELEASE = 5e-9
 PFD_CLOSE = 1e-9
 
 # STEP AND RUN LENGTH
-# The 1.1 ns step keeps the start 10% above the specification's 1000 ps. The run length comes from the slow tail
-# of the filter zero, slowest at ss_hot, where 12.0 kohm and 36.0 pF put the zero at 370 kHz. With that corner's
-# Kvco, Icp, R, C1 and C2 the continuous-time loop (loopgain.step_error) leaves 50 ps over the last 10 of 46
-# cycles, half the limit, against 34 ps at tt and 14 ps at ff_cold. At ff_cold the transistor loop ends near its
-# static phase error (about 22 ps) instead. The whole transistor run takes 22 to 25 minutes a corner, under the
-# 30 minutes beyond which the two-run form would serve.
+# The 1.1 ns step keeps the start 10% above the specification's 1000 ps. The run lasts until the continuous-time
+# loop with the corner's own Kvco, Icp, R, C1 and C2 leaves at most half the lock limit over the last 10 cycles.
+# The filter zero's tail sets that length, slowest at ss_hot (12.0 kohm and 36.0 pF put the zero at 370 kHz,
+# 46 cycles) against 42 cycles at tt and 39 at ff_cold. At ff_cold the transistor loop ends near its static phase
+# error (about 22 ps) instead. The whole transistor run takes 22 to 25 minutes a corner, under the 30 minutes
+# beyond which the two-run form would serve.
 STEP = 1.1e-9
-REF_CYCLES = 46
+SETTLED = 50e-12
 TIME_STEP = 20e-12
 EDGE = 80e-12
 HELD_CYCLES = 2
@@ -360,11 +360,14 @@ def run(header, netlist, vdd, workdir, corner="?"):
         f"phase margin {margin:.1f} deg")
 
     # closed loop, the reference leading the first divider edge by the step
+    cycles = loopgain.settling_cycles(STEP, icp, setting.kvco_hz_per_v, parts["r_ohm"], parts["c1_f"],
+                                      parts["c2_f"], N, F_REF, SETTLED)
     first_ref = history[-1].first_divider_edge - STEP
-    stop = first_ref + (REF_CYCLES - 0.5) / F_REF
+    stop = first_ref + (cycles - 0.5) / F_REF
     loop_started = time.monotonic()
     wavefile = run_loop(header, netlist, vdd, preset, code, first_ref, stop, workdir, "loop")
-    say(f"{corner}: transistor loop run of {stop * 1e6:.2f} us took {(time.monotonic() - loop_started) / 60:.1f} min")
+    say(f"{corner}: transistor loop run of {cycles} reference cycles ({stop * 1e6:.2f} us) took "
+        f"{(time.monotonic() - loop_started) / 60:.1f} min")
 
     figures, failures = lockmeasure.measure(wavefile, vdd, N)
     figures["expected_fc_mhz"] = expected / 1e6

@@ -57,3 +57,26 @@ def test_step_error_starts_at_the_step_and_settles():
     assert error[0] == pytest.approx(-2e-9, rel=1e-6)
     assert abs(error[-1]) < 2e-12
     assert error.max() > 0
+
+
+# SETTLING LENGTH
+
+def test_settling_cycles_is_the_first_window_within_the_bound():
+    step, f_ref = 1.1e-9, 50e6
+    cycles = loopgain.settling_cycles(step, **DESIGN, f_ref=f_ref, bound=50e-12)
+    edges = np.arange(1, cycles + 1) / f_ref
+    error = np.abs(loopgain.step_error(edges, step, **DESIGN))
+    assert np.max(error[-10:]) <= 50e-12
+    assert np.max(error[-11:-1]) > 50e-12
+
+
+def test_settling_cycles_grows_with_the_step_and_a_slower_zero():
+    base = loopgain.settling_cycles(1.1e-9, **DESIGN, f_ref=50e6, bound=50e-12)
+    assert loopgain.settling_cycles(2.2e-9, **DESIGN, f_ref=50e6, bound=50e-12) > base
+    slower = dict(DESIGN, c1=2 * DESIGN["c1"])
+    assert loopgain.settling_cycles(1.1e-9, **slower, f_ref=50e6, bound=50e-12) > base
+
+
+def test_settling_cycles_out_of_reach_fails():
+    with pytest.raises(LoopGainError):
+        loopgain.settling_cycles(1.1e-9, **DESIGN, f_ref=50e6, bound=1e-15, most=40)

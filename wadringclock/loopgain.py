@@ -49,3 +49,14 @@ def step_error(times, step, icp, kvco, r, c1, c2, n):
     poles = np.polymul([n * (c1 + c2) * r * series, n * (c1 + c2)], [1, 0, 0])
     _, error = signal.step((poles, np.polyadd(poles, gain)), T=np.asarray(times, dtype=float))
     return step * error
+
+
+def settling_cycles(step, icp, kvco, r, c1, c2, n, f_ref, bound, window=10, fewest=20, most=80):
+    """Fewest reference cycles after a phase step at which the continuous-time error stays within bound at
+    every reference edge of the last window cycles."""
+    edges = np.arange(1, most + 1) / f_ref
+    error = np.abs(step_error(edges, step, icp, kvco, r, c1, c2, n))
+    for cycles in range(max(fewest, window), most + 1):
+        if np.max(error[cycles - window:cycles]) <= bound:
+            return cycles
+    raise LoopGainError(f"the phase error stays above {bound:.3g} over {window} cycles up to {most} cycles")
