@@ -12,6 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from wadringclock import edges, lockmeasure, loopgain, ringsearch  # noqa: E402
+from wadringclock.model import measure  # noqa: E402
+from wadringclock.model.params import tap_volts  # noqa: E402
 from wadringclock.spicedata import WaveformError, read_wrdata  # noqa: E402
 
 N = 20
@@ -22,15 +24,24 @@ C1 = 32e-12
 C2 = 2e-12
 UNIT_CURRENT = 1e-6
 CODE_MIN, CODE_MAX = 12, 127
-STEP = 2e-9
 RELEASE = 5e-9
 PFD_CLOSE = 1e-9
-REF_CYCLES = 50
+
+# STEP AND RUN LENGTH
+# The 1.1 ns step keeps the start 10% above the specification's 1000 ps. The run lasts until the continuous-time
+# loop with the corner's own Kvco, Icp, R, C1 and C2 leaves at most half the lock limit over the last 10 cycles.
+# The filter zero's tail sets that length, slowest at ss_hot (12.0 kohm and 36.0 pF put the zero at 370 kHz,
+# 46 cycles) against 42 cycles at tt and 39 at ff_cold. At ff_cold the transistor loop ends near its static phase
+# error (about 22 ps) instead. The whole transistor run takes 22 to 25 minutes a corner, under the 30 minutes
+# beyond which the two-run form would serve.
+STEP = 1.1e-9
+SETTLED = 50e-12
 TIME_STEP = 20e-12
 EDGE = 80e-12
-HELD_CYCLES = 3
+HELD_CYCLES = 2
 HELD_RUNS = 4
 HELD_TOLERANCE = 0.25e6
+SEARCH_TOLERANCE = 0.1e6       # ring deck and held loop deck agree within about 0.1 MHz, so one held run is usual
 PLATE_FLOOR = -0.02
 
 
@@ -121,7 +132,14 @@ def loop_deck(header, netlist, vdd, setting, code, first_ref, stop, wavefile, cl
         "set wr_singlescale",
         "set wr_vecnames",
         f"save v(ref) v(div_out) v(clk_out) vsupply#branch v(xpll.vctrl) v(xpll.c1) {' '.join(f'v({plate})' for plate in plates)}",
+        # Bypass is set after the first time step. Set from the start it left the operating point in a false
+        # state (bias start-up node half way, ring stalled for 12 ns); the pause prints a spurious "too many
+        # iterations" line.
+        f"stop when time > {TIME_STEP:.3g}",
         f"tran {TIME_STEP:.3g} {stop:.6g} 0 {TIME_STEP:.3g}",
+        "option bypass=1",
+        "delete all",
+        "resume",
         "rusage traniter tranpoints trantime",
         "let isupply = -vsupply#branch",
         f"wrdata {wavefile} {vectors}",
@@ -295,11 +313,32 @@ def step_response(wavefile, vdd):
     return lockmeasure.step_response(wavefile, vdd)
 
 
+def table_start(header, netlist, vdd, workdir):
+    """Band, control voltage and gain for N f_ref from the block runs' ring table deck: every band at both
+    window ends, then the chosen band's other taps."""
+    low, high = measure.RING_TAPS[0], measure.RING_TAPS[-1]
+    ends = [(band, tap) for band in range(8) for tap in (low, high)]
+    frequencies = measure.ring_frequencies(header, netlist, vdd, ends, workdir, "ends")
+    band = ringsearch.choose_band({band: (frequencies[band, low], frequencies[band, high]) for band in range(8)},
+                                  N * F_REF)
+    inner = [(band, tap) for tap in measure.RING_TAPS[1:-1]]
+    frequencies.update(measure.ring_frequencies(header, netlist, vdd, inner, workdir, "band"))
+    curve = [frequencies[band, tap] for tap in measure.RING_TAPS]
+    vtune, gain = ringsearch.curve_start(tap_volts(measure.RING_TAPS, vdd), curve, N * F_REF)
+    return band, vtune, gain
+
+
 def run(header, netlist, vdd, workdir, corner="?"):
     workdir = Path(workdir).resolve()
+    header, netlist = str(Path(header).resolve()), str(Path(netlist).resolve())
 
     # band, tuning voltage and ring gain
-    setting = ringsearch.find_setting(header, netlist, vdd, N * F_REF, workdir / "ringsearch")
+    # The ring table's deck (ring and buffer alone) runs about five times faster than the search deck with its
+    # divider, so it finds the band and a first control voltage, and the search deck only refines them.
+    band, vtune, gain = table_start(header, netlist, vdd, workdir / "ringtable")
+    say(f"{corner}: ring table gives band {band}, {vtune:.4f} V, {gain / 1e6:.1f} MHz/V")
+    setting = ringsearch.refine(header, netlist, vdd, N * F_REF, band, vtune, workdir / "ringsearch",
+                                SEARCH_TOLERANCE, gain)
     code = pump_code(setting.kvco_hz_per_v, vdd)
     say(f"{corner}: search gives band {setting.band}, vtune {setting.vtune:.4f} V (tap {setting.tap}), "
         f"{setting.f_at_vtune / 1e6:.3f} MHz, Kvco {setting.kvco_hz_per_v / 1e6:.1f} MHz/V, pump code {code}")
@@ -321,11 +360,14 @@ def run(header, netlist, vdd, workdir, corner="?"):
         f"phase margin {margin:.1f} deg")
 
     # closed loop, the reference leading the first divider edge by the step
+    cycles = loopgain.settling_cycles(STEP, icp, setting.kvco_hz_per_v, parts["r_ohm"], parts["c1_f"],
+                                      parts["c2_f"], N, F_REF, SETTLED)
     first_ref = history[-1].first_divider_edge - STEP
-    stop = first_ref + (REF_CYCLES - 0.5) / F_REF
+    stop = first_ref + (cycles - 0.5) / F_REF
     loop_started = time.monotonic()
     wavefile = run_loop(header, netlist, vdd, preset, code, first_ref, stop, workdir, "loop")
-    say(f"{corner}: transistor loop run of {stop * 1e6:.2f} us took {(time.monotonic() - loop_started) / 60:.1f} min")
+    say(f"{corner}: transistor loop run of {cycles} reference cycles ({stop * 1e6:.2f} us) took "
+        f"{(time.monotonic() - loop_started) / 60:.1f} min")
 
     figures, failures = lockmeasure.measure(wavefile, vdd, N)
     figures["expected_fc_mhz"] = expected / 1e6
@@ -364,8 +406,8 @@ def main():
 
     try:
         result = run(header, netlist, vdd, workdir, corner)
-    except (ringsearch.RingSearchError, lockmeasure.LockError, edges.EdgeError, WaveformError, BenchError,
-            loopgain.LoopGainError) as failure:
+    except (ringsearch.RingSearchError, measure.MeasureError, lockmeasure.LockError, edges.EdgeError, WaveformError,
+            BenchError, loopgain.LoopGainError) as failure:
         say(str(failure))
         return 1
 
