@@ -27,16 +27,20 @@ plots: loop
 	$(PYTHON) scripts/plot_sequence.py wadringclock/model/data/tt.json --n 20
 
 # CROSSED CORNERS, OUTSIDE CI
-CROSSINGS := bias ring pump phasebig divider buffer calhold fdcfront fdcint fdcsh fdcquant
+# Every bench runs even when one fails, and the target fails at the end if any did.
+CROSSINGS := bias pump pfdcp phasebig divider buffer calhold fdcfront fdcint fdcsh fdcquant ring
+CROSSED_CORNERS := ss_cold,ff_hot_low,ss_passives_low,ff_passives_high
 JOBS ?= 4
 
 crossings:
 	mkdir -p build/crossings
+	failed=""; \
 	for bench in $(CROSSINGS); do \
-		signoff sim sweeps/crossings.toml $$bench --corner ss_cold,ff_hot_low,ss_passives_low,ff_passives_high \
-			-j $(JOBS) > build/crossings/$$bench.txt 2>&1; status=$$?; cat build/crossings/$$bench.txt; \
-		[ $$status -eq 0 ] || exit $$status; \
-	done
+		signoff sim sweeps/crossings.toml $$bench --corner $(CROSSED_CORNERS) -j $(JOBS) \
+			> build/crossings/$$bench.txt 2>&1 || failed="$$failed $$bench"; \
+		cat build/crossings/$$bench.txt; \
+	done; \
+	if [ -n "$$failed" ]; then echo "crossings failed:$$failed"; exit 1; fi
 
 # MODEL PARAMETERS AT TT
 # wadringclock/model/data/tt.json and rtl/icp_table.svh are generated here and committed
