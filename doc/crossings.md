@@ -12,9 +12,161 @@ the shortest bench of each block once at each of them:
 | ff_passives_high | ff | 1.89 V | -40 C | high |
 
 The corners and benches are in `sweeps/crossings.toml`. Every figure below is from the schematics with junction
-areas and estimated wire loads, made by `make crossings JOBS=1` at commit 4d01ae0 on 20 December 2026, one
-ngspice run at a time (`signoff sim sweeps/crossings.toml BENCH --corner
-ss_cold,ff_hot_low,ss_passives_low,ff_passives_high -j 1` for each bench). The loop filter has no bench of its
-own and is simulated inside the `pfdcp`, `phasebig` and `calhold` benches. These runs are not part of CI.
+areas and estimated wire loads, made by `make crossings JOBS=1` at commit 4d01ae0 on 20 December 2026, which
+runs `signoff sim sweeps/crossings.toml BENCH --corner ss_cold,ff_hot_low,ss_passives_low,ff_passives_high -j 1`
+for each bench, one ngspice run at a time. The loop filter has no bench of its own and is simulated inside the
+`pfdcp`, `phasebig` and `calhold` benches. These runs are not part of CI, and the whole sweep took 95 minutes.
 
-## Results
+## Rows
+
+| Bench | Figure | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high | Limit | Status |
+|---|---|---|---|---|---|---|---|
+| ring | f_low_mhz (band 0, tap 0) | 433.8 | 355.0 | 483.1 | 376.3 | at most 600 MHz, the specification's | met |
+| ring | f_high_mhz (band 7, tap 31) | 1305.1 | 1525.6 | 1450.7 | 1675.6 | at least 1000 MHz, the specification's | met |
+| ring | overlap_pct, worst pair | 64.2 | 68.4 | 74.0 | 64.5 | at least 15%, the specification's | met |
+| pfdcp | static_phase_error_ps, nominal devices | 30.8 | 18.6 | 20.5 | 18.5 | at most 120 ps, the specification's | met |
+| pump | pump_mismatch_pct, worst case | 0.052 | 1.517 | 0.416 | 0.763 | at most 3%, the project's | met |
+| phasebig | phase_big_misses | 0 | 0 | 0 | 0 | 0, the project's | met |
+| divider | count_errors at the bench's test frequency | 0 | 0 | 0 | 0 | 0, the project's | met |
+| buffer | rise_ps | 55.7 | 46.8 | 54.8 | 37.6 | at most 120 ps, the project's | met |
+| buffer | fall_ps | 40.2 | 41.2 | 46.9 | 29.1 | at most 120 ps, the project's | met |
+| calhold | vtune_settle_ns | 28.5 | 12.2 | 12.7 | 12.9 | at most 20 ns, the project's | missed at ss_cold |
+
+The static phase error is the nominal circuit's. The specification's row holds every one of 16 mismatch samples,
+which stays with the three corners of `signoff/pll.toml`.
+
+Figures that have no row are set beside the design's own aims where it has one. The integrator's swing was not
+run at the crossings (it comes from the fdc bench), so its range is set beside the swing that the fdc bench measured at the three
+corners (design notes, FDC bench) and is not judged.
+
+| Bench | Figure | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high | Aim | Status |
+|---|---|---|---|---|---|---|---|
+| fdcquant | decision_ns | 0.686 | 0.527 | 0.721 | 0.408 | 0.4 to 1 ns | met |
+| fdcint | int_low_v | 0.105 | no figure | no figure | 0.23 | below the integrator's lowest point (about 0.23 to 0.26 V at N = 20) | not judged, no figure at 125 C |
+| fdcint | int_high_v | 1.5 | 0.775 | 1.375 | 1.65 | above the integrator's highest point (about 0.76 to 0.99 V at N = 20) | not judged, reads low at ff_hot_low |
+| divider | f_test_mhz | 1300 | 1300 | 1300 | 2000 | at least 1.3 times the ring's top band | missed at every crossing |
+
+## Other figures
+
+Every other figure that the benches print, with no row or aim:
+
+| Bench | Figure | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|
+| bias | ib_ring_ua | 8.41 | 11.39 | 15.21 | 7.04 |
+| bias | ib_cp_ua | 8.37 | 11.35 | 15.14 | 7.01 |
+| bias | ib_fdc_ua | 8.32 | 11.25 | 14.96 | 6.99 |
+| bias | ib_fdc_off_ua | 0.0043 | 0.0057 | 0.0066 | 0.0037 |
+| bias | supply_off_ua | 1.2e-05 | 0.00093 | 0.00066 | 1.5e-05 |
+| bias | supply_on_ua | 43.5 | 58.2 | 76.9 | 37.2 |
+| bias | settle_ns | 33.3 | 32.1 | 31.6 | 29.8 |
+| pump | icp12_ua | 12.15 | 10.59 | 12.73 | 11.86 |
+| pump | icp127_ua | 124.8 | 112.2 | 133.9 | 119.3 |
+| pump | icp_off_leak_na | 0.0026 | 0.38 | 0.56 | 0.0028 |
+| pump | pump_off_supply_na | 0.25 | 1611 | 68.7 | 0.84 |
+| pfdcp | reset_pulse_ps | 179.8 | 129.9 | 179.8 | 109.9 |
+| pfdcp | lock_supply_ua | 158.1 | 169.5 | 201.4 | 151.6 |
+| divider | carries | 32 | 32 | 32 | 32 |
+| divider | k_edges | 2 | 2 | 2 | 2 |
+| divider | clk_to_out_ps | 430.7 | 326.3 | 446.7 | 258.9 |
+| divider | cin_osc_ff | 4.06 | 4.69 | 3.98 | 4.25 |
+| divider | idd_test_ua | 466.1 | 521.0 | 505.6 | 807.1 |
+| divider | idd_off_ua | 0.14 | 8.50 | 0.53 | 0.16 |
+| divider | div_out_off_v | 8.3e-10 | 0.00015 | 3.9e-06 | 1.9e-08 |
+| divider | idd_1ghz_ua | 360.8 | 402.1 | 390.8 | 406.0 |
+| buffer | power_uw | 588.6 | 626.4 | 612.3 | 721.4 |
+| buffer | clk_out_off_v | 1.1e-05 | 0.00022 | 1.9e-05 | 1.5e-05 |
+| calhold | ladder_off_na | 0.31 | 3553 | 184 | 1.68 |
+| calhold | tap0_error_mv | 0.41 | 1.13 | 1.34 | 0.11 |
+| calhold | tap16_error_mv | 1.12 | 0.35 | 0.66 | 0.92 |
+| calhold | tap31_error_mv | 2.56 | 1.75 | 2.55 | 1.89 |
+| calhold | filter_settle_us | 2.87 | 1.30 | 1.62 | 1.46 |
+| fdcfront | front_off_na | 0.081 | 1615 | 75.0 | 0.69 |
+| fdcfront | pump_fc_n12 | 124.3 | 125.3 | 122.8 | 126.1 |
+| fdcfront | gamma_fc_n12 | 105.4 | 114.8 | 111.4 | 110.8 |
+| fdcfront | pump_fc_n20 | 198.8 | 199.3 | 197.8 | 200.1 |
+| fdcfront | gamma_fc_n20 | 187.2 | 196.4 | 194.6 | 191.8 |
+| fdcfront | pump_error_pct_n12 | 3.60 | 4.38 | 2.33 | 5.05 |
+| fdcfront | gamma_error_pct_n12 | 12.14 | 4.38 | 7.16 | 7.67 |
+| fdcfront | pump_error_pct_n20 | 0.60 | 0.36 | 1.12 | 0.036 |
+| fdcfront | gamma_error_pct_n20 | 6.38 | 1.78 | 2.70 | 4.10 |
+| fdcfront | net_lsb_n12 | 0.94 | 0.53 | 0.57 | 0.76 |
+| fdcfront | net_lsb_n20 | 0.58 | 0.14 | 0.16 | 0.41 |
+| fdcint | reset_offset_mv | 0.63 | 1.52 | 1.55 | 0.73 |
+| fdcint | bias_settle_ns | 116.8 | 121.8 | 122.9 | 115.1 |
+| fdcint | delta_v_mv | 49.9 | 50.6 | 57.3 | 44.5 |
+| fdcint | cint_ff | 400.9 | 395.5 | 349.1 | 449.2 |
+| fdcint | reset_settle_ns | 91.9 | 10.1 | 84.8 | 5.9 |
+| fdcint | fdc_off_na | 0.16 | 3564 | 135 | 1.28 |
+| fdcsh | droop_mv | 0.0038 | 0.42 | 0.44 | 0.26 |
+| fdcsh | hold_step_mv | 2.07 | 0.78 | 3.02 | 2.72 |
+| fdcsh | kickback_mv | 0.71 | 1.52 | 0.045 | 0.80 |
+| fdcsh | track_lag_mv | 23.9 | 23.2 | 22.9 | 22.2 |
+| fdcquant | thr_lo_mv | 21.6 | 22.3 | 21.3 | 24.5 |
+| fdcquant | thr_hi_mv | 25.4 | 24.7 | 24.7 | 28.5 |
+| fdcquant | thr_spacing_mv | 47.0 | 47.0 | 46.0 | 53.0 |
+| fdcquant | thr_center_mv | 1.89 | 1.22 | 1.67 | 2.04 |
+| fdcquant | thr_lo_error_mv | 2.14 | 1.47 | 2.42 | 1.80 |
+| fdcquant | thr_hi_error_mv | 1.64 | 0.97 | 0.93 | 2.29 |
+| fdcquant | hold_errors | 1.0e-05 | 6.7e-05 | 1.5e-05 | 2.6e-06 |
+| fdcquant | kickback_mv | 1.58 | 2.18 | 2.13 | 1.89 |
+| fdcquant | quant_supply_ua | 128.2 | 205.9 | 189.2 | 180.3 |
+
+The ring's 16 band frequencies at each crossing are in the `ring` bench's logs (build/signoff/crossings.sim.ring/).
+At ff_hot_low the off currents of the pump (1.6 uA), the FDC front end (1.6 uA), the four FDC blocks (3.6 uA),
+the tap ladder (3.6 uA) and the divider (8.5 uA) are far above the other corners. That is leakage of the fast
+devices when hot, and no corner of `signoff/pll.toml` combines the two. The power row is set at the typical
+corner and is not affected.
+
+## Findings
+### Control hold at ss_cold
+
+After the bench's tap step (tap 6 to tap 16, 267 mV) vtune settles to 1 mV in 28.5 ns at ss_cold, against the
+project's 20 ns and 13.0 ns at tt. We traced it in a copy of the ss_cold deck run with plain ngspice. vtune is
+17.6 mV short 10 ns after the step, 3.6 mV after 20 ns and 1 mV after 28 ns. The ladder's tap (ta16) dips by
+36 mV when the mux connects the ring's 0.3 pF input and recovers with a time constant of about 5 ns, and the two
+transmission gates in series add the rest: 10 ns after the step vtune still lies 13.8 mV below the tap. Tap 16
+sits at VDD/2 (0.855 V), where at ss, -40 C and 1.71 V the nfet of each gate, with its source at mid-rail and its
+body at ground, has almost no overdrive and the pfet is below its threshold. Doubling both ranks of the mux
+(wfirst = 12, wsecond = 16, in the same copy) gave 24.5 ns, because the wider switches add junction capacitance
+to the tap and to the output. Width alone does not mend it.
+
+The logic releases the divider 30 ns after a tap change, so the tap search still sees a settled vtune at
+ss_cold, with 1.5 ns to spare. We propose, untested, a single rank of 32 switches in place of the two in series,
+so that one mid-rail gate leaves the path, with ladder A at half its resistance (4 kohm, about 0.2 mA more while
+the ladder is on) so that the tap recovers twice as fast. Both need the calhold bench at the three corners and
+at ss_cold, and the loop and fdc benches after them.
+
+### FDC integrator at the hot crossings
+
+At ff_hot_low and ss_passives_low the fdcint bench prints no lower end of the integrator's range. Its search
+starts at 0.38 V and vr is 0.376 V at 125 C, as the design notes record for ss_hot. Copies of the two decks
+that start the search at 0.35 V gave 0.225 V at ff_hot_low and LOWSPL V at ss_passives_low (plain ngspice).
+
+At ff_hot_low the upper end reads 0.775 V, where the integrator must reach about 0.76 to 0.99 V at N = 20. The
+waveform of the ff_hot_low copy shows no saturation. The output's slope falls by 5%, from 10.39 V/us at 0.45 V
+to 9.90 V/us at 0.8 V, over the first 40 ns after the test current starts, and then stays within 0.4% of
+9.90 V/us up to 1.25 V. The bench takes its reference slope between 0.5 and 0.7 V, inside that settling, and
+ends the range at the first 25 mV band 2% below it. The current through the reset switches stays under 1 nA.
+The amplifier is therefore linear to at least 1.25 V there, and the figure comes from a settling tail of the
+amplifier after the current step, which is slowest at ff and 125 C. Whether that tail moves an FDC reading
+needs the fdc bench at ff_hot_low, which takes about an hour a corner and was not run.
+
+We propose for the bench, untested, to start the lower search 10 mV below the measured vr and to take the
+reference slope after the settling (from 0.7 V up).
+
+### Divider against the ring's top band
+
+The divider bench chooses its test frequency from the supply alone, 1.3 GHz at 1.71 V and 2.0 GHz at 1.89 V. At
+the three crossings at 1.71 V the ring's top band (band 7, tap 31) runs 1305, 1526 and 1451 MHz, so the bench
+there tests at or below the ring's own top frequency, where the project aims at 1.3 times it (1697, 1983 and
+1886 MHz, and 2178 MHz at ff_passives_high, where it tests 2.0 GHz). Copies of the divider deck with the test
+frequency forced (plain ngspice, schematic) gave these counts:
+
+| Corner | Test frequency | count_errors |
+|---|---|---|
+| ff_hot_low | 1530 MHz | 0 |
+| ff_hot_low | 1980 MHz | DIV1980 |
+| ss_passives_low | 1451 MHz | DIV1451 |
+
+This adds to the open divider speed item. We propose that the divider bench sweep its test frequency upwards
+and print the highest that counts every modulus, so that each corner reports its own margin.
