@@ -44,7 +44,7 @@ corners (design notes, FDC bench) and is not judged.
 | fdcquant | decision_ns | 0.686 | 0.527 | 0.721 | 0.408 | 0.4 to 1 ns | met |
 | fdcint | int_low_v | 0.105 | no figure | no figure | 0.23 | below the integrator's lowest point (about 0.23 to 0.26 V at N = 20) | not judged, no figure at 125 C |
 | fdcint | int_high_v | 1.5 | 0.775 | 1.375 | 1.65 | above the integrator's highest point (about 0.76 to 0.99 V at N = 20) | not judged, reads low at ff_hot_low |
-| divider | f_test_mhz | 1300 | 1300 | 1300 | 2000 | at least 1.3 times the ring's top band | missed at every crossing |
+| divider | f_test_mhz | 1300 | 1300 | 1300 | 2000 | at least 1.3 times the ring's top band | test frequency below the aim at every crossing |
 
 ## Other figures
 
@@ -118,6 +118,7 @@ devices when hot, and no corner of `signoff/pll.toml` combines the two. The powe
 corner and is not affected.
 
 ## Findings
+
 ### Control hold at ss_cold
 
 After the bench's tap step (tap 6 to tap 16, 267 mV) vtune settles to 1 mV in 28.5 ns at ss_cold, against the
@@ -140,7 +141,10 @@ at ss_cold, and the loop and fdc benches after them.
 
 At ff_hot_low and ss_passives_low the fdcint bench prints no lower end of the integrator's range. Its search
 starts at 0.38 V and vr is 0.376 V at 125 C, as the design notes record for ss_hot. Copies of the two decks
-that start the search at 0.35 V gave 0.225 V at ff_hot_low and LOWSPL V at ss_passives_low (plain ngspice).
+that start the search at 0.35 V gave 0.225 V at both (plain ngspice). At ss_passives_low C_int is 349 fF, so a step
+is 57.3 mV instead of 50 mV and the swing at N = 20 grows in proportion. At ss_hot the lowest point (0.227 V)
+already lay within one 25 mV band of the range's end (0.225 V), so at ss_passives_low it most likely falls below
+it. The fdc bench was not run there.
 
 At ff_hot_low the upper end reads 0.775 V, where the integrator must reach about 0.76 to 0.99 V at N = 20. The
 waveform of the ff_hot_low copy shows no saturation. The output's slope falls by 5%, from 10.39 V/us at 0.45 V
@@ -157,16 +161,21 @@ reference slope after the settling (from 0.7 V up).
 ### Divider against the ring's top band
 
 The divider bench chooses its test frequency from the supply alone, 1.3 GHz at 1.71 V and 2.0 GHz at 1.89 V. At
-the three crossings at 1.71 V the ring's top band (band 7, tap 31) runs 1305, 1526 and 1451 MHz, so the bench
-there tests at or below the ring's own top frequency, where the project aims at 1.3 times it (1697, 1983 and
-1886 MHz, and 2178 MHz at ff_passives_high, where it tests 2.0 GHz). Copies of the divider deck with the test
-frequency forced (plain ngspice, schematic) gave these counts:
+the three crossings at 1.71 V the ring's top band (band 7, tap 31) runs 1305 MHz (ss_cold), 1526 MHz (ff_hot_low)
+and 1451 MHz (ss_passives_low), so the bench there tests at or below the ring's own top frequency, where the
+project aims at 1.3 times it (1697, 1983 and 1886 MHz, and 2178 MHz at ff_passives_high, where it tests
+2.0 GHz). Copies of the divider deck with the test
+frequency forced (plain ngspice, schematic) gave these counts. The run at 1980 MHz is 0.2% short of 1.3 times
+the top band at ff_hot_low.
 
 | Corner | Test frequency | count_errors |
 |---|---|---|
 | ff_hot_low | 1530 MHz | 0 |
-| ff_hot_low | 1980 MHz | DIV1980 |
-| ss_passives_low | 1451 MHz | DIV1451 |
+| ff_hot_low | 1980 MHz | 0 |
+| ss_passives_low | 1451 MHz | 0 |
+| ss_passives_low | 1886 MHz | 106 (10 of 32 carries) |
 
-This adds to the open divider speed item. We propose that the divider bench sweep its test frequency upwards
+At ff_hot_low the divider keeps up with 1.3 times the ring's top band, less 0.2%. At ss_passives_low it counts
+the top band itself but fails at 1.3 times it, as it does at ss_hot above 1.5 GHz. This adds to the open divider
+speed item. We propose that the divider bench sweep its test frequency upwards
 and print the highest that counts every modulus, so that each corner reports its own margin.
