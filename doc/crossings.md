@@ -16,6 +16,8 @@ areas and estimated wire loads, made by `make crossings JOBS=1` at commit 4d01ae
 runs `signoff sim sweeps/crossings.toml BENCH --corner ss_cold,ff_hot_low,ss_passives_low,ff_passives_high -j 1`
 for each bench, one ngspice run at a time. The loop filter has no bench of its own and is simulated inside the
 `pfdcp`, `phasebig` and `calhold` benches. These runs are not part of CI, and the whole sweep took 95 minutes.
+The traces and forced runs under Findings are plain ngspice on copies of those runs' decks, changed as each
+says, with the same netlists.
 
 ## Rows
 
@@ -164,18 +166,20 @@ The divider bench chooses its test frequency from the supply alone, 1.3 GHz at 1
 the three crossings at 1.71 V the ring's top band (band 7, tap 31) runs 1305 MHz (ss_cold), 1526 MHz (ff_hot_low)
 and 1451 MHz (ss_passives_low), so the bench there tests at or below the ring's own top frequency, where the
 project aims at 1.3 times it (1697, 1983 and 1886 MHz, and 2178 MHz at ff_passives_high, where it tests
-2.0 GHz). Copies of the divider deck with the test
-frequency forced (plain ngspice, schematic) gave these counts. The run at 1980 MHz is 0.2% short of 1.3 times
-the top band at ff_hot_low.
+2.0 GHz). Copies of the divider deck with the test frequency forced (plain ngspice, schematic) gave these counts.
+The run at 1980 MHz is 0.2% short of 1.3 times the top band at ff_hot_low.
 
 | Corner | Test frequency | count_errors |
 |---|---|---|
+| ss_cold | 1697 MHz | 100 (11 of 32 carries) |
 | ff_hot_low | 1530 MHz | 0 |
 | ff_hot_low | 1980 MHz | 0 |
 | ss_passives_low | 1451 MHz | 0 |
 | ss_passives_low | 1886 MHz | 106 (10 of 32 carries) |
+| ff_passives_high | 2178 MHz | 0 |
 
-At ff_hot_low the divider keeps up with 1.3 times the ring's top band, less 0.2%. At ss_passives_low it counts
-the top band itself but fails at 1.3 times it, as it does at ss_hot above 1.5 GHz. This adds to the open divider
-speed item. We propose that the divider bench sweep its test frequency upwards
-and print the highest that counts every modulus, so that each corner reports its own margin.
+At ff_hot_low and ff_passives_high the divider keeps up with 1.3 times the ring's top band (at ff_hot_low less
+0.2%). At ss_cold and ss_passives_low it counts about the top band itself (1300 MHz against 1305 MHz at ss_cold)
+but fails at 1.3 times it, as it does at ss_hot above 1.5 GHz. This adds to the open divider speed item. We
+propose that the divider bench sweep its test frequency upwards and print the highest that counts every modulus,
+so that each corner reports its own margin.
