@@ -113,11 +113,32 @@ Every other figure that the benches print, with no row or aim:
 | fdcquant | kickback_mv | 1.58 | 2.18 | 2.13 | 1.89 |
 | fdcquant | quant_supply_ua | 128.2 | 205.9 | 189.2 | 180.3 |
 
-The ring's 16 band frequencies at each crossing are in the `ring` bench's logs (build/signoff/crossings.sim.ring/).
+`thr_lo_offset_mv` and `thr_hi_offset_mv` equal the two threshold errors at every crossing. The ring bench's
+frequencies (MHz) of each band at taps 0 and 31, loaded by the divider and the buffer, are:
+
+| Band | Tap | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|
+| 0 | 0 | 433.8 | 355.0 | 483.1 | 376.3 |
+| 0 | 31 | 660.0 | 725.7 | 817.6 | 701.8 |
+| 1 | 0 | 470.7 | 389.7 | 521.0 | 416.4 |
+| 1 | 31 | 712.9 | 787.8 | 873.3 | 770.6 |
+| 2 | 0 | 511.7 | 429.6 | 564.4 | 461.5 |
+| 2 | 31 | 771.0 | 856.8 | 935.7 | 846.5 |
+| 3 | 0 | 564.0 | 482.7 | 617.0 | 522.1 |
+| 3 | 31 | 843.9 | 944.7 | 1009.2 | 948.6 |
+| 4 | 0 | 615.8 | 538.3 | 676.0 | 579.4 |
+| 4 | 31 | 915.2 | 1032.0 | 1089.1 | 1041.2 |
+| 5 | 0 | 693.0 | 627.1 | 752.6 | 681.3 |
+| 5 | 31 | 1019.4 | 1161.2 | 1189.2 | 1198.8 |
+| 6 | 0 | 785.3 | 743.6 | 845.7 | 807.9 |
+| 6 | 31 | 1141.2 | 1314.4 | 1306.3 | 1390.1 |
+| 7 | 0 | 912.8 | 923.8 | 965.5 | 1014.4 |
+| 7 | 31 | 1305.1 | 1525.6 | 1450.7 | 1675.6 |
+
 At ff_hot_low the off currents of the pump (1.6 uA), the FDC front end (1.6 uA), the four FDC blocks (3.6 uA),
-the tap ladder (3.6 uA) and the divider (8.5 uA) are far above the other corners. That is leakage of the fast
-devices when hot, and no corner of `signoff/pll.toml` combines the two. The power row is set at the typical
-corner and is not affected.
+the tap ladder (3.6 uA) and the divider (8.5 uA) are far above the other corners. That is most likely leakage of
+the fast devices when hot, and no corner of `signoff/pll.toml` combines the two. The power row is set at the
+typical corner and is not affected.
 
 ## Findings
 
