@@ -18,7 +18,7 @@ loop: rtl
 plots: loop
 	signoff sim sweeps/plots.toml ringtune --corner tt,ss_hot,ff_cold -j 3
 	$(PYTHON) scripts/plot_tuning.py $(foreach c,tt ss_hot ff_cold,$(c)=build/signoff/plots.sim.ringtune/spec/ringtune/$(c)/run.log)
-	$(PYTHON) scripts/plot_lock.py build/signoff/pll.sim.loop/spec/loop/tt/loop.txt
+	$(PYTHON) scripts/plot_lock.py build/signoff/pll.sim.loop/spec/loop/tt/loop/loop.txt
 # The model bench exits non-zero while a row is missed, so its exit is ignored. An old table is removed first,
 # so that plot_noise.py stops on a run that wrote none.
 	rm -f build/signoff/pll.sim.model/spec/model/tt/phase_noise.txt

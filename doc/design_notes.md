@@ -37,7 +37,17 @@ and whether they are schematic, extracted or model figures.
   the fast one cold. The spread between ss_hot and ff_cold therefore grew: band 7 at tap 31 runs 1289.9 MHz
   at ss_hot and 1967.5 MHz at ff_cold, and band 0 at tap 0 runs 326.8 MHz at ss_hot and 575.5 MHz at ff_cold,
   which leaves only 4% to the specification's 600 MHz (ring bench, schematic). Not fixed yet.
-  The ring bench's tap-0 runs are 110 ns long, so that 12 periods still fit after the 40 ns start-up.
+- The ring bench counted its tap-0 runs during start-up. Enabled from power-down, the ring took 42 ns to
+  oscillate at tt and 52 ns at ss_hot, so the 12 periods counted after 40 ns held its overshoot. Band 7 at
+  tap 0 read 1001.4 MHz at tt and 836.1 MHz at ss_hot, against 986 to 987 and 827 to 828 MHz once settled
+  (plain ngspice, schematic). The bench now releases the ring from its disabled levels with `.ic` and counts
+  from 10 ns, which gives 986.2 and 826.9 MHz (signoff sim, schematic). The worst overlap rose from 69.4 to
+  71.0% at tt and from 62.2 to 63.8% at ss_hot.
+- At ff_cold band 0 at tap 31 read 1022.7 MHz at a 15.92 ps step and 1024.6 to 1025.0 MHz at 11 to 15.9 ps
+  (plain ngspice, schematic), so the ring bench aims at 60 steps a period and repeats a run that got fewer
+  than 50.
+- `.option bypass=1` gave the ring bench a wrong start from its `.ic` levels (the ring started after 15 ns, and
+  band 7 at tap 31 read 0.5% fast at ff_cold), so the block benches use KLU without bypass.
 - A 1 pF capacitor on the replica's VDD/2 node would filter the divider's noise, but with 50 kohm it needs
   about 250 ns to settle after enable, longer than the benches that measure the ring 10 to 40 ns after
   enable. It is left out, and the divider's noise is not assessed yet.
@@ -102,6 +112,11 @@ and whether they are schematic, extracted or model figures.
   since the two runs differ in time step and settling, and the search stopped on a falling curve. The
   searches now use their own levels only.
 
+- The drift bench's 9 ns levels do not settle at the low end of band 0 at 125 C (ff_cold, 1.89 V). A level
+  from 0.66 to 0.82 V still rose 9 ns after the step (544, 576, 589 and 593 MHz period by period), and the
+  same level read 582.6 MHz in one run and 587.1 MHz in another, so the printed gains move by up to 17% with
+  a 1 ns shift of the start (drift bench, schematic). The margin row moved by under 6 mV. Not fixed yet.
+
 ## Bias
 
 - A start-up pfet of w = 0.42 um, l = 20 um hits a model-bin error at ss (negative Pclm). It is now
@@ -134,6 +149,11 @@ and whether they are schematic, extracted or model figures.
 - Icp came out 2.4% low from the reference amplifier's offset and the enable switch's drop. The bottom
   resistor of the reference divider is 3% longer, and code 127 gives 127.25 uA at tt (pump bench, schematic).
 
+- The pfdcp bench's static phase error moved with the solver's step by up to 2.5 ps at the default
+  tolerances. At ff_cold with one mismatch draw it read 5.3, 5.9 and 3.4 ps at 5, 10 and 20 ps steps. The
+  charge tolerances are now tight (`reltol=1e-4 chgtol=1e-16`), and the charge sums agree to 0.1 ps between
+  5 and 100 ps steps (plain ngspice, schematic).
+
 ## Control hold and FDC
 
 - The ring's control input settled in 23 ns after a tap change: a 16 kohm ladder and three transmission gates
@@ -165,6 +185,12 @@ and whether they are schematic, extracted or model figures.
   minimum length with a wider cross-coupled pair decides in 0.73 ns.
 - The faster latch then decided too early at ff_cold (0.35 ns), eating into the rule that y holds until
   0.4 ns after the next carry. The first clock delay inverter is L = 0.5 um, which puts it at 0.41 ns.
+
+- At ss, 1.71 V and -40 C, a crossed corner, vtune settled in 28.5 ns after a tap step, against the project's
+  20 ns (calhold bench, make crossings, schematic). At VDD/2 both devices of the mux's two series transmission
+  gates have almost no overdrive, and the tap of ladder A dips 36 mV when the ring's input is connected and
+  recovers in about 5 ns. Switches of twice the width gave 24.5 ns, because they add junction capacitance.
+  The logic's 30 ns wait still covers it. Not fixed yet.
 
 ## Divider and buffer
 
@@ -200,6 +226,11 @@ and whether they are schematic, extracted or model figures.
   band (1.76 GHz). The load select decoded from Q = 1 arrives late, so a load and a decrement mix. A registered
   load select with a single-gate carry-set path (407 transistors) still failed at 1.76 GHz and was not kept (plain
   ngspice, schematic).
+
+- The divider bench takes its test frequency from the supply, so at 1.71 V it tests 1.3 GHz, at or below the
+  ring's top band at the crossings. With the frequency forced it counts 1.3 times the top band at ff_hot_low
+  (1980 MHz) and ff_passives_high (2178 MHz), and fails at ss_cold (1697 MHz, 100 errors) and
+  ss_passives_low (1886 MHz, 106 errors) (plain ngspice, schematic).
 
 ## Closed loop
 
@@ -255,6 +286,24 @@ and whether they are schematic, extracted or model figures.
   The transistor loop undershoots further (-384 ps against -304 ps at ss_hot).
 - The 1 us transistor run took 32.1 minutes at tt, 32.5 at ss_hot and 35.5 at ff_cold, with the machine's
   8 cores fully loaded, against 18 to 23 minutes at 25 ps steps in the CI run.
+
+- The loop bench took 46 to 52 minutes a corner in the clean-clone CI run. It repeated the model bench's block
+  runs, searched for 1 GHz with 24 runs of the ring with its divider, and ran 50 cycles from a 2 ns step.
+  It now takes the band and a first vtune from the ring table's deck (ring and buffer alone, about five times
+  cheaper a run), refines them in 2 to 5 search runs, and no longer repeats the model's block runs, because
+  every model row is the model bench's figure. The held ring then agreed with the search within 0.044 MHz at
+  every corner, so one held run sufficed.
+- `.option bypass=1` from the start of the loop deck gave a false operating point. Dynamic gmin stepping
+  failed, and true gmin stepping settled with the bias block's enable node at 0.77 V and vtune at 0.898 V,
+  so the held ring read 891.9 MHz at ss_hot where the search read 1000.0 MHz (loop bench, schematic). The deck
+  now stops after its first 20 ps step, sets bypass and resumes. In a 100 ns run at tt that moved the phase
+  error at the fourth reference edge by 0.3 ps and saved about 9% (plain ngspice, schematic). In the ring
+  table's deck bypass moved frequencies by up to 0.18% and the model's bandwidth by 0.15%, so it stays out.
+- The run length is set by the filter zero's tail, slowest at ss_hot, where 11.95 kohm and 35.96 pF put the
+  zero at 370 kHz against 497 kHz at tt. The step is now 1.1 ns, and each corner runs until the
+  continuous-time loop with its own Kvco, Icp, R, C1 and C2 leaves at most half the lock limit over the last
+  10 cycles: 42 cycles at tt, 46 at ss_hot and 39 at ff_cold. At ff_cold the transistor loop settles to
+  about +22 ps, its static phase error, rather than to a tail.
 
 ## FDC logic and co-simulation
 
