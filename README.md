@@ -113,7 +113,8 @@ The worst FDC sequence takes 748 cycles (14.96 us) against the specification's 1
 
 Enable to lock in FDC and fallback modes at N = 20, drawn by `scripts/plot_sequence.py` from the RTL on
 Verilator against the behavioural plant with the typical parameters (model), by `scripts/plot_sequence.py
-wadringclock/model/data/tt.json --n 20`. Those parameters predate the ring's temperature compensation.
+wadringclock/model/data/tt.json --n 20`. The parameters come from the tt block runs of the
+temperature-compensated ring (`make params`).
 
 ### Registers
 
