@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from wadringclock import edges, fdcreading, ringsearch  # noqa: E402
+from wadringclock import bandplates, edges, fdcreading, ringsearch  # noqa: E402
 from wadringclock.spicedata import read_wrdata  # noqa: E402
 
 # N = 12 is run by hand with WADRINGCLOCK_FDC_N=12; signoff runs the bench at N = 20.
@@ -34,6 +34,12 @@ DELTA_V = 0.05            # quantizer step of the integrator
 START_SAMPLES = 10        # ring frequency over these first samples against the whole reading
 SAMPLE_SETTLE = 0.3e-9    # held sample after the carry's rising edge
 DECISION_DELAY = 1.0e-9   # quantizer output after the sample
+# The sequencer sets the final band, runs the tap search (4 steps of 20 reference cycles and 2 of 36) and
+# releases reading A 4 cycles later, so a band plate whose switch is off has floated at least this long.
+PLATE_RUN = (4 * 20 + 2 * 36 + 4) * REF_PERIOD
+PLATE_FIT = 20e-9         # end of the plate run, over which each plate is fitted against its stage
+PLATE_WINDOW = 20e-9      # start and end of the reading, where the plates' lowest levels are printed
+STAGE_START = {1: 1.0, 2: 0.0, 3: 0.0}  # stage levels at the start, as fractions of VDD
 # The logic's bridges would otherwise make ngspice tighten trtol from 7 to 1 for the whole deck.
 SPICEINIT = """\
 set num_threads=1
@@ -192,9 +198,79 @@ def find_band_and_tap(header, netlist, vdd, workdir):
     return band, best, frequency, latency
 
 
+# BAND PLATES
+
+def floating_plates(band, prefix="xring"):
+    """Band plates whose switch is off in this band, with their stage."""
+    return [(stage, node) for stage, nodes in ringsearch.plate_nodes(prefix).items()
+            for node, off in zip(nodes, bits(band, 3)) if off]
+
+
+def plate_deck(header, netlist, vdd, band, tap, output):
+    """Ring at the band and tap for PLATE_RUN from its operating point, where every floating plate is at 0 V."""
+    plates = floating_plates(band)
+    vectors = " ".join(["v(osc)", *(f"v(xring.n{stage})" for stage in STAGE_START), *(f"v({node})" for _, node in plates)])
+    return "\n".join([
+        "* band plates of the held ring",
+        f".include {header}",
+        f".include {netlist}",
+        ".option method=trap",
+        ".option bypass=1",
+        f"vsupply vdd 0 dc {vdd}",
+        f"ven en 0 dc {vdd}",
+        "vfdcen fdc_en 0 dc 0",
+        "xbias vdd 0 en fdc_en ib_ring ib_cp ib_fdc bias",
+        "vibcp ib_cp vdd dc 0",
+        "vibfdc ib_fdc vdd dc 0",
+        f"vtune vtune 0 dc {tap_volts(tap, vdd):.6f}",
+        *sources("band", band, 3, vdd),
+        "* The divider is left out: it hangs on the ring's output inverter and reaches no stage node or plate.",
+        "xring vdd 0 en ib_ring vtune band0 band1 band2 osc ring",
+        "xbuf vdd 0 en osc clk_out buffer",
+        "cload clk_out 0 100f",
+        ".ic v(osc)=0",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save {vectors}",
+        f"tran {STEP:.3g} {PLATE_RUN:.6g} {PLATE_RUN - PLATE_FIT:.6g} {STEP:.3g}",
+        f"wrdata {output} {vectors}",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def settled_plates(header, netlist, vdd, band, tap, workdir):
+    """Each floating plate fitted against its stage at the end of the plate run, and the ring's frequency there."""
+    folder = workdir / "plates"
+    output = folder / "plates.txt"
+    output.unlink(missing_ok=True)
+    run_deck(plate_deck(header, netlist, vdd, band, tap, output), folder, "plates")
+    plates = floating_plates(band)
+    data = read_wrdata(output, ["v(osc)", *(f"v(xring.n{stage})" for stage in STAGE_START),
+                                *(f"v({node})" for _, node in plates)])
+    start = PLATE_RUN - PLATE_FIT
+    fits = {node: bandplates.fit(data["time"], data[f"v(xring.n{stage})"], data[f"v({node})"], start)
+            for stage, node in plates}
+    rising = edges.window(edges.crossings(data["time"], data["v(osc)"], 0.5 * vdd), start, None)
+    if rising.size < 3:
+        raise BenchError(f"band {band} tap {tap}: the ring does not oscillate at the end of the plate run")
+    return fits, edges.frequency(rising)
+
+
+def start_state(vdd, band, fits):
+    """Initial conditions of the ring: stage levels as the ring search starts them, each floating plate as fitted."""
+    stages = {stage: fraction * vdd for stage, fraction in STAGE_START.items()}
+    return " ".join([*(f"v(xring.n{stage})={volts:.4f}" for stage, volts in stages.items()),
+                     *(f"v({node})={fits[node].level(stages[stage]):.4f}" for stage, node in floating_plates(band))])
+
+
 # DECK
 
-def fdc_deck(header, netlist, vdd, band, tap, release, start, stop, output):
+def fdc_deck(header, netlist, vdd, band, tap, release, start, stop, output, fits):
+    plates = " ".join(f"v({node})" for _, node in floating_plates(band))
     words = " ".join(f"dr{i}" for i in range(13, -1, -1))
     analog_words = " ".join(f"r{i}" for i in range(13, -1, -1))
     lines = [
@@ -226,7 +302,8 @@ def fdc_deck(header, netlist, vdd, band, tap, release, start, stop, output):
         "xring vdd 0 en ib_ring vtune band0 band1 band2 osc ring",
         "xbuf vdd 0 en osc clk_out buffer",
         "cload clk_out 0 100f",
-        ".ic v(osc)=0",
+        "* The ring starts with its floating band plates at the charge that the plate run gave them.",
+        f".ic v(osc)=0 {start_state(vdd, band, fits)}",
         "",
         "* DIVIDER",
         *step_source("divrst", "div_rst", vdd, release),
@@ -262,7 +339,7 @@ def fdc_deck(header, netlist, vdd, band, tap, release, start, stop, output):
         "set wr_singlescale",
         "set wr_vecnames",
         "save v(osc) v(div_out) v(ref) v(fdc_int) v(fdc_sh) v(fdc_y0) v(fdc_y1) v(fdc_rsti) v(done) v(fdc_sum) v(fdc_vr)",
-        "save v(mod0) v(mod1) v(mod2) v(mod3) v(mod4)",
+        "save v(mod0) v(mod1) v(mod2) v(mod3) v(mod4)" + (f" {plates}" if plates else ""),
         "save " + " ".join(f"v(r{i})" for i in range(14)) + " v(i0) v(i1) v(i2) v(i3)",
         f"tran {STEP:.3g} {stop:.6g} {start:.6g} {STEP:.3g}",
         f"let half = {0.5 * vdd}",
@@ -276,7 +353,7 @@ def fdc_deck(header, netlist, vdd, band, tap, release, start, stop, output):
         "let modulus = 16*(v(mod4) gt half) + 8*(v(mod3) gt half) + 4*(v(mod2) gt half) + 2*(v(mod1) gt half) + (v(mod0) gt half)",
         "let illegal = 8*(v(i3) gt half) + 4*(v(i2) gt half) + 2*(v(i1) gt half) + (v(i0) gt half)",
         f"wrdata {output} v(osc) v(div_out) v(ref) v(fdc_int) v(fdc_sh) v(fdc_y0) v(fdc_y1) v(fdc_rsti) v(done) v(fdc_sum) v(fdc_vr)"
-        " word modulus illegal",
+        f" word modulus illegal {plates}",
         ".endc",
         ".end",
         "",
@@ -293,9 +370,10 @@ def run_deck(deck_text, workdir, name):
 
 # MEASUREMENT
 
-def measure(path, vdd, release):
+def measure(path, vdd, release, band):
+    plates = [f"v({node})" for _, node in floating_plates(band)]
     data = read_wrdata(path, ["v(osc)", "v(div_out)", "v(ref)", "v(fdc_int)", "v(fdc_sh)", "v(fdc_y0)", "v(fdc_y1)",
-                              "v(done)", "v(fdc_sum)", "v(fdc_vr)", "word", "modulus", "illegal"])
+                              "v(done)", "v(fdc_sum)", "v(fdc_vr)", "word", "modulus", "illegal", *plates])
     time_axis = data["time"]
     reading, done_at = fdcreading.reading_at_done(time_axis, data["v(done)"], data["word"], vdd)
 
@@ -333,6 +411,13 @@ def measure(path, vdd, release):
     lowest = time_axis[keep][np.argmin(integrator)]
     highest = time_axis[keep][np.argmax(integrator)]
     steps = fdcreading.multibit_steps(data["modulus"][(time_axis >= release) & (time_axis <= done_at)])
+
+    # lowest floating plate at the start and at the end of the reading
+    plate_lows = None
+    if plates:
+        first = (time_axis >= window[0]) & (time_axis <= window[0] + PLATE_WINDOW)
+        last = (time_axis >= window[1] - PLATE_WINDOW) & (time_axis <= window[1])
+        plate_lows = tuple(min(fdcreading.swing(data[plate][part])[0] for plate in plates) for part in (first, last))
     return {
         "reading": reading,
         "result": result,
@@ -354,6 +439,7 @@ def measure(path, vdd, release):
         "decisions": decisions,
         "phases": phases,
         "carries": carries[:fdcreading.SAMPLES],
+        "plate_lows": plate_lows,
     }
 
 
@@ -375,6 +461,7 @@ def main():
 
     try:
         band, tap, f_tap, latency = find_band_and_tap(header, netlist, vdd, workdir)
+        fits, f_plates = settled_plates(header, netlist, vdd, band, tap, workdir) if floating_plates(band) else ({}, None)
 
         # first carry half a reference period after a reference edge
         edge = REF_DELAY + REF_PERIOD * np.ceil((SETTLE + latency - REF_DELAY) / REF_PERIOD)
@@ -384,10 +471,10 @@ def main():
 
         output = workdir / "fdc.txt"
         output.unlink(missing_ok=True)
-        run_deck(fdc_deck(header, netlist, vdd, band, tap, release, start, stop, output),
+        run_deck(fdc_deck(header, netlist, vdd, band, tap, release, start, stop, output, fits),
                  workdir, "fdc")
-        figures = measure(output, vdd, release)
-    except (fdcreading.ReadingError, BenchError, OSError, ValueError) as failure:
+        figures = measure(output, vdd, release, band)
+    except (fdcreading.ReadingError, bandplates.PlateError, BenchError, OSError, ValueError) as failure:
         print(f"fdc: {failure}", file=sys.stderr)
         return 1
 
@@ -397,6 +484,12 @@ def main():
     print(f"band = {band}")
     print(f"tap = {tap}")
     print(f"f_tap_mhz = {f_tap / 1e6:.4f}")
+    if fits:
+        print(f"f_plates_mhz = {f_plates / 1e6:.4f}")
+        print(f"plate_run_low_mv = {1e3 * min(fit.lowest for fit in fits.values()):.1f}")
+        print(f"plate_fit_residual_mv = {1e3 * max(fit.residual for fit in fits.values()):.1f}")
+        print(f"plate_low_first_mv = {1e3 * figures['plate_lows'][0]:.1f}")
+        print(f"plate_low_last_mv = {1e3 * figures['plate_lows'][1]:.1f}")
     print(f"f_ring_mhz = {result.f_ring / 1e6:.4f}")
     print(f"f_fdc_mhz = {result.f_fdc / 1e6:.4f}")
     print(f"reading_counts = {figures['reading'] / fdcreading.FULL_SCALE:.5f}")
