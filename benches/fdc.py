@@ -278,7 +278,7 @@ def fdc_deck(header, netlist, vdd, band, tap, release, start, stop, output, fits
         f".include {header}",
         f".include {netlist}",
         ".option method=trap",
-        "* KLU is not used: it took eight times the Newton iterations of the default solver on this deck.",
+        "* KLU is not used: it took 30 Newton iterations a time point on this deck against 4.7 without it.",
         "* Many of the transistors (mux decoder, code switches) sit still; bypass skips them.",
         ".option bypass=1",
         "",
