@@ -20,8 +20,8 @@ FDC_IH = N
 REF_PERIOD = 20e-9
 F_TARGET = N / REF_PERIOD
 REF_DELAY = 1e-9
-# 25 steps a ring period at most: the reading and the ring frequency it is compared with come from the same
-# waveform, and the solver adds its own steps at the edges (about 30 a ring period in all).
+# 25 steps a ring period at most, half the rule for frequency: the reading and the ring frequency it is compared
+# with come from the same waveform. Halved at ss_hot, the step moved the ring by 0.16% and the error by 0.0003 count.
 STEP = 40e-12
 SETTLE = 25e-9            # ladder and ring before the release, past the vtune_settle row; the bias starts settled
 SEARCH_SETTLE = 10e-9

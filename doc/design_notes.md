@@ -335,10 +335,38 @@ and whether they are schematic, extracted or model figures.
   periods instead of 10. That only shifts the FDC's phase offset.
 - After the ring's temperature compensation the FDC row failed at ss_hot: 0.0608% against 0.05% (clean-clone CI
   run, schematic), where it had been 0.0205%. At ss_hot 1 GHz now falls in band 7, and the held ring ran from
-  1002 to 1020 MHz during the 2.6 us run, so the run's mean frequency is not the frequency that the reading's
-  window saw (0.0141 count of drift). Against the ring's frequency weighted as the sinc2 weights it, the reading
-  errs by 0.0017 count. The cause is most likely the floating band plates charging after the band is set, which
-  the loop bench presets and the circuit does not yet define. Open, with the plates.
+  1009.6 MHz over the first 100 ns of the run to 1024.6 MHz over the last, so the run's mean frequency is not
+  the frequency that the reading's window saw (0.0141 count of drift). Against the ring's frequency weighted as
+  the sinc2 weights it, the reading erred by 0.0017 count.
+- The cause of that drift is the band plates whose switches are off, and in band 7 all nine are. From the
+  operating point such a plate starts at 0 V and follows its stage down to about -0.5 V, where the off
+  switch's junction and channel conduct. Each cycle leaves a little charge on it, and the ring speeds up as
+  the plates rise. In a run of the held ring alone (bias, calhold_ring, ring and buffer at band 7, tap 15,
+  20 ps step, plain ngspice, schematic) the plates' lowest points rose from about -0.52 V to -0.19 V over
+  2.4 us, and the ring from 1016.6 MHz at 200 ns to 1024.8 MHz at 2.4 us, the same drift as in the reading.
+- In the product a plate floats from the band's last change. The sequencer then runs the tap search and the
+  reading's start delay, 156 reference cycles (3.12 us), before reading A begins. The bench now runs the ring
+  alone (bias, ring and buffer, vtune from a source as in the search runs) at the chosen band and tap for
+  3.12 us from its operating point, fits each floating plate against its stage over the last 20 ns, and
+  starts the reading with the plates at those levels and the stages at the ring search's start state. At
+  ss_hot the fits give a coupling of 0.84 to 0.85 and offsets of -0.01 to -0.17 V, with at most 4.5 mV of
+  residual. The ring then ran from 1026.3 to 1029.0 MHz during the reading, the drift term fell from 0.0141
+  to 0.0008 count, and the error from 0.0608% to 0.0053% (fdc bench, signoff sim, schematic). The plates still
+  rise slowly after 3.12 us, so reading B, which starts 2.72 us later, sees less drift than reading A.
+- The tap search still runs from the operating point with the plates at 0 V, so it reads the ring about 2.5%
+  slow at ss_hot and picks a tap on which the settled ring runs 1027.7 MHz (a reading of 0.55 count).
+- Halving the step to 20 ps at ss_hot (plain ngspice on the bench's deck, measured with the bench's own code,
+  schematic) moved the held ring from 1027.72 to 1029.36 MHz and the reading by the same amount, from 0.5532
+  to 0.5864 count. The error moved from 0.0053% to 0.0040% (0.0011 to 0.0008 count). The reading follows the
+  simulated ring's own edges, so 25 steps a ring period are enough for this row, though not for the ring's
+  frequency itself.
+- The reading deck sets the bench's time. Over 300 ns at ss_hot it took 204 s (plain ngspice, schematic). The
+  same deck without the co-simulated logic and its bridges (modulus from sources) took 163 s, and without the
+  FDC as well 121 s, so the divider, ring and calhold_ring take about 60% and the FDC and the logic about 20%
+  each. KLU took 30 Newton iterations a time point against 4.7 without it, and 3.8 times as long over
+  100 ns. A reltol of 0.002 saved nothing (207 s). With the plate run the bench took 27.2 minutes at ss_hot
+  (signoff sim) against 33.6 minutes in the CI run. The search runs take 1 to 1.5 minutes, the plate run 1 to
+  2.5 minutes and the reading the rest.
 
 ## Logic
 
