@@ -302,7 +302,7 @@ and whether they are schematic, extracted or model figures.
   bench prints this as `ring_drift_counts`, and the reading's error against the sinc2-weighted ring
   frequency as `weighted_error_counts` (0.0013, 0.0025 and 0.0005 count, where the row's figure is 0.0041,
   0.0056 and 0.0014 count). The row's `error_pct` is still taken against the plain mean. The
-  drift's source in the ring is not traced yet. At N = 12 (band 1) the drift is only 0.0004 count.
+  drift came from the floating band plates (see below). At N = 12 (band 1) the drift is only 0.0004 count.
 - The first samples after the start read about 1.5 steps high, and the carry phase reaches 11.6 ring periods
   at tt and 12.3 at ss_hot at the third sample, against at most 10.7 and 10.9 after the tenth. The cause is
   the amplifier's lag on the ramps. On the 49 mV/ns ramps at tt the summing node sits about 75 mV above vr
