@@ -38,6 +38,8 @@ DECISION_DELAY = 1.0e-9   # quantizer output after the sample
 # releases reading A 4 cycles later, so a band plate whose switch is off has floated at least this long.
 PLATE_RUN = (4 * 20 + 2 * 36 + 4) * REF_PERIOD
 PLATE_FIT = 20e-9         # end of the plate run, over which each plate is fitted against its stage
+# A floating plate sums a small charge each cycle, and at 40 ps some plates gained up to 0.16 V more in 3 us.
+PLATE_STEP = 20e-12
 PLATE_WINDOW = 20e-9      # start and end of the reading, where the plates' lowest levels are printed
 STAGE_START = {1: 1.0, 2: 0.0, 3: 0.0}  # stage levels at the start, as fractions of VDD
 # The logic's bridges would otherwise make ngspice tighten trtol from 7 to 1 for the whole deck.
@@ -234,7 +236,7 @@ def plate_deck(header, netlist, vdd, band, tap, output):
         "set wr_singlescale",
         "set wr_vecnames",
         f"save {vectors}",
-        f"tran {STEP:.3g} {PLATE_RUN:.6g} {PLATE_RUN - PLATE_FIT:.6g} {STEP:.3g}",
+        f"tran {PLATE_STEP:.3g} {PLATE_RUN:.6g} {PLATE_RUN - PLATE_FIT:.6g} {PLATE_STEP:.3g}",
         f"wrdata {output} {vectors}",
         ".endc",
         ".end",
