@@ -352,7 +352,14 @@ and whether they are schematic, extracted or model figures.
   ss_hot the fits give a coupling of 0.84 to 0.85 and offsets of -0.01 to -0.17 V, with at most 4.5 mV of
   residual. The ring then ran from 1026.3 to 1029.0 MHz during the reading, the drift term fell from 0.0141
   to 0.0008 count, and the error from 0.0608% to 0.0053% (fdc bench, signoff sim, schematic). The plates still
-  rise slowly after 3.12 us, so reading B, which starts 2.72 us later, sees less drift than reading A.
+  rise slowly after 3.12 us, so reading B, which starts 2.72 us later, sees less drift than reading A. At tt
+  (band 6, six floating plates) the ring ran from 998.5 to 999.0 MHz against 993.9 to 998.8 MHz in the CI
+  run, and the error fell from 0.0193% to 0.0015%.
+- The plate run first used the reading's 40 ps step. A floating plate sums a small net charge each cycle, and
+  at 40 ps some plates gained far more than at 20 ps: after 3 us at ss_hot the lowest points spread from
+  -167 to -7 mV against -199 to -168 mV at 20 ps (ring alone, vtune from a source, plain ngspice, schematic).
+  With calhold_ring in place of the source, 20 ps gave the same levels within 2 mV. The plate run now uses
+  20 ps, which costs about 10% more time than 40 ps in that deck.
 - The tap search still runs from the operating point with the plates at 0 V, so it reads the ring about 2.5%
   slow at ss_hot and picks a tap on which the settled ring runs 1027.7 MHz (a reading of 0.55 count).
 - Halving the step to 20 ps at ss_hot (plain ngspice on the bench's deck, measured with the bench's own code,
