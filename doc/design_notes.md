@@ -354,7 +354,7 @@ and whether they are schematic, extracted or model figures.
   to 0.0008 count, and the error from 0.0608% to 0.0053% (fdc bench, signoff sim, schematic). The plates still
   rise slowly after 3.12 us, so reading B, which starts 2.72 us later, sees less drift than reading A. At tt
   (band 6, six floating plates) the ring ran from 998.5 to 999.0 MHz against 993.9 to 998.8 MHz in the CI
-  run, and the error fell from 0.0193% to 0.0015%.
+  run, and the error fell from 0.0193% to 0.0015%. At ff_cold (band 3) the error fell from 0.0037% to 0.0025%.
 - The plate run first used the reading's 40 ps step. A floating plate sums a small net charge each cycle, and
   at 40 ps some plates gained far more than at 20 ps: after 3 us at ss_hot the lowest points spread from
   -167 to -7 mV against -199 to -168 mV at 20 ps (ring alone, vtune from a source, plain ngspice, schematic).
@@ -371,9 +371,10 @@ and whether they are schematic, extracted or model figures.
   same deck without the co-simulated logic and its bridges (modulus from sources) took 163 s, and without the
   FDC as well 121 s, so the divider, ring and calhold_ring take about 60% and the FDC and the logic about 20%
   each. KLU took 30 Newton iterations a time point against 4.7 without it, and 3.8 times as long over
-  100 ns. A reltol of 0.002 saved nothing (207 s). With the plate run the bench took 27.2 minutes at ss_hot
-  (signoff sim) against 33.6 minutes in the CI run. The search runs take 1 to 1.5 minutes, the plate run 1 to
-  2.5 minutes and the reading the rest.
+  100 ns. A reltol of 0.002 saved nothing (207 s). With the plate run the bench took 27.6, 27.2 and 49.4
+  minutes at tt, ss_hot and ff_cold (signoff sim, with other work on the machine) against 39.4, 33.6 and 66.6
+  minutes in the CI run. The search runs take 1 to 1.5 minutes, the plate run 1 to 2.5 minutes and the reading
+  the rest. We have not traced why the reading ran faster than in the CI run.
 
 ## Logic
 
