@@ -349,21 +349,23 @@ and whether they are schematic, extracted or model figures.
   alone (bias, ring and buffer, vtune from a source as in the search runs) at the chosen band and tap for
   3.12 us from its operating point, fits each floating plate against its stage over the last 20 ns, and
   starts the reading with the plates at those levels and the stages at the ring search's start state. At
-  ss_hot the fits give a coupling of 0.84 to 0.85 and offsets of -0.01 to -0.17 V, with at most 4.5 mV of
-  residual. The ring then ran from 1026.3 to 1029.0 MHz during the reading, the drift term fell from 0.0141
-  to 0.0008 count, and the error from 0.0608% to 0.0053% (fdc bench, signoff sim, schematic). The plates still
-  rise slowly after 3.12 us, so reading B, which starts 2.72 us later, sees less drift than reading A. At tt
-  (band 6, six floating plates) the ring ran from 998.5 to 999.0 MHz against 993.9 to 998.8 MHz in the CI
-  run, and the error fell from 0.0193% to 0.0015%. At ff_cold (band 3) the error fell from 0.0037% to 0.0025%.
+  ss_hot the fits give a coupling of 0.83 to 0.85 and offsets of -0.18 to -0.21 V, with at most 4.8 mV of
+  residual. The ring then ran from 1020.9 to 1026.2 MHz during the reading, the drift term fell from 0.0141
+  to 0.0032 count, and the error from 0.0608% to 0.0068% (fdc bench, signoff sim, schematic). The plates still
+  rise after 3.12 us, so reading B, which starts 2.72 us later, sees less drift than reading A. At the
+  reading's 40 ps step they likely also rise faster than they would at 20 ps (see below). With the plate run
+  at 40 ps, as first built, the figures were 0.0053% at ss_hot, 0.0015% at tt (the ring ran from 998.5 to
+  999.0 MHz against 993.9 to 998.8 MHz in the CI run, and the CI run's error was 0.0193%) and 0.0025% at
+  ff_cold (0.0037% in the CI run).
 - The plate run first used the reading's 40 ps step. A floating plate sums a small net charge each cycle, and
   at 40 ps some plates gained far more than at 20 ps: after 3 us at ss_hot the lowest points spread from
   -167 to -7 mV against -199 to -168 mV at 20 ps (ring alone, vtune from a source, plain ngspice, schematic).
   With calhold_ring in place of the source, 20 ps gave the same levels within 2 mV. The plate run now uses
   20 ps, which costs about 10% more time than 40 ps in that deck.
 - The tap search still runs from the operating point with the plates at 0 V, so it reads the ring about 2.5%
-  slow at ss_hot and picks a tap on which the settled ring runs 1027.7 MHz (a reading of 0.55 count).
-- Halving the step to 20 ps at ss_hot (plain ngspice on the bench's deck, measured with the bench's own code,
-  schematic) moved the held ring from 1027.72 to 1029.36 MHz and the reading by the same amount, from 0.5532
+  slow at ss_hot and picks a tap on which the reading's ring runs 1024 to 1028 MHz (0.48 to 0.55 count).
+- Halving the step to 20 ps at ss_hot (plain ngspice on the bench's deck with the plate run at 40 ps, measured
+  with the bench's own code, schematic) moved the held ring from 1027.72 to 1029.36 MHz and the reading by the same amount, from 0.5532
   to 0.5864 count. The error moved from 0.0053% to 0.0040% (0.0011 to 0.0008 count). The reading follows the
   simulated ring's own edges, so 25 steps a ring period are enough for this row, though not for the ring's
   frequency itself.
