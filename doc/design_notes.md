@@ -356,7 +356,7 @@ and whether they are schematic, extracted or model figures.
   reading's 40 ps step they likely also rise faster than they would at 20 ps (see below). With the plate run
   at 40 ps, as first built, the figures were 0.0053% at ss_hot, 0.0015% at tt (the ring ran from 998.5 to
   999.0 MHz against 993.9 to 998.8 MHz in the CI run, and the CI run's error was 0.0193%) and 0.0025% at
-  ff_cold (0.0037% in the CI run).
+  ff_cold (0.0037% in the CI run). At tt the 20 ps plate run gives 0.0025%.
 - The plate run first used the reading's 40 ps step. A floating plate sums a small net charge each cycle, and
   at 40 ps some plates gained far more than at 20 ps: after 3 us at ss_hot the lowest points spread from
   -167 to -7 mV against -199 to -168 mV at 20 ps (ring alone, vtune from a source, plain ngspice, schematic).
@@ -373,10 +373,11 @@ and whether they are schematic, extracted or model figures.
   same deck without the co-simulated logic and its bridges (modulus from sources) took 163 s, and without the
   FDC as well 121 s, so the divider, ring and calhold_ring take about 60% and the FDC and the logic about 20%
   each. KLU took 30 Newton iterations a time point against 4.7 without it, and 3.8 times as long over
-  100 ns. A reltol of 0.002 saved nothing (207 s). With the plate run the bench took 27.6, 27.2 and 49.4
-  minutes at tt, ss_hot and ff_cold (signoff sim, with other work on the machine) against 39.4, 33.6 and 66.6
-  minutes in the CI run. The search runs take 1 to 1.5 minutes, the plate run 1 to 2.5 minutes and the reading
-  the rest. We have not traced why the reading ran faster than in the CI run.
+  100 ns. A reltol of 0.002 saved nothing (207 s). With the plate run at 20 ps the bench took 30.2 and 24.1
+  minutes at tt and ss_hot, and with it at 40 ps 27.6, 27.2 and 49.4 minutes at tt, ss_hot and ff_cold
+  (signoff sim, with other work on the machine), against 39.4, 33.6 and 66.6 minutes in the CI run. The search
+  runs take 1 to 1.5 minutes, the plate run 1 to 3 minutes and the reading the rest. We have not traced why
+  the reading ran faster than in the CI run. The aim of 12 minutes a corner is not reached.
 
 ## Logic
 
