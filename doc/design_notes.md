@@ -351,7 +351,7 @@ and whether they are schematic, extracted or model figures.
   bench prints this as `ring_drift_counts`, and the reading's error against the sinc2-weighted ring
   frequency as `weighted_error_counts` (0.0013, 0.0025 and 0.0005 count, where the row's figure is 0.0041,
   0.0056 and 0.0014 count). The row's `error_pct` is still taken against the plain mean. The
-  drift's source in the ring is not traced yet. At N = 12 (band 1) the drift is only 0.0004 count.
+  drift came from the floating band plates (see below). At N = 12 (band 1) the drift is only 0.0004 count.
 - The first samples after the start read about 1.5 steps high, and the carry phase reaches 11.6 ring periods
   at tt and 12.3 at ss_hot at the third sample, against at most 10.7 and 10.9 after the tenth. The cause is
   the amplifier's lag on the ramps. On the 49 mV/ns ramps at tt the summing node sits about 75 mV above vr
@@ -384,10 +384,49 @@ and whether they are schematic, extracted or model figures.
   periods instead of 10. That only shifts the FDC's phase offset.
 - After the ring's temperature compensation the FDC row failed at ss_hot: 0.0608% against 0.05% (clean-clone CI
   run, schematic), where it had been 0.0205%. At ss_hot 1 GHz now falls in band 7, and the held ring ran from
-  1002 to 1020 MHz during the 2.6 us run, so the run's mean frequency is not the frequency that the reading's
-  window saw (0.0141 count of drift). Against the ring's frequency weighted as the sinc2 weights it, the reading
-  errs by 0.0017 count. The cause is most likely the floating band plates charging after the band is set, which
-  the loop bench presets and the circuit does not yet define. Open, with the plates.
+  1009.6 MHz over the first 100 ns of the run to 1024.6 MHz over the last, so the run's mean frequency is not
+  the frequency that the reading's window saw (0.0141 count of drift). Against the ring's frequency weighted as
+  the sinc2 weights it, the reading erred by 0.0017 count.
+- The cause of that drift is the band plates whose switches are off, and in band 7 all nine are. From the
+  operating point such a plate starts at 0 V and follows its stage down to about -0.5 V, where the off
+  switch's junction and channel conduct. Each cycle leaves a little charge on it, and the ring speeds up as
+  the plates rise. In a run of the held ring alone (bias, calhold_ring, ring and buffer at band 7, tap 15,
+  20 ps step, plain ngspice, schematic) the plates' lowest points rose from about -0.52 V to -0.19 V over
+  2.4 us, and the ring from 1016.6 MHz at 200 ns to 1024.8 MHz at 2.4 us, the same drift as in the reading.
+- In the product a plate floats from the band's last change. The sequencer then runs the tap search and the
+  reading's start delay, 156 reference cycles (3.12 us), before reading A begins. The bench now runs the ring
+  alone (bias, ring and buffer, vtune from a source as in the search runs) at the chosen band and tap for
+  3.12 us from its operating point, fits each floating plate against its stage over the last 20 ns, and
+  starts the reading with the plates at those levels and the stages at the ring search's start state. At
+  ss_hot the fits give a coupling of 0.83 to 0.85 and offsets of -0.18 to -0.21 V, with at most 4.8 mV of
+  residual. The ring then ran from 1020.9 to 1026.2 MHz during the reading, the drift term fell from 0.0141
+  to 0.0032 count, and the error from 0.0608% to 0.0068% (fdc bench, signoff sim, schematic). The plates still
+  rise after 3.12 us, so reading B, which starts 2.72 us later, sees less drift than reading A. At the
+  reading's 40 ps step they likely also rise faster than they would at 20 ps (see below). With the plate run
+  at 40 ps, as first built, the figures were 0.0053% at ss_hot, 0.0015% at tt (the ring ran from 998.5 to
+  999.0 MHz against 993.9 to 998.8 MHz in the CI run, and the CI run's error was 0.0193%) and 0.0025% at
+  ff_cold (0.0037% in the CI run). At tt the 20 ps plate run gives 0.0025%.
+- The plate run first used the reading's 40 ps step. A floating plate sums a small net charge each cycle, and
+  at 40 ps some plates gained far more than at 20 ps: after 3 us at ss_hot the lowest points spread from
+  -167 to -7 mV against -199 to -168 mV at 20 ps (ring alone, vtune from a source, plain ngspice, schematic).
+  With calhold_ring in place of the source, 20 ps gave the same levels within 2 mV. The plate run now uses
+  20 ps, which costs about 10% more time than 40 ps in that deck.
+- The tap search still runs from the operating point with the plates at 0 V, so it reads the ring about 2.5%
+  slow at ss_hot and picks a tap on which the reading's ring runs 1024 to 1028 MHz (0.48 to 0.55 count).
+- Halving the step to 20 ps at ss_hot (plain ngspice on the bench's deck with the plate run at 40 ps, measured
+  with the bench's own code, schematic) moved the held ring from 1027.72 to 1029.36 MHz and the reading by the same amount, from 0.5532
+  to 0.5864 count. The error moved from 0.0053% to 0.0040% (0.0011 to 0.0008 count). The reading follows the
+  simulated ring's own edges, so 25 steps a ring period are enough for this row, though not for the ring's
+  frequency itself.
+- The reading deck sets the bench's time. Over 300 ns at ss_hot it took 204 s (plain ngspice, schematic). The
+  same deck without the co-simulated logic and its bridges (modulus from sources) took 163 s, and without the
+  FDC as well 121 s, so the divider, ring and calhold_ring take about 60% and the FDC and the logic about 20%
+  each. KLU took 30 Newton iterations a time point against 4.7 without it, and 3.8 times as long over
+  100 ns. A reltol of 0.002 saved nothing (207 s). With the plate run at 20 ps the bench took 30.2 and 24.1
+  minutes at tt and ss_hot, and with it at 40 ps 27.6, 27.2 and 49.4 minutes at tt, ss_hot and ff_cold
+  (signoff sim, with other work on the machine), against 39.4, 33.6 and 66.6 minutes in the CI run. The search
+  runs take 1 to 1.5 minutes, the plate run 1 to 3 minutes and the reading the rest. We have not traced why
+  the reading ran faster than in the CI run. The aim of 12 minutes a corner is not reached.
 
 ## Logic
 
