@@ -168,7 +168,10 @@ Findings of the review of the revised plan
        35 minutes and a 2-core machine would pass CI's 120 minutes.
      - high
      - The FDC bench reads on the ring side of calhold alone, the divider is leaner (387 transistors instead
-       of 568), the plot-only sweep left the sign-off configuration, and the longest benches start first.
+       of 568), and the plot-only sweep left the sign-off configuration. The loop bench no longer repeats the
+       model's block runs, starts its search from the ring table's deck and runs each corner only until its
+       own continuous-time loop has settled to half the lock limit. The block benches use KLU and a step
+       that follows each run's frequency. The sum still exceeds 200 minutes.
      - ``.ci/run`` prints the sum of the bench runs and its wall time; while over, listed as ``run_time`` in
        the pending list.
    * - 12
@@ -183,8 +186,9 @@ Findings of the review of the revised plan
        frequency.
      - high
      - The cause was the ring's band plates, which float while their switch is off and charge over
-       microseconds. The loop bench presets them and measures the filter's preset in the loop's own deck.
-       The plates themselves are still open in the pending list.
+       microseconds. The loop bench presets them and measures the filter's preset in the loop's own deck,
+       and the FDC bench presets them at the charge that a run of the tap search's length gives them. The
+       plates themselves are still open in the pending list.
      - ``loop`` bench at every corner (``loop.lock_error_ps``, ``loop.agreement_pct``).
    * - 14
      - The transistor readings err by about 0.004 count, twice the calibration's allowance, and the model's
