@@ -160,10 +160,14 @@ carried by its starving bias chain, sets the jitter, which misses the specificat
 
 The closed loop is the whole `pll_analog` on transistors (about 1,300 MOSFETs, every block, the FDC powered
 down), at N = 20 and 1 GHz. The `loop` bench finds the band, the control voltage and the ring's gain from
-short runs of the loaded ring, sets the pump code for 2 MHz, and measures the filter's preset in the loop's own
-deck with the loop open. It closes the loop with a 2 ns phase step and runs 50 reference cycles. Lock error is
-the largest phase error of div_out against ref over the last 10 cycles. The same bench compares the phase-step
-response with the model's, built from the run's own measured Icp, Kvco, R, C1 and C2.
+short runs of the ring (first the ring table's deck, then the search deck with the divider), sets the pump
+code for 2 MHz, and measures the filter's preset in the loop's own deck with the loop open. It closes the loop
+with a 1.1 ns phase step and runs until the continuous-time loop with the corner's own Icp, Kvco, R, C1 and C2
+leaves at most half the lock limit over the last 10 cycles (42 reference cycles at tt, 46 at ss_hot and 39 at
+ff_cold). Lock error is the largest phase error of div_out against ref over the last 10 cycles. The same bench
+compares the phase-step response with the model's, built from the same measured parameters. The whole
+transistor run stays under the specification's 30 minutes at every corner, so its two-run form does not
+serve.
 
 ![Lock transient at tt](doc/img/lock_transient.png)
 
@@ -205,8 +209,10 @@ clean-clone CI run (3 slips, one of them checked by two tests):
 | FDC modulus one sample late | RTL testbench, and the `logic` bench's failures row |
 
 The design review of the plan and the run that covers each finding are in `doc/design_review.rst`, and each
-design failure met on the way is in `doc/design_notes.md`. The crossed corners have a configuration
-(`sweeps/crossings.toml`) and a make target (`make crossings`) but have not been run.
+design failure met on the way is in `doc/design_notes.md`. The crossed corners (ss at 1.71 V and -40 C, ff at
+1.71 V and 125 C, and the passives against the transistors) were run once on the schematics by `make
+crossings`. Every row holds there except the control hold's settling at ss, 1.71 V, -40 C (28.5 ns against the
+project's 20 ns), and the figures are in `doc/crossings.md`.
 
 ## What is not done yet
 
@@ -220,9 +226,8 @@ Each item is in `signoff/pending` with its figures.
 - The logic's OpenROAD flow, the ring's layout, the datasheet and the layout fault.
 - Run times. In the clean-clone CI run the loop bench took 44 to 52 minutes a corner and its transistor run 27.9 to 34.7 minutes, over the specification's 30 at ff_cold, and the FDC bench 34 to 67 minutes. The bench runs add up to 465.8 minutes with the faults against an aim of 200, and CI's wall time was 82.9 minutes against 35. The specification's two-run form for the transistor loop is not built.
 - The ring's band plates float while their switch is off and charge over microseconds, so the ring speeds up by
-  up to 2% after a band change. The loop bench presets them; the circuit does not define them yet. The held
-  ring's rise during an FDC run (1.8% at ss_hot in band 7) is probably the same effect, and it fails the FDC
-  row at ss_hot.
+  up to 2.5% after a band change and the tap search reads it slow. The loop and FDC benches preset them; the
+  circuit does not define them yet.
 - After the temperature compensation the ring's spread over corners grew: band 0 at tap 0 runs 575.5 MHz at
   ff_cold (4% below the specification's 600 MHz), and the gain falls to 199 MHz/V at 1.89 V, -40 C, 600 MHz.
   The divider counts up to 2.0, 1.5 and 2.4 GHz at tt, ss_hot and ff_cold, short of 1.3 times the top band.
@@ -230,8 +235,8 @@ Each item is in `signoff/pending` with its figures.
   integrator leaves its linear range by 16 mV at ff_cold. Both readings meet the FDC row.
 - Below tap 5 the ring's gain grows faster than the tap search's m rule allows for, so a few targets there
   fall back to the table (model sweep of the rule).
-- The typical parameters of the logic bench and the table's reset values predate the temperature compensation.
-- The crossed corners have not been run.
+- At the crossed corners the control hold settles in 28.5 ns at ss, 1.71 V, -40 C, and the transistor FDC bench
+  was not run there.
 
 ## Use
 
