@@ -1,10 +1,15 @@
 FDC front end pump charge per reference period
 .option method=trap
 
-* SUPPLY AND BIAS
+* SUPPLY AND BIAS BLOCK, ENABLED AT 2 NS
 vdd vdd 0 {vdd}
 vddf vddf 0 {vdd}
-iib ib_fdc 0 10u
+vbias_en bias_en_s 0 pwl(0 0 2n 0 2.1n {vdd})
+rbias_en bias_en_s en 50
+xbias vdd 0 en fdc_en ib_ring ib_cp ib_fdc_sink bias
+vsense_fdc ib_fdc ib_fdc_sink 0
+xload_ring ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xload_cp ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
 * REFERENCE AND CARRY
 vref ref_s 0 pulse(0 {vdd} 1n 100p 100p 9.9n 20n)
@@ -24,6 +29,7 @@ vih3 ih3 0 {vdd}
 vih4 ih4 0 0
 
 * SUMMING NODE HELD AT THE INTEGRATOR'S REFERENCE
+* Ideal on purpose, because the charge into this source is the measurement.
 vsum sum 0 {vdd*16/72}
 
 xfront vddf 0 fdc_en fdc_rst ib_fdc ref div_out ih0 ih1 ih2 ih3 ih4 rsti sum fdc_frontend
@@ -37,29 +43,37 @@ set sv = $&supply
 
 * N = 12, CARRY ONLY, THEN FULL
 alter vref pulse = [ 0 0 1n 100p 100p 9.9n 20n ]
-tran 10p 101n
-meas tran qg12 integ i(vsum) from=80.5n to=100.5n > /dev/null
+tran 10p 301n
+meas tran qg12 integ i(vsum) from=280.5n to=300.5n > /dev/null
 set qg12v = $&qg12
 alter vref pulse = [ 0 $sv 1n 100p 100p 9.9n 20n ]
-tran 10p 101n
-meas tran qn12 integ i(vsum) from=80.5n to=100.5n > /dev/null
+tran 10p 301n
+meas tran qn12 integ i(vsum) from=280.5n to=300.5n > /dev/null
 set qn12v = $&qn12
 
 * N = 20
 alter vih3 dc = 0
 alter vih4 dc = $sv
 alter vref pulse = [ 0 0 1n 100p 100p 9.9n 20n ]
-tran 10p 101n
-meas tran qg20 integ i(vsum) from=80.5n to=100.5n > /dev/null
+tran 10p 301n
+meas tran qg20 integ i(vsum) from=280.5n to=300.5n > /dev/null
 set qg20v = $&qg20
 alter vref pulse = [ 0 $sv 1n 100p 100p 9.9n 20n ]
-tran 10p 101n
-meas tran qn20 integ i(vsum) from=80.5n to=100.5n > /dev/null
+tran 10p 301n
+meas tran qn20 integ i(vsum) from=280.5n to=300.5n > /dev/null
 set qn20v = $&qn20
+
+* BIAS SETTLING BEFORE THE MEASURED PERIOD
+meas tran isink find i(vsense_fdc) at=280n > /dev/null
+let isink_error = abs(i(vsense_fdc)/isink - 1)
+meas tran tisink when isink_error=0.01 cross=last from=3n to=280n > /dev/null
+let ib_fdc_settle_ns = 1e9*(tisink - 2n)
+let ib_fdc_ua = 1e6*abs(isink)
+echo "ib_fdc_settle_ns = $&ib_fdc_settle_ns"
+echo "ib_fdc_ua = $&ib_fdc_ua"
 
 * OFF CURRENT
 alter ven dc = 0
-alter iib dc = 0
 op
 let front_off_na = abs(1e9*i(vddf)) + abs(1e9*i(vsum))
 echo "front_off_na = $&front_off_na"

@@ -6,9 +6,14 @@ vdd vdd 0 {vdd}
 ven en_s 0 {vdd}
 ren en_s fdc_en 50
 
-* FDC BIAS, 10 UA INTO THE FRONT END'S DIODE
-iib ib_fdc 0 10u
+* BIAS BLOCK, ENABLED AT 2 NS, INTO THE FRONT END'S DIODE
+vbias_en bias_en_s 0 pwl(0 0 2n 0 2.1n {vdd})
+rbias_en bias_en_s en 50
+xbias vdd 0 en fdc_en ib_ring ib_cp ib_fdc_sink bias
+vsense_fdc ib_fdc ib_fdc_sink 0
 xdiode ib_fdc ib_fdc vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xload_ring ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xload_cp ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
 * CARRY AT 50 MHZ, HIGH FOR 10 NS
 vdiv div_s 0 pulse(0 {vdd} 15n 100p 100p 9.9n 20n)
@@ -32,9 +37,19 @@ tran 10p 2.1u
 meas tran vref find v(vr) at=1u > /dev/null
 let half = v(vdd)[0]/2
 
+* BIAS SETTLING BEFORE THE MEASUREMENT
+meas tran isink find i(vsense_fdc) at=300n > /dev/null
+let isink_error = abs(i(vsense_fdc)/isink - 1)
+meas tran tisink when isink_error=0.01 cross=last from=3n to=300n > /dev/null
+let ib_fdc_settle_ns = 1e9*(tisink - 2n)
+let ib_fdc_ua = 1e6*abs(isink)
+echo "ib_fdc_settle_ns = $&ib_fdc_settle_ns"
+echo "ib_fdc_ua = $&ib_fdc_ua"
+
 * THRESHOLDS REFERRED TO THE SAMPLE-AND-HOLD INPUT
-meas tran ty0 when v(y0)=half rise=1 from=20n to=2u > /dev/null
-meas tran ty1 when v(y1)=half rise=1 from=20n to=2u > /dev/null
+* The search starts at 300 ns, after the bias has settled and below both thresholds.
+meas tran ty0 when v(y0)=half rise=1 from=300n to=2u > /dev/null
+meas tran ty1 when v(y1)=half rise=1 from=300n to=2u > /dev/null
 meas tran vy0 find v(in_s) at=ty0 > /dev/null
 meas tran vy1 find v(in_s) at=ty1 > /dev/null
 let thr_lo_mv = 1000*(vy0 - vref)
