@@ -64,10 +64,26 @@ meas tran qn20 integ i(vsum) from=280.5n to=300.5n > /dev/null
 set qn20v = $&qn20
 
 * BIAS SETTLING BEFORE THE MEASURED PERIOD
-meas tran isink find i(vsense_fdc) at=280n > /dev/null
-let isink_error = abs(i(vsense_fdc)/isink - 1)
-meas tran tisink when isink_error=0.01 cross=last from=3n to=280n > /dev/null
-let ib_fdc_settle_ns = 1e9*(tisink - 2n)
+* The pump's switches kick the bias line every period, so the sink current is averaged
+* over each reference period, back from the one before the measured period.
+meas tran isink avg i(vsense_fdc) from=260.5n to=280.5n > /dev/null
+let settled = 260.5n
+let start = 240.5n
+let going = 1
+while going > 0.5
+  let stop = start + 20n
+  meas tran iperiod avg i(vsense_fdc) from=$&start to=$&stop > /dev/null
+  if abs(iperiod/isink - 1) < 0.01
+    let settled = start
+  else
+    let going = 0
+  end
+  let start = start - 20n
+  if start < 0
+    let going = 0
+  end
+end
+let ib_fdc_settle_ns = 1e9*(settled - 2n)
 let ib_fdc_ua = 1e6*abs(isink)
 echo "ib_fdc_settle_ns = $&ib_fdc_settle_ns"
 echo "ib_fdc_ua = $&ib_fdc_ua"
