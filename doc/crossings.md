@@ -12,12 +12,25 @@ the shortest bench of each block once at each of them:
 | ff_passives_high | ff | 1.89 V | -40 C | high |
 
 The corners and benches are in `sweeps/crossings.toml`. Every figure below is from the schematics with junction
-areas and estimated wire loads, made by `make crossings JOBS=1` at commit 4d01ae0 on 20 December 2026, which
+areas and estimated wire loads. All but those of the four FDC block benches were made by `make crossings JOBS=1`
+at commit 4d01ae0 on 20 December 2026, which
 runs `signoff sim sweeps/crossings.toml BENCH --corner ss_cold,ff_hot_low,ss_passives_low,ff_passives_high -j 1`
 for each bench, one ngspice run at a time. The loop filter has no bench of its own and is simulated inside the
 `pfdcp`, `phasebig` and `calhold` benches. These runs are not part of CI, and the whole sweep took 95 minutes.
 The traces and forced runs under Findings are plain ngspice on copies of those runs' decks, changed as each
 says, with the same netlists.
+
+The four FDC block benches (fdcfront, fdcint, fdcsh and fdcquant) were rerun after their ideal 10 uA source on
+`ib_fdc` was replaced by the bias block, enabled at 2 ns with its ring and pump outputs loaded by diode-connected
+pfets as in the bias bench, and after the fdcint bench's range search was mended (Findings). Their figures below
+come from `signoff sim sweeps/crossings.toml BENCH --corner ss_cold,ff_hot_low,ss_passives_low,ff_passives_high -j 2`
+at commit d87d69b (fdcfront) and commit dd7e74c (the other three) on 20 December 2026, schematic. Every
+other bench's figures still come from the earlier run at commit 4d01ae0. Each rerun bench also prints the bias
+block's fdc current at the start of its measurement (`ib_fdc_ua`) and the time from enable until that current
+has settled to 1% (`ib_fdc_settle_ns`), which is well before each measurement starts. The exception is the
+fdcquant bench at ff_passives_high (293.7 ns), where the 1% bound is crossed again after the bias has settled,
+most likely by the comparators' kicks on the bias line at each carry, since the same bench settles in 33 ns at
+the other three crossings. We did not trace it. The thresholds are found near 0.6 and 1.5 us, long after that.
 
 ## Rows
 
@@ -43,9 +56,9 @@ corners (design notes, FDC bench) and is not judged.
 
 | Bench | Figure | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high | Aim | Status |
 |---|---|---|---|---|---|---|---|
-| fdcquant | decision_ns | 0.686 | 0.527 | 0.721 | 0.408 | 0.4 to 1 ns | met |
-| fdcint | int_low_v | 0.105 | no figure | no figure | 0.23 | below the integrator's lowest point (about 0.23 to 0.26 V at N = 20) | not judged, no figure at 125 C |
-| fdcint | int_high_v | 1.5 | 0.775 | 1.375 | 1.65 | above the integrator's highest point (about 0.76 to 0.99 V at N = 20) | not judged, reads low at ff_hot_low |
+| fdcquant | decision_ns | 0.685 | 0.53 | 0.731 | 0.407 | 0.4 to 1 ns | met |
+| fdcint | int_low_v | 0.117 | 0.166 | 0.166 | 0.131 | below the integrator's lowest point (about 0.23 to 0.26 V at N = 20) | not judged, fdc bench not run at the crossings |
+| fdcint | int_high_v | 1.50 | 1.43 | 1.43 | 1.70 | above the integrator's highest point (about 0.76 to 0.99 V at N = 20) | not judged, fdc bench not run at the crossings |
 | divider | f_test_mhz | 1300 | 1300 | 1300 | 2000 | at least 1.3 times the ring's top band | test frequency below the aim at every crossing |
 
 ## Other figures
@@ -82,36 +95,46 @@ Every other figure that the benches print, with no row or aim:
 | calhold | tap16_error_mv | 1.12 | 0.35 | 0.66 | 0.92 |
 | calhold | tap31_error_mv | 2.56 | 1.75 | 2.55 | 1.89 |
 | calhold | filter_settle_us | 2.87 | 1.30 | 1.62 | 1.46 |
-| fdcfront | front_off_na | 0.081 | 1615 | 75.0 | 0.69 |
-| fdcfront | pump_fc_n12 | 124.3 | 125.3 | 122.8 | 126.1 |
-| fdcfront | gamma_fc_n12 | 105.4 | 114.8 | 111.4 | 110.8 |
-| fdcfront | pump_fc_n20 | 198.8 | 199.3 | 197.8 | 200.1 |
-| fdcfront | gamma_fc_n20 | 187.2 | 196.4 | 194.6 | 191.8 |
-| fdcfront | pump_error_pct_n12 | 3.60 | 4.38 | 2.33 | 5.05 |
-| fdcfront | gamma_error_pct_n12 | 12.14 | 4.38 | 7.16 | 7.67 |
-| fdcfront | pump_error_pct_n20 | 0.60 | 0.36 | 1.12 | 0.036 |
-| fdcfront | gamma_error_pct_n20 | 6.38 | 1.78 | 2.70 | 4.10 |
-| fdcfront | net_lsb_n12 | 0.94 | 0.53 | 0.57 | 0.76 |
-| fdcfront | net_lsb_n20 | 0.58 | 0.14 | 0.16 | 0.41 |
-| fdcint | reset_offset_mv | 0.63 | 1.52 | 1.55 | 0.73 |
-| fdcint | bias_settle_ns | 116.8 | 121.8 | 122.9 | 115.1 |
-| fdcint | delta_v_mv | 49.9 | 50.6 | 57.3 | 44.5 |
-| fdcint | cint_ff | 400.9 | 395.5 | 349.1 | 449.2 |
-| fdcint | reset_settle_ns | 91.9 | 10.1 | 84.8 | 5.9 |
-| fdcint | fdc_off_na | 0.16 | 3564 | 135 | 1.28 |
-| fdcsh | droop_mv | 0.0038 | 0.42 | 0.44 | 0.26 |
-| fdcsh | hold_step_mv | 2.07 | 0.78 | 3.02 | 2.72 |
-| fdcsh | kickback_mv | 0.71 | 1.52 | 0.045 | 0.80 |
-| fdcsh | track_lag_mv | 23.9 | 23.2 | 22.9 | 22.2 |
-| fdcquant | thr_lo_mv | 21.6 | 22.3 | 21.3 | 24.5 |
+| fdcfront | ib_fdc_ua | 8.16 | 11.04 | 14.66 | 6.88 |
+| fdcfront | ib_fdc_settle_ns | | | | |
+| fdcfront | front_off_na | 0.0823 | 1615 | 75.1 | 0.696 |
+| fdcfront | pump_fc_n12 | 102.1 | 137.9 | 178.8 | 87.6 |
+| fdcfront | gamma_fc_n12 | 83.8 | 127.2 | 166.8 | 73.4 |
+| fdcfront | pump_fc_n20 | 162.5 | 219.8 | 289.7 | 137.9 |
+| fdcfront | gamma_fc_n20 | 150.2 | 217.4 | 288.4 | 128.7 |
+| fdcfront | pump_error_pct_n12 | 14.9 | 14.9 | 49.0 | 27.0 |
+| fdcfront | gamma_error_pct_n12 | 30.2 | 6.01 | 39.0 | 38.8 |
+| fdcfront | pump_error_pct_n20 | 18.8 | 9.92 | 44.9 | 31.1 |
+| fdcfront | gamma_error_pct_n20 | 24.9 | 8.69 | 44.2 | 35.7 |
+| fdcfront | net_lsb_n12 | 0.915 | 0.532 | 0.598 | 0.711 |
+| fdcfront | net_lsb_n20 | 0.617 | 0.123 | 0.0679 | 0.46 |
+| fdcint | reset_offset_mv | 0.673 | 1.55 | 1.67 | 0.753 |
+| fdcint | bias_settle_ns | 136.4 | 116.3 | 106.0 | 139.5 |
+| fdcint | delta_v_mv | 49.8 | 49.4 | 56.4 | 44.0 |
+| fdcint | cint_ff | 402.0 | 404.6 | 354.8 | 454.8 |
+| fdcint | reset_settle_ns | 10.5 | 9.51 | 62.2 | 7.86 |
+| fdcint | fdc_off_na | 0.165 | 3564 | 135.1 | 1.28 |
+| fdcint | ib_fdc_ua | 8.16 | 11.0 | 14.7 | 6.88 |
+| fdcint | ib_fdc_settle_ns | 91.9 | 58.1 | 57.3 | 85.8 |
+| fdcint | int_below_ref_v | 0.26 | 0.21 | 0.21 | 0.285 |
+| fdcint | int_above_ref_v | 1.12 | 1.05 | 1.05 | 1.28 |
+| fdcsh | ib_fdc_ua | 8.16 | 11.0 | 14.7 | 6.88 |
+| fdcsh | ib_fdc_settle_ns | 33.4 | 32.0 | 31.8 | 29.6 |
+| fdcsh | droop_mv | 0.0243 | 0.509 | 0.471 | 0.184 |
+| fdcsh | hold_step_mv | 2.09 | 0.793 | 2.90 | 2.66 |
+| fdcsh | kickback_mv | 0.769 | 1.47 | 0.049 | 1.14 |
+| fdcsh | track_lag_mv | 23.7 | 23.3 | 23.4 | 21.8 |
+| fdcquant | ib_fdc_ua | 8.16 | 11.04 | 14.66 | 6.88 |
+| fdcquant | ib_fdc_settle_ns | 33.6 | 33.3 | 33.5 | 293.7 |
+| fdcquant | thr_lo_mv | 21.6 | 22.3 | 22.3 | 23.5 |
 | fdcquant | thr_hi_mv | 25.4 | 24.7 | 24.7 | 28.5 |
-| fdcquant | thr_spacing_mv | 47.0 | 47.0 | 46.0 | 53.0 |
-| fdcquant | thr_center_mv | 1.89 | 1.22 | 1.67 | 2.04 |
-| fdcquant | thr_lo_error_mv | 2.14 | 1.47 | 2.42 | 1.80 |
-| fdcquant | thr_hi_error_mv | 1.64 | 0.97 | 0.93 | 2.29 |
-| fdcquant | hold_errors | 1.0e-05 | 6.7e-05 | 1.5e-05 | 2.6e-06 |
-| fdcquant | kickback_mv | 1.58 | 2.18 | 2.13 | 1.89 |
-| fdcquant | quant_supply_ua | 128.2 | 205.9 | 189.2 | 180.3 |
+| fdcquant | thr_spacing_mv | 47.0 | 47.0 | 47.0 | 52.0 |
+| fdcquant | thr_center_mv | 1.89 | 1.22 | 1.17 | 2.55 |
+| fdcquant | thr_lo_error_mv | 2.14 | 1.47 | 1.42 | 2.80 |
+| fdcquant | thr_hi_error_mv | 1.64 | 0.969 | 0.92 | 2.30 |
+| fdcquant | hold_errors | 1e-05 | 6.7e-05 | 1.4e-05 | 2.6e-06 |
+| fdcquant | kickback_mv | 1.61 | 2.11 | 1.91 | 2.08 |
+| fdcquant | quant_supply_ua | 118.5 | 218.7 | 236.1 | 143.1 |
 
 `thr_lo_offset_mv` and `thr_hi_offset_mv` equal the two threshold errors at every crossing. The ring bench's
 frequencies (MHz) of each band at taps 0 and 31, loaded by the divider and the buffer, are:
@@ -162,24 +185,47 @@ at ss_cold, and the loop and fdc benches after them.
 
 ### FDC integrator at the hot crossings
 
-At ff_hot_low and ss_passives_low the fdcint bench prints no lower end of the integrator's range. Its search
-starts at 0.38 V and vr is 0.376 V at 125 C, as the design notes record for ss_hot. Copies of the two decks
-that start the search at 0.35 V gave 0.225 V at both (plain ngspice). At ss_passives_low C_int is 349 fF, so a step
-is 57.3 mV instead of 50 mV and the swing at N = 20 grows in proportion. At ss_hot the lowest point (0.227 V)
-already lay within one 25 mV band of the range's end (0.225 V), so at ss_passives_low it most likely falls below
-it. The fdc bench was not run there.
+In the earlier run the fdcint bench printed no lower end of the integrator's range at ff_hot_low and
+ss_passives_low, and an upper end of 0.775 V at ff_hot_low. Both were faults of the bench. Its lower search
+started at 0.38 V, above vr at 125 C (0.376 V). Its reference slope was taken between 0.5 and 0.7 V, inside the
+first 40 ns after the test current starts, where the output's slope is still settling. In a copy of the
+ff_hot_low deck the slope fell by 5%, from 10.39 V/us at 0.45 V to 9.90 V/us at 0.8 V, and then stayed within
+0.4% up to 1.25 V, so the bench compared the later bands with a slope that was too steep.
 
-At ff_hot_low the upper end reads 0.775 V, where the integrator must reach about 0.76 to 0.99 V at N = 20. The
-waveform of the ff_hot_low copy shows no saturation. The output's slope falls by 5%, from 10.39 V/us at 0.45 V
-to 9.90 V/us at 0.8 V, over the first 40 ns after the test current starts, and then stays within 0.4% of
-9.90 V/us up to 1.25 V. The bench takes its reference slope between 0.5 and 0.7 V, inside that settling, and
-ends the range at the first 25 mV band 2% below it. The current through the reset switches stays under 1 nA.
-The amplifier is therefore linear to at least 1.25 V there, and the figure comes from a settling tail of the
-amplifier after the current step, which is slowest at ff and 125 C. Whether that tail moves an FDC reading
-needs the fdc bench at ff_hot_low, which takes about an hour a corner and was not run.
+The bench now starts the lower search 10 mV below the measured vr and takes its reference slope between 0.8 and
+1.0 V, where the output has settled. The lower swing lies wholly within the settling, so its reference is half the
+settled upper slope, the two test currents being exactly 2 to 1. `delta_v_mv` and `cint_ff` come from the settled
+slope too. At tt (`signoff sim` of the fdcint bench at tt, schematic) the figures before and after the change,
+the second also with the bias block in place of the ideal source, are:
 
-We propose for the bench, untested, to start the lower search 10 mV below the measured vr and to take the
-reference slope after the settling (from 0.7 V up).
+| Figure | Before | After |
+|---|---|---|
+| int_low_v | 0.23 | 0.112 |
+| int_high_v | 1.525 | 1.575 |
+| delta_v_mv | 50.27 | 49.61 |
+| cint_ff | 397.9 | 403.1 |
+| reset_offset_mv | 1.02 | 1.02 |
+
+The lower end moves most, because the old reference from 0.38 to 0.33 V lay in the fastest part of the settling.
+At the crossings the range now ends at 0.166 V at both hot crossings and at 1.425 V above, where the
+integrator must reach about 0.23 to 0.26 V and 0.76 to 0.99 V at N = 20. At ss_passives_low C_int is 355 fF, so a
+step is 56.4 mV instead of 50 mV and the swing at N = 20 grows in proportion. Whether it stays within 0.166 V
+needs the fdc bench there, which takes about an hour a corner and was not run. The fdc bench was not run at
+ff_hot_low either, so whether the settling tail moves an FDC reading is still open.
+
+### FDC front end on the bias block
+
+With the bias block in place of the ideal 10 uA source, the front end's charges follow the bias current, which is
+8.16 uA at ss_cold, 11.04 uA at ff_hot_low, 14.66 uA at ss_passives_low and 6.88 uA at ff_passives_high. The
+pump and gamma charges therefore lie 6 to 49% from the 120 and 200 fC of the bench's reference, which assumes
+10 uA. The errors that the earlier run printed (0.04 to 12%) were those of the front end on an ideal 10 uA and
+are replaced by these. Pump and gamma come from the same mirror, so their ratio moves much less than either
+charge. How much a common scaling of both moves the FDC's reading of the ring gain needs the fdc bench at the
+crossings, which was not run.
+
+At ss_cold the integrator's reset now settles to 1 mV in 10.5 ns, against 91.9 ns in the earlier run. Its
+reset offset there (0.67 mV) lies close to the 1 mV bound of that figure, so the figure is most likely sensitive
+to small changes of the bias. We did not trace it.
 
 ### Divider against the ring's top band
 
