@@ -31,6 +31,8 @@ has settled to 1% (`ib_fdc_settle_ns`), which is well before each measurement st
 fdcquant bench at ff_passives_high (293.7 ns), where the 1% bound is crossed again after the bias has settled,
 most likely by the comparators' kicks on the bias line at each carry, since the same bench settles in 33 ns at
 the other three crossings. We did not trace it. The thresholds are found near 0.6 and 1.5 us, long after that.
+The front end's switches kick the bias line in the same way, so the fdcfront bench averages the current over
+each 20 ns reference period and reports the start of the first period from which every period lies within 1%.
 
 ## Rows
 
@@ -95,8 +97,8 @@ Every other figure that the benches print, with no row or aim:
 | calhold | tap16_error_mv | 1.12 | 0.35 | 0.66 | 0.92 |
 | calhold | tap31_error_mv | 2.56 | 1.75 | 2.55 | 1.89 |
 | calhold | filter_settle_us | 2.87 | 1.30 | 1.62 | 1.46 |
-| fdcfront | ib_fdc_ua | 8.16 | 11.04 | 14.66 | 6.88 |
-| fdcfront | ib_fdc_settle_ns | | | | |
+| fdcfront | ib_fdc_ua | 8.16 | 11.0 | 14.7 | 6.88 |
+| fdcfront | ib_fdc_settle_ns | 38.5 | 38.5 | 38.5 | 38.5 |
 | fdcfront | front_off_na | 0.0823 | 1615 | 75.1 | 0.696 |
 | fdcfront | pump_fc_n12 | 102.1 | 137.9 | 178.8 | 87.6 |
 | fdcfront | gamma_fc_n12 | 83.8 | 127.2 | 166.8 | 73.4 |
@@ -124,7 +126,7 @@ Every other figure that the benches print, with no row or aim:
 | fdcsh | hold_step_mv | 2.09 | 0.793 | 2.90 | 2.66 |
 | fdcsh | kickback_mv | 0.769 | 1.47 | 0.049 | 1.14 |
 | fdcsh | track_lag_mv | 23.7 | 23.3 | 23.4 | 21.8 |
-| fdcquant | ib_fdc_ua | 8.16 | 11.04 | 14.66 | 6.88 |
+| fdcquant | ib_fdc_ua | 8.16 | 11.0 | 14.7 | 6.88 |
 | fdcquant | ib_fdc_settle_ns | 33.6 | 33.3 | 33.5 | 293.7 |
 | fdcquant | thr_lo_mv | 21.6 | 22.3 | 22.3 | 23.5 |
 | fdcquant | thr_hi_mv | 25.4 | 24.7 | 24.7 | 28.5 |
