@@ -192,6 +192,16 @@ and whether they are schematic, extracted or model figures.
   recovers in about 5 ns. Switches of twice the width gave 24.5 ns, because they add junction capacitance.
   The logic's 30 ns wait still covers it. Not fixed yet.
 
+- The fdcint bench started its lower search at a fixed 0.38 V, above vr at 125 C (0.376 V), so it printed no
+  lower end at two crossed corners. It also took its reference slope during the roughly 5% settling in the
+  first 40 ns after the test current starts, which gave an upper end of 0.775 V at ff, 1.71 V, 125 C. The
+  search now starts 10 mV below the measured vr, and the reference slope is taken between 0.8 and 1.0 V. At
+  tt the range is now 0.112 to 1.575 V (fdcint bench, schematic).
+- The FDC block benches fed `ib_fdc` from an ideal 10 uA source, which hid the bias current's spread over
+  corners (6.9 to 14.7 uA at the crossed corners). That spread scales the front end's pump and gamma charges
+  by -31% to +47% (fdcfront bench, make crossings, schematic). The benches now take the current from the bias
+  block. The effect on a reading at the crossed corners has not been run on the fdc bench.
+
 ## Divider and buffer
 
 - div_out stuck high at ss_hot and 1.3 GHz. The clear decode sat five gates behind flip-flop outputs that were
