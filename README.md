@@ -21,34 +21,34 @@ cap_mim_m3_1, simulated in ngspice. The control logic `pll_ctrl` is synthesisabl
 
 ## Results
 
-Every figure below is from one run of `.ci/run` on a clean clone of commit 0572ad3 (`signoff run
-signoff/pll.toml`, 20 December 2026; later commits change only documents, plots and their scripts, the
-pending list and the run-time script), at the specification's three corners: tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, resistors and
-capacitors high) and ff_cold (ff, 1.89 V, -40 C, low). Circuit figures are from the transistor-level schematics
-(no layout is drawn yet); model figures come from the phase-domain model with block parameters measured on the
-same schematics in the same run.
+Every figure below is from one run of `.ci/run` on a clean clone of commit f63db37 (`signoff run
+signoff/pll.toml`, 20 and 21 December 2026; later commits change only documents, plots, the pending list and the
+FDC block benches of `make crossings`, which CI does not run), at the specification's three corners: tt (1.8 V,
+27 C), ss_hot (ss, 1.71 V, 125 C, resistors and capacitors high) and ff_cold (ff, 1.89 V, -40 C, low). Circuit
+figures are from the transistor-level schematics (no layout is drawn yet); model figures come from the
+phase-domain model with block parameters measured on the same schematics in the same run.
 
 | Row | Specification's limit | tt | ss_hot | ff_cold | Bench | Kind | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest frequency, band 0 at tap 0 | at most 600 MHz | 434.4 | 326.8 | 575.5 | ring | schematic | met |
-| Highest frequency, band 7 at tap 31 | at least 1000 MHz | 1569.2 | 1289.9 | 1967.5 | ring | schematic | met |
-| Overlap of adjacent bands, worst pair | at least 15% | 69.4 | 62.2 | 76.5 | ring | schematic | met |
-| Static phase error, worst of 16 mismatch samples | at most 120 ps | 33.5 | 39.4 | 22.4 | pfdcp | schematic | met |
-| FDC error, one 128-cycle reading at N = 20 | at most 0.05% | 0.0193 | 0.0608 | 0.0037 | fdc | schematic | not met at ss_hot |
+| Lowest frequency, band 0 at tap 0 | at most 600 MHz | 433.8 | 327.5 | 575.3 | ring | schematic | met |
+| Highest frequency, band 7 at tap 31 | at least 1000 MHz | 1568.5 | 1288.8 | 1967.4 | ring | schematic | met |
+| Overlap of adjacent bands, worst pair | at least 15% | 71.0 | 63.8 | 76.4 | ring | schematic | met |
+| Static phase error, worst of 16 mismatch samples | at most 120 ps | 33.3 | 39.5 | 22.9 | pfdcp | schematic | met |
+| FDC error, one 128-cycle reading at N = 20 | at most 0.05% | 0.0025 | 0.0068 | 0.0043 | fdc | schematic | met |
 | Bandwidth (unity gain), worst over N = 12 to 20 | 1.6 to 2.4 MHz | 2.153 | 1.865 | 2.245 | model | model | met |
 | Phase margin, worst over N | at least 50 deg | 61.48 | 60.71 | 60.06 | model | model | met |
 | Calibration failures over N | 0 | 0 | 0 | 0 | model | model | met |
 | Integrated jitter at 1 GHz, 10 kHz to 25 MHz (estimate) | at most 12 ps (stretch 9) | 51.65 | 61.3 | 47.53 | model | model | not met |
 | Lock time from enable, FDC mode, worst over N | at most 15 us | 11.54 | 11.54 | 11.54 | model | model | met |
-| Lock time from enable, fallback mode, worst over N | at most 15 us | 3.46 | 3.82 | 3.76 | model | model | met |
+| Lock time from enable, fallback mode, worst over N | at most 15 us | 3.48 | 3.84 | 3.88 | model | model | met |
 | FDC quantization error slope at M = 8 | 13.5 to 16.5 dB/octave | 15.78 | 15.78 | 15.78 | model | model | met |
 | FDC integrator excursion with gamma = 0 | at least 100 LSB | 26040 | 26040 | 26040 | model | model | met |
-| Lock error over the last 10 reference cycles | at most 100 ps | 20.6 | 45.3 | 22.3 | loop | schematic | met |
+| Lock error over the last 10 reference cycles | at most 100 ps | 22.7 | 32.4 | 18.1 | loop | schematic | met |
 | Output cycles over the last 10 reference cycles, less 10 N | 0 | 0 | 0 | 0 | loop | schematic | met |
-| Phase step at the start of the run | at least 1000 ps | 2000 | 2001 | 1999 | loop | schematic | met |
-| Reference spur at 1 GHz | at most -32 dBc (stretch -35) | -61.1 | -58.3 | -69.9 | loop | schematic | met, stretch met |
+| Phase step at the start of the run | at least 1000 ps | 1101 | 1101 | 1101 | loop | schematic | met |
+| Reference spur at 1 GHz | at most -32 dBc (stretch -35) | -60.0 | -61.1 | -61.8 | loop | schematic | met, stretch met |
 | Power at 1 GHz, FDC off | at most 14 mW at tt | 3.26 | 2.67 | 3.78 | loop | schematic | met |
-| Model against transistors, phase-step response | at most 20% | 5.36 | 4.99 | 4.14 | loop | model and schematic | met |
+| Model against transistors, phase-step response | at most 20% | 4.39 | 5.46 | 5.33 | loop | model and schematic | met |
 | Logic bench failures and cases | 0 failures, at least 6 cases | 0 of 12 | | | logic | RTL with the model | met |
 | Unknown outputs after reset | 0 | 0 | | | reset | RTL | met |
 | Flow violations and slack | see the specification | | | | flow | | not built yet |
@@ -59,12 +59,16 @@ worse sign. Beside them the model bench prints:
 | Figure (model) | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | unity-gain frequency over N, FDC mode (MHz) | 1.952 to 2.153 | 1.865 to 2.076 | 1.991 to 2.245 |
-| unity-gain frequency over N, fallback mode (MHz) | 2.172 to 2.254 | 1.609 to 1.687 | 2.090 to 3.098 |
+| unity-gain frequency over N, fallback mode (MHz) | 2.002 to 2.037 | 1.490 to 1.596 | 1.893 to 2.802 |
 | closed-loop -3 dB frequency (MHz) | 3.05 to 3.42 | 2.97 to 3.36 | 3.07 to 3.51 |
 | peaking (dB) | 1.60 | 1.34 | 1.97 |
 | phase margin with the sampling as a T/2 delay (deg) | 55.0 | 54.2 | 54.2 |
 | pump codes chosen over N | 33 to 42 | 34 to 48 | 29 to 38 |
 | jitter by source, ring / resistor / pump / reference and divider (assumed floors) (ps) | 51.6 / 1.2 / 1.4 / 0.3 | 61.3 / 1.5 / 1.7 / 0.3 | 47.5 / 1.1 / 1.6 / 0.3 |
+
+The fallback table's reset values now come from the tt block runs of the temperature-compensated ring, so the
+fallback mode holds 2.0 MHz at tt and spreads to 1.49 MHz at ss_hot and 2.80 MHz at ff_cold, while the FDC
+mode stays within 1.87 to 2.25 MHz over every N and corner.
 
 Rows of our own configuration, which hold the fixes of the design review:
 
@@ -74,16 +78,16 @@ Rows of our own configuration, which hold the fixes of the design review:
 | Held lock-window flag wrong at a reference edge (+5 ns, -5 ns, 0.3 ns) | 0 | 0 | 0 | 0 | phasebig |
 | Divider count errors, moduli 9 to 23 and a 15 to 16 step | 0 | 0 | 0 | 0 | divider |
 | clk_out rise and fall, 20 to 80%, 100 fF at 1 GHz | at most 120 ps | 45.0 / 37.1 | 54.8 / 46.9 | 37.6 / 29.1 | buffer |
-| vtune settling to 1 mV after a tap step, filter precharged from another tap | at most 20 ns | 13.0 | 17.5 | 8.8 | calhold |
-| Drift margin to the pump's window after a move across -40 to 125 C | at least 0 mV | 488.9 | 436.7 | 469.1 | drift |
+| vtune settling to 1 mV after a tap step, filter precharged from another tap | at most 20 ns | 13.0 | 17.4 | 8.8 | calhold |
+| Drift margin to the pump's window after a move across -40 to 125 C | at least 0 mV | 491.2 | 439.9 | 470.3 | drift |
 
-At ss_hot 1 GHz now falls in band 7, and the held ring drifts from 1002 to 1020 MHz during the FDC run, most
-likely because its floating band plates charge after the band is set. Against the ring's frequency weighted as
-the sinc2 weights it, the reading errs by 0.0017 count (0.0085%), so the miss is the ring's hold and not the FDC.
-The model's bandwidth row carries the specification's FDC bound as the reading error, not this figure.
+The FDC bench starts its reading with the ring's band plates at the charge that a run of the tap search's
+length (3.12 us) gives them, measured in the same bench run. Without that preset the held ring drifted from
+1002 to 1020 MHz during the reading at ss_hot and the row was missed (0.0608% in the previous CI run).
 
-The `loop` bench's transistor run of 0.99 us took 29.9 min at tt and 27.9 min at ss_hot in this CI run
-(34.7 min at ff_cold), with its expected unity-gain frequency from the measured Kvco and Icp at 2.04, 1.92 and
+In this CI run the `loop` bench's whole transistor runs took 27.5 min at tt (42 reference cycles), 29.2 min at
+ss_hot (46) and 30.0 min at ff_cold (39), with every core of the machine loaded (20.1 to 22.4 min with fewer
+runs beside them). The expected unity-gain frequencies from the measured Kvco and Icp were 2.04, 1.92 and
 2.08 MHz.
 
 ## Operation
@@ -152,7 +156,7 @@ parameters. The equations and their checks are in `doc/model.md`.
 ![Phase noise by source](doc/img/phase_noise.png)
 
 Closed-loop phase noise of each source at 1 GHz at tt, drawn by `scripts/plot_noise.py` from the `model` bench
-of the clean-clone CI run
+of the clean-clone CI run of 0572ad3; the ring is unchanged since, and both CI runs print the same jitter
 (model, an estimate from device noise; the reference floor of -150 dBc/Hz is assumed). The ring's flicker,
 carried by its starving bias chain, sets the jitter, which misses the specification's 12 ps.
 
@@ -171,15 +175,15 @@ serve.
 
 ![Lock transient at tt](doc/img/lock_transient.png)
 
-Phase error and control voltages of the tt run of the `loop` bench in the clean-clone CI run (schematic), drawn
-by `scripts/plot_lock.py`.
+Phase error and control voltages of the tt run of the `loop` bench in the clean-clone CI run of f63db37
+(schematic), drawn by `scripts/plot_lock.py`.
 
 ## Ring and drift
 
 ![Tuning curves](doc/img/tuning_curves.png)
 
 Ring frequency of every band at nine taps, loaded by the buffer, from the ring tables that the `model` bench
-measured in the clean-clone CI run (schematic), drawn by `scripts/plot_tuning.py` from each corner's
+measured in the clean-clone CI run of 0572ad3 (schematic, the same ring), drawn by `scripts/plot_tuning.py` from each corner's
 `parameters.json`. The divider is left out of those runs; it moved the frequency by at most 0.014% in a check
 against runs with it. `make plots` draws the same figure from the `ringtune` sweep of `sweeps/plots.toml`.
 
@@ -200,7 +204,7 @@ and regain of lock, a restart in a reading and the register overrides. The `rese
 every output of `pll_ctrl` is known after reset.
 
 Four `[[fault]]` entries, each a patch that signoff applies to a copy of the project, were all caught in the
-clean-clone CI run (3 slips, one of them checked by two tests):
+clean-clone CI run of f63db37 (3 slips, one of them checked by two tests):
 
 | Fault | Caught by |
 |---|---|
@@ -224,7 +228,11 @@ Each item is in `signoff/pending` with its figures.
   so the sizing before them stays. A low-pass on the floor path with a start-up bypass and a quieter nbias
   diode are next.
 - The logic's OpenROAD flow, the ring's layout, the datasheet and the layout fault.
-- Run times. In the clean-clone CI run the loop bench took 44 to 52 minutes a corner and its transistor run 27.9 to 34.7 minutes, over the specification's 30 at ff_cold, and the FDC bench 34 to 67 minutes. The bench runs add up to 465.8 minutes with the faults against an aim of 200, and CI's wall time was 82.9 minutes against 35. The specification's two-run form for the transistor loop is not built.
+- Run times. In the clean-clone CI run of f63db37 the bench runs added up to 379.7 minutes against an aim of
+  200 (465.8 in the run before), and CI's wall time was 79.8 minutes against 35, so a 2-core machine would not
+  finish CI within its 120 minutes. The FDC bench is the largest part (42.7 to 67.1 minutes a corner), then
+  the loop bench (34.5 to 37.4). The loop's whole transistor run took 30.0 minutes at ff_cold with every core
+  loaded, at the specification's bound for its two-run form, which is not built.
 - The ring's band plates float while their switch is off and charge over microseconds, so the ring speeds up by
   up to 2.5% after a band change and the tap search reads it slow. The loop and FDC benches preset them; the
   circuit does not define them yet.
