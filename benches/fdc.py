@@ -85,6 +85,12 @@ def tap_volts(tap, vdd):
     return vdd * (TAP_OFFSET + tap) / LADDER
 
 
+def ring_bias(vdd):
+    """Supply and bias of a ring run, with the pump and FDC outputs of the bias block tied off."""
+    return [f"vsupply vdd 0 dc {vdd}", f"ven en 0 dc {vdd}", "vfdcen fdc_en 0 dc 0",
+            "xbias vdd 0 en fdc_en ib_ring ib_cp ib_fdc bias", "vibcp ib_cp vdd dc 0", "vibfdc ib_fdc vdd dc 0"]
+
+
 def ring_runs_deck(header, netlist, vdd, runs, workdir, release, stop):
     """Ring with its divider and buffer, once for each (band, tap), the divider released at release."""
     lines = [
@@ -92,12 +98,7 @@ def ring_runs_deck(header, netlist, vdd, runs, workdir, release, stop):
         f".include {header}",
         f".include {netlist}",
         ".option method=trap",
-        f"vsupply vdd 0 dc {vdd}",
-        f"ven en 0 dc {vdd}",
-        "vfdcen fdc_en 0 dc 0",
-        "xbias vdd 0 en fdc_en ib_ring ib_cp ib_fdc bias",
-        "vibcp ib_cp vdd dc 0",
-        "vibfdc ib_fdc vdd dc 0",
+        *ring_bias(vdd),
         f"vtune vtune 0 dc {tap_volts(runs[0][1], vdd):.6f}",
         *sources("band", 0, 3, vdd),
         "xring vdd 0 en ib_ring vtune band0 band1 band2 osc ring",
@@ -218,12 +219,7 @@ def plate_deck(header, netlist, vdd, band, tap, output):
         f".include {netlist}",
         ".option method=trap",
         ".option bypass=1",
-        f"vsupply vdd 0 dc {vdd}",
-        f"ven en 0 dc {vdd}",
-        "vfdcen fdc_en 0 dc 0",
-        "xbias vdd 0 en fdc_en ib_ring ib_cp ib_fdc bias",
-        "vibcp ib_cp vdd dc 0",
-        "vibfdc ib_fdc vdd dc 0",
+        *ring_bias(vdd),
         f"vtune vtune 0 dc {tap_volts(tap, vdd):.6f}",
         *sources("band", band, 3, vdd),
         "* The divider is left out: it hangs on the ring's output inverter and reaches no stage node or plate.",
