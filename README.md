@@ -170,8 +170,8 @@ with a 1.1 ns phase step and runs until the continuous-time loop with the corner
 leaves at most half the lock limit over the last 10 cycles (42 reference cycles at tt, 46 at ss_hot and 39 at
 ff_cold). Lock error is the largest phase error of div_out against ref over the last 10 cycles. The same bench
 compares the phase-step response with the model's, built from the same measured parameters. The whole
-transistor run stays under the specification's 30 minutes at every corner, so its two-run form does not
-serve.
+transistor run took 27.5 to 30.0 minutes a corner in the CI run, which puts ff_cold at the specification's
+30-minute bound for its two-run form. That form is not built yet.
 
 ![Lock transient at tt](doc/img/lock_transient.png)
 
