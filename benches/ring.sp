@@ -48,7 +48,7 @@ set num_threads=1
 * The step is a 60th of the period expected from the runs before, and a run is repeated with a finer
 * step if it had fewer than 50 steps a period, or with a longer stop if it had fewer than 12 periods.
 * The aim is above the rule's 50 because band 0 at tap 31 (ff_cold) moved by 0.2% between 61 and 89
-* steps a period.
+* steps a period. A run gets at most four tries; one that still has no frequency leaves it at zero.
 let freq = vector(16)*0
 let steps = vector(16)*0
 let settle = 10n
@@ -58,6 +58,7 @@ let step = 0
 let stop = 0
 let edges = vector(4)*0
 let done = 0
+let tries = 0
 let k = 0
 dowhile k < 16
   let band = floor(k/2)
@@ -101,7 +102,9 @@ dowhile k < 16
   let stop = settle + 13.5/f_down
 
   let done = 0
+  let tries = 0
   dowhile done = 0
+    let tries = tries + 1
     tran $&step $&stop 0 $&step
     let half = v(vdd)[0]/2
     meas tran tstart when v(osc)=$&half rise=1 td=$&settle > /dev/null
@@ -127,6 +130,12 @@ dowhile k < 16
       end
     else
       let stop = settle + 14*(edges[1] - edges[0])
+    end
+    if done = 0
+      if tries > 3
+        let freq[k] = 0
+        let done = 1
+      end
     end
   end
   let k = k + 1
