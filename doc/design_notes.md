@@ -46,6 +46,10 @@ and whether they are schematic, extracted or model figures.
 - At ff_cold band 0 at tap 31 read 1022.7 MHz at a 15.92 ps step and 1024.6 to 1025.0 MHz at 11 to 15.9 ps
   (plain ngspice, schematic), so the ring bench aims at 60 steps a period and repeats a run that got fewer
   than 50.
+- The ring bench's repeat of a run with a finer step or a longer stop had no bound, so a run that never gave
+  12 periods would have repeated without end. A run now gets at most four tries, and a run without a
+  frequency leaves no range figure, which fails the rows. The figures at tt are unchanged (signoff sim,
+  schematic).
 - `.option bypass=1` gave the ring bench a wrong start from its `.ic` levels (the ring started after 15 ns, and
   band 7 at tap 31 read 0.5% fast at ff_cold), so the block benches use KLU without bypass.
 - A 1 pF capacitor on the replica's VDD/2 node would filter the divider's noise, but with 50 kohm it needs
