@@ -222,9 +222,10 @@ project's 20 ns), and the figures are in `doc/crossings.md`.
 
 Each item is in `signoff/pending` with its figures.
 
-- Jitter. The model's estimate is 51.7 ps at tt, 61.3 ps at ss_hot and 47.5 ps at ff_cold against the specification's 12 ps. The
+- Jitter. The model's estimate in the CI run is 51.7 ps at tt, 61.3 ps at ss_hot and 47.5 ps at ff_cold against
+  the specification's 12 ps. The
   ring's flicker reaches the stages through the starving bias chain (the nbias diode gives 61% at 1 MHz at tt).
-  Three recorded attempts at the bias chain reached 28 ps at tt but broke the drift row at ss_hot and ff_cold,
+  Three recorded attempts at the bias chain reached 28 ps at tt (model, design notes) but broke the drift row at ss_hot and ff_cold,
   so the sizing before them stays. A low-pass on the floor path with a start-up bypass and a quieter nbias
   diode are next.
 - The logic's OpenROAD flow, the ring's layout, the datasheet and the layout fault.
@@ -236,13 +237,16 @@ Each item is in `signoff/pending` with its figures.
 - The ring's band plates float while their switch is off and charge over microseconds, so the ring speeds up by
   up to 2.5% after a band change and the tap search reads it slow. The loop and FDC benches preset them; the
   circuit does not define them yet.
-- After the temperature compensation the ring's spread over corners grew: band 0 at tap 0 runs 575.5 MHz at
-  ff_cold (4% below the specification's 600 MHz), and the gain falls to 199 MHz/V at 1.89 V, -40 C, 600 MHz.
-  The divider counts up to 2.0, 1.5 and 2.4 GHz at tt, ss_hot and ff_cold, short of 1.3 times the top band.
+- After the temperature compensation the ring's spread over corners grew: band 0 at tap 0 runs 575.3 MHz at
+  ff_cold (4% below the specification's 600 MHz), and the gain falls to 196.8 MHz/V at 1.89 V, -40 C, 600 MHz
+  (ring and drift benches in the CI run, schematic). The divider counts up to 2.0, 1.5 and 2.4 GHz at tt,
+  ss_hot and ff_cold, short of 1.3 times the top band (plain ngspice with the divider bench's frequency
+  forced, schematic).
 - The FDC's first samples start 1.5 to 1.9 steps from where the running FDC holds its integrator, and the
-  integrator leaves its linear range by 16 mV at ff_cold. Both readings meet the FDC row.
+  integrator swings 0.76 V at ff_cold against the 0.625 V planned (fdc bench in the CI run, schematic). Every
+  reading meets the FDC row.
 - Below tap 5 the ring's gain grows faster than the tap search's m rule allows for, so a few targets there
-  fall back to the table (model sweep of the rule).
+  fall back to the table (model sweep of the rule over the typical parameters before their regeneration).
 - At the crossed corners the control hold settles in 28.5 ns at ss, 1.71 V, -40 C, and the transistor FDC bench
   was not run there.
 
