@@ -8,8 +8,8 @@ vbias_en bias_en_s 0 pwl(0 0 2n 0 2.1n {vdd})
 rbias_en bias_en_s en 50
 xbias vdd 0 en fdc_en ib_ring ib_cp ib_fdc_sink bias
 vsense_fdc ib_fdc ib_fdc_sink 0
-xload_ring ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58
-xload_cp ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xload_ring ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; load on the ring output, as in benches/bias.sp
+xload_cp ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; load on the pump output, as in benches/bias.sp
 
 * REFERENCE AND CARRY
 vref ref_s 0 pulse(0 {vdd} 1n 100p 100p 9.9n 20n)

@@ -10,8 +10,8 @@ ren en_s fdc_en 50
 rbias_en en_s en 50
 xbias vddb 0 en fdc_en ib_ring ib_cp ib_fdc_sink bias
 vsense_fdc ib_fdc ib_fdc_sink 0
-xload_ring ib_ring ib_ring vddb vddb sky130_fd_pr__pfet_01v8 w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58
-xload_cp ib_cp ib_cp vddb vddb sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xload_ring ib_ring ib_ring vddb vddb sky130_fd_pr__pfet_01v8 w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; load on the ring output, as in benches/bias.sp
+xload_cp ib_cp ib_cp vddb vddb sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; load on the pump output, as in benches/bias.sp
 
 * PUMP IDLE ON THE SUMMING NODE
 vz zero 0 0

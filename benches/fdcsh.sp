@@ -12,8 +12,8 @@ rbias_en bias_en_s en 50
 xbias vdd 0 en fdc_en ib_ring ib_cp ib_fdc_sink bias
 vsense_fdc ib_fdc ib_fdc_sink 0
 xdiode ib_fdc ib_fdc vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xload_ring ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58
-xload_cp ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xload_ring ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; load on the ring output, as in benches/bias.sp
+xload_cp ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; load on the pump output, as in benches/bias.sp
 
 * CARRY, HOLD FROM 250 NS TO 275 NS, AFTER THE BIAS HAS SETTLED
 vdiv div_s 0 pwl(0 0 250n 0 250.1n {vdd} 275n {vdd} 275.1n 0)
