@@ -201,6 +201,37 @@ def test_ring_frequencies_fail_without_waveforms(tmp_path, monkeypatch):
         measure.ring_frequencies("h", "n", 1.8, [(0, 0)], tmp_path)
 
 
+def fake_ring_runs(frequencies, stops):
+    """run_ngspice stand-in that writes a square wave of each point's frequency up to the deck's stop."""
+    def run(text, workdir, name):
+        stop = float(next(line for line in text.splitlines() if line.startswith("tran")).split()[2])
+        stops.append((name, stop))
+        for line in text.splitlines():
+            if line.startswith("wrdata"):
+                path = Path(line.split()[1])
+                band, tap = (int(part) for part in path.stem.split("_")[1:])
+                time, volts = square(frequencies[band, tap], stop=stop)
+                path.write_text("time v(osc)\n" + "".join(f"{t:.6e} {v:.6e}\n" for t, v in zip(time, volts)))
+        return ""
+    return run
+
+
+def test_ring_frequencies_run_slow_points_again_for_longer(tmp_path, monkeypatch):
+    frequencies = {(0, 0): 330e6, (7, 31): 1.5e9}
+    stops = []
+    monkeypatch.setattr(measure, "run_ngspice", fake_ring_runs(frequencies, stops))
+    result = measure.ring_frequencies("h", "n", 1.8, list(frequencies), tmp_path)
+    assert stops == [("ringtable", measure.RING_STOP), ("ringtable_long", measure.RING_STOP_LONG)]
+    for point, frequency in frequencies.items():
+        assert result[point] == pytest.approx(frequency, rel=2e-3)
+
+
+def test_ring_frequencies_fail_when_the_long_run_is_short_too(tmp_path, monkeypatch):
+    monkeypatch.setattr(measure, "run_ngspice", fake_ring_runs({(0, 0): 150e6}, []))
+    with pytest.raises(MeasureError, match="does not oscillate"):
+        measure.ring_frequencies("h", "n", 1.8, [(0, 0)], tmp_path)
+
+
 # NGSPICE OUTPUT
 
 def test_garbled_ngspice_table_fails():

@@ -25,7 +25,8 @@ set ngbehavior=hsa
 # RING TABLE
 RING_STEP = 10e-12        # 50 steps a period up to 2 GHz
 RING_TAPS = [0, 4, 8, 12, 16, 20, 24, 28, 31]
-RING_STOP = 30e-9        # band 0 at tap 0 runs near 330 MHz at ss_hot
+RING_STOP = 20e-9        # seven edges after RING_SETTLE down to 440 MHz
+RING_STOP_LONG = 30e-9   # band 0 at tap 0 runs near 330 MHz at ss_hot
 RING_SETTLE = 4e-9        # first edge used, after the start from the held state
 RING_PERIODS = 6          # fewest whole periods a run must give
 
@@ -155,15 +156,31 @@ def settled_frequency(time, osc, vdd, settle=RING_SETTLE):
 
 
 def ring_frequencies(header, netlist, vdd, points, workdir, name="ringtable"):
-    """Loaded ring frequency at each (band, tap) of points, from the ring table's deck."""
+    """Loaded ring frequency at each (band, tap) of points, from the ring table's deck.
+
+    Every point is run for RING_STOP first. A point too slow to give its
+    periods in that time is run again for RING_STOP_LONG, and fails there
+    only.
+    """
     workdir = Path(workdir)
-    for band, tap in points:
-        (workdir / f"ring_{band}_{tap}.txt").unlink(missing_ok=True)
-    run_ngspice(ring_table_deck(header, netlist, vdd, workdir, points=points), workdir, name)
     frequencies = {}
-    for band, tap in points:
-        data = read_table(workdir / f"ring_{band}_{tap}.txt", ["v(osc)"])
-        frequencies[band, tap] = settled_frequency(data["time"], data["v(osc)"], vdd)
+    pending = list(points)
+    for stop, suffix in ((RING_STOP, ""), (RING_STOP_LONG, "_long")):
+        if not pending:
+            break
+        for band, tap in pending:
+            (workdir / f"ring_{band}_{tap}.txt").unlink(missing_ok=True)
+        run_ngspice(ring_table_deck(header, netlist, vdd, workdir, stop, pending), workdir, name + suffix)
+        slow = []
+        for band, tap in pending:
+            data = read_table(workdir / f"ring_{band}_{tap}.txt", ["v(osc)"])
+            try:
+                frequencies[band, tap] = settled_frequency(data["time"], data["v(osc)"], vdd)
+            except MeasureError:
+                if stop == RING_STOP_LONG:
+                    raise
+                slow.append((band, tap))
+        pending = slow
     return frequencies
 
 
@@ -181,7 +198,8 @@ def pump_deck(header, netlist, vdd, workdir, noise):
 
     The pulses follow the pump bench: both switches on from 2 to 8 ns, where
     the output carries only the up/down difference, then up alone from 12 to
-    18 ns, with 100 ps edges through 50 ohm and two kit inverters.
+    18 ns, with 100 ps edges through 50 ohm and two kit inverters. The pulsed
+    run uses KLU and the noise run does not, because KLU breaks .noise.
     """
     vctrl = float(tap_volts(PUMP_TAP, vdd))
     if noise:
@@ -191,7 +209,7 @@ def pump_deck(header, netlist, vdd, workdir, noise):
         title = "* charge pump pulsed current against code"
         up = f"pwl(0 0 2n 0 2.1n {vdd} 8n {vdd} 8.1n 0 12n 0 12.1n {vdd} 18n {vdd} 18.1n 0)"
         down = f"pwl(0 0 2n 0 2.1n {vdd} 8n {vdd} 8.1n 0)"
-    lines = deck_head(title, header, netlist, klu=False)
+    lines = deck_head(title, header, netlist, klu=not noise)
     lines += [
         ".subckt bench_inverter vdd vss a y",
         "xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58",
@@ -575,7 +593,8 @@ def measure_corner(header, netlist, vdd, temp_c, corner, workdir):
                      "(make params for tt); not edited by hand",
         "ring": f"loaded ring (bias, ring, buffer into 100 fF) at taps {RING_TAPS}, each run from its operating "
                 f"point with the ring's disable state, mean frequency from {RING_SETTLE * 1e9:.0f} to "
-                f"{RING_STOP * 1e9:.0f} ns, schematic",
+                f"{RING_STOP * 1e9:.0f} ns ({RING_STOP_LONG * 1e9:.0f} ns where that holds too few periods), "
+                f"schematic",
         "pump": f"pulsed pump runs at tap {PUMP_TAP}, mean of up and down from 3 to 5.5 ns into 6 ns pulses "
                 f"(largest up/down difference {100 * mismatch:.2f}%); noise from .noise with both switches on at "
                 f"code {NOISE_CODE}, schematic",
