@@ -52,35 +52,37 @@ def block_parameters(corner, workdir):
 
 
 def sequence_runner():
-    """run_sequence of the logic's cocotb bench, which runs the RTL's lock sequence around the plant."""
+    """run_sequences of the logic's cocotb bench, which runs the RTL's lock sequence around the plant."""
     try:
-        from wadringclock.logicbench import run_sequence
+        from wadringclock.logicbench import run_sequences
     except ImportError as missing:
         raise BenchError(f"the RTL's lock sequence (wadringclock.logicbench) cannot be loaded: {missing}")
-    return run_sequence
+    return run_sequences
 
 
 def lock_figures(parameters_path, workdir):
     """Longest enable-to-lock time of each mode over N, what the RTL's calibration chose at each N (band, taps
-    and m with its code, or None where it failed) and the band and table code of fallback mode."""
-    run_sequence = sequence_runner()
+    and m with its code, or None where it failed) and the band and table code of fallback mode.
+
+    Every sequence runs in one simulation, because starting the simulator took longer than most sequences."""
+    run_sequences = sequence_runner()
     worst = {"fdc": 0.0, "fallback": 0.0}
     chosen, table = {}, {}
-    for n in calibration.N_VALUES:
-        for mode in worst:
-            try:
-                result = run_sequence(parameters_path, n, mode, workdir / "sequence" / f"{mode}_{n}")
-            except RuntimeError as failure:
-                raise BenchError(f"N = {n}, {mode} mode: {failure}") from failure
-            if result["lock_us"] is None or not result["locked"]:
-                raise BenchError(f"N = {n}, {mode} mode: the RTL did not lock within its run")
-            worst[mode] = max(worst[mode], result["lock_us"])
-            if mode == "fdc":
-                chosen[n] = None if result["cal_fail"] else ((result["band"], *result["taps"]), result["code"])
-            else:
-                table[n] = (result["band"], result["code"])
-            say(f"N = {n}, {mode}: band {result['band']}, taps {result['taps']}, readings {result['readings']}, "
-                f"code {result['code']}, cal_fail {result['cal_fail']}, lock {result['lock_us']:.2f} us")
+    sequences = [(n, mode) for n in calibration.N_VALUES for mode in worst]
+    try:
+        results = run_sequences(parameters_path, sequences, workdir / "sequence")
+    except RuntimeError as failure:
+        raise BenchError(f"lock sequences: {failure}") from failure
+    for (n, mode), result in zip(sequences, results):
+        if result["lock_us"] is None or not result["locked"]:
+            raise BenchError(f"N = {n}, {mode} mode: the RTL did not lock within its run")
+        worst[mode] = max(worst[mode], result["lock_us"])
+        if mode == "fdc":
+            chosen[n] = None if result["cal_fail"] else ((result["band"], *result["taps"]), result["code"])
+        else:
+            table[n] = (result["band"], result["code"])
+        say(f"N = {n}, {mode}: band {result['band']}, taps {result['taps']}, readings {result['readings']}, "
+            f"code {result['code']}, cal_fail {result['cal_fail']}, lock {result['lock_us']:.2f} us")
     return {"lock_fdc_us": worst["fdc"], "lock_fallback_us": worst["fallback"]}, chosen, table
 
 

@@ -128,3 +128,41 @@ def test_command_fails_on_an_unknown_case():
     result = run_command("--cases", "fdc_n13")
     assert result.returncode != 0
     assert "fdc_n13" in result.stderr
+
+
+def sequence_result(band, code):
+    record = {"icp": code, "band": band, "tap_a": 15, "tap_b": 17, "m": 2, "read_a": -500, "read_b": 900,
+              "cal_fail": 0, "lock_us": 11.5, "locked": 1}
+    return {"case": "sequence", "record": record, "misses": []}
+
+
+def test_sequences_run_in_one_simulation_and_keep_their_order(tmp_path, monkeypatch):
+    requests = []
+
+    def simulate(runner, build_dir, request, workdir):
+        requests.append(request)
+        return [sequence_result(band, 40 + band) for band in (3, 5)]
+
+    monkeypatch.setattr(logicbench, "build", lambda build_dir: "runner")
+    monkeypatch.setattr(logicbench, "simulate", simulate)
+    found = logicbench.run_sequences(tmp_path / "p.json", [(20, "fdc"), (12, "fallback")], tmp_path / "sequence")
+    assert [request["sequences"] for request in requests] == [[{"n": 20, "mode": "fdc"}, {"n": 12, "mode": "fallback"}]]
+    assert [(result["band"], result["code"], result["taps"]) for result in found] == [(3, 43, (15, 17, 2)),
+                                                                                      (5, 45, (15, 17, 2))]
+
+
+def test_sequences_fail_on_a_lost_result_or_a_miss(tmp_path, monkeypatch):
+    monkeypatch.setattr(logicbench, "build", lambda build_dir: "runner")
+    monkeypatch.setattr(logicbench, "simulate", lambda runner, build_dir, request, workdir: [sequence_result(3, 40)])
+    with pytest.raises(logicbench.BenchError, match="1 of 2"):
+        logicbench.run_sequences(tmp_path / "p.json", [(20, "fdc"), (12, "fdc")], tmp_path / "a")
+    missed = sequence_result(3, 40)
+    missed["misses"] = ["plant: no edge"]
+    monkeypatch.setattr(logicbench, "simulate", lambda runner, build_dir, request, workdir: [missed])
+    with pytest.raises(logicbench.BenchError, match="N = 20, fdc mode: plant: no edge"):
+        logicbench.run_sequences(tmp_path / "p.json", [(20, "fdc")], tmp_path / "b")
+
+
+def test_sequences_refuse_an_unknown_mode(tmp_path):
+    with pytest.raises(ValueError, match="neither"):
+        logicbench.run_sequences(tmp_path / "p.json", [(20, "fast")], tmp_path / "sequence")

@@ -537,12 +537,12 @@ async def logic_cases(dut):
     bench = Bench(dut)
     results = []
     output = Path(os.environ["LOGICBENCH_RESULT"])
-    if "sequence" in request:
-        sequence = request["sequence"]
-        control = FALLBACK if sequence["mode"] == "fallback" else 0
-        await bench.start(parameters)
-        record = await run_to_lock(bench, int(sequence["n"]), control)
-        results.append({"case": "sequence", "record": record, "misses": [bench.error] if bench.error else []})
+    if "sequences" in request:
+        for sequence in request["sequences"]:
+            control = FALLBACK if sequence["mode"] == "fallback" else 0
+            await bench.start(parameters)
+            record = await run_to_lock(bench, int(sequence["n"]), control)
+            results.append({"case": "sequence", "record": record, "misses": [bench.error] if bench.error else []})
     else:
         for name in request["cases"]:
             results.append(await run_case(bench, name, CASES[name], parameters))
@@ -591,27 +591,43 @@ def simulate(runner, build_dir, request, workdir):
 _runners = {}
 
 
-def run_sequence(parameters_json_path, n, mode, workdir):
-    """Enable pll_ctrl once against the plant of one corner and return what it found.
+def run_sequences(parameters_json_path, sequences, workdir):
+    """Enable pll_ctrl against the plant of one corner once for each (n, mode) of sequences, all in one
+    simulation, and return what each found, in order.
 
-    parameters_json_path is a CornerParameters file, n the divider ratio (12 to 20), mode "fdc" or
-    "fallback", and workdir a folder of the caller's. The Verilator build goes to workdir/../logic_build and
-    is made once and reused by later calls. A run stops at lock or after 1500 reference cycles (30 us).
+    n is the divider ratio (12 to 20), mode "fdc" or "fallback", and workdir a folder of the caller's. Each
+    sequence starts from its own reset and a new plant. The Verilator build goes to workdir/../logic_build and
+    is made once and reused by later calls. A sequence stops at lock or after 1500 reference cycles (30 us).
 
-    Returns a dict with code, band, taps (tap_a, tap_b, m), readings (read_a, read_b, 1/4096 count),
+    Each result is a dict with code, band, taps (tap_a, tap_b, m), readings (read_a, read_b, 1/4096 count),
     cal_fail, lock_us (from the CTRL write that enables, None without lock) and locked.
     """
-    if mode not in ("fdc", "fallback"):
-        raise ValueError(f"mode {mode!r} is neither 'fdc' nor 'fallback'")
+    sequences = [(int(n), mode) for n, mode in sequences]
+    for _, mode in sequences:
+        if mode not in ("fdc", "fallback"):
+            raise ValueError(f"mode {mode!r} is neither 'fdc' nor 'fallback'")
     workdir = Path(workdir).resolve()
     build_dir = workdir.parent / "logic_build"
     if build_dir not in _runners:
         _runners[build_dir] = build(build_dir)
-    request = {"parameters": str(Path(parameters_json_path).resolve()), "sequence": {"n": int(n), "mode": mode}}
-    result = simulate(_runners[build_dir], build_dir, request, workdir)[0]
-    if result["misses"]:
-        raise BenchError("; ".join(result["misses"]))
-    record = result["record"]
-    return {"code": record["icp"], "band": record["band"], "taps": (record["tap_a"], record["tap_b"], record["m"]),
-            "readings": (record["read_a"], record["read_b"]), "cal_fail": bool(record["cal_fail"]),
-            "lock_us": record["lock_us"], "locked": bool(record["locked"])}
+    request = {"parameters": str(Path(parameters_json_path).resolve()),
+               "sequences": [{"n": n, "mode": mode} for n, mode in sequences]}
+    results = simulate(_runners[build_dir], build_dir, request, workdir)
+    if len(results) != len(sequences):
+        raise BenchError(f"the simulation returned {len(results)} of {len(sequences)} sequences; "
+                         f"see {workdir / 'sim.log'}")
+    found = []
+    for (n, mode), result in zip(sequences, results):
+        if result["misses"]:
+            raise BenchError(f"N = {n}, {mode} mode: " + "; ".join(result["misses"]))
+        record = result["record"]
+        found.append({"code": record["icp"], "band": record["band"],
+                      "taps": (record["tap_a"], record["tap_b"], record["m"]),
+                      "readings": (record["read_a"], record["read_b"]), "cal_fail": bool(record["cal_fail"]),
+                      "lock_us": record["lock_us"], "locked": bool(record["locked"])})
+    return found
+
+
+def run_sequence(parameters_json_path, n, mode, workdir):
+    """Enable pll_ctrl once against the plant of one corner and return what it found, as run_sequences does."""
+    return run_sequences(parameters_json_path, [(n, mode)], workdir)[0]
