@@ -25,8 +25,10 @@ set ngbehavior=hsa
 # RING TABLE
 RING_STEP = 10e-12        # 50 steps a period up to 2 GHz
 RING_TAPS = [0, 4, 8, 12, 16, 20, 24, 28, 31]
-RING_STOP = 20e-9        # seven edges after RING_SETTLE down to 440 MHz
-RING_STOP_LONG = 30e-9   # band 0 at tap 0 runs near 330 MHz at ss_hot
+RING_STOP = 30e-9        # band 0 at tap 0 runs near 330 MHz at ss_hot
+RING_TABLE_STOP = 20e-9   # seven edges after RING_SETTLE down to 440 MHz
+RING_AIM = 80             # steps a period of the run before; taps 4 apart differ by up to 10%
+RING_STEPS = 50           # fewest steps a period
 RING_SETTLE = 4e-9        # first edge used, after the start from the held state
 RING_PERIODS = 6          # fewest whole periods a run must give
 
@@ -122,26 +124,37 @@ def band_alters(band, vdd):
 
 # RING TABLE
 
-def ring_table_deck(header, netlist, vdd, workdir, stop=RING_STOP, points=None):
+def ring_table_deck(header, netlist, vdd, workdir, stop=RING_STOP, points=None, follow=False):
     """One run for each (band, tap) in points, by default every band and tap of the table.
 
     Every run starts from its own operating point with n1 high and n2, n3 low,
     as the ring's disable state leaves them, so the bias is settled at t = 0.
+    With follow set, the first run steps RING_STEP and every later run takes
+    RING_AIM steps a period of the run before it, so points must go from slow
+    to fast within a band.
     """
     points = points or [(band, tap) for band in range(BANDS) for tap in RING_TAPS]
     lines = deck_head("* ring frequency against vtune at fixed taps", header, netlist)
     lines += ring_lines(vdd, "dc 0", enable=f"dc {vdd}")
     lines += [f".ic v(xring.n1)={vdd} v(xring.n2)=0 v(xring.n3)=0", ""]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    step = f"{RING_STEP:.3g}"
+    if follow:
+        lines.append(f"let step = vector(1)*0 + {RING_STEP:.3g}")
+        step = "$&step"
     band_set = None
     for band, tap in points:
         if band != band_set:
             lines += band_alters(band, vdd)
             band_set = band
         lines += [f"alter vtune dc={float(tap_volts(tap, vdd)):.6f}",
-                  f"tran {RING_STEP:.3g} {stop:.6g} 0 {RING_STEP:.3g}",
-                  f"wrdata {Path(workdir) / f'ring_{band}_{tap}.txt'} v(osc)",
-                  "destroy all"]
+                  f"tran {step} {stop:.6g} 0 {step}",
+                  f"wrdata {Path(workdir) / f'ring_{band}_{tap}.txt'} v(osc)"]
+        if follow:
+            lines += [f"meas tran first when v(osc)={vdd / 2:.6g} rise=1 td={RING_SETTLE:.3g}",
+                      f"meas tran third when v(osc)={vdd / 2:.6g} rise=3 td={RING_SETTLE:.3g}",
+                      f"let step[0] = (third - first)/{2 * RING_AIM}"]
+        lines.append("destroy all")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -156,37 +169,49 @@ def settled_frequency(time, osc, vdd, settle=RING_SETTLE):
 
 
 def ring_frequencies(header, netlist, vdd, points, workdir, name="ringtable"):
-    """Loaded ring frequency at each (band, tap) of points, from the ring table's deck.
+    """Loaded ring frequency at each (band, tap) of points, from the ring table's deck."""
+    workdir = Path(workdir)
+    for band, tap in points:
+        (workdir / f"ring_{band}_{tap}.txt").unlink(missing_ok=True)
+    run_ngspice(ring_table_deck(header, netlist, vdd, workdir, points=points), workdir, name)
+    frequencies = {}
+    for band, tap in points:
+        data = read_table(workdir / f"ring_{band}_{tap}.txt", ["v(osc)"])
+        frequencies[band, tap] = settled_frequency(data["time"], data["v(osc)"], vdd)
+    return frequencies
 
-    Every point is run for RING_STOP first. A point too slow to give its
-    periods in that time is run again for RING_STOP_LONG, and fails there
-    only.
+
+def table_frequencies(header, netlist, vdd, points, workdir, name="ringtable"):
+    """Loaded ring frequency at each (band, tap) of points, with bands and taps rising.
+
+    Every point runs RING_TABLE_STOP first, each at the step that its run
+    before set. A point too slow to give its periods in that time runs again
+    as ring_frequencies runs it.
     """
     workdir = Path(workdir)
-    frequencies = {}
-    pending = list(points)
-    for stop, suffix in ((RING_STOP, ""), (RING_STOP_LONG, "_long")):
-        if not pending:
-            break
-        for band, tap in pending:
-            (workdir / f"ring_{band}_{tap}.txt").unlink(missing_ok=True)
-        run_ngspice(ring_table_deck(header, netlist, vdd, workdir, stop, pending), workdir, name + suffix)
-        slow = []
-        for band, tap in pending:
-            data = read_table(workdir / f"ring_{band}_{tap}.txt", ["v(osc)"])
-            try:
-                frequencies[band, tap] = settled_frequency(data["time"], data["v(osc)"], vdd)
-            except MeasureError:
-                if stop == RING_STOP_LONG:
-                    raise
-                slow.append((band, tap))
-        pending = slow
+    for band, tap in points:
+        (workdir / f"ring_{band}_{tap}.txt").unlink(missing_ok=True)
+    run_ngspice(ring_table_deck(header, netlist, vdd, workdir, RING_TABLE_STOP, points, follow=True), workdir, name)
+    frequencies, slow = {}, []
+    for band, tap in points:
+        data = read_table(workdir / f"ring_{band}_{tap}.txt", ["v(osc)"])
+        try:
+            frequency = settled_frequency(data["time"], data["v(osc)"], vdd)
+        except MeasureError:
+            slow.append((band, tap))
+            continue
+        steps = 1 / (frequency * np.max(np.diff(data["time"])))
+        if steps < RING_STEPS:
+            raise MeasureError(f"band {band}, tap {tap}: {steps:.1f} steps a period, under {RING_STEPS}")
+        frequencies[band, tap] = frequency
+    if slow:
+        frequencies.update(ring_frequencies(header, netlist, vdd, slow, workdir, name + "_long"))
     return frequencies
 
 
 def measure_ring(header, netlist, vdd, workdir):
     points = [(band, tap) for band in range(BANDS) for tap in RING_TAPS]
-    frequencies = ring_frequencies(header, netlist, vdd, points, workdir)
+    frequencies = table_frequencies(header, netlist, vdd, points, workdir)
     table = [[frequencies[band, tap] for tap in RING_TAPS] for band in range(BANDS)]
     return Ring(vtune_v=[float(v) for v in tap_volts(RING_TAPS, vdd)], f_hz=table)
 
@@ -593,7 +618,8 @@ def measure_corner(header, netlist, vdd, temp_c, corner, workdir):
                      "(make params for tt); not edited by hand",
         "ring": f"loaded ring (bias, ring, buffer into 100 fF) at taps {RING_TAPS}, each run from its operating "
                 f"point with the ring's disable state, mean frequency from {RING_SETTLE * 1e9:.0f} to "
-                f"{RING_STOP * 1e9:.0f} ns ({RING_STOP_LONG * 1e9:.0f} ns where that holds too few periods), "
+                f"{RING_TABLE_STOP * 1e9:.0f} ns at {RING_AIM} steps a period of the run before "
+                f"({RING_STOP * 1e9:.0f} ns at {RING_STEP * 1e12:.0f} ps where that holds too few periods), "
                 f"schematic",
         "pump": f"pulsed pump runs at tap {PUMP_TAP}, mean of up and down from 3 to 5.5 ns into 6 ns pulses "
                 f"(largest up/down difference {100 * mismatch:.2f}%); noise from .noise with both switches on at "
