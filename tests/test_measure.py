@@ -201,15 +201,7 @@ def test_ring_frequencies_fail_without_waveforms(tmp_path, monkeypatch):
         measure.ring_frequencies("h", "n", 1.8, [(0, 0)], tmp_path)
 
 
-def test_table_deck_follows_the_run_before_for_its_step():
-    deck = measure.ring_table_deck("h", "n", 1.8, "/w", 20e-9, [(0, 0), (0, 4)], follow=True).splitlines()
-    assert deck.count("tran $&step 2e-08 0 $&step") == 2
-    assert deck.index("let step = vector(1)*0 + 1e-11") < deck.index("tran $&step 2e-08 0 $&step")
-    assert deck.count(f"let step[0] = (third - first)/{2 * measure.RING_AIM}") == 2
-    assert "meas tran third when v(osc)=0.9 rise=3 td=4e-09" in deck
-
-
-def fake_ring_runs(frequencies, runs, step=5e-12):
+def fake_ring_runs(frequencies, runs):
     """run_ngspice stand-in that writes a square wave of each point's frequency up to the deck's stop."""
     def run(text, workdir, name):
         stop = float(next(line for line in text.splitlines() if line.startswith("tran")).split()[2])
@@ -218,7 +210,7 @@ def fake_ring_runs(frequencies, runs, step=5e-12):
             if line.startswith("wrdata"):
                 path = Path(line.split()[1])
                 band, tap = (int(part) for part in path.stem.split("_")[1:])
-                time, volts = square(frequencies[band, tap], stop=stop, step=step)
+                time, volts = square(frequencies[band, tap], stop=stop)
                 path.write_text("time v(osc)\n" + "".join(f"{t:.6e} {v:.6e}\n" for t, v in zip(time, volts)))
         return ""
     return run
@@ -238,12 +230,6 @@ def test_table_fails_when_the_long_run_is_short_too(tmp_path, monkeypatch):
     monkeypatch.setattr(measure, "run_ngspice", fake_ring_runs({(0, 0): 150e6}, []))
     with pytest.raises(MeasureError, match="does not oscillate"):
         measure.table_frequencies("h", "n", 1.8, [(0, 0)], tmp_path)
-
-
-def test_table_fails_on_too_few_steps_a_period(tmp_path, monkeypatch):
-    monkeypatch.setattr(measure, "run_ngspice", fake_ring_runs({(7, 31): 1.5e9}, [], step=20e-12))
-    with pytest.raises(MeasureError, match="steps a period"):
-        measure.table_frequencies("h", "n", 1.8, [(7, 31)], tmp_path)
 
 
 # NGSPICE OUTPUT

@@ -27,8 +27,6 @@ RING_STEP = 10e-12        # 50 steps a period up to 2 GHz
 RING_TAPS = [0, 4, 8, 12, 16, 20, 24, 28, 31]
 RING_STOP = 30e-9        # band 0 at tap 0 runs near 330 MHz at ss_hot
 RING_TABLE_STOP = 20e-9   # seven edges after RING_SETTLE down to 440 MHz
-RING_AIM = 80             # steps a period of the run before; taps 4 apart differ by up to 10%
-RING_STEPS = 50           # fewest steps a period
 RING_SETTLE = 4e-9        # first edge used, after the start from the held state
 RING_PERIODS = 6          # fewest whole periods a run must give
 
@@ -124,37 +122,26 @@ def band_alters(band, vdd):
 
 # RING TABLE
 
-def ring_table_deck(header, netlist, vdd, workdir, stop=RING_STOP, points=None, follow=False):
+def ring_table_deck(header, netlist, vdd, workdir, stop=RING_STOP, points=None):
     """One run for each (band, tap) in points, by default every band and tap of the table.
 
     Every run starts from its own operating point with n1 high and n2, n3 low,
     as the ring's disable state leaves them, so the bias is settled at t = 0.
-    With follow set, the first run steps RING_STEP and every later run takes
-    RING_AIM steps a period of the run before it, so points must go from slow
-    to fast within a band.
     """
     points = points or [(band, tap) for band in range(BANDS) for tap in RING_TAPS]
     lines = deck_head("* ring frequency against vtune at fixed taps", header, netlist)
     lines += ring_lines(vdd, "dc 0", enable=f"dc {vdd}")
     lines += [f".ic v(xring.n1)={vdd} v(xring.n2)=0 v(xring.n3)=0", ""]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    step = f"{RING_STEP:.3g}"
-    if follow:
-        lines.append(f"let step = vector(1)*0 + {RING_STEP:.3g}")
-        step = "$&step"
     band_set = None
     for band, tap in points:
         if band != band_set:
             lines += band_alters(band, vdd)
             band_set = band
         lines += [f"alter vtune dc={float(tap_volts(tap, vdd)):.6f}",
-                  f"tran {step} {stop:.6g} 0 {step}",
-                  f"wrdata {Path(workdir) / f'ring_{band}_{tap}.txt'} v(osc)"]
-        if follow:
-            lines += [f"meas tran first when v(osc)={vdd / 2:.6g} rise=1 td={RING_SETTLE:.3g}",
-                      f"meas tran third when v(osc)={vdd / 2:.6g} rise=3 td={RING_SETTLE:.3g}",
-                      f"let step[0] = (third - first)/{2 * RING_AIM}"]
-        lines.append("destroy all")
+                  f"tran {RING_STEP:.3g} {stop:.6g} 0 {RING_STEP:.3g}",
+                  f"wrdata {Path(workdir) / f'ring_{band}_{tap}.txt'} v(osc)",
+                  "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -182,28 +169,22 @@ def ring_frequencies(header, netlist, vdd, points, workdir, name="ringtable"):
 
 
 def table_frequencies(header, netlist, vdd, points, workdir, name="ringtable"):
-    """Loaded ring frequency at each (band, tap) of points, with bands and taps rising.
+    """Loaded ring frequency at each (band, tap) of points, for the model's table.
 
-    Every point runs RING_TABLE_STOP first, each at the step that its run
-    before set. A point too slow to give its periods in that time runs again
-    as ring_frequencies runs it.
+    Every point runs RING_TABLE_STOP first. A point too slow to give its
+    periods in that time runs again as ring_frequencies runs it.
     """
     workdir = Path(workdir)
     for band, tap in points:
         (workdir / f"ring_{band}_{tap}.txt").unlink(missing_ok=True)
-    run_ngspice(ring_table_deck(header, netlist, vdd, workdir, RING_TABLE_STOP, points, follow=True), workdir, name)
+    run_ngspice(ring_table_deck(header, netlist, vdd, workdir, RING_TABLE_STOP, points), workdir, name)
     frequencies, slow = {}, []
     for band, tap in points:
         data = read_table(workdir / f"ring_{band}_{tap}.txt", ["v(osc)"])
         try:
-            frequency = settled_frequency(data["time"], data["v(osc)"], vdd)
+            frequencies[band, tap] = settled_frequency(data["time"], data["v(osc)"], vdd)
         except MeasureError:
             slow.append((band, tap))
-            continue
-        steps = 1 / (frequency * np.max(np.diff(data["time"])))
-        if steps < RING_STEPS:
-            raise MeasureError(f"band {band}, tap {tap}: {steps:.1f} steps a period, under {RING_STEPS}")
-        frequencies[band, tap] = frequency
     if slow:
         frequencies.update(ring_frequencies(header, netlist, vdd, slow, workdir, name + "_long"))
     return frequencies
@@ -618,8 +599,7 @@ def measure_corner(header, netlist, vdd, temp_c, corner, workdir):
                      "(make params for tt); not edited by hand",
         "ring": f"loaded ring (bias, ring, buffer into 100 fF) at taps {RING_TAPS}, each run from its operating "
                 f"point with the ring's disable state, mean frequency from {RING_SETTLE * 1e9:.0f} to "
-                f"{RING_TABLE_STOP * 1e9:.0f} ns at {RING_AIM} steps a period of the run before "
-                f"({RING_STOP * 1e9:.0f} ns at {RING_STEP * 1e12:.0f} ps where that holds too few periods), "
+                f"{RING_TABLE_STOP * 1e9:.0f} ns ({RING_STOP * 1e9:.0f} ns where that holds too few periods), "
                 f"schematic",
         "pump": f"pulsed pump runs at tap {PUMP_TAP}, mean of up and down from 3 to 5.5 ns into 6 ns pulses "
                 f"(largest up/down difference {100 * mismatch:.2f}%); noise from .noise with both switches on at "
