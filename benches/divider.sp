@@ -103,6 +103,8 @@ compose width_expect values 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 10 10 10 10 
 let carries = length(width_expect)
 
 * EDGES IN OSC PERIODS
+* Crossings and charge windows are found on whole vectors, and the walk over the samples tests one flag where
+* nothing crosses, because the full tests at every sample took about 24 s of the run.
 let tt = time
 let vo = v(osc)
 let vd = v(div_out)
@@ -111,6 +113,16 @@ let io = i(vsense)
 let idd = -i(vdd_div)
 let vh = vdd_c/2
 let n = length(tt)
+let last = n - 1
+let before_last = n - 2
+let t_before = tt[0,$&before_last]
+let t_after = tt[1,$&last]
+let dt_all = t_after - t_before
+let osc_rise = (vo[0,$&before_last] lt vh)*(vo[1,$&last] ge vh)
+let out_rise = (vd[0,$&before_last] lt vh)*(vd[1,$&last] ge vh)
+let out_fall = (vd[0,$&before_last] ge vh)*(vd[1,$&last] lt vh)
+let rst_fall = (vr[0,$&before_last] ge vh)*(vr[1,$&last] lt vh)
+let crossing = osc_rise + out_rise + out_fall + rst_fall
 let rise_edge = vector(80)
 let fall_edge = vector(80)
 let rise_delay = vector(80)
@@ -120,22 +132,24 @@ let tosc = 0
 let nrise = 0
 let nfall = 0
 let nrel = 0
-let qin = 0
-let qdd = 0
-let tdd = 0
-let qoff = 0
-let toff = 0
-let i = 1
-while i < n
-  let dt = tt[i] - tt[i-1]
-  if vo[i] >= vh
-    if vo[i-1] < vh
+let first_in = 0
+let first_out = n
+let s = 0
+while s < last
+  if crossing[s] > 0
+    let i = s + 1
+    let dt = tt[i] - tt[i-1]
+    if osc_rise[s] > 0
       let nosc = nosc + 1
       let tosc = tt[i-1] + (vh - vo[i-1])*dt/(vo[i] - vo[i-1])
+      if nosc = 101
+        let first_in = i
+      end
+      if nosc = 111
+        let first_out = i
+      end
     end
-  end
-  if vd[i] >= vh
-    if vd[i-1] < vh
+    if out_rise[s] > 0
       if nrise < 80
         set k = "$&nrise"
         let rise_edge[$k] = nosc
@@ -143,18 +157,14 @@ while i < n
       end
       let nrise = nrise + 1
     end
-  end
-  if vd[i] < vh
-    if vd[i-1] >= vh
+    if out_fall[s] > 0
       if nfall < 80
         set k = "$&nfall"
         let fall_edge[$k] = nosc
       end
       let nfall = nfall + 1
     end
-  end
-  if vr[i] < vh
-    if vr[i-1] >= vh
+    if rst_fall[s] > 0
       if nrel < 4
         set k = "$&nrel"
         let rel_edge[$k] = nosc
@@ -162,25 +172,26 @@ while i < n
       let nrel = nrel + 1
     end
   end
-  if nosc > 100
-    if nosc <= 110
-      if io[i] > 0
-        let qin = qin + io[i]*dt
-      end
-    end
-  end
-  if tt[i] > rel_a_c + 4*per_c
-    if tt[i] < rel_b_c - 4*per_c
-      let qdd = qdd + 0.5*(idd[i] + idd[i-1])*dt
-      let tdd = tdd + dt
-    end
-  end
-  if tt[i] > off_c
-    let qoff = qoff + 0.5*(idd[i] + idd[i-1])*dt
-    let toff = toff + dt
-  end
-  let i = i + 1
+  let s = s + 1
 end
+
+* CHARGES
+* input charge while osc counts its 101st to 110th edges, supply charge between the resets and after en falls
+let qin = 0
+if first_in > 0
+  let q_start = first_in - 1
+  let q_stop = first_out - 2
+  let io_after = io[1,$&last]
+  let io_in = io_after[$&q_start,$&q_stop]
+  let qin = mean(io_in*(io_in gt 0)*dt_all[$&q_start,$&q_stop])*length(io_in)
+end
+let idd_step = 0.5*(idd[1,$&last] + idd[0,$&before_last])*dt_all
+let busy = (t_after gt rel_a_c + 4*per_c)*(t_after lt rel_b_c - 4*per_c)
+let qdd = mean(idd_step*busy)*length(busy)
+let tdd = mean(dt_all*busy)*length(busy)
+let off = t_after gt off_c
+let qoff = mean(idd_step*off)*length(off)
+let toff = mean(dt_all*off)*length(off)
 
 * CHECKS
 let count_errors = abs(nrise - carries) + abs(nfall - carries)
@@ -227,17 +238,12 @@ save vdd_div#branch
 tran $&step_c $&stop_1g_c
 let tt = time
 let idd = -i(vdd_div)
-let n = length(tt)
-let q1g = 0
-let t1g = 0
-let i = 1
-while i < n
-  if tt[i] > rel_a_c + 4*per_c
-    let q1g = q1g + 0.5*(idd[i] + idd[i-1])*(tt[i] - tt[i-1])
-    let t1g = t1g + tt[i] - tt[i-1]
-  end
-  let i = i + 1
-end
+let last = length(tt) - 1
+let before_last = last - 1
+let dt_all = tt[1,$&last] - tt[0,$&before_last]
+let running = tt[1,$&last] gt rel_a_c + 4*per_c
+let q1g = mean(0.5*(idd[1,$&last] + idd[0,$&before_last])*dt_all*running)*length(running)
+let t1g = mean(dt_all*running)*length(running)
 let idd_1g = 1e6*q1g/t1g
 echo "idd_1ghz_ua = $&idd_1g"
 .endc
