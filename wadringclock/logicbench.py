@@ -627,7 +627,3 @@ def run_sequences(parameters_json_path, sequences, workdir):
                       "lock_us": record["lock_us"], "locked": bool(record["locked"])})
     return found
 
-
-def run_sequence(parameters_json_path, n, mode, workdir):
-    """Enable pll_ctrl once against the plant of one corner and return what it found, as run_sequences does."""
-    return run_sequences(parameters_json_path, [(n, mode)], workdir)[0]

@@ -241,6 +241,12 @@ and whether they are schematic, extracted or model figures.
   load select with a single-gate carry-set path (407 transistors) still failed at 1.76 GHz and was not kept (plain
   ngspice, schematic).
 
+- The divider bench took 3.9 minutes at tt run alone. Its transient takes about 160 s (34278 points at 50 steps a
+  period of the test clock), and the walk over every sample in the control language took about 24 s more.
+  Crossings and charge windows now come from whole vectors, and the walk tests one flag where nothing crosses,
+  which saved about 16 s with every printed figure unchanged (plain ngspice, schematic, tt). Bypass from 20 ps
+  into each run saved 2% and was not kept.
+
 - The divider bench takes its test frequency from the supply, so at 1.71 V it tests 1.3 GHz, at or below the
   ring's top band at the crossings. With the frequency forced it counts 1.3 times the top band at ff_hot_low
   (1980 MHz) and ff_passives_high (2178 MHz), and fails at ss_cold (1697 MHz, 100 errors) and
@@ -489,6 +495,10 @@ and whether they are schematic, extracted or model figures.
 - The model's own tap search chose other bands and taps than the RTL, because the RTL picks m from coarse tap-
   search sums. The model now calibrates at the RTL's band and taps, and the RTL's code matches the model's within
   1.
+- Each of the 18 lock sequences of a corner (N = 12 to 20, FDC and fallback) ran in its own simulator process,
+  and starting the simulator took about 1.4 s of each 2.5 s run. They now run in one simulation, each from its
+  own reset and plant, and every record (band, taps, readings, code and lock time) is unchanged at tt (model
+  bench). The sequences take 18 s instead of about 54 s with the Verilator build.
 - A pump DAC bit planted at half weight showed that the model's pump table, interpolated between 12 sampled codes,
   hid the error at codes 49 to 63 and invented one at codes 25 to 31. The current of a code is now the trend of the
   sampled codes plus the code's own bit pattern against that trend, since every single-bit code is measured.
@@ -510,6 +520,23 @@ and whether they are schematic, extracted or model figures.
 - The noise plot's sampled loop repeats every f_ref and is infinite at whole multiples of it, so its error
   transfer drops to zero at 50 and 100 MHz. We plot the sampled form up to f_ref / 2 and the delayed form above
   it. The jitter integral ends at 25 MHz in either case.
+- The model bench took 5.3 minutes at tt run alone (8.6 in the clean-clone CI run of f63db37), and the pump DAC
+  fault repeats it at every corner. The ring table took 154 s of it, the pump runs 34 s, the kicks 62 s and the
+  RTL's lock sequences about 54 s. The ring table now runs each point for 20 ns instead of 30 ns and runs again
+  for 30 ns only the points that give fewer than seven edges after 4 ns (none at tt, eight at ss_hot). The table
+  moved by up to 465 ppm at tt and 657 ppm at ss_hot, and every row figure but jitter_ps kept its printed value
+  at the three corners (signoff sim, schematic). The pulsed pump run uses KLU, which gave the same currents to
+  1e-9. The bench took 3.2 minutes at tt alone.
+- jitter_ps moved from 51.65 to 51.95 ps at tt, from 61.3 to 61.88 ps at ss_hot and from 47.53 to 47.65 ps at
+  ff_cold with the shorter ring table, because the kick spacing follows the table's frequency at the noise
+  setting, which moved by 160, 455 and 56 ppm. Moving only the kick spacing of the old bench by -100 and +100 ppm
+  moved the ring's phase noise by +0.04 and +0.07 dB at tt and by -0.07 and +0.16 dB at ss_hot, that is up to
+  1.9% of jitter. The ISF estimate therefore scatters by about 2% with where the kicks land, and the moves above
+  lie within it. A 12 ns or 20 ns settling time before the first kick moved it by 0.05 and 0.03 dB (tt), so the
+  30 ns stays.
+- Stepping each ring table run at 80 steps a period of the run before (at least 73 a period) cut the table's
+  points by another third, but the bandwidth moved from 1.865 to 1.868 MHz at ss_hot, where one calibration code
+  changed (signoff sim, schematic). The table keeps its 10 ps step.
 
 ## Model against the transistor loop
 
