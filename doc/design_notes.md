@@ -526,7 +526,7 @@ and whether they are schematic, extracted or model figures.
   for 30 ns only the points that give fewer than seven edges after 4 ns (none at tt, eight at ss_hot). The table
   moved by up to 465 ppm at tt and 657 ppm at ss_hot, and every row figure but jitter_ps kept its printed value
   at the three corners (signoff sim, schematic). The pulsed pump run uses KLU, which gave the same currents to
-  1e-9. The bench took 3.2 minutes at tt alone.
+  1e-9. The bench took 2.9 minutes at tt alone.
 - jitter_ps moved from 51.65 to 51.95 ps at tt, from 61.3 to 61.88 ps at ss_hot and from 47.53 to 47.65 ps at
   ff_cold with the shorter ring table, because the kick spacing follows the table's frequency at the noise
   setting, which moved by 160, 455 and 56 ppm. Moving only the kick spacing of the old bench by -100 and +100 ppm
