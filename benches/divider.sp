@@ -104,7 +104,7 @@ let carries = length(width_expect)
 
 * EDGES IN OSC PERIODS
 * Crossings and charge windows are found on whole vectors, and the walk over the samples tests one flag where
-* nothing crosses, because the full tests at every sample took about 24 s of the run.
+* nothing crosses, because the full tests at every sample took 22 s of the run.
 let tt = time
 let vo = v(osc)
 let vd = v(div_out)

@@ -241,11 +241,11 @@ and whether they are schematic, extracted or model figures.
   load select with a single-gate carry-set path (407 transistors) still failed at 1.76 GHz and was not kept (plain
   ngspice, schematic).
 
-- The divider bench took 3.9 minutes at tt run alone. Its transient takes about 160 s (34278 points at 50 steps a
-  period of the test clock), and the walk over every sample in the control language took about 24 s more.
-  Crossings and charge windows now come from whole vectors, and the walk tests one flag where nothing crosses,
-  which saved about 16 s with every printed figure unchanged (plain ngspice, schematic, tt). Bypass from 20 ps
-  into each run saved 2% and was not kept.
+- The divider bench took 3.9 minutes at tt. Its first transient takes about 130 to 160 s (34278 points at 50
+  steps a period of the test clock), and the walks over every sample in the control language took 22.4 s more
+  (time stamps in the log, plain ngspice, tt). Crossings and charge windows now come from whole vectors, and the
+  walk tests one flag where nothing crosses, which takes 2.9 s. Every printed figure is unchanged at tt, ss_hot
+  and ff_cold (signoff sim, schematic). Bypass from 20 ps into each run saved 2% and was not kept.
 
 - The divider bench takes its test frequency from the supply, so at 1.71 V it tests 1.3 GHz, at or below the
   ring's top band at the crossings. With the frequency forced it counts 1.3 times the top band at ff_hot_low
