@@ -132,14 +132,9 @@ def loop_deck(header, netlist, vdd, setting, code, first_ref, stop, wavefile, cl
         "set wr_singlescale",
         "set wr_vecnames",
         f"save v(ref) v(div_out) v(clk_out) vsupply#branch v(xpll.vctrl) v(xpll.c1) {' '.join(f'v({plate})' for plate in plates)}",
-        # Bypass is set after the first time step. Set from the start it left the operating point in a false
-        # state (bias start-up node half way, ring stalled for 12 ns); the pause prints a spurious "too many
-        # iterations" line.
-        f"stop when time > {TIME_STEP:.3g}",
+        # No device bypass. From the start it gave a false operating point, and from a whole operating point
+        # given with uic it moved the lock error at ff_cold from 18.1 to 44.7 ps.
         f"tran {TIME_STEP:.3g} {stop:.6g} 0 {TIME_STEP:.3g}",
-        "option bypass=1",
-        "delete all",
-        "resume",
         "rusage traniter tranpoints trantime",
         "let isupply = -vsupply#branch",
         f"wrdata {wavefile} {vectors}",

@@ -24,15 +24,14 @@ def control_lines(deck):
 # DECK
 
 @pytest.mark.parametrize("closed", [True, False])
-def test_bypass_only_after_the_operating_point(closed):
+def test_one_plain_transient_without_bypass(closed):
     loop = bench()
     setting = ringsearch.Setting(5, 0.97, 19, 675e6, 1e9)
     deck = loop.loop_deck("h", "n", 1.8, setting, 40, 5e-9, 1e-6, "w.txt", closed)
-    assert "bypass" not in "\n".join(deck.splitlines()[:deck.splitlines().index(".control")])
+    assert "bypass" not in deck
     control = control_lines(deck)
-    order = [next(i for i, line in enumerate(control) if line.startswith(word))
-             for word in ("stop when time", "tran ", "option bypass=1", "delete all", "resume", "wrdata")]
-    assert order == sorted(order)
+    assert [line for line in control if line.startswith(("tran ", "stop ", "resume"))] == ["tran 2e-11 1e-06 0 2e-11"]
+    assert control.index("tran 2e-11 1e-06 0 2e-11") < next(i for i, line in enumerate(control) if line.startswith("wrdata"))
 
 
 # START FROM THE RING TABLE'S DECK
