@@ -310,9 +310,26 @@ and whether they are schematic, extracted or model figures.
 - `.option bypass=1` from the start of the loop deck gave a false operating point. Dynamic gmin stepping
   failed, and true gmin stepping settled with the bias block's enable node at 0.77 V and vtune at 0.898 V,
   so the held ring read 891.9 MHz at ss_hot where the search read 1000.0 MHz (loop bench, schematic). The deck
-  now stops after its first 20 ps step, sets bypass and resumes. In a 100 ns run at tt that moved the phase
-  error at the fourth reference edge by 0.3 ps and saved about 9% (plain ngspice, schematic). In the ring
-  table's deck bypass moved frequencies by up to 0.18% and the model's bandwidth by 0.15%, so it stays out.
+  then stopped after its first 20 ps step, set bypass and resumed, but that bypass never acted: the `option`
+  command sets ngspice's default task, and `resume` goes on with the running one. A 60 ns cut at ff_cold ran
+  the same 3,428 points and 16,804 iterations with and without the line, so the 9% first credited to it was
+  the spread of run times on a loaded machine (plain ngspice, schematic). The deck now runs one plain
+  transient, which moved the divider's edges in that cut by under 0.05 ps.
+- Bypass that does act, with the deck's whole operating point from a run without bypass given as initial
+  conditions and `uic`, took about a third off each Newton iteration but moved the figures. Rerun over the whole
+  CI decks of f63db37, the lock error at ff_cold went from 18.1 to 44.7 ps and the agreement from 5.3% to 8.0%,
+  and the spur at ss_hot went from -61.1 to -46.2 dBc (plain ngspice, schematic). The ring with its divider read
+  0.22% fast with bypass, and still 0.13% fast with reltol at 1e-4. In the ring table's deck bypass moved
+  frequencies by up to 0.18% and the model's bandwidth by 0.15%. Bypass stays out of every loop deck.
+- The whole transistor run takes about five Newton iterations a time point, and 75% of its time goes to
+  loading the devices (ff_cold, 40 ns cut, plain ngspice). The ring search's deck, with ring, divider,
+  buffer and bias alone, also takes 4.97 iterations a point, and 3.84 at 10 ps steps, so the count comes from
+  the ring's and the divider's edges within a 20 ps step rather than from a floating node. No point needed
+  more than 6 iterations, and reltol at 1e-2 still gave 4.77. abstol at 1e-10, vntol at 1e-5, rshunt at
+  1e12, xmu at 0.45, itl4 at 6 or 30 and leaving out `ngbehavior=hsa` each changed the iterations by under
+  4%. trtol at 30 saved 8% of the points and 6% of the iterations but moved the divider's third edge by
+  7 ps, so it was not taken. Of the loop's 1,317 MOSFETs, the calhold (410) and the FDC (195) sit still in
+  this run but are loaded at every iteration, and the divider has 387.
 - The run length is set by the filter zero's tail, slowest at ss_hot, where 11.95 kohm and 35.96 pF put the
   zero at 370 kHz against 497 kHz at tt. The step is now 1.1 ns, and each corner runs until the
   continuous-time loop with its own Kvco, Icp, R, C1 and C2 leaves at most half the lock limit over the last
