@@ -32,8 +32,11 @@ PFD_CLOSE = 1e-9
 # loop with the corner's own Kvco, Icp, R, C1 and C2 leaves at most half the lock limit over the last 10 cycles.
 # The filter zero's tail sets that length, slowest at ss_hot (12.0 kohm and 36.0 pF put the zero at 370 kHz,
 # 46 cycles) against 42 cycles at tt and 39 at ff_cold. At ff_cold the transistor loop ends near its static phase
-# error (about 22 ps) instead. The whole transistor run takes 20 to 22 minutes a corner with few runs beside it
-# and up to 30 minutes with every core loaded, the bound beyond which the two-run form would serve.
+# error (about 22 ps) instead. The whole transistor run took 19.7, 19.3 and 22.2 minutes at tt, ss_hot and
+# ff_cold in `signoff sim` alone, two corners at a time on the shared machine (not CI), and 27.5 to 30.0 minutes
+# in the clean-clone CI run with every core loaded, where 30 minutes is the bound beyond which the two-run form
+# would serve. Its time goes to about five Newton iterations a point at the 20 ps step, three quarters of it
+# loading the devices.
 STEP = 1.1e-9
 SETTLED = 50e-12
 TIME_STEP = 20e-12

@@ -321,15 +321,19 @@ and whether they are schematic, extracted or model figures.
   and the spur at ss_hot went from -61.1 to -46.2 dBc (plain ngspice, schematic). The ring with its divider read
   0.22% fast with bypass, and still 0.13% fast with reltol at 1e-4. In the ring table's deck bypass moved
   frequencies by up to 0.18% and the model's bandwidth by 0.15%. Bypass stays out of every loop deck.
-- The whole transistor run takes about five Newton iterations a time point, and 75% of its time goes to
-  loading the devices (ff_cold, 40 ns cut, plain ngspice). The ring search's deck, with ring, divider,
-  buffer and bias alone, also takes 4.97 iterations a point, and 3.84 at 10 ps steps, so the count comes from
-  the ring's and the divider's edges within a 20 ps step rather than from a floating node. No point needed
-  more than 6 iterations, and reltol at 1e-2 still gave 4.77. abstol at 1e-10, vntol at 1e-5, rshunt at
-  1e12, xmu at 0.45, itl4 at 6 or 30 and leaving out `ngbehavior=hsa` each changed the iterations by under
-  4%. trtol at 30 saved 8% of the points and 6% of the iterations but moved the divider's third edge by
-  7 ps, so it was not taken. Of the loop's 1,317 MOSFETs, the calhold (410) and the FDC (195) sit still in
-  this run but are loaded at every iteration, and the divider has 387.
+- The whole transistor run takes about five Newton iterations a time point, and 75% of its time goes to loading
+  the devices (ff_cold, 40 ns cut, plain ngspice). The ring search's deck, with ring, divider, buffer and bias
+  alone, also takes 4.97 iterations a point, and 3.84 at 10 ps steps, so the count comes from the ring's and the
+  divider's edges within a 20 ps step rather than from a floating node. No point needed more than 6 iterations,
+  and reltol at 1e-2 still gave 4.77. abstol at 1e-10, vntol at 1e-5, rshunt at 1e12, xmu at 0.45, itl4 at 6 or
+  30 and leaving out `ngbehavior=hsa` each changed the iterations by under 4%. trtol at 30 saved 8% of the
+  points and 6% of the iterations in that cut. Over the whole run at ff_cold it saved 6.7% of the points and
+  4.1% of the iterations but moved the spur from -61.8 to -64.8 dBc and the lock error from 18.1 to 19.7 ps, so
+  it was not taken. Of the loop's 1,317 MOSFETs, the calhold (410) and the FDC (195) sit still in this run but
+  are loaded at every iteration, and the divider has 387. With the plain transient the whole run took 19.7, 19.3
+  and 22.2 minutes at tt, ss_hot and ff_cold (`signoff sim`, two corners at a time on the shared machine,
+  schematic), with 44,322, 48,064 and 43,348 points and 192,637, 195,625 and 215,256 iterations, and every
+  figure within 0.1 ps, 0.1 dB, 0.01 points and 0.001 mW of the clean-clone CI run of f63db37.
 - The run length is set by the filter zero's tail, slowest at ss_hot, where 11.95 kohm and 35.96 pF put the
   zero at 370 kHz against 497 kHz at tt. The step is now 1.1 ns, and each corner runs until the
   continuous-time loop with its own Kvco, Icp, R, C1 and C2 leaves at most half the lock limit over the last
