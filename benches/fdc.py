@@ -340,6 +340,7 @@ def fdc_deck(header, netlist, vdd, band, tap, release, start, stop, output, fits
         "save v(mod0) v(mod1) v(mod2) v(mod3) v(mod4)" + (f" {plates}" if plates else ""),
         "save " + " ".join(f"v(r{i})" for i in range(14)) + " v(i0) v(i1) v(i2) v(i3)",
         f"tran {STEP:.3g} {stop:.6g} {start:.6g} {STEP:.3g}",
+        "rusage traniter tranpoints trantime",
         f"let half = {0.5 * vdd}",
         "let word = 0",
         "let weight = 1",
