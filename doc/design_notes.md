@@ -441,6 +441,43 @@ and whether they are schematic, extracted or model figures.
   (signoff sim, with other work on the machine), against 39.4, 33.6 and 66.6 minutes in the CI run. The search
   runs take 1 to 1.5 minutes, the plate run 1 to 3 minutes and the reading the rest. We have not traced why
   the reading ran faster than in the CI run. The aim of 12 minutes a corner is not reached.
+- We traced the reading deck's time block by block on the decks of the clean-clone CI run of f63db37 at ff_cold,
+  over their first 100 ns (plain ngspice, schematic). Other work shared the machine, so the times vary by about a
+  third between runs, while the iteration and time-point counts repeat exactly.
+
+  | Deck at ff_cold, 100 ns | Newton iterations | Time points | Time (s) |
+  |---|---|---|---|
+  | Reading deck | 29,743 | 3,952 | 82 |
+  | Logic and bridges replaced by sources on the modulus | 29,043 | 3,887 | 85 |
+  | FDC removed as well | 29,553 | 3,926 | 75 |
+  | calhold_ring replaced by a source on vtune as well | 30,526 | 3,986 | 51 |
+  | Divider removed as well (bias, ring and buffer) | 29,253 | 4,091 | 4.1 |
+
+  The divider (387 MOSFETs) takes about 57% of the time and calhold_ring about 29%, although its 208 MOSFETs and
+  128 ladder resistors sit still during a reading. The FDC and the logic take about 10% and the ring with its bias
+  about 5%. Device bypass is worth 2.5 times: without it the same 100 ns took 205 s.
+- ff_cold costs about twice tt because each time point takes more Newton iterations, and ngspice iterates the
+  whole circuit until its slowest device converges. Bias, ring and buffer alone took 29,253 iterations over
+  100 ns at ff_cold against 15,430 at tt, for 4,091 and 3,428 time points. In band 0, where no plate floats,
+  they still took 25,971, and with a 30 uA sink in place of the bias block 31,171, so neither the floating plates
+  nor the bias block sets the count. The divider and calhold_ring pay for the ring's iterations. No option
+  lowered them: rshunt of 1e12 and 1e9 ohm, abstol 1e-9, vntol 1e-4, gmin 1e-10, xmu 0.45 and KLU gave 28,596 to
+  29,392, while reltol 0.003, chgtol 1e-12 and trtol 20 rejected fewer steps but took 33,600 to 35,239.
+- The 19 bridges that bring out the result word, done and the illegal count cost nothing measurable, because
+  their outputs change only at done. Over 200 ns at ff_cold the deck without them, with the word read from the
+  logic's events through `eprvcd`, took 63,812 iterations and 8,062 time points against 64,999 and 8,128. The
+  bench keeps the bridges.
+- KLU was 18 to 24% faster than the default solver on the decks without the co-simulated logic, at the same
+  iteration count (39 s against 51 s for bias, ring, buffer and divider, and 70 s against 85 s with calhold_ring
+  and the FDC added). With the logic in the deck, even with only its 5 modulus bridges, it ran more than 2.5
+  times as long as the default solver and was stopped. We have not found which XSPICE element causes this, so the
+  reading deck keeps the default solver.
+- At ff_cold the reading deck's operating point is a false one. Dynamic gmin stepping fails, and true gmin
+  stepping ends with the logic's nodes near 0.83 V, the bias block's internal enable at 0.82 V and ib_ring at
+  0.84 V, where the ring runs of the same corner start at 0.57 V. The transient leaves it, but vr is still rising
+  at the release (0.4095 V at 40 ns, 0.4149 V at 50 ns and 0.4167 V at 100 ns, within the switching ripple after
+  that). A `.nodeset` or `.ic` on the eight enables, itl1 = 1000 and source stepping did not mend it. Its effect
+  on the reading has not been measured.
 
 ## Logic
 
