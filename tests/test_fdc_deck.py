@@ -62,3 +62,10 @@ def test_plate_deck_saves_the_end_of_its_run_only():
     assert stop == pytest.approx(fdc.PLATE_RUN)
     assert stop - start == pytest.approx(fdc.PLATE_FIT)
     assert "v(xring.bank1_0)" in deck and "v(xring.bank1_2)" not in deck
+
+
+def test_reading_deck_logs_its_iterations_after_the_transient():
+    deck = fdc.fdc_deck("header.spice", "cells.spice", 1.8, 6, 15, 50e-9, 40e-9, 2.6e-6, "out.txt", fits_for(6))
+    lines = deck.splitlines()
+    tran = next(index for index, line in enumerate(lines) if line.startswith("tran"))
+    assert lines[tran + 1] == "rusage traniter tranpoints trantime"
