@@ -444,6 +444,9 @@ def measure(path, vdd, release, band):
 
 # BENCH
 
+# A signoff sim of this bench alone (other work on the machine, not CI) took 31.5, 27.4 and 52.7 minutes at tt,
+# ss_hot and ff_cold. The reading deck took 28.8, 24.6 and 49.6 of them, at 5.1, 4.7 and 8.2 Newton iterations a
+# time point. The held ring needs the extra iterations at ff_cold, and the divider and calhold_ring pay for them.
 def main():
     started = time.time()
     try:

@@ -476,8 +476,16 @@ and whether they are schematic, extracted or model figures.
   stepping ends with the logic's nodes near 0.83 V, the bias block's internal enable at 0.82 V and ib_ring at
   0.84 V, where the ring runs of the same corner start at 0.57 V. The transient leaves it, but vr is still rising
   at the release (0.4095 V at 40 ns, 0.4149 V at 50 ns and 0.4167 V at 100 ns, within the switching ripple after
-  that). A `.nodeset` or `.ic` on the eight enables, itl1 = 1000 and source stepping did not mend it. Its effect
-  on the reading has not been measured.
+  that). A `.nodeset` or `.ic` on the eight enables, itl1 = 1000 and source stepping did not mend it. ngspice's
+  transient operating point (`optran 0 0 0 100p 2n 0`) gave the logic and the bias block their right levels, but
+  it dropped the ring's initial conditions and ended with the integrator at 1.91 V and a comparator tail at
+  -2.45 V, so the bench does not use it. The false start's effect on the reading has not been measured.
+- With the bench unchanged apart from logging the reading's iterations, a signoff sim of the fdc bench alone took
+  31.5, 27.4 and 52.7 minutes at tt, ss_hot and ff_cold (other work on the machine, schematic). The search runs
+  took 1.0 to 1.2 minutes, the plate run 1.6 to 1.8 and the reading deck 28.8, 24.6 and 49.6 minutes for 89,743,
+  82,700 and 108,458 time points at 5.1, 4.7 and 8.2 iterations each. Every printed figure matched the CI run of
+  f63db37 digit for digit. The 15 minutes a corner we aimed for need a smaller divider or calhold_ring, or a
+  cure for the ring's iterations at ff_cold, since no option of the bench reached them.
 
 ## Logic
 
