@@ -470,8 +470,11 @@ and whether they are schematic, extracted or model figures.
 - KLU was 18 to 24% faster than the default solver on the decks without the co-simulated logic, at the same
   iteration count (39 s against 51 s for bias, ring, buffer and divider, and 70 s against 85 s with calhold_ring
   and the FDC added). With the logic in the deck, even with only its 5 modulus bridges, it ran more than 2.5
-  times as long as the default solver and was stopped. We have not found which XSPICE element causes this, so the
-  reading deck keeps the default solver.
+  times as long as the default solver and was stopped. The dac_bridges cause it: with the adc_bridge and the
+  co-simulated logic in the deck but the modulus from sources, KLU took 29,234 iterations and 49 s over the same
+  100 ns against 28,925 iterations and 81 s with the default solver (both runs side by side). The modulus
+  bridges drive the divider and stay, so the reading deck keeps the default solver until a way around this is
+  found.
 - At ff_cold the reading deck's operating point is a false one. Dynamic gmin stepping fails, and true gmin
   stepping ends with the logic's nodes near 0.83 V, the bias block's internal enable at 0.82 V and ib_ring at
   0.84 V, where the ring runs of the same corner start at 0.57 V. The transient leaves it, but vr is still rising
@@ -482,7 +485,7 @@ and whether they are schematic, extracted or model figures.
   -2.45 V, so the bench does not use it. The false start's effect on the reading has not been measured.
 - With the bench unchanged apart from logging the reading's iterations, a signoff sim of the fdc bench alone took
   31.5, 27.4 and 52.7 minutes at tt, ss_hot and ff_cold (other work on the machine, schematic). The search runs
-  took 1.0 to 1.2 minutes, the plate run 1.6 to 1.8 and the reading deck 28.8, 24.6 and 49.6 minutes for 89,743,
+  took 0.9 to 1.2 minutes, the plate run 1.6 to 1.8 and the reading deck 28.8, 24.6 and 49.6 minutes for 89,743,
   82,700 and 108,458 time points at 5.1, 4.7 and 8.2 iterations each. Every printed figure matched the CI run of
   f63db37 digit for digit. The 15 minutes a corner we aimed for need a smaller divider or calhold_ring, or a
   cure for the ring's iterations at ff_cold, since no option of the bench reached them.
