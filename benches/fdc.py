@@ -340,6 +340,7 @@ def fdc_deck(header, netlist, vdd, band, tap, release, start, stop, output, fits
         "save v(mod0) v(mod1) v(mod2) v(mod3) v(mod4)" + (f" {plates}" if plates else ""),
         "save " + " ".join(f"v(r{i})" for i in range(14)) + " v(i0) v(i1) v(i2) v(i3)",
         f"tran {STEP:.3g} {stop:.6g} {start:.6g} {STEP:.3g}",
+        "rusage traniter tranpoints trantime",
         f"let half = {0.5 * vdd}",
         "let word = 0",
         "let weight = 1",
@@ -443,6 +444,9 @@ def measure(path, vdd, release, band):
 
 # BENCH
 
+# A signoff sim of this bench alone (other work on the machine, not CI) took 31.5, 27.4 and 52.7 minutes at tt,
+# ss_hot and ff_cold. The reading deck took 28.8, 24.6 and 49.6 of them, at 5.1, 4.7 and 8.2 Newton iterations a
+# time point. The held ring needs the extra iterations at ff_cold, and the divider and calhold_ring pay for them.
 def main():
     started = time.time()
     try:
