@@ -171,7 +171,9 @@ Findings of the review of the revised plan
        of 568), and the plot-only sweep left the sign-off configuration. The loop bench no longer repeats the
        model's block runs, starts its search from the ring table's deck and runs each corner only until its
        own continuous-time loop has settled to half the lock limit. The block benches use KLU and a step
-       that follows each run's frequency. The sum still exceeds 200 minutes.
+       that follows each run's frequency, and the model bench runs the RTL's lock sequences in one
+       simulation. The sum still exceeds 200 minutes (254.6 in the clean-clone CI run of 36381f2); the
+       divider and the idle calhold_ring take about 86% of the FDC reading's time at ff_cold.
      - ``.ci/run`` prints the sum of the bench runs and its wall time; while over, listed as ``run_time`` in
        the pending list.
    * - 12

@@ -21,9 +21,8 @@ cap_mim_m3_1, simulated in ngspice. The control logic `pll_ctrl` is synthesisabl
 
 ## Results
 
-Every figure below is from one run of `.ci/run` on a clean clone of commit f63db37 (`signoff run
-signoff/pll.toml`, 20 and 21 December 2026; later commits change only documents, plots, the pending list and the
-FDC block benches of `make crossings`, which CI does not run), at the specification's three corners: tt (1.8 V,
+Every figure below is from one run of `.ci/run` on a clean clone of commit 36381f2 (`signoff run
+signoff/pll.toml`, 21 December 2026; later commits change only documents and the reasons in the pending list), at the specification's three corners: tt (1.8 V,
 27 C), ss_hot (ss, 1.71 V, 125 C, resistors and capacitors high) and ff_cold (ff, 1.89 V, -40 C, low). Circuit
 figures are from the transistor-level schematics (no layout is drawn yet); model figures come from the
 phase-domain model with block parameters measured on the same schematics in the same run.
@@ -38,15 +37,15 @@ phase-domain model with block parameters measured on the same schematics in the 
 | Bandwidth (unity gain), worst over N = 12 to 20 | 1.6 to 2.4 MHz | 2.153 | 1.865 | 2.245 | model | model | met |
 | Phase margin, worst over N | at least 50 deg | 61.48 | 60.71 | 60.06 | model | model | met |
 | Calibration failures over N | 0 | 0 | 0 | 0 | model | model | met |
-| Integrated jitter at 1 GHz, 10 kHz to 25 MHz (estimate) | at most 12 ps (stretch 9) | 51.65 | 61.3 | 47.53 | model | model | not met |
+| Integrated jitter at 1 GHz, 10 kHz to 25 MHz (estimate) | at most 12 ps (stretch 9) | 51.95 | 61.88 | 47.65 | model | model | not met |
 | Lock time from enable, FDC mode, worst over N | at most 15 us | 11.54 | 11.54 | 11.54 | model | model | met |
 | Lock time from enable, fallback mode, worst over N | at most 15 us | 3.48 | 3.84 | 3.88 | model | model | met |
 | FDC quantization error slope at M = 8 | 13.5 to 16.5 dB/octave | 15.78 | 15.78 | 15.78 | model | model | met |
 | FDC integrator excursion with gamma = 0 | at least 100 LSB | 26040 | 26040 | 26040 | model | model | met |
-| Lock error over the last 10 reference cycles | at most 100 ps | 22.7 | 32.4 | 18.1 | loop | schematic | met |
+| Lock error over the last 10 reference cycles | at most 100 ps | 22.8 | 32.4 | 18.1 | loop | schematic | met |
 | Output cycles over the last 10 reference cycles, less 10 N | 0 | 0 | 0 | 0 | loop | schematic | met |
 | Phase step at the start of the run | at least 1000 ps | 1101 | 1101 | 1101 | loop | schematic | met |
-| Reference spur at 1 GHz | at most -32 dBc (stretch -35) | -60.0 | -61.1 | -61.8 | loop | schematic | met, stretch met |
+| Reference spur at 1 GHz | at most -32 dBc (stretch -35) | -60.0 | -61.2 | -61.8 | loop | schematic | met, stretch met |
 | Power at 1 GHz, FDC off | at most 14 mW at tt | 3.26 | 2.67 | 3.78 | loop | schematic | met |
 | Model against transistors, phase-step response | at most 20% | 4.39 | 5.46 | 5.33 | loop | model and schematic | met |
 | Logic bench failures and cases | 0 failures, at least 6 cases | 0 of 12 | | | logic | RTL with the model | met |
@@ -58,13 +57,13 @@ worse sign. Beside them the model bench prints:
 
 | Figure (model) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| unity-gain frequency over N, FDC mode (MHz) | 1.952 to 2.153 | 1.865 to 2.076 | 1.991 to 2.245 |
-| unity-gain frequency over N, fallback mode (MHz) | 2.002 to 2.037 | 1.490 to 1.596 | 1.893 to 2.802 |
-| closed-loop -3 dB frequency (MHz) | 3.05 to 3.42 | 2.97 to 3.36 | 3.07 to 3.51 |
+| unity-gain frequency over N, FDC mode (MHz) | 1.952 to 2.153 | 1.865 to 2.076 | 1.992 to 2.245 |
+| unity-gain frequency over N, fallback mode (MHz) | 2.002 to 2.038 | 1.490 to 1.595 | 1.893 to 2.802 |
+| closed-loop -3 dB frequency (MHz) | 3.05 to 3.41 | 2.97 to 3.37 | 3.07 to 3.51 |
 | peaking (dB) | 1.60 | 1.34 | 1.97 |
 | phase margin with the sampling as a T/2 delay (deg) | 55.0 | 54.2 | 54.2 |
 | pump codes chosen over N | 33 to 42 | 34 to 48 | 29 to 38 |
-| jitter by source, ring / resistor / pump / reference and divider (assumed floors) (ps) | 51.6 / 1.2 / 1.4 / 0.3 | 61.3 / 1.5 / 1.7 / 0.3 | 47.5 / 1.1 / 1.6 / 0.3 |
+| jitter by source, ring / resistor / pump / reference and divider (assumed floors) (ps) | 51.9 / 1.2 / 1.4 / 0.3 | 61.8 / 1.5 / 1.7 / 0.3 | 47.6 / 1.1 / 1.6 / 0.3 |
 
 The fallback table's reset values now come from the tt block runs of the temperature-compensated ring, so the
 fallback mode holds 2.0 MHz at tt and spreads to 1.49 MHz at ss_hot and 2.80 MHz at ff_cold, while the FDC
@@ -85,9 +84,9 @@ The FDC bench starts its reading with the ring's band plates at the charge that 
 length (3.12 us) gives them, measured in the same bench run. Without that preset the held ring drifted from
 1002 to 1020 MHz during the reading at ss_hot and the row was missed (0.0608% in the previous CI run).
 
-In this CI run the `loop` bench's whole transistor runs took 27.5 min at tt (42 reference cycles), 29.2 min at
-ss_hot (46) and 30.0 min at ff_cold (39), with every core of the machine loaded (20.1 to 22.4 min with fewer
-runs beside them). The expected unity-gain frequencies from the measured Kvco and Icp were 2.04, 1.92 and
+In this CI run the `loop` bench's whole transistor runs took 19.6 min at tt (42 reference cycles), 19.4 min at
+ss_hot (46) and 22.3 min at ff_cold (39). The same decks took 27.5 to 30.0 min in the CI run of f63db37, when
+every core of the machine was loaded for longer. The expected unity-gain frequencies from the measured Kvco and Icp were 2.04, 1.92 and
 2.08 MHz.
 
 ## Operation
@@ -170,8 +169,9 @@ with a 1.1 ns phase step and runs until the continuous-time loop with the corner
 leaves at most half the lock limit over the last 10 cycles (42 reference cycles at tt, 46 at ss_hot and 39 at
 ff_cold). Lock error is the largest phase error of div_out against ref over the last 10 cycles. The same bench
 compares the phase-step response with the model's, built from the same measured parameters. The whole
-transistor run took 27.5 to 30.0 minutes a corner in the CI run, which puts ff_cold at the specification's
-30-minute bound for its two-run form. That form is not built yet.
+transistor run took 19.4 to 22.3 minutes a corner in the CI run of 36381f2 and 27.5 to 30.0 minutes in the more
+loaded run of f63db37. Neither run exceeded the specification's 30 minutes at any corner, so the whole loop
+stands at every corner and the two-run form is not used.
 
 ![Lock transient at tt](doc/img/lock_transient.png)
 
@@ -204,7 +204,7 @@ and regain of lock, a restart in a reading and the register overrides. The `rese
 every output of `pll_ctrl` is known after reset.
 
 Four `[[fault]]` entries, each a patch that signoff applies to a copy of the project, were all caught in the
-clean-clone CI run of f63db37 (3 slips, one of them checked by two tests):
+clean-clone CI run of 36381f2 (3 slips, one of them checked by two tests):
 
 | Fault | Caught by |
 |---|---|
@@ -222,18 +222,23 @@ project's 20 ns), and the figures are in `doc/crossings.md`.
 
 Each item is in `signoff/pending` with its figures.
 
-- Jitter. The model's estimate in the CI run is 51.7 ps at tt, 61.3 ps at ss_hot and 47.5 ps at ff_cold against
+- Jitter. The model's estimate in the CI run is 52.0 ps at tt, 61.9 ps at ss_hot and 47.7 ps at ff_cold against
   the specification's 12 ps. The
   ring's flicker reaches the stages through the starving bias chain (the nbias diode gives 61% at 1 MHz at tt).
   Three recorded attempts at the bias chain reached 28 ps at tt (model, design notes) but broke the drift row at ss_hot and ff_cold,
   so the sizing before them stays. A low-pass on the floor path with a start-up bypass and a quieter nbias
   diode are next.
 - The logic's OpenROAD flow, the ring's layout, the datasheet and the layout fault.
-- Run times. In the clean-clone CI run of f63db37 the bench runs added up to 379.7 minutes against an aim of
-  200 (465.8 in the run before), and CI's wall time was 79.8 minutes against 35, so a 2-core machine would not
-  finish CI within its 120 minutes. The FDC bench is the largest part (42.7 to 67.1 minutes a corner), then
-  the loop bench (34.5 to 37.4). The loop's whole transistor run took 30.0 minutes at ff_cold with every core
-  loaded, at the specification's bound for its two-run form, which is not built.
+- Run times. In the clean-clone CI run of 36381f2 the bench runs added up to 254.6 minutes against an aim of
+  200 (379.7 in the run before), and CI's wall time was 63.2 minutes against 35, so a 2-core machine would not
+  finish CI within its 120 minutes. The FDC bench is the largest part (26.8 to 52.9 minutes a corner), then
+  the loop bench (22.5 to 26.4). At ff_cold the FDC reading's time is about 57% divider and 29% the idle
+  calhold_ring, and both loop and FDC decks take about five Newton iterations a time point (eight in the FDC
+  reading at ff_cold) from the ring's and divider's edges. No solver option tried saves time without moving a
+  figure, so a leaner divider and a calhold whose idle devices cost nothing are the levers left.
+- The FDC reading deck starts from a false operating point at ff_cold (the logic's nodes and the bias block's
+  internal enable near 0.83 V), and the FDC's reference vr still moves by 7 mV after the release. The reading
+  meets the row there (0.0043%), and the effect has not been measured.
 - The ring's band plates float while their switch is off and charge over microseconds, so the ring speeds up by
   up to 2.5% after a band change and the tap search reads it slow. The loop and FDC benches preset them; the
   circuit does not define them yet.

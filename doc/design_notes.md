@@ -340,6 +340,11 @@ and whether they are schematic, extracted or model figures.
   and 22.2 minutes at tt, ss_hot and ff_cold (`signoff sim`, two corners at a time on the shared machine,
   schematic), with 44,322, 48,064 and 43,348 points and 192,637, 195,625 and 215,256 iterations, and every
   figure within 0.1 ps, 0.1 dB, 0.01 points and 0.001 mW of the clean-clone CI run of f63db37.
+- In the clean-clone CI run of 36381f2 the whole transistor run took 19.6, 19.4 and 22.3 minutes at tt, ss_hot
+  and ff_cold, against 27.5, 29.2 and 30.0 in the run of f63db37, whose decks took the same time points and
+  Newton iterations within 0.04% (the figures agree within 0.15 ps and 0.15 dB). The difference is the load on
+  the machine, whose cores stayed busy for longer in the earlier run. No corner measured a run over the
+  specification's 30 minutes, so the two-run form is not used.
 - The run length is set by the filter zero's tail, slowest at ss_hot, where 11.95 kohm and 35.96 pF put the
   zero at 370 kHz against 497 kHz at tt. The step is now 1.1 ns, and each corner runs until the
   continuous-time loop with its own Kvco, Icp, R, C1 and C2 leaves at most half the lock limit over the last

@@ -64,36 +64,37 @@ modes, and then runs the model. It prints these figures, and the extras above on
 | lock_fdc_us, lock_fallback_us | longest time from enable to `locked` in the RTL run, over N |
 | fdc_slope_db, fdc_gamma0_q_lsb | Galton's test case and its run with γ = 0 |
 
-`python3 benches/model.py loop` is the `loop` bench. It makes the same block runs and model figures, then runs
-the whole transistor loop (`benches/loop.py`) and prints its figures with `agreement_pct`, the largest difference
+`python3 benches/model.py loop` is the `loop` bench. It makes its own short runs of the ring, the ring with its
+divider, and the pump and filter at the corner (it shares no results with the model bench), then runs the whole
+transistor loop (`benches/loop.py`) and prints its figures with `agreement_pct`, the largest difference
 between the model's phase-step response, built from the transistor run's own Icp, Kvco, R, C1 and C2, and the
 transistors' response, as a share of the step.
 
 ## Results
 
-Model figures from the model bench in the run of `.ci/run` on a clean clone of this tree, one run a corner, with
+Model figures from the model bench in the run of `.ci/run` on a clean clone of commit 36381f2, one run a corner, with
 the block parameters measured on the schematics (temperature-compensated ring) in the same run. Bandwidth and
 phase margin are the worst over N = 12 to 20 and both signs of the reading error, at the taps that the RTL chose.
 
 | Figure | Specification's limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | bw_mhz | 1.6 to 2.4 | 2.153 | 1.865 | 2.245 |
-| unity-gain range over N, FDC mode (MHz) | | 1.952 to 2.153 | 1.865 to 2.076 | 1.991 to 2.245 |
-| unity-gain range over N, fallback mode (MHz) | | 2.172 to 2.254 | 1.609 to 1.687 | 2.090 to 3.098 |
+| unity-gain range over N, FDC mode (MHz) | | 1.952 to 2.153 | 1.865 to 2.076 | 1.992 to 2.245 |
+| unity-gain range over N, fallback mode (MHz) | | 2.002 to 2.038 | 1.490 to 1.595 | 1.893 to 2.802 |
 | pm_deg | at least 50 | 61.48 | 60.71 | 60.06 |
 | phase margin of the delay form (deg) | | 55.01 | 54.23 | 54.16 |
-| closed-loop −3 dB range (MHz) | | 3.05 to 3.42 | 2.97 to 3.36 | 3.07 to 3.51 |
+| closed-loop −3 dB range (MHz) | | 3.05 to 3.41 | 2.97 to 3.37 | 3.07 to 3.51 |
 | peaking (dB) | | 1.60 | 1.34 | 1.97 |
 | cal_failures | 0 | 0 | 0 | 0 |
 | calibrated gain against local gain (%) | | −5.8 | +5.7 | +6.9 |
 | RTL code less the model's at the same taps | | 0 | 0 | 0 |
-| jitter_ps, estimate from device noise | at most 12 (stretch 9) | 51.65 | 61.3 | 47.53 |
-| ring's share of it (ps) | | 51.62 | 61.26 | 47.49 |
+| jitter_ps, estimate from device noise | at most 12 (stretch 9) | 51.95 | 61.88 | 47.65 |
+| ring's share of it (ps) | | 51.91 | 61.83 | 47.61 |
 | lock_fdc_us | at most 15 | 11.54 | 11.54 | 11.54 |
-| lock_fallback_us | at most 15 | 3.46 | 3.82 | 3.76 |
+| lock_fallback_us | at most 15 | 3.48 | 3.84 | 3.88 |
 | fdc_slope_db | 13.5 to 16.5 | 15.78 | 15.78 | 15.78 |
 | fdc_gamma0_q_lsb | at least 100 | 26,040 | 26,040 | 26,040 |
-| bench run time (min) | | 5.9 | 5.8 | 6.4 |
+| bench run time (min) | | 3.8 | 3.9 | 3.6 |
 
 The jitter misses the specification's row at every corner, and the ring's noise sets it. Its flicker reaches the
 stages through the starving bias chain (the ring's notes in `doc/design_notes.md` give the split by device and
