@@ -64,8 +64,8 @@ and whether they are schematic, extracted or model figures.
   mirror gates. The drift bench lets 30 ns pass before its first measurement. The ring search of the loop
   bench measures from 10 ns and has not been checked against this.
 
-- The model's jitter is 51.95 ps at tt and 61.3 ps at ss_hot against the specification's 12 ps (model bench,
-  schematic, ss_hot with 30 ns ring table runs as below), and the ring sets all of it. We split the ISF-weighted `.noise` of the ring's phase-noise estimate by device at
+- The model's jitter is 51.95 ps at tt, 61.88 ps at ss_hot and 47.65 ps at ff_cold against the specification's
+  12 ps (model bench in the clean-clone CI run of 36381f2, schematic), and the ring sets all of it. We split the ISF-weighted `.noise` of the ring's phase-noise estimate by device at
   1 MHz (tt, band 5, tap 19). The nbias diode xndiode gives 61%, xnmirror 10%, xpdiode 7% and the bias core's
   xn1 6%. xndiode carries about 68 uA in 1.2 um2, and its noise reaches the nfet and the pfet starvers of
   all three stages.
