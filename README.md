@@ -22,8 +22,9 @@ cap_mim_m3_1, simulated in ngspice. The control logic `pll_ctrl` is synthesisabl
 ## Results
 
 Every figure below is from one run of `.ci/run` on a clean clone of commit 36381f2 (`signoff run
-signoff/pll.toml`, 21 December 2026; later commits change only documents and the reasons in the pending list), at the specification's three corners: tt (1.8 V,
-27 C), ss_hot (ss, 1.71 V, 125 C, resistors and capacitors high) and ff_cold (ff, 1.89 V, -40 C, low). Circuit
+signoff/pll.toml`, 21 December 2026; later commits change only documents and the pending list's reasons and
+project rows, which CI prints but does not judge), at the specification's three corners: tt (1.8 V, 27 C),
+ss_hot (ss, 1.71 V, 125 C, resistors and capacitors high) and ff_cold (ff, 1.89 V, -40 C, low). Circuit
 figures are from the transistor-level schematics (no layout is drawn yet); model figures come from the
 phase-domain model with block parameters measured on the same schematics in the same run.
 
