@@ -1,4 +1,4 @@
-.subckt ring vdd vss en ib_ring vtune band0 band1 band2 osc
+.subckt ring vdd vss en lpf_bypass ib_ring vtune band0 band1 band2 osc
 
 * ENABLE AND BAND DECODE
 xenbp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; small enable inverter, logic only

@@ -87,7 +87,7 @@ def tap_volts(tap, vdd):
 
 def ring_bias(vdd):
     """Supply and bias of a ring run, with the pump and FDC outputs of the bias block tied off."""
-    return [f"vsupply vdd 0 dc {vdd}", f"ven en 0 dc {vdd}", "vfdcen fdc_en 0 dc 0",
+    return [f"vsupply vdd 0 dc {vdd}", f"ven en 0 dc {vdd}", "vlpf_bypass lpf_bypass 0 dc 0", "vfdcen fdc_en 0 dc 0",
             "xbias vdd 0 en fdc_en ib_ring ib_cp ib_fdc bias", "vibcp ib_cp vdd dc 0", "vibfdc ib_fdc vdd dc 0"]
 
 
@@ -101,7 +101,7 @@ def ring_runs_deck(header, netlist, vdd, runs, workdir, release, stop):
         *ring_bias(vdd),
         f"vtune vtune 0 dc {tap_volts(runs[0][1], vdd):.6f}",
         *sources("band", 0, 3, vdd),
-        "xring vdd 0 en ib_ring vtune band0 band1 band2 osc ring",
+        "xring vdd 0 en lpf_bypass ib_ring vtune band0 band1 band2 osc ring",
         "xbuf vdd 0 en osc clk_out buffer",
         "cload clk_out 0 100f",
         *step_source("divrst", "div_rst", vdd, release),
@@ -223,7 +223,7 @@ def plate_deck(header, netlist, vdd, band, tap, output):
         f"vtune vtune 0 dc {tap_volts(tap, vdd):.6f}",
         *sources("band", band, 3, vdd),
         "* The divider is left out: it hangs on the ring's output inverter and reaches no stage node or plate.",
-        "xring vdd 0 en ib_ring vtune band0 band1 band2 osc ring",
+        "xring vdd 0 en lpf_bypass ib_ring vtune band0 band1 band2 osc ring",
         "xbuf vdd 0 en osc clk_out buffer",
         "cload clk_out 0 100f",
         ".ic v(osc)=0",
@@ -283,6 +283,7 @@ def fdc_deck(header, netlist, vdd, band, tap, release, start, stop, output, fits
         "* SUPPLY AND BIAS",
         f"vsupply vdd 0 dc {vdd}",
         f"ven en 0 dc {vdd}",
+        "vlpf_bypass lpf_bypass 0 dc 0",
         f"vfdcen fdc_en 0 dc {vdd}",
         "xbias vdd 0 en fdc_en ib_ring ib_cp ib_fdc bias",
         "vibcp ib_cp vdd dc 0",
@@ -297,7 +298,7 @@ def fdc_deck(header, netlist, vdd, band, tap, release, start, stop, output, fits
         "xlf vctrl c1 0 loopfilter",
         f".ic v(vctrl)={tap_volts(tap, vdd):.6f} v(c1)={tap_volts(tap, vdd):.6f}",
         *sources("band", band, 3, vdd),
-        "xring vdd 0 en ib_ring vtune band0 band1 band2 osc ring",
+        "xring vdd 0 en lpf_bypass ib_ring vtune band0 band1 band2 osc ring",
         "xbuf vdd 0 en osc clk_out buffer",
         "cload clk_out 0 100f",
         "* The ring starts with its floating band plates at the charge that the plate run gave them.",

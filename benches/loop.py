@@ -89,13 +89,13 @@ def loop_deck(header, netlist, vdd, setting, code, first_ref, stop, wavefile, cl
                                  ("fdc_ih", 0, 5), ("tap", setting.tap, 5), ("pre_tap", setting.tap, 5)]:
         for i, bit in enumerate(bits(value, width)):
             level(f"{prefix}{i}", bit)
-    for name, value in [("en", 1), ("hold", 0), ("pre", 0), ("fdc_en", 0), ("fdc_rst", 1)]:
+    for name, value in [("en", 1), ("lpf_bypass", 0), ("hold", 0), ("pre", 0), ("fdc_en", 0), ("fdc_rst", 1)]:
         level(name, value)
 
     plates = floating_plates(setting.band)
     presets = f"v(xpll.vctrl)={setting.vtune:.5f} v(xpll.c1)={setting.vtune:.5f} {ringsearch.start_state(vdd, 'xpll.xring')}"
 
-    ports = ("ref clk_out div_out en band0 band1 band2 icp0 icp1 icp2 icp3 icp4 icp5 icp6 mod0 mod1 mod2 mod3 mod4 "
+    ports = ("ref clk_out div_out en lpf_bypass band0 band1 band2 icp0 icp1 icp2 icp3 icp4 icp5 icp6 mod0 mod1 mod2 mod3 mod4 "
              "nhalf0 nhalf1 nhalf2 nhalf3 fdc_ih0 fdc_ih1 fdc_ih2 fdc_ih3 fdc_ih4 div_rst pfd_en hold pre "
              "tap0 tap1 tap2 tap3 tap4 pre_tap0 pre_tap1 pre_tap2 pre_tap3 pre_tap4 fdc_en fdc_rst fdc_y0 fdc_y1 phase_big")
     vectors = " ".join(["v(ref) v(div_out) v(clk_out) isupply v(xpll.vctrl) v(xpll.c1)", *[f"v({plate})" for plate in plates]])

@@ -9,6 +9,7 @@ Ring oscillator range and band overlap at ladder taps 0 and 31
 vdd vdd 0 {vdd}
 ven en_source 0 dc {vdd}
 ren en_source en 50
+vlpf_bypass lpf_bypass 0 dc 0 ; low-pass in use, as after the band search
 xbias vdd 0 en 0 ib_ring vdd vdd bias
 
 * CONTROL VOLTAGE
@@ -29,7 +30,7 @@ rband1 band1_source band1 1k
 rband2 band2_source band2 1k
 
 * DEVICE UNDER TEST
-xring vdd 0 en ib_ring vtune band0 band1 band2 osc ring
+xring vdd 0 en lpf_bypass ib_ring vtune band0 band1 band2 osc ring
 
 * LOAD
 * the divider counting at N = 20 and the buffer driving 100 fF, as in the PLL

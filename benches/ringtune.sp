@@ -5,6 +5,7 @@ Ring oscillator tuning curves at ladder taps 0, 8, 16, 24 and 31
 vdd vdd 0 {vdd}
 ven en_source 0 pulse(0 {vdd} 0.2n 100p 100p 1 2)
 ren en_source en 50
+* the low-pass bypass follows en, since each run starts from power-down
 xbias vdd 0 en 0 ib_ring vdd vdd bias
 
 * CONTROL VOLTAGE
@@ -25,7 +26,7 @@ rband1 band1_source band1 1k
 rband2 band2_source band2 1k
 
 * DEVICE UNDER TEST
-xring vdd 0 en ib_ring vtune band0 band1 band2 osc ring
+xring vdd 0 en en ib_ring vtune band0 band1 band2 osc ring
 
 * LOAD
 * the divider counting at N = 20 and the buffer driving 100 fF, as in the PLL

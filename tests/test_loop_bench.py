@@ -28,7 +28,7 @@ def test_one_plain_transient_without_bypass(closed):
     loop = bench()
     setting = ringsearch.Setting(5, 0.97, 19, 675e6, 1e9)
     deck = loop.loop_deck("h", "n", 1.8, setting, 40, 5e-9, 1e-6, "w.txt", closed)
-    assert "bypass" not in deck
+    assert not [line for line in deck.splitlines() if "option" in line and "bypass" in line]
     control = control_lines(deck)
     assert [line for line in control if line.startswith(("tran ", "stop ", "resume"))] == ["tran 2e-11 1e-06 0 2e-11"]
     assert control.index("tran 2e-11 1e-06 0 2e-11") < next(i for i, line in enumerate(control) if line.startswith("wrdata"))

@@ -93,7 +93,11 @@ def deck_head(title, header, netlist, klu=True):
 
 
 def ring_lines(vdd, tune_source, enable=None):
-    """Bias, ring and buffer load; the band sources are vband0..2."""
+    """Bias, ring and buffer load; the band sources are vband0..2.
+
+    A ring enabled during the run has its low-pass bypass closed with en, as from power-up; one enabled from the
+    operating point runs with the low-pass in use, as after the band search.
+    """
     return [
         "* SUPPLY AND BIAS",
         f"vsupply vdd 0 dc {vdd}",
@@ -105,11 +109,12 @@ def ring_lines(vdd, tune_source, enable=None):
         "",
         "* RING AND BUFFER",
         f"ven en 0 {enable or f'pwl(0 0 0.5n 0 0.6n {vdd})'}",
+        "vlpf_bypass lpf_bypass 0 dc 0" if enable else "elpf_bypass lpf_bypass 0 en 0 1",
         f"vtune vtune 0 {tune_source}",
         "vband0 band0 0 dc 0",
         "vband1 band1 0 dc 0",
         "vband2 band2 0 dc 0",
-        "xring vdd 0 en ib_ring vtune band0 band1 band2 osc ring",
+        "xring vdd 0 en lpf_bypass ib_ring vtune band0 band1 band2 osc ring",
         "xbuf vdd 0 en osc clk_out buffer",
         "cload clk_out 0 100f",
         "",
