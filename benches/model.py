@@ -13,12 +13,14 @@ from wadringclock.model import calibration, figures, noise  # noqa: E402
 from wadringclock.model.loop import Loop, LoopError, agreement, phase_step  # noqa: E402
 from wadringclock.model.params import ParameterError  # noqa: E402
 
-ROWS = ("bw_mhz", "pm_deg", "cal_failures", "jitter_ps", "lock_fdc_us", "lock_fallback_us", "fdc_slope_db",
-        "fdc_gamma0_q_lsb")
+ROWS = ("bw_mhz", "pm_deg", "cal_failures", "jitter_ps", "ring_jitter_ps", "lock_fdc_us", "lock_fallback_us",
+        "fdc_slope_db", "fdc_gamma0_q_lsb", "fm_l_1mhz_dbc_hz", "isf_bias_l_1mhz_dbc_hz", "fm_check_db")
 NOISE_OFFSETS_HZ = np.geomspace(10e3, 100e6, 161)
 SOURCES = ("ring", "resistor", "pump", "reference", "divider")
 LOOP_FIGURES = ("lock_error_ps", "count_error", "step_ps", "spur_dbc", "power_mw", "expected_fc_mhz")
 EDGE_TOLERANCE = 0.1
+BUDGET_DEVICES = 10
+FM_OFFSET_HZ = 1e6
 
 
 class BenchError(RuntimeError):
@@ -49,6 +51,48 @@ def block_parameters(corner, workdir):
         raise BenchError(f"block measurement: {failure}") from failure
     params.save(workdir / "parameters.json")
     return params, workdir / "parameters.json"
+
+
+def fm_figures(corner, params, workdir):
+    """The bias chain's L(1 MHz) from the FM check beside the ISF estimate's part from the same devices."""
+    try:
+        from wadringclock.model import measure
+    except ImportError as missing:
+        raise BenchError(f"the block measurement (wadringclock.model.measure) is not in this tree: {missing}")
+    try:
+        check = measure.fm_check(corner["header"], corner["netlist"], corner["vdd"], params.ring_noise,
+                                 workdir / "fm")
+        isf = measure.chain_level(params.ring_noise, FM_OFFSET_HZ)
+    except RuntimeError as failure:
+        raise BenchError(f"FM check: {failure}") from failure
+    fm = float(np.interp(np.log10(FM_OFFSET_HZ), np.log10(check["offset_hz"]), check["l_dbc_hz"]))
+    say(f"{corner['name']}: FM check at {check['f0_hz'] / 1e6:.1f} MHz: "
+        + ", ".join(f"{line} {gain / 1e9:+.3f} GHz/V over +-{1e3 * step:.2f} mV" for line, gain, step
+                    in zip(check["lines"], check["k_hz_per_v"], check["step_v"])))
+    largest = list(check["device_share"].items())[:5]
+    say(f"{corner['name']}: FM check's largest devices at {check['share_at_hz'] / 1e6:.2g} MHz: "
+        + ", ".join(f"{device} {100 * share:.1f}%" for device, share in largest))
+    return {"fm_l_1mhz_dbc_hz": fm, "isf_bias_l_1mhz_dbc_hz": isf, "fm_check_db": abs(fm - isf)}
+
+
+def print_budget(params, budget, ring_jitter_s):
+    """The ten largest ring devices by jitter through the loop, with their shares of the free-running noise, and
+    the largest resistor below them."""
+    shares = {offset: noise.device_shares(params.ring_noise, offset) for offset in (1e6, 10e6)}
+    kinds = params.ring_noise.get("device_kind", {})
+    order = sorted(budget, key=lambda device: -budget[device])
+    shown = order[:BUDGET_DEVICES]
+    resistors = [device for device in order if kinds.get(device) == "resistor"]
+    if resistors and resistors[0] not in shown:
+        shown.append(resistors[0])
+    say(f"{params.corner}: ring noise by device, {len(shown)} of {len(order)}: share of the free-running L at 1 and "
+        f"10 MHz, jitter alone through the loop at N = {figures.JITTER_N} from {noise.F_LOW / 1e3:.0f} kHz to "
+        f"{noise.F_HIGH / 1e6:.0f} MHz")
+    width = max(len(device) for device in shown)
+    for device in shown:
+        say(f"{params.corner}:   {device:<{width}}  {kinds.get(device, ''):<10} {100 * shares[1e6][device]:5.1f}%  "
+            f"{100 * shares[10e6][device]:5.1f}%  {budget[device] * 1e12:7.3f} ps")
+    say(f"{params.corner}:   {'ring':<{width}}  {'':<10} {100.0:5.1f}%  {100.0:5.1f}%  {ring_jitter_s * 1e12:7.3f} ps")
 
 
 def sequence_runner():
@@ -107,6 +151,10 @@ def model_figures(params, taps_of_n=None):
     loop = figures.loop_figures(params, calibration.spec_error, taps_of_n)
     if loop.failed_n:
         say(f"{params.corner}: calibration failed at N = {loop.failed_n}")
+    if loop.budget:
+        print_budget(params, loop.budget, loop.rows["ring_jitter_ps"] * 1e-12)
+    elif "ring_jitter_ps" in loop.rows:
+        say(f"{params.corner}: no noise budget by device: {loop.budget_missing}")
     if "jitter_ps" in loop.rows:
         say(f"{params.corner}: jitter_ps is an estimate from device noise; the reference floor of "
             f"{params.reference_floor_dbc_hz:.0f} dBc/Hz and the divider floor are assumed, not measured")
@@ -116,6 +164,12 @@ def model_figures(params, taps_of_n=None):
 def model_part(corner, workdir):
     """Model rows, extras and the rows that could not be made, each with its reason."""
     params, parameters_path = block_parameters(corner, workdir)
+    try:
+        fm = fm_figures(corner, params, workdir)
+    except BenchError as failure:
+        fm, fm_missing = {}, {"fm_check_db": str(failure)}
+    else:
+        fm_missing = {}
     try:
         lock, chosen, table = lock_figures(parameters_path, workdir)
     except BenchError as failure:
@@ -143,6 +197,8 @@ def model_part(corner, workdir):
             write_noise_table(params, taps, workdir / "phase_noise.txt")
         except (BenchError, ParameterError, LoopError, calibration.CalibrationError) as failure:
             say(f"{corner['name']}: no phase noise table: {failure}")
+    rows.update(fm)
+    missing.update(fm_missing)
     return rows, extras, missing
 
 

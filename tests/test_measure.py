@@ -141,40 +141,198 @@ def test_periodic_interpolation_wraps():
     assert measure.periodic_interpolate(phases, values, -0.6) == pytest.approx(4.0)
 
 
-# NOISE
+# KICK COVERAGE
 
-def test_white_flicker_fit_recovers_known_spectrum():
-    frequency = np.logspace(3, 9, 31)
-    white, flicker = measure.fit_white_flicker(frequency, 2e-13 + 3e-7 / frequency)
-    assert white == pytest.approx(2e-13, rel=1e-6)
-    assert flicker == pytest.approx(3e-7, rel=1e-6)
+def test_kicks_spread_over_the_cycle_pass():
+    phases = np.mod(0.3 + np.arange(32) * (5 + 1 / 32), 1.0)
+    assert measure.kick_coverage(phases) == pytest.approx(1 / 32)
+    assert measure.kick_coverage(phases[::-1]) == pytest.approx(1 / 32)
 
 
-def test_white_flicker_fit_fails_on_garbled_spectrum():
-    frequency = np.logspace(3, 9, 31)
-    spectrum = 2e-13 + 3e-7 / frequency
-    spectrum[3] = -1.0
+def test_kicks_walked_off_part_of_the_cycle_fail():
+    # spaced from a table period 1.2% short of the deck's: the kicks walk over 0.91 of the cycle
+    phases = np.mod(0.7 + np.arange(32) * (5 + 1 / 32) / 1.012, 1.0)
+    with pytest.raises(MeasureError, match="gap"):
+        measure.kick_coverage(phases)
+    with pytest.raises(MeasureError, match="gap"):
+        measure.kick_coverage(phases[::-1])
+
+
+def test_kick_coverage_allows_two_spacings_and_no_more():
+    spread = np.arange(32) / 32
+    assert measure.kick_coverage(np.delete(spread, 5)) == pytest.approx(2 / 32)
+    with pytest.raises(MeasureError, match="gap"):
+        measure.kick_coverage(np.delete(spread, [5, 6]))
+
+
+def test_kick_coverage_fails_on_garbled_phases():
     with pytest.raises(MeasureError):
-        measure.fit_white_flicker(frequency, spectrum)
+        measure.kick_coverage([0.5])
+    with pytest.raises(MeasureError):
+        measure.kick_coverage([0.1, float("nan"), 0.6])
 
 
-def test_phase_noise_of_known_white_rate():
+# DEVICE NOISE
+
+SWEEP = np.logspace(3, 9, 31)
+SLOW = 1e-9 * (1 / SWEEP - 1 / SWEEP[-1])     # nothing left at the top of the sweep
+HALF = np.arange(24) < 12
+OFFSET_POINTS = SWEEP[[5, 10, 15, 20]]         # on the sweep, 1e4 to 1e7
+
+
+def cycle(spectrum, active):
+    return np.where(np.asarray(active)[:, None], spectrum[None, :], 0.0)
+
+
+def test_slow_sources_in_disjoint_halves_give_half_the_coherent_power():
+    split = measure.device_rates(SWEEP, {"a": cycle(SLOW, HALF), "b": cycle(SLOW, ~HALF)}, OFFSET_POINTS)
+    whole = measure.device_rates(SWEEP, {"a": cycle(SLOW, np.ones(24, bool))}, OFFSET_POINTS)
+    expected = 1e-9 * (1 / OFFSET_POINTS - 1 / SWEEP[-1])
+    assert whole["a"] == pytest.approx(expected, rel=1e-9)
+    assert split["a"] + split["b"] == pytest.approx(0.5 * expected, rel=1e-9)
+    assert split["a"] == pytest.approx(split["b"], rel=1e-12)
+
+
+def test_white_sources_in_disjoint_halves_give_the_same_power_either_way():
+    white = np.full(SWEEP.size, 3e-17)
+    split = measure.device_rates(SWEEP, {"a": cycle(white, HALF), "b": cycle(white, ~HALF)}, OFFSET_POINTS)
+    whole = measure.device_rates(SWEEP, {"a": cycle(white, np.ones(24, bool))}, OFFSET_POINTS)
+    assert whole["a"] == pytest.approx(np.full(4, 3e-17), rel=1e-9)
+    assert split["a"] + split["b"] == pytest.approx(whole["a"], rel=1e-9)
+
+
+def test_slow_and_white_parts_of_one_device_add():
+    # white on every point, slow on a third of the cycle: (1/3 sqrt s)^2 + w
+    density = cycle(SLOW, np.arange(24) < 8) + 2e-17
+    rate = measure.device_rates(SWEEP, {"a": density}, OFFSET_POINTS)["a"]
+    slow = 1e-9 * (1 / OFFSET_POINTS - 1 / SWEEP[-1])
+    assert rate == pytest.approx(slow / 9 + 2e-17, rel=1e-9)
+
+
+def test_density_is_read_straight_in_log_between_sweep_points():
+    rate = measure.device_rates(SWEEP, {"a": cycle(1e-6 / SWEEP**2, np.ones(24, bool))}, [3e4])["a"]
+    assert rate == pytest.approx(1e-6 / 9e8 - 1e-24, rel=1e-6)
+
+
+def test_phase_level_of_known_white_rate():
     # S_rate = 1e-16 /Hz at 1 GHz: L(1 MHz) = 0.5 * (1e9/1e6)^2 * 1e-16, or -103 dBc/Hz
-    level = measure.phase_noise(1e9, [1e-16] * 4, [0.0] * 4, [1e-16] * 4, [1e6, 1e7])
-    assert level == pytest.approx([-103.0103, -123.0103], abs=1e-3)
+    assert measure.phase_level(1e9, [1e-16, 1e-16], [1e6, 1e7]) == pytest.approx([-103.0103, -123.0103], abs=1e-3)
 
 
-def test_phase_noise_of_flicker_falls_30_db_a_decade():
-    level = measure.phase_noise(1e9, [0.0] * 4, [1e-9] * 4, [0.0] * 4, [1e4, 1e5])
-    assert level[0] - level[1] == pytest.approx(30.0, abs=1e-6)
-    assert level[0] == pytest.approx(10 * np.log10(0.5 * 1e10 * 1e-9 / 1e4), abs=1e-6)
+def test_device_rates_fail_on_garbled_or_missing_input():
+    good = cycle(SLOW, HALF)
+    with pytest.raises(MeasureError):
+        measure.device_rates(SWEEP, {}, OFFSET_POINTS)
+    with pytest.raises(MeasureError):
+        measure.device_rates(SWEEP, {"a": good[:, :-1]}, OFFSET_POINTS)
+    with pytest.raises(MeasureError):
+        measure.device_rates(SWEEP, {"a": np.where(HALF[:, None], np.nan, good)}, OFFSET_POINTS)
+    with pytest.raises(MeasureError):
+        measure.device_rates(SWEEP, {"a": -good}, OFFSET_POINTS)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.device_rates(SWEEP, {"a": good}, [1e2])
+    with pytest.raises(MeasureError):
+        measure.device_rates(SWEEP[::-1], {"a": good}, OFFSET_POINTS)
 
 
-def test_phase_noise_counts_baseband_noise_coherently():
-    # noise present in half the cycle: amplitude mean 0.5, so a quarter of the density
-    half = measure.phase_noise(1e9, [1e-16, 0.0], [0.0, 0.0], [0.0, 0.0], [1e6])
-    full = measure.phase_noise(1e9, [1e-16, 1e-16], [0.0, 0.0], [0.0, 0.0], [1e6])
-    assert full[0] - half[0] == pytest.approx(10 * np.log10(4), abs=1e-6)
+def test_device_spectra_take_each_device_once_from_ngspice():
+    data = measure.read_table(CASES / "device_noise.txt", ["onoise_spectrum"])
+    spectra, kinds = measure.device_spectra(data)
+    assert kinds == {"xc.xm1": "nfet_01v8", "xc.xp1": "pfet_01v8", "xc.xr1": "resistor", "rtop": "element"}
+    body, head = data["onoise_r.xc.xr1.rbody"], data["onoise_r.xc.xr1.rhead"]
+    assert spectra["xc.xr1"] == pytest.approx(body + head, rel=1e-12)
+    assert head[0] > 0 and body[0] > 0
+    assert sum(spectra.values()) == pytest.approx(data["onoise_spectrum"], rel=1e-6)
+
+
+def test_device_spectra_fail_without_devices_or_when_they_do_not_add_up():
+    data = measure.read_table(CASES / "device_noise.txt", ["onoise_spectrum"])
+    with pytest.raises(MeasureError, match="summary count"):
+        measure.device_spectra({name: data[name] for name in ("frequency", "onoise_spectrum")})
+    lost = {name: value for name, value in data.items() if "xc.xr1.rbody" not in name}
+    with pytest.raises(MeasureError, match="add up"):
+        measure.device_spectra(lost)
+    doubled = dict(data, **{"onoise_rtop": 2 * data["onoise_rtop"]})
+    with pytest.raises(MeasureError, match="add up"):
+        measure.device_spectra(doubled)
+
+
+@pytest.mark.parametrize("device, stage", [
+    ("xring.xsn1", True), ("xring.xip3", True), ("xring.xsw2_1", True), ("xring.xcb1_2", True),
+    ("xring.xspf2", True), ("xring.xsnt3", True), ("xring.xph1_0", True), ("xring.xstop2", True),
+    ("xring.xndiode", False), ("xring.xpdiode2", False), ("xring.xrdeg", False), ("xring.xisop1", False),
+    ("xring.xsn4", False), ("xring.xsn1.extra", False), ("xbias.xsn1", False), ("xbias.xn1", False),
+])
+def test_stage_devices_and_bias_chain(device, stage):
+    assert measure.stage_device(device) is stage
+
+
+def test_chain_levels_add_the_devices_in_power():
+    ring_noise = {"offset_hz": [1e5, 1e7],
+                  "device_l_dbc_hz": {"xring.xndiode": [-60.0, -100.0], "xbias.xn1": [-60.0, -100.0],
+                                      "xring.xsn1": [-70.0, -90.0]}}
+    assert measure.chain_level(ring_noise, 1e6) == pytest.approx(-80.0 + 10 * np.log10(2))
+    assert measure.chain_level(ring_noise, 1e6, stage=True) == pytest.approx(-80.0)
+    with pytest.raises(MeasureError, match="per-device"):
+        measure.chain_level({"offset_hz": [1e5, 1e7]}, 1e6)
+    with pytest.raises(MeasureError):
+        measure.chain_level(dict(ring_noise, device_l_dbc_hz={"xbias.xn1": [-60.0]}), 1e6)
+
+
+# FM CHECK
+
+RING_NETLIST = """.subckt bias vdd vss ib
+xn1 ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1
+.ends bias
+.subckt ring vdd vss en ib_ring vtune osc
+xndiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ; comment naming nfix
+xpdiode2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.3
+.ends ring
+"""
+
+
+def test_gate_lines_of_the_ring_are_found(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(RING_NETLIST)
+    measure.check_gate_lines(netlist, ("nbias", "pbias"))
+    with pytest.raises(MeasureError, match="nfix, ntune not in the ring"):
+        measure.check_gate_lines(netlist, ("nfix", "pbias", "ntune"))
+    with pytest.raises(MeasureError, match="ib not in the ring"):
+        measure.check_gate_lines(netlist, ("ib",))
+    netlist.write_text(RING_NETLIST.replace(".subckt ring", ".subckt notring"))
+    with pytest.raises(MeasureError, match="no ring subcircuit"):
+        measure.check_gate_lines(netlist, ("nbias",))
+
+
+def test_line_resistances_from_the_tf_log():
+    log = "fm_resistance 0 1527.39\nother\nfm_resistance 1 1826.11\n"
+    assert measure.line_resistances(log, 2) == pytest.approx([1527.39, 1826.11])
+    with pytest.raises(MeasureError, match="line 1"):
+        measure.line_resistances("fm_resistance 0 1527.39\n", 2)
+    with pytest.raises(MeasureError, match="resistance of"):
+        measure.line_resistances("fm_resistance 0 -5\n", 1)
+
+
+def test_frequency_and_level_over_whole_periods():
+    time, osc = square(1e9, stop=25e-9)
+    line = 0.8 + 0.01 * np.sin(2 * np.pi * 1e9 * time)
+    frequency, level = measure.frequency_and_level(time, osc, line, 1.8)
+    assert frequency == pytest.approx(1e9, rel=1e-4)
+    assert level == pytest.approx(0.8, abs=1e-5)
+    with pytest.raises(MeasureError, match="oscillate"):
+        measure.frequency_and_level(time, np.zeros_like(time), line, 1.8)
+
+
+def test_fm_level_of_known_frequency_noise():
+    # S_f = 2e6 Hz^2/Hz at 1 MHz: L = 2e6 / (2 * 1e12), or -60 dBc/Hz; at 500 MHz 6 dB more at 1 GHz
+    sweep = np.logspace(3, 9, 31)
+    level = measure.fm_level(sweep, np.full(31, 2e6), 1e9, [1e6, 1e7])
+    assert level == pytest.approx([-60.0, -80.0], abs=1e-9)
+    assert measure.fm_level(sweep, np.full(31, 2e6), 0.5e9, [1e6]) == pytest.approx([-60 + 20 * np.log10(2)])
+    with pytest.raises(MeasureError):
+        measure.fm_level(sweep, np.zeros(31), 1e9, [1e6])
+    with pytest.raises(MeasureError):
+        measure.fm_level(sweep, np.full(31, 2e6), 1e9, [1e10])
 
 
 # RING TABLE DECK

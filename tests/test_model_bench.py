@@ -1,8 +1,10 @@
 import importlib.util
 import io
+import math
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from wadringclock.model import calibration, figures
@@ -22,7 +24,8 @@ def bench():
 def test_model_figures_of_a_corner():
     rows, extras, failed, missing = bench().model_figures(CornerParameters.load(CASES / "model_corner.json"))
     assert failed == [] and missing == {}
-    assert set(rows) == {"bw_mhz", "pm_deg", "cal_failures", "jitter_ps", "fdc_slope_db", "fdc_gamma0_q_lsb"}
+    assert set(rows) == {"bw_mhz", "pm_deg", "cal_failures", "jitter_ps", "ring_jitter_ps", "fdc_slope_db",
+                         "fdc_gamma0_q_lsb"}
     assert 1.9 < rows["bw_mhz"] < 2.2
     assert extras["bw_low_mhz"] <= rows["bw_mhz"] <= extras["bw_high_mhz"]
     assert 55 < rows["pm_deg"] < 65
@@ -30,6 +33,26 @@ def test_model_figures_of_a_corner():
     assert rows["cal_failures"] == 0
     assert 2 < rows["jitter_ps"] < 10
     assert rows["jitter_ps"] > extras["jitter_ring_ps"] > extras["jitter_resistor_ps"]
+    assert rows["ring_jitter_ps"] >= extras["jitter_ring_ps"]
+    assert extras["ring_l_1mhz_dbc_hz"] == pytest.approx(-94.0)
+
+
+def test_budget_names_the_largest_devices_and_the_largest_resistor(capsys):
+    params = CornerParameters.load(CASES / "model_corner.json")
+    levels = np.asarray(params.ring_noise["l_dbc_hz"])
+    fractions = {f"xring.xsn{index}": (12 - index) / 78.5 for index in range(12)}
+    fractions["xring.xrlow"] = 0.5 / 78.5
+    params.ring_noise = dict(params.ring_noise,
+                             device_l_dbc_hz={device: list(levels + 10 * np.log10(fraction))
+                                              for device, fraction in fractions.items()},
+                             device_kind={device: "resistor" if device == "xring.xrlow" else "nfet_01v8"
+                                          for device in fractions})
+    assert fractions["xring.xrlow"] < fractions["xring.xsn9"]
+    rows, _, _, _ = bench().model_figures(params)
+    lines = [line for line in capsys.readouterr().err.splitlines() if "ps" in line and "xring." in line]
+    assert [line.split()[2] for line in lines] == [f"xring.xsn{index}" for index in range(10)] + ["xring.xrlow"]
+    assert "15.3%" in lines[0] and "resistor" in lines[-1]
+    assert float(lines[0].split()[-2]) == pytest.approx(rows["ring_jitter_ps"] * math.sqrt(12 / 78.5), abs=1e-3)
 
 
 def test_model_figures_name_what_is_missing():

@@ -132,3 +132,31 @@ def test_garbled_pump_spectrum_fails():
     pump.noise_psd_a2_per_hz = [1e-20, float("nan")]
     with pytest.raises(ParameterError, match="spectrum"):
         noise.pump_psd(pump, [1e4])
+
+
+def split_ring(fractions):
+    """The white-FM ring of -94 dBc/Hz at 1 MHz split among devices by fixed fractions of its power."""
+    total = white_fm(-94.0)
+    levels = np.asarray(total["l_dbc_hz"])
+    return dict(total, device_l_dbc_hz={device: list(levels + 10 * np.log10(fraction))
+                                        for device, fraction in fractions.items()})
+
+
+def test_device_jitter_adds_up_to_the_ring_in_power():
+    loop = Loop(icp=ICP, kvco=KVCO, n=N, r=10e3, c1=32e-12, c2=2e-12)
+    params = corner(ring_noise=split_ring({"xring.xndiode": 0.75, "xring.xsn1": 0.25}))
+    budget = noise.device_jitter(loop, params)
+    ring = noise.jitter(loop, params, 64).shares_s["ring"]
+    assert math.sqrt(sum(value**2 for value in budget.values())) == pytest.approx(ring, rel=1e-9)
+    assert budget["xring.xndiode"] == pytest.approx(math.sqrt(3) * budget["xring.xsn1"], rel=1e-9)
+    assert noise.device_shares(params.ring_noise, 1e6) == pytest.approx({"xring.xndiode": 0.75, "xring.xsn1": 0.25})
+
+
+def test_device_jitter_fails_without_device_levels():
+    loop = Loop(icp=ICP, kvco=KVCO, n=N, r=10e3, c1=32e-12, c2=2e-12)
+    with pytest.raises(ParameterError, match="per-device"):
+        noise.device_jitter(loop, corner())
+    garbled = split_ring({"xring.xsn1": 1.0})
+    garbled["device_l_dbc_hz"]["xring.xsn1"] = [-94.0]
+    with pytest.raises(ParameterError, match="ring noise"):
+        noise.device_jitter(loop, corner(ring_noise=garbled))

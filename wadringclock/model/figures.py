@@ -13,6 +13,8 @@ class Figures:
     extras: dict = field(default_factory=dict)    # printed beside them
     failed_n: list = field(default_factory=list)
     missing: dict = field(default_factory=dict)   # figure and the reason it could not be made
+    budget: dict = field(default_factory=dict)    # jitter of each ring device alone, s
+    budget_missing: str = ""
 
 
 def loop_figures(params, error_of_n, taps_of_n=None):
@@ -66,6 +68,15 @@ def loop_figures(params, error_of_n, taps_of_n=None):
     worst = max(results, key=lambda result: result.total_s)
     figures.rows["jitter_ps"] = worst.total_s * 1e12
     figures.extras.update({f"jitter_{name}_ps": value * 1e12 for name, value in worst.shares_s.items()})
+
+    # RING ALONE AND BY DEVICE
+    ring_case, ring_result = max(zip(at_1ghz, results), key=lambda pair: pair[1].shares_s["ring"])
+    figures.rows["ring_jitter_ps"] = ring_result.shares_s["ring"] * 1e12
+    figures.extras["ring_l_1mhz_dbc_hz"] = float(noise.ring_l(params.ring_noise, [1e6])[0])
+    try:
+        figures.budget = noise.device_jitter(ring_case.loop, params)
+    except ParameterError as failure:
+        figures.budget_missing = str(failure)
     return figures
 
 

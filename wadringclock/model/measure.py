@@ -1,14 +1,16 @@
 """Block measurements of one corner for the phase-domain model."""
 
 import argparse
+import math
 import os
+import re
 import subprocess
 import sys
 import time
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import least_squares, nnls
+from scipy.optimize import least_squares
 
 from wadringclock import edges
 from wadringclock.model.params import (BANDS, LADDER, TAP_OFFSET, TAPS, CornerParameters, Filter, Pump, Ring,
@@ -48,9 +50,25 @@ KICK_EDGE = 10e-12
 KICK_SETTLE = 30e-9       # bias settled before the first kick
 KICK_STEPS = 200          # steps a ring period
 KICK_SKIP = 2             # periods after a kick before its edges are used
+PERIOD_RUN_PERIODS = 12   # periods of the plain run that spaces the kicks, after KICK_SETTLE
 PHASE_POINTS = 24
-NOISE_FREQUENCIES = (1e3, 1e7)
+NOISE_FREQUENCIES = (1e3, 1e9)
+NOISE_POINTS = 5          # a decade
+DENSITY_FLOOR = 1e-300
 OFFSETS = [1e3, 3e3, 1e4, 3e4, 1e5, 3e5, 1e6, 3e6, 1e7, 3e7, 1e8]
+
+# DEVICES
+RING_INSTANCE = "xring"
+STAGE_DEVICE = re.compile(r"x(spf|spt|snf|snt|sp|sn|ip|in|stop|cb|sw|ph)[1-3](_\d+)?")
+KIT_INTERNAL = re.compile(r"msky130_fd_pr__\w+|rbody|rhead")   # elements inside the kit's device subcircuits
+
+# FM CHECK
+GATE_LINES = ("nbias", "pbias")   # starving gate lines of the ring subcircuit
+FM_STEP_V = 3e-3
+FM_STOP = 25e-9
+FM_SETTLE = 5e-9
+FM_STEPS = 64             # steps a ring period
+FM_OFFSET = 1e6
 FDC_ERROR_BOUND = 0.0005 * 20  # the specification's fdc_error bound at N = 20, in count
 
 
@@ -381,27 +399,27 @@ def nearest_setting(ring, vdd, target=TARGET_HZ):
     return band, tap
 
 
-def kick_deck(header, netlist, vdd, band, tap, period, workdir):
-    """The loaded ring run twice, with small charge kicks into n1 and with kicks of zero charge.
+def kick_deck(header, netlist, vdd, band, tap, period, workdir, runs=(("kicked", KICK_CHARGE), ("plain", 0.0)),
+              stop=None):
+    """The loaded ring run once for each (name, charge) in runs, with kicks of that charge into n1.
 
     Each kick is a trapezoid with equal rise, top and fall, since a pulse
     width of zero would mean the whole run.
-    The empty run has the same pulse corners, so both runs share their time
-    step breakpoints and the difference of their edges is the kicks' alone.
+    The runs share their pulse corners, so they share their time step
+    breakpoints and the difference of their edges is the kicks' alone.
     """
     spacing = (KICK_PERIODS + 1 / KICKS) * period
-    stop = KICK_SETTLE + (KICKS + 1) * spacing
+    stop = stop or KICK_SETTLE + (KICKS + 1) * spacing
     step = period / KICK_STEPS
-    current = KICK_CHARGE / (2 * KICK_EDGE)
     pulse = f"{KICK_SETTLE:.6g} {KICK_EDGE:.3g} {KICK_EDGE:.3g} {KICK_EDGE:.3g} {spacing:.6g} {KICKS}"
     lines = deck_head("* impulse sensitivity of the loaded ring", header, netlist)
     lines += ring_lines(vdd, f"dc {float(tap_volts(tap, vdd)):.6f}", enable=f"dc {vdd}")
     lines += [f".ic v(xring.n1)={vdd} v(xring.n2)=0 v(xring.n3)=0",
-              f"ikick 0 xring.n1 pulse(0 {current:.6g} {pulse})",
+              f"ikick 0 xring.n1 pulse(0 {runs[0][1] / (2 * KICK_EDGE):.6g} {pulse})",
               "", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     lines += band_alters(band, vdd)
-    for name, amplitude in [("kicked", current), ("plain", 0.0)]:
-        lines += [f"alter @ikick[pulse] = [ 0 {amplitude:.6g} {pulse} ]",
+    for name, charge in runs:
+        lines += [f"alter @ikick[pulse] = [ 0 {charge / (2 * KICK_EDGE):.6g} {pulse} ]",
                   f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
                   f"wrdata {Path(workdir) / f'{name}.txt'} v(xring.n1) v(xring.n2) v(xring.n3)",
                   "destroy all"]
@@ -442,6 +460,19 @@ def kick_shifts(plain_edges, kicked_edges, kick_times, skip=KICK_SKIP):
     return np.diff(np.concatenate([[np.mean(delay[before])], levels]))
 
 
+def kick_coverage(phases, kicks=KICKS):
+    """Widest gap between the kicks' phases around the cycle, which must be two spacings (2 / kicks) or less."""
+    phases = np.asarray(phases, dtype=float)
+    if phases.ndim != 1 or phases.size < 2 or not np.all(np.isfinite(phases)):
+        raise MeasureError(f"kick phases: {phases.size} finite phases needed, two or more")
+    ordered = np.sort(np.mod(phases, 1.0))
+    widest = float(np.max(np.diff(np.concatenate([ordered, [ordered[0] + 1.0]]))))
+    if widest > 2.0 / kicks + 1e-9:
+        raise MeasureError(f"the kicks leave a gap of {widest:.3f} cycles, more than two spacings "
+                           f"({2.0 / kicks:.3f}), so the ISF is not sampled over the whole cycle")
+    return widest
+
+
 def periodic_interpolate(phases, values, at):
     order = np.argsort(phases)
     phases, values = np.asarray(phases)[order], np.asarray(values)[order]
@@ -449,13 +480,28 @@ def periodic_interpolate(phases, values, at):
 
 
 def measure_isf(header, netlist, vdd, band, tap, f_estimate, workdir):
-    """ISF of n1 in s/C against phase from n1's rising edge, and one cycle of n1..n3 from the plain run."""
+    """ISF of n1 in s/C against phase from n1's rising edge, and one cycle of n1..n3 from the plain run.
+
+    The kicks are spaced from the period of a first plain run of the same
+    deck, because the ring table's frequency can miss this deck's by a
+    percent, which walks 32 kicks off a part of the cycle.
+    """
     workdir = Path(workdir)
-    for name in ("kicked", "plain"):
+    for name in ("period", "kicked", "plain"):
         (workdir / f"{name}.txt").unlink(missing_ok=True)
-    deck, spacing = kick_deck(header, netlist, vdd, band, tap, 1 / f_estimate, workdir)
-    run_ngspice(deck, workdir, "kicks")
     names = ["v(xring.n1)", "v(xring.n2)", "v(xring.n3)"]
+
+    # PERIOD OF THE PLAIN DECK
+    estimate = 1 / f_estimate
+    deck, _ = kick_deck(header, netlist, vdd, band, tap, estimate, workdir, runs=(("period", 0.0),),
+                        stop=KICK_SETTLE + PERIOD_RUN_PERIODS * estimate)
+    run_ngspice(deck, workdir, "kickperiod")
+    first = read_table(workdir / "period.txt", names)
+    measured = 1 / settled_frequency(first["time"], first["v(xring.n1)"], vdd, settle=KICK_SETTLE)
+
+    # KICKED AND PLAIN RUNS
+    deck, spacing = kick_deck(header, netlist, vdd, band, tap, measured, workdir)
+    run_ngspice(deck, workdir, "kicks")
     plain = read_table(workdir / "plain.txt", names)
     kicked = read_table(workdir / "kicked.txt", names)
     level = 0.5 * vdd
@@ -469,6 +515,7 @@ def measure_isf(header, netlist, vdd, band, tap, f_estimate, workdir):
     previous = plain_edges[np.searchsorted(plain_edges, kick_times) - 1]
     period = np.median(np.diff(plain_edges))
     phases = np.mod((kick_times - previous) / period, 1.0)
+    kick_coverage(phases)
     return phases, shifts / KICK_CHARGE, plain, plain_edges, period
 
 
@@ -491,7 +538,8 @@ def cycle_states(plain, plain_edges, period, vdd, points=PHASE_POINTS):
 def noise_deck(header, netlist, vdd, band, tap, states, weights, workdir):
     """Device noise into n1..n3, held at each phase's voltages, summed with the ISF of each node as weight.
 
-    No KLU, because it breaks .noise.
+    The summary count of 1 makes ngspice keep every device's own part of the
+    output. No KLU, because it breaks .noise.
     """
     low, high = NOISE_FREQUENCIES
     lines = deck_head("* ring device noise at the bias points of one cycle", header, netlist, klu=False)
@@ -504,45 +552,119 @@ def noise_deck(header, netlist, vdd, band, tap, states, weights, workdir):
     for index, (state, weight) in enumerate(zip(states, weights)):
         lines += [f"alter vforce{k} dc={state[k - 1]:.6f}" for k in (1, 2, 3)]
         lines += [f"alter hweight{k} gain={weight[k - 1]:.6g}" for k in (1, 2, 3)]
-        lines += [f"noise v(sum) vsupply dec 5 {low:.3g} 1e9",
+        lines += [f"noise v(sum) vsupply dec {NOISE_POINTS} {low:.3g} {high:.3g} 1",
                   "setplot previous",
-                  f"wrdata {Path(workdir) / f'ringnoise{index}.txt'} onoise_spectrum",
+                  f"wrdata {Path(workdir) / f'ringnoise{index}.txt'} all",
                   "setplot const"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def fit_white_flicker(frequency, psd, band=NOISE_FREQUENCIES):
-    """A and B of psd = A + B/f over the band, by relative least squares with A, B >= 0."""
+# DEVICES
+
+def device_name(vector):
+    """Device and kind of one per-device total of ngspice's noise1 plot.
+
+    Inside a subcircuit ngspice names an element by its type letter and its
+    path, and the kit's devices are subcircuits of their own, so
+    onoise.m.xring.xsn1.msky130_fd_pr__nfet_01v8 is xring.xsn1 (nfet_01v8) and
+    onoise_r.xring.xrdeg.rbody is xring.xrdeg (resistor), whose rhead joins it.
+    """
+    parts = vector[len("onoise") + 1:].split(".")
+    kind = "element"
+    if len(parts) > 1:
+        letter, parts = parts[0], parts[1:]
+        kind = {"m": "mosfet", "r": "resistor"}.get(letter, letter)
+        if len(parts) > 1 and KIT_INTERNAL.fullmatch(parts[-1]):
+            if parts[-1].startswith("msky130_fd_pr__"):
+                kind = parts[-1][len("msky130_fd_pr__"):]
+            parts = parts[:-1]
+    return ".".join(parts), kind
+
+
+def device_spectra(data, source="noise table"):
+    """Each device's own output noise from a noise1 table written with a summary count, and its kind.
+
+    ngspice gives each device's total beside its sub-sources (onoise.m.X and
+    onoise.m.X.1overf, onoise_r.X and onoise_r.X_thermal), so only the totals
+    are taken, and the devices must add up to onoise_spectrum.
+    """
+    names = {name for name in data if name.startswith("onoise") and name != "onoise_spectrum"}
+    if "onoise_spectrum" not in data or not names:
+        raise MeasureError(f"{source}: no per-device noise (the noise run needs a summary count)")
+
+    def part(name):
+        return any(name.rpartition(separator)[0] in names for separator in "._")
+
+    spectra, kinds = {}, {}
+    for name in sorted(names):
+        if part(name):
+            continue
+        device, kind = device_name(name)
+        spectra[device] = spectra.get(device, 0.0) + np.asarray(data[name], dtype=float)
+        kinds[device] = kind
+    total = np.asarray(data["onoise_spectrum"], dtype=float)
+    summed = sum(spectra.values())
+    if np.any(total <= 0) or any(np.any(spectrum < 0) for spectrum in spectra.values()):
+        raise MeasureError(f"{source}: noise densities must be positive")
+    if np.max(np.abs(summed / total - 1)) > 1e-3:
+        raise MeasureError(f"{source}: the devices add up to {np.min(summed / total):.3g} to "
+                           f"{np.max(summed / total):.3g} of the total")
+    return spectra, kinds
+
+
+def stage_device(device):
+    """True for a device of one of the ring's stages; every other device is the bias chain's."""
+    ring, _, name = device.partition(".")
+    return ring == RING_INSTANCE and STAGE_DEVICE.fullmatch(name) is not None
+
+
+# RING PHASE NOISE
+
+def device_rates(frequency, spectra, offsets):
+    """Timing-rate spectrum of each device at the offsets, 1/Hz.
+
+    spectra holds each device's ISF-weighted density S_d(x, f), phase points x
+    by sweep frequencies f. It is read at the offsets straight in log S
+    against log f. The white part w_d(x) is what is left at the top of the
+    sweep (never more than S_d itself), and the slow part s_d = S_d - w_d.
+    Slow noise converts through the cycle mean of the weighted amplitude and
+    white noise through the cycle mean of the weighted density:
+    S_rate,d(f) = (mean_x sqrt(s_d(x, f)))^2 + mean_x w_d(x, f).
+    """
     frequency = np.asarray(frequency, dtype=float)
-    psd = np.asarray(psd, dtype=float)
-    keep = (frequency >= band[0] * 0.999) & (frequency <= band[1] * 1.001)
-    if np.count_nonzero(keep) < 3 or not np.all(np.isfinite(psd[keep])) or np.any(psd[keep] <= 0):
-        raise MeasureError("noise fit needs three or more positive points in its band")
-    f, s = frequency[keep], psd[keep]
-    matrix = np.stack([1 / s, 1 / (f * s)], axis=1)
-    (white, flicker), _ = nnls(matrix, np.ones_like(s))
-    return white, flicker
+    offsets = np.asarray(offsets, dtype=float)
+    if frequency.ndim != 1 or frequency.size < 2 or frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("device noise: the sweep's frequencies must be positive and rising")
+    if offsets.size == 0 or offsets.min() < 0.999 * frequency[0] or offsets.max() > 1.001 * frequency[-1]:
+        raise MeasureError("device noise: offsets outside the .noise sweep")
+    if not spectra:
+        raise MeasureError("device noise: no devices")
+    rates = {}
+    for device, density in spectra.items():
+        density = np.asarray(density, dtype=float)
+        if density.ndim != 2 or density.shape[1] != frequency.size or not np.all(np.isfinite(density)) \
+                or np.any(density < 0):
+            raise MeasureError(f"device noise of {device}: needs finite non-negative densities, phase points by "
+                               f"{frequency.size} frequencies")
+        logs = np.log(np.maximum(density, DENSITY_FLOOR))
+        at = np.exp([np.interp(np.log(offsets), np.log(frequency), row) for row in logs])
+        white = np.minimum(density[:, -1:], at)
+        slow = at - white
+        rates[device] = np.mean(np.sqrt(slow), axis=0) ** 2 + np.mean(white, axis=0)
+    return rates
 
 
-def phase_noise(f0, white, flicker, wideband, offsets):
-    """L(f) in dBc/Hz from the ISF-weighted noise at each phase of the cycle.
+def phase_level(f0, rate, offsets):
+    """L(f) in dBc/Hz from the timing-rate spectrum.
 
-    The timing rate dt/dt = sum over nodes of h_k(x) i_k(t) is integrated, so
+    The rate dt/dt = sum over nodes of h_k(x) i_k(t) is integrated, so
     S_phi(f) = (2 pi f0)^2 S_rate(f) / (2 pi f)^2 and L = S_phi / 2, as in
     "A general theory of phase noise in electrical oscillators" (Hajimiri and
-    Lee). Noise that stays near baseband (the bias chain's, which sets most of
-    the density) enters through the cycle mean of its weighted amplitude, which
-    takes every source with one sign over the cycle. Wideband noise, the part
-    still present at the top of the .noise sweep, enters through the cycle mean
-    of its weighted density, as white cyclostationary noise does.
+    Lee).
     """
-    white = np.asarray(white, dtype=float)[:, None]
-    flicker = np.asarray(flicker, dtype=float)[:, None]
-    wideband = np.minimum(np.asarray(wideband, dtype=float), white[:, 0])[:, None]
+    rate = np.maximum(np.asarray(rate, dtype=float), DENSITY_FLOOR)
     offsets = np.asarray(offsets, dtype=float)
-    baseband = np.maximum(white + flicker / offsets - wideband, 0.0)
-    rate = np.mean(np.sqrt(baseband), axis=0) ** 2 + np.mean(wideband)
     return 10 * np.log10(0.5 * (2 * np.pi * f0) ** 2 * rate / (2 * np.pi * offsets) ** 2)
 
 
@@ -558,16 +680,26 @@ def measure_ring_noise(header, netlist, vdd, ring, workdir):
     for index in range(PHASE_POINTS):
         (workdir / f"ringnoise{index}.txt").unlink(missing_ok=True)
     run_ngspice(noise_deck(header, netlist, vdd, band, tap, states, weights, workdir), workdir, "ringnoise")
-    white, flicker, wideband = [], [], []
+    frequency, spectra = None, {}
     for index in range(PHASE_POINTS):
-        data = read_table(workdir / f"ringnoise{index}.txt", ["onoise_spectrum"])
-        a, b = fit_white_flicker(data["frequency"], data["onoise_spectrum"])
-        white.append(a)
-        flicker.append(b)
-        wideband.append(data["onoise_spectrum"][-1])
+        path = workdir / f"ringnoise{index}.txt"
+        data = read_table(path, ["onoise_spectrum"])
+        point, kinds = device_spectra(data, path.name)
+        if frequency is None:
+            frequency = data["frequency"]
+        elif data["frequency"].shape != frequency.shape or np.any(data["frequency"] != frequency):
+            raise MeasureError(f"{path.name}: its sweep differs from the first phase point's")
+        if spectra and set(point) != set(spectra):
+            raise MeasureError(f"{path.name}: its devices differ from the first phase point's")
+        for device, spectrum in point.items():
+            spectra.setdefault(device, []).append(spectrum)
 
     f0 = 1 / period
-    level = phase_noise(f0, white, flicker, wideband, OFFSETS) + 20 * np.log10(TARGET_HZ / f0)
+    scale = 20 * np.log10(TARGET_HZ / f0)
+    rates = device_rates(frequency, {device: np.array(rows) for device, rows in spectra.items()}, OFFSETS)
+    level = phase_level(f0, sum(rates.values()), OFFSETS) + scale
+    at_1mhz = OFFSETS.index(1e6)
+    order = sorted(rates, key=lambda device: -rates[device][at_1mhz])
     return {
         "estimate": True,
         "offset_hz": list(OFFSETS),
@@ -578,9 +710,231 @@ def measure_ring_noise(header, netlist, vdd, ring, workdir):
         "isf_phase": [float(v) for v in phases],
         "isf_s_per_c": [float(v) for v in isf],
         "node_lag_cycles": [float(v) for v in lags],
-        "white_per_hz": [float(v) for v in white],
-        "flicker": [float(v) for v in flicker],
-        "wideband_per_hz": [float(v) for v in wideband],
+        "hold_v": [float(v) for v in states[0]],
+        "device_l_dbc_hz": {device: [round(float(v), 3) for v in phase_level(f0, rates[device], OFFSETS) + scale]
+                            for device in order},
+        "device_kind": {device: kinds[device] for device in order},
+    }
+
+
+def device_levels(ring_noise):
+    """Offsets and each device's L(f) at 1 GHz from the parameters' ring noise."""
+    try:
+        offsets = np.asarray(ring_noise["offset_hz"], dtype=float)
+        levels = {device: np.asarray(values, dtype=float) for device, values in ring_noise["device_l_dbc_hz"].items()}
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
+        raise MeasureError(f"ring noise has no per-device levels: {error!r}") from error
+    if not levels or offsets.ndim != 1 or offsets.size < 2 or np.any(offsets <= 0) or np.any(np.diff(offsets) <= 0) \
+            or any(values.shape != offsets.shape or not np.all(np.isfinite(values)) for values in levels.values()):
+        raise MeasureError("ring noise: per-device levels must be finite, one a rising positive offset")
+    return offsets, levels
+
+
+def chain_level(ring_noise, offset, stage=False):
+    """L at one offset in dBc/Hz of the bias chain's devices (stage=False) or the stages' (stage=True), added in
+    power."""
+    offsets, levels = device_levels(ring_noise)
+    picked = [values for device, values in levels.items() if stage_device(device) == stage]
+    if not picked:
+        raise MeasureError(f"ring noise: no {'stage' if stage else 'bias chain'} devices")
+    at = np.log10(offset)
+    return float(10 * np.log10(sum(10 ** (np.interp(at, np.log10(offsets), values) / 10) for values in picked)))
+
+
+# FM CHECK OF THE BIAS CHAIN
+
+def ring_nodes(netlist):
+    """Names that appear on the lines of the ring subcircuit in the netlist (its nodes among them)."""
+    try:
+        text = Path(netlist).read_text(errors="replace")
+    except OSError as error:
+        raise MeasureError(f"cannot read {netlist}: {error}") from error
+    names, inside = set(), False
+    for line in text.splitlines():
+        words = line.split(";")[0].split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "ring"
+            if inside:
+                names.update(word.lower() for word in words[2:] if "=" not in word)
+        elif words[0].lower().startswith(".ends"):
+            inside = False
+        elif inside and not words[0].startswith("*"):
+            names.update(word.lower() for word in words[1:] if "=" not in word)
+    if not names:
+        raise MeasureError(f"{netlist}: no ring subcircuit")
+    return names
+
+
+def check_gate_lines(netlist, lines=GATE_LINES):
+    nodes = ring_nodes(netlist)
+    missing = [line for line in lines if line.lower() not in nodes]
+    if missing:
+        raise MeasureError(f"gate line{'s' if len(missing) > 1 else ''} {', '.join(missing)} not in the "
+                           f"ring subcircuit of {netlist}")
+
+
+def fm_head(title, header, netlist, vdd, tap, lines, klu, hold=None):
+    head = deck_head(title, header, netlist, klu=klu)
+    head += ring_lines(vdd, f"dc {float(tap_volts(tap, vdd)):.6f}", enable=f"dc {vdd}")
+    head += [f"ifm{index} 0 {RING_INSTANCE}.{line} dc 0" for index, line in enumerate(lines)]
+    if hold is not None:
+        head[head.index(f"vsupply vdd 0 dc {vdd}")] = f"vsupply vdd 0 dc {vdd} ac 1"
+        head += [f"vforce{k} {RING_INSTANCE}.n{k} 0 dc {hold[k - 1]:.6f}" for k in (1, 2, 3)]
+    return head
+
+
+def resistance_deck(header, netlist, vdd, band, tap, lines):
+    """DC resistance of each gate line from its node to ground, to size the current that moves it by 3 mV."""
+    deck = fm_head("* dc resistance of the ring's starving gate lines", header, netlist, vdd, tap, lines, klu=False)
+    deck += ["", ".control", "set num_threads=1", *band_alters(band, vdd)]
+    for index, line in enumerate(lines):
+        deck += [f"tf v({RING_INSTANCE}.{line}) ifm{index}",
+                 f'echo "fm_resistance {index} $&transfer_function"',
+                 "destroy all"]
+    deck += [".endc", ".end", ""]
+    return "\n".join(deck)
+
+
+def line_resistances(log, count):
+    found = dict(re.findall(r"^fm_resistance (\d+) (\S+)\s*$", log, flags=re.MULTILINE))
+    resistances = []
+    for index in range(count):
+        try:
+            value = float(found[str(index)])
+        except (KeyError, ValueError) as error:
+            raise MeasureError(f"no resistance of gate line {index} in the tf run") from error
+        if not math.isfinite(value) or value <= 0:
+            raise MeasureError(f"gate line {index} has a resistance of {value} ohm")
+        resistances.append(value)
+    return resistances
+
+
+def shift_deck(header, netlist, vdd, band, tap, lines, currents, period, workdir):
+    """Short runs of the loaded ring with each gate line pushed up and down by a DC current into its node."""
+    step = period / FM_STEPS
+    deck = fm_head("* ring frequency against each starving gate line", header, netlist, vdd, tap, lines, klu=True)
+    deck += [f".ic v({RING_INSTANCE}.n1)={vdd} v({RING_INSTANCE}.n2)=0 v({RING_INSTANCE}.n3)=0",
+             "", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *band_alters(band, vdd)]
+    for index, (line, current) in enumerate(zip(lines, currents)):
+        for sign, name in ((1, "up"), (-1, "down")):
+            deck += [f"alter ifm{index} dc={sign * current:.6g}",
+                     f"tran {step:.4g} {FM_STOP:.6g} 0 {step:.4g}",
+                     f"wrdata {Path(workdir) / f'fm_{line}_{name}.txt'} v(osc) v({RING_INSTANCE}.{line})",
+                     "destroy all"]
+        deck.append(f"alter ifm{index} dc=0")
+    deck += [".endc", ".end", ""]
+    return "\n".join(deck)
+
+
+def frequency_and_level(time, osc, line, vdd, settle=FM_SETTLE):
+    """Mean frequency over the whole periods after settle, and the line's mean over the same periods."""
+    time = np.asarray(time, dtype=float)
+    line = np.asarray(line, dtype=float)
+    rising = edges.crossings(time, osc, 0.5 * vdd)
+    rising = rising[rising >= settle]
+    if rising.size < RING_PERIODS + 1:
+        raise MeasureError(f"ring does not oscillate: {rising.size} edges after {settle * 1e9:.0f} ns")
+    grid = np.linspace(rising[0], rising[-1], 20 * (rising.size - 1) * FM_STEPS + 1)
+    return edges.frequency(rising), float(np.mean(np.interp(grid, time, line)))
+
+
+def fm_noise_deck(header, netlist, vdd, band, tap, lines, gains, hold, workdir):
+    """Bias-chain noise at its DC point with n1..n3 held, on the output sum_i K_i v(line_i).
+
+    The weighted sum is a chain of noiseless E sources, so a device that
+    reaches two lines adds its parts with their signs before it is squared.
+    """
+    deck = fm_head("* bias chain noise through the ring's frequency sensitivity", header, netlist, vdd, tap, lines,
+                   klu=False, hold=hold)
+    deck += [f"efm{index + 1} fm{index + 1} {f'fm{index}' if index else '0'} {RING_INSTANCE}.{line} 0 {gain:.6g}"
+             for index, (line, gain) in enumerate(zip(lines, gains))]
+    low, high = NOISE_FREQUENCIES
+    deck += ["", ".control", "set num_threads=1", "set sqrnoise", "set wr_singlescale", "set wr_vecnames",
+             *band_alters(band, vdd),
+             f"noise v(fm{len(lines)}) vsupply dec {NOISE_POINTS} {low:.3g} {high:.3g} 1",
+             "setplot previous",
+             f"wrdata {Path(workdir) / 'fmnoise.txt'} all",
+             ".endc", ".end", ""]
+    return "\n".join(deck)
+
+
+def fm_level(frequency, s_f, f0, offsets):
+    """L_FM(f) = S_f / (2 f^2) in dBc/Hz at the offsets, from S_f in Hz^2/Hz read straight in log S against log f,
+    scaled from f0 to 1 GHz."""
+    frequency = np.asarray(frequency, dtype=float)
+    s_f = np.asarray(s_f, dtype=float)
+    offsets = np.asarray(offsets, dtype=float)
+    if frequency.ndim != 1 or frequency.size < 2 or s_f.shape != frequency.shape or frequency[0] <= 0 \
+            or np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(s_f)) or np.any(s_f <= 0):
+        raise MeasureError("frequency noise must be positive at rising positive frequencies")
+    if offsets.min() < 0.999 * frequency[0] or offsets.max() > 1.001 * frequency[-1] or not f0 > 0:
+        raise MeasureError("frequency noise: offsets outside the sweep or no ring frequency")
+    at = np.exp(np.interp(np.log(offsets), np.log(frequency), np.log(s_f)))
+    return 10 * np.log10(at / (2 * offsets**2)) + 20 * np.log10(TARGET_HZ / f0)
+
+
+def fm_check(header, netlist, vdd, ring_noise, workdir, lines=GATE_LINES):
+    """L(f) of the bias chain from each gate line's frequency sensitivity and the lines' .noise.
+
+    K_i in Hz/V comes from the ring's frequency with line i moved by about
+    +-3 mV, S_f is the .noise of sum_i K_i v(line_i) at the DC point, and
+    L_FM(f) = S_f / (2 f^2), scaled to 1 GHz like the ISF estimate.
+    """
+    header, netlist = str(Path(header).resolve()), str(Path(netlist).resolve())
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    check_gate_lines(netlist, lines)
+    try:
+        band, tap, hold = int(ring_noise["band"]), int(ring_noise["tap"]), [float(v) for v in ring_noise["hold_v"]]
+        period = 1 / float(ring_noise["f0_hz"])
+    except (KeyError, TypeError, ValueError, ZeroDivisionError) as error:
+        raise MeasureError(f"the ring noise gives no setting: {error!r}") from error
+    if len(hold) != 3:
+        raise MeasureError("the ring noise needs n1..n3 to hold")
+
+    # LINE SENSITIVITIES
+    log = run_ngspice(resistance_deck(header, netlist, vdd, band, tap, lines), workdir, "fmresistance")
+    currents = [FM_STEP_V / resistance for resistance in line_resistances(log, len(lines))]
+    for line in lines:
+        for name in ("up", "down"):
+            (workdir / f"fm_{line}_{name}.txt").unlink(missing_ok=True)
+    run_ngspice(shift_deck(header, netlist, vdd, band, tap, lines, currents, period, workdir), workdir, "fmshift")
+    gains, steps, frequencies = [], [], []
+    for line in lines:
+        runs = []
+        for name in ("up", "down"):
+            data = read_table(workdir / f"fm_{line}_{name}.txt", ["v(osc)", f"v({RING_INSTANCE}.{line})"])
+            runs.append(frequency_and_level(data["time"], data["v(osc)"], data[f"v({RING_INSTANCE}.{line})"], vdd))
+        (f_up, v_up), (f_down, v_down) = runs
+        if not v_up - v_down > 0.2 * FM_STEP_V:
+            raise MeasureError(f"{line} moved by {1e3 * (v_up - v_down):.2f} mV for "
+                               f"{2 * FM_STEP_V * 1e3:.0f} mV asked")
+        gains.append((f_up - f_down) / (v_up - v_down))
+        steps.append(0.5 * (v_up - v_down))
+        frequencies += [f_up, f_down]
+
+    # NOISE OF THE WEIGHTED LINES
+    (workdir / "fmnoise.txt").unlink(missing_ok=True)
+    run_ngspice(fm_noise_deck(header, netlist, vdd, band, tap, lines, gains, hold, workdir), workdir, "fmnoise")
+    data = read_table(workdir / "fmnoise.txt", ["onoise_spectrum"])
+    spectra, _ = device_spectra(data, "fmnoise.txt")
+    f0 = float(np.mean(frequencies))
+    level = fm_level(data["frequency"], data["onoise_spectrum"], f0, OFFSETS)
+    index = int(np.argmin(np.abs(np.log(data["frequency"] / FM_OFFSET))))
+    total = data["onoise_spectrum"][index]
+    shares = {device: float(spectrum[index] / total)
+              for device, spectrum in sorted(spectra.items(), key=lambda item: -item[1][index])}
+    return {
+        "lines": list(lines),
+        "k_hz_per_v": [float(v) for v in gains],
+        "step_v": [float(v) for v in steps],
+        "f0_hz": f0,
+        "offset_hz": list(OFFSETS),
+        "l_dbc_hz": [float(v) for v in level],
+        "device_share": shares,
+        "share_at_hz": float(data["frequency"][index]),
     }
 
 
@@ -611,9 +965,11 @@ def measure_corner(header, netlist, vdd, temp_c, corner, workdir):
                 f"code {NOISE_CODE}, schematic",
         "filter": "R, C1 and C2 fitted to the admittance of an AC run of the loopfilter subcircuit, schematic",
         "ring_noise": f"estimate: ISF from {KICKS} kicks of {KICK_CHARGE * 1e15:.0f} fC into n1 of the loaded ring at "
-                      f"band {ring_noise['band']}, tap {ring_noise['tap']} (n2 and n3 by the ring's symmetry), device "
-                      f"noise from .noise with n1..n3 held at {PHASE_POINTS} points of the cycle, scaled to 1 GHz, "
-                      f"schematic",
+                      f"band {ring_noise['band']}, tap {ring_noise['tap']}, spaced from the period of a plain run of "
+                      f"the same deck (n2 and n3 by the ring's symmetry); each device's noise from .noise with n1..n3 "
+                      f"held at {PHASE_POINTS} points of the cycle, its slow part through the cycle mean of its "
+                      f"weighted amplitude and its white part through the cycle mean of its weighted density, the "
+                      f"devices added in power, scaled to 1 GHz, schematic",
         "fdc_error_count": "the specification's fdc_error bound at N = 20 (0.05% of the reading), not measured here",
     }
     return CornerParameters(corner=corner, vdd=float(vdd), temp_c=float(temp_c), ring=ring, pump=pump,

@@ -67,6 +67,21 @@ def ring_l(ring_noise, frequencies):
     return np.where(at < x[0], below, np.where(at > x[-1], above, inside))
 
 
+def device_levels(ring_noise):
+    """Each ring device's own free-running L(f) at 1 GHz, as tables that ring_l reads."""
+    levels = ring_noise.get("device_l_dbc_hz") if isinstance(ring_noise, dict) else None
+    if not levels or not isinstance(levels, dict):
+        raise ParameterError("ring noise: no per-device levels in the parameters")
+    return {device: {"offset_hz": ring_noise.get("offset_hz"), "l_dbc_hz": values} for device, values in levels.items()}
+
+
+def device_shares(ring_noise, offset):
+    """Each device's fraction of the free-running ring noise at one offset."""
+    powers = {device: 10 ** (ring_l(table, [offset])[0] / 10) for device, table in device_levels(ring_noise).items()}
+    total = sum(powers.values())
+    return {device: power / total for device, power in powers.items()}
+
+
 def pump_psd(pump, frequencies):
     """Pump output noise with both switches on, A^2/Hz, from its spectrum where measured, else flat.
 
@@ -121,6 +136,15 @@ def shares(loop, params, pump_code, form="sampled", frequencies=None):
         "reference": phase_psd(params.reference_floor_dbc_hz) * loop.n**2 * closed,
         "divider": phase_psd(DIVIDER_FLOOR_DBC_HZ) * loop.n**2 * closed,
     }
+
+
+def device_jitter(loop, params, form="sampled"):
+    """rms jitter of each ring device alone through the closed loop, at the loop's output frequency."""
+    f = grid()
+    error = np.abs(loop.error_transfer(f, form)) ** 2 * (loop.n * loop.f_ref / 1e9) ** 2
+    to_seconds = 1 / (2 * math.pi * loop.n * loop.f_ref)
+    return {device: math.sqrt(integrate(f, phase_psd(ring_l(table, f)) * error)) * to_seconds
+            for device, table in device_levels(params.ring_noise).items()}
 
 
 def jitter(loop, params, pump_code, form="sampled"):
