@@ -61,6 +61,9 @@ modes, and then runs the model. It prints these figures, and the extras above on
 | pm_deg | lowest phase margin over the same cases |
 | cal_failures | values of N at which calibration failed, in the RTL run or in the model's own search |
 | jitter_ps | integrated jitter at 1 GHz, an estimate from device noise |
+| ring_jitter_ps | the ring's own part of it, through the same loop |
+| fm_l_1mhz_dbc_hz, isf_bias_l_1mhz_dbc_hz | the bias chain's L(1 MHz) at 1 GHz by the FM check and by the ring estimate |
+| fm_check_db | magnitude of their difference (project row, at most 3 dB) |
 | lock_fdc_us, lock_fallback_us | longest time from enable to `locked` in the RTL run, over N |
 | fdc_slope_db, fdc_gamma0_q_lsb | Galton's test case and its run with γ = 0 |
 
@@ -115,6 +118,53 @@ figure is an estimate from device noise.
 | divider | −150 dBc/Hz at its output, assumed | N² L / (1 + L) |
 
 The pump's duty is the PFD's upper reset delay of 200 ps, because no bench measures the overlap in lock yet.
+
+### Ring estimate
+
+The ring's free-running L(f) comes from its impulse sensitivity function and `.noise` of its devices
+(`measure_ring_noise` in `wadringclock/model/measure.py`). We first run the loaded ring at the noise setting
+(the band and tap nearest 1 GHz) without kicks and measure its period. From that period we space 32 charge kicks
+of 2 fC into n1 by 5 + 1/32 periods, and the estimate fails unless their phases cover the cycle with no gap wider
+than two spacings (1/16 of a cycle). The shift of the later edges gives the ISF h(x) of n1, and n2 and n3 take it
+with their own lag.
+
+`.noise` then runs with n1..n3 held at 24 points x of the cycle, on the output v(sum) = Σ_k h_k(x) i_k, the
+ISF-weighted sum of the currents into the three nodes. With a summary count ngspice keeps each device's part of
+that output, so each device d has its own weighted density S_d(x, f) (a kit device's sub-sources, and the two
+bodies of a `res_high_po`, are added into one entry). S_d is read at each offset straight in log S against log f
+between the sweep's points, five a decade from 1 kHz to 1 GHz. For each device,
+
+- w_d(x) = S_d(x, 1 GHz), its white part, never more than S_d(x, f),
+- s_d(x, f) = S_d(x, f) − w_d(x), its slow part,
+- S_rate,d(f) = (mean_x √s_d(x, f))² + mean_x w_d(x).
+
+The slow part converts through the cycle mean of the weighted amplitude, so a device that reaches every stage at
+once (a starving gate line) adds coherently over the cycle. White noise folds in from every harmonic and goes by the
+cycle mean of the weighted density. The devices are independent and add in power:
+
+S_rate(f) = Σ_d S_rate,d(f), L(f) = 10 log10(½ (2π f0)² S_rate(f) / (2π f)²) + 20 log10(1 GHz / f0).
+
+The amplitude's sign is lost in `.noise`, so a device whose effect changes sign over the cycle is counted with its
+magnitude. The slow part is therefore an upper bound. The parameters keep each device's L_d(f) at the offsets
+beside the total, so the bench integrates every device through the loop on its own.
+
+### FM check
+
+The bias chain is checked a second way. Each starving gate line (`GATE_LINES` in `measure.py`) is pushed up and
+down by about 3 mV with a DC current into its node, sized from the line's resistance by `tf`, in 25 ns runs of
+the loaded ring at 64 steps a period. The frequency change over the measured line change gives K_i in Hz/V.
+`.noise` of the bias chain at its DC point, with n1..n3 held, on the noiseless sum Σ_i K_i v(line_i) gives S_f, so
+that correlated lines add with their signs, and L_FM(f) = S_f / (2 f²), scaled to 1 GHz. The bench prints L_FM(1 MHz)
+beside the ring estimate's part from the same devices, which is every device that is not one of a stage's own
+(`STAGE_DEVICE`, the ring's x(spf|spt|snf|snt|sp|sn|ip|in|stop|cb|sw|ph)1..3 instances). The project's row
+`fm_check` asks for them to agree within 3 dB.
+
+### Budget by device
+
+At every corner the bench's log lists the ten devices with the most jitter through the closed loop at N = 20 (and
+the largest resistor if none of them is one), each with its share of the free-running noise at 1 and 10 MHz and
+its jitter over 10 kHz to 25 MHz, with the ring's total below them. The ring's total is also printed as
+`ring_jitter_ps`, and its L(1 MHz) at 1 GHz as `ring_l_1mhz_dbc_hz` on the log.
 
 ## FDC
 
