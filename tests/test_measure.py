@@ -313,14 +313,33 @@ def test_line_resistances_from_the_tf_log():
         measure.line_resistances("fm_resistance 0 -5\n", 1)
 
 
-def test_frequency_and_level_over_whole_periods():
+def test_frequency_and_levels_over_whole_periods():
     time, osc = square(1e9, stop=25e-9)
-    line = 0.8 + 0.01 * np.sin(2 * np.pi * 1e9 * time)
-    frequency, level = measure.frequency_and_level(time, osc, line, 1.8)
+    lines = [0.8 + 0.01 * np.sin(2 * np.pi * 1e9 * time), 0.6 - 0.02 * np.cos(2 * np.pi * 1e9 * time)]
+    frequency, levels = measure.frequency_and_levels(time, osc, lines, 1.8)
     assert frequency == pytest.approx(1e9, rel=1e-4)
-    assert level == pytest.approx(0.8, abs=1e-5)
+    assert levels == pytest.approx([0.8, 0.6], abs=1e-5)
     with pytest.raises(MeasureError, match="oscillate"):
-        measure.frequency_and_level(time, np.zeros_like(time), line, 1.8)
+        measure.frequency_and_levels(time, np.zeros_like(time), lines, 1.8)
+
+
+def test_line_gains_do_not_count_a_following_line_twice():
+    # pushing nbias by 6 mV pulls pbias down by 4.8 mV; K = 4 GHz/V on nbias, -1 GHz/V on pbias
+    gains = np.array([4e9, -1e9])
+    moves = np.array([[6e-3, -4.8e-3], [0.0, 6e-3]])
+    assert measure.line_gains(moves @ gains, moves) == pytest.approx(gains, rel=1e-12)
+    swapped = moves[::-1, ::-1]
+    assert measure.line_gains(swapped @ gains[::-1], swapped, ("pbias", "nbias")) == pytest.approx(gains[::-1])
+
+
+def test_line_gains_fail_when_a_line_does_not_move_or_runs_are_missing():
+    moves = np.array([[6e-3, -4.8e-3], [0.0, 0.5e-3]])
+    with pytest.raises(MeasureError, match="pbias moved by 0.50 mV"):
+        measure.line_gains([1e7, 1e6], moves)
+    with pytest.raises(MeasureError, match="runs"):
+        measure.line_gains([1e7], moves)
+    with pytest.raises(MeasureError, match="runs"):
+        measure.line_gains([1e7, float("nan")], np.diag([6e-3, 6e-3]))
 
 
 def test_fm_level_of_known_frequency_noise():

@@ -399,8 +399,8 @@ def nearest_setting(ring, vdd, target=TARGET_HZ):
     return band, tap
 
 
-def kick_deck(header, netlist, vdd, band, tap, period, workdir, runs=(("kicked", KICK_CHARGE), ("plain", 0.0)),
-              stop=None):
+def kick_deck(header, netlist, vdd, band, tap, period, workdir,
+              runs=(("kicked", KICK_CHARGE), ("opposite", -KICK_CHARGE)), stop=None):
     """The loaded ring run once for each (name, charge) in runs, with kicks of that charge into n1.
 
     Each kick is a trapezoid with equal rise, top and fall, since a pulse
@@ -480,43 +480,51 @@ def periodic_interpolate(phases, values, at):
 
 
 def measure_isf(header, netlist, vdd, band, tap, f_estimate, workdir):
-    """ISF of n1 in s/C against phase from n1's rising edge, and one cycle of n1..n3 from the plain run.
+    """ISF of n1 in s/C against phase from n1's rising edge, and the plain run that spaced the kicks.
 
     The kicks are spaced from the period of a first plain run of the same
     deck, because the ring table's frequency can miss this deck's by a
-    percent, which walks 32 kicks off a part of the cycle.
+    percent, which walks 32 kicks off a part of the cycle. The ISF is half the
+    difference between a run with kicks of +2 fC and one with -2 fC. A kick's
+    response has an even part as well, which does not cancel over the cycle:
+    at tt, +2 fC kicks against a plain run read the ISF's mean about 40% high
+    and -2 fC kicks about 40% low, while their difference matches the
+    frequency shift of a DC current into n1.
     """
     workdir = Path(workdir)
-    for name in ("period", "kicked", "plain"):
+    for name in ("period", "kicked", "opposite"):
         (workdir / f"{name}.txt").unlink(missing_ok=True)
     names = ["v(xring.n1)", "v(xring.n2)", "v(xring.n3)"]
+    level = 0.5 * vdd
 
     # PERIOD OF THE PLAIN DECK
     estimate = 1 / f_estimate
     deck, _ = kick_deck(header, netlist, vdd, band, tap, estimate, workdir, runs=(("period", 0.0),),
                         stop=KICK_SETTLE + PERIOD_RUN_PERIODS * estimate)
     run_ngspice(deck, workdir, "kickperiod")
-    first = read_table(workdir / "period.txt", names)
-    measured = 1 / settled_frequency(first["time"], first["v(xring.n1)"], vdd, settle=KICK_SETTLE)
+    plain = read_table(workdir / "period.txt", names)
+    measured = 1 / settled_frequency(plain["time"], plain["v(xring.n1)"], vdd, settle=KICK_SETTLE)
+    plain_edges = edges.crossings(plain["time"], plain["v(xring.n1)"], level)
+    plain_edges = plain_edges[plain_edges >= RING_SETTLE]
 
-    # KICKED AND PLAIN RUNS
+    # KICKS OF BOTH SIGNS
     deck, spacing = kick_deck(header, netlist, vdd, band, tap, measured, workdir)
     run_ngspice(deck, workdir, "kicks")
-    plain = read_table(workdir / "plain.txt", names)
     kicked = read_table(workdir / "kicked.txt", names)
-    level = 0.5 * vdd
-    plain_edges = edges.crossings(plain["time"], plain["v(xring.n1)"], level)
+    opposite = read_table(workdir / "opposite.txt", names)
     kicked_edges = edges.crossings(kicked["time"], kicked["v(xring.n1)"], level)
-    plain_edges = plain_edges[plain_edges >= RING_SETTLE]
+    opposite_edges = edges.crossings(opposite["time"], opposite["v(xring.n1)"], level)
     kicked_edges = kicked_edges[kicked_edges >= RING_SETTLE]
+    opposite_edges = opposite_edges[opposite_edges >= RING_SETTLE]
 
     kick_times = KICK_SETTLE + 1.5 * KICK_EDGE + spacing * np.arange(KICKS)
-    shifts = kick_shifts(plain_edges, kicked_edges, kick_times)
-    previous = plain_edges[np.searchsorted(plain_edges, kick_times) - 1]
-    period = np.median(np.diff(plain_edges))
-    phases = np.mod((kick_times - previous) / period, 1.0)
+    shifts = 0.5 * kick_shifts(opposite_edges, kicked_edges, kick_times)
+    count = min(kicked_edges.size, opposite_edges.size)
+    middle = 0.5 * (kicked_edges[:count] + opposite_edges[:count])
+    previous = middle[np.searchsorted(middle, kick_times) - 1]
+    phases = np.mod((kick_times - previous) / np.median(np.diff(middle)), 1.0)
     kick_coverage(phases)
-    return phases, shifts / KICK_CHARGE, plain, plain_edges, period
+    return phases, shifts / KICK_CHARGE, plain, plain_edges, measured
 
 
 def cycle_states(plain, plain_edges, period, vdd, points=PHASE_POINTS):
@@ -821,23 +829,46 @@ def shift_deck(header, netlist, vdd, band, tap, lines, currents, period, workdir
         for sign, name in ((1, "up"), (-1, "down")):
             deck += [f"alter ifm{index} dc={sign * current:.6g}",
                      f"tran {step:.4g} {FM_STOP:.6g} 0 {step:.4g}",
-                     f"wrdata {Path(workdir) / f'fm_{line}_{name}.txt'} v(osc) v({RING_INSTANCE}.{line})",
+                     f"wrdata {Path(workdir) / f'fm_{line}_{name}.txt'} v(osc) "
+                     + " ".join(f"v({RING_INSTANCE}.{other})" for other in lines),
                      "destroy all"]
         deck.append(f"alter ifm{index} dc=0")
     deck += [".endc", ".end", ""]
     return "\n".join(deck)
 
 
-def frequency_and_level(time, osc, line, vdd, settle=FM_SETTLE):
-    """Mean frequency over the whole periods after settle, and the line's mean over the same periods."""
+def frequency_and_levels(time, osc, lines, vdd, settle=FM_SETTLE):
+    """Mean frequency over the whole periods after settle, and each line's mean over the same periods."""
     time = np.asarray(time, dtype=float)
-    line = np.asarray(line, dtype=float)
     rising = edges.crossings(time, osc, 0.5 * vdd)
     rising = rising[rising >= settle]
     if rising.size < RING_PERIODS + 1:
         raise MeasureError(f"ring does not oscillate: {rising.size} edges after {settle * 1e9:.0f} ns")
     grid = np.linspace(rising[0], rising[-1], 20 * (rising.size - 1) * FM_STEPS + 1)
-    return edges.frequency(rising), float(np.mean(np.interp(grid, time, line)))
+    return edges.frequency(rising), np.array([np.mean(np.interp(grid, time, line)) for line in lines])
+
+
+def line_gains(frequency_steps, voltage_steps, lines=GATE_LINES):
+    """Sensitivity K_i of the frequency to each line with the other lines still, in Hz/V.
+
+    Run j pushes line j, but a line that feeds another (nbias drives pbias
+    through its mirror) moves that one too. With dV[j, i] the move of line i
+    and dF[j] the frequency's in run j, dF = dV K, which is solved for K, so
+    that the weighted sum of the lines' noise does not count a follower twice.
+    """
+    frequency_steps = np.asarray(frequency_steps, dtype=float)
+    voltage_steps = np.asarray(voltage_steps, dtype=float)
+    count = len(lines)
+    if frequency_steps.shape != (count,) or voltage_steps.shape != (count, count) \
+            or not np.all(np.isfinite(frequency_steps)) or not np.all(np.isfinite(voltage_steps)):
+        raise MeasureError(f"line sensitivities need {count} runs, each with the move of all {count} lines")
+    for index, line in enumerate(lines):
+        if not voltage_steps[index, index] > 0.4 * FM_STEP_V:
+            raise MeasureError(f"{line} moved by {1e3 * voltage_steps[index, index]:.2f} mV for "
+                               f"{2e3 * FM_STEP_V:.0f} mV asked")
+    if np.linalg.cond(voltage_steps) > 1e3:
+        raise MeasureError("the lines' moves do not separate their sensitivities")
+    return np.linalg.solve(voltage_steps, frequency_steps)
 
 
 def fm_noise_deck(header, netlist, vdd, band, tap, lines, gains, hold, workdir):
@@ -901,19 +932,19 @@ def fm_check(header, netlist, vdd, ring_noise, workdir, lines=GATE_LINES):
         for name in ("up", "down"):
             (workdir / f"fm_{line}_{name}.txt").unlink(missing_ok=True)
     run_ngspice(shift_deck(header, netlist, vdd, band, tap, lines, currents, period, workdir), workdir, "fmshift")
-    gains, steps, frequencies = [], [], []
+    names = [f"v({RING_INSTANCE}.{line})" for line in lines]
+    frequency_steps, voltage_steps, frequencies = [], [], []
     for line in lines:
         runs = []
         for name in ("up", "down"):
-            data = read_table(workdir / f"fm_{line}_{name}.txt", ["v(osc)", f"v({RING_INSTANCE}.{line})"])
-            runs.append(frequency_and_level(data["time"], data["v(osc)"], data[f"v({RING_INSTANCE}.{line})"], vdd))
+            data = read_table(workdir / f"fm_{line}_{name}.txt", ["v(osc)", *names])
+            runs.append(frequency_and_levels(data["time"], data["v(osc)"], [data[name] for name in names], vdd))
         (f_up, v_up), (f_down, v_down) = runs
-        if not v_up - v_down > 0.2 * FM_STEP_V:
-            raise MeasureError(f"{line} moved by {1e3 * (v_up - v_down):.2f} mV for "
-                               f"{2 * FM_STEP_V * 1e3:.0f} mV asked")
-        gains.append((f_up - f_down) / (v_up - v_down))
-        steps.append(0.5 * (v_up - v_down))
+        frequency_steps.append(f_up - f_down)
+        voltage_steps.append(v_up - v_down)
         frequencies += [f_up, f_down]
+    gains = line_gains(frequency_steps, voltage_steps, lines)
+    steps = 0.5 * np.diag(voltage_steps)
 
     # NOISE OF THE WEIGHTED LINES
     (workdir / "fmnoise.txt").unlink(missing_ok=True)
@@ -964,9 +995,10 @@ def measure_corner(header, netlist, vdd, temp_c, corner, workdir):
                 f"(largest up/down difference {100 * mismatch:.2f}%); noise from .noise with both switches on at "
                 f"code {NOISE_CODE}, schematic",
         "filter": "R, C1 and C2 fitted to the admittance of an AC run of the loopfilter subcircuit, schematic",
-        "ring_noise": f"estimate: ISF from {KICKS} kicks of {KICK_CHARGE * 1e15:.0f} fC into n1 of the loaded ring at "
-                      f"band {ring_noise['band']}, tap {ring_noise['tap']}, spaced from the period of a plain run of "
-                      f"the same deck (n2 and n3 by the ring's symmetry); each device's noise from .noise with n1..n3 "
+        "ring_noise": f"estimate: ISF from {KICKS} kicks into n1 of the loaded ring at band {ring_noise['band']}, "
+                      f"tap {ring_noise['tap']}, half the difference of runs with +{KICK_CHARGE * 1e15:.0f} and "
+                      f"-{KICK_CHARGE * 1e15:.0f} fC, spaced from the period of a plain run of the same deck (n2 and "
+                      f"n3 by the ring's symmetry); each device's noise from .noise with n1..n3 "
                       f"held at {PHASE_POINTS} points of the cycle, its slow part through the cycle mean of its "
                       f"weighted amplitude and its white part through the cycle mean of its weighted density, the "
                       f"devices added in power, scaled to 1 GHz, schematic",

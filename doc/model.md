@@ -124,9 +124,12 @@ The pump's duty is the PFD's upper reset delay of 200 ps, because no bench measu
 The ring's free-running L(f) comes from its impulse sensitivity function and `.noise` of its devices
 (`measure_ring_noise` in `wadringclock/model/measure.py`). We first run the loaded ring at the noise setting
 (the band and tap nearest 1 GHz) without kicks and measure its period. From that period we space 32 charge kicks
-of 2 fC into n1 by 5 + 1/32 periods, and the estimate fails unless their phases cover the cycle with no gap wider
-than two spacings (1/16 of a cycle). The shift of the later edges gives the ISF h(x) of n1, and n2 and n3 take it
-with their own lag.
+into n1 by 5 + 1/32 periods, and the estimate fails unless their phases cover the cycle with no gap wider than two
+spacings (1/16 of a cycle). The deck runs once with kicks of +2 fC and once with −2 fC, and half the difference of
+their later edges, over the charge, gives the ISF h(x) of n1. n2 and n3 take it with their own lag. A single sign
+measured against a plain run is not enough: the even part of a kick's response does not cancel over the cycle, and
+at tt +2 fC kicks read the ISF's mean (c0, which converts slow noise) about 40% high. The difference of the two signs
+matches the frequency shift of a DC current of ±1 µA into n1.
 
 `.noise` then runs with n1..n3 held at 24 points x of the cycle, on the output v(sum) = Σ_k h_k(x) i_k, the
 ISF-weighted sum of the currents into the three nodes. With a summary count ngspice keeps each device's part of
@@ -152,7 +155,9 @@ beside the total, so the bench integrates every device through the loop on its o
 
 The bias chain is checked a second way. Each starving gate line (`GATE_LINES` in `measure.py`) is pushed up and
 down by about 3 mV with a DC current into its node, sized from the line's resistance by `tf`, in 25 ns runs of
-the loaded ring at 64 steps a period. The frequency change over the measured line change gives K_i in Hz/V.
+the loaded ring at 64 steps a period. A pushed line can move another (nbias drives pbias through its mirror), so
+each run records every line, and the sensitivities K_i in Hz/V, each with the other lines still, solve
+ΔF_j = Σ_i K_i ΔV_ij over the runs j.
 `.noise` of the bias chain at its DC point, with n1..n3 held, on the noiseless sum Σ_i K_i v(line_i) gives S_f, so
 that correlated lines add with their signs, and L_FM(f) = S_f / (2 f²), scaled to 1 GHz. The bench prints L_FM(1 MHz)
 beside the ring estimate's part from the same devices, which is every device that is not one of a stage's own
