@@ -20,7 +20,6 @@ SOURCES = ("ring", "resistor", "pump", "reference", "divider")
 LOOP_FIGURES = ("lock_error_ps", "count_error", "step_ps", "spur_dbc", "power_mw", "expected_fc_mhz")
 EDGE_TOLERANCE = 0.1
 BUDGET_DEVICES = 10
-FM_OFFSET_HZ = 1e6
 
 
 class BenchError(RuntimeError):
@@ -62,10 +61,10 @@ def fm_figures(corner, params, workdir):
     try:
         check = measure.fm_check(corner["header"], corner["netlist"], corner["vdd"], params.ring_noise,
                                  workdir / "fm")
-        isf = measure.chain_level(params.ring_noise, FM_OFFSET_HZ)
+        isf = measure.chain_level(params.ring_noise, measure.FM_OFFSET)
     except RuntimeError as failure:
         raise BenchError(f"FM check: {failure}") from failure
-    fm = float(np.interp(np.log10(FM_OFFSET_HZ), np.log10(check["offset_hz"]), check["l_dbc_hz"]))
+    fm = float(np.interp(np.log10(measure.FM_OFFSET), np.log10(check["offset_hz"]), check["l_dbc_hz"]))
     say(f"{corner['name']}: FM check at {check['f0_hz'] / 1e6:.1f} MHz: "
         + ", ".join(f"{line} {gain / 1e9:+.3f} GHz/V over +-{1e3 * step:.2f} mV" for line, gain, step
                     in zip(check["lines"], check["k_hz_per_v"], check["step_v"])))

@@ -56,6 +56,7 @@ NOISE_FREQUENCIES = (1e3, 1e9)
 NOISE_POINTS = 5          # a decade
 DENSITY_FLOOR = 1e-300
 OFFSETS = [1e3, 3e3, 1e4, 3e4, 1e5, 3e5, 1e6, 3e6, 1e7, 3e7, 1e8]
+FDC_ERROR_BOUND = 0.0005 * 20  # the specification's fdc_error bound at N = 20, in count
 
 # DEVICES
 RING_INSTANCE = "xring"
@@ -69,7 +70,6 @@ FM_STOP = 25e-9
 FM_SETTLE = 5e-9
 FM_STEPS = 64             # steps a ring period
 FM_OFFSET = 1e6
-FDC_ERROR_BOUND = 0.0005 * 20  # the specification's fdc_error bound at N = 20, in count
 
 
 class MeasureError(RuntimeError):
