@@ -157,12 +157,13 @@ The bias chain is checked a second way. Each starving gate line (`GATE_LINES` in
 down by about 3 mV with a DC current into its node, sized from the line's resistance by `tf`, in 25 ns runs of
 the loaded ring at 64 steps a period. A pushed line can move another (nbias drives pbias through its mirror), so
 each run records every line, and the sensitivities K_i in Hz/V, each with the other lines still, solve
-ΔF_j = Σ_i K_i ΔV_ij over the runs j.
-`.noise` of the bias chain at its DC point, with n1..n3 held, on the noiseless sum Σ_i K_i v(line_i) gives S_f, so
+ΔF_j = Σ_i K_i ΔV_ij over the runs j. `.noise` of the bias chain at its DC point, with n1..n3 held, on the noiseless sum Σ_i K_i v(line_i) gives S_f, so
 that correlated lines add with their signs, and L_FM(f) = S_f / (2 f²), scaled to 1 GHz. The bench prints L_FM(1 MHz)
 beside the ring estimate's part from the same devices, which is every device that is not one of a stage's own
 (`STAGE_DEVICE`, the ring's x(spf|spt|snf|snt|sp|sn|ip|in|stop|cb|sw|ph)1..3 instances). The project's row
-`fm_check` asks for them to agree within 3 dB.
+`fm_check` asks for them to agree within 3 dB. The estimate reads about 2 dB above the FM check on the first ring
+at tt. With n1..n3 held, a gate line's modulation reaches the nodes about 20% stronger than the running ring's
+frequency shows, and the devices on pbias change sign over the cycle, which `.noise` cannot show.
 
 ### Budget by device
 
