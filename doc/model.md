@@ -161,9 +161,10 @@ each run records every line, and the sensitivities K_i in Hz/V, each with the ot
 that correlated lines add with their signs, and L_FM(f) = S_f / (2 f²), scaled to 1 GHz. The bench prints L_FM(1 MHz)
 beside the ring estimate's part from the same devices, which is every device that is not one of a stage's own
 (`STAGE_DEVICE`, the ring's x(spf|spt|snf|snt|sp|sn|ip|in|stop|cb|sw|ph)1..3 instances). The project's row
-`fm_check` asks for them to agree within 3 dB. The estimate reads about 2 dB above the FM check on the first ring
-at tt. With n1..n3 held, a gate line's modulation reaches the nodes about 20% stronger than the running ring's
-frequency shows, and the devices on pbias change sign over the cycle, which `.noise` cannot show.
+`fm_check` asks for them to agree within 3 dB. On the first ring the estimate reads 2.2 dB above the FM check at tt
+and 3.4 dB above it at ss_hot. With n1..n3 held, a current into nbias reaches the nodes 1.2 (tt) to 1.4 (ss_hot)
+times as strongly as the running ring's frequency shift shows, while the ISF's mean itself matches a DC current
+into n1 within 5%. The devices on pbias also change sign over the cycle, which `.noise` cannot show.
 
 ### Budget by device
 
