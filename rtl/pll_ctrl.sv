@@ -15,6 +15,7 @@ module pll_ctrl (
 
   // ANALOG
   output logic        en,
+  output logic        lpf_bypass,
   output logic  [2:0] band,
   output logic  [6:0] icp,
   output logic  [4:0] mod,
@@ -99,7 +100,7 @@ module pll_ctrl (
   pll_sequencer sequencer (
     .clk_ref, .rst_n,
     .enable, .mode, .restart, .band_override, .n_register, .n, .state,
-    .en, .hold, .pre, .pfd_en, .fdc_en, .div_rst, .fdc_rst, .fdc_running, .logic_restart,
+    .en, .lpf_bypass, .hold, .pre, .pfd_en, .fdc_en, .div_rst, .fdc_rst, .fdc_running, .logic_restart,
     .tap, .pre_tap,
     .band_begin, .band_up, .band_down, .band_done, .band,
     .tap_begin, .tap_step_end, .fdc_early, .fdc_late, .tap_trial, .tap_long_sum,

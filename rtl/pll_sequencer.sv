@@ -14,6 +14,7 @@ module pll_sequencer (
 
   // ANALOG CONTROLS
   output logic       en,
+  output logic       lpf_bypass,      // ring's fixed-current low-pass bypassed
   output logic       hold,
   output logic       pre,
   output logic       pfd_en,
@@ -210,6 +211,7 @@ module pll_sequencer (
       cal_fail     <= 1'b0;
       locked       <= 1'b0;
       en           <= 1'b0;
+      lpf_bypass   <= 1'b0;
       hold         <= 1'b0;
       pre          <= 1'b0;
       pfd_en       <= 1'b0;
@@ -249,8 +251,13 @@ module pll_sequencer (
       end
 
       // Analog controls, registered so that they never glitch
+      // The ring's low-pass bypass opens as the band search ends, before the
+      // first tap step and before a fallback close. Every start-up and band
+      // search closes it again, after a restart or a loss of lock too, so that
+      // each calibration starts as the first did.
       locked       <= state_next == LOCKED;
       en           <= state_next != IDLE;
+      lpf_bypass   <= state_next == STARTUP || state_next == BAND;
       hold         <= state_next >= STARTUP && state_next <= GAIN;
       pre          <= state_next >= STARTUP && state_next <= GAIN;
       pfd_en       <= state_next >= CLOSE;

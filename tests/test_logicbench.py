@@ -77,7 +77,7 @@ def test_calibration_misses(change, text):
 
 def lock_record(**changes):
     record = {"locked": 1, "lock_us": 12.6, "f_ring": 16 * F_REF, "phase_errors_ps": [20.0, -35.0], "band": 4,
-              "band_port": 4, "icp": 40, "icp_port": 40}
+              "band_port": 4, "icp": 40, "icp_port": 40, "bypass_closed": True}
     record.update(changes)
     return record
 
@@ -94,6 +94,7 @@ def lock_record(**changes):
     ({"phase_errors_ps": []}, "phase errors"),
     ({"icp_port": 41}, "icp port"),
     ({"band_port": 5}, "band port"),
+    ({"bypass_closed": False}, "lpf_bypass"),
 ])
 def test_lock_checks(changes, text):
     checks = logicbench.Checks()

@@ -28,6 +28,7 @@ CONVEX_RING = ROOT / "tests" / "cases" / "convex_ring.json"
 CONTROL_PORTS = ("en", "band", "icp", "mod", "nhalf", "fdc_ih", "div_rst", "pfd_en", "hold", "pre", "tap",
                  "pre_tap", "fdc_en", "fdc_rst")
 STATUS_PORTS = ("locked", "cal_done", "cal_fail")
+WATCHED_PORTS = STATUS_PORTS + ("lpf_bypass",)   # the plant has no fixed-current low-pass
 
 # REGISTERS
 CTRL, N_REG, STATUS, KCAL, ICP_TABLE, CAL_TAPS, CAL_READ_A, CAL_READ_B, OVERRIDE = (
@@ -59,7 +60,7 @@ class Bench:
         self.rst_n = 0
         self.error = None
         self.history = []
-        self.status = dict.fromkeys(STATUS_PORTS, 0)
+        self.status = dict.fromkeys(WATCHED_PORTS, 0)
         self.pending = {}
         self.trace = []
         self.controls = {}
@@ -129,11 +130,18 @@ class Bench:
         if changed:
             self.trace.append(f"{now() * 1e6:10.5f} us  " + " ".join(f"{k}={v}" for k, v in changed.items()))
             self.controls = controls
-        for name in STATUS_PORTS:
+        bypass_before = self.status["lpf_bypass"]
+        for name in WATCHED_PORTS:
             level = self.level(name)
             if level != self.status[name]:
                 self.status[name] = level
                 self.history.append((now(), name, level))
+
+        # The bypass must be open already before an FDC release or the loop's closing. An FDC step that a
+        # restart cuts short may run for half a cycle after the bypass closes again, which is harmless.
+        starts = changed.get("fdc_rst") == 0 or changed.get("pfd_en") == 1
+        if self.error is None and (bypass_before and starts or self.status["lpf_bypass"] and controls["pfd_en"]):
+            self.error = f"lpf_bypass high at an FDC release or with the loop closed at {now() * 1e6:.3f} us"
 
     def rises(self, name, after=0.0):
         return [time for time, signal, level in self.history if signal == name and level and time >= after]
@@ -210,7 +218,7 @@ async def run_to_lock(bench, n, control, limit=MAX_CYCLES):
     await bench.until(lambda: bench.status["locked"], limit)
     await bench.cycles(20)
     record = await bench.snapshot()
-    record.update(n=n, lock_us=lock_time(bench, start))
+    record.update(n=n, lock_us=lock_time(bench, start), bypass_closed=bool(bench.rises("lpf_bypass", start)))
     return record
 
 
@@ -244,6 +252,7 @@ def check_lock(checks, record, n, f_ref, limit_us=LOCK_LIMIT_US):
     checks.expect(phase and max(abs(p) for p in phase) < 1000, f"phase errors {phase} ps over the last carries")
     checks.expect(record["band_port"] == record["band"], "band port differs from STATUS")
     checks.expect(record["icp_port"] == record["icp"], "icp port differs from STATUS")
+    checks.expect(record.get("bypass_closed"), "lpf_bypass never high from enable to lock")
 
 
 def check_calibration(checks, parameters, record, n, f_ref):
@@ -415,7 +424,8 @@ async def reference_step(bench, parameters, checks):
     await bench.cycles(20)
     record = await bench.snapshot()
     rises = bench.rises("locked", loss)
-    record.update(n=n, lock_us=(rises[0] - loss) * 1e6 if rises else None, loss_us=(loss - step) * 1e6)
+    record.update(n=n, lock_us=(rises[0] - loss) * 1e6 if rises else None, loss_us=(loss - step) * 1e6,
+                  bypass_closed=bool(bench.rises("lpf_bypass", loss)))
     check_lock(checks, record, n, f_step)
     check_calibration(checks, parameters, record, n, f_step)
     return record
@@ -438,7 +448,8 @@ async def restart_in_reading(bench, parameters, checks):
     await bench.until(lambda: bench.status["locked"], MAX_CYCLES)
     await bench.cycles(20)
     record = await bench.snapshot()
-    record.update(n=n, lock_us=lock_time(bench, restart), restarted_in=state)
+    record.update(n=n, lock_us=lock_time(bench, restart), restarted_in=state,
+                  bypass_closed=bool(bench.rises("lpf_bypass", restart)))
     checks.expect(again in (STARTUP, BAND_SEARCH), f"state {again} just after the restart")
     checks.expect(bench.rises("cal_done", restart), "no calibration finished after the restart")
     check_lock(checks, record, n, F_REF)

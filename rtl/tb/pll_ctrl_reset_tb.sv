@@ -16,6 +16,7 @@ module pll_ctrl_reset_tb;
   logic [31:0] prdata;
   logic        pready;
   logic        en;
+  logic        lpf_bypass;
   logic  [2:0] band;
   logic  [6:0] icp;
   logic  [4:0] mod;
@@ -41,12 +42,12 @@ module pll_ctrl_reset_tb;
 
   // OUTPUTS
   // One vector of every output bit; a bit that is ever x or z is counted once.
-  localparam int WIDTH = 32 + 1 + 1 + 3 + 7 + 5 + 4 + 5 + 1 + 1 + 1 + 1 + 5 + 5 + 1 + 1 + 3;
+  localparam int WIDTH = 32 + 1 + 1 + 1 + 3 + 7 + 5 + 4 + 5 + 1 + 1 + 1 + 1 + 5 + 5 + 1 + 1 + 3;
 
   logic [WIDTH-1:0] outputs;
   logic [WIDTH-1:0] unknown = '0;
 
-  assign outputs = {prdata, pready, en, band, icp, mod, nhalf, fdc_ih, div_rst, pfd_en, hold, pre,
+  assign outputs = {prdata, pready, en, lpf_bypass, band, icp, mod, nhalf, fdc_ih, div_rst, pfd_en, hold, pre,
                     tap, pre_tap, fdc_en, fdc_rst, locked, cal_done, cal_fail};
 
   task automatic sample_outputs();

@@ -36,6 +36,7 @@ module pll_ctrl_tb;
   logic [31:0] prdata;
   logic        pready;
   logic        en;
+  logic        lpf_bypass;
   logic  [2:0] band;
   logic  [6:0] icp;
   logic  [4:0] mod;
@@ -233,7 +234,15 @@ module pll_ctrl_tb;
         fail($sformatf("mod %0d with the FDC idle, expected %0d", mod, n_value));
       if ((state_now == STARTUP || state_now == BAND) && (tap !== 5'd16 || pre_tap !== 5'd16))
         fail("start-up or band search away from V_mid");
+      if (lpf_bypass !== (state_now == STARTUP || state_now == BAND))
+        fail($sformatf("lpf_bypass %b in state %0d", lpf_bypass, state_now));
     end
+  end
+
+  // The low-pass bypass moves only on a rising edge of clk_ref
+  always @(lpf_bypass) begin
+    if (rst_n && $realtime > 0 && clk_ref !== 1'b1)
+      fail("lpf_bypass moved off the rising edge of clk_ref");
   end
 
   // The divider is released only on a clock edge: falling at an FDC start, rising to close
@@ -345,10 +354,19 @@ module pll_ctrl_tb;
         fail($sformatf("start-up took %0d cycles", entered[BAND] - entered[STARTUP]));
       #1000;
       if (!en || !hold || !pre || pfd_en) fail("controls wrong in the band search");
+      if (lpf_bypass !== 1'b1) fail("low-pass bypass open in the band search");
       if (fdc_en !== !fallback_mode) fail("fdc_en wrong in the band search");
 
       band_expected = ideal_band();
-      wait_state(fallback_mode ? GAIN : TAP, 110);
+      while (state_now == BAND && cycle - entered[BAND] < 110) begin
+        @(negedge clk_ref);
+        if (state_now == BAND && lpf_bypass !== 1'b1) fail("low-pass bypass open in the band search");
+      end
+      wait_state(fallback_mode ? GAIN : TAP, 2);
+      #1000;
+      if (lpf_bypass !== 1'b0)
+        fail(fallback_mode ? "low-pass bypass closed after the band search in fallback mode"
+                           : "low-pass bypass closed at the first tap step");
       band_found = int'(band);
       if (entered[state_now] - entered[BAND] != 102)
         fail($sformatf("band search took %0d cycles", entered[state_now] - entered[BAND]));
@@ -377,7 +395,13 @@ module pll_ctrl_tb;
         fail($sformatf("readings took %0d cycles", entered[GAIN] - entered[READ_A]));
     end
 
-    wait_state(CLOSE, 700);
+    // Bypass open through the tap search, readings and gain step
+    while (state_now != CLOSE && cycle - entered[STARTUP] < 800) begin
+      @(negedge clk_ref);
+      if (state_now >= TAP && state_now <= CLOSE && lpf_bypass !== 1'b0)
+        fail($sformatf("low-pass bypass closed in state %0d", state_now));
+    end
+    wait_state(CLOSE, 2);
     if (!expect_fail && entered[CLOSE] - entered[GAIN] != 11)
       fail($sformatf("gain step took %0d cycles", entered[CLOSE] - entered[GAIN]));
     if (fallback_mode && !band_forced && entered[CLOSE] - entered[STARTUP] != 129)
@@ -495,7 +519,7 @@ module pll_ctrl_tb;
     expect_read(ADDR_KCAL, 32'd3076, "KCAL after reset");
     expect_read(ADDR_CAL_TAPS, 32'd0, "CAL_TAPS after reset");
     expect_read(ADDR_OVERRIDE, 32'd0, "OVERRIDE after reset");
-    if (en || fdc_en || hold || pre || pfd_en || !div_rst || !fdc_rst || locked)
+    if (en || lpf_bypass || fdc_en || hold || pre || pfd_en || !div_rst || !fdc_rst || locked)
       fail("outputs not idle after reset");
     apb_write(ADDR_N, 32'd5);
     expect_read(ADDR_N, 32'd12, "N below the range");
@@ -697,6 +721,7 @@ module pll_ctrl_tb;
     if (state_now != BAND) fail($sformatf("state %0d after 4 cycles of phase_big", state_now));
     if (locked || cal_done || pfd_en || !hold || !pre || div_rst)
       fail("controls wrong after loss of lock");
+    if (lpf_bypass !== 1'b1) fail("low-pass bypass not closed again for the band search after loss of lock");
     force_big = 1'b0;
     wait_state(LOCKED, 800);
     if (cal_fail || !cal_done) fail("recalibration after loss of lock failed");
@@ -705,12 +730,13 @@ module pll_ctrl_tb;
     @(posedge clk_ref);
     #1000;
     if (state_now != STARTUP || locked) fail("restart did not go back to start-up");
+    if (lpf_bypass !== 1'b1) fail("low-pass bypass not closed again at the restart");
     wait_state(LOCKED, 800);
 
     apb_write(ADDR_CTRL, 32'h00);
     @(posedge clk_ref);
     #1000;
-    if (state_now != IDLE || en || fdc_en || locked) fail("disable did not go idle");
+    if (state_now != IDLE || en || lpf_bypass || fdc_en || locked) fail("disable did not go idle");
 
     if (failures != 0) $fatal(1, "%0d checks failed", failures);
     $display("PASS, %0d cases", cases);
