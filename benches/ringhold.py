@@ -144,10 +144,9 @@ def held_run(header, netlist, vdd, timing, tap, step, workdir):
     for label, (start, end) in (("a", timing.window_a), ("b", timing.window_b)):
         for node in PLATES + BIAS_NODES:
             name = f"{node.split('.')[-1]}_{label}"
-            measures += [f"meas tran {name} avg v({node}) from={start:.6g} to={end:.6g}",
-                         f"echo \"level {name} = ${name}\""]
+            measures.append(f"meas tran {name} avg v({node}) from={start:.6g} to={end:.6g}")
     log = run(finish(lines, measures), folder)
-    levels = dict(re.findall(r"^level (\S+) = (\S+)", log.read_text(errors="replace"), re.M))
+    levels = dict(re.findall(r"^(\w+_[ab])\s+=\s+(\S+) from=", log.read_text(errors="replace"), re.M))
     data = read_wrdata(output, ["v(osc)"])
     return data, levels
 
