@@ -101,6 +101,9 @@ skips the tap search and the readings and takes the code from the per-band table
 Calibration falls back to the table and sets `cal_fail` when the tap search ends at a window end twice, a
 reading exceeds 0.75 count, or the code falls outside 12 to 127. `locked` is set after 16 reference cycles in
 a row without the held `phase_big` flag, and 4 cycles with it in 8 restart the sequence at the band search.
+The output `lpf_bypass` closes the bypass of the ring's fixed-current low-pass from enable until the band search
+ends, so the bypass is open before the first tap step and, in fallback mode, before the loop closes. Every
+start-up and band search closes it again, after a restart or a loss of lock too.
 
 | Step | Reference cycles |
 |---|---|
@@ -194,6 +197,14 @@ band at V_mid as the band search does and the control voltage for the target at 
 the other end, and measures the margin to the edge of the pump's working window (the span of vctrl where the
 pump's up and down currents at code 127 stay within 10% of their values at V_mid). It covers 1.71 and 1.89 V,
 both directions, 600, 800 and 1000 MHz and a target half-way between two bands.
+
+The `ringhold` bench runs the bias, the ring and the buffer into 100 fF from enable through the sequence's
+timing as the RTL counts it: the band bits step through the band search's trials at V_mid to the band nearest
+1 GHz, `lpf_bypass` opens as the band search ends (2.36 us), and vtune then holds the tap nearest 1 GHz through
+both readings. The mean frequencies over reading A's samples (5.61 to 8.17 us) and reading B's (8.33 to
+10.89 us) are taken from the ring's edges, and their difference in counts of 50 MHz must stay within 0.002.
+On the ring before its low-pass (schematic, `signoff sim` at each corner) the bench reads 0.0067 count at tt,
+0.0066 at ss_hot and 0.0013 at ff_cold, set by the floating band plates, and takes 17 to 22 minutes a corner.
 
 ## Verification
 
