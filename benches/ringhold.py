@@ -52,6 +52,15 @@ def pwl(points):
     return f"pwl({' '.join(text)})"
 
 
+def ring_nodes(netlist, wanted):
+    """Those of the wanted ring nodes (xring.NAME) that the ring's subcircuit has, so that a redesign that renames
+    them loses only the log's levels."""
+    text = Path(netlist).read_text(errors="replace").lower()
+    match = re.search(r"^\.subckt\s+ring\s.*?^\.ends", text, re.M | re.S)
+    names = set(re.findall(r"[\w.]+", match.group(0))) if match else set()
+    return [node for node in wanted if node.split(".", 1)[1] in names]
+
+
 def deck(header, netlist, vdd, en, bypass, tune, bands, step, stop, save_from, output, extra=()):
     """Bias, ring and buffer into 100 fF, with every control a list of (time, value) steps."""
     band_bits = [[(when, vdd * bits(band, 3)[i]) for when, band in bands] for i in range(3)]
@@ -89,7 +98,7 @@ def deck(header, netlist, vdd, en, bypass, tune, bands, step, stop, save_from, o
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save v(osc) " + " ".join(f"v({node})" for node in PLATES + BIAS_NODES),
+        "save v(osc) " + " ".join(f"v({node})" for node in ring_nodes(netlist, PLATES + BIAS_NODES)),
         f"tran {step:.4g} {stop:.6g} {save_from:.6g} {step:.4g}",
         f"wrdata {output} v(osc)",
     ]
@@ -142,7 +151,7 @@ def held_run(header, netlist, vdd, timing, tap, step, workdir):
                  timing.window_a[0] - SAVE_BEFORE, output)
     measures = []
     for label, (start, end) in (("a", timing.window_a), ("b", timing.window_b)):
-        for node in PLATES + BIAS_NODES:
+        for node in ring_nodes(netlist, PLATES + BIAS_NODES):
             name = f"{node.split('.')[-1]}_{label}"
             measures.append(f"meas tran {name} avg v({node}) from={start:.6g} to={end:.6g}")
     log = run(finish(lines, measures), folder)
