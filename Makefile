@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/pll.toml
 
-.PHONY: all check tests rtl loop plots crossings params signoff clean
+.PHONY: all check tests rtl loop plots crossings ringhold params signoff clean
 
 all: rtl loop plots
 
@@ -41,6 +41,10 @@ crossings:
 		cat build/crossings/$$bench.txt; \
 	done; \
 	if [ -n "$$failed" ]; then echo "crossings failed:$$failed"; exit 1; fi
+
+# HELD RING FROM ENABLE, OUTSIDE CI
+ringhold:
+	signoff sim sweeps/ringhold.toml ringhold --corner tt,ss_hot,ff_cold -j 3
 
 # MODEL PARAMETERS AT TT
 # wadringclock/model/data/tt.json and rtl/icp_table.svh are generated here and committed
