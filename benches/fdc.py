@@ -10,8 +10,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from wadringclock import bandplates, edges, fdcreading, ringsearch  # noqa: E402
-from wadringclock.spicedata import read_wrdata  # noqa: E402
+from wadringclock import edges, fdcreading, ringsearch  # noqa: E402
+from wadringclock.spicedata import WaveformError, initial_solution, read_wrdata  # noqa: E402
 
 # N = 12 is run by hand with WADRINGCLOCK_FDC_N=12; signoff runs the bench at N = 20.
 N = int(os.environ.get("WADRINGCLOCK_FDC_N", "20"))
@@ -34,14 +34,8 @@ DELTA_V = 0.05            # quantizer step of the integrator
 START_SAMPLES = 10        # ring frequency over these first samples against the whole reading
 SAMPLE_SETTLE = 0.3e-9    # held sample after the carry's rising edge
 DECISION_DELAY = 1.0e-9   # quantizer output after the sample
-# The sequencer sets the final band, runs the tap search (4 steps of 20 reference cycles and 2 of 36) and
-# releases reading A 4 cycles later, so a band plate whose switch is off has floated at least this long.
-PLATE_RUN = (4 * 20 + 2 * 36 + 4) * REF_PERIOD
-PLATE_FIT = 20e-9         # end of the plate run, over which each plate is fitted against its stage
-# A floating plate sums a small charge each cycle, and at 40 ps some plates gained up to 0.16 V more in 3 us.
-PLATE_STEP = 20e-12
 PLATE_WINDOW = 20e-9      # start and end of the reading, where the plates' lowest levels are printed
-STAGE_START = {1: 1.0, 2: 0.0, 3: 0.0}  # stage levels at the start, as fractions of VDD
+START_TOLERANCE = 5e-3    # reading's operating point against the run without bypass, at any node
 # The logic's bridges would otherwise make ngspice tighten trtol from 7 to 1 for the whole deck.
 SPICEINIT = """\
 set num_threads=1
@@ -203,83 +197,18 @@ def find_band_and_tap(header, netlist, vdd, workdir):
 
 # BAND PLATES
 
-def floating_plates(band, prefix="xring"):
-    """Band plates whose switch is off in this band, with their stage."""
-    return [(stage, node) for stage, nodes in ringsearch.plate_nodes(prefix).items()
+def off_plates(band):
+    """Band plates whose switch is off in this band."""
+    return [node for nodes in ringsearch.plate_nodes("xring").values()
             for node, off in zip(nodes, bits(band, 3)) if off]
-
-
-def plate_deck(header, netlist, vdd, band, tap, output):
-    """Ring at the band and tap for PLATE_RUN from its operating point, where every floating plate is at 0 V."""
-    plates = floating_plates(band)
-    vectors = " ".join(["v(osc)", *(f"v(xring.n{stage})" for stage in STAGE_START), *(f"v({node})" for _, node in plates)])
-    return "\n".join([
-        "* band plates of the held ring",
-        f".include {header}",
-        f".include {netlist}",
-        ".option method=trap",
-        ".option bypass=1",
-        *ring_bias(vdd),
-        f"vtune vtune 0 dc {tap_volts(tap, vdd):.6f}",
-        *sources("band", band, 3, vdd),
-        "* The divider is left out: it hangs on the ring's output inverter and reaches no stage node or plate.",
-        "xring vdd 0 en lpf_bypass ib_ring vtune band0 band1 band2 osc ring",
-        "xbuf vdd 0 en osc clk_out buffer",
-        "cload clk_out 0 100f",
-        ".ic v(osc)=0",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"save {vectors}",
-        f"tran {PLATE_STEP:.3g} {PLATE_RUN:.6g} {PLATE_RUN - PLATE_FIT:.6g} {PLATE_STEP:.3g}",
-        f"wrdata {output} {vectors}",
-        ".endc",
-        ".end",
-        "",
-    ])
-
-
-def settled_plates(header, netlist, vdd, band, tap, workdir):
-    """Each floating plate fitted against its stage at the end of the plate run, and the ring's frequency there."""
-    folder = workdir / "plates"
-    output = folder / "plates.txt"
-    output.unlink(missing_ok=True)
-    run_deck(plate_deck(header, netlist, vdd, band, tap, output), folder, "plates")
-    plates = floating_plates(band)
-    data = read_wrdata(output, ["v(osc)", *(f"v(xring.n{stage})" for stage in STAGE_START),
-                                *(f"v({node})" for _, node in plates)])
-    start = PLATE_RUN - PLATE_FIT
-    fits = {node: bandplates.fit(data["time"], data[f"v(xring.n{stage})"], data[f"v({node})"], start)
-            for stage, node in plates}
-    rising = edges.window(edges.crossings(data["time"], data["v(osc)"], 0.5 * vdd), start, None)
-    if rising.size < 3:
-        raise BenchError(f"band {band} tap {tap}: the ring does not oscillate at the end of the plate run")
-    return fits, edges.frequency(rising)
-
-
-def start_state(vdd, band, fits):
-    """Initial conditions of the ring: stage levels as the ring search starts them, each floating plate as fitted."""
-    stages = {stage: fraction * vdd for stage, fraction in STAGE_START.items()}
-    return " ".join([*(f"v(xring.n{stage})={volts:.4f}" for stage, volts in stages.items()),
-                     *(f"v({node})={fits[node].level(stages[stage]):.4f}" for stage, node in floating_plates(band))])
 
 
 # DECK
 
-def fdc_deck(header, netlist, vdd, band, tap, release, start, stop, output, fits):
-    plates = " ".join(f"v({node})" for _, node in floating_plates(band))
+def reading_circuit(vdd, band, tap, release):
     words = " ".join(f"dr{i}" for i in range(13, -1, -1))
     analog_words = " ".join(f"r{i}" for i in range(13, -1, -1))
-    lines = [
-        "* FDC reading of the held ring",
-        f".include {header}",
-        f".include {netlist}",
-        ".option method=trap",
-        "* KLU is not used: it took 30 Newton iterations a time point on this deck against 4.7 without it.",
-        "* Many of the transistors (mux decoder, code switches) sit still; bypass skips them.",
-        ".option bypass=1",
-        "",
+    return [
         "* SUPPLY AND BIAS",
         f"vsupply vdd 0 dc {vdd}",
         f"ven en 0 dc {vdd}",
@@ -301,8 +230,7 @@ def fdc_deck(header, netlist, vdd, band, tap, release, start, stop, output, fits
         "xring vdd 0 en lpf_bypass ib_ring vtune band0 band1 band2 osc ring",
         "xbuf vdd 0 en osc clk_out buffer",
         "cload clk_out 0 100f",
-        "* The ring starts with its floating band plates at the charge that the plate run gave them.",
-        f".ic v(osc)=0 {start_state(vdd, band, fits)}",
+        f".ic v(osc)=0 {ringsearch.start_state(vdd, 'xring')}",
         "",
         "* DIVIDER",
         *step_source("divrst", "div_rst", vdd, release),
@@ -317,7 +245,7 @@ def fdc_deck(header, netlist, vdd, band, tap, release, start, stop, output, fits
         "* FDC",
         *sources("fdc_ih", FDC_IH, 5, vdd),
         *step_source("fdcrst", "fdc_rst", vdd, release),
-        FDC_INSTANCES.rstrip(),
+        *FDC_INSTANCES.splitlines(),
         "cw_y0 fdc_y0 0 2f ; logic input",
         "cw_y1 fdc_y1 0 2f ; logic input",
         "",
@@ -332,6 +260,52 @@ def fdc_deck(header, netlist, vdd, band, tap, release, start, stop, output, fits
         f"+ [mset4 mset3 mset2 mset1 mset0 done {analog_words} i3 i2 i1 i0] to_analog",
         f".model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)",
         *[f"rmod{i} mset{i} mod{i} 100" for i in range(5)],
+    ]
+
+
+def initial_condition_nodes(lines):
+    return {item.split("=")[0][2:-1] for line in lines if line.startswith(".ic") for item in line.split()[1:]}
+
+
+def operating_point_deck(header, netlist, vdd, band, tap, release):
+    """The reading's circuit without device bypass, run for one step so that ngspice logs its operating point."""
+    return "\n".join([
+        "* operating point of the FDC reading",
+        f".include {header}",
+        f".include {netlist}",
+        ".option method=trap",
+        "",
+        *reading_circuit(vdd, band, tap, release),
+        "",
+        ".control",
+        "set num_threads=1",
+        f"tran {STEP:.3g} {STEP:.3g}",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def fdc_deck(header, netlist, vdd, band, tap, release, start, stop, output, nodesets):
+    plates = " ".join(f"v({node})" for node in off_plates(band))
+    circuit = reading_circuit(vdd, band, tap, release)
+    held = initial_condition_nodes(circuit)
+    guesses = [f"v({node})={volts:.6g}" for node, volts in nodesets.items() if node not in held]
+    lines = [
+        "* FDC reading of the held ring",
+        f".include {header}",
+        f".include {netlist}",
+        ".option method=trap",
+        "* KLU is not used: it took 30 Newton iterations a time point on this deck against 4.7 without it.",
+        "* Many of the transistors (mux decoder, code switches) sit still; bypass skips them.",
+        ".option bypass=1",
+        "",
+        *circuit,
+        "",
+        "* OPERATING POINT",
+        "* With bypass the operating point converged falsely at every corner, with the logic near mid-supply and",
+        "* over 0.3 A from the supply, so every node starts from the operating point of a run without bypass.",
+        *(("+ " if index else ".nodeset ") + " ".join(guesses[index:index + 6]) for index in range(0, len(guesses), 6)),
         "",
         ".control",
         "set num_threads=1",
@@ -363,15 +337,24 @@ def fdc_deck(header, netlist, vdd, band, tap, release, start, stop, output, fits
 
 def run_deck(deck_text, workdir, name):
     try:
-        ringsearch.run_ngspice(deck_text, workdir, name, init=SPICEINIT)
+        return ringsearch.run_ngspice(deck_text, workdir, name, init=SPICEINIT)
     except ringsearch.RingSearchError as failure:
         raise BenchError(str(failure)) from failure
 
 
 # MEASUREMENT
 
+def start_shift(reference, start):
+    """Largest node difference between two operating points, and its node."""
+    missing = sorted(set(reference) - set(start))
+    if missing:
+        raise BenchError(f"{len(missing)} nodes missing from the reading's operating point, such as {missing[0]}")
+    node = max(reference, key=lambda name: abs(start[name] - reference[name]))
+    return abs(start[node] - reference[node]), node
+
+
 def measure(path, vdd, release, band):
-    plates = [f"v({node})" for _, node in floating_plates(band)]
+    plates = [f"v({node})" for node in off_plates(band)]
     data = read_wrdata(path, ["v(osc)", "v(div_out)", "v(ref)", "v(fdc_int)", "v(fdc_sh)", "v(fdc_y0)", "v(fdc_y1)",
                               "v(done)", "v(fdc_sum)", "v(fdc_vr)", "word", "modulus", "illegal", *plates])
     time_axis = data["time"]
@@ -412,7 +395,7 @@ def measure(path, vdd, release, band):
     highest = time_axis[keep][np.argmax(integrator)]
     steps = fdcreading.multibit_steps(data["modulus"][(time_axis >= release) & (time_axis <= done_at)])
 
-    # lowest floating plate at the start and at the end of the reading
+    # lowest plate at the start and at the end of the reading
     plate_lows = None
     if plates:
         first = (time_axis >= window[0]) & (time_axis <= window[0] + PLATE_WINDOW)
@@ -464,7 +447,6 @@ def main():
 
     try:
         band, tap, f_tap, latency = find_band_and_tap(header, netlist, vdd, workdir)
-        fits, f_plates = settled_plates(header, netlist, vdd, band, tap, workdir) if floating_plates(band) else ({}, None)
 
         # first carry half a reference period after a reference edge
         edge = REF_DELAY + REF_PERIOD * np.ceil((SETTLE + latency - REF_DELAY) / REF_PERIOD)
@@ -472,12 +454,17 @@ def main():
         stop = edge + 0.5 * REF_PERIOD + (fdcreading.SAMPLES + 1) * REF_PERIOD
         start = release - 10e-9
 
+        operating_point = initial_solution(run_deck(operating_point_deck(header, netlist, vdd, band, tap, release),
+                                                    workdir / "op", "op"))
         output = workdir / "fdc.txt"
         output.unlink(missing_ok=True)
-        run_deck(fdc_deck(header, netlist, vdd, band, tap, release, start, stop, output, fits),
-                 workdir, "fdc")
+        log = run_deck(fdc_deck(header, netlist, vdd, band, tap, release, start, stop, output, operating_point),
+                       workdir, "fdc")
+        shift, node = start_shift(operating_point, initial_solution(log))
+        if shift > START_TOLERANCE:
+            raise BenchError(f"the reading started {1e3 * shift:.1f} mV off the operating point at {node}")
         figures = measure(output, vdd, release, band)
-    except (fdcreading.ReadingError, bandplates.PlateError, BenchError, OSError, ValueError) as failure:
+    except (fdcreading.ReadingError, BenchError, WaveformError, OSError, ValueError) as failure:
         print(f"fdc: {failure}", file=sys.stderr)
         return 1
 
@@ -487,12 +474,10 @@ def main():
     print(f"band = {band}")
     print(f"tap = {tap}")
     print(f"f_tap_mhz = {f_tap / 1e6:.4f}")
-    if fits:
-        print(f"f_plates_mhz = {f_plates / 1e6:.4f}")
-        print(f"plate_run_low_mv = {1e3 * min(fit.lowest for fit in fits.values()):.1f}")
-        print(f"plate_fit_residual_mv = {1e3 * max(fit.residual for fit in fits.values()):.1f}")
+    if figures["plate_lows"]:
         print(f"plate_low_first_mv = {1e3 * figures['plate_lows'][0]:.1f}")
         print(f"plate_low_last_mv = {1e3 * figures['plate_lows'][1]:.1f}")
+    print(f"start_shift_mv = {1e3 * shift:.3f}")
     print(f"f_ring_mhz = {result.f_ring / 1e6:.4f}")
     print(f"f_fdc_mhz = {result.f_fdc / 1e6:.4f}")
     print(f"reading_counts = {figures['reading'] / fdcreading.FULL_SCALE:.5f}")

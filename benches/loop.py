@@ -45,7 +45,6 @@ HELD_CYCLES = 2
 HELD_RUNS = 4
 HELD_TOLERANCE = 0.25e6
 SEARCH_TOLERANCE = 0.1e6       # ring deck and held loop deck agree within about 0.1 MHz, so one held run is usual
-PLATE_FLOOR = -0.02
 
 
 class BenchError(RuntimeError):
@@ -71,7 +70,7 @@ def pump_code(kvco, vdd):
     return int(min(max(code, CODE_MIN), CODE_MAX))
 
 
-def floating_plates(band):
+def off_plates(band):
     """Band plates whose switch is off in this band."""
     return [node for nodes in ringsearch.plate_nodes("xpll.xring").values()
             for node, off in zip(nodes, bits(band, 3)) if off]
@@ -92,7 +91,7 @@ def loop_deck(header, netlist, vdd, setting, code, first_ref, stop, wavefile, cl
     for name, value in [("en", 1), ("lpf_bypass", 0), ("hold", 0), ("pre", 0), ("fdc_en", 0), ("fdc_rst", 1)]:
         level(name, value)
 
-    plates = floating_plates(setting.band)
+    plates = off_plates(setting.band)
     presets = f"v(xpll.vctrl)={setting.vtune:.5f} v(xpll.c1)={setting.vtune:.5f} {ringsearch.start_state(vdd, 'xpll.xring')}"
 
     ports = ("ref clk_out div_out en lpf_bypass band0 band1 band2 icp0 icp1 icp2 icp3 icp4 icp5 icp6 mod0 mod1 mod2 mod3 mod4 "
@@ -193,8 +192,6 @@ def find_preset(header, netlist, vdd, setting, code, workdir):
         history.append(held)
         say(f"held ring at {held.vtune:.5f} V: {held.frequency / 1e6:.3f} MHz (divider cycles "
             f"{', '.join(f'{f / 1e6:.3f}' for f in held.cycle_frequencies)}), lowest band plate {1e3 * held.lowest_plate:.0f} mV")
-        if held.lowest_plate < PLATE_FLOOR:
-            say(f"a floating band plate fell to {1e3 * held.lowest_plate:.0f} mV, so the ring is not at its settled speed")
         if abs(held.frequency - target) <= HELD_TOLERANCE:
             return trial, history
         if len(history) >= 2 and abs(history[-1].vtune - history[-2].vtune) > 1e-3:

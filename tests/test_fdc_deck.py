@@ -7,11 +7,6 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import fdc  # noqa: E402
-from wadringclock import bandplates  # noqa: E402
-
-
-def fits_for(band, offset=-0.1, coupling=0.8):
-    return {node: bandplates.Plate(offset, coupling, offset, 0.0) for _, node in fdc.floating_plates(band)}
 
 
 def initial_conditions(deck):
@@ -22,50 +17,86 @@ def initial_conditions(deck):
     return {node: float(volts) for node, volts in values.items()}
 
 
-# FLOATING PLATES
-
-def test_floating_plates_follow_the_band_bits():
-    assert fdc.floating_plates(0) == []
-    assert len(fdc.floating_plates(7)) == 9
-    assert fdc.floating_plates(1) == [(1, "xring.bank1_0"), (2, "xring.bank2_0"), (3, "xring.bank3_0")]
-    assert {node for _, node in fdc.floating_plates(6)} == {f"xring.bank{stage}_{bit}" for stage in (1, 2, 3)
-                                                            for bit in (1, 2)}
+OPERATING_POINT = {"vdd": 1.8, "xbias.enb": 2e-7, "ib_ring": 0.546, "vctrl": 0.9, "xring.n1": 1.79, "osc": 0.01}
 
 
-def test_plate_run_spans_tap_search_and_start_delay():
-    assert fdc.PLATE_RUN == pytest.approx(156 * fdc.REF_PERIOD)
+def reading_deck(band=6, nodesets=OPERATING_POINT):
+    return fdc.fdc_deck("header.spice", "cells.spice", 1.8, band, 15, 50e-9, 40e-9, 2.6e-6, "out.txt", nodesets)
+
+
+def nodesets(deck):
+    lines = deck.splitlines()
+    first = next(index for index, line in enumerate(lines) if line.startswith(".nodeset"))
+    items = lines[first].split()[1:]
+    for line in lines[first + 1:]:
+        if not line.startswith("+"):
+            break
+        items += line.split()[1:]
+    return {item.split("=")[0]: float(item.split("=")[1]) for item in items}
+
+
+# BAND PLATES
+
+def test_off_plates_follow_the_band_bits():
+    assert fdc.off_plates(0) == []
+    assert len(fdc.off_plates(7)) == 9
+    assert fdc.off_plates(1) == ["xring.bank1_0", "xring.bank2_0", "xring.bank3_0"]
+    assert set(fdc.off_plates(6)) == {f"xring.bank{stage}_{bit}" for stage in (1, 2, 3) for bit in (1, 2)}
 
 
 # READING DECK
 
-def test_reading_starts_each_floating_plate_at_its_fit():
-    deck = fdc.fdc_deck("header.spice", "cells.spice", 1.8, 6, 15, 50e-9, 40e-9, 2.6e-6, "out.txt",
-                        fits_for(6, offset=-0.1, coupling=0.8))
-    values = initial_conditions(deck)
+def test_reading_starts_the_stages_and_leaves_the_plates_to_the_operating_point():
+    values = initial_conditions(reading_deck(6))
     assert values["v(xring.n1)"] == pytest.approx(1.8, abs=1e-4)
     assert values["v(xring.n2)"] == pytest.approx(0.0, abs=1e-4)
     assert values["v(xring.n3)"] == pytest.approx(0.0, abs=1e-4)
-    assert values["v(xring.bank1_2)"] == pytest.approx(-0.1 + 0.8 * 1.8, abs=1e-4)
-    assert values["v(xring.bank2_1)"] == pytest.approx(-0.1, abs=1e-4)
-    assert "v(xring.bank1_0)" not in values
+    assert not [node for node in values if "bank" in node]
 
 
-def test_reading_without_a_fit_for_a_floating_plate_fails():
-    with pytest.raises(KeyError):
-        fdc.fdc_deck("header.spice", "cells.spice", 1.8, 7, 15, 50e-9, 40e-9, 2.6e-6, "out.txt", fits_for(6))
+def test_reading_saves_the_off_plates_only():
+    wrdata = next(line for line in reading_deck(6).splitlines() if line.startswith("wrdata"))
+    assert "v(xring.bank1_2)" in wrdata and "v(xring.bank3_1)" in wrdata
+    assert "v(xring.bank1_0)" not in wrdata
 
 
-def test_plate_deck_saves_the_end_of_its_run_only():
-    deck = fdc.plate_deck("header.spice", "cells.spice", 1.8, 3, 17, "plates.txt")
-    tran = next(line for line in deck.splitlines() if line.startswith("tran"))
-    step, stop, start = (float(value) for value in tran.split()[1:4])
-    assert stop == pytest.approx(fdc.PLATE_RUN)
-    assert stop - start == pytest.approx(fdc.PLATE_FIT)
-    assert "v(xring.bank1_0)" in deck and "v(xring.bank1_2)" not in deck
+def test_reading_starts_every_node_but_the_initial_conditions_from_the_operating_point():
+    assert nodesets(reading_deck()) == {"v(vdd)": 1.8, "v(xbias.enb)": 2e-7, "v(ib_ring)": 0.546}
+
+
+def test_reading_keeps_bypass_and_the_operating_point_run_drops_it():
+    operating_point = fdc.operating_point_deck("header.spice", "cells.spice", 1.8, 6, 15, 50e-9)
+    reading = reading_deck()
+    assert ".option bypass=1" in reading.splitlines()
+    assert not [line for line in operating_point.splitlines() if "bypass=" in line]
+    assert [line for line in operating_point.splitlines() if line.startswith("tran")] == ["tran 4e-11 4e-11"]
+    circuit = fdc.reading_circuit(1.8, 6, 15, 50e-9)
+    for deck in (reading, operating_point):
+        lines = deck.splitlines()
+        first = lines.index(circuit[0])
+        assert lines[first:first + len(circuit)] == circuit
+
+
+# START OF THE READING
+
+def test_start_shift_is_the_largest_node_difference_in_either_direction():
+    reference = {"a": 0.5, "b": 1.0, "c": 0.0}
+    assert fdc.start_shift(reference, {"a": 0.5, "b": 0.99, "c": 0.03}) == (pytest.approx(0.03), "c")
+    assert fdc.start_shift(reference, {"a": 0.5, "b": 0.97, "c": 0.01}) == (pytest.approx(0.03), "b")
+    assert fdc.start_shift(reference, {"a": 0.5, "b": 1.0, "c": 0.0, "d": 0.9}) == (0.0, "a")
+
+
+def test_start_shift_fails_on_a_missing_node():
+    with pytest.raises(fdc.BenchError, match="missing"):
+        fdc.start_shift({"a": 0.5, "b": 1.0}, {"a": 0.5})
+
+
+def test_bench_has_no_plate_run():
+    assert not hasattr(fdc, "plate_deck")
+    assert not hasattr(fdc, "PLATE_RUN")
 
 
 def test_reading_deck_logs_its_iterations_after_the_transient():
-    deck = fdc.fdc_deck("header.spice", "cells.spice", 1.8, 6, 15, 50e-9, 40e-9, 2.6e-6, "out.txt", fits_for(6))
-    lines = deck.splitlines()
+    lines = reading_deck(6).splitlines()
     tran = next(index for index, line in enumerate(lines) if line.startswith("tran"))
     assert lines[tran + 1] == "rusage traniter tranpoints trantime"

@@ -34,6 +34,20 @@ def test_one_plain_transient_without_bypass(closed):
     assert control.index("tran 2e-11 1e-06 0 2e-11") < next(i for i, line in enumerate(control) if line.startswith("wrdata"))
 
 
+@pytest.mark.parametrize("closed", [True, False])
+def test_presets_are_the_filter_and_stages_only(closed):
+    loop = bench()
+    setting = ringsearch.Setting(6, 0.97, 19, 675e6, 1e9)
+    deck = loop.loop_deck("h", "n", 1.8, setting, 40, 5e-9, 1e-6, "w.txt", closed)
+    presets = [line for line in deck.splitlines() if line.startswith(".ic")]
+    assert len(presets) == 1
+    values = {node: float(volts) for node, volts in (item.split("=") for item in presets[0].split()[1:])}
+    assert values == pytest.approx({"v(xpll.vctrl)": 0.97, "v(xpll.c1)": 0.97, "v(xpll.xring.n1)": 1.8,
+                                    "v(xpll.xring.n2)": 0.0, "v(xpll.xring.n3)": 0.0}, abs=1e-4)
+    wrdata = next(line for line in deck.splitlines() if line.startswith("wrdata"))
+    assert "v(xpll.xring.bank2_1)" in wrdata and "v(xpll.xring.bank2_0)" not in wrdata
+
+
 # START FROM THE RING TABLE'S DECK
 
 def test_table_start_picks_band_then_its_taps(monkeypatch):

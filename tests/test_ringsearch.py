@@ -54,21 +54,18 @@ def test_nearest_tap_on_ladder():
 
 # START STATE
 
-def test_plate_preset_follows_its_stage():
-    assert ringsearch.plate_preset(0.0) == pytest.approx(ringsearch.PLATE_MARGIN)
-    assert ringsearch.plate_preset(1.0) - ringsearch.plate_preset(0.0) == pytest.approx(ringsearch.PLATE_COUPLING)
-
-
-def test_ring_deck_starts_every_stage_and_plate_preset():
+def test_ring_deck_starts_every_stage_and_no_plate():
     deck = ringsearch.ring_deck("header.spice", "cells.spice", 1.8, [(6, 0.9)], "work")
     presets = [line for line in deck.splitlines() if line.startswith(".ic")]
     assert len(presets) == 1
     values = dict(item.split("=") for item in presets[0].split()[1:])
-    for stage, volts in [(1, 1.8), (2, 0.0), (3, 0.0)]:
-        assert float(values[f"v(xring.n{stage})"]) == pytest.approx(volts, abs=1e-4)
-        for bit in (0, 1, 2):
-            assert float(values[f"v(xring.bank{stage}_{bit})"]) == pytest.approx(0.84 * volts + 0.05, abs=1e-4)
+    assert {node: float(volts) for node, volts in values.items()} == pytest.approx(
+        {"v(xring.n1)": 1.8, "v(xring.n2)": 0.0, "v(xring.n3)": 0.0}, abs=1e-4)
     assert "ven en 0 dc 1.8" in deck
+
+
+def test_start_state_follows_the_supply_and_prefix():
+    assert ringsearch.start_state(1.71, "xpll.xring") == "v(xpll.xring.n1)=1.7100 v(xpll.xring.n2)=0.0000 v(xpll.xring.n3)=0.0000"
 
 
 # START FROM A SAMPLED CURVE

@@ -18,8 +18,6 @@ STEP = 20e-12
 TOLERANCE = 2e6
 KVCO_DELTA = 0.015
 STAGES = 3
-PLATE_COUPLING = 0.84
-PLATE_MARGIN = 0.05
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -47,27 +45,14 @@ def bits(value, width):
     return [(value >> i) & 1 for i in range(width)]
 
 
-def plate_preset(stage_volts):
-    """Level of a band plate whose switch is off, for a stage node at stage_volts.
-
-    Such a plate follows its stage node through the capacitor and settles where
-    its lowest point is about 0 V. From the 0 V of an operating point it pumps up
-    over microseconds, dragging the ring's frequency with it, so every run starts
-    it a little above that level (swing ratio 0.84 from a 600 ns ss_hot ring run).
-    """
-    return PLATE_COUPLING * stage_volts + PLATE_MARGIN
-
-
 def plate_nodes(prefix="xring"):
     return {stage: [f"{prefix}.bank{stage}_{bit}" for bit in range(3)] for stage in range(1, STAGES + 1)}
 
 
 def start_state(vdd, prefix):
-    """Initial conditions of the ring: n1 high, n2 and n3 low, each band plate at its settled level."""
+    """Initial conditions of the ring: n1 high, n2 and n3 low. The band plates start from the operating point."""
     stages = {1: vdd, 2: 0.0, 3: 0.0}
-    return " ".join([*(f"v({prefix}.n{stage})={volts:.4f}" for stage, volts in stages.items()),
-                     *(f"v({node})={plate_preset(stages[stage]):.4f}" for stage, nodes in plate_nodes(prefix).items()
-                       for node in nodes)])
+    return " ".join(f"v({prefix}.n{stage})={volts:.4f}" for stage, volts in stages.items())
 
 
 def ring_deck(header, netlist, vdd, runs, workdir, n=20, stop=RUN):
@@ -108,7 +93,7 @@ def ring_deck(header, netlist, vdd, runs, workdir, n=20, stop=RUN):
         "xbuf vdd 0 en osc clk_out buffer",
         "cload clk_out 0 100f",
         "",
-        "* STAGES AND BAND PLATES",
+        "* STAGE NODES",
         # Enabled from its disabled state, the ring took 19 ns to oscillate at ss_hot, past the settling time,
         # so it is enabled from the start and released from the disabled state's node levels instead.
         ".ic " + start_state(vdd, "xring"),

@@ -1,4 +1,4 @@
-"""Waveform files written by ngspice's wrdata."""
+"""Waveform files and logs written by ngspice."""
 
 import numpy as np
 
@@ -43,3 +43,39 @@ def read_wrdata(path, names=None):
     if np.any(np.diff(scale) < 0):
         raise WaveformError(f"{path}: scale {header[0]} is not monotonic")
     return data
+
+
+def initial_solution(path):
+    """Node voltages of the initial transient solution that ngspice prints to a batch log."""
+    try:
+        lines = open(path, errors="replace").read().splitlines()
+    except OSError as error:
+        raise WaveformError(f"cannot read {path}: {error}") from error
+    try:
+        start = [line.strip() for line in lines].index("Initial Transient Solution")
+    except ValueError:
+        raise WaveformError(f"{path}: no initial transient solution") from None
+
+    # name and value lines after the column heads, up to the first blank line
+    heads = next((index for index in range(start + 1, min(start + 6, len(lines)))
+                  if lines[index].split() == ["Node", "Voltage"]), None)
+    if heads is None:
+        raise WaveformError(f"{path}: no column heads in the initial solution")
+    values = {}
+    for line in lines[heads + 2:]:
+        fields = line.split()
+        if not fields:
+            break
+        if len(fields) != 2:
+            raise WaveformError(f"{path}: unparsed line in the initial solution: {line.strip()}")
+        try:
+            value = float(fields[1])
+        except ValueError:
+            raise WaveformError(f"{path}: unparsed number in the initial solution: {line.strip()}") from None
+        if "#" not in fields[0]:
+            values[fields[0].lower()] = value
+    if not values:
+        raise WaveformError(f"{path}: empty initial solution")
+    if not all(np.isfinite(list(values.values()))):
+        raise WaveformError(f"{path}: non-finite node voltage in the initial solution")
+    return values
