@@ -81,9 +81,12 @@ Rows of our own configuration, which hold the fixes of the design review:
 | vtune settling to 1 mV after a tap step, filter precharged from another tap | at most 20 ns | 13.0 | 17.4 | 8.8 | calhold |
 | Drift margin to the pump's window after a move across -40 to 125 C | at least 0 mV | 491.2 | 439.9 | 470.3 | drift |
 
-The FDC bench starts its reading with the ring's band plates at the charge that a run of the tap search's
-length (3.12 us) gives them, measured in the same bench run. Without that preset the held ring drifted from
-1002 to 1020 MHz during the reading at ss_hot and the row was missed (0.0608% in the previous CI run).
+The FDC bench starts its reading from the circuit's own operating point, with only the ring's stage nodes
+forced as in the tap search. The reading deck needs device bypass for its speed, and with bypass its operating
+point came out false at every corner (the logic near mid-supply and 0.33 to 1.64 A from the supply), so the
+bench first finds the operating point in a run without bypass, gives it to the reading as nodesets, and fails
+when the reading starts more than 5 mV from it at any node. The figures in the table above came from the false
+start.
 
 In this CI run the `loop` bench's whole transistor runs took 19.6 min at tt (42 reference cycles), 19.4 min at
 ss_hot (46) and 22.3 min at ff_cold (39). The same decks took 27.5 to 30.0 min in the CI run of f63db37, when
@@ -237,9 +240,8 @@ Each item is in `signoff/pending` with its figures.
   calhold_ring, and both loop and FDC decks take about five Newton iterations a time point (eight in the FDC
   reading at ff_cold) from the ring's and divider's edges. No solver option tried saves time without moving a
   figure, so a leaner divider and a calhold whose idle devices cost nothing are the levers left.
-- The FDC reading deck starts from a false operating point at ff_cold (the logic's nodes and the bias block's
-  internal enable near 0.83 V), and the FDC's reference vr still moves by 7 mV after the release. The reading
-  meets the row there (0.0043%), and the effect has not been measured.
+- The FDC figures of the CI run of 36381f2 came from a reading deck whose operating point was false at every
+  corner (device bypass). The bench now starts from a true one, and has not yet been rerun at every corner.
 - The ring's band plates float while their switch is off and charge over microseconds, so the ring speeds up by
   up to 2.5% after a band change and the tap search reads it slow. The loop and FDC benches preset them; the
   circuit does not define them yet.

@@ -521,6 +521,27 @@ and whether they are schematic, extracted or model figures.
   82,700 and 108,458 time points at 5.1, 4.7 and 8.2 iterations each. Every printed figure matched the CI run of
   f63db37 digit for digit. The 15 minutes a corner we aimed for need a smaller divider or calhold_ring, or a
   cure for the ring's iterations at ff_cold, since no option of the bench reached them.
+- The false operating point came from device bypass, and it was false at every corner, not only at ff_cold. With
+  `.option bypass=1` the reading deck's operating point ends with the logic near mid-supply and the supply
+  delivering 0.347 A at tt, 0.328 A at ss_hot and 1.636 A at ff_cold (bias block's enable inverter output at
+  0.770, 0.762 and 0.816 V with its input at VDD). The same deck without bypass converges to 1.34, 1.21 and
+  1.70 mA, with the enable inverter's output below 20 uV, ib_ring at 0.546, 0.555 and 0.569 V (the ring runs' own
+  start) and vr at 0.3977, 0.3778 and 0.4175 V (plain ngspice on the bench's decks, schematic). Bypass keeps a
+  device's last evaluation while its terminals move by less than the tolerances, which most likely lets the gmin
+  stepping end on currents that no longer match the voltages (not traced in ngspice's source).
+- The bench now finds the operating point in a run of the reading's circuit without bypass (one 40 ps step,
+  16 s at tt and 40 s at ff_cold) and gives every node but the initial conditions to the reading deck as a
+  `.nodeset`. The reading deck, with bypass, then converges on it at once, without gmin stepping, and the bench
+  fails when any node of its start differs from that operating point by more than 5 mV (`start_shift_mv`, about
+  1 uV at tt, ss_hot and ff_cold). At ff_cold vr now holds within 0.2 mV of 0.4174 V from 10 ns to the release,
+  where it used to rise by 7 mV (plain ngspice, 100 ns of the reading deck, schematic). The transient keeps
+  bypass, and its iteration count over 100 ns at ff_cold (32,729 for 4,069 points) is close to the false
+  start's (29,743 for 3,952).
+- The plate run is gone. The ring now holds a band plate whose switch is off, so the operating point sets
+  every plate, and both the FDC and loop benches start the ring from it with only the stage nodes forced
+  (n1 high, n2 and n3 low). The plate run took 1.6 to 1.8 minutes a corner in the fdc bench runs above and 3.9
+  and 4.1 minutes at tt and ff_cold on a loaded machine (signoff sim, its deck's file times), so a CI run saves
+  about 5 to 12 minutes of bench time, less the 0.3 to 0.7 minute of the operating-point run.
 
 ## Logic
 
