@@ -85,7 +85,7 @@ The FDC bench starts its reading from the circuit's own operating point, with on
 forced as in the tap search. The reading deck needs device bypass for its speed, and with bypass its operating
 point came out false at every corner (the logic near mid-supply and 0.33 to 1.64 A from the supply), so the
 bench first finds the operating point in a run without bypass, gives it to the reading as nodesets, and fails
-when the reading starts more than 5 mV from it at any node. The figures in the table above came from the false
+when the reading starts more than 5 mV from it at any node. The FDC error row above came from the false
 start.
 
 In this CI run the `loop` bench's whole transistor runs took 19.6 min at tt (42 reference cycles), 19.4 min at
