@@ -541,7 +541,13 @@ and whether they are schematic, extracted or model figures.
   every plate, and both the FDC and loop benches start the ring from it with only the stage nodes forced
   (n1 high, n2 and n3 low). The plate run took 1.6 to 1.8 minutes a corner in the fdc bench runs above and 3.9
   and 4.1 minutes at tt and ff_cold on a loaded machine (signoff sim, its deck's file times), so a CI run saves
-  about 5 to 12 minutes of bench time, less the 0.3 to 0.7 minute of the operating-point run.
+  about 5 to 12 minutes of bench time, less the time of the operating-point run.
+- With the plate holds in the ring, the operating point at ff_cold is harder to find. Both gmin steppings fail
+  and source stepping finds it, in the FDC operating-point run and in the loop deck alike, with the off plates
+  at 0.911 V, the bias block's enable inverter output at 67 nV and ib_ring at 0.569 V. The FDC operating-point
+  run then took 179 s against 40 s with the floating plates, while the reading deck, given its nodesets,
+  converged at once (plain ngspice, schematic). At tt dynamic gmin stepping still succeeds, and the off plates
+  sit at 0.868 V.
 
 ## Logic
 
