@@ -243,9 +243,10 @@ Each item is in `signoff/pending` with its figures.
   figure, so a leaner divider and a calhold whose idle devices cost nothing are the levers left.
 - The FDC figures of the CI run of 36381f2 came from a reading deck whose operating point was false at every
   corner (device bypass). The bench now starts from a true one, and has not yet been rerun at every corner.
-- The ring's band plates float while their switch is off and charge over microseconds, so the ring speeds up by
-  up to 2.5% after a band change and the tap search reads it slow. The loop and FDC benches preset them; the
-  circuit does not define them yet.
+- The ring's band plates floated while their switch was off and charged over microseconds, so the ring sped up
+  by up to 2.5% after a band change and the tap search read it slow. The ring now holds an off plate at VDD/2,
+  and the loop and FDC benches start from the operating point without a plate preset. The search's error with
+  the hold has not been remeasured.
 - After the temperature compensation the ring's spread over corners grew: band 0 at tap 0 runs 575.3 MHz at
   ff_cold (4% below the specification's 600 MHz), and the gain falls to 196.8 MHz/V at 1.89 V, -40 C, 600 MHz
   (ring and drift benches in the CI run, schematic). The divider counts up to 2.0, 1.5 and 2.4 GHz at tt,
