@@ -548,6 +548,12 @@ and whether they are schematic, extracted or model figures.
   run then took 179 s against 40 s with the floating plates, while the reading deck, given its nodesets,
   converged at once (plain ngspice, schematic). At tt dynamic gmin stepping still succeeds, and the off plates
   sit at 0.868 V.
+- A signoff sim of the fdc bench at tt with the held plates did not finish within the bench's 90 minutes on a
+  loaded machine, so no figure came of it. Its search runs took 2.4 minutes and its operating-point run 22 s,
+  and the reading ran for 87 minutes. The first 100 ns of the same reading deck took 16,741 iterations for
+  3,389 time points (4.9 each, against 5.1 for the whole reading before the hold) in 159 s (plain ngspice,
+  schematic), so the hold did not add iterations and the machine ran about 2.4 times slower than in the runs
+  above.
 
 ## Logic
 
