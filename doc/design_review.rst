@@ -200,3 +200,89 @@ Findings of the review of the revised plan
        Benches share no results, so it carries the specification's bound of the FDC row (0.05% of the
        reading), which is larger than the measured error.
      - ``model`` bench at every corner (``model.bw_mhz``).
+
+Findings of the review of the calibrated loop
+---------------------------------------------
+
+The calibrated loop was read again with its measured figures, with two checks of its own (the ring's
+bias-chain noise by frequency modulation, and the loop's margin by separate arithmetic), mutants of the lock
+detector and a clean clone tried as a new user. The rows below are the findings that the quiet ring and its
+estimate answer. Findings 17, 18, 19 (lock path), 20, 21 and 26 belong to the logic and the FDC timing and are
+not covered here yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The ring's bias chain set the jitter: its floor and tuning currents met in one 4/0.3 um diode that was
+       mirrored 4.5 x 10.5 times into every starver, and its flicker reached all three stages at once
+       (free-running -72.1 dBc/Hz at 1 MHz, 52 / 62 / 48 ps at tt / ss_hot / ff_cold).
+     - high
+     - The starving current comes in two parts on their own starvers. The fixed part (floor less the
+       replica) reaches them on ``nfix`` and ``pfix``, each low-passed at 40 kHz behind 800 kohm and 5 pF. The
+       tuning part from the degenerated V-to-I reaches them on ``ntune`` and ``ptune`` through copies of ratio
+       one to three in large devices, with a standing copy of the fixed current (``xstand``) that keeps the
+       tuning chain fast where the V-to-I is off. The nfet starvers are 0.9 um long.
+     - ``model`` bench at every corner: ``jitter`` and ``jitter_stretch`` rows, ``ring_jitter_ps`` and the
+       noise budget by device in the bench's log.
+   * - 16
+     - The estimate fitted white plus flicker to each phase point's ``.noise`` and carried the white level flat
+       to 100 MHz, and it added every device coherently over the cycle.
+     - medium
+     - The estimate reads the ``.noise`` spectrum itself at each offset and takes each device on its own,
+       added in power. The FM check stands beside it for the bias chain.
+     - model tests with sources in disjoint halves of a cycle; ``fm_check`` row (the ISF estimate's
+       bias-chain part against the FM check within 3 dB) at every corner.
+   * - 19
+     - (band plates) A band plate whose switch is off floated and charged over microseconds, so the ring sped
+       up by up to 2.5% after a band change and the benches had to preset the plates.
+     - high
+     - Each plate is held at VDD/2 through 51 kohm while its switch is off, from a level that falls to zero
+       with its bit. The ``loop`` and ``fdc`` benches no longer preset the plates.
+     - ``ringhold`` run from enable (``make ringhold``, outside CI); ``loop`` and ``fdc`` benches from the
+       circuit's own state at every corner.
+   * - 22
+     - The fixed part's low-pass is a noise source of its own: above its corner the line's noise is
+       4kT f_p / (2 pi C f^2) times the line's sensitivity, two to four times Kvco.
+     - high
+     - The corner is 40 kHz with 5 pF a line, and each line's resistor has its own entry in the budget by device
+       (``xrnfix``, ``xrpfix``).
+     - ``model`` bench noise budget by device at every corner.
+   * - 23
+     - A bypass that opened right after start-up left the line settling through the gain readings, about
+       1.8 e0 count between readings A and B at N = 20.
+     - high
+     - ``lpf_bypass`` from ``pll_ctrl`` is high from enable until the band search ends and low from the tap
+       search's first step on; the switch carries a half-size dummy, and the line moves by 14 uV when it
+       opens at ss_hot.
+     - RTL testbench and ``logic`` bench (the bypass against the sequencer's state); ``ringhold`` from enable
+       at every corner (``make ringhold``, outside CI).
+   * - 24
+     - -88 dBc/Hz at 1 MHz meets 9 ps only while the 1/f^3 part reaches 3 MHz; a quiet bias leaves a 1/f^2 ring,
+       and the plan's figure of merit was wrong.
+     - medium
+     - The ring is judged by its own integrated jitter through the loop (target 8 ps) at every corner, with
+       L(1 MHz) printed as a diagnostic.
+     - ``model`` bench: ``ring_jitter_ps`` and ``ring_l_1mhz_dbc_hz`` at every corner.
+   * - 25
+     - A device's weighted amplitude averaged over the cycle converts slow noise only; white noise folds in
+       from every harmonic and goes by the cycle mean of the squared weighted ISF.
+     - high
+     - Per device, the slow part goes with the square of the cycle mean of its weighted amplitude and the white
+       part (what is left at the top of the sweep) with the cycle mean of its weighted density.
+     - model tests: slow sources in disjoint halves give half the coherent power, white sources the same
+       power either way.
+   * - 27
+     - The ISF's kicks were spaced by the ring table's period, so with a ring 1.2% slower the kicks missed the
+       ISF's negative lobe.
+     - medium
+     - A plain run of the same deck sets the kicks' spacing, and the estimate fails unless the kicks' phases
+       leave no gap wider than two spacings. The kicks start 120 ns into the run, after the fixed lines have
+       settled through the closed bypass.
+     - model test of the kicks' coverage (a pass and a gap that fails); the check runs in every ``model`` run.
