@@ -102,6 +102,70 @@ and whether they are schematic, extracted or model figures.
   measure 40 ns after it. Such a filter needs a bypass during start-up. Reaching 12 ps needs 9.2 dB less
   ring noise than the third attempt at ss_hot, 7.3 dB at tt and 5.5 dB at ff_cold.
 
+- The ring was redesigned for noise (review finding 15). The floor less the replica current and the V-to-I
+  current now reach the stages through their own starvers and gate lines. The fixed part is copied into
+  `nfix` and `pfix` through 800 kohm and 5 pF (a 40 kHz corner), with a bypass closed while `lpf_bypass`
+  is high. The V-to-I runs at 46 times the replica (xvi 184/0.5 um, xrdeg 31.74 um wide), feeds a
+  240/0.5 um pfet diode, and reaches the stages through copies of ratio one to three: the `ntune` diode
+  is three times each tuning nfet starver, so its flicker reaches the stages at a third. The nfet
+  starvers and their diodes are 0.9 um long at the first ring's widths. We estimated each attempt with the
+  model's ISF and `.noise` decks on a scratch copy, taking each device's slow part with the square of its
+  weighted amplitude's cycle mean and adding devices in power, and integrated the ring alone through the
+  model's sampled loop with a 2 MHz unity-gain bandwidth (tt, schematic). On the first ring this gave
+  -71.1 dBc/Hz at 1 MHz and 51.0 ps against the model's -72.1 dBc/Hz and 52 ps.
+
+  | Attempt | Change | L(1 MHz), dBc/Hz | Ring jitter, ps | Kept |
+  |---|---|---|---|---|
+  | 1 | split currents, every copy one to one, starvers 0.3 um | -85.6 | 9.9 | no, the `ntune` diode gave 55% |
+  | 2 | as 1 with nfet starvers and diodes 0.9 um and three times wider | -93.2 (at 1.38 GHz) | 4.4 | no, range lost |
+  | 3 | as 1 with nfet starvers and diodes 0.9 um at the same widths, `ntune` diode three times its starvers | -91.7 | 5.4 | yes |
+
+  In attempt 2 the starvers' drain junctions tripled, so each stage drew its edge from the capacitance on
+  `vn` rather than through its starvers: band 0 at tap 0 ran 717 MHz at ff_cold and band 7 tuned only
+  from 1604 to 2050 MHz at tt (scratch runs of ring and buffer, schematic). Attempt 3 keeps the junctions
+  and runs the starvers at three times the density, which lowers their gm/I as well.
+- Attempt 3 with its start-up and plate fixes (commit 5fc6418) met the ring rows at every corner (ring bench,
+  schematic): band 0 at tap 0 ran 411.9, 306.8 and 565.9 MHz, band 7 at tap 31 1645.2, 1338.1 and 2132.0 MHz,
+  and the worst overlap was 54.9, 34.2 and 63.9% at tt, ss_hot and ff_cold. The ring with its bias took
+  3.74 mW at 1 GHz (tt, band 5, tap 15, scratch run of bias, ring and buffer, schematic), against 1.63 mW before.
+  The model bench with the estimate by device (after the merge of that estimate) gave at ff_cold
+  -93.0 dBc/Hz at 1 MHz, 4.23 ps of ring jitter and 4.62 ps in all, with 2.25 MHz, 60.0 deg, no calibration
+  failure and lock in 11.54 and 3.48 us (schematic). It stopped at the FM check, which still looks for the
+  gate lines `nbias` and `pbias`, and at tt its kicks left a gap of 0.074 cycles, more than two spacings, so
+  tt and ss_hot have no model figures.
+  It failed the drift bench at tt: closed at -40 C in band 6 at 1.71 V and run at 125 C, the search met a
+  tuning curve that did not rise between 0.668 and 0.944 V. Run from the operating point at each level, the
+  same ring tunes smoothly (975 to 1195 MHz from 0.60 to 1.00 V, tt at 125 C and 1.71 V, band 6). In a
+  staircase of 9 ns levels as the bench uses, a step down from 0.95 to 0.70 V left `ntune` 48 mV high
+  and the ring 3.2% fast at the level's end. The tuning chain carries only the V-to-I current, which nearly
+  stops below V_mid, and its input diode and three-times copy put about 4.5 pF on `tune_in`, so that node
+  settles in several ns at low vtune where the first ring's diode, with the floor always in it, settled
+  within 3 ns. The branch keeps the first ring until a version passes the drift bench. The likely fix is a
+  standing current through the tuning chain's input diode taken from the fixed part, or a smaller copy
+  ratio with the diode's area kept.
+- Three hold resistors of 190 to 750 kohm per stage slowed band 7 at tap 31 from 1290 to 1075 MHz at ss_hot
+  (scratch runs, schematic). The kit's res_high_po puts half of its poly-to-substrate capacitance (0.106 fF
+  per um2) at each end, about 13 fF on a plate for 750 um. The holds are now 51 kohm, 50 um long.
+- One VDD/2 node for every plate hold fell to 0.56 V, because the holds of connected plates drew current
+  from it into ground. Each bit now has its own level, a divider from the released bit, which is zero
+  while the plate is connected.
+- The fixed nfet line sits at 0.8 to 0.95 V, so an nfet bypass switch of 4 um had 5 kohm at ss_hot and an
+  nfet or pfet switch of any size has little overdrive. The switch is 12 um with a 6 um dummy.
+- The fixed pfet line starts at VDD after a power-down, where its nfet bypass switch is off, so the line came
+  down only through its 800 kohm and the ring ran 12% slow 280 ns after enable at ss_hot (scratch run from
+  power-down, schematic). A pfet switch with its dummy is now in parallel.
+- With 10 pF on each line and the pfet line's sink copied from the nfet line's diode, the lines charged one
+  after the other and were still 105 mV off 300 ns after enable at ss_hot. The pfet line's sink now has its
+  own diode and the lines have 5 pF each, so the ring is within 0.02% of its settled frequency 280 ns after
+  enable at ss_hot. The charge left when the bypass opens moves the nfet line by 14 uV at ss_hot, 0.01% of
+  its current at a gm/I of 6.
+- With the bypass open the lines move by themselves in simulation: started from the operating point, the nfet
+  line sat 1.5 mV above its diode 100 ns later and the two lines kept moving by about 30 and -130 uV a
+  microsecond over 3 us, while the ring sped up by 0.0075% a microsecond (ss_hot, band 5, 10 pF lines,
+  scratch run, schematic). The starvers' gate charge changes with their drain waveform, and the line's
+  resistor returns it only with the line's time constant. This would show in the held ring's drift during
+  the gain readings and is not assessed yet.
+
 ## Drift bench
 
 - A DC sweep of vctrl through the pump needed dynamic gmin stepping at every point, about 0.4 s a point, so a
