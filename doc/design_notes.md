@@ -102,7 +102,7 @@ and whether they are schematic, extracted or model figures.
   measure 40 ns after it. Such a filter needs a bypass during start-up. Reaching 12 ps needs 9.2 dB less
   ring noise than the third attempt at ss_hot, 7.3 dB at tt and 5.5 dB at ff_cold.
 
-- The ring was redesigned for noise (review finding 15). The floor less the replica current and the V-to-I
+- The ring was redesigned for noise, as the design review's "Review of the calibrated loop" asks. The floor less the replica current and the V-to-I
   current now reach the stages through their own starvers and gate lines. The fixed part is copied into
   `nfix` and `pfix` through 800 kohm and 5 pF (a 40 kHz corner), with a bypass closed while `lpf_bypass`
   is high. The V-to-I runs at 46 times the replica (xvi 184/0.5 um, xrdeg 31.74 um wide), feeds a
@@ -118,7 +118,7 @@ and whether they are schematic, extracted or model figures.
   |---|---|---|---|---|
   | 1 | split currents, every copy one to one, starvers 0.3 um | -85.6 | 9.9 | no, the `ntune` diode gave 55% |
   | 2 | as 1 with nfet starvers and diodes 0.9 um and three times wider | -93.2 (at 1.38 GHz) | 4.4 | no, range lost |
-  | 3 | as 1 with nfet starvers and diodes 0.9 um at the same widths, `ntune` diode three times its starvers | -91.7 | 5.4 | yes |
+  | 3 | as 1 with nfet starvers and diodes 0.9 um at the same widths, `ntune` diode three times its starvers | -91.7 | 5.4 | yes, until the drift bench failed |
 
   In attempt 2 the starvers' drain junctions tripled, so each stage drew its edge from the capacitance on
   `vn` rather than through its starvers: band 0 at tap 0 ran 717 MHz at ff_cold and band 7 tuned only
@@ -132,7 +132,9 @@ and whether they are schematic, extracted or model figures.
   -93.0 dBc/Hz at 1 MHz, 4.23 ps of ring jitter and 4.62 ps in all, with 2.25 MHz, 60.0 deg, no calibration
   failure and lock in 11.54 and 3.48 us (schematic). It stopped at the FM check, which still looks for the
   gate lines `nbias` and `pbias`, and at tt its kicks left a gap of 0.074 cycles, more than two spacings, so
-  tt and ss_hot have no model figures.
+  tt and ss_hot have no model figures. Before the merge, the white-plus-flicker fit gave -72.2 dBc/Hz and
+  47.6 ps at tt for the same ring, since one flicker term cannot follow a spectrum that the low-pass bends
+  below 40 kHz.
   It failed the drift bench at tt: closed at -40 C in band 6 at 1.71 V and run at 125 C, the search met a
   tuning curve that did not rise between 0.668 and 0.944 V. Run from the operating point at each level, the
   same ring tunes smoothly (975 to 1195 MHz from 0.60 to 1.00 V, tt at 125 C and 1.71 V, band 6). In a
