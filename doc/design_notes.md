@@ -136,7 +136,8 @@ and whether they are schematic, extracted or model figures.
   47.6 ps at tt for the same ring, since one flicker term cannot follow a spectrum that the low-pass bends
   below 40 kHz.
   It failed the drift bench at tt: closed at -40 C in band 6 at 1.71 V and run at 125 C, the search met a
-  tuning curve that did not rise between 0.668 and 0.944 V. Run from the operating point at each level, the
+  tuning curve that did not rise between 0.668 and 0.944 V. At ss_hot it failed the same way
+  (1.71 V, 800 MHz closed at -40 C in band 6, between 0.529 and 1.044 V). Run from the operating point at each level, the
   same ring tunes smoothly (975 to 1195 MHz from 0.60 to 1.00 V, tt at 125 C and 1.71 V, band 6). In a
   staircase of 9 ns levels as the bench uses, a step down from 0.95 to 0.70 V left `ntune` 48 mV high
   and the ring 3.2% fast at the level's end. The tuning chain carries only the V-to-I current, which nearly
