@@ -3,26 +3,29 @@
 * ENABLE AND BAND DECODE
 xenbp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; small enable inverter, logic only
 xenbn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; half of the pfet for equal edges
+xbypassp bypass_b lpf_bypass vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; drives the dummy switches only
+xbypassn bypass_b lpf_bypass vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; half of the pfet for equal edges
 xbandp0 connect0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; unit cap connected while band0 is low
 xbandn0 connect0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; half of the pfet for equal edges
 xbandp1 connect1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; same as xbandp0, for band1
 xbandn1 connect1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; same as xbandn0, for band1
 xbandp2 connect2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; same as xbandp0, for band2
 xbandn2 connect2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; same as xbandn0, for band2
+cw_bypass_b bypass_b vss 1f ; wire estimate
 
 * VOLTAGE TO CURRENT
-* The replica at V_mid takes back what xvi draws at V_mid, so their threshold drifts cancel and
-* the ring current at V_mid is the floor alone.
-xvi ib_sum vtune vi_source vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; nearly off at tap 0, where the floor less the replica current is left
-xrdeg vi_source vi_bottom vss sky130_fd_pr__res_high_po w=0.69 l=80 ; about 38 kohm, sets Kvco
-xvien vi_bottom en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; under 1% of the degeneration
-xvir ib_replica v_mid replica_source vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; same as xvi, so the threshold drifts cancel
-xrdegr replica_source replica_bottom vss sky130_fd_pr__res_high_po w=0.69 l=80 ; same as xrdeg
-xvienr replica_bottom en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; same as xvien
-xprdiode ib_replica ib_replica vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; same density as xpdiode
-xprmirror ib_sum ib_replica vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; one to one, returns the replica current to ib_sum
+* xvi is the replica scaled by the tuning chain's ratio, so the replica at V_mid still takes
+* back from the floor what xvi draws there and their threshold drifts cancel.
+xvi tune_in vtune vi_source vss sky130_fd_pr__nfet_01v8 w=184 l=0.5 as=53.36 ad=53.36 ps=368.6 pd=368.6 ; 46 times the replica, so the tuning chain runs near one to one
+xrdeg vi_source vi_bottom vss sky130_fd_pr__res_high_po w=31.74 l=60 ; 46 times as wide as xrdegr, about 630 ohm, sets Kvco
+xvien vi_bottom en vss vss sky130_fd_pr__nfet_01v8 w=184 l=0.15 as=53.36 ad=53.36 ps=368.6 pd=368.6 ; 46 times xvienr, under 1% of the degeneration
+xvir ib_replica v_mid replica_source vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; the V-to-I's replica at V_mid
+xrdegr replica_source replica_bottom vss sky130_fd_pr__res_high_po w=0.69 l=60 ; about 29 kohm, so the replica takes about half the floor at ss_hot and the bands reach down from V_mid
+xvienr replica_bottom en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; under 1% of the degeneration
+xprdiode ib_replica ib_replica vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; same density as xfixdiode
+xprmirror ib_fix ib_replica vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; one to one, returns the replica current to the floor
 xproff ib_replica en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; small switch, static power-down only
-cw_vi_source vi_source vss 1f ; wire estimate
+cw_vi_source vi_source vss 4f ; wire estimate
 cw_replica_source replica_source vss 1f ; wire estimate
 cw_ib_replica ib_replica vss 2f ; wire estimate
 
@@ -41,69 +44,154 @@ xpbias ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 p
 xpstack stack_top ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; one to one copy into the stack
 xnstack2 stack_top stack_top stack_mid vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; low density, so its drop falls fast with temperature; small area charges in tens of ns
 xnstack1 stack_mid stack_mid vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; same as xnstack2
-xnfloor ib_sum stack_top floor_source vss sky130_fd_pr__nfet_01v8 w=3.2 l=4 as=0.928 ad=0.928 ps=6.98 pd=6.98 ; far denser than the stack, so its drop falls less with temperature; long for flicker
+xnfloor ib_fix stack_top floor_source vss sky130_fd_pr__nfet_01v8 w=3.2 l=4 as=0.928 ad=0.928 ps=6.98 pd=6.98 ; far denser than the stack, so its drop falls less with temperature; long for flicker
 xrfloor floor_source floor_bottom vss sky130_fd_pr__res_high_po w=0.69 l=50 ; about 24 kohm, about 14 uA of floor at tt and 27 C
 xfloren floor_bottom en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; under 1% of xrfloor
 cw_stack_top stack_top vss 1f ; wire estimate
 cw_stack_mid stack_mid vss 1f ; wire estimate
 cw_floor_source floor_source vss 1f ; wire estimate
-
-* STARVING BIAS
-* The floor and the V-to-I current add in one diode.
-xpdiode ib_sum ib_sum vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; low density keeps xvi saturated at tap 31
-xpoff ib_sum en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; small switch, static power-down only
-xpmirror nbias ib_sum vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.5 as=20.88 ad=20.88 ps=144.58 pd=144.58 ; 4.5 times the diode
-xndiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; same length as the nfet starvers
-xnoff nbias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; small switch, static power-down only
-xnmirror pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; same as xndiode, one to one mirror
-xpdiode2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.3 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; density of the pfet starvers
-xpoff2 pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; small switch, static power-down only
-cw_ib_sum ib_sum vss 2f ; wire estimate
 cw_ib_ring ib_ring vss 2f ; wire estimate
-cw_nbias nbias vss 2f ; wire estimate
-cw_pbias pbias vss 2f ; wire estimate
+
+* FIXED PART
+* The floor less the replica current, copied into the fixed starvers' gate lines.
+xfixdiode ib_fix ib_fix vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; low density, as the first ring's input diode
+xfixoff ib_fix en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; small switch, static power-down only
+xfixcopy nfix_raw ib_fix vdd vdd sky130_fd_pr__pfet_01v8 w=216 l=0.5 as=62.64 ad=62.64 ps=432.6 pd=432.6 ; 13.5 times xfixdiode
+xnfixdiode nfix_raw nfix_raw vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.9 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; density of the fixed nfet starvers
+xnfixoff nfix_raw enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; small switch, static power-down only
+xsinkcopy sink ib_fix vdd vdd sky130_fd_pr__pfet_01v8 w=216 l=0.5 as=62.64 ad=62.64 ps=432.6 pd=432.6 ; same as xfixcopy; its own diode keeps the pfet line's charging apart from the nfet line's capacitor
+xsinkdiode sink sink vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.9 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; same as xnfixdiode
+xsinkoff sink enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; small switch, static power-down only
+xnfixcopy pfix_raw sink vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.9 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; same as xsinkdiode, one to one
+xpfixdiode pfix_raw pfix_raw vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.3 as=5.8 ad=5.8 ps=40.58 pd=40.58 ; density of the fixed pfet starvers
+xpfixoff pfix_raw en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; small switch, static power-down only
+cw_ib_fix ib_fix vss 2f ; wire estimate
+cw_nfix_raw nfix_raw vss 2f ; wire estimate
+cw_pfix_raw pfix_raw vss 2f ; wire estimate
+cw_sink sink vss 2f ; wire estimate
+
+* FIXED LINE LOW-PASS
+* The corner sits far below the loop bandwidth, so above it the lines carry only their
+* resistors' noise. The bypass holds each line on its diode from enable until the band search
+* ends; the half-width dummy on the line side takes back the switch's charge when it opens.
+xrnfix nfix_raw nfix vss sky130_fd_pr__res_high_po w=0.35 l=795 ; about 800 kohm, 40 kHz with xcnfix
+xcnfix nfix vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; about 5 pF
+xbypassnfix nfix_raw lpf_bypass nfix vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 as=3.48 ad=3.48 ps=24.58 pd=24.58 ; wide, since the line sits near 0.9 V and leaves it little overdrive at ss_hot
+xdummynfix nfix bypass_b nfix vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58 ; half of the switch, cancels its charge
+xrpfix pfix_raw pfix vss sky130_fd_pr__res_high_po w=0.35 l=795 ; same as xrnfix
+xcpfix pfix vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; same as xcnfix, to vdd since the pfets see their source-gate voltage
+xbypasspfix pfix_raw lpf_bypass pfix vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; the pfet line sits low, so a narrower nfet settles it as fast
+xdummypfix pfix bypass_b pfix vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; same as xdummynfix
+xbypasspfixp pfix_raw bypass_b pfix vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; pulls the line down from VDD after a power-down, where the nfet is off
+xdummypfixp pfix lpf_bypass pfix vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; half of xbypasspfixp, cancels its charge
+cw_nfix nfix vss 10f ; wire estimate
+cw_pfix pfix vss 10f ; wire estimate
+
+* TUNING PART
+* Every copy is one to one and large, since a diode's flicker reaches every stage at once.
+* xstand moves a copy of the fixed current into the chain, because xvi is nearly off at the low
+* taps and left tune_in settling for tens of ns; the fixed starvers are narrower by what it adds.
+xtunediode tune_in tune_in vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.5 as=69.6 ad=69.6 ps=480.6 pd=480.6 ; low density keeps xvi saturated at tap 31
+xtuneoff tune_in en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; small switch, static power-down only
+xtunecopy ntune tune_in vdd vdd sky130_fd_pr__pfet_01v8 w=720 l=0.5 as=208.8 ad=208.8 ps=1441 pd=1441 ; three times xtunediode, feeds the larger nfet diode
+xntunediode ntune ntune vss vss sky130_fd_pr__nfet_01v8 w=40.8 l=0.9 as=11.83 ad=11.83 ps=82.18 pd=82.18 ; three times each tuning nfet starver, so its flicker reaches the stages at a third
+xntuneoff ntune enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; small switch, static power-down only
+xntunecopy ptune ntune vss vss sky130_fd_pr__nfet_01v8 w=13.6 l=0.9 as=3.944 ad=3.944 ps=27.78 pd=27.78 ; a third of xntunediode, one to one with the tuning pfet starvers
+xptunediode ptune ptune vdd vdd sky130_fd_pr__pfet_01v8 w=34 l=0.3 as=9.86 ad=9.86 ps=68.58 pd=68.58 ; one to one with each tuning pfet starver
+xptuneoff ptune en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; small switch, static power-down only
+xstand tune_in nfix vss vss sky130_fd_pr__nfet_01v8 w=16 l=1.8 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; xnfixdiode's density at four times its area, a standing current that keeps the tuning chain fast where xvi is off
+cw_tune_in tune_in vss 10f ; wire estimate
+cw_ntune ntune vss 10f ; wire estimate
+cw_ptune ptune vss 10f ; wire estimate
+
+* PLATE HOLD LEVELS
+* A plate whose switch is off is held at VDD/2 through its xph resistor, so it swings clear of
+* the switch's junction and settles within a few ns of a band change. The level falls to zero
+* with the bit, so a connected plate draws no current through its hold.
+xreleasep0 release0 connect0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; small inverter, logic only
+xreleasen0 release0 connect0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; half of the pfet for equal edges
+xrlevel0top release0 level0 vss sky130_fd_pr__res_high_po w=0.35 l=50 ; about 51 kohm, 18 uA in the pair while the bit is off
+xrlevel0bottom level0 vss vss sky130_fd_pr__res_high_po w=0.35 l=50 ; same as xrlevel0top, VDD/2
+xclevel0 level0 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; about 0.3 pF, holds the level against the plates' ripple
+cw_release0 release0 vss 1f ; wire estimate
+cw_level0 level0 vss 5f ; wire estimate
+xreleasep1 release1 connect1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; same as xreleasep0
+xreleasen1 release1 connect1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; same as xreleasen0
+xrlevel1top release1 level1 vss sky130_fd_pr__res_high_po w=0.35 l=50 ; same as xrlevel0top
+xrlevel1bottom level1 vss vss sky130_fd_pr__res_high_po w=0.35 l=50 ; same as xrlevel0bottom
+xclevel1 level1 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; same as xclevel0
+cw_release1 release1 vss 1f ; wire estimate
+cw_level1 level1 vss 5f ; wire estimate
+xreleasep2 release2 connect2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; same as xreleasep0
+xreleasen2 release2 connect2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; same as xreleasen0
+xrlevel2top release2 level2 vss sky130_fd_pr__res_high_po w=0.35 l=50 ; same as xrlevel0top
+xrlevel2bottom level2 vss vss sky130_fd_pr__res_high_po w=0.35 l=50 ; same as xrlevel0bottom
+xclevel2 level2 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; same as xclevel0
+cw_release2 release2 vss 1f ; wire estimate
+cw_level2 level2 vss 5f ; wire estimate
 
 * STAGES
 * Stage 1 is held high and stages 2 and 3 low while disabled, so the ring
 * starts from a state with one wrong node and never settles at mid-rail.
-xsp1 vp1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=102 l=0.3 as=29.58 ad=29.58 ps=204.58 pd=204.58 ; 10.2 times pbias diode
+xspf1 vp1 pfix vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.3 as=13.92 ad=13.92 ps=96.58 pd=96.58 ; 2.4 times xpfixdiode, the rest goes through xstand
+xspt1 vp1 ptune vdd vdd sky130_fd_pr__pfet_01v8 w=34 l=0.3 as=9.86 ad=9.86 ps=68.58 pd=68.58 ; one to one with xptunediode
 xip1 n1 n3 vp1 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.2 as=6.96 ad=6.96 ps=48.58 pd=48.58 ; 0.2 um keeps loop gain at ff_cold and speed at ss_hot
 xin1 n1 n3 vn1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.2 as=3.48 ad=3.48 ps=24.58 pd=24.58 ; half of the pfet for equal edges
-xsn1 vn1 nbias vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.3 as=12.18 ad=12.18 ps=84.58 pd=84.58 ; 10.5 times nbias diode
+xsnt1 vn1 ntune vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.9 as=4.06 ad=4.06 ps=28.58 pd=28.58 ; a third of xntunediode; 0.9 um at the first ring's width for low flicker and gm/I
+xsnf1 vn1 nfix vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.9 as=5.8 ad=5.8 ps=40.58 pd=40.58 ; 2.5 times xnfixdiode, the rest goes through xstand; 0.9 um for low flicker and gm/I
 xstop1 n1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum size, static hold only
 xcb1_0 n1 bank1_0 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 ; unit of about 15 fF
 xsw1_0 bank1_0 connect0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; wide switch, low on-resistance
+xph1_0 bank1_0 level0 vss sky130_fd_pr__res_high_po w=0.35 l=50 ; about 51 kohm, far above the plate's reactance at 1 GHz, settles it in a few ns
 xcb1_1 n1 bank1_1 sky130_fd_pr__cap_mim_m3_1 w=5.4 l=2.7 ; two units, about 30 fF
-xsw1_1 bank1_1 connect1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; twice xsw1_0 for twice the capacitance
+xsw1_1 bank1_1 connect1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; 2 times xsw1_0 for the capacitance
+xph1_1 bank1_1 level1 vss sky130_fd_pr__res_high_po w=0.35 l=50 ; same as xph1_0
 xcb1_2 n1 bank1_2 sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 ; four units, about 60 fF
-xsw1_2 bank1_2 connect2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; four times xsw1_0 for the capacitance
+xsw1_2 bank1_2 connect2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; 4 times xsw1_0 for the capacitance
+xph1_2 bank1_2 level2 vss sky130_fd_pr__res_high_po w=0.35 l=50 ; same as xph1_0
 cw_n1 n1 vss 4f ; wire estimate
+cw_vp1 vp1 vss 2f ; wire estimate
+cw_vn1 vn1 vss 2f ; wire estimate
 
-xsp2 vp2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=102 l=0.3 as=29.58 ad=29.58 ps=204.58 pd=204.58 ; same as xsp1, identical stages
+xspf2 vp2 pfix vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.3 as=13.92 ad=13.92 ps=96.58 pd=96.58 ; same as xspf1, identical stages
+xspt2 vp2 ptune vdd vdd sky130_fd_pr__pfet_01v8 w=34 l=0.3 as=9.86 ad=9.86 ps=68.58 pd=68.58 ; same as xspt1, identical stages
 xip2 n2 n1 vp2 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.2 as=6.96 ad=6.96 ps=48.58 pd=48.58 ; same as xip1, identical stages
 xin2 n2 n1 vn2 vss sky130_fd_pr__nfet_01v8 w=12 l=0.2 as=3.48 ad=3.48 ps=24.58 pd=24.58 ; same as xin1, identical stages
-xsn2 vn2 nbias vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.3 as=12.18 ad=12.18 ps=84.58 pd=84.58 ; same as xsn1, identical stages
+xsnt2 vn2 ntune vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.9 as=4.06 ad=4.06 ps=28.58 pd=28.58 ; same as xsnt1, identical stages
+xsnf2 vn2 nfix vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.9 as=5.8 ad=5.8 ps=40.58 pd=40.58 ; same as xsnf1, identical stages
 xstop2 n2 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum size, static hold only
 xcb2_0 n2 bank2_0 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 ; same as xcb1_0, identical stages
 xsw2_0 bank2_0 connect0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; same as xsw1_0, identical stages
+xph2_0 bank2_0 level0 vss sky130_fd_pr__res_high_po w=0.35 l=50 ; same as xph1_0, identical stages
 xcb2_1 n2 bank2_1 sky130_fd_pr__cap_mim_m3_1 w=5.4 l=2.7 ; same as xcb1_1, identical stages
 xsw2_1 bank2_1 connect1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; same as xsw1_1, identical stages
+xph2_1 bank2_1 level1 vss sky130_fd_pr__res_high_po w=0.35 l=50 ; same as xph1_1, identical stages
 xcb2_2 n2 bank2_2 sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 ; same as xcb1_2, identical stages
 xsw2_2 bank2_2 connect2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; same as xsw1_2, identical stages
+xph2_2 bank2_2 level2 vss sky130_fd_pr__res_high_po w=0.35 l=50 ; same as xph1_2, identical stages
 cw_n2 n2 vss 4f ; wire estimate
+cw_vp2 vp2 vss 2f ; wire estimate
+cw_vn2 vn2 vss 2f ; wire estimate
 
-xsp3 vp3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=102 l=0.3 as=29.58 ad=29.58 ps=204.58 pd=204.58 ; same as xsp1, identical stages
+xspf3 vp3 pfix vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.3 as=13.92 ad=13.92 ps=96.58 pd=96.58 ; same as xspf1, identical stages
+xspt3 vp3 ptune vdd vdd sky130_fd_pr__pfet_01v8 w=34 l=0.3 as=9.86 ad=9.86 ps=68.58 pd=68.58 ; same as xspt1, identical stages
 xip3 n3 n2 vp3 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.2 as=6.96 ad=6.96 ps=48.58 pd=48.58 ; same as xip1, identical stages
 xin3 n3 n2 vn3 vss sky130_fd_pr__nfet_01v8 w=12 l=0.2 as=3.48 ad=3.48 ps=24.58 pd=24.58 ; same as xin1, identical stages
-xsn3 vn3 nbias vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.3 as=12.18 ad=12.18 ps=84.58 pd=84.58 ; same as xsn1, identical stages
+xsnt3 vn3 ntune vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.9 as=4.06 ad=4.06 ps=28.58 pd=28.58 ; same as xsnt1, identical stages
+xsnf3 vn3 nfix vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.9 as=5.8 ad=5.8 ps=40.58 pd=40.58 ; same as xsnf1, identical stages
 xstop3 n3 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum size, static hold only
 xcb3_0 n3 bank3_0 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 ; same as xcb1_0, identical stages
 xsw3_0 bank3_0 connect0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; same as xsw1_0, identical stages
+xph3_0 bank3_0 level0 vss sky130_fd_pr__res_high_po w=0.35 l=50 ; same as xph1_0, identical stages
 xcb3_1 n3 bank3_1 sky130_fd_pr__cap_mim_m3_1 w=5.4 l=2.7 ; same as xcb1_1, identical stages
 xsw3_1 bank3_1 connect1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; same as xsw1_1, identical stages
+xph3_1 bank3_1 level1 vss sky130_fd_pr__res_high_po w=0.35 l=50 ; same as xph1_1, identical stages
 xcb3_2 n3 bank3_2 sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 ; same as xcb1_2, identical stages
 xsw3_2 bank3_2 connect2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; same as xsw1_2, identical stages
+xph3_2 bank3_2 level2 vss sky130_fd_pr__res_high_po w=0.35 l=50 ; same as xph1_2, identical stages
 cw_n3 n3 vss 4f ; wire estimate
+cw_vp3 vp3 vss 2f ; wire estimate
+cw_vn3 vn3 vss 2f ; wire estimate
 
 * OUTPUT
 * Dummy inverters on n1 and n2 match the load that the isolating inverter puts on n3.

@@ -327,7 +327,7 @@ def test_line_gains_do_not_count_a_following_line_twice():
     # pushing nbias by 6 mV pulls pbias down by 4.8 mV; K = 4 GHz/V on nbias, -1 GHz/V on pbias
     gains = np.array([4e9, -1e9])
     moves = np.array([[6e-3, -4.8e-3], [0.0, 6e-3]])
-    assert measure.line_gains(moves @ gains, moves) == pytest.approx(gains, rel=1e-12)
+    assert measure.line_gains(moves @ gains, moves, ("nbias", "pbias")) == pytest.approx(gains, rel=1e-12)
     swapped = moves[::-1, ::-1]
     assert measure.line_gains(swapped @ gains[::-1], swapped, ("pbias", "nbias")) == pytest.approx(gains[::-1])
 
@@ -335,11 +335,11 @@ def test_line_gains_do_not_count_a_following_line_twice():
 def test_line_gains_fail_when_a_line_does_not_move_or_runs_are_missing():
     moves = np.array([[6e-3, -4.8e-3], [0.0, 0.5e-3]])
     with pytest.raises(MeasureError, match="pbias moved by 0.50 mV"):
-        measure.line_gains([1e7, 1e6], moves)
+        measure.line_gains([1e7, 1e6], moves, ("nbias", "pbias"))
     with pytest.raises(MeasureError, match="runs"):
-        measure.line_gains([1e7], moves)
+        measure.line_gains([1e7], moves, ("nbias", "pbias"))
     with pytest.raises(MeasureError, match="runs"):
-        measure.line_gains([1e7, float("nan")], np.diag([6e-3, 6e-3]))
+        measure.line_gains([1e7, float("nan")], np.diag([6e-3, 6e-3]), ("nbias", "pbias"))
 
 
 def test_fm_level_of_known_frequency_noise():

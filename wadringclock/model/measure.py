@@ -47,7 +47,7 @@ KICKS = 32
 KICK_PERIODS = 5          # whole periods between kicks
 KICK_CHARGE = 2e-15
 KICK_EDGE = 10e-12
-KICK_SETTLE = 30e-9       # bias settled before the first kick
+KICK_SETTLE = 120e-9      # the fixed gate lines settle through the closed bypass, about 25 ns a time constant
 KICK_STEPS = 200          # steps a ring period
 KICK_SKIP = 2             # periods after a kick before its edges are used
 PERIOD_RUN_PERIODS = 12   # periods of the plain run that spaces the kicks, after KICK_SETTLE
@@ -64,7 +64,7 @@ STAGE_DEVICE = re.compile(r"x(spf|spt|snf|snt|sp|sn|ip|in|stop|cb|sw|ph)[1-3](_\
 KIT_INTERNAL = re.compile(r"msky130_fd_pr__\w+|rbody|rhead")   # elements inside the kit's device subcircuits
 
 # FM CHECK
-GATE_LINES = ("nbias", "pbias")   # starving gate lines of the ring subcircuit
+GATE_LINES = ("nfix", "pfix", "ntune", "ptune")   # starving gate lines of the ring subcircuit
 FM_STEP_V = 3e-3
 FM_STOP = 25e-9
 FM_SETTLE = 5e-9
@@ -110,11 +110,12 @@ def deck_head(title, header, netlist, klu=True):
             *([".option klu"] if klu else []), ""]
 
 
-def ring_lines(vdd, tune_source, enable=None):
+def ring_lines(vdd, tune_source, enable=None, bypass=True):
     """Bias, ring and buffer load; the band sources are vband0..2.
 
-    A ring enabled during the run has its low-pass bypass closed with en, as from power-up; one enabled from the
-    operating point runs with the low-pass in use, as after the band search.
+    The low-pass bypass of the ring's fixed gate lines is closed in transient runs, where the lines must settle
+    in nanoseconds, and open in the .noise runs (bypass False), whose noise the low-pass filters. A ring enabled
+    during the run has it closed with en, as from power-up.
     """
     return [
         "* SUPPLY AND BIAS",
@@ -127,7 +128,7 @@ def ring_lines(vdd, tune_source, enable=None):
         "",
         "* RING AND BUFFER",
         f"ven en 0 {enable or f'pwl(0 0 0.5n 0 0.6n {vdd})'}",
-        "vlpf_bypass lpf_bypass 0 dc 0" if enable else "elpf_bypass lpf_bypass 0 en 0 1",
+        f"vlpf_bypass lpf_bypass 0 dc {vdd if bypass else 0}" if enable else "elpf_bypass lpf_bypass 0 en 0 1",
         f"vtune vtune 0 {tune_source}",
         "vband0 band0 0 dc 0",
         "vband1 band1 0 dc 0",
@@ -551,7 +552,7 @@ def noise_deck(header, netlist, vdd, band, tap, states, weights, workdir):
     """
     low, high = NOISE_FREQUENCIES
     lines = deck_head("* ring device noise at the bias points of one cycle", header, netlist, klu=False)
-    lines += ring_lines(vdd, f"dc {float(tap_volts(tap, vdd)):.6f}", enable=f"dc {vdd}")
+    lines += ring_lines(vdd, f"dc {float(tap_volts(tap, vdd)):.6f}", enable=f"dc {vdd}", bypass=False)
     lines[lines.index(f"vsupply vdd 0 dc {vdd}")] = f"vsupply vdd 0 dc {vdd} ac 1"
     lines += [f"vforce{k} xring.n{k} 0 dc {states[0][k - 1]:.6f}" for k in (1, 2, 3)]
     lines += ["hweight1 sum1 0 vforce1 0", "hweight2 sum2 sum1 vforce2 0", "hweight3 sum sum2 vforce3 0",
@@ -785,7 +786,7 @@ def check_gate_lines(netlist, lines=GATE_LINES):
 
 def fm_head(title, header, netlist, vdd, tap, lines, klu, hold=None):
     head = deck_head(title, header, netlist, klu=klu)
-    head += ring_lines(vdd, f"dc {float(tap_volts(tap, vdd)):.6f}", enable=f"dc {vdd}")
+    head += ring_lines(vdd, f"dc {float(tap_volts(tap, vdd)):.6f}", enable=f"dc {vdd}", bypass=hold is None)
     head += [f"ifm{index} 0 {RING_INSTANCE}.{line} dc 0" for index, line in enumerate(lines)]
     if hold is not None:
         head[head.index(f"vsupply vdd 0 dc {vdd}")] = f"vsupply vdd 0 dc {vdd} ac 1"
