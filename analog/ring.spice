@@ -17,10 +17,10 @@ cw_bypass_b bypass_b vss 1f ; wire estimate
 * xvi is the replica scaled by the tuning chain's ratio, so the replica at V_mid still takes
 * back from the floor what xvi draws there and their threshold drifts cancel.
 xvi tune_in vtune vi_source vss sky130_fd_pr__nfet_01v8 w=184 l=0.5 as=53.36 ad=53.36 ps=368.6 pd=368.6 ; 46 times the replica, so the tuning chain runs near one to one
-xrdeg vi_source vi_bottom vss sky130_fd_pr__res_high_po w=31.74 l=80 ; 46 times as wide as xrdegr, about 835 ohm, sets Kvco
+xrdeg vi_source vi_bottom vss sky130_fd_pr__res_high_po w=31.74 l=60 ; 46 times as wide as xrdegr, about 630 ohm, sets Kvco
 xvien vi_bottom en vss vss sky130_fd_pr__nfet_01v8 w=184 l=0.15 as=53.36 ad=53.36 ps=368.6 pd=368.6 ; 46 times xvienr, under 1% of the degeneration
 xvir ib_replica v_mid replica_source vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; the V-to-I's replica at V_mid
-xrdegr replica_source replica_bottom vss sky130_fd_pr__res_high_po w=0.69 l=80 ; about 38 kohm
+xrdegr replica_source replica_bottom vss sky130_fd_pr__res_high_po w=0.69 l=60 ; about 29 kohm, so the replica takes about half the floor at ss_hot and the bands reach down from V_mid
 xvienr replica_bottom en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; under 1% of the degeneration
 xprdiode ib_replica ib_replica vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; same density as xfixdiode
 xprmirror ib_fix ib_replica vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; one to one, returns the replica current to the floor
@@ -89,6 +89,8 @@ cw_pfix pfix vss 10f ; wire estimate
 
 * TUNING PART
 * Every copy is one to one and large, since a diode's flicker reaches every stage at once.
+* xstand moves a copy of the fixed current into the chain, because xvi is nearly off at the low
+* taps and left tune_in settling for tens of ns; the fixed starvers are narrower by what it adds.
 xtunediode tune_in tune_in vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.5 as=69.6 ad=69.6 ps=480.6 pd=480.6 ; low density keeps xvi saturated at tap 31
 xtuneoff tune_in en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; small switch, static power-down only
 xtunecopy ntune tune_in vdd vdd sky130_fd_pr__pfet_01v8 w=720 l=0.5 as=208.8 ad=208.8 ps=1441 pd=1441 ; three times xtunediode, feeds the larger nfet diode
@@ -97,6 +99,7 @@ xntuneoff ntune enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 p
 xntunecopy ptune ntune vss vss sky130_fd_pr__nfet_01v8 w=13.6 l=0.9 as=3.944 ad=3.944 ps=27.78 pd=27.78 ; a third of xntunediode, one to one with the tuning pfet starvers
 xptunediode ptune ptune vdd vdd sky130_fd_pr__pfet_01v8 w=34 l=0.3 as=9.86 ad=9.86 ps=68.58 pd=68.58 ; one to one with each tuning pfet starver
 xptuneoff ptune en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; small switch, static power-down only
+xstand tune_in nfix vss vss sky130_fd_pr__nfet_01v8 w=16 l=1.8 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; xnfixdiode's density at four times its area, a standing current that keeps the tuning chain fast where xvi is off
 cw_tune_in tune_in vss 10f ; wire estimate
 cw_ntune ntune vss 10f ; wire estimate
 cw_ptune ptune vss 10f ; wire estimate
@@ -130,12 +133,12 @@ cw_level2 level2 vss 5f ; wire estimate
 * STAGES
 * Stage 1 is held high and stages 2 and 3 low while disabled, so the ring
 * starts from a state with one wrong node and never settles at mid-rail.
-xspf1 vp1 pfix vdd vdd sky130_fd_pr__pfet_01v8 w=68 l=0.3 as=19.72 ad=19.72 ps=136.6 pd=136.6 ; 3.4 times xpfixdiode
+xspf1 vp1 pfix vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.3 as=13.92 ad=13.92 ps=96.58 pd=96.58 ; 2.4 times xpfixdiode, the rest goes through xstand
 xspt1 vp1 ptune vdd vdd sky130_fd_pr__pfet_01v8 w=34 l=0.3 as=9.86 ad=9.86 ps=68.58 pd=68.58 ; one to one with xptunediode
 xip1 n1 n3 vp1 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.2 as=6.96 ad=6.96 ps=48.58 pd=48.58 ; 0.2 um keeps loop gain at ff_cold and speed at ss_hot
 xin1 n1 n3 vn1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.2 as=3.48 ad=3.48 ps=24.58 pd=24.58 ; half of the pfet for equal edges
 xsnt1 vn1 ntune vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.9 as=4.06 ad=4.06 ps=28.58 pd=28.58 ; a third of xntunediode; 0.9 um at the first ring's width for low flicker and gm/I
-xsnf1 vn1 nfix vss vss sky130_fd_pr__nfet_01v8 w=28 l=0.9 as=8.12 ad=8.12 ps=56.58 pd=56.58 ; 3.5 times xnfixdiode; 0.9 um at the first ring's width for low flicker and gm/I
+xsnf1 vn1 nfix vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.9 as=5.8 ad=5.8 ps=40.58 pd=40.58 ; 2.5 times xnfixdiode, the rest goes through xstand; 0.9 um for low flicker and gm/I
 xstop1 n1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum size, static hold only
 xcb1_0 n1 bank1_0 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 ; unit of about 15 fF
 xsw1_0 bank1_0 connect0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; wide switch, low on-resistance
@@ -150,12 +153,12 @@ cw_n1 n1 vss 4f ; wire estimate
 cw_vp1 vp1 vss 2f ; wire estimate
 cw_vn1 vn1 vss 2f ; wire estimate
 
-xspf2 vp2 pfix vdd vdd sky130_fd_pr__pfet_01v8 w=68 l=0.3 as=19.72 ad=19.72 ps=136.6 pd=136.6 ; same as xspf1, identical stages
+xspf2 vp2 pfix vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.3 as=13.92 ad=13.92 ps=96.58 pd=96.58 ; same as xspf1, identical stages
 xspt2 vp2 ptune vdd vdd sky130_fd_pr__pfet_01v8 w=34 l=0.3 as=9.86 ad=9.86 ps=68.58 pd=68.58 ; same as xspt1, identical stages
 xip2 n2 n1 vp2 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.2 as=6.96 ad=6.96 ps=48.58 pd=48.58 ; same as xip1, identical stages
 xin2 n2 n1 vn2 vss sky130_fd_pr__nfet_01v8 w=12 l=0.2 as=3.48 ad=3.48 ps=24.58 pd=24.58 ; same as xin1, identical stages
 xsnt2 vn2 ntune vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.9 as=4.06 ad=4.06 ps=28.58 pd=28.58 ; same as xsnt1, identical stages
-xsnf2 vn2 nfix vss vss sky130_fd_pr__nfet_01v8 w=28 l=0.9 as=8.12 ad=8.12 ps=56.58 pd=56.58 ; same as xsnf1, identical stages
+xsnf2 vn2 nfix vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.9 as=5.8 ad=5.8 ps=40.58 pd=40.58 ; same as xsnf1, identical stages
 xstop2 n2 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum size, static hold only
 xcb2_0 n2 bank2_0 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 ; same as xcb1_0, identical stages
 xsw2_0 bank2_0 connect0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; same as xsw1_0, identical stages
@@ -170,12 +173,12 @@ cw_n2 n2 vss 4f ; wire estimate
 cw_vp2 vp2 vss 2f ; wire estimate
 cw_vn2 vn2 vss 2f ; wire estimate
 
-xspf3 vp3 pfix vdd vdd sky130_fd_pr__pfet_01v8 w=68 l=0.3 as=19.72 ad=19.72 ps=136.6 pd=136.6 ; same as xspf1, identical stages
+xspf3 vp3 pfix vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.3 as=13.92 ad=13.92 ps=96.58 pd=96.58 ; same as xspf1, identical stages
 xspt3 vp3 ptune vdd vdd sky130_fd_pr__pfet_01v8 w=34 l=0.3 as=9.86 ad=9.86 ps=68.58 pd=68.58 ; same as xspt1, identical stages
 xip3 n3 n2 vp3 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.2 as=6.96 ad=6.96 ps=48.58 pd=48.58 ; same as xip1, identical stages
 xin3 n3 n2 vn3 vss sky130_fd_pr__nfet_01v8 w=12 l=0.2 as=3.48 ad=3.48 ps=24.58 pd=24.58 ; same as xin1, identical stages
 xsnt3 vn3 ntune vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.9 as=4.06 ad=4.06 ps=28.58 pd=28.58 ; same as xsnt1, identical stages
-xsnf3 vn3 nfix vss vss sky130_fd_pr__nfet_01v8 w=28 l=0.9 as=8.12 ad=8.12 ps=56.58 pd=56.58 ; same as xsnf1, identical stages
+xsnf3 vn3 nfix vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.9 as=5.8 ad=5.8 ps=40.58 pd=40.58 ; same as xsnf1, identical stages
 xstop3 n3 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum size, static hold only
 xcb3_0 n3 bank3_0 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 ; same as xcb1_0, identical stages
 xsw3_0 bank3_0 connect0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; same as xsw1_0, identical stages
