@@ -646,6 +646,11 @@ and whether they are schematic, extracted or model figures.
   gain step was cut from 16 to the 11 cycles that the nine-bit division needs, so the worst FDC sequence is 748
   cycles (14.96 us).
 
+- The logic bench's first rule for `lpf_bypass` (never high while an FDC step runs) failed the case
+  `restart_in_reading`: a restart closes the bypass on a rising edge, while the divider's release falls only on
+  the next falling edge. That half cycle is harmless, so the rule is judged at each FDC release and at the loop's
+  closing, with the bypass level from before that edge.
+
 ## Logic testbench and plant
 
 - The first plant released the FDC integrator together with fdc_rst, so its first sample held a whole Q ramp with
@@ -711,6 +716,30 @@ and whether they are schematic, extracted or model figures.
 - Stepping each ring table run at 80 steps a period of the run before (at least 73 a period) cut the table's
   points by another third, but the bandwidth moved from 1.865 to 1.868 MHz at ss_hot, where one calibration code
   changed (signoff sim, schematic). The table keeps its 10 ps step.
+- Kicks of one sign read the ISF's cycle mean c0, which converts slow noise, about 40% high at tt: +2 fC gave
+  214 s/C, +1 fC 183 and -2 fC 88, because a kick's response has an even part that does not cancel over the
+  cycle. A DC current of 1 uA into n1 gave 153. The ISF is now half the difference of a run with +2 fC kicks
+  and one with -2 fC kicks (152 s/C), in the same two transients as before. L(1 MHz) of the first ring moved
+  from -71.0 to -72.2 dBc/Hz at tt (model bench, schematic).
+- The white-plus-flicker fit of each phase point's .noise read the density 1.3 dB low at 1 MHz and too high
+  above 10 MHz. The estimate reads the spectrum itself at each offset, and the ISF estimate and the FM check then
+  agree within 2 dB at 3 and 10 MHz on the first ring.
+- The FM check counted pbias twice at first (-73.1 against -74.4 dBc/Hz at tt), because pushing nbias also moves
+  pbias through its mirror. Each FM run records every line, and the sensitivities are solved as a matrix.
+- With the stage nodes held, a current into a gate line reaches the nodes 1.2 (tt) to 1.4 (ss_hot) times as
+  strongly as the running ring's frequency shift shows, and .noise gives each device's weighted amplitude
+  without its sign, so a device whose weighted transfer changes sign over the cycle is added as if it did not.
+  The estimate's bias-chain part therefore reads above the FM check: 2.2 and 3.4 dB on the first ring at tt and
+  ss_hot (model bench, schematic), and more on the split ring (below). The estimate stays as the jitter row's
+  figure, since it errs high.
+- ngspice 45 writes each device's part of a .noise output only with a summary count of 1. A kit MOSFET's total
+  is `onoise.m.<path>.msky130_fd_pr__nfet_01v8` beside its sub-sources, and a res_high_po comes in two parts,
+  rbody and rhead, which the estimate joins into one device. The devices must add up to the total within 0.1%.
+- On the split ring the kicks, 30 ns into the run, left gaps of 0.099 cycles at tt and 0.266 at ss_hot, more
+  than the two spacings (0.0625) that the estimate allows. Started from its operating point, the ring's period
+  settles from 997.8 to 1003.5 ps with a time constant of about 25 ns at ss_hot (plain ngspice, 400 ns), as
+  the fixed lines take their running level through the closed bypass. The kicks now start 120 ns into the run,
+  where the period has settled within 0.1 ps, and the transient decks hold the bypass closed.
 
 ## Model against the transistor loop
 
