@@ -144,6 +144,17 @@ def test_vtune_for_fails_when_frequency_falls_with_vtune():
     assert answer.vtune is None and "does not rise" in answer.failure
 
 
+def test_vtune_for_solves_above_a_flat_part_and_fails_within_it():
+    flat = [(0.42, 1.005e9), (0.50, 1.004e9), (0.60, 1.016e9), (0.75, 1.100e9), (0.85, 1.180e9)]
+    answer = drift.vtune_for(flat, 1.0758e9)
+    assert answer.found and 0.70 < answer.vtune < 0.75
+    assert drift.vtune_for(flat[::-1], 1.0758e9).vtune == pytest.approx(answer.vtune)
+    within = drift.vtune_for(flat, 1.0045e9)
+    assert not within.found and "does not rise" in within.failure
+    falling_top = [(0.6, 1.0e9), (0.7, 1.1e9), (0.8, 1.05e9)]
+    assert "does not rise" in drift.vtune_for(falling_top, 1.08e9).failure
+
+
 def test_vtune_for_fails_on_garbled_curve():
     with pytest.raises(DriftError):
         drift.vtune_for([(0.7, 1e9)], 1e9)

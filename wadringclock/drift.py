@@ -160,9 +160,16 @@ def vtune_for(points, target):
         raise DriftError("a tuning curve needs two or more levels")
     if not np.all(np.isfinite(freqs)):
         raise DriftError("tuning curve holds a non-finite frequency")
-    if np.any(np.diff(freqs) <= 0):
-        return Answer(None, None, False, f"the ring's frequency does not rise with vtune between "
-                                         f"{volts[0]:.3f} and {volts[-1]:.3f} V")
+    # Below the V-to-I's threshold the ring runs on its fixed current alone and its curve is flat, so a search
+    # that strays there meets levels that do not rise. The target is solved on the rising part above them, and
+    # only when it lies above every frequency of the flat part.
+    falls = np.nonzero(np.diff(freqs) <= 0)[0]
+    if falls.size:
+        start = int(falls[-1]) + 1
+        if volts.size - start < 2 or target <= np.max(freqs[:start + 1]):
+            return Answer(None, None, False, f"the ring's frequency does not rise with vtune between "
+                                             f"{volts[0]:.3f} and {volts[-1]:.3f} V")
+        volts, freqs = volts[start:], freqs[start:]
     if not freqs[0] <= target <= freqs[-1]:
         i = 0 if target < freqs[0] else volts.size - 2
         slope = (freqs[i + 1] - freqs[i]) / (volts[i + 1] - volts[i])

@@ -2,14 +2,16 @@
 
 wadringclock is an integer-N charge-pump PLL for SKY130 1.8 V systems on chip. It makes a 600 to 1000 MHz
 clock from a 50 MHz reference with N from 12 to 20, at 1.71 to 1.89 V and -40 to 125 C. The oscillator is a
-three-stage current-starved ring with eight bands and a temperature-compensated V-to-I. The loop bandwidth is
+three-stage current-starved ring with eight bands and a temperature-compensated V-to-I, whose fixed starving
+current reaches the stages through a 40 kHz low-pass and its tuning current through large copies of ratio one to
+three. The loop bandwidth is
 held at 2 MHz by setting the pump current from the ring's gain, which a second-order delta-sigma
 frequency-to-digital converter (FDC) measures during calibration, reusing the loop's divider as its counter.
 Every circuit is a hand-written SPICE subcircuit on the kit's nfet_01v8, pfet_01v8, res_high_po and
 cap_mim_m3_1, simulated in ngspice. The control logic `pll_ctrl` is synthesisable SystemVerilog.
 
 ```
- ref ──┬──► PFD ──► pump ──► filter ──vctrl──► calhold ──vtune──► ring (band[2:0]) ──osc──► buffer ──► clk_out
+ ref ──┬──► PFD ──► pump ──► filter ──vctrl──► calhold ──vtune──► ring (band[2:0], lpf_bypass) ──osc──► buffer ──► clk_out
        │     ▲        ▲ icp[6:0]       ▲ tap, pre_tap            │
        │     └──── div_out ◄──── divider ◄──── mod[4:0] ◄────────┼──────────────┐
        │              │                                          │              │
@@ -160,12 +162,19 @@ taps, and the bandwidth is judged with the specification's FDC error bound added
 sign. Lock times come from the RTL itself, run through cocotb against the behavioural plant at the corner's
 parameters. The equations and their checks are in `doc/model.md`.
 
+Each device's `.noise` is read at each offset from its own spectrum and taken on its own: its slow part with the
+square of the cycle mean of its ISF-weighted amplitude, its white part (what is left at 1 GHz) with the cycle
+mean of its weighted density, and the devices are added in power. The model bench prints the ten largest devices
+with their shares at 1 and 10 MHz and their jitter through the loop, the ring's own jitter (`ring_jitter_ps`) and
+L(1 MHz). Beside the estimate it prints an FM check of the bias chain: each starving gate line's frequency
+sensitivity from short transients of about 3 mV, times the lines' `.noise` at the bias chain's operating point.
+
 ![Phase noise by source](doc/img/phase_noise.png)
 
 Closed-loop phase noise of each source at 1 GHz at tt, drawn by `scripts/plot_noise.py` from the `model` bench
-of the clean-clone CI run of 0572ad3; the ring is unchanged since, and both CI runs print the same jitter
-(model, an estimate from device noise; the reference floor of -150 dBc/Hz is assumed). The ring's flicker,
-carried by its starving bias chain, sets the jitter, which misses the specification's 12 ps.
+run by `signoff sim` at tt on the ring of this release (model, an estimate from device noise; the reference
+floor of -150 dBc/Hz is assumed). The ring gives 4.47 ps of the 4.82 ps, led by the tuning chain's diodes and
+the standing copy of the fixed current, and the fixed line's resistor.
 
 ## Transistor loop
 
@@ -191,9 +200,20 @@ Phase error and control voltages of the tt run of the `loop` bench in the clean-
 ![Tuning curves](doc/img/tuning_curves.png)
 
 Ring frequency of every band at nine taps, loaded by the buffer, from the ring tables that the `model` bench
-measured in the clean-clone CI run of 0572ad3 (schematic, the same ring), drawn by `scripts/plot_tuning.py` from each corner's
-`parameters.json`. The divider is left out of those runs; it moved the frequency by at most 0.014% in a check
+measured in `signoff sim` runs at each corner on the ring of this release (schematic), drawn by
+`scripts/plot_tuning.py` from each corner's `parameters.json`. The divider is left out of those runs; it moved the frequency by at most 0.014% in a check
 against runs with it. `make plots` draws the same figure from the `ringtune` sweep of `sweeps/plots.toml`.
+
+Each stage is starved by two pairs of devices. The fixed pair carries the floor current less the V-to-I's
+replica current at V_mid, copied onto the gate lines `nfix` and `pfix` through 800 kohm and 5 pF (a 40 kHz
+corner, far below the loop's 2 MHz), so the bias chain's flicker reaches the stages only through the lines'
+resistors. A switch across each resistor, closed while `lpf_bypass` is high (from enable until the band search
+ends), settles the lines within the start-up. The tuning pair carries the degenerated V-to-I's current on
+`ntune` and `ptune` through large copies of ratio one to three, together with a standing copy of the fixed
+current (`xstand`), which keeps the tuning chain fast where the V-to-I is off at the low taps. Each band plate
+is held at VDD/2 through 51 kohm while its switch is off, so the ring no longer speeds up for microseconds
+after a band change. At 1 GHz at tt the ring takes 4.8 mW in band 6 (0.80 V) and 6.7 mW in band 5 (1.00 V),
+against 1.6 mW for the first ring (plain ngspice runs of the bias, ring and buffer, schematic).
 
 The ring's floor current falls with temperature and a replica of the V-to-I device returns its current at
 V_mid, so a lock closed at one end of the temperature range holds at the other. The `drift` bench sets the
@@ -202,7 +222,7 @@ the other end, and measures the margin to the edge of the pump's working window 
 pump's up and down currents at code 127 stay within 10% of their values at V_mid). It covers 1.71 and 1.89 V,
 both directions, 600, 800 and 1000 MHz and a target half-way between two bands.
 
-The `ringhold` bench runs the bias, the ring and the buffer into 100 fF from enable through the sequence's
+The `ringhold` bench (`make ringhold`, outside CI) runs the bias, the ring and the buffer into 100 fF from enable through the sequence's
 timing as the RTL counts it: the band bits step through the band search's trials at V_mid to the band nearest
 1 GHz, `lpf_bypass` opens as the band search ends (2.36 us), and vtune then holds the tap nearest 1 GHz through
 both readings. The mean frequencies over reading A's samples (5.61 to 8.17 us) and reading B's (8.33 to
@@ -238,12 +258,11 @@ project's 20 ns), and the figures are in `doc/crossings.md`.
 
 Each item is in `signoff/pending` with its figures.
 
-- Jitter. The model's estimate in the CI run is 52.0 ps at tt, 61.9 ps at ss_hot and 47.7 ps at ff_cold against
-  the specification's 12 ps. The
-  ring's flicker reaches the stages through the starving bias chain (the nbias diode gives 61% at 1 MHz at tt).
-  Three recorded attempts at the bias chain reached 28 ps at tt (model, design notes) but broke the drift row at ss_hot and ff_cold,
-  so the sizing before them stays. A low-pass on the floor path with a start-up bypass and a quieter nbias
-  diode are next.
+- The FM check of the ring's bias chain agrees with the ISF estimate's part from the same devices within 2.7 dB
+  at tt and 2.2 dB at ff_cold but not at ss_hot (6.0 dB against our 3 dB; model bench, `signoff sim` at each
+  corner, schematic). The estimate reads high: with the stage nodes held, a current into a gate line reaches them
+  more strongly than the running ring shows, and `.noise` gives each device's weighted amplitude without its
+  sign. The jitter row keeps the estimate, which errs high.
 - The logic's OpenROAD flow, the ring's layout, the datasheet and the layout fault.
 - Run times. In the clean-clone CI run of 36381f2 the bench runs added up to 254.6 minutes against an aim of
   200 (379.7 in the run before), and CI's wall time was 63.2 minutes against 35, so a 2-core machine would not
