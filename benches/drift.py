@@ -75,7 +75,9 @@ def ring_deck(header, netlist, vdd, temperature, levels, step, length, output):
         "* RING WITH ITS LOADS",
         f"ven en_source 0 dc {vdd}",
         "ren en_source en 50",
-        "vlpf_bypass lpf_bypass 0 dc 0",
+        # The fixed lines sit at the same level in steady state with the bypass open or closed; closed, they follow
+        # the drain waveform of each level within nanoseconds instead of microseconds.
+        f"vlpf_bypass lpf_bypass 0 dc {vdd}",
         f"vtune tune_source 0 {pwl([vtune for _, vtune in levels])}",
         "rtune tune_source vtune 8k ; ladder A at its middle taps",
         *[f"vband{i} band{i}_source 0 {pwl(band_bits[i])}" for i in range(3)],

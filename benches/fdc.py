@@ -81,7 +81,7 @@ def tap_volts(tap, vdd):
 
 def ring_bias(vdd):
     """Supply and bias of a ring run, with the pump and FDC outputs of the bias block tied off."""
-    return [f"vsupply vdd 0 dc {vdd}", f"ven en 0 dc {vdd}", "vlpf_bypass lpf_bypass 0 dc 0", "vfdcen fdc_en 0 dc 0",
+    return [f"vsupply vdd 0 dc {vdd}", f"ven en 0 dc {vdd}", ringsearch.bypass_source(vdd), "vfdcen fdc_en 0 dc 0",
             "xbias vdd 0 en fdc_en ib_ring ib_cp ib_fdc bias", "vibcp ib_cp vdd dc 0", "vibfdc ib_fdc vdd dc 0"]
 
 
@@ -212,7 +212,7 @@ def reading_circuit(vdd, band, tap, release):
         "* SUPPLY AND BIAS",
         f"vsupply vdd 0 dc {vdd}",
         f"ven en 0 dc {vdd}",
-        "vlpf_bypass lpf_bypass 0 dc 0",
+        ringsearch.bypass_source(vdd),
         f"vfdcen fdc_en 0 dc {vdd}",
         "xbias vdd 0 en fdc_en ib_ring ib_cp ib_fdc bias",
         "vibcp ib_cp vdd dc 0",

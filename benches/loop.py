@@ -88,8 +88,9 @@ def loop_deck(header, netlist, vdd, setting, code, first_ref, stop, wavefile, cl
                                  ("fdc_ih", 0, 5), ("tap", setting.tap, 5), ("pre_tap", setting.tap, 5)]:
         for i, bit in enumerate(bits(value, width)):
             level(f"{prefix}{i}", bit)
-    for name, value in [("en", 1), ("lpf_bypass", 0), ("hold", 0), ("pre", 0), ("fdc_en", 0), ("fdc_rst", 1)]:
+    for name, value in [("en", 1), ("hold", 0), ("pre", 0), ("fdc_en", 0), ("fdc_rst", 1)]:
         level(name, value)
+    sources.append(ringsearch.bypass_source(vdd))
 
     plates = off_plates(setting.band)
     presets = f"v(xpll.vctrl)={setting.vtune:.5f} v(xpll.c1)={setting.vtune:.5f} {ringsearch.start_state(vdd, 'xpll.xring')}"

@@ -18,6 +18,7 @@ STEP = 20e-12
 TOLERANCE = 2e6
 KVCO_DELTA = 0.015
 STAGES = 3
+BYPASS_HOLD = 100e-9
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -49,6 +50,16 @@ def plate_nodes(prefix="xring"):
     return {stage: [f"{prefix}.bank{stage}_{bit}" for bit in range(3)] for stage in range(1, STAGES + 1)}
 
 
+
+def bypass_source(vdd, hold=BYPASS_HOLD):
+    """lpf_bypass closed for the first hold of a run from the operating point, as the band search holds it.
+
+    Started from its operating point, the oscillating ring pulls its fixed gate lines by about a millivolt
+    (0.6% of frequency at ss_hot), and through their 800 kohm alone they would take that back over
+    microseconds; through the closed bypass they settle with about 25 ns.
+    """
+    return f"vlpf_bypass lpf_bypass 0 pwl(0 {vdd} {hold:.4g} {vdd} {hold + 0.1e-9:.4g} 0)"
+
 def start_state(vdd, prefix):
     """Initial conditions of the ring: n1 high, n2 and n3 low. The band plates start from the operating point."""
     stages = {1: vdd, 2: 0.0, 3: 0.0}
@@ -79,7 +90,7 @@ def ring_deck(header, netlist, vdd, runs, workdir, n=20, stop=RUN):
         "",
         "* RING WITH ITS LOADS",
         f"ven en 0 dc {vdd}",
-        "vlpf_bypass lpf_bypass 0 dc 0",
+        bypass_source(vdd),
         f"vtune vtune 0 dc {runs[0][1]:.6f}",
         "vband0 band0 0 dc 0",
         "vband1 band1 0 dc 0",
