@@ -154,7 +154,7 @@ beside the total, so the bench integrates every device through the loop on its o
 ### FM check
 
 The bias chain is checked a second way. Each starving gate line (`GATE_LINES` in `measure.py`) is pushed up and
-down by about 3 mV with a DC current into its node, sized from the line's resistance by `tf`, in 25 ns runs of
+down by about 3 mV with a DC current into its node, sized from the line's resistance, in 25 ns runs of
 the loaded ring at 64 steps a period. A pushed line can move another (nbias drives pbias through its mirror), so
 each run records every line, and the sensitivities K_i in Hz/V, each with the other lines still, solve
 ΔF_j = Σ_i K_i ΔV_ij over the runs j. `.noise` of the bias chain at its DC point, with n1..n3 held, on the noiseless sum Σ_i K_i v(line_i) gives S_f, so
@@ -172,6 +172,40 @@ At every corner the bench's log lists the ten devices with the most jitter throu
 the largest resistor if none of them is one), each with its share of the free-running noise at 1 and 10 MHz and
 its jitter over 10 kHz to 25 MHz, with the ring's total below them. The ring's total is also printed as
 `ring_jitter_ps`, and its L(1 MHz) at 1 GHz as `ring_l_1mhz_dbc_hz` on the log.
+
+### Budget before and after the quiet ring
+
+The first ring's budget comes from the model bench with this estimate on its single starving chain, the split
+ring's from the model bench on the ring of this release (both `signoff sim` at one corner, schematic, model).
+Shares are of the free-running L at 1 MHz and 10 MHz; ps is each device's jitter alone through the loop.
+
+| tt, first ring | share 1 / 10 MHz | ps | | tt, split ring | share 1 / 10 MHz | ps |
+|---|---|---|---|---|---|---|
+| xndiode | 61.0 / 33.2% | 35.3 | | xntunediode | 17.0 / 8.9% | 1.66 |
+| xnmirror | 10.4 / 5.7% | 14.6 | | xntunecopy | 10.9 / 6.8% | 1.35 |
+| xpdiode | 6.9 / 18.6% | 14.4 | | xtunediode | 6.7 / 13.0% | 1.23 |
+| xbias.xn1 | 5.8 / 6.7% | 11.6 | | xstand | 5.1 / 5.0% | 0.97 |
+| xrfloor | | 4.07 | | xin1, xin2, xin3 | 5.2 / 3.3% each | 0.93 each |
+| | | | | xrnfix | 3.9 / 0.1% | 0.88 |
+| ring | L(1 MHz) -72.23 dBc/Hz | 47.58 | | ring | L(1 MHz) -93.19 dBc/Hz | 4.47 |
+
+| ss_hot, first ring | ps | | ss_hot, split ring | share 1 / 10 MHz | ps |
+|---|---|---|---|---|---|
+| xndiode | 39.5 | | xntunediode | 11.4 / 5.7% | 2.24 |
+| xpdiode | 19.0 | | xntunecopy | 10.8 / 5.9% | 2.19 |
+| xbias.xn1 | 17.7 | | xtunediode | 5.5 / 9.5% | 1.80 |
+| xnmirror | 17.5 | | xin1, xin2, xin3 | 6.4 / 4.0% each | 1.70 each |
+| xrfloor | 6.4 | | xstand | 5.4 / 5.5% | 1.66 |
+| | | | xsnf1, xsnf2, xsnf3 | 4.0 / 5.3% each | 1.48 each |
+| | | | xrnfix | 2.3 / 0.0% | 1.20 |
+| ring, L(1 MHz) -70.97 dBc/Hz | 60.07 | | ring, L(1 MHz) -89.60 dBc/Hz | | 7.35 |
+
+The model's total jitter is 4.82, 7.64 and 5.06 ps at tt, ss_hot and ff_cold on the split ring (47.62 and 60.11 ps
+at tt and ss_hot on the first ring). The FM check reads the split ring's bias chain at -98.31, -98.91 and -96.47
+dBc/Hz at 1 MHz, against the estimate's -95.64, -92.93 and -94.23 for the same devices, so the `fm_check` row is
+met at tt (2.68 dB) and ff_cold (2.24 dB) and missed at ss_hot (5.98 dB). The FM check's largest devices at
+ss_hot are xntunediode (30%), xstand (19%), xtunediode (14%) and xrnfix (11%); which of them the held-node
+estimate overstates most has not been traced.
 
 ## FDC
 
