@@ -228,7 +228,12 @@ timing as the RTL counts it: the band bits step through the band search's trials
 both readings. The mean frequencies over reading A's samples (5.61 to 8.17 us) and reading B's (8.33 to
 10.89 us) are taken from the ring's edges, and their difference in counts of 50 MHz must stay within 0.002.
 On the ring before its low-pass (schematic, `signoff sim` at each corner) the bench reads 0.0067 count at tt,
-0.0066 at ss_hot and 0.0013 at ff_cold, set by the floating band plates, and takes 17 to 22 minutes a corner.
+0.0066 at ss_hot and 0.0013 at ff_cold, set by the floating band plates. On the split ring at ss_hot (schematic,
+`signoff sim` of the same bench) the plates hold within 0.1 mV, but the ring rises from 999.43 MHz in reading A's
+first quarter to 1002.05 MHz in reading B's last, 0.0304 count between the readings' means against the 0.002 that
+calibration needs. The fixed lines relax through their 800 kohm for about 5 us after vtune steps as the bypass
+opens, because the starvers' gate charge follows the ring's waveform. The bench takes 20 to 60 minutes a corner,
+and at tt and ff_cold it ran past its 30 minutes on a loaded machine.
 
 ## Verification
 
@@ -252,12 +257,17 @@ The design review of the plan and the run that covers each finding are in `doc/d
 design failure met on the way is in `doc/design_notes.md`. The crossed corners (ss at 1.71 V and -40 C, ff at
 1.71 V and 125 C, and the passives against the transistors) were run once on the schematics by `make
 crossings`. Every row holds there except the control hold's settling at ss, 1.71 V, -40 C (28.5 ns against the
-project's 20 ns), and the figures are in `doc/crossings.md`.
+project's 20 ns), and the figures are in `doc/crossings.md`. Those runs were made on the first ring; the split
+ring has not been run at the crossings yet.
 
 ## What is not done yet
 
 Each item is in `signoff/pending` with its figures.
 
+- The held ring drifts by 0.0304 count between the gain readings at ss_hot on the split ring (`make ringhold`,
+  schematic) against the 0.002 that calibration needs, from the fixed lines' relaxation after the tap steps.
+  The bypass held until the loop closes, more capacitance on the lines, or the low-pass ahead of a
+  source-degenerated stage are the levers. tt and ff_cold have no figure yet.
 - The FM check of the ring's bias chain agrees with the ISF estimate's part from the same devices within 2.7 dB
   at tt and 2.2 dB at ff_cold but not at ss_hot (6.0 dB against our 3 dB; model bench, `signoff sim` at each
   corner, schematic). The estimate reads high: with the stage nodes held, a current into a gate line reaches them
@@ -299,8 +309,9 @@ Two commands do all the set-up on a fresh machine:
 | `make` | builds the FDC logic for co-simulation, runs the closed transistor loop at the typical corner and draws the plots |
 | `make check` | the unit tests, the RTL testbenches and `signoff run signoff/pll.toml` at every corner |
 
-Other targets are `make params` (the typical parameters and the fallback table from tt block runs) and
-`make crossings` (block benches at the crossed corners, outside CI).
+Other targets are `make params` (the typical parameters and the fallback table from tt block runs),
+`make ringhold` (the held ring from enable through the calibration sequence at the three corners, outside CI)
+and `make crossings` (block benches at the crossed corners, outside CI).
 
 The project needs these tools on the machine: ngspice 45 with d_cosim, Verilator (through ngspice's vlnggen
 and cocotb), Icarus Verilog, Tcl, Python 3.11 with the packages in `requirements.txt`, and `signoff`, the

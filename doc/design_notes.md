@@ -169,6 +169,26 @@ and whether they are schematic, extracted or model figures.
   resistor returns it only with the line's time constant. This would show in the held ring's drift during
   the gain readings and is not assessed yet.
 
+- The split ring's held drift between the gain readings, run from enable through the sequence's timing
+  (ringhold bench at ss_hot, signoff sim, schematic), is 0.0304 count, against 0.0066 for the first ring and
+  the 0.002 that calibration needs. The plates hold within 0.1 mV now; the ring rises from 999.43 to
+  1002.05 MHz over 5 us, each 0.64 us quarter by about 0.88 of the one before, which is the fixed lines'
+  800 kohm and 5 pF. At 2.36 us the bypass opens as vtune steps from V_mid to the tap, and the starvers' gate
+  charge, which follows the ring's waveform, moves the lines, which then relax through the resistor alone. Not
+  fixed yet: a bypass held until the loop closes, more capacitance, or the low-pass ahead of a
+  source-degenerated stage whose gates do not load the filtered node.
+- The drift bench with the split ring (after xstand) failed at ss_hot: closed at -40 C in band 7 at 1.71 V
+  for 908.5 MHz and run at 125 C, the target lay below band 7's floor (916.1 MHz at 0.35 V, plain ngspice
+  runs of bias, ring and buffer, schematic). The V-to-I's degeneration and its replica's are now 0.75 of
+  before, so the replica takes more of the floor, band 7's floor falls to 873.1 MHz there, and Kvco rises by
+  about a third. With 9 ns levels the split ring's tuning chain, whose xvi now loads vtune with about 0.27 pF
+  behind the bench's 8 kohm, had not settled (a step from 0.95 to 0.70 V still read 2.8% fast after 9 ns), so
+  the bench's levels are 20 ns, with the bypass closed so that the fixed lines follow each level.
+- At ss, -40 C, 1.89 V band 7 runs 1004.9 MHz at 0.42 V and 1016.5 MHz at 0.60 V, below the V-to-I's
+  threshold, so a search that strayed there read levels that did not rise and the bench stopped. The solver
+  now takes the target on the rising part above such a flat part, and fails as before when the target lies
+  within it.
+
 ## Drift bench
 
 - A DC sweep of vctrl through the pump needed dynamic gmin stepping at every point, about 0.4 s a point, so a
