@@ -23,56 +23,66 @@ cap_mim_m3_1, simulated in ngspice. The control logic `pll_ctrl` is synthesisabl
 
 ## Results
 
-Every figure below is from one run of `.ci/run` on a clean clone of commit 36381f2 (`signoff run
-signoff/pll.toml`, 21 December 2026; later commits change only documents and the pending list's reasons and
-project rows, which CI prints but does not judge), at the specification's three corners: tt (1.8 V, 27 C),
-ss_hot (ss, 1.71 V, 125 C, resistors and capacitors high) and ff_cold (ff, 1.89 V, -40 C, low). Circuit
+The figures below are from one run of `.ci/run` on a clean clone of commit 94f0a72 (`signoff run
+signoff/pll.toml`, 21 December 2026), the first with the split ring, at the specification's three corners: tt
+(1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, resistors and capacitors high) and ff_cold (ff, 1.89 V, -40 C, low).
+Later commits change documents, the pending list and the ringhold make target, which CI does not run. Circuit
 figures are from the transistor-level schematics (no layout is drawn yet); model figures come from the
-phase-domain model with block parameters measured on the same schematics in the same run.
+phase-domain model with block parameters measured on the same schematics in the same run. Where that run had not
+reached a bench when this page was written, the row says so.
 
 | Row | Specification's limit | tt | ss_hot | ff_cold | Bench | Kind | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest frequency, band 0 at tap 0 | at most 600 MHz | 433.8 | 327.5 | 575.3 | ring | schematic | met |
-| Highest frequency, band 7 at tap 31 | at least 1000 MHz | 1568.5 | 1288.8 | 1967.4 | ring | schematic | met |
-| Overlap of adjacent bands, worst pair | at least 15% | 71.0 | 63.8 | 76.4 | ring | schematic | met |
+| Lowest frequency, band 0 at tap 0 | at most 600 MHz | 383.0 | 280.9 | 526.9 | ring | schematic | met |
+| Highest frequency, band 7 at tap 31 | at least 1000 MHz | 1535.2 | 1229.5 | 2009.5 | ring | schematic | met |
+| Overlap of adjacent bands, worst pair | at least 15% | 56.6 | 40.9 | 64.8 | ring | schematic | met |
 | Static phase error, worst of 16 mismatch samples | at most 120 ps | 33.3 | 39.5 | 22.9 | pfdcp | schematic | met |
-| FDC error, one 128-cycle reading at N = 20 | at most 0.05% | 0.0025 | 0.0068 | 0.0043 | fdc | schematic | met |
-| Bandwidth (unity gain), worst over N = 12 to 20 | 1.6 to 2.4 MHz | 2.153 | 1.865 | 2.245 | model | model | met |
-| Phase margin, worst over N | at least 50 deg | 61.48 | 60.71 | 60.06 | model | model | met |
+| FDC error, one 128-cycle reading at N = 20 | at most 0.05% | not reached | not reached | not reached | fdc | schematic | |
+| Bandwidth (unity gain), worst over N = 12 to 20 | 1.6 to 2.4 MHz | 2.135 | 2.133 | 2.247 | model | model | met |
+| Phase margin, worst over N | at least 50 deg | 61.50 | 60.48 | 60.10 | model | model | met |
 | Calibration failures over N | 0 | 0 | 0 | 0 | model | model | met |
-| Integrated jitter at 1 GHz, 10 kHz to 25 MHz (estimate) | at most 12 ps (stretch 9) | 51.95 | 61.88 | 47.65 | model | model | not met |
+| Integrated jitter at 1 GHz, 10 kHz to 25 MHz (estimate) | at most 12 ps (stretch 9) | 4.82 | 7.64 | 5.06 | model | model | met, stretch met |
 | Lock time from enable, FDC mode, worst over N | at most 15 us | 11.54 | 11.54 | 11.54 | model | model | met |
-| Lock time from enable, fallback mode, worst over N | at most 15 us | 3.48 | 3.84 | 3.88 | model | model | met |
+| Lock time from enable, fallback mode, worst over N | at most 15 us | 3.52 | 3.90 | 3.50 | model | model | met |
 | FDC quantization error slope at M = 8 | 13.5 to 16.5 dB/octave | 15.78 | 15.78 | 15.78 | model | model | met |
 | FDC integrator excursion with gamma = 0 | at least 100 LSB | 26040 | 26040 | 26040 | model | model | met |
-| Lock error over the last 10 reference cycles | at most 100 ps | 22.8 | 32.4 | 18.1 | loop | schematic | met |
-| Output cycles over the last 10 reference cycles, less 10 N | 0 | 0 | 0 | 0 | loop | schematic | met |
-| Phase step at the start of the run | at least 1000 ps | 1101 | 1101 | 1101 | loop | schematic | met |
-| Reference spur at 1 GHz | at most -32 dBc (stretch -35) | -60.0 | -61.2 | -61.8 | loop | schematic | met, stretch met |
-| Power at 1 GHz, FDC off | at most 14 mW at tt | 3.26 | 2.67 | 3.78 | loop | schematic | met |
-| Model against transistors, phase-step response | at most 20% | 4.39 | 5.46 | 5.33 | loop | model and schematic | met |
+| Lock error over the last 10 reference cycles | at most 100 ps | not reached | not reached | not reached | loop | schematic | |
+| Output cycles over the last 10 reference cycles, less 10 N | 0 | not reached | not reached | not reached | loop | schematic | |
+| Phase step at the start of the run | at least 1000 ps | not reached | not reached | not reached | loop | schematic | |
+| Reference spur at 1 GHz | at most -32 dBc (stretch -35) | not reached | not reached | not reached | loop | schematic | |
+| Power at 1 GHz, FDC off | at most 14 mW at tt | not reached | not reached | not reached | loop | schematic | |
+| Model against transistors, phase-step response | at most 20% | not reached | not reached | not reached | loop | model and schematic | |
 | Logic bench failures and cases | 0 failures, at least 6 cases | 0 of 12 | | | logic | RTL with the model | met |
 | Unknown outputs after reset | 0 | 0 | | | reset | RTL | met |
 | Flow violations and slack | see the specification | | | | flow | | not built yet |
+
+In the CI run of 36381f2, on the first ring, the rows that this run had not reached read: FDC error 0.0025 /
+0.0068 / 0.0043% (from a false operating point, see below), lock error 22.8 / 32.4 / 18.1 ps, no count error, a
+1101 ps step, spur -60.0 / -61.2 / -61.8 dBc, power 3.26 / 2.67 / 3.78 mW and agreement 4.39 / 5.46 / 5.33%. The
+split ring takes 4.8 to 6.7 mW at 1 GHz at tt where the first took 1.6 mW.
 
 Bandwidth and phase margin are judged with the specification's FDC error bound added to each reading with the
 worse sign. Beside them the model bench prints:
 
 | Figure (model) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| unity-gain frequency over N, FDC mode (MHz) | 1.952 to 2.153 | 1.865 to 2.076 | 1.992 to 2.245 |
-| unity-gain frequency over N, fallback mode (MHz) | 2.002 to 2.038 | 1.490 to 1.595 | 1.893 to 2.802 |
-| closed-loop -3 dB frequency (MHz) | 3.05 to 3.41 | 2.97 to 3.37 | 3.07 to 3.51 |
-| peaking (dB) | 1.60 | 1.34 | 1.97 |
-| phase margin with the sampling as a T/2 delay (deg) | 55.0 | 54.2 | 54.2 |
-| pump codes chosen over N | 33 to 42 | 34 to 48 | 29 to 38 |
-| jitter by source, ring / resistor / pump / reference and divider (assumed floors) (ps) | 51.9 / 1.2 / 1.4 / 0.3 | 61.8 / 1.5 / 1.7 / 0.3 | 47.6 / 1.1 / 1.6 / 0.3 |
+| unity-gain frequency over N, FDC mode (MHz) | 1.971 to 2.135 | 1.890 to 2.133 | 2.005 to 2.247 |
+| unity-gain frequency over N, fallback mode (MHz) | 1.880 to 2.193 | 1.088 to 1.543 | 2.698 to 3.204 |
+| closed-loop -3 dB frequency (MHz) | 3.08 to 3.38 | 3.02 to 3.47 | 3.10 to 3.52 |
+| peaking (dB) | 1.59 | 1.33 | 1.96 |
+| phase margin with the sampling as a T/2 delay (deg) | 55.1 | 53.8 | 54.2 |
+| pump codes chosen over N | 28 to 44 | 35 to 71 | 21 to 33 |
+| jitter by source, ring / resistor / pump / reference and divider (assumed floors) (ps) | 4.47 / 1.12 / 1.37 / 0.30 | 7.35 / 1.31 / 1.58 / 0.29 | 4.59 / 1.22 / 1.69 / 0.31 |
+| ring L(1 MHz) at 1 GHz, free-running (dBc/Hz) | -93.2 | -89.6 | -92.4 |
+| bias chain at 1 MHz, FM check / ISF estimate (dBc/Hz) | -98.3 / -95.6 | -98.9 / -92.9 | -96.5 / -94.2 |
 
-The fallback table's reset values now come from the tt block runs of the temperature-compensated ring, so the
-fallback mode holds 2.0 MHz at tt and spreads to 1.49 MHz at ss_hot and 2.80 MHz at ff_cold, while the FDC
-mode stays within 1.87 to 2.25 MHz over every N and corner.
+These are the model bench's figures in the clean-clone CI run of 94f0a72. The fallback table's reset values come
+from the tt block runs of the split ring, so the fallback mode holds 1.9 to 2.2 MHz at tt and spreads to 1.09 MHz
+at ss_hot and 3.20 MHz at ff_cold, while the FDC mode stays within 1.89 to 2.25 MHz over every N and corner.
 
-Rows of our own configuration, which hold the fixes of the design review:
+Rows of our own configuration, which hold the fixes of the design review. The pump, phase detector, divider,
+buffer and control hold did not change: their figures are from the CI run of 36381f2, and the run of 94f0a72
+read the same for the last four. The FM check's row is from the run of 94f0a72.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench (schematic) |
 |---|---|---|---|---|---|
@@ -81,7 +91,13 @@ Rows of our own configuration, which hold the fixes of the design review:
 | Divider count errors, moduli 9 to 23 and a 15 to 16 step | 0 | 0 | 0 | 0 | divider |
 | clk_out rise and fall, 20 to 80%, 100 fF at 1 GHz | at most 120 ps | 45.0 / 37.1 | 54.8 / 46.9 | 37.6 / 29.1 | buffer |
 | vtune settling to 1 mV after a tap step, filter precharged from another tap | at most 20 ns | 13.0 | 17.4 | 8.8 | calhold |
-| Drift margin to the pump's window after a move across -40 to 125 C | at least 0 mV | 491.2 | 439.9 | 470.3 | drift |
+| Drift margin to the pump's window after a move across -40 to 125 C | at least 0 mV | not reached | not reached | not reached | drift |
+| Bias chain at 1 MHz, ISF estimate against the FM check | at most 3 dB | 2.68 | 5.98 | 2.24 | model (model) |
+
+On the first ring the drift margin was 491.2 / 439.9 / 470.3 mV (CI run of 36381f2). On the split ring the
+drift bench gave 300.5 mV at tt and 444.8 mV at ff_cold (`signoff sim` at each corner, schematic) before its
+degeneration was set to 0.75, and has not been run whole since outside this CI run. The FM check misses at
+ss_hot and is listed.
 
 The FDC bench starts its reading from the circuit's own operating point, with only the ring's stage nodes
 forced as in the tap search. The reading deck needs device bypass for its speed, and with bypass its operating
@@ -275,12 +291,11 @@ Each item is in `signoff/pending` with its figures.
   sign. The jitter row keeps the estimate, which errs high.
 - The logic's OpenROAD flow, the ring's layout, the datasheet and the layout fault.
 - Run times. In the clean-clone CI run of 36381f2 the bench runs added up to 254.6 minutes against an aim of
-  200 (379.7 in the run before), and CI's wall time was 63.2 minutes against 35, so a 2-core machine would not
-  finish CI within its 120 minutes. The FDC bench is the largest part (26.8 to 52.9 minutes a corner), then
-  the loop bench (22.5 to 26.4). At ff_cold the FDC reading's time is about 57% divider and 29% the idle
-  calhold_ring, and both loop and FDC decks take about five Newton iterations a time point (eight in the FDC
-  reading at ff_cold) from the ring's and divider's edges. No solver option tried saves time without moving a
-  figure, so a leaner divider and a calhold whose idle devices cost nothing are the levers left.
+  200, and CI's wall time was 63.2 minutes against 35, so a 2-core machine would not finish CI within its 120
+  minutes. The split ring adds to it: in the CI run of 94f0a72 the model bench took 12.0 to 15.3 minutes a corner
+  (3.6 to 3.9 before), since the ring table, the kicks from 120 ns and the FM check run a larger ring, and the
+  drift bench's levels are 20 ns instead of 9. The FDC bench is the largest part (26.8 to 52.9 minutes a corner
+  before), then the loop bench. A leaner divider and a calhold whose idle devices cost nothing are the levers left.
 - The FDC figures of the CI run of 36381f2 came from a reading deck whose operating point was false at every
   corner (device bypass). The bench now starts from a true one, and has not yet been rerun at every corner.
 - The ring's band plates floated while their switch was off and charged over microseconds, so the ring sped up
