@@ -46,12 +46,12 @@ reached a bench when this page was written, the row says so.
 | Lock time from enable, fallback mode, worst over N | at most 15 us | 3.52 | 3.90 | 3.50 | model | model | met |
 | FDC quantization error slope at M = 8 | 13.5 to 16.5 dB/octave | 15.78 | 15.78 | 15.78 | model | model | met |
 | FDC integrator excursion with gamma = 0 | at least 100 LSB | 26040 | 26040 | 26040 | model | model | met |
-| Lock error over the last 10 reference cycles | at most 100 ps | not reached | not reached | not reached | loop | schematic | |
-| Output cycles over the last 10 reference cycles, less 10 N | 0 | not reached | not reached | not reached | loop | schematic | |
-| Phase step at the start of the run | at least 1000 ps | not reached | not reached | not reached | loop | schematic | |
-| Reference spur at 1 GHz | at most -32 dBc (stretch -35) | not reached | not reached | not reached | loop | schematic | |
-| Power at 1 GHz, FDC off | at most 14 mW at tt | not reached | not reached | not reached | loop | schematic | |
-| Model against transistors, phase-step response | at most 20% | not reached | not reached | not reached | loop | model and schematic | |
+| Lock error over the last 10 reference cycles | at most 100 ps | 4.68 | not reached | not reached | loop | schematic | |
+| Output cycles over the last 10 reference cycles, less 10 N | 0 | 0 | not reached | not reached | loop | schematic | |
+| Phase step at the start of the run | at least 1000 ps | 1101 | not reached | not reached | loop | schematic | |
+| Reference spur at 1 GHz | at most -32 dBc (stretch -35) | -59.4 | not reached | not reached | loop | schematic | |
+| Power at 1 GHz, FDC off | at most 14 mW at tt | 6.29 | not reached | not reached | loop | schematic | |
+| Model against transistors, phase-step response | at most 20% | 10.22 | not reached | not reached | loop | model and schematic | |
 | Logic bench failures and cases | 0 failures, at least 6 cases | 0 of 12 | | | logic | RTL with the model | met |
 | Unknown outputs after reset | 0 | 0 | | | reset | RTL | met |
 | Flow violations and slack | see the specification | | | | flow | | not built yet |
@@ -59,7 +59,9 @@ reached a bench when this page was written, the row says so.
 In the CI run of 36381f2, on the first ring, the rows that this run had not reached read: FDC error 0.0025 /
 0.0068 / 0.0043% (from a false operating point, see below), lock error 22.8 / 32.4 / 18.1 ps, no count error, a
 1101 ps step, spur -60.0 / -61.2 / -61.8 dBc, power 3.26 / 2.67 / 3.78 mW and agreement 4.39 / 5.46 / 5.33%. The
-split ring takes 4.8 to 6.7 mW at 1 GHz at tt where the first took 1.6 mW.
+split ring takes 4.8 to 6.7 mW at 1 GHz at tt where the first took 1.6 mW. The loop's whole transistor run at tt
+(43 reference cycles) took 36.5 minutes in the run of 94f0a72, past the specification's 30 minutes, where the
+first ring's took 19.4; the two-run form is not built (listed).
 
 Bandwidth and phase margin are judged with the specification's FDC error bound added to each reading with the
 worse sign. Beside them the model bench prints:
