@@ -205,8 +205,8 @@ leaves at most half the lock limit over the last 10 cycles (42 reference cycles 
 ff_cold). Lock error is the largest phase error of div_out against ref over the last 10 cycles. The same bench
 compares the phase-step response with the model's, built from the same measured parameters. The whole
 transistor run took 19.4 to 22.3 minutes a corner in the CI run of 36381f2 and 27.5 to 30.0 minutes in the more
-loaded run of f63db37. Neither run exceeded the specification's 30 minutes at any corner, so the whole loop
-stands at every corner and the two-run form is not used.
+loaded run of f63db37, on the first ring. With the split ring the run at tt took 36.5 minutes in the CI run of
+94f0a72, past the specification's 30 minutes, and the two-run form that should then stand in is not built yet.
 
 ![Lock transient at tt](doc/img/lock_transient.png)
 
