@@ -282,6 +282,10 @@ ring has not been run at the crossings yet.
 
 Each item is in `signoff/pending` with its figures.
 
+- The drift row, met on the first ring, is missed on the split ring at ss_hot: at ss, 125 C, 1.89 V band 7 runs
+  1271.4 MHz at 0.42 V and falls to 1141.3 MHz at 0.68 V before it rises (plain ngspice runs of bias, ring and
+  buffer, schematic), although the tuning current rises from 86 to 193 uA over that span, so the drift bench's
+  search stops on a curve that does not rise. The cause is not traced yet. It is listed, and it comes first.
 - The held ring drifts by 0.0304 count between the gain readings at ss_hot on the split ring (`make ringhold`,
   schematic) against the 0.002 that calibration needs, from the fixed lines' relaxation after the tap steps.
   The bypass held until the loop closes, more capacitance on the lines, or the low-pass ahead of a

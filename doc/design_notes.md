@@ -189,6 +189,12 @@ and whether they are schematic, extracted or model figures.
   now takes the target on the rising part above such a flat part, and fails as before when the target lies
   within it.
 
+- In the clean-clone CI run of 94f0a72 the drift bench stopped at ss_hot: closed at 125 C in band 7 at 1.89 V
+  for 1072.5 MHz, the search read band 7 at 1269.4 MHz at 0.423 V and 1130.4 MHz at 0.685 V. Plain ngspice runs of
+  bias, ring and buffer at ss, 125 C, 1.89 V confirm it (1271.4, 1235.9, 1181.5, 1141.3 and 1183.7 MHz at 0.42,
+  0.50, 0.58, 0.68 and 0.84 V) while the tuning chain's diode current rises from 86 to 193 uA. The ring runs
+  faster on less tuning current there. Not traced yet; the first ring passed the same case.
+
 ## Drift bench
 
 - A DC sweep of vctrl through the pump needed dynamic gmin stepping at every point, about 0.4 s a point, so a
