@@ -46,12 +46,12 @@ reached a bench when this page was written, the row says so.
 | Lock time from enable, fallback mode, worst over N | at most 15 us | 3.52 | 3.90 | 3.50 | model | model | met |
 | FDC quantization error slope at M = 8 | 13.5 to 16.5 dB/octave | 15.78 | 15.78 | 15.78 | model | model | met |
 | FDC integrator excursion with gamma = 0 | at least 100 LSB | 26040 | 26040 | 26040 | model | model | met |
-| Lock error over the last 10 reference cycles | at most 100 ps | 4.68 | not reached | not reached | loop | schematic | |
-| Output cycles over the last 10 reference cycles, less 10 N | 0 | 0 | not reached | not reached | loop | schematic | |
-| Phase step at the start of the run | at least 1000 ps | 1101 | not reached | not reached | loop | schematic | |
-| Reference spur at 1 GHz | at most -32 dBc (stretch -35) | -59.4 | not reached | not reached | loop | schematic | |
-| Power at 1 GHz, FDC off | at most 14 mW at tt | 6.29 | not reached | not reached | loop | schematic | |
-| Model against transistors, phase-step response | at most 20% | 10.22 | not reached | not reached | loop | model and schematic | |
+| Lock error over the last 10 reference cycles | at most 100 ps | 4.68 | 18.47 | not reached | loop | schematic | |
+| Output cycles over the last 10 reference cycles, less 10 N | 0 | 0 | 0 | not reached | loop | schematic | |
+| Phase step at the start of the run | at least 1000 ps | 1101 | 1101 | not reached | loop | schematic | |
+| Reference spur at 1 GHz | at most -32 dBc (stretch -35) | -59.4 | -66.6 | not reached | loop | schematic | |
+| Power at 1 GHz, FDC off | at most 14 mW at tt | 6.29 | 5.03 | not reached | loop | schematic | |
+| Model against transistors, phase-step response | at most 20% | 10.22 | 12.13 | not reached | loop | model and schematic | |
 | Logic bench failures and cases | 0 failures, at least 6 cases | 0 of 12 | | | logic | RTL with the model | met |
 | Unknown outputs after reset | 0 | 0 | | | reset | RTL | met |
 | Flow violations and slack | see the specification | | | | flow | | not built yet |
@@ -60,8 +60,8 @@ In the CI run of 36381f2, on the first ring, the rows that this run had not reac
 0.0068 / 0.0043% (from a false operating point, see below), lock error 22.8 / 32.4 / 18.1 ps, no count error, a
 1101 ps step, spur -60.0 / -61.2 / -61.8 dBc, power 3.26 / 2.67 / 3.78 mW and agreement 4.39 / 5.46 / 5.33%. The
 split ring takes 4.8 to 6.7 mW at 1 GHz at tt where the first took 1.6 mW. The loop's whole transistor run at tt
-(43 reference cycles) took 36.5 minutes in the run of 94f0a72, past the specification's 30 minutes, where the
-first ring's took 19.4; the two-run form is not built (listed).
+(43 reference cycles) took 36.5 minutes and at ss_hot (46) 38.0 minutes in the run of 94f0a72, past the
+specification's 30 minutes, where the first ring's took 19.4 and 20.5; the two-run form is not built (listed).
 
 Bandwidth and phase margin are judged with the specification's FDC error bound added to each reading with the
 worse sign. Beside them the model bench prints:
@@ -93,7 +93,7 @@ read the same for the last four. The FM check's row is from the run of 94f0a72.
 | Divider count errors, moduli 9 to 23 and a 15 to 16 step | 0 | 0 | 0 | 0 | divider |
 | clk_out rise and fall, 20 to 80%, 100 fF at 1 GHz | at most 120 ps | 45.0 / 37.1 | 54.8 / 46.9 | 37.6 / 29.1 | buffer |
 | vtune settling to 1 mV after a tap step, filter precharged from another tap | at most 20 ns | 13.0 | 17.4 | 8.8 | calhold |
-| Drift margin to the pump's window after a move across -40 to 125 C | at least 0 mV | not reached | not reached | not reached | drift |
+| Drift margin to the pump's window after a move across -40 to 125 C | at least 0 mV | 409.2 | missed, see below | not reached | drift |
 | Bias chain at 1 MHz, ISF estimate against the FM check | at most 3 dB | 2.68 | 5.98 | 2.24 | model (model) |
 
 On the first ring the drift margin was 491.2 / 439.9 / 470.3 mV (CI run of 36381f2). On the split ring the
