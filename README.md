@@ -61,7 +61,7 @@ In the CI run of 36381f2, on the first ring, the rows that this run had not reac
 1101 ps step, spur -60.0 / -61.2 / -61.8 dBc, power 3.26 / 2.67 / 3.78 mW and agreement 4.39 / 5.46 / 5.33%. The
 split ring takes 4.8 to 6.7 mW at 1 GHz at tt where the first took 1.6 mW. The loop's whole transistor run at tt
 (43 reference cycles) took 36.5 minutes and at ss_hot (46) 38.0 minutes in the run of 94f0a72, past the
-specification's 30 minutes, where the first ring's took 19.4 and 20.5; the two-run form is not built (listed).
+specification's 30 minutes, where the first ring's took 19.6 and 19.4 in the run of 36381f2; the two-run form is not built (listed).
 
 Bandwidth and phase margin are judged with the specification's FDC error bound added to each reading with the
 worse sign. Beside them the model bench prints:
