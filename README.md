@@ -26,7 +26,8 @@ cap_mim_m3_1, simulated in ngspice. The control logic `pll_ctrl` is synthesisabl
 The figures below are from one run of `.ci/run` on a clean clone of commit 94f0a72 (`signoff run
 signoff/pll.toml`, 21 December 2026), the first with the split ring, at the specification's three corners: tt
 (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, resistors and capacitors high) and ff_cold (ff, 1.89 V, -40 C, low).
-Later commits change documents, the pending list and the ringhold make target, which CI does not run. Circuit
+Later commits change documents, the pending list, the fdc bench's time-out (90 to 110 minutes) and the
+ringhold make target, which CI does not run. Circuit
 figures are from the transistor-level schematics (no layout is drawn yet); model figures come from the
 phase-domain model with block parameters measured on the same schematics in the same run. Where that run had not
 reached a bench when this page was written, the row says so.
