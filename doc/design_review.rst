@@ -238,15 +238,16 @@ not covered here yet.
      - The estimate reads the ``.noise`` spectrum itself at each offset and takes each device on its own,
        added in power. The FM check stands beside it for the bias chain.
      - model tests with sources in disjoint halves of a cycle; ``fm_check`` row (the ISF estimate's
-       bias-chain part against the FM check within 3 dB) at every corner.
+       bias-chain part against the FM check within 3 dB) at every corner, met at tt and ff_cold and missed at
+       ss_hot (5.98 dB, listed in the pending list).
    * - 19
      - (band plates) A band plate whose switch is off floated and charged over microseconds, so the ring sped
        up by up to 2.5% after a band change and the benches had to preset the plates.
      - high
      - Each plate is held at VDD/2 through 51 kohm while its switch is off, from a level that falls to zero
        with its bit. The ``loop`` and ``fdc`` benches no longer preset the plates.
-     - ``ringhold`` run from enable (``make ringhold``, outside CI); ``loop`` and ``fdc`` benches from the
-       circuit's own state at every corner.
+     - ``ringhold`` run from enable (``make ringhold``, outside CI; the plates held within 0.1 mV at ss_hot);
+       ``loop`` and ``fdc`` benches from the circuit's own state at every corner.
    * - 22
      - The fixed part's low-pass is a noise source of its own: above its corner the line's noise is
        4kT f_p / (2 pi C f^2) times the line's sensitivity, two to four times Kvco.
@@ -262,7 +263,8 @@ not covered here yet.
        search's first step on; the switch carries a half-size dummy, and the line moves by 14 uV when it
        opens at ss_hot.
      - RTL testbench and ``logic`` bench (the bypass against the sequencer's state); ``ringhold`` from enable
-       at every corner (``make ringhold``, outside CI).
+       (``make ringhold``, outside CI), run at ss_hot only so far, where the split ring drifts 0.0304 count
+       between the readings against 0.002 (listed); still open.
    * - 24
      - -88 dBc/Hz at 1 MHz meets 9 ps only while the 1/f^3 part reaches 3 MHz; a quiet bias leaves a 1/f^2 ring,
        and the plan's figure of merit was wrong.
