@@ -45,7 +45,7 @@ def main():
     for result in results:
         record = result.get("record") or {}
         summary = ", ".join(f"{key} {round(record[key], 3) if record[key] is not None else None}" for key in ("band", "icp", "tap_a", "tap_b", "m", "read_a",
-                                                                 "read_b", "cal_fail", "lock_us") if key in record)
+                                                                 "read_b", "cal_fail", "lock_us", "settled_us") if key in record)
         verdict = "pass" if result["passed"] else "FAIL " + "; ".join(result["misses"])
         print(f"{result['case']}: {verdict} ({summary})")
     print(f"failures = {sum(not result['passed'] for result in results)}")

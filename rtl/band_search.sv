@@ -10,7 +10,10 @@ module band_search (
   output logic       done            // this cycle is the search's last
 );
 
-  // Each trial holds its band for 2 cycles to settle and then counts over 32.
+  // Each trial samples the count at cycles 1 and 33. The count reaches this
+  // side through a two-flop synchroniser, so the window is the 32 cycles
+  // from the band switch on, the ring's settling included. A trial can then
+  // read a ring up to about 2% fast as slow, which the bands' overlap absorbs.
   localparam logic [5:0] TRIAL_LAST  = 6'd33;
   localparam logic [5:0] WINDOW_OPEN = 6'd1;
   localparam logic [7:0] TARGET      = 8'd32;

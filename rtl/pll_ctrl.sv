@@ -35,7 +35,8 @@ module pll_ctrl (
   // STATUS
   output logic        locked,
   output logic        cal_done,
-  output logic        cal_fail
+  output logic        cal_fail,
+  output logic        lock_fail
 );
 
   // REGISTERS
@@ -62,7 +63,7 @@ module pll_ctrl (
     .enable, .mode, .restart, .band_override, .icp_override,
     .n             (n_register),
     .kcal, .icp_table, .override_band, .override_icp,
-    .locked, .cal_done, .cal_fail, .band, .icp, .state,
+    .locked, .cal_done, .cal_fail, .lock_fail, .band, .icp, .state,
     .tap_a, .tap_b, .m, .read_a, .read_b
   );
 
@@ -108,7 +109,7 @@ module pll_ctrl (
     .sum_ready, .reading_ready, .read_a_load, .read_b_load,
     .gain_start, .gain_fail, .code_load, .use_table,
     .lock_waiting, .lock_watching, .lock_found, .lock_lost,
-    .locked, .cal_done, .cal_fail
+    .locked, .cal_done, .cal_fail, .lock_fail
   );
 
   // BAND SEARCH

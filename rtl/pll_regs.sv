@@ -30,6 +30,7 @@ module pll_regs (
   input  logic        locked,
   input  logic        cal_done,
   input  logic        cal_fail,
+  input  logic        lock_fail,
   input  logic  [2:0] band,
   input  logic  [6:0] icp,
   input  logic  [3:0] state,
@@ -111,7 +112,7 @@ module pll_regs (
       case (paddr)
         ADDR_CTRL:       prdata = {27'd0, icp_override, band_override, 1'b0, mode, enable};
         ADDR_N:          prdata = {27'd0, n};
-        ADDR_STATUS:     prdata = {12'd0, state, 3'd0, icp, band, cal_fail, cal_done, locked};
+        ADDR_STATUS:     prdata = {12'd0, state, 2'd0, lock_fail, icp, band, cal_fail, cal_done, locked};
         ADDR_KCAL:       prdata = {16'd0, kcal};
         ADDR_CAL_TAPS:   prdata = {13'd0, m, 3'd0, tap_b, 3'd0, tap_a};
         ADDR_CAL_READ_A: prdata = {18'd0, read_a};

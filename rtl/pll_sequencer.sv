@@ -68,7 +68,8 @@ module pll_sequencer (
   // STATUS
   output logic       locked,
   output logic       cal_done,
-  output logic       cal_fail
+  output logic       cal_fail,
+  output logic       lock_fail        // a second lock wait timed out
 );
 
   localparam logic [3:0] IDLE    = 4'd0;
@@ -84,6 +85,7 @@ module pll_sequencer (
 
   localparam logic [7:0] STARTUP_LAST = 8'd15;
   localparam logic [7:0] GAIN_LAST    = 8'd10;   // nine quotient bits after the operands load
+  localparam logic [7:0] SETTLE_LAST  = 8'd127;  // lock wait, past the 37 to 80 cycles a lock takes
   localparam logic [4:0] TAP_MID      = 5'd16;
 
   logic [3:0] state_next;
@@ -95,6 +97,7 @@ module pll_sequencer (
   logic       div_free;
   logic       release_divider;
   logic       results_held;
+  logic       settle_retried;       // the lock wait has timed out once since start-up or lock
 
   // FDC STEP TIMING
   // A step holds its tap from the first cycle, releases the divider and the
@@ -140,6 +143,7 @@ module pll_sequencer (
   logic       tap_fail;
   logic       reading_fail;
   logic       gain_failed;
+  logic       settle_timeout;
 
   assign after_band    = fallback ? GAIN : TAP;
   assign after_startup = band_override ? after_band : BAND;
@@ -147,6 +151,7 @@ module pll_sequencer (
   assign tap_fail      = state == TAP && step_end && tap_end_hit && (pass || !can_move);
   assign reading_fail  = (state == READ_A || state == READ_B) && step_end && !reading_valid;
   assign gain_failed   = state == GAIN && count == GAIN_LAST && !fallback && !cal_fail && gain_fail;
+  assign settle_timeout = state == SETTLE && !lock_found && count == SETTLE_LAST;
 
   always_comb begin
     state_next = state;
@@ -163,7 +168,9 @@ module pll_sequencer (
       READ_B:  if (step_end) state_next = GAIN;
       GAIN:    if (count == GAIN_LAST) state_next = CLOSE;
       CLOSE:   state_next = SETTLE;
-      SETTLE:  if (lock_found) state_next = LOCKED;
+      SETTLE:
+        if (lock_found)                           state_next = LOCKED;
+        else if (settle_timeout && !settle_retried) state_next = after_startup;
       LOCKED:  if (lock_lost) state_next = after_startup;
       default: state_next = IDLE;
     endcase
@@ -176,7 +183,9 @@ module pll_sequencer (
   // STROBES
   logic rerun;
 
-  assign rerun        = state == LOCKED && lock_lost;
+  // A lock wait that times out calibrates again from the band search, once.
+  // The second time-out sets lock_fail and the loop stays closed in SETTLE.
+  assign rerun        = (state == LOCKED && lock_lost) || (settle_timeout && !settle_retried);
   assign band_begin   = state_next == BAND && state != BAND;
   assign tap_begin    = state_next == TAP && (state != TAP || (step_end && tap_end_hit));
   assign tap_step_end = state == TAP && step_end;
@@ -209,6 +218,8 @@ module pll_sequencer (
       pre_near     <= 1'b0;
       cal_done     <= 1'b0;
       cal_fail     <= 1'b0;
+      lock_fail    <= 1'b0;
+      settle_retried <= 1'b0;
       locked       <= 1'b0;
       en           <= 1'b0;
       lpf_bypass   <= 1'b0;
@@ -235,6 +246,17 @@ module pll_sequencer (
       end
 
       if (tap_begin) pass <= state == TAP;
+
+      // Lock wait time-out
+      if (starting || state_next == IDLE) begin
+        lock_fail      <= 1'b0;
+        settle_retried <= 1'b0;
+      end else if (lock_found) begin
+        settle_retried <= 1'b0;
+      end else if (settle_timeout) begin
+        if (settle_retried) lock_fail <= 1'b1;
+        settle_retried <= 1'b1;
+      end
 
       // Calibration status
       if (starting || rerun || state_next == IDLE) begin

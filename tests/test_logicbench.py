@@ -77,7 +77,7 @@ def test_calibration_misses(change, text):
 
 def lock_record(**changes):
     record = {"locked": 1, "lock_us": 12.6, "f_ring": 16 * F_REF, "phase_errors_ps": [20.0, -35.0], "band": 4,
-              "band_port": 4, "icp": 40, "icp_port": 40, "bypass_closed": True}
+              "band_port": 4, "icp": 40, "icp_port": 40, "bypass_closed": True, "lock_fail": 0, "settled_us": 12.9}
     record.update(changes)
     return record
 
@@ -89,8 +89,12 @@ def lock_record(**changes):
     ({"locked": 0}, "not locked"),
     ({"f_ring": 16.04 * F_REF}, "off N*f_ref"),
     ({"f_ring": 15.96 * F_REF}, "off N*f_ref"),
-    ({"phase_errors_ps": [20.0, -1200.0]}, "phase errors"),
-    ({"phase_errors_ps": [1200.0, 20.0]}, "phase errors"),
+    ({"phase_errors_ps": [20.0, -120.0]}, "phase errors"),
+    ({"phase_errors_ps": [120.0, 20.0]}, "phase errors"),
+    ({"phase_errors_ps": [99.0, -99.0]}, None),
+    ({"settled_us": 15.3}, "within 100 ps"),
+    ({"settled_us": None}, "within 100 ps"),
+    ({"lock_fail": 1}, "lock_fail"),
     ({"phase_errors_ps": []}, "phase errors"),
     ({"icp_port": 41}, "icp port"),
     ({"band_port": 5}, "band port"),
@@ -167,3 +171,23 @@ def test_sequences_fail_on_a_lost_result_or_a_miss(tmp_path, monkeypatch):
 def test_sequences_refuse_an_unknown_mode(tmp_path):
     with pytest.raises(ValueError, match="neither"):
         logicbench.run_sequences(tmp_path / "p.json", [(20, "fast")], tmp_path / "sequence")
+
+
+class Carries:
+    def __init__(self, errors_ps):
+        self.carries = [(index * 20e-9, error * 1e-12) for index, error in enumerate(errors_ps)]
+
+
+@pytest.mark.parametrize("errors, first", [
+    ([300, 150, *[90, -80] * 5], 2),
+    ([*[90, -80] * 5, 150], None),
+    ([150, *[90, -80] * 5, -20], 2),
+    ([50] * 9, None),
+    ([], None),
+])
+def test_settled_since(errors, first):
+    found = logicbench.settled_since(Carries(errors))
+    if first is None:
+        assert found is None
+    else:
+        assert found == pytest.approx(first * 20e-9)

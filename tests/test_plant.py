@@ -192,6 +192,33 @@ def test_phase_big_set_by_a_pulse_still_running():
     assert edges[-1].pins.get("phase_big") == 1
 
 
+@pytest.mark.parametrize("pattern", [[1, 0], [1, 1, 1, 0, 0, 0, 0, 0], [0] * 15 + [1]])
+def test_forced_flags_follow_the_pattern(pattern):
+    # a wide pulse every cycle would flag each one; the pattern must win over it
+    plant = locked_to_reference(2e-9)
+    plant.force_flags(pattern)
+    edges = run(plant, plant.time + 40 * T_REF)
+    level, levels = plant.phase_big, []
+    for edge in edges:
+        if edge.kind == "ref_fall":
+            level = edge.pins.get("phase_big", level)
+            levels.append(level)
+    want = [pattern[index % len(pattern)] for index in range(len(levels))]
+    assert len(levels) >= 39
+    assert levels == want
+    assert len(plant.flag_times) == len(levels)
+    plant.force_flags(None)
+    run(plant, plant.time + 4 * T_REF)
+    assert plant.phase_big == 1
+
+
+@pytest.mark.parametrize("pattern", [[], [0, 2], "ab"])
+def test_forced_flags_refuse_a_garbled_pattern(pattern):
+    plant = Plant(linear_parameters())
+    with pytest.raises(PlantError):
+        plant.force_flags(pattern)
+
+
 @pytest.mark.parametrize("n, code", [(16, 50), (12, 30), (20, 80)])
 def test_loop_settles(n, code):
     parameters = linear_parameters(f_mid=F_REF * n)

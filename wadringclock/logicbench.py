@@ -18,7 +18,11 @@ from wadringclock.plant import Plant, PlantError
 ROOT = Path(__file__).resolve().parent.parent
 REF_PERIOD = 1 / F_REF
 LOCK_LIMIT_US = 15.0
+LOCK_ERROR_PS = 100.0             # the lock row's largest phase error over the last 10 cycles
+DETECTOR_WINDOW_PS = 1000.0       # pulse width that sets phase_big
+LOCK_CYCLES = 20                  # cycles after locked for a ring outside the corners
 MAX_CYCLES = 1500                 # 30 us, twice the lock limit
+FAIL_CYCLES = 2500                # two lock waits of 128 cycles and two calibrations
 CODE_TOLERANCE = 0.03             # rounding, two 128-sample readings and the sequential divider
 READING_TOLERANCE = 8             # 1/4096 count, twice the sinc2 quantisation
 READING_LIMIT = 3072              # 0.75 count, past which calibration fails
@@ -27,14 +31,14 @@ CONVEX_RING = ROOT / "tests" / "cases" / "convex_ring.json"
 
 CONTROL_PORTS = ("en", "band", "icp", "mod", "nhalf", "fdc_ih", "div_rst", "pfd_en", "hold", "pre", "tap",
                  "pre_tap", "fdc_en", "fdc_rst")
-STATUS_PORTS = ("locked", "cal_done", "cal_fail")
+STATUS_PORTS = ("locked", "cal_done", "cal_fail", "lock_fail")
 WATCHED_PORTS = STATUS_PORTS + ("lpf_bypass",)   # the plant has no fixed-current low-pass
 
 # REGISTERS
 CTRL, N_REG, STATUS, KCAL, ICP_TABLE, CAL_TAPS, CAL_READ_A, CAL_READ_B, OVERRIDE = (
     0x00, 0x04, 0x08, 0x0C, 0x10, 0x30, 0x34, 0x38, 0x3C)
 ENABLE, FALLBACK, RESTART, BAND_OVERRIDE, ICP_OVERRIDE = 1, 2, 4, 8, 16
-STARTUP, BAND_SEARCH, READING_A, READING_B = 1, 2, 4, 5
+STARTUP, BAND_SEARCH, READING_A, READING_B, SETTLE = 1, 2, 4, 5, 8
 
 
 class BenchError(RuntimeError):
@@ -197,7 +201,7 @@ class Bench:
         taps = await self.read(CAL_TAPS)
         return {
             "locked": status & 1, "cal_done": status >> 1 & 1, "cal_fail": status >> 2 & 1,
-            "band": status >> 3 & 7, "icp": status >> 6 & 0x7F, "state": status >> 16 & 0xF,
+            "lock_fail": status >> 13 & 1, "band": status >> 3 & 7, "icp": status >> 6 & 0x7F, "state": status >> 16 & 0xF,
             "tap_a": taps & 0x1F, "tap_b": taps >> 8 & 0x1F, "m": taps >> 16 & 7,
             "read_a": signed14(await self.read(CAL_READ_A)), "read_b": signed14(await self.read(CAL_READ_B)),
             "kcal": await self.read(KCAL) & 0xFFFF,
@@ -213,13 +217,23 @@ async def enable(bench, n, control):
     return await bench.write(CTRL, ENABLE | control)
 
 
-async def run_to_lock(bench, n, control, limit=MAX_CYCLES):
+async def run_to_lock(bench, n, control, limit=MAX_CYCLES, settle_limit=MAX_CYCLES):
     start = await enable(bench, n, control)
     await bench.until(lambda: bench.status["locked"], limit)
-    await bench.cycles(20)
+    await bench.until(lambda: settled_since(bench.plant) is not None, settle_limit)
     record = await bench.snapshot()
-    record.update(n=n, lock_us=lock_time(bench, start), bypass_closed=bool(bench.rises("lpf_bypass", start)))
+    settled = settled_since(bench.plant)
+    record.update(n=n, lock_us=lock_time(bench, start), bypass_closed=bool(bench.rises("lpf_bypass", start)),
+                  settled_us=(settled - start) * 1e6 if settled is not None else None)
     return record
+
+
+def settled_since(plant):
+    """Time of the first of the last ten carries when all ten are within the lock row's phase error."""
+    last = plant.carries[-10:]
+    if len(last) < 10 or any(abs(error) * 1e12 > LOCK_ERROR_PS for _, error in last):
+        return None
+    return last[0][0]
 
 
 def lock_time(bench, start):
@@ -242,14 +256,20 @@ class Checks:
         return bool(condition)
 
 
-def check_lock(checks, record, n, f_ref, limit_us=LOCK_LIMIT_US):
+def check_lock(checks, record, n, f_ref, limit_us=LOCK_LIMIT_US, error_ps=LOCK_ERROR_PS):
     lock_us = record["lock_us"]
     checks.expect(record["locked"], "not locked at the end")
     checks.expect(lock_us is not None and lock_us <= limit_us, f"lock time {lock_us} us against {limit_us} us")
+    if "settled_us" in record and error_ps == LOCK_ERROR_PS:
+        settled_us = record["settled_us"]
+        checks.expect(settled_us is not None and settled_us <= limit_us,
+                      f"within {LOCK_ERROR_PS:.0f} ps for ten carries from {settled_us} us, against {limit_us} us")
     error = abs(record["f_ring"] / (n * f_ref) - 1)
     checks.expect(error <= FREQUENCY_TOLERANCE, f"ring {record['f_ring'] / 1e6:.3f} MHz, {error:.2e} off N*f_ref")
     phase = record["phase_errors_ps"]
-    checks.expect(phase and max(abs(p) for p in phase) < 1000, f"phase errors {phase} ps over the last carries")
+    checks.expect(phase and max(abs(p) for p in phase) <= error_ps,
+                  f"phase errors {phase} ps over the last carries, against {error_ps:.0f} ps")
+    checks.expect(not record["lock_fail"], "lock_fail set")
     checks.expect(record["band_port"] == record["band"], "band port differs from STATUS")
     checks.expect(record["icp_port"] == record["icp"], "icp port differs from STATUS")
     checks.expect(record.get("bypass_closed"), "lpf_bypass never high from enable to lock")
@@ -318,11 +338,13 @@ async def gain_out_of_range(bench, parameters, checks):
     if expected.nearest_band(shaped, n) != band or code < 1.2 * expected.CODE_RANGE[1]:
         raise BenchError(f"shaped ring: nearest band {expected.nearest_band(shaped, n)}, code {code:.1f}")
     await bench.start(shaped)
-    record = await run_to_lock(bench, n, 0)
+    record = await run_to_lock(bench, n, 0, settle_limit=LOCK_CYCLES)
     record["expected_code"] = code
     checks.expect(record["cal_fail"], f"cal_fail clear with a code of {code:.0f}")
     await check_table(checks, bench, record, n)
-    check_lock(checks, record, n, F_REF)
+    # This ring's gain is a fifth of the corner's, outside every corner, so the table's code leaves the loop
+    # far below its bandwidth and ringing; it is judged by the lock detector's 1 ns window, not the lock row.
+    check_lock(checks, record, n, F_REF, error_ps=DETECTOR_WINDOW_PS)
     return record
 
 
@@ -507,6 +529,105 @@ async def registers_and_overrides(bench, parameters, checks):
     return record
 
 
+# LOCK DETECTOR
+# The plant's phase_big is replaced by a pattern, one level a reference cycle, set at each reference fall and
+# seen by the logic at the next rising edge. Four flags in the last eight cycles lose lock; sixteen clean
+# cycles in a row find it.
+async def flags_after_lock(bench, parameters, checks, pattern, fourth_flag):
+    n = 16
+    await bench.start(parameters)
+    record = await run_to_lock(bench, n, 0)
+    check_lock(checks, record, n, F_REF)
+    started = now()
+    bench.plant.force_flags(pattern)
+    await bench.cycles(64)
+    falls = bench.falls("locked", started)
+    record["pattern"] = "".join(map(str, pattern))
+    if fourth_flag is None:
+        checks.expect(not falls, f"lock lost {(falls[0] - started) * 1e9 if falls else 0:.0f} ns into pattern "
+                      f"{record['pattern']}, which never has 4 flags in 8 cycles")
+    elif checks.expect(falls, f"still locked 64 cycles into pattern {record['pattern']}"):
+        due = bench.plant.flag_times[fourth_flag] + 0.5 * REF_PERIOD
+        record["loss_cycles"] = (falls[0] - bench.plant.flag_times[0]) / REF_PERIOD
+        checks.expect(abs(falls[0] - due) < 0.25 * REF_PERIOD,
+                      f"lock lost {record['loss_cycles']:.2f} cycles into pattern {record['pattern']}, expected at "
+                      f"the rising edge after flag {fourth_flag}")
+    bench.plant.force_flags(None)
+    return record
+
+
+async def flags_alternate(bench, parameters, checks):
+    return await flags_after_lock(bench, parameters, checks, [1, 0], fourth_flag=6)
+
+
+async def flags_four_in_eight(bench, parameters, checks):
+    return await flags_after_lock(bench, parameters, checks, [1, 1, 1, 1, 0, 0, 0, 0], fourth_flag=3)
+
+
+async def flags_three_in_eight(bench, parameters, checks):
+    return await flags_after_lock(bench, parameters, checks, [1, 1, 1, 0, 0, 0, 0, 0], fourth_flag=None)
+
+
+async def never_locks(bench, n, control, want_cal_fail):
+    """Enable and follow the sequence until lock_fail or FAIL_CYCLES; lock must never be found."""
+    start = await enable(bench, n, control)
+    await bench.until(lambda: bench.status["lock_fail"], FAIL_CYCLES)
+    await bench.cycles(4)
+    record = await bench.snapshot()
+    record.update(n=n, lock_us=lock_time(bench, start), want_cal_fail=want_cal_fail,
+                  lock_fail_us=(bench.rises("lock_fail", start) or [None])[0])
+    if record["lock_fail_us"] is not None:
+        record["lock_fail_us"] = (record["lock_fail_us"] - start) * 1e6
+    return record
+
+
+def check_never_locked(checks, record, want_cal_fail):
+    checks.expect(record["lock_us"] is None and not record["locked"], f"locked at {record['lock_us']} us")
+    checks.expect(record["lock_fail"], f"lock_fail clear {FAIL_CYCLES} cycles after enable")
+    checks.expect(record["state"] == SETTLE, f"state {record['state']} after lock_fail, expected the lock wait")
+    checks.expect(record["cal_done"], "cal_done clear")
+    checks.expect(bool(record["cal_fail"]) == want_cal_fail, f"cal_fail {record['cal_fail']}, expected {int(want_cal_fail)}")
+
+
+async def settle_flag_every_16(bench, parameters, checks):
+    """One flag after every 15 clean cycles: sixteen in a row never come, so the lock wait times out twice."""
+    n = 16
+    await bench.start(parameters)
+    bench.plant.force_flags([0] * 15 + [1])
+    record = await never_locks(bench, n, 0, want_cal_fail=False)
+    check_never_locked(checks, record, want_cal_fail=False)
+    return record
+
+
+async def fallback_override_flag_every_12(bench, parameters, checks):
+    """Fallback mode with the right band forced and one flag in 12 cycles."""
+    n = 16
+    band = expected.nearest_band(parameters, n)
+    await bench.start(parameters)
+    await bench.write(OVERRIDE, band)
+    bench.plant.force_flags([1] + [0] * 11)
+    record = await never_locks(bench, n, FALLBACK | BAND_OVERRIDE, want_cal_fail=False)
+    check_never_locked(checks, record, want_cal_fail=False)
+    checks.expect(record["band_port"] == band, f"band {record['band_port']}, override {band}")
+    return record
+
+
+async def wrong_override_band(bench, parameters, checks):
+    """FDC mode with a band forced whose window cannot reach N*f_ref: the tap search fails at a window end,
+    the table's code is taken, and the loop never locks."""
+    n = 16
+    nearest = expected.nearest_band(parameters, n)
+    band = 0 if nearest >= 4 else 7
+    if expected.tap_position(parameters, band, n) is not None:
+        raise BenchError(f"band {band} reaches N*f_ref at tap {expected.tap_position(parameters, band, n)}")
+    await bench.start(parameters)
+    await bench.write(OVERRIDE, band)
+    record = await never_locks(bench, n, BAND_OVERRIDE, want_cal_fail=True)
+    check_never_locked(checks, record, want_cal_fail=True)
+    checks.expect(record["band_port"] == band, f"band {record['band_port']}, override {band}")
+    return record
+
+
 CASES = {
     "fdc_n12": fdc_case(12),
     "fdc_n16": fdc_case(16),
@@ -520,6 +641,12 @@ CASES = {
     "reference_step_relock": reference_step,
     "restart_in_reading": restart_in_reading,
     "registers_overrides": registers_and_overrides,
+    "flags_alternate": flags_alternate,
+    "flags_four_in_eight": flags_four_in_eight,
+    "flags_three_in_eight": flags_three_in_eight,
+    "settle_flag_every_16": settle_flag_every_16,
+    "fallback_override_flag_every_12": fallback_override_flag_every_12,
+    "wrong_override_band": wrong_override_band,
 }
 
 

@@ -84,6 +84,9 @@ class Plant:
         self.reset_at = None
         self.flag = False
         self.phase_big = 0
+        self.flag_pattern = None          # levels forced on phase_big, one a reference cycle, repeated
+        self.flag_cycle = 0
+        self.flag_times = []              # reference falls at which each forced level was set
 
         self.carries = []                 # (time, ref phase error) of every carry while the loop is closed
         self.samples = []                 # (time, y) of every FDC sample
@@ -135,6 +138,17 @@ class Plant:
         if old != self.controls:
             self._check_carry_width()
         return pins
+
+    def force_flags(self, pattern):
+        """Set phase_big from pattern (0 and 1, repeated) at every reference fall from the next one on, in place
+        of the PFD's pulse widths; None gives it back to the PFD."""
+        if pattern is not None:
+            pattern = list(pattern)
+            if not pattern or any(level not in (0, 1) or isinstance(level, str) for level in pattern):
+                raise PlantError(f"flag pattern {pattern!r} is not a list of 0 and 1")
+        self.flag_pattern = pattern
+        self.flag_cycle = 0
+        self.flag_times = []
 
     def pins(self):
         """Levels of every pin that the plant drives."""
@@ -270,6 +284,10 @@ class Plant:
         pins = {"clk_ref": 0}
         level = int(self.flag)
         self.flag = False
+        if self.flag_pattern is not None:
+            level = self.flag_pattern[self.flag_cycle % len(self.flag_pattern)]
+            self.flag_cycle += 1
+            self.flag_times.append(self.time)
         if level != self.phase_big:
             self.phase_big = level
             pins["phase_big"] = level

@@ -35,6 +35,7 @@ module pll_ctrl_reset_tb;
   logic        locked;
   logic        cal_done;
   logic        cal_fail;
+  logic        lock_fail;
 
   pll_ctrl dut (.*);
 
@@ -42,13 +43,13 @@ module pll_ctrl_reset_tb;
 
   // OUTPUTS
   // One vector of every output bit; a bit that is ever x or z is counted once.
-  localparam int WIDTH = 32 + 1 + 1 + 1 + 3 + 7 + 5 + 4 + 5 + 1 + 1 + 1 + 1 + 5 + 5 + 1 + 1 + 3;
+  localparam int WIDTH = 32 + 1 + 1 + 1 + 3 + 7 + 5 + 4 + 5 + 1 + 1 + 1 + 1 + 5 + 5 + 1 + 1 + 4;
 
   logic [WIDTH-1:0] outputs;
   logic [WIDTH-1:0] unknown = '0;
 
   assign outputs = {prdata, pready, en, lpf_bypass, band, icp, mod, nhalf, fdc_ih, div_rst, pfd_en, hold, pre,
-                    tap, pre_tap, fdc_en, fdc_rst, locked, cal_done, cal_fail};
+                    tap, pre_tap, fdc_en, fdc_rst, locked, cal_done, cal_fail, lock_fail};
 
   task automatic sample_outputs();
     for (int index = 0; index < WIDTH; index++)

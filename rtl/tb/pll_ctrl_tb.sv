@@ -55,6 +55,7 @@ module pll_ctrl_tb;
   logic        locked;
   logic        cal_done;
   logic        cal_fail;
+  logic        lock_fail;
 
   pll_ctrl dut (.*);
 
@@ -506,6 +507,8 @@ module pll_ctrl_tb;
 
   // CASES
   logic [31:0] data;
+  int first_wait;
+  int second_wait;
 
   initial begin
     // Registers after reset
@@ -704,6 +707,40 @@ module pll_ctrl_tb;
     run_sequence(1'b0, 1'b0, 3076, 0, 5'b10000);
     apb_write(ADDR_CTRL, 32'h01);
     if (icp === 7'h21) fail("calibrated code not restored without the override");
+
+    // Lock wait time-out: fallback with a band override and a loop that never settles
+    start_case("lock_timeout", 20);
+    set_ring(800.0e6, 1.08, 0.5, 0.9, 1.0);
+    settle_cycles = 100000;
+    apb_write(ADDR_OVERRIDE, 32'h0000_0003);
+    apb_write(ADDR_CTRL, 32'h0b);
+    wait_state(SETTLE, 100);
+    first_wait = entered[SETTLE];
+    wait_state(CLOSE, 150);
+    wait_state(SETTLE, 10);
+    second_wait = entered[SETTLE];
+    if (second_wait - first_wait != 128 + 12)
+      fail($sformatf("second lock wait began %0d cycles after the first, expected 128 in SETTLE and 12 in GAIN and CLOSE",
+                     second_wait - first_wait));
+    while (!lock_fail && cycle - second_wait < 200) begin
+      @(posedge clk_ref);
+      #1000;
+    end
+    if (cycle - second_wait != 128)
+      fail($sformatf("lock_fail rose %0d cycles into the second lock wait, expected 128", cycle - second_wait));
+    if (!lock_fail || state_now != SETTLE || locked || !cal_done || cal_fail || !pfd_en)
+      fail($sformatf("after the second time-out: lock_fail %b, state %0d, locked %b, cal_done %b, cal_fail %b",
+                     lock_fail, state_now, locked, cal_done, cal_fail));
+    apb_read(ADDR_STATUS, data);
+    if (data[13] !== 1'b1 || data[19:16] !== 4'd8) fail($sformatf("STATUS %h after the second time-out", data));
+    settle_cycles = 0;
+    wait_state(LOCKED, 40);
+    if (!locked || !lock_fail) fail("a late lock must keep lock_fail until the next start-up");
+    apb_write(ADDR_CTRL, 32'h0f);
+    @(posedge clk_ref);
+    #1000;
+    if (lock_fail) fail("restart did not clear lock_fail");
+    apb_write(ADDR_CTRL, 32'h00);
 
     // Loss of lock, recalibration, restart and disable
     start_case("loss_of_lock", 20);
