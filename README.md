@@ -125,6 +125,9 @@ skips the tap search and the readings and takes the code from the per-band table
 Calibration falls back to the table and sets `cal_fail` when the tap search ends at a window end twice, a
 reading exceeds 0.75 count, or the code falls outside 12 to 127. `locked` is set after 16 reference cycles in
 a row without the held `phase_big` flag, and 4 cycles with it in 8 restart the sequence at the band search.
+A lock wait that has not found lock after 128 cycles also restarts at the band search (or at the step after it
+when the band is overridden). The second such time-out sets `lock_fail` and leaves the loop closed in the lock
+wait, where a late lock still sets `locked`. `lock_fail` clears at the next start-up.
 The output `lpf_bypass` closes the bypass of the ring's fixed-current low-pass from enable until the band search
 ends, so the bypass is open before the first tap step and, in fallback mode, before the loop closes. Every
 start-up and band search closes it again, after a restart or a loss of lock too.
@@ -156,7 +159,7 @@ Registers are on an APB-style port (psel, penable, pwrite, paddr, pwdata, prdata
 |---|---|---|---|
 | 0x00 | CTRL | RW | [0] enable (0), [1] mode, 0 FDC and 1 fallback (0), [2] restart (pulse, reads 0), [3] band_override (0), [4] icp_override (0) |
 | 0x04 | N | RW | [4:0] n (20), clipped to 12 to 20 and taken at the next start-up |
-| 0x08 | STATUS | RO | [0] locked, [1] cal_done, [2] cal_fail, [5:3] band, [12:6] icp, [19:16] sequencer state |
+| 0x08 | STATUS | RO | [0] locked, [1] cal_done, [2] cal_fail, [5:3] band, [12:6] icp, [13] lock_fail, [19:16] sequencer state |
 | 0x0C | KCAL | RW | [15:0] (3076) |
 | 0x10 + 4b | ICP_TABLE0 to 7 | RW | [6:0] pump code of band b for N = 16 (from `rtl/icp_table.svh`) |
 | 0x30 | CAL_TAPS | RO | [4:0] tap of reading A, [12:8] tap of reading B, [18:16] m |
@@ -257,11 +260,27 @@ and at tt and ff_cold it ran past its 30 minutes on a loaded machine.
 ## Verification
 
 `make check` runs the unit tests (`tests/`), the RTL testbenches (`rtl/tb/`, Icarus) and
-`signoff run signoff/pll.toml`. The `logic` bench runs 12 cases of `pll_ctrl` on Verilator through cocotb
+`signoff run signoff/pll.toml`. The `logic` bench runs 18 cases of `pll_ctrl` on Verilator through cocotb
 around the behavioural plant, among them FDC mode at N = 12, 16 and 20, fallback, a gain that calibration
 cannot reach, a target between taps 29 and 30, a band move at a window end, a ring 3 counts slow at N = 12, loss
-and regain of lock, a restart in a reading and the register overrides. The `reset` bench checks in Icarus that
-every output of `pll_ctrl` is known after reset.
+and regain of lock, a restart in a reading and the register overrides. Lock is judged as ten carries within the
+lock row's 100 ps, reached within 15 us of enable (the gain that calibration cannot reach leaves a ring outside
+every corner on the table's code, and is judged by the detector's 1 ns window). Six cases replace the plant's
+`phase_big` with a pattern and expect an exact outcome:
+
+| Case | phase_big | Expected |
+|---|---|---|
+| flags_alternate | every other cycle, after lock | lock lost at the rising edge after the fourth flag |
+| flags_four_in_eight | 4 of every 8, after lock | lock lost at the rising edge after the fourth flag |
+| flags_three_in_eight | 3 of every 8, after lock | lock held for 64 cycles |
+| settle_flag_every_16 | one flag after every 15 clean cycles, from enable | never locked, `lock_fail` after two lock waits |
+| fallback_override_flag_every_12 | one in 12, fallback with the band forced | never locked, `lock_fail`, `cal_fail` clear |
+| wrong_override_band | from the plant, a band forced that cannot reach N f_ref | never locked, `lock_fail` and `cal_fail` |
+
+Two mutants of the lock detector were run against these cases on scratch copies (not in CI): losing lock
+after four flags in a row failed flags_alternate, and a clean count that a flag does not clear failed
+settle_flag_every_16 and fallback_override_flag_every_12. The `reset` bench checks in Icarus that every
+output of `pll_ctrl` is known after reset.
 
 Four `[[fault]]` entries, each a patch that signoff applies to a copy of the project, were all caught in the
 clean-clone CI run of 36381f2 (3 slips, one of them checked by two tests):
