@@ -1,21 +1,36 @@
-PYTHON ?= python3
 CONFIG := signoff/pll.toml
+VENV := .venv
+PYTHON := $(VENV)/bin/python3
 
-.PHONY: all check tests rtl loop plots crossings ringhold params signoff clean
+# Every recipe, the benches that signoff starts included, runs in the project's own Python environment, and a
+# pipeline fails when any of its commands does.
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
+
+.PHONY: all check tests rtl loop plots crossings ringhold params signoff clean python
 
 all: rtl loop plots
+
+# PYTHON ENVIRONMENT
+python: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
+	touch $@
 
 # FDC LOGIC FOR CO-SIMULATION
 rtl:
 	$(MAKE) -C rtl
 
 # TYPICAL-CORNER LOOP
-loop: rtl
+loop: rtl python
 	mkdir -p build
 	signoff sim $(CONFIG) loop --corner tt | tee build/loop_tt.txt
 
 # PLOTS
-plots: loop
+plots: loop python
 	signoff sim sweeps/plots.toml ringtune --corner tt,ss_hot,ff_cold -j 3
 	$(PYTHON) scripts/plot_tuning.py $(foreach c,tt ss_hot ff_cold,$(c)=build/signoff/plots.sim.ringtune/spec/ringtune/$(c)/run.log)
 	$(PYTHON) scripts/plot_lock.py build/signoff/pll.sim.loop/spec/loop/tt/loop/loop.txt
@@ -32,7 +47,7 @@ CROSSINGS := bias pump pfdcp phasebig divider buffer calhold fdcfront fdcint fdc
 CROSSED_CORNERS := ss_cold,ff_hot_low,ss_passives_low,ff_passives_high
 JOBS ?= 4
 
-crossings:
+crossings: python
 	mkdir -p build/crossings
 	failed=""; \
 	for bench in $(CROSSINGS); do \
@@ -43,12 +58,12 @@ crossings:
 	if [ -n "$$failed" ]; then echo "crossings failed:$$failed"; exit 1; fi
 
 # HELD RING FROM ENABLE, OUTSIDE CI
-ringhold:
+ringhold: python
 	signoff sim sweeps/ringhold.toml ringhold --corner tt,ss_hot,ff_cold -j 3
 
 # MODEL PARAMETERS AT TT
 # wadringclock/model/data/tt.json and rtl/icp_table.svh are generated here and committed
-params:
+params: python
 	signoff sim sweeps/plots.toml blocks --corner tt
 	cp build/signoff/plots.sim.blocks/spec/blocks/tt/parameters.json wadringclock/model/data/tt.json
 	$(PYTHON) scripts/icp_table.py
@@ -56,11 +71,11 @@ params:
 # TESTS AND SIGN-OFF
 check: tests signoff
 
-tests: rtl
+tests: rtl python
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) -C rtl test
 
-signoff: rtl
+signoff: rtl python
 	signoff run $(CONFIG)
 
 clean:
