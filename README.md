@@ -347,15 +347,19 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the FDC logic for co-simulation, runs the closed transistor loop at the typical corner and draws the plots |
-| `make check` | the unit tests, the RTL testbenches and `signoff run signoff/pll.toml` at every corner |
+| `make` | builds the project's Python environment (`.venv`, from `requirements.txt`) and the FDC logic for co-simulation, runs the closed transistor loop at the typical corner and draws the plots |
+| `make check` | the unit tests, the RTL testbenches and `signoff run signoff/pll.toml` at every corner, in the same environment |
+
+Every recipe runs with `.venv/bin` first on its path and with pipefail, so a bench that fails stops `make`
+even where its output is piped into `tee`.
 
 Other targets are `make params` (the typical parameters and the fallback table from tt block runs),
 `make ringhold` (the held ring from enable through the calibration sequence at the three corners, outside CI)
 and `make crossings` (block benches at the crossed corners, outside CI).
 
 The project needs these tools on the machine: ngspice 45 with d_cosim, Verilator (through ngspice's vlnggen
-and cocotb), Icarus Verilog, Tcl, Python 3.11 with the packages in `requirements.txt`, and `signoff`, the
+and cocotb), Icarus Verilog, Tcl, Python 3.11 with its venv module (`make` installs the packages of
+`requirements.txt` into `.venv` from PyPI), and `signoff`, the
 sign-off command installed on this machine. `signoff run` prints a verdict as its last line. Only SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`, which CI prints
 together with the sum of the bench runs and its own wall time.
