@@ -11,7 +11,8 @@ sys.path.insert(0, str(ROOT))
 
 from wadringclock.model import calibration, figures, noise  # noqa: E402
 from wadringclock.model.loop import Loop, LoopError, agreement, phase_step  # noqa: E402
-from wadringclock.model.params import ParameterError  # noqa: E402
+from wadringclock import expected  # noqa: E402
+from wadringclock.model.params import BANDS, CornerParameters, ParameterError  # noqa: E402
 
 ROWS = ("bw_mhz", "pm_deg", "cal_failures", "jitter_ps", "ring_jitter_ps", "lock_fdc_us", "lock_fallback_us",
         "fdc_slope_db", "fdc_gamma0_q_lsb", "fm_l_1mhz_dbc_hz", "isf_bias_l_1mhz_dbc_hz", "fm_check_db")
@@ -107,25 +108,44 @@ def lock_figures(parameters_path, workdir):
     """Longest enable-to-lock time of each mode over N, what the RTL's calibration chose at each N (band, taps
     and m with its code, or None where it failed) and the band and table code of fallback mode.
 
-    Every sequence runs in one simulation, because starting the simulator took longer than most sequences."""
+    Lock is the later of the logic's `locked` and the first of ten carries within the lock row's 100 ps. The FDC
+    mode's worst path includes a band move: at each N whose nearest band is not the top one, the corner's ring
+    is reshaped so that the tap search ends at that band's upper window end. Every sequence runs in one
+    simulation, because starting the simulator took longer than most sequences."""
     run_sequences = sequence_runner()
     worst = {"fdc": 0.0, "fallback": 0.0}
     chosen, table = {}, {}
     sequences = [(n, mode) for n in calibration.N_VALUES for mode in worst]
+    corner = CornerParameters.load(parameters_path)
+    top = [n for n in calibration.N_VALUES if expected.nearest_band(corner, n) == BANDS - 1]
+    if top:
+        say(f"N = {top}: the nearest band is the top one, so no band-move path up is run there")
+    sequences += [(n, "fdc", "band_move") for n in calibration.N_VALUES if n not in top]
     try:
         results = run_sequences(parameters_path, sequences, workdir / "sequence")
     except RuntimeError as failure:
         raise BenchError(f"lock sequences: {failure}") from failure
-    for (n, mode), result in zip(sequences, results):
+    band_move = 0.0
+    for (n, mode, *rest), result in zip(sequences, results):
         if result["lock_us"] is None or not result["locked"]:
             raise BenchError(f"N = {n}, {mode} mode: the RTL did not lock within its run")
-        worst[mode] = max(worst[mode], result["lock_us"])
+        if result["settled_us"] is None:
+            raise BenchError(f"N = {n}, {mode} mode: ten carries within 100 ps never came")
+        lock_us = max(result["lock_us"], result["settled_us"])
+        worst[mode] = max(worst[mode], lock_us)
+        path = "band move, " if rest else ""
+        say(f"N = {n}, {mode}, {path}band {result['band']}, taps {result['taps']}, readings {result['readings']}, "
+            f"code {result['code']}, cal_fail {result['cal_fail']}, locked {result['lock_us']:.2f} us, "
+            f"within 100 ps {result['settled_us']:.2f} us")
+        if rest:
+            band_move = max(band_move, lock_us)
+            continue
         if mode == "fdc":
             chosen[n] = None if result["cal_fail"] else ((result["band"], *result["taps"]), result["code"])
         else:
             table[n] = (result["band"], result["code"])
-        say(f"N = {n}, {mode}: band {result['band']}, taps {result['taps']}, readings {result['readings']}, "
-            f"code {result['code']}, cal_fail {result['cal_fail']}, lock {result['lock_us']:.2f} us")
+    say(f"worst band-move path {band_move:.2f} us; worst FDC path {worst['fdc']:.2f} us, "
+        f"{15.0 - worst['fdc']:.2f} us under 15 us")
     return {"lock_fdc_us": worst["fdc"], "lock_fallback_us": worst["fallback"]}, chosen, table
 
 

@@ -137,7 +137,7 @@ def test_command_fails_on_an_unknown_case():
 
 def sequence_result(band, code):
     record = {"icp": code, "band": band, "tap_a": 15, "tap_b": 17, "m": 2, "read_a": -500, "read_b": 900,
-              "cal_fail": 0, "lock_us": 11.5, "locked": 1}
+              "cal_fail": 0, "lock_us": 11.5, "settled_us": 11.9, "locked": 1}
     return {"case": "sequence", "record": record, "misses": []}
 
 
@@ -150,8 +150,10 @@ def test_sequences_run_in_one_simulation_and_keep_their_order(tmp_path, monkeypa
 
     monkeypatch.setattr(logicbench, "build", lambda build_dir: "runner")
     monkeypatch.setattr(logicbench, "simulate", simulate)
-    found = logicbench.run_sequences(tmp_path / "p.json", [(20, "fdc"), (12, "fallback")], tmp_path / "sequence")
-    assert [request["sequences"] for request in requests] == [[{"n": 20, "mode": "fdc"}, {"n": 12, "mode": "fallback"}]]
+    found = logicbench.run_sequences(tmp_path / "p.json", [(20, "fdc"), (12, "fallback", "band_move")],
+                                     tmp_path / "sequence")
+    assert [request["sequences"] for request in requests] == [[{"n": 20, "mode": "fdc", "band_move": False},
+                                                               {"n": 12, "mode": "fallback", "band_move": True}]]
     assert [(result["band"], result["code"], result["taps"]) for result in found] == [(3, 43, (15, 17, 2)),
                                                                                       (5, 45, (15, 17, 2))]
 
@@ -171,6 +173,8 @@ def test_sequences_fail_on_a_lost_result_or_a_miss(tmp_path, monkeypatch):
 def test_sequences_refuse_an_unknown_mode(tmp_path):
     with pytest.raises(ValueError, match="neither"):
         logicbench.run_sequences(tmp_path / "p.json", [(20, "fast")], tmp_path / "sequence")
+    with pytest.raises(ValueError, match="band_move"):
+        logicbench.run_sequences(tmp_path / "p.json", [(20, "fdc", "band_mov")], tmp_path / "sequence")
 
 
 class Carries:

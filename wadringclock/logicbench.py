@@ -12,7 +12,7 @@ from cocotb.types import Logic
 from cocotb.utils import get_sim_time
 
 from wadringclock import expected
-from wadringclock.model.params import F_REF, CornerParameters, ParameterError
+from wadringclock.model.params import BANDS, F_REF, CornerParameters, ParameterError
 from wadringclock.plant import Plant, PlantError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -390,6 +390,15 @@ def window_end_ring(parameters, n, band):
     return shaped
 
 
+def band_move_ring(parameters, n):
+    """The band nearest N*f_ref at V_mid and the corner's ring reshaped so that the tap search ends at that
+    band's upper window end and moves up one band."""
+    band = expected.nearest_band(parameters, n)
+    if band >= BANDS - 1:
+        raise BenchError(f"the band nearest N = {n} is the top band, so no band move up can be made")
+    return band, window_end_ring(parameters, n, band)
+
+
 async def window_end(bench, parameters, checks):
     n, band = 16, 3
     shaped = window_end_ring(parameters, n, band)
@@ -678,9 +687,21 @@ async def logic_cases(dut):
     if "sequences" in request:
         for sequence in request["sequences"]:
             control = FALLBACK if sequence["mode"] == "fallback" else 0
-            await bench.start(parameters)
-            record = await run_to_lock(bench, int(sequence["n"]), control)
-            results.append({"case": "sequence", "record": record, "misses": [bench.error] if bench.error else []})
+            n = int(sequence["n"])
+            misses = []
+            plant_parameters = parameters
+            if sequence.get("band_move"):
+                try:
+                    band, plant_parameters = band_move_ring(parameters, n)
+                except BenchError as error:
+                    results.append({"case": "sequence", "record": {}, "misses": [str(error)]})
+                    continue
+            await bench.start(plant_parameters)
+            record = await run_to_lock(bench, n, control)
+            if sequence.get("band_move") and record["band"] != band + 1:
+                misses.append(f"band {record['band']} at lock, expected the move from {band} to {band + 1}")
+            misses += [bench.error] if bench.error else []
+            results.append({"case": "sequence", "record": record, "misses": misses})
     else:
         for name in request["cases"]:
             results.append(await run_case(bench, name, CASES[name], parameters))
@@ -730,38 +751,45 @@ _runners = {}
 
 
 def run_sequences(parameters_json_path, sequences, workdir):
-    """Enable pll_ctrl against the plant of one corner once for each (n, mode) of sequences, all in one
-    simulation, and return what each found, in order.
+    """Enable pll_ctrl against the plant of one corner once for each (n, mode) or (n, mode, "band_move") of
+    sequences, all in one simulation, and return what each found, in order.
 
-    n is the divider ratio (12 to 20), mode "fdc" or "fallback", and workdir a folder of the caller's. Each
-    sequence starts from its own reset and a new plant. The Verilator build goes to workdir/../logic_build and
-    is made once and reused by later calls. A sequence stops at lock or after 1500 reference cycles (30 us).
+    n is the divider ratio (12 to 20), mode "fdc" or "fallback", and workdir a folder of the caller's. A band-move
+    sequence runs the corner's ring reshaped so that the tap search ends at the upper window end of the band
+    nearest N*f_ref and moves up one band. Each sequence starts from its own reset and a new plant. The
+    Verilator build goes to workdir/../logic_build and is made once and reused by later calls. A sequence stops
+    once the last ten carries are within the lock row's 100 ps, or after 1500 reference cycles (30 us) of
+    waiting for lock and as many for that.
 
     Each result is a dict with code, band, taps (tap_a, tap_b, m), readings (read_a, read_b, 1/4096 count),
-    cal_fail, lock_us (from the CTRL write that enables, None without lock) and locked.
+    cal_fail, lock_us (from the CTRL write that enables, None without lock), settled_us (the first of those ten
+    carries, None without them) and locked.
     """
-    sequences = [(int(n), mode) for n, mode in sequences]
-    for _, mode in sequences:
+    sequences = [(int(n), mode, *rest) for n, mode, *rest in sequences]
+    for _, mode, *rest in sequences:
         if mode not in ("fdc", "fallback"):
             raise ValueError(f"mode {mode!r} is neither 'fdc' nor 'fallback'")
+        if rest not in ([], ["band_move"]):
+            raise ValueError(f"sequence option {rest!r} is not 'band_move'")
     workdir = Path(workdir).resolve()
     build_dir = workdir.parent / "logic_build"
     if build_dir not in _runners:
         _runners[build_dir] = build(build_dir)
     request = {"parameters": str(Path(parameters_json_path).resolve()),
-               "sequences": [{"n": n, "mode": mode} for n, mode in sequences]}
+               "sequences": [{"n": n, "mode": mode, "band_move": bool(rest)} for n, mode, *rest in sequences]}
     results = simulate(_runners[build_dir], build_dir, request, workdir)
     if len(results) != len(sequences):
         raise BenchError(f"the simulation returned {len(results)} of {len(sequences)} sequences; "
                          f"see {workdir / 'sim.log'}")
     found = []
-    for (n, mode), result in zip(sequences, results):
+    for (n, mode, *rest), result in zip(sequences, results):
         if result["misses"]:
-            raise BenchError(f"N = {n}, {mode} mode: " + "; ".join(result["misses"]))
+            raise BenchError(f"N = {n}, {mode} mode{', band move' if rest else ''}: " + "; ".join(result["misses"]))
         record = result["record"]
         found.append({"code": record["icp"], "band": record["band"],
                       "taps": (record["tap_a"], record["tap_b"], record["m"]),
                       "readings": (record["read_a"], record["read_b"]), "cal_fail": bool(record["cal_fail"]),
-                      "lock_us": record["lock_us"], "locked": bool(record["locked"])})
+                      "lock_us": record["lock_us"], "settled_us": record["settled_us"],
+                      "locked": bool(record["locked"])})
     return found
 
