@@ -206,9 +206,8 @@ Findings of the review of the calibrated loop
 
 The calibrated loop was read again with its measured figures, with two checks of its own (the ring's
 bias-chain noise by frequency modulation, and the loop's margin by separate arithmetic), mutants of the lock
-detector and a clean clone tried as a new user. The rows below are the findings that the quiet ring and its
-estimate answer. Findings 17, 18, 19 (lock path), 20, 21 and 26 belong to the logic and the FDC timing and are
-not covered here yet.
+detector and a clean clone tried as a new user. Findings 20 and 26 (the FDC modulus path's timing) are not
+covered here yet.
 
 .. list-table::
    :header-rows: 1
@@ -240,6 +239,35 @@ not covered here yet.
      - model tests with sources in disjoint halves of a cycle; ``fm_check`` row (the ISF estimate's
        bias-chain part against the FM check within 3 dB) at every corner, met at tt and ff_cold and missed at
        ss_hot (5.98 dB, listed in the pending list).
+   * - 17
+     - The lock wait left only on ``lock_found``: in fallback mode with a band override and ``phase_big`` once in
+       12 cycles the sequencer stayed in the lock wait for ever while STATUS looked calibrated.
+     - high
+     - The lock wait times out after 128 cycles and calibrates again from the band search (or the step after it
+       when the band is overridden). The second time-out sets ``lock_fail`` (STATUS bit 13 and a port of
+       ``pll_ctrl``) and leaves the loop closed in the lock wait; the next start-up clears it.
+     - RTL testbench case ``lock_timeout`` (exact cycle of the restart and of ``lock_fail``); ``logic`` cases
+       ``fallback_override_flag_every_12``, ``settle_flag_every_16`` and ``wrong_override_band``.
+   * - 18
+     - The lock detector's thresholds were untested: a detector that lost lock after 4 flags in a row, or whose
+       clean count a flag did not clear, passed every case.
+     - medium
+     - ``logic`` cases that replace the plant's ``phase_big`` with a pattern: alternate cycles and 4 in 8 lose
+       lock at the rising edge after the fourth flag, 3 in 8 holds it, one flag after every 15 clean cycles never
+       finds it.
+     - ``logic`` bench. Both mutants were run on scratch copies outside CI: the first failed
+       ``flags_alternate``, the second ``settle_flag_every_16`` and ``fallback_override_flag_every_12``.
+   * - 19
+     - (lock path) The model's lock time never moved a band, and lock was judged by the 1 ns detector window;
+       the band-move path ran at tt only, on the ideal plant.
+     - high
+     - The ``model`` bench runs the band-move path at every N whose nearest band is not the top one, at every
+       corner, on the corner's ring reshaped so that the tap search ends at the upper window end, and judges
+       lock as the later of ``locked`` and the first of ten carries within 100 ps; the ``logic`` bench judges
+       its cases the same way.
+     - ``lock_time_fdc`` row at every corner. The worst path keeps 0.52 us under 15 us at tt and 0.68 us at
+       ff_cold but 0.18 us at ss_hot (RTL on the plant with the parameters of the CI run of 94f0a72, model),
+       short of the 0.5 us aimed at (listed).
    * - 19
      - (band plates) A band plate whose switch is off floated and charged over microseconds, so the ring sped
        up by up to 2.5% after a band change and the benches had to preset the plates.
@@ -248,6 +276,14 @@ not covered here yet.
        with its bit. The ``loop`` and ``fdc`` benches no longer preset the plates.
      - ``ringhold`` run from enable (``make ringhold``, outside CI; the plates held within 0.1 mV at ss_hot);
        ``loop`` and ``fdc`` benches from the circuit's own state at every corner.
+   * - 21
+     - A fresh machine could not run ``make``: only ``.ci/run`` installed the Python packages, and
+       ``signoff sim ... | tee`` hid a bench's failure.
+     - medium
+     - ``make`` builds ``.venv`` from ``requirements.txt`` and runs every recipe, the benches that signoff
+       starts included, with ``.venv/bin`` first on its path and with pipefail; ``make check`` and ``.ci/run``
+       use the same environment.
+     - ``.ci/run`` on a clean clone with an empty HOME.
    * - 22
      - The fixed part's low-pass is a noise source of its own: above its corner the line's noise is
        4kT f_p / (2 pi C f^2) times the line's sensitivity, two to four times Kvco.
