@@ -172,6 +172,47 @@ def test_kick_coverage_fails_on_garbled_phases():
         measure.kick_coverage([0.1, float("nan"), 0.6])
 
 
+# SETTLING BEFORE THE KICKS
+
+def settling_edges(stop=112e-9, period=1e-9, drift=-4e-3, tau=12e-9):
+    """Rising edges of a ring whose period starts drift short of its settled value and settles with tau."""
+    edges, time = [], 0.3e-9
+    while time < stop:
+        edges.append(time)
+        time += period * (1 + drift * np.exp(-time / tau))
+    return np.array(edges)
+
+
+@pytest.mark.parametrize("tau", [7e-9, 20e-9])
+def test_settle_time_of_a_known_exponential(tau):
+    # the period is within 1e-4 once 4e-3 exp(-t / tau) is, at t = tau ln 40
+    expected = tau * np.log(40)
+    assert measure.settle_time(settling_edges(stop=300e-9, tau=tau)) == pytest.approx(expected, abs=1.1e-9)
+
+
+def test_settle_time_holds_for_a_period_that_rises_or_falls():
+    rising = measure.settle_time(settling_edges(drift=4e-3))
+    falling = measure.settle_time(settling_edges(drift=-4e-3))
+    assert rising == pytest.approx(falling, abs=1.1e-9)
+    assert measure.settle_time(settling_edges(drift=0.0)) == pytest.approx(0.3e-9)
+
+
+def test_settle_time_fails_while_the_ring_still_drifts():
+    with pytest.raises(MeasureError, match="still drifts"):
+        measure.settle_time(settling_edges(stop=60e-9, tau=20e-9))
+
+
+def test_settle_time_fails_on_garbled_edges():
+    with pytest.raises(MeasureError):
+        measure.settle_time(settling_edges()[:20])
+    edges = settling_edges()
+    edges[50] = float("nan")
+    with pytest.raises(MeasureError):
+        measure.settle_time(edges)
+    with pytest.raises(MeasureError):
+        measure.settle_time(settling_edges()[::-1])
+
+
 # DEVICE NOISE
 
 SWEEP = np.logspace(3, 9, 31)
@@ -378,27 +419,35 @@ def test_ring_frequencies_fail_without_waveforms(tmp_path, monkeypatch):
         measure.ring_frequencies("h", "n", 1.8, [(0, 0)], tmp_path)
 
 
-def fake_ring_runs(frequencies, runs):
-    """run_ngspice stand-in that writes a square wave of each point's frequency up to the deck's stop."""
+def fake_ring_runs(frequencies, runs, steps=None, written=None):
+    """run_ngspice stand-in that writes a square wave of each point's frequency up to the deck's first stop, with
+    its step from steps (5 ps where not given), and notes each run's points in written."""
     def run(text, workdir, name):
-        stop = float(next(line for line in text.splitlines() if line.startswith("tran")).split()[2])
+        first = next(line for line in text.splitlines() if line.startswith(("tran", "set ringstop")))
+        stop = float(first.split()[-1] if first.startswith("set") else first.split()[2])
         runs.append((name, stop))
         for line in text.splitlines():
             if line.startswith("wrdata"):
                 path = Path(line.split()[1])
                 band, tap = (int(part) for part in path.stem.split("_")[1:])
-                time, volts = square(frequencies[band, tap], stop=stop)
+                if written is not None:
+                    written.setdefault(name, []).append((band, tap))
+                time, volts = square(frequencies.get((band, tap), 800e6), stop=stop,
+                                     step=(steps or {}).get((band, tap), 5e-12))
                 path.write_text("time v(osc)\n" + "".join(f"{t:.6e} {v:.6e}\n" for t, v in zip(time, volts)))
         return ""
     return run
 
 
-def test_table_runs_slow_points_again_as_the_fixed_table_does(tmp_path, monkeypatch):
-    frequencies = {(0, 0): 330e6, (7, 31): 1.5e9}
-    runs = []
-    monkeypatch.setattr(measure, "run_ngspice", fake_ring_runs(frequencies, runs))
-    result = measure.table_frequencies("h", "n", 1.8, list(frequencies), tmp_path)
-    assert runs == [("ringtable", measure.RING_TABLE_STOP), ("ringtable_long", measure.RING_STOP)]
+def test_table_runs_coarse_points_again_at_the_fixed_step(tmp_path, monkeypatch):
+    frequencies = {(0, 0): 280e6, (7, 31): 1.5e9, (4, 16): 1e9, (2, 8): 1e9}
+    steps = {(4, 16): 1 / (1e9 * (measure.RING_FEWEST_STEPS - 5)), (2, 8): 1 / (1e9 * (measure.RING_FEWEST_STEPS + 5))}
+    runs, written = [], {}
+    monkeypatch.setattr(measure, "run_ngspice", fake_ring_runs(frequencies, runs, steps, written))
+    result = measure.table_frequencies("h", "n", 1.8, tmp_path)
+    assert runs == [("ringtable", measure.RING_STOP), ("ringtable_long", measure.RING_STOP)]
+    assert len(written["ringtable"]) == len(result) == measure.BANDS * len(measure.RING_TAPS)
+    assert written["ringtable_long"] == [(4, 16)]
     for point, frequency in frequencies.items():
         assert result[point] == pytest.approx(frequency, rel=2e-3)
 
@@ -406,7 +455,52 @@ def test_table_runs_slow_points_again_as_the_fixed_table_does(tmp_path, monkeypa
 def test_table_fails_when_the_long_run_is_short_too(tmp_path, monkeypatch):
     monkeypatch.setattr(measure, "run_ngspice", fake_ring_runs({(0, 0): 150e6}, []))
     with pytest.raises(MeasureError, match="does not oscillate"):
-        measure.table_frequencies("h", "n", 1.8, [(0, 0)], tmp_path)
+        measure.table_frequencies("h", "n", 1.8, tmp_path)
+
+
+def test_run_step_is_the_largest_step_and_garbled_time_fails():
+    assert measure.run_step([0.0, 1e-12, 11e-12, 15e-12]) == pytest.approx(10e-12)
+    with pytest.raises(MeasureError):
+        measure.run_step([0.0, 2e-12, 1e-12])
+    with pytest.raises(MeasureError):
+        measure.run_step([0.0])
+
+
+def paced_runs(deck):
+    """The control lines of the paced deck, grouped by run from one tran to the next."""
+    control = deck.split(".control")[1].splitlines()
+    starts = [index for index, line in enumerate(control) if line.startswith("tran")]
+    return control[:starts[0]], [control[start:end] for start, end in zip(starts, starts[1:] + [len(control)])]
+
+
+def test_paced_table_starts_at_the_fixed_step_and_paces_by_the_slower_run():
+    head, runs = paced_runs(measure.paced_table_deck("h", "n", 1.8, "/w"))
+    assert f"set ringstep = {measure.RING_STEP:.4g}" in head
+    assert f"set ringstop = {measure.RING_STOP:.6g}" in head
+    assert len(runs) == measure.BANDS * len(measure.RING_TAPS)
+    assert all(run[0] == "tran $ringstep $ringstop 0 $ringstep" for run in runs)
+    assert all(any(line.startswith("meas tran ringperiod") and "rise=3" in line and "rise=4" in line for line in run)
+               for run in runs)
+    taps = len(measure.RING_TAPS)
+    within = runs[0]
+    across = runs[taps - 1]
+    assert f"let ringnext = ringperiod / {measure.TAP_RATIO * measure.RING_STEPS:.6g}" in within
+    assert f"let stopnext = {measure.RING_SETTLE:.6g} + {measure.RING_WINDOW} * ringperiod" in within
+    assert 'set bandperiod = "$&ringperiod"' in within
+    assert f"let ringnext = $bandperiod / {measure.BAND_RATIO * measure.RING_STEPS:.6g}" in across
+    assert f"let stopnext = {measure.RING_SETTLE:.6g} + {measure.RING_WINDOW} * $bandperiod" in across
+    assert f"if stopnext > {measure.RING_STOP:.6g}" in within
+    assert all('set ringstep = "$&ringnext"' in run and 'set ringstop = "$&stopnext"' in run for run in runs)
+
+
+def test_paced_table_sets_each_band_before_its_taps():
+    deck = measure.paced_table_deck("h", "n", 1.8, "/w")
+    control = deck.split(".control")[1].splitlines()
+    writes = [line.split()[1] for line in control if line.startswith("wrdata")]
+    assert writes[:2] == ["/w/ring_0_0.txt", "/w/ring_0_4.txt"] and writes[-1] == "/w/ring_7_31.txt"
+    band_lines = [index for index, line in enumerate(control) if line.startswith("alter vband0")]
+    first_taps = [index for index, line in enumerate(control) if line == "alter vtune dc=0.450000"]
+    assert len(band_lines) == measure.BANDS and all(band < tap for band, tap in zip(band_lines, first_taps))
 
 
 # NGSPICE OUTPUT

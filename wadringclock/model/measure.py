@@ -27,10 +27,14 @@ set ngbehavior=hsa
 # RING TABLE
 RING_STEP = 10e-12        # 50 steps a period up to 2 GHz
 RING_TAPS = [0, 4, 8, 12, 16, 20, 24, 28, 31]
-RING_STOP = 30e-9        # band 0 at tap 0 runs near 330 MHz at ss_hot
-RING_TABLE_STOP = 20e-9   # seven edges after RING_SETTLE down to 440 MHz
+RING_STOP = 30e-9         # band 0 at tap 0 runs near 280 MHz at ss_hot
 RING_SETTLE = 4e-9        # first edge used, after the start from the held state
 RING_PERIODS = 6          # fewest whole periods a run must give
+RING_STEPS = 70           # table steps a period, at the shortest period the run can have
+RING_FEWEST_STEPS = 60    # below this a table point runs again at RING_STEP
+RING_WINDOW = 8           # table periods after RING_SETTLE, at the longest period the run can have
+TAP_RATIO = 1.2           # frequency ratio of neighbouring table taps, 1.14 at most at the three corners
+BAND_RATIO = 1.45         # frequency ratio of neighbouring bands at one tap, 1.33 at most
 
 # PUMP
 PUMP_CODES = [1, 2, 4, 8, 12, 16, 24, 32, 48, 64, 96, 127]
@@ -44,13 +48,14 @@ FILTER_FREQUENCIES = (1e4, 1e9)
 # PHASE NOISE
 TARGET_HZ = 1e9
 KICKS = 32
-KICK_PERIODS = 5          # whole periods between kicks
+KICK_PERIODS = 3          # whole periods between kicks
 KICK_CHARGE = 2e-15
 KICK_EDGE = 10e-12
-KICK_SETTLE = 120e-9      # the fixed gate lines settle through the closed bypass, about 25 ns a time constant
-KICK_STEPS = 200          # steps a ring period
-KICK_SKIP = 2             # periods after a kick before its edges are used
-PERIOD_RUN_PERIODS = 12   # periods of the plain run that spaces the kicks, after KICK_SETTLE
+KICK_STEPS = 100          # steps a ring period; 200 moved L(1 MHz) by 0.002 dB at tt
+KICK_SKIP = 1.5           # periods after a kick before its edges are used
+PERIOD_RUN_PERIODS = 12   # last periods of the plain run, which give the period that spaces the kicks
+SETTLE_LIMIT = 100e-9     # plain run before those periods
+SETTLE_TOLERANCE = 1e-4   # every period from the first kick on within this fraction of the settled period
 PHASE_POINTS = 24
 NOISE_FREQUENCIES = (1e3, 1e9)
 NOISE_POINTS = 5          # a decade
@@ -170,6 +175,45 @@ def ring_table_deck(header, netlist, vdd, workdir, stop=RING_STOP, points=None):
     return "\n".join(lines)
 
 
+def paced_table_deck(header, netlist, vdd, workdir, stop=RING_STOP):
+    """Every band and tap of the table, each run paced by the period of a slower run before it.
+
+    The taps rise within a band and the bands rise at each tap, so the
+    period of the previous tap, or of the band below at tap 0, is the
+    longest the run can have and that divided by TAP_RATIO or BAND_RATIO
+    the shortest. The run's step gives RING_STEPS steps to the shortest
+    period and its stop RING_WINDOW of the longest after RING_SETTLE, within
+    stop. The first run keeps RING_STEP and stop. The period is read
+    between the third and fourth rising edges, where the ring runs up to
+    0.6% fast while its fixed lines settle, which the margins cover.
+    """
+    lines = deck_head("* ring frequency against vtune at fixed taps, paced by the run before", header, netlist)
+    lines += ring_lines(vdd, "dc 0", enable=f"dc {vdd}")
+    lines += [f".ic v(xring.n1)={vdd} v(xring.n2)=0 v(xring.n3)=0", ""]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"set ringstep = {RING_STEP:.4g}", f"set ringstop = {stop:.6g}"]
+    for band in range(BANDS):
+        lines += band_alters(band, vdd)
+        for index, tap in enumerate(RING_TAPS):
+            lines += [f"alter vtune dc={float(tap_volts(tap, vdd)):.6f}",
+                      "tran $ringstep $ringstop 0 $ringstep",
+                      f"wrdata {Path(workdir) / f'ring_{band}_{tap}.txt'} v(osc)",
+                      f"meas tran ringperiod trig v(osc) val={0.5 * vdd:.4g} rise=3 targ v(osc) val={0.5 * vdd:.4g} "
+                      f"rise=4"]
+            if index == 0:
+                lines += ['set bandperiod = "$&ringperiod"']
+            if index + 1 < len(RING_TAPS):
+                lines += [f"let ringnext = ringperiod / {TAP_RATIO * RING_STEPS:.6g}",
+                          f"let stopnext = {RING_SETTLE:.6g} + {RING_WINDOW} * ringperiod"]
+            else:
+                lines += [f"let ringnext = $bandperiod / {BAND_RATIO * RING_STEPS:.6g}",
+                          f"let stopnext = {RING_SETTLE:.6g} + {RING_WINDOW} * $bandperiod"]
+            lines += [f"if stopnext > {stop:.6g}", f"let stopnext = {stop:.6g}", "end",
+                      'set ringstep = "$&ringnext"', 'set ringstop = "$&stopnext"', "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
 def settled_frequency(time, osc, vdd, settle=RING_SETTLE):
     """Mean frequency over the whole periods after settle."""
     rising = edges.crossings(time, osc, 0.5 * vdd)
@@ -192,31 +236,44 @@ def ring_frequencies(header, netlist, vdd, points, workdir, name="ringtable"):
     return frequencies
 
 
-def table_frequencies(header, netlist, vdd, points, workdir, name="ringtable"):
-    """Loaded ring frequency at each (band, tap) of points, for the model's table.
+def table_frequencies(header, netlist, vdd, workdir, name="ringtable"):
+    """Loaded ring frequency at every band and tap of the table, from the paced deck.
 
-    Every point runs RING_TABLE_STOP first. A point too slow to give its
-    periods in that time runs again as ring_frequencies runs it.
+    A point that gives too few periods in its run, or too few steps a
+    period, runs again as ring_frequencies runs it.
     """
     workdir = Path(workdir)
+    points = [(band, tap) for band in range(BANDS) for tap in RING_TAPS]
     for band, tap in points:
         (workdir / f"ring_{band}_{tap}.txt").unlink(missing_ok=True)
-    run_ngspice(ring_table_deck(header, netlist, vdd, workdir, RING_TABLE_STOP, points), workdir, name)
-    frequencies, slow = {}, []
+    run_ngspice(paced_table_deck(header, netlist, vdd, workdir), workdir, name)
+    frequencies, again = {}, []
     for band, tap in points:
         data = read_table(workdir / f"ring_{band}_{tap}.txt", ["v(osc)"])
         try:
-            frequencies[band, tap] = settled_frequency(data["time"], data["v(osc)"], vdd)
+            frequency = settled_frequency(data["time"], data["v(osc)"], vdd)
         except MeasureError:
-            slow.append((band, tap))
-    if slow:
-        frequencies.update(ring_frequencies(header, netlist, vdd, slow, workdir, name + "_long"))
+            again.append((band, tap))
+            continue
+        if run_step(data["time"]) * frequency * RING_FEWEST_STEPS > 1:
+            again.append((band, tap))
+        else:
+            frequencies[band, tap] = frequency
+    if again:
+        frequencies.update(ring_frequencies(header, netlist, vdd, again, workdir, name + "_long"))
     return frequencies
 
 
+def run_step(time):
+    """The largest time step of a run, which ngspice holds to its maximum step away from the edges."""
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 3 or np.any(np.diff(time) <= 0):
+        raise MeasureError("a run needs three or more time points in order")
+    return float(np.max(np.diff(time)))
+
+
 def measure_ring(header, netlist, vdd, workdir):
-    points = [(band, tap) for band in range(BANDS) for tap in RING_TAPS]
-    frequencies = table_frequencies(header, netlist, vdd, points, workdir)
+    frequencies = table_frequencies(header, netlist, vdd, workdir)
     table = [[frequencies[band, tap] for tap in RING_TAPS] for band in range(BANDS)]
     return Ring(vtune_v=[float(v) for v in tap_volts(RING_TAPS, vdd)], f_hz=table)
 
@@ -400,9 +457,9 @@ def nearest_setting(ring, vdd, target=TARGET_HZ):
     return band, tap
 
 
-def kick_deck(header, netlist, vdd, band, tap, period, workdir,
+def kick_deck(header, netlist, vdd, band, tap, period, workdir, settle,
               runs=(("kicked", KICK_CHARGE), ("opposite", -KICK_CHARGE)), stop=None):
-    """The loaded ring run once for each (name, charge) in runs, with kicks of that charge into n1.
+    """The loaded ring run once for each (name, charge) in runs, with kicks of that charge into n1 from settle on.
 
     Each kick is a trapezoid with equal rise, top and fall, since a pulse
     width of zero would mean the whole run.
@@ -410,9 +467,9 @@ def kick_deck(header, netlist, vdd, band, tap, period, workdir,
     breakpoints and the difference of their edges is the kicks' alone.
     """
     spacing = (KICK_PERIODS + 1 / KICKS) * period
-    stop = stop or KICK_SETTLE + (KICKS + 1) * spacing
+    stop = stop or settle + (KICKS + 1) * spacing
     step = period / KICK_STEPS
-    pulse = f"{KICK_SETTLE:.6g} {KICK_EDGE:.3g} {KICK_EDGE:.3g} {KICK_EDGE:.3g} {spacing:.6g} {KICKS}"
+    pulse = f"{settle:.6g} {KICK_EDGE:.3g} {KICK_EDGE:.3g} {KICK_EDGE:.3g} {spacing:.6g} {KICKS}"
     lines = deck_head("* impulse sensitivity of the loaded ring", header, netlist)
     lines += ring_lines(vdd, f"dc {float(tap_volts(tap, vdd)):.6f}", enable=f"dc {vdd}")
     lines += [f".ic v(xring.n1)={vdd} v(xring.n2)=0 v(xring.n3)=0",
@@ -461,6 +518,28 @@ def kick_shifts(plain_edges, kicked_edges, kick_times, skip=KICK_SKIP):
     return np.diff(np.concatenate([[np.mean(delay[before])], levels]))
 
 
+def settle_time(rising, periods=PERIOD_RUN_PERIODS, tolerance=SETTLE_TOLERANCE):
+    """First rising edge from which every period lies within tolerance of the mean of the last periods.
+
+    The fixed gate lines settle through the closed bypass after the start,
+    and the ring's period with them, so the kicks start here. The mean of
+    the last periods must lie within half the tolerance of the mean of the
+    periods before them, or the run fails as one that still drifts.
+    """
+    rising = np.asarray(rising, dtype=float)
+    if rising.ndim != 1 or rising.size < 2 * periods + 1 or not np.all(np.isfinite(rising)) \
+            or np.any(np.diff(rising) <= 0):
+        raise MeasureError(f"settling: {2 * periods + 1} or more rising edges in time order needed, got {rising.size}")
+    period = np.diff(rising)
+    final = np.mean(period[-periods:])
+    change = np.mean(period[-2 * periods:-periods]) / final - 1
+    if abs(change) > 0.5 * tolerance:
+        raise MeasureError(f"the ring's period still drifts: {change * 1e6:+.0f} ppm between its last two sets of "
+                           f"{periods} periods, at {rising[-1] * 1e9:.1f} ns")
+    off = np.nonzero(np.abs(period / final - 1) > tolerance)[0]
+    return float(rising[off[-1] + 1] if off.size else rising[0])
+
+
 def kick_coverage(phases, kicks=KICKS):
     """Widest gap between the kicks' phases around the cycle, which must be two spacings (2 / kicks) or less."""
     phases = np.asarray(phases, dtype=float)
@@ -485,8 +564,10 @@ def measure_isf(header, netlist, vdd, band, tap, f_estimate, workdir):
 
     The kicks are spaced from the period of a first plain run of the same
     deck, because the ring table's frequency can miss this deck's by a
-    percent, which walks 32 kicks off a part of the cycle. The ISF is half the
-    difference between a run with kicks of +2 fC and one with -2 fC. A kick's
+    percent, which walks 32 kicks off a part of the cycle. They start where
+    that run's period has settled, 50 ns at tt, 80 ns at ss_hot and 30 ns at
+    ff_cold, as its fixed lines settle through the closed bypass. The ISF is
+    half the difference between a run with kicks of +2 fC and one with -2 fC. A kick's
     response has an even part as well, which does not cancel over the cycle:
     at tt, +2 fC kicks against a plain run read the ISF's mean about 40% high
     and -2 fC kicks about 40% low, while their difference matches the
@@ -498,18 +579,19 @@ def measure_isf(header, netlist, vdd, band, tap, f_estimate, workdir):
     names = ["v(xring.n1)", "v(xring.n2)", "v(xring.n3)"]
     level = 0.5 * vdd
 
-    # PERIOD OF THE PLAIN DECK
+    # PERIOD AND SETTLING OF THE PLAIN DECK
     estimate = 1 / f_estimate
-    deck, _ = kick_deck(header, netlist, vdd, band, tap, estimate, workdir, runs=(("period", 0.0),),
-                        stop=KICK_SETTLE + PERIOD_RUN_PERIODS * estimate)
+    deck, _ = kick_deck(header, netlist, vdd, band, tap, estimate, workdir, SETTLE_LIMIT, runs=(("period", 0.0),),
+                        stop=SETTLE_LIMIT + PERIOD_RUN_PERIODS * estimate)
     run_ngspice(deck, workdir, "kickperiod")
     plain = read_table(workdir / "period.txt", names)
-    measured = 1 / settled_frequency(plain["time"], plain["v(xring.n1)"], vdd, settle=KICK_SETTLE)
     plain_edges = edges.crossings(plain["time"], plain["v(xring.n1)"], level)
     plain_edges = plain_edges[plain_edges >= RING_SETTLE]
+    settle = settle_time(plain_edges)
+    measured = 1 / edges.frequency(plain_edges[-PERIOD_RUN_PERIODS - 1:])
 
     # KICKS OF BOTH SIGNS
-    deck, spacing = kick_deck(header, netlist, vdd, band, tap, measured, workdir)
+    deck, spacing = kick_deck(header, netlist, vdd, band, tap, measured, workdir, settle)
     run_ngspice(deck, workdir, "kicks")
     kicked = read_table(workdir / "kicked.txt", names)
     opposite = read_table(workdir / "opposite.txt", names)
@@ -518,14 +600,14 @@ def measure_isf(header, netlist, vdd, band, tap, f_estimate, workdir):
     kicked_edges = kicked_edges[kicked_edges >= RING_SETTLE]
     opposite_edges = opposite_edges[opposite_edges >= RING_SETTLE]
 
-    kick_times = KICK_SETTLE + 1.5 * KICK_EDGE + spacing * np.arange(KICKS)
+    kick_times = settle + 1.5 * KICK_EDGE + spacing * np.arange(KICKS)
     shifts = 0.5 * kick_shifts(opposite_edges, kicked_edges, kick_times)
     count = min(kicked_edges.size, opposite_edges.size)
     middle = 0.5 * (kicked_edges[:count] + opposite_edges[:count])
     previous = middle[np.searchsorted(middle, kick_times) - 1]
     phases = np.mod((kick_times - previous) / np.median(np.diff(middle)), 1.0)
     kick_coverage(phases)
-    return phases, shifts / KICK_CHARGE, plain, plain_edges, measured
+    return phases, shifts / KICK_CHARGE, plain, plain_edges, measured, settle
 
 
 def cycle_states(plain, plain_edges, period, vdd, points=PHASE_POINTS):
@@ -681,7 +763,8 @@ def measure_ring_noise(header, netlist, vdd, ring, workdir):
     workdir = Path(workdir)
     band, tap = nearest_setting(ring, vdd)
     f_estimate = float(ring.frequency(band, tap_volts(tap, vdd)))
-    phases, isf, plain, plain_edges, period = measure_isf(header, netlist, vdd, band, tap, f_estimate, workdir)
+    phases, isf, plain, plain_edges, period, settle = measure_isf(header, netlist, vdd, band, tap, f_estimate,
+                                                                  workdir)
     states, lags = cycle_states(plain, plain_edges, period, vdd)
 
     grid = np.arange(PHASE_POINTS) / PHASE_POINTS
@@ -716,6 +799,7 @@ def measure_ring_noise(header, netlist, vdd, ring, workdir):
         "f0_hz": float(f0),
         "band": band,
         "tap": tap,
+        "kick_start_s": settle,
         "isf_phase": [float(v) for v in phases],
         "isf_s_per_c": [float(v) for v in isf],
         "node_lag_cycles": [float(v) for v in lags],
@@ -989,16 +1073,19 @@ def measure_corner(header, netlist, vdd, temp_c, corner, workdir):
         "generated": "by python3 -m wadringclock.model.measure through signoff's netlists of the corner "
                      "(make params for tt); not edited by hand",
         "ring": f"loaded ring (bias, ring, buffer into 100 fF) at taps {RING_TAPS}, each run from its operating "
-                f"point with the ring's disable state, mean frequency from {RING_SETTLE * 1e9:.0f} to "
-                f"{RING_TABLE_STOP * 1e9:.0f} ns ({RING_STOP * 1e9:.0f} ns where that holds too few periods), "
-                f"schematic",
+                f"point with the ring's disable state, mean frequency from {RING_SETTLE * 1e9:.0f} ns over "
+                f"{RING_WINDOW} periods of the slower run before it, at {RING_STEPS} steps to its shortest period "
+                f"and within {RING_STOP * 1e9:.0f} ns (again at {RING_STEP * 1e12:.0f} ps where that holds too few "
+                f"periods or steps), schematic",
         "pump": f"pulsed pump runs at tap {PUMP_TAP}, mean of up and down from 3 to 5.5 ns into 6 ns pulses "
                 f"(largest up/down difference {100 * mismatch:.2f}%); noise from .noise with both switches on at "
                 f"code {NOISE_CODE}, schematic",
         "filter": "R, C1 and C2 fitted to the admittance of an AC run of the loopfilter subcircuit, schematic",
         "ring_noise": f"estimate: ISF from {KICKS} kicks into n1 of the loaded ring at band {ring_noise['band']}, "
                       f"tap {ring_noise['tap']}, half the difference of runs with +{KICK_CHARGE * 1e15:.0f} and "
-                      f"-{KICK_CHARGE * 1e15:.0f} fC, spaced from the period of a plain run of the same deck (n2 and "
+                      f"-{KICK_CHARGE * 1e15:.0f} fC, {KICK_PERIODS} periods apart from "
+                      f"{ring_noise['kick_start_s'] * 1e9:.1f} ns, where a plain run of the same deck had settled to "
+                      f"{SETTLE_TOLERANCE * 1e6:.0f} ppm of its period, spaced from that run's period (n2 and "
                       f"n3 by the ring's symmetry); each device's noise from .noise with n1..n3 "
                       f"held at {PHASE_POINTS} points of the cycle, its slow part through the cycle mean of its "
                       f"weighted amplitude and its white part through the cycle mean of its weighted density, the "
