@@ -439,31 +439,17 @@ def fake_ring_runs(frequencies, runs, steps=None, written=None):
     return run
 
 
-def test_table_runs_slow_or_coarse_points_again_paced_by_their_first_run(tmp_path, monkeypatch):
-    frequencies = {(0, 0): 330e6, (7, 31): 1.5e9, (4, 16): 1e9, (2, 8): 1e9}
+def test_table_runs_coarse_points_again_at_the_fixed_step(tmp_path, monkeypatch):
+    frequencies = {(0, 0): 280e6, (7, 31): 1.5e9, (4, 16): 1e9, (2, 8): 1e9}
     steps = {(4, 16): 1 / (1e9 * (measure.RING_FEWEST_STEPS - 5)), (2, 8): 1 / (1e9 * (measure.RING_FEWEST_STEPS + 5))}
     runs, written = [], {}
     monkeypatch.setattr(measure, "run_ngspice", fake_ring_runs(frequencies, runs, steps, written))
     result = measure.table_frequencies("h", "n", 1.8, tmp_path)
-    assert runs == [("ringtable", measure.RING_TABLE_STOP), ("ringtable_long", measure.RING_STOP)]
+    assert runs == [("ringtable", measure.RING_STOP), ("ringtable_long", measure.RING_STOP)]
     assert len(written["ringtable"]) == len(result) == measure.BANDS * len(measure.RING_TAPS)
-    assert written["ringtable_long"] == [(0, 0), (4, 16)]
+    assert written["ringtable_long"] == [(4, 16)]
     for point, frequency in frequencies.items():
         assert result[point] == pytest.approx(frequency, rel=2e-3)
-
-
-def test_reruns_are_paced_by_the_first_run_or_take_the_fixed_step(tmp_path, monkeypatch):
-    decks = []
-
-    def run(text, workdir, name):
-        decks.append(text)
-        return fake_ring_runs({(0, 0): 330e6, (0, 4): 100e6}, [])(text, workdir, name)
-    monkeypatch.setattr(measure, "run_ngspice", run)
-    with pytest.raises(MeasureError, match="does not oscillate"):
-        measure.table_frequencies("h", "n", 1.8, tmp_path)
-    reruns = [line.split()[1] for line in decks[1].splitlines() if line.startswith("tran")]
-    assert float(reruns[0]) == pytest.approx(1 / (330e6 * measure.TAP_RATIO * measure.RING_STEPS), rel=1e-2)
-    assert float(reruns[1]) == pytest.approx(measure.RING_STEP)
 
 
 def test_table_fails_when_the_long_run_is_short_too(tmp_path, monkeypatch):
@@ -490,16 +476,21 @@ def paced_runs(deck):
 def test_paced_table_starts_at_the_fixed_step_and_paces_by_the_slower_run():
     head, runs = paced_runs(measure.paced_table_deck("h", "n", 1.8, "/w"))
     assert f"set ringstep = {measure.RING_STEP:.4g}" in head
+    assert f"set ringstop = {measure.RING_STOP:.6g}" in head
     assert len(runs) == measure.BANDS * len(measure.RING_TAPS)
-    assert all(run[0] == f"tran $ringstep {measure.RING_TABLE_STOP:.6g} 0 $ringstep" for run in runs)
+    assert all(run[0] == "tran $ringstep $ringstop 0 $ringstep" for run in runs)
     assert all(any(line.startswith("meas tran ringperiod") and "rise=3" in line and "rise=4" in line for line in run)
                for run in runs)
     taps = len(measure.RING_TAPS)
-    within, across = runs[0], runs[taps - 1]
+    within = runs[0]
+    across = runs[taps - 1]
     assert f"let ringnext = ringperiod / {measure.TAP_RATIO * measure.RING_STEPS:.6g}" in within
-    assert 'set bandperiod = "$&ringperiod"' in within and 'set bandperiod = "$&ringperiod"' not in across
+    assert f"let stopnext = {measure.RING_SETTLE:.6g} + {measure.RING_WINDOW} * ringperiod" in within
+    assert 'set bandperiod = "$&ringperiod"' in within
     assert f"let ringnext = $bandperiod / {measure.BAND_RATIO * measure.RING_STEPS:.6g}" in across
-    assert all('set ringstep = "$&ringnext"' in run for run in runs)
+    assert f"let stopnext = {measure.RING_SETTLE:.6g} + {measure.RING_WINDOW} * $bandperiod" in across
+    assert f"if stopnext > {measure.RING_STOP:.6g}" in within
+    assert all('set ringstep = "$&ringnext"' in run and 'set ringstop = "$&stopnext"' in run for run in runs)
 
 
 def test_paced_table_sets_each_band_before_its_taps():
@@ -510,13 +501,6 @@ def test_paced_table_sets_each_band_before_its_taps():
     band_lines = [index for index, line in enumerate(control) if line.startswith("alter vband0")]
     first_taps = [index for index, line in enumerate(control) if line == "alter vtune dc=0.450000"]
     assert len(band_lines) == measure.BANDS and all(band < tap for band, tap in zip(band_lines, first_taps))
-
-
-def test_reruns_take_each_point_at_its_own_step():
-    deck = measure.ring_table_deck("h", "n", 1.8, "/w", points=[(0, 0), (2, 8)], steps={(2, 8): 2.5e-11})
-    runs = [line for line in deck.splitlines() if line.startswith("tran")]
-    assert runs == [f"tran {measure.RING_STEP:.4g} {measure.RING_STOP:.6g} 0 {measure.RING_STEP:.4g}",
-                    f"tran 2.5e-11 {measure.RING_STOP:.6g} 0 2.5e-11"]
 
 
 # NGSPICE OUTPUT

@@ -28,11 +28,11 @@ set ngbehavior=hsa
 RING_STEP = 10e-12        # 50 steps a period up to 2 GHz
 RING_TAPS = [0, 4, 8, 12, 16, 20, 24, 28, 31]
 RING_STOP = 30e-9         # band 0 at tap 0 runs near 280 MHz at ss_hot
-RING_TABLE_STOP = 20e-9   # seven edges after RING_SETTLE down to 440 MHz
 RING_SETTLE = 4e-9        # first edge used, after the start from the held state
 RING_PERIODS = 6          # fewest whole periods a run must give
 RING_STEPS = 70           # table steps a period, at the shortest period the run can have
-RING_FEWEST_STEPS = 60    # below this a table point runs again
+RING_FEWEST_STEPS = 60    # below this a table point runs again at RING_STEP
+RING_WINDOW = 8           # table periods after RING_SETTLE, at the longest period the run can have
 TAP_RATIO = 1.2           # frequency ratio of neighbouring table taps, 1.14 at most at the three corners
 BAND_RATIO = 1.45         # frequency ratio of neighbouring bands at one tap, 1.33 at most
 
@@ -151,15 +151,13 @@ def band_alters(band, vdd):
 
 # RING TABLE
 
-def ring_table_deck(header, netlist, vdd, workdir, stop=RING_STOP, points=None, steps=None):
-    """One run for each (band, tap) in points, by default every band and tap of the table, each at its step in
-    steps (RING_STEP where not given).
+def ring_table_deck(header, netlist, vdd, workdir, stop=RING_STOP, points=None):
+    """One run for each (band, tap) in points, by default every band and tap of the table.
 
     Every run starts from its own operating point with n1 high and n2, n3 low,
     as the ring's disable state leaves them, so the bias is settled at t = 0.
     """
     points = points or [(band, tap) for band in range(BANDS) for tap in RING_TAPS]
-    steps = steps or {}
     lines = deck_head("* ring frequency against vtune at fixed taps", header, netlist)
     lines += ring_lines(vdd, "dc 0", enable=f"dc {vdd}")
     lines += [f".ic v(xring.n1)={vdd} v(xring.n2)=0 v(xring.n3)=0", ""]
@@ -169,46 +167,49 @@ def ring_table_deck(header, netlist, vdd, workdir, stop=RING_STOP, points=None, 
         if band != band_set:
             lines += band_alters(band, vdd)
             band_set = band
-        step = steps.get((band, tap), RING_STEP)
         lines += [f"alter vtune dc={float(tap_volts(tap, vdd)):.6f}",
-                  f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+                  f"tran {RING_STEP:.3g} {stop:.6g} 0 {RING_STEP:.3g}",
                   f"wrdata {Path(workdir) / f'ring_{band}_{tap}.txt'} v(osc)",
                   "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def paced_table_deck(header, netlist, vdd, workdir, stop=RING_TABLE_STOP):
-    """Every band and tap of the table up to stop, each run's step paced by the period of a slower run before it.
+def paced_table_deck(header, netlist, vdd, workdir, stop=RING_STOP):
+    """Every band and tap of the table, each run paced by the period of a slower run before it.
 
     The taps rise within a band and the bands rise at each tap, so the
-    period of the previous tap, or of the band below at tap 0, divided by
-    TAP_RATIO or BAND_RATIO is the shortest the run can have, and the step
-    gives RING_STEPS steps to it. The first run keeps RING_STEP. The period
-    is read between the third and fourth rising edges, where the ring runs
-    up to 0.6% fast while its fixed lines settle, which the margins cover.
-    Every run keeps the same stop, because the ring's frequency still drifts
-    by 0.1 to 0.3% over it and a shorter run would read a faster ring.
+    period of the previous tap, or of the band below at tap 0, is the
+    longest the run can have and that divided by TAP_RATIO or BAND_RATIO
+    the shortest. The run's step gives RING_STEPS steps to the shortest
+    period and its stop RING_WINDOW of the longest after RING_SETTLE, within
+    stop. The first run keeps RING_STEP and stop. The period is read
+    between the third and fourth rising edges, where the ring runs up to
+    0.6% fast while its fixed lines settle, which the margins cover.
     """
     lines = deck_head("* ring frequency against vtune at fixed taps, paced by the run before", header, netlist)
     lines += ring_lines(vdd, "dc 0", enable=f"dc {vdd}")
     lines += [f".ic v(xring.n1)={vdd} v(xring.n2)=0 v(xring.n3)=0", ""]
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"set ringstep = {RING_STEP:.4g}"]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"set ringstep = {RING_STEP:.4g}", f"set ringstop = {stop:.6g}"]
     for band in range(BANDS):
         lines += band_alters(band, vdd)
         for index, tap in enumerate(RING_TAPS):
             lines += [f"alter vtune dc={float(tap_volts(tap, vdd)):.6f}",
-                      f"tran $ringstep {stop:.6g} 0 $ringstep",
+                      "tran $ringstep $ringstop 0 $ringstep",
                       f"wrdata {Path(workdir) / f'ring_{band}_{tap}.txt'} v(osc)",
                       f"meas tran ringperiod trig v(osc) val={0.5 * vdd:.4g} rise=3 targ v(osc) val={0.5 * vdd:.4g} "
                       f"rise=4"]
             if index == 0:
                 lines += ['set bandperiod = "$&ringperiod"']
             if index + 1 < len(RING_TAPS):
-                lines += [f"let ringnext = ringperiod / {TAP_RATIO * RING_STEPS:.6g}"]
+                lines += [f"let ringnext = ringperiod / {TAP_RATIO * RING_STEPS:.6g}",
+                          f"let stopnext = {RING_SETTLE:.6g} + {RING_WINDOW} * ringperiod"]
             else:
-                lines += [f"let ringnext = $bandperiod / {BAND_RATIO * RING_STEPS:.6g}"]
-            lines += ['set ringstep = "$&ringnext"', "destroy all"]
+                lines += [f"let ringnext = $bandperiod / {BAND_RATIO * RING_STEPS:.6g}",
+                          f"let stopnext = {RING_SETTLE:.6g} + {RING_WINDOW} * $bandperiod"]
+            lines += [f"if stopnext > {stop:.6g}", f"let stopnext = {stop:.6g}", "end",
+                      'set ringstep = "$&ringnext"', 'set ringstop = "$&stopnext"', "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -222,12 +223,12 @@ def settled_frequency(time, osc, vdd, settle=RING_SETTLE):
     return edges.frequency(rising)
 
 
-def ring_frequencies(header, netlist, vdd, points, workdir, name="ringtable", steps=None):
+def ring_frequencies(header, netlist, vdd, points, workdir, name="ringtable"):
     """Loaded ring frequency at each (band, tap) of points, from the ring table's deck."""
     workdir = Path(workdir)
     for band, tap in points:
         (workdir / f"ring_{band}_{tap}.txt").unlink(missing_ok=True)
-    run_ngspice(ring_table_deck(header, netlist, vdd, workdir, points=points, steps=steps), workdir, name)
+    run_ngspice(ring_table_deck(header, netlist, vdd, workdir, points=points), workdir, name)
     frequencies = {}
     for band, tap in points:
         data = read_table(workdir / f"ring_{band}_{tap}.txt", ["v(osc)"])
@@ -239,29 +240,27 @@ def table_frequencies(header, netlist, vdd, workdir, name="ringtable"):
     """Loaded ring frequency at every band and tap of the table, from the paced deck.
 
     A point that gives too few periods in its run, or too few steps a
-    period, runs again for RING_STOP, paced by its own first run where that
-    gave a period.
+    period, runs again as ring_frequencies runs it.
     """
     workdir = Path(workdir)
     points = [(band, tap) for band in range(BANDS) for tap in RING_TAPS]
     for band, tap in points:
         (workdir / f"ring_{band}_{tap}.txt").unlink(missing_ok=True)
     run_ngspice(paced_table_deck(header, netlist, vdd, workdir), workdir, name)
-    frequencies, steps = {}, {}
+    frequencies, again = {}, []
     for band, tap in points:
         data = read_table(workdir / f"ring_{band}_{tap}.txt", ["v(osc)"])
-        rising = edges.crossings(data["time"], data["v(osc)"], 0.5 * vdd)
-        rising = rising[rising >= RING_SETTLE]
-        if rising.size < RING_PERIODS + 1:
-            steps[band, tap] = RING_STEP if rising.size < 2 else 1 / (edges.frequency(rising) * TAP_RATIO * RING_STEPS)
+        try:
+            frequency = settled_frequency(data["time"], data["v(osc)"], vdd)
+        except MeasureError:
+            again.append((band, tap))
             continue
-        frequency = edges.frequency(rising)
         if run_step(data["time"]) * frequency * RING_FEWEST_STEPS > 1:
-            steps[band, tap] = 1 / (frequency * TAP_RATIO * RING_STEPS)
+            again.append((band, tap))
         else:
             frequencies[band, tap] = frequency
-    if steps:
-        frequencies.update(ring_frequencies(header, netlist, vdd, list(steps), workdir, name + "_long", steps))
+    if again:
+        frequencies.update(ring_frequencies(header, netlist, vdd, again, workdir, name + "_long"))
     return frequencies
 
 
@@ -1074,9 +1073,10 @@ def measure_corner(header, netlist, vdd, temp_c, corner, workdir):
         "generated": "by python3 -m wadringclock.model.measure through signoff's netlists of the corner "
                      "(make params for tt); not edited by hand",
         "ring": f"loaded ring (bias, ring, buffer into 100 fF) at taps {RING_TAPS}, each run from its operating "
-                f"point with the ring's disable state, mean frequency from {RING_SETTLE * 1e9:.0f} to "
-                f"{RING_TABLE_STOP * 1e9:.0f} ns ({RING_STOP * 1e9:.0f} ns where that holds too few periods), each "
-                f"run at {RING_STEPS} steps to the shortest period that the slower run before it allows, schematic",
+                f"point with the ring's disable state, mean frequency from {RING_SETTLE * 1e9:.0f} ns over "
+                f"{RING_WINDOW} periods of the slower run before it, at {RING_STEPS} steps to its shortest period "
+                f"and within {RING_STOP * 1e9:.0f} ns (again at {RING_STEP * 1e12:.0f} ps where that holds too few "
+                f"periods or steps), schematic",
         "pump": f"pulsed pump runs at tap {PUMP_TAP}, mean of up and down from 3 to 5.5 ns into 6 ns pulses "
                 f"(largest up/down difference {100 * mismatch:.2f}%); noise from .noise with both switches on at "
                 f"code {NOISE_CODE}, schematic",

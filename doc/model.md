@@ -159,8 +159,8 @@ beside the total, so the bench integrates every device through the loop on its o
 ### FM check
 
 The bias chain is checked a second way. Each starving gate line (`GATE_LINES` in `measure.py`) is pushed up and
-down by about 3 mV with a DC current into its node, sized from the line's resistance, in 25 ns runs of
-the loaded ring at 64 steps a period. A pushed line can move another (nbias drives pbias through its mirror), so
+down by about 3 mV with a DC current into its node, sized from the line's resistance, in 20 ns runs of
+the loaded ring at 50 steps a period. A pushed line can move another (nbias drives pbias through its mirror), so
 each run records every line, and the sensitivities K_i in Hz/V, each with the other lines still, solve
 ΔF_j = Σ_i K_i ΔV_ij over the runs j. `.noise` of the bias chain at its DC point, with n1..n3 held, on the noiseless sum Σ_i K_i v(line_i) gives S_f, so
 that correlated lines add with their signs, and L_FM(f) = S_f / (2 f²), scaled to 1 GHz. The bench prints L_FM(1 MHz)
