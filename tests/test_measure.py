@@ -120,6 +120,15 @@ def test_kick_shifts_recover_known_isf():
     assert isf == pytest.approx(known_isf(phases), rel=1e-6, abs=1e-3)
 
 
+def test_kick_shifts_recover_known_isf_at_the_bench_spacing():
+    plain, kicked, kick_times, phases, charge = kicked_edges(kicks=measure.KICKS,
+                                                             spacing_periods=measure.KICK_PERIODS)
+    isf = measure.kick_shifts(plain, kicked, kick_times) / charge
+    assert isf == pytest.approx(known_isf(phases), rel=1e-6, abs=1e-3)
+    early = measure.kick_shifts(plain, kicked, kick_times, skip=0) / charge
+    assert np.max(np.abs(early - known_isf(phases))) > 100
+
+
 def test_kick_shifts_keep_sign():
     plain, kicked, kick_times, phases, charge = kicked_edges()
     isf = measure.kick_shifts(kicked, plain, kick_times) / charge

@@ -186,6 +186,8 @@ def paced_table_deck(header, netlist, vdd, workdir, stop=RING_STOP):
     stop. The first run keeps RING_STEP and stop. The period is read
     between the third and fourth rising edges, where the ring runs up to
     0.6% fast while its fixed lines settle, which the margins cover.
+    The ring still slows by 0.1 to 0.3% over a run, so a fast point, whose
+    window ends early, reads up to 0.13% faster than it would over 4 to 20 ns.
     """
     lines = deck_head("* ring frequency against vtune at fixed taps, paced by the run before", header, netlist)
     lines += ring_lines(vdd, "dc 0", enable=f"dc {vdd}")
