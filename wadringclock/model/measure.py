@@ -567,7 +567,7 @@ def measure_isf(header, netlist, vdd, band, tap, f_estimate, workdir):
     The kicks are spaced from the period of a first plain run of the same
     deck, because the ring table's frequency can miss this deck's by a
     percent, which walks 32 kicks off a part of the cycle. They start where
-    that run's period has settled, 50 ns at tt, 80 ns at ss_hot and 30 ns at
+    that run's period has settled, 53 ns at tt, 80 ns at ss_hot and 29 ns at
     ff_cold, as its fixed lines settle through the closed bypass. The ISF is
     half the difference between a run with kicks of +2 fC and one with -2 fC. A kick's
     response has an even part as well, which does not cancel over the cycle:

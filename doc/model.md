@@ -122,19 +122,19 @@ The pump's duty is the PFD's upper reset delay of 200 ps, because no bench measu
 ### Ring estimate
 
 The ring's free-running L(f) comes from its impulse sensitivity function and `.noise` of its devices
-(`measure_ring_noise` in `wadringclock/model/measure.py`). We first run the loaded ring at the noise setting
-(the band and tap nearest 1 GHz) without kicks for 100 ns and twelve periods, and measure its period over those
-twelve. Its fixed lines settle through the closed bypass with a time constant of 7 (ff_cold) to 20 ns (ss_hot), and
-the ring's period with them, so the kicks start at the first edge after which every period of that run lies within
-100 ppm of the settled one: 55 ns at tt, 82 ns at ss_hot and 29 ns at ff_cold. The run fails if its last two sets of
-twelve periods still differ by more than 50 ppm. We space 32 charge kicks into n1 by 3 + 1/32 periods and use the
-edges from 1.5 periods after each kick, and the estimate fails unless their phases cover the cycle with no gap wider
-than two spacings (1/16 of a cycle). The runs take 100 steps a period, which moved L(1 MHz) by 0.002 dB against 200
-at tt. The deck runs once with kicks of +2 fC and once with −2 fC, and half the difference of
-their later edges, over the charge, gives the ISF h(x) of n1. n2 and n3 take it with their own lag. A single sign
-measured against a plain run is not enough: the even part of a kick's response does not cancel over the cycle, and
-at tt +2 fC kicks read the ISF's mean (c0, which converts slow noise) about 40% high. The difference of the two signs
-matches the frequency shift of a DC current of ±1 µA into n1.
+(`measure_ring_noise` in `wadringclock/model/measure.py`). We first run the loaded ring at the noise setting (the
+band and tap nearest 1 GHz) without kicks for 100 ns and twelve periods, and measure its period over those twelve.
+Its fixed lines settle through the closed bypass with a time constant of 7 (ff_cold) to 20 ns (ss_hot), and the
+ring's period with them, so the kicks start at the first edge after which every period of that run lies within 100
+ppm of the settled one: 53 ns at tt, 80 ns at ss_hot and 29 ns at ff_cold (model bench, schematic). The run fails
+if its last two sets of twelve periods still differ by more than 50 ppm. We space 32 charge kicks into n1 by 3 +
+1/32 periods and use the edges from 1.5 periods after each kick, and the estimate fails unless their phases cover
+the cycle with no gap wider than two spacings (1/16 of a cycle). The runs take 100 steps a period, which moved L(1
+MHz) by 0.002 dB against 200 at tt. The deck runs once with kicks of +2 fC and once with −2 fC, and half the
+difference of their later edges, over the charge, gives the ISF h(x) of n1. n2 and n3 take it with their own lag. A
+single sign measured against a plain run is not enough: the even part of a kick's response does not cancel over the
+cycle, and at tt +2 fC kicks read the ISF's mean (c0, which converts slow noise) about 40% high. The difference of
+the two signs matches the frequency shift of a DC current of ±1 µA into n1.
 
 `.noise` then runs with n1..n3 held at 24 points x of the cycle, on the output v(sum) = Σ_k h_k(x) i_k, the
 ISF-weighted sum of the currents into the three nodes. With a summary count ngspice keeps each device's part of
