@@ -777,6 +777,17 @@ and whether they are schematic, extracted or model figures.
   the fixed lines take their running level through the closed bypass. The kicks now start 120 ns into the run,
   where the period has settled within 0.1 ps, and the transient decks hold the bypass closed.
 
+- The ring's fixed gate lines settle after the start with a time constant of about 12 ns at tt, 20 ns at ss_hot
+  and 7 ns at ff_cold (plain ngspice, bypass closed, schematic), and the ring's period is within 100 ppm of its
+  settled value after about 52, 88 and 29 ns. The kicks started at a fixed 120 ns; they now start where the
+  deck's own plain run has settled to 100 ppm, three periods apart at 100 steps a period, which cut the ISF runs
+  from 4.7 to about 1.3 min at tt while L(1 MHz) moved by 0.02 dB (model bench, schematic).
+- The ring table's runs read a ring that is still settling (0.3 to 0.6% fast at 4 ns). Pacing each run by the run
+  before it (70 steps to the shortest possible period, 8 periods of the longest) halved its points and moved the
+  table by up to 0.23%; the worst bandwidth moved from 2.135 to 2.16 MHz at tt and from 2.133 to 1.858 MHz at
+  ss_hot through one tap choice and one code step (model bench, `signoff sim` at each corner, schematic and
+  model). That figure moves by a code step for table changes of 0.02 to 0.4%.
+
 ## Model against the transistor loop
 
 - We compare the model's phase step with the transistor loop through the sampled model built from the run's own
