@@ -33,8 +33,17 @@ rband2 band2_source band2 1k
 xring vdd 0 en lpf_bypass ib_ring vtune band0 band1 band2 osc ring
 
 * LOAD
-* the divider counting at N = 20 and the buffer driving 100 fF, as in the PLL
-xdiv vdd 0 en osc 0 0 0 vdd 0 vdd 0 vdd 0 vdd div_out divider
+* The divider's clock gate and driver, sized as in the divider, stand for the divider on osc, beside the buffer
+* driving 100 fF as in the PLL. The divider's counter took most of the run time and moved the ring by 0.0006% at
+* most in the drift bench's runs (ss_hot, bands 0, 3 and 7).
+xgatep div_clock osc vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98
+xgateoff div_clock en vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98
+xgaten div_clock osc gate_source 0 sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98
+xgateen gate_source en 0 0 sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98
+xclockp clock div_clock vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xclockn clock div_clock 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58
+cclock clock 0 50f ; seven flip-flop clocks and their wire estimate
+cw_div_clock div_clock 0 1f ; wire estimate
 xbuf vdd 0 en osc clk_out buffer
 cout clk_out 0 100f
 
