@@ -57,13 +57,13 @@ cw_ib_ring ib_ring vss 2f ; wire estimate
 xfixdiode ib_fix ib_fix vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; low density, as the first ring's input diode
 xfixoff ib_fix en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; small switch, static power-down only
 xfixcopy nfix_raw ib_fix vdd vdd sky130_fd_pr__pfet_01v8 w=216 l=0.5 as=62.64 ad=62.64 ps=432.6 pd=432.6 ; 13.5 times xfixdiode
-xnfixdiode nfix_raw nfix_raw vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.9 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; density of the fixed nfet starvers
+xnfixdiode nfix_raw nfix_raw vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.9 as=0.696 ad=0.696 ps=5.38 pd=5.38 ; density of the fixed nfet starvers
 xnfixoff nfix_raw enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; small switch, static power-down only
 xsinkcopy sink ib_fix vdd vdd sky130_fd_pr__pfet_01v8 w=216 l=0.5 as=62.64 ad=62.64 ps=432.6 pd=432.6 ; same as xfixcopy; its own diode keeps the pfet line's charging apart from the nfet line's capacitor
 xsinkdiode sink sink vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.9 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; same as xnfixdiode
 xsinkoff sink enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; small switch, static power-down only
 xnfixcopy pfix_raw sink vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.9 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; same as xsinkdiode, one to one
-xpfixdiode pfix_raw pfix_raw vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.3 as=5.8 ad=5.8 ps=40.58 pd=40.58 ; density of the fixed pfet starvers
+xpfixdiode pfix_raw pfix_raw vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 as=1.74 ad=1.74 ps=12.58 pd=12.58 ; density of the fixed pfet starvers
 xpfixoff pfix_raw en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; small switch, static power-down only
 cw_ib_fix ib_fix vss 2f ; wire estimate
 cw_nfix_raw nfix_raw vss 2f ; wire estimate
@@ -76,11 +76,13 @@ cw_sink sink vss 2f ; wire estimate
 * ends; the half-width dummy on the line side takes back the switch's charge when it opens.
 xrnfix nfix_raw nfix vss sky130_fd_pr__res_high_po w=0.35 l=795 ; about 800 kohm, 40 kHz with xcnfix
 xcnfix nfix vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; about 5 pF
-xbypassnfix nfix_raw lpf_bypass nfix vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 as=3.48 ad=3.48 ps=24.58 pd=24.58 ; wide, since the line sits near 0.9 V and leaves it little overdrive at ss_hot
-xdummynfix nfix bypass_b nfix vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58 ; half of the switch, cancels its charge
+xbypassnfix nfix_raw lpf_bypass nfix vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; brings the line up from zero after a power-down
+xdummynfix nfix bypass_b nfix vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; half of the switch, cancels its charge
+xbypassnfixp nfix_raw bypass_b nfix vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; the line sits at 1.0 to 1.2 V, where the nfet switch is off at ss_hot
+xdummynfixp nfix lpf_bypass nfix vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; half of xbypassnfixp, cancels its charge
 xrpfix pfix_raw pfix vss sky130_fd_pr__res_high_po w=0.35 l=795 ; same as xrnfix
 xcpfix pfix vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; same as xcnfix, to vdd since the pfets see their source-gate voltage
-xbypasspfix pfix_raw lpf_bypass pfix vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; the pfet line sits low, so a narrower nfet settles it as fast
+xbypasspfix pfix_raw lpf_bypass pfix vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; the pfet line sits low, where the nfet has its overdrive
 xdummypfix pfix bypass_b pfix vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; same as xdummynfix
 xbypasspfixp pfix_raw bypass_b pfix vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; pulls the line down from VDD after a power-down, where the nfet is off
 xdummypfixp pfix lpf_bypass pfix vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; half of xbypasspfixp, cancels its charge
@@ -99,7 +101,7 @@ xntuneoff ntune enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 p
 xntunecopy ptune ntune vss vss sky130_fd_pr__nfet_01v8 w=13.6 l=0.9 as=3.944 ad=3.944 ps=27.78 pd=27.78 ; a third of xntunediode, one to one with the tuning pfet starvers
 xptunediode ptune ptune vdd vdd sky130_fd_pr__pfet_01v8 w=34 l=0.3 as=9.86 ad=9.86 ps=68.58 pd=68.58 ; one to one with each tuning pfet starver
 xptuneoff ptune en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; small switch, static power-down only
-xstand tune_in nfix vss vss sky130_fd_pr__nfet_01v8 w=16 l=1.8 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; xnfixdiode's density at four times its area, a standing current that keeps the tuning chain fast where xvi is off
+xstand tune_in nfix vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=1.8 as=1.392 ad=1.392 ps=10.18 pd=10.18 ; xnfixdiode's density at four times its area, a standing current that keeps the tuning chain fast where xvi is off
 cw_tune_in tune_in vss 10f ; wire estimate
 cw_ntune ntune vss 10f ; wire estimate
 cw_ptune ptune vss 10f ; wire estimate
@@ -133,12 +135,15 @@ cw_level2 level2 vss 5f ; wire estimate
 * STAGES
 * Stage 1 is held high and stages 2 and 3 low while disabled, so the ring
 * starts from a state with one wrong node and never settles at mid-rail.
-xspf1 vp1 pfix vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.3 as=13.92 ad=13.92 ps=96.58 pd=96.58 ; 2.4 times xpfixdiode, the rest goes through xstand
+* The fixed starvers are narrow for their current. In triode their channel puts its charge on vn and vp,
+* and with wide ones the fast bands at 125 C and 1.89 V drew each edge from that charge, so the ring ran
+* faster on less current and its frequency fell as vtune rose from tap 0.
+xspf1 vp1 pfix vdd vdd sky130_fd_pr__pfet_01v8 w=14.4 l=0.3 as=4.176 ad=4.176 ps=29.38 pd=29.38 ; 2.4 times xpfixdiode, the rest goes through xstand; narrow, see the stages' note
 xspt1 vp1 ptune vdd vdd sky130_fd_pr__pfet_01v8 w=34 l=0.3 as=9.86 ad=9.86 ps=68.58 pd=68.58 ; one to one with xptunediode
 xip1 n1 n3 vp1 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.2 as=6.96 ad=6.96 ps=48.58 pd=48.58 ; 0.2 um keeps loop gain at ff_cold and speed at ss_hot
 xin1 n1 n3 vn1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.2 as=3.48 ad=3.48 ps=24.58 pd=24.58 ; half of the pfet for equal edges
 xsnt1 vn1 ntune vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.9 as=4.06 ad=4.06 ps=28.58 pd=28.58 ; a third of xntunediode; 0.9 um at the first ring's width for low flicker and gm/I
-xsnf1 vn1 nfix vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.9 as=5.8 ad=5.8 ps=40.58 pd=40.58 ; 2.5 times xnfixdiode, the rest goes through xstand; 0.9 um for low flicker and gm/I
+xsnf1 vn1 nfix vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.9 as=1.74 ad=1.74 ps=13.58 pd=13.58 ; 2.5 times xnfixdiode, the rest goes through xstand; 0.9 um for low flicker and gm/I, narrow, see the stages' note
 xstop1 n1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum size, static hold only
 xcb1_0 n1 bank1_0 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 ; unit of about 15 fF
 xsw1_0 bank1_0 connect0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; wide switch, low on-resistance
@@ -153,12 +158,12 @@ cw_n1 n1 vss 4f ; wire estimate
 cw_vp1 vp1 vss 2f ; wire estimate
 cw_vn1 vn1 vss 2f ; wire estimate
 
-xspf2 vp2 pfix vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.3 as=13.92 ad=13.92 ps=96.58 pd=96.58 ; same as xspf1, identical stages
+xspf2 vp2 pfix vdd vdd sky130_fd_pr__pfet_01v8 w=14.4 l=0.3 as=4.176 ad=4.176 ps=29.38 pd=29.38 ; same as xspf1, identical stages
 xspt2 vp2 ptune vdd vdd sky130_fd_pr__pfet_01v8 w=34 l=0.3 as=9.86 ad=9.86 ps=68.58 pd=68.58 ; same as xspt1, identical stages
 xip2 n2 n1 vp2 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.2 as=6.96 ad=6.96 ps=48.58 pd=48.58 ; same as xip1, identical stages
 xin2 n2 n1 vn2 vss sky130_fd_pr__nfet_01v8 w=12 l=0.2 as=3.48 ad=3.48 ps=24.58 pd=24.58 ; same as xin1, identical stages
 xsnt2 vn2 ntune vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.9 as=4.06 ad=4.06 ps=28.58 pd=28.58 ; same as xsnt1, identical stages
-xsnf2 vn2 nfix vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.9 as=5.8 ad=5.8 ps=40.58 pd=40.58 ; same as xsnf1, identical stages
+xsnf2 vn2 nfix vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.9 as=1.74 ad=1.74 ps=13.58 pd=13.58 ; same as xsnf1, identical stages
 xstop2 n2 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum size, static hold only
 xcb2_0 n2 bank2_0 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 ; same as xcb1_0, identical stages
 xsw2_0 bank2_0 connect0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; same as xsw1_0, identical stages
@@ -173,12 +178,12 @@ cw_n2 n2 vss 4f ; wire estimate
 cw_vp2 vp2 vss 2f ; wire estimate
 cw_vn2 vn2 vss 2f ; wire estimate
 
-xspf3 vp3 pfix vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.3 as=13.92 ad=13.92 ps=96.58 pd=96.58 ; same as xspf1, identical stages
+xspf3 vp3 pfix vdd vdd sky130_fd_pr__pfet_01v8 w=14.4 l=0.3 as=4.176 ad=4.176 ps=29.38 pd=29.38 ; same as xspf1, identical stages
 xspt3 vp3 ptune vdd vdd sky130_fd_pr__pfet_01v8 w=34 l=0.3 as=9.86 ad=9.86 ps=68.58 pd=68.58 ; same as xspt1, identical stages
 xip3 n3 n2 vp3 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.2 as=6.96 ad=6.96 ps=48.58 pd=48.58 ; same as xip1, identical stages
 xin3 n3 n2 vn3 vss sky130_fd_pr__nfet_01v8 w=12 l=0.2 as=3.48 ad=3.48 ps=24.58 pd=24.58 ; same as xin1, identical stages
 xsnt3 vn3 ntune vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.9 as=4.06 ad=4.06 ps=28.58 pd=28.58 ; same as xsnt1, identical stages
-xsnf3 vn3 nfix vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.9 as=5.8 ad=5.8 ps=40.58 pd=40.58 ; same as xsnf1, identical stages
+xsnf3 vn3 nfix vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.9 as=1.74 ad=1.74 ps=13.58 pd=13.58 ; same as xsnf1, identical stages
 xstop3 n3 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum size, static hold only
 xcb3_0 n3 bank3_0 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 ; same as xcb1_0, identical stages
 xsw3_0 bank3_0 connect0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; same as xsw1_0, identical stages

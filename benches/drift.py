@@ -13,8 +13,6 @@ TEMPERATURES = (-40.0, 125.0)
 SUPPLIES = (1.71, 1.89)
 TARGETS = (600e6, 800e6, 1000e6)
 HALF_STEP_NEAR = 1000e6   # the half-step target sits between the two bands around this frequency
-N = 20
-NHALF = 10
 START = 5e-9              # released from its disabled state's levels, the ring runs within 2 ns
 TABLE_LEVEL = 9e-9        # each band at V_mid; 7 ns hold three periods of the slowest band
 TABLE_MEASURE = 7e-9
@@ -83,11 +81,20 @@ def ring_deck(header, netlist, vdd, temperature, levels, step, length, output):
         *[f"vband{i} band{i}_source 0 {pwl(band_bits[i])}" for i in range(3)],
         *[f"rband{i} band{i}_source band{i} 1k" for i in range(3)],
         "xring vdd 0 en lpf_bypass ib_ring vtune band0 band1 band2 osc ring",
-        "vdivrst div_rst 0 dc 0",
-        *[f"vmod{i} mod{i} 0 dc {vdd * b}" for i, b in enumerate(bits(N, 5))],
-        *[f"vnhalf{i} nhalf{i} 0 dc {vdd * b}" for i, b in enumerate(bits(NHALF, 4))],
-        "xdiv vdd 0 en osc div_rst mod0 mod1 mod2 mod3 mod4 nhalf0 nhalf1 nhalf2 nhalf3 div_out divider",
-        "cdiv div_out 0 10f ; phase detector input",
+        "",
+        "* DIVIDER CLOCK GATE",
+        "* The divider's clock gate and driver, sized as in the divider, stand for the whole divider on osc. Its",
+        "* counter took five sixths of the run time and moved the ring by 0.0006% at most (ss_hot, bands 0, 3 and 7).",
+        "xgatep div_clock osc vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98",
+        "xgateoff div_clock en vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98",
+        "xgaten div_clock osc gate_source 0 sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98",
+        "xgateen gate_source en 0 0 sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98",
+        "xclockp clock div_clock vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58",
+        "xclockn clock div_clock 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58",
+        "cclock clock 0 45f ; seven flip-flop clocks",
+        "cw_div_clock div_clock 0 1f",
+        "",
+        "* BUFFER",
         "xbuf vdd 0 en osc clk_out buffer",
         "cload clk_out 0 100f",
         "",
