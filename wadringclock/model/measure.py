@@ -27,7 +27,7 @@ set ngbehavior=hsa
 # RING TABLE
 RING_STEP = 10e-12        # 50 steps a period up to 2 GHz
 RING_TAPS = [0, 4, 8, 12, 16, 20, 24, 28, 31]
-RING_STOP = 30e-9        # band 0 at tap 0 runs near 330 MHz at ss_hot
+RING_STOP = 40e-9        # band 0 at tap 0 runs near 230 MHz at ss_hot
 RING_TABLE_STOP = 20e-9   # seven edges after RING_SETTLE down to 440 MHz
 RING_SETTLE = 4e-9        # first edge used, after the start from the held state
 RING_PERIODS = 6          # fewest whole periods a run must give
