@@ -147,6 +147,100 @@ def test_held_frequency_fails_on_too_few_or_unordered_edges():
         lockmeasure.held_frequency([7e-9, 47e-9, 27e-9], 20)
 
 
+# DIVIDER TIMING
+
+def ramp_wave(time, rises, width, high):
+    """Trapezoid edges: each rise takes width from 0 to vdd and holds for high."""
+    volts = np.zeros(time.size)
+    for start in rises:
+        up = np.clip((time - start) / width, 0, 1)
+        down = np.clip((time - start - width - high) / width, 0, 1)
+        volts = np.maximum(volts, 1.8 * (up - down))
+    return volts
+
+
+def test_divider_timing_of_known_edges():
+    time = np.arange(0, 60e-9, 1e-12)
+    osc = ramp_wave(time, 0.2e-9 + 1e-9 * np.arange(60), 20e-12, 0.48e-9)
+    # 50% of the 60 ps div_out ramp comes 30 ps after its start, 330 ps after the osc edge's 50% at +10 ps
+    divided = ramp_wave(time, 0.2e-9 + 10e-12 + 330e-12 - 30e-12 + 20e-9 * np.arange(1, 3), 60e-12, 9e-9)
+    timing = lockmeasure.divider_timing(time, osc, divided, 1.8, 5e-9)
+    assert timing.delay == pytest.approx(330e-12, abs=0.5e-12)
+    assert timing.edge == pytest.approx(0.6 * 60e-12, abs=0.5e-12)
+    assert timing.edges == 2
+
+
+def test_divider_timing_fails_on_swapped_inputs():
+    time = np.arange(0, 60e-9, 1e-12)
+    osc = ramp_wave(time, 0.2e-9 + 1e-9 * np.arange(60), 20e-12, 0.48e-9)
+    divided = ramp_wave(time, 0.5e-9 + 20e-9 * np.arange(1, 3), 60e-12, 9e-9)
+    with pytest.raises(LockError, match="no oscillator edge before|missing"):
+        lockmeasure.divider_timing(time, divided, osc, 1.8, 5e-9)
+
+
+@pytest.mark.parametrize("after, message", [(50e-9, "no div_out edge"), (0.0, "no oscillator edge before")])
+def test_divider_timing_fails_without_edges(after, message):
+    time = np.arange(0, 60e-9, 1e-12)
+    osc = ramp_wave(time, 25e-9 + 1e-9 * np.arange(30), 20e-12, 0.48e-9)
+    divided = ramp_wave(time, 20e-9 * np.arange(1, 3), 60e-12, 9e-9)
+    with pytest.raises(LockError, match=message):
+        lockmeasure.divider_timing(time, osc, divided, 1.8, after)
+
+
+def test_rise_times_skip_a_runt():
+    time = np.arange(0, 10e-9, 1e-12)
+    volts = ramp_wave(time, [2e-9, 6e-9], 100e-12, 1e-9)
+    volts[(time > 0.5e-9) & (time < 0.6e-9)] = 0.6          # above 20%, never 80%
+    assert lockmeasure.rise_times(time, volts, 1.8) == pytest.approx([60e-12, 60e-12], abs=0.5e-12)
+    with pytest.raises(LockError, match="no rising edge"):
+        lockmeasure.rise_times(time, np.zeros(time.size), 1.8)
+
+
+# CORRECTION FROM AN OFFSET
+
+def decaying(ref, first, last):
+    error = first + (last - first) * np.arange(ref.size) / (ref.size - 1)
+    return ref + error
+
+
+@pytest.mark.parametrize("offset", [50e-12, -50e-12])
+def test_correction_of_the_right_sign(offset):
+    ref = reference(cycles=11)
+    check = lockmeasure.correction(ref, decaying(ref, offset, 0.2 * offset), offset)
+    assert check.first == pytest.approx(offset, abs=1e-15)
+    assert check.last == pytest.approx(0.2 * offset, abs=1e-15)
+    assert check.failure is None
+
+
+def test_correction_through_zero_is_of_the_right_sign():
+    ref = reference(cycles=11)
+    assert lockmeasure.correction(ref, decaying(ref, 50e-12, -10e-12), 50e-12).failure is None
+
+
+@pytest.mark.parametrize("first, last, offset, message", [
+    (50e-12, 100e-12, 50e-12, "no smaller"),            # growing error
+    (50e-12, -60e-12, 50e-12, "no smaller"),            # overshoot past the start
+    (50e-12, 10e-12, -50e-12, "not near"),              # start of the other sign
+    (100e-12, 10e-12, 50e-12, "not near"),              # placed twice the offset away
+])
+def test_correction_fails(first, last, offset, message):
+    ref = reference(cycles=11)
+    check = lockmeasure.correction(ref, decaying(ref, first, last), offset)
+    assert message in check.failure
+
+
+def test_correction_fails_on_missing_edges_and_bad_offset():
+    ref = reference(cycles=11)
+    with pytest.raises(LockError, match="within half a period"):
+        lockmeasure.correction(ref, decaying(ref, 50e-12, 10e-12)[:-1], 50e-12)
+    with pytest.raises(LockError, match="two or more"):
+        lockmeasure.correction(ref[:1], ref[:1], 50e-12)
+    with pytest.raises(LockError, match="not zero"):
+        lockmeasure.correction(ref, ref, 0.0)
+    with pytest.raises(LockError, match="not zero"):
+        lockmeasure.correction(ref, ref, float("nan"))
+
+
 # WAVEFORM FILES
 
 def test_measure_known_file():

@@ -1,4 +1,5 @@
 import math
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -125,6 +126,81 @@ def held_frequency(divided, n):
     if np.any(np.diff(divided) <= 0):
         raise LockError("divider edges must rise in time")
     return n * (divided.size - 1) / (divided[-1] - divided[0])
+
+
+def rise_times(time, volts, vdd, low=0.2, high=0.8):
+    """Time from the low to the high share of vdd at each rising edge that crosses both."""
+    time = np.asarray(time, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    starts = edges.crossings(time, volts, low * vdd, rising=True)
+    ends = edges.crossings(time, volts, high * vdd, rising=True)
+    if starts.size == 0 or ends.size == 0:
+        raise LockError(f"no rising edge from {low:.0%} to {high:.0%} of the supply")
+    index = np.searchsorted(ends, starts)
+    inside = index < ends.size
+    starts, ends = starts[inside], ends[index[inside]]
+    # a start whose next high crossing comes after a later start is a runt, not an edge
+    whole = np.append(starts[1:] > ends[:-1], True) if starts.size else starts.astype(bool)
+    if not np.any(whole):
+        raise LockError("no whole rising edge")
+    return ends[whole] - starts[whole]
+
+
+@dataclass
+class DividerTiming:
+    delay: float            # last oscillator rising edge to div_out rising edge, median (s)
+    edge: float             # div_out 20 to 80% rise time, median (s)
+    edges: int              # div_out edges used
+
+
+def divider_timing(time, osc, divided, vdd, after=0.0):
+    """Delay and rise time of the divider's output edges after a given time, each against the oscillator's
+    last rising edge before it."""
+    time = np.asarray(time, dtype=float)
+    clock = rising_edges(time, osc, vdd)
+    output = rising_edges(time, divided, vdd)
+    output = output[output > after]
+    if output.size == 0:
+        raise LockError(f"no div_out edge after {after * 1e9:.1f} ns")
+    before = np.searchsorted(clock, output) - 1
+    if np.any(before < 0):
+        raise LockError(f"no oscillator edge before the div_out edge at {output[before < 0][0] * 1e9:.3f} ns")
+    delay = output - clock[before]
+    period = float(np.median(np.diff(clock))) if clock.size > 1 else math.inf
+    if np.any(delay > 1.5 * period):
+        raise LockError("oscillator edges are missing before a div_out edge")
+    rise = rise_times(time[time > after], np.asarray(divided, dtype=float)[time > after], vdd)
+    return DividerTiming(float(np.median(delay)), float(np.median(rise)), int(output.size))
+
+
+@dataclass
+class Correction:
+    first: float            # phase error at the first reference edge (s)
+    last: float             # phase error at the last reference edge (s)
+    failure: str = None     # why the run shows no correction of the right sign, or None
+
+
+def correction(reference, feedback, offset):
+    """Phase error at the first and last reference edge of a run that starts offset away from lock (s, positive
+    when the feedback lags). The correction has the right sign when the first error has the offset's sign,
+    within half the offset, and the last is smaller in magnitude."""
+    if not (math.isfinite(offset) and offset != 0):
+        raise LockError(f"offset {offset} must be finite and not zero")
+    reference = np.asarray(reference, dtype=float)
+    if reference.size < 2:
+        raise LockError(f"{reference.size} reference edges, a correction needs two or more")
+    times, error = phase_track(reference, feedback)
+    for end in (reference[0], reference[-1]):
+        if end not in times:
+            raise LockError(f"no divider edge within half a period of the reference edge at {end * 1e9:.3f} ns")
+    first, last = float(error[times == reference[0]][0]), float(error[times == reference[-1]][0])
+    failure = None
+    if math.copysign(1, first) != math.copysign(1, offset) or abs(first - offset) > 0.5 * abs(offset):
+        failure = (f"the run starts {first * 1e12:+.1f} ps from lock, not near the {offset * 1e12:+.1f} ps placed")
+    elif abs(last) >= abs(first):
+        failure = (f"the phase error went from {first * 1e12:+.1f} to {last * 1e12:+.1f} ps, no smaller in "
+                   f"magnitude")
+    return Correction(first, last, failure)
 
 
 # WAVEFORM FILE
