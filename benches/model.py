@@ -243,7 +243,7 @@ def write_noise_table(params, taps, path):
 # TRANSISTOR LOOP
 
 def transistor_module():
-    """benches/loop.py, the transistor loop run."""
+    """benches/loop.py, the settling and transistor runs of the loop."""
     path = ROOT / "benches" / "loop.py"
     if not path.is_file():
         raise BenchError(f"the transistor loop ({path.relative_to(ROOT)}) is not in this tree")
@@ -260,12 +260,12 @@ def run_loop(corner, workdir):
     try:
         return module.run(corner["header"], corner["netlist"], corner["vdd"], workdir, corner["name"])
     except failures as failure:
-        raise BenchError(f"transistor loop: {failure}") from failure
+        raise BenchError(f"loop runs: {failure}") from failure
 
 
 def model_step(parameters, response_time):
-    """The model's phase error at the reference edges of a transistor response, from the run's own Icp, Kvco,
-    R, C1, C2, N and step. Every edge from the step on must be there, one reference period apart."""
+    """The model's phase error at the reference edges of the settling run's response, from the run's own Icp,
+    Kvco, R, C1, C2, N and step. Every edge from the step on must be there, one reference period apart."""
     try:
         loop = Loop(icp=parameters["icp_a"], kvco=parameters["kvco_hz_per_v"], n=parameters["n"],
                     r=parameters["r_ohm"], c1=parameters["c1_f"], c2=parameters["c2_f"])
@@ -284,19 +284,20 @@ def model_step(parameters, response_time):
 
 
 def loop_agreement(parameters, response_time, response_error):
-    """Largest difference of the model's and the transistors' phase-step responses, in % of the step."""
+    """Largest difference of the model's and the settling run's phase-step responses, in % of the step."""
     if response_time is None or response_error is None:
-        raise LoopError("the transistor run gives no step response")
+        raise LoopError("the settling run gives no step response")
     model_error, step = model_step(parameters, response_time)
     return agreement(model_error, response_error, step)
 
 
 def loop_bench(corner, workdir):
-    """The transistor loop from preset codes and its agreement with the model's phase step. The model's rows
-    come from the model bench, so its block runs and the RTL's sequence are not repeated here."""
+    """The loop's settling run (behavioural oscillator and divider) and transistor run, and the model's phase
+    step against the settling run. The model's rows come from the model bench, so its block runs and the RTL's
+    sequence are not repeated here."""
     missing = {}
     run = run_loop(corner, workdir / "loop")
-    say(f"{corner['name']}: transistor run's parameters: "
+    say(f"{corner['name']}: parameters of the settling run and the model: "
         + ", ".join(f"{name} {value:.5g}" for name, value in run.parameters.items()))
     print_figures({name: run.figures[name] for name in LOOP_FIGURES if name in run.figures})
     missing.update(run.failures)
@@ -305,6 +306,8 @@ def loop_bench(corner, workdir):
     except LoopError as failure:
         missing["agreement_pct"] = str(failure)
     else:
+        say(f"{corner['name']}: agreement_pct (model against the settling run with behavioural oscillator and "
+            f"divider) = {percent:.4g}")
         print_figures({"agreement_pct": percent})
     if missing:
         raise BenchError("; ".join(f"no {name}: {reason}" for name, reason in missing.items()))

@@ -1,6 +1,7 @@
 import importlib.util
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from wadringclock import ringsearch
@@ -27,7 +28,7 @@ def control_lines(deck):
 def test_one_plain_transient_without_bypass(closed):
     loop = bench()
     setting = ringsearch.Setting(5, 0.97, 19, 675e6, 1e9)
-    deck = loop.loop_deck("h", "n", 1.8, setting, 40, 5e-9, 1e-6, "w.txt", closed)
+    deck = loop.loop_deck("h", "n", 1.8, setting, 40, {}, 5e-9, 1e-6, "w.txt", closed)
     assert not [line for line in deck.splitlines() if "option" in line and "bypass" in line]
     control = control_lines(deck)
     assert [line for line in control if line.startswith(("tran ", "stop ", "resume"))] == ["tran 2e-11 1e-06 0 2e-11"]
@@ -35,17 +36,81 @@ def test_one_plain_transient_without_bypass(closed):
 
 
 @pytest.mark.parametrize("closed", [True, False])
-def test_presets_are_the_filter_and_stages_only(closed):
+def test_presets_are_the_filter_and_the_ring_state(closed):
     loop = bench()
     setting = ringsearch.Setting(6, 0.97, 19, 675e6, 1e9)
-    deck = loop.loop_deck("h", "n", 1.8, setting, 40, 5e-9, 1e-6, "w.txt", closed)
+    state = {f"xring.node{index}": 0.1 * index for index in range(12)}
+    deck = loop.loop_deck("h", "n", 1.8, setting, 40, state, 5e-9, 1e-6, "w.txt", closed)
     presets = [line for line in deck.splitlines() if line.startswith(".ic")]
-    assert len(presets) == 1
-    values = {node: float(volts) for node, volts in (item.split("=") for item in presets[0].split()[1:])}
-    assert values == pytest.approx({"v(xpll.vctrl)": 0.97, "v(xpll.c1)": 0.97, "v(xpll.xring.n1)": 1.8,
-                                    "v(xpll.xring.n2)": 0.0, "v(xpll.xring.n3)": 0.0}, abs=1e-4)
+    values = {node: float(volts) for line in presets for node, volts in (item.split("=") for item in line.split()[1:])}
+    expected = {"v(xpll.vctrl)": 0.97, "v(xpll.c1)": 0.97, **{f"v(xpll.{node})": volts for node, volts in state.items()}}
+    assert values == pytest.approx(expected, abs=1e-6)
+    assert "vlpf_bypass lpf_bypass 0 dc 0.0" in deck.splitlines()
     wrdata = next(line for line in deck.splitlines() if line.startswith("wrdata"))
     assert "v(xpll.xring.bank2_1)" in wrdata and "v(xpll.xring.bank2_0)" not in wrdata
+    assert "v(xpll.osc)" in wrdata
+
+
+def test_nodesets_leave_out_the_preset_nodes():
+    loop = bench()
+    setting = ringsearch.Setting(6, 0.97, 19, 675e6, 1e9)
+    guesses = {"xpll.vctrl": 0.5, "xpll.xring.n1": 0.3, "xpll.up": 1.8, "ref": 0.0}
+    deck = loop.loop_deck("h", "n", 1.8, setting, 40, {"xring.n1": 1.8}, 5e-9, 1e-6, "w.txt", True, guesses)
+    nodesets = [line for line in deck.splitlines() if line.startswith(".nodeset")]
+    assert nodesets == [".nodeset v(xpll.up)=1.8 v(ref)=0"]
+    plain = loop.loop_deck("h", "n", 1.8, setting, 40, {"xring.n1": 1.8}, 5e-9, 1e-6, "w.txt", True)
+    assert ".nodeset" not in plain
+
+
+# BEHAVIOURAL OSCILLATOR AND DIVIDER
+
+def test_tuning_curve_runs_the_frequency_with_the_gain():
+    loop = bench()
+    volts = np.linspace(0.45, 1.32, 9)
+    curve = 500e6 + 900e6 * volts - 200e6 * volts ** 2
+    points, hertz = loop.tuning_curve(volts, curve, 0.8, 1e9, 450e6)
+    assert np.all(np.diff(points) > 0) and points[0] == volts[0] and points[-1] == volts[-1]
+    at = int(np.argmin(np.abs(points - 0.8)))
+    assert points[at] == pytest.approx(0.8, abs=1e-12)
+    assert hertz[at] == pytest.approx(1e9, rel=1e-12)
+    slope = (hertz[at + 1] - hertz[at - 1]) / (points[at + 1] - points[at - 1])
+    assert slope == pytest.approx(450e6, rel=0.01)
+    # the table's own shape, scaled by the gain over its slope of 900 - 400 v MHz/V at 0.8 V
+    assert hertz[-1] - hertz[at] == pytest.approx(450 / 580 * (900e6 * 0.52 - 200e6 * (1.32 ** 2 - 0.64)), rel=1e-3)
+
+
+@pytest.mark.parametrize("vtune, curve, message", [
+    (1.5, None, "outside"),
+    (0.8, "falling", "must be positive"),
+    (0.8, "short", "two or more"),
+])
+def test_tuning_curve_fails(vtune, curve, message):
+    loop = bench()
+    volts = np.linspace(0.45, 1.32, 9)
+    table = 1e9 + 500e6 * (volts - 0.8)
+    if curve == "falling":
+        table = table[::-1]
+    if curve == "short":
+        volts, table = volts[:1], table[:1]
+    with pytest.raises(loop.BenchError, match=message):
+        loop.tuning_curve(volts, table, vtune, 1e9, 450e6)
+
+
+def test_settling_deck_keeps_the_blocks_on_transistors():
+    loop = bench()
+    setting = ringsearch.Setting(6, 0.97, 19, 675e6, 1e9)
+    behaviour = loop.Behaviour(np.array([0.9, 0.97, 1.0]), np.array([0.95e9, 1e9, 1.02e9]), 300e-15, 330e-12, 40e-12)
+    deck = loop.settling_deck("h", "n", 1.8, setting, 40, behaviour, 6.9e-9, 1e-6, "w.txt").splitlines()
+    instances = {line.split()[-1] for line in deck if line.startswith("x")}
+    assert instances == {"bias", "pfd", "chargepump", "loopfilter", "calhold"}
+    assert "rref ref_source ref 50" in deck
+    assert not [line for line in deck if line.split()[-1:] in (["ring"], ["divider"], ["pll_analog"])]
+    oscillator = next(line for line in deck if line.startswith("bexcess"))
+    assert "0.90000, -5e+07, 0.97000, 0, 1.00000, 2e+07" in oscillator
+    divider = next(line for line in deck if line.startswith("bdivider"))
+    assert "time - 7.67e-09" in divider
+    assert "td=3.3e-10" in next(line for line in deck if line.startswith("tdivider"))
+    assert "cring vtune 0 3e-13 ; ring's tuning input" in deck
 
 
 # START FROM THE RING TABLE'S DECK
@@ -54,22 +119,24 @@ def test_table_start_picks_band_then_its_taps(monkeypatch):
     loop = bench()
     calls = []
 
-    def ring_frequencies(header, netlist, vdd, points, workdir, name):
+    def table_frequencies(header, netlist, vdd, points, workdir, name):
         calls.append(points)
         return {(band, tap): 600e6 + 100e6 * band + 20e6 * tap for band, tap in points}
 
-    monkeypatch.setattr(measure, "ring_frequencies", ring_frequencies)
-    band, vtune, gain = loop.table_start("h", "n", 1.8, "w")
+    monkeypatch.setattr(measure, "table_frequencies", table_frequencies)
+    band, vtune, gain, volts, curve = loop.table_start("h", "n", 1.8, "w")
     assert band == 1
     assert calls[0] == [(b, tap) for b in range(8) for tap in (0, 31)]
     assert calls[1] == [(1, tap) for tap in measure.RING_TAPS[1:-1]]
     assert vtune == pytest.approx(1.8 * (16 + 15) / 64, abs=1e-4)
     assert gain == pytest.approx(20e6 * 64 / 1.8, rel=1e-3)
+    assert curve == pytest.approx([700e6 + 20e6 * tap for tap in measure.RING_TAPS])
+    assert volts == pytest.approx([1.8 * (16 + tap) / 64 for tap in measure.RING_TAPS])
 
 
 def test_table_start_fails_when_no_band_reaches(monkeypatch):
     loop = bench()
-    monkeypatch.setattr(measure, "ring_frequencies",
+    monkeypatch.setattr(measure, "table_frequencies",
                         lambda header, netlist, vdd, points, workdir, name: {point: 500e6 for point in points})
     with pytest.raises(ringsearch.RingSearchError, match="no band reaches"):
         loop.table_start("h", "n", 1.8, "w")
