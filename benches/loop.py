@@ -38,8 +38,8 @@ PFD_CLOSE = 1e-9
 # the filter zero is slowest). It gives the step and the step response. The transistor run is the whole deck
 # for 10 reference cycles, started in lock at the held preset with the divider's first edge placed 50 ps from
 # the reference. It gives the lock error, count, spur and power, and must show the error falling. 50 ps stays
-# at half the lock limit and well above the static phase error (about 22 ps at ff_cold). The offset takes the
-# sign against which the held ring's own frequency error drifts, so that drift alone can never pass as a
+# at half the lock limit and well above the static phase error (about 22 ps at ff_cold). The offset gets the
+# sign that the held ring's own frequency error would enlarge, so that drift alone never passes as a
 # correction. The held and transistor runs start the ring from the end of a 100 ns run of the ring alone,
 # because from its disabled state the band plates and their hold levels slowed it by 0.4% over the first 60 ns,
 # more than ten cycles of the loop can take out.
