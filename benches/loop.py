@@ -450,6 +450,9 @@ def settling_deck(header, netlist, vdd, setting, code, behaviour, first_ref, sto
         f".include {netlist}",
         ".option method=trap",
         ".option klu",
+        # A step across the behavioural divider's edge left the PFD's down flop unset at ff_cold, and the loop
+        # slipped cycles. The tighter truncation error resolves every edge at the same largest step.
+        ".option trtol=1",
         "",
         "* SUPPLY",
         f"vsupply vdd 0 dc {vdd}",
