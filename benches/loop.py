@@ -42,7 +42,9 @@ PFD_CLOSE = 1e-9
 # sign that the held ring's own frequency error would enlarge, so that drift alone never passes as a
 # correction. The held and transistor runs start the ring from the end of a 100 ns run of the ring alone,
 # because from its disabled state the band plates and their hold levels slowed it by 0.4% over the first 60 ns,
-# more than ten cycles of the loop can take out.
+# more than ten cycles of the loop can take out. In `signoff sim`, two corners at a time on the shared machine,
+# the bench took 23.4 minutes at tt and 25.1 at ss_hot (two held runs): 7 to 9 minutes of ring table, search and
+# held runs, 6.4 to 7.1 of settling run at the 50 ps step and 8.7 to 9.2 of transistor run.
 STEP = 1.1e-9
 OFFSET = 50e-12
 COUNTED_CYCLES = 10
