@@ -35,7 +35,7 @@ START_SAMPLES = 10        # ring frequency over these first samples against the 
 SAMPLE_SETTLE = 0.3e-9    # held sample after the carry's rising edge
 DECISION_DELAY = 1.0e-9   # quantizer output after the sample
 PLATE_WINDOW = 20e-9      # start and end of the reading, where the plates' lowest levels are printed
-START_TOLERANCE = 5e-3    # reading's operating point against the run without bypass, at any node
+START_TOLERANCE = 5e-3    # reading's operating point against the separate run, at any node
 # The logic's bridges would otherwise make ngspice tighten trtol from 7 to 1 for the whole deck.
 SPICEINIT = """\
 set num_threads=1
@@ -268,7 +268,7 @@ def initial_condition_nodes(lines):
 
 
 def operating_point_deck(header, netlist, vdd, band, tap, release):
-    """The reading's circuit without device bypass, run for one step so that ngspice logs its operating point."""
+    """The reading's circuit run for one step so that ngspice logs its operating point."""
     return "\n".join([
         "* operating point of the FDC reading",
         f".include {header}",
@@ -297,14 +297,14 @@ def fdc_deck(header, netlist, vdd, band, tap, release, start, stop, output, node
         f".include {netlist}",
         ".option method=trap",
         "* KLU is not used: it took 30 Newton iterations a time point on this deck against 4.7 without it.",
-        "* Many of the transistors (mux decoder, code switches) sit still; bypass skips them.",
-        ".option bypass=1",
+        "* Device bypass is left off. Its stale gate charges pumped the ring's fixed line (800 kohm, 5 pF) up by",
+        "* 20 mV in 500 ns after the low-pass bypass opened, a frequency ramp of 12% over a reading at tt.",
         "",
         *circuit,
         "",
         "* OPERATING POINT",
-        "* With bypass the operating point converged falsely at every corner, with the logic near mid-supply and",
-        "* over 0.3 A from the supply, so every node starts from the operating point of a run without bypass.",
+        "* With device bypass the operating point once converged falsely, with the logic near mid-supply, so every",
+        "* node starts from the operating point of the separate run.",
         *(("+ " if index else ".nodeset ") + " ".join(guesses[index:index + 6]) for index in range(0, len(guesses), 6)),
         "",
         ".control",
@@ -428,9 +428,9 @@ def measure(path, vdd, release, band):
 
 # BENCH
 
-# A signoff sim of this bench alone (other work on the machine, not CI) took 31.5, 27.4 and 52.7 minutes at tt,
-# ss_hot and ff_cold. The reading deck took 28.8, 24.6 and 49.6 of them, at 5.1, 4.7 and 8.2 Newton iterations a
-# time point. The held ring needs the extra iterations at ff_cold, and the divider and calhold_ring pay for them.
+# On the split ring the reading deck took 74 CPU minutes at tt on a loaded machine, at 5.1 Newton iterations a
+# time point (7.6 at ff_cold). Its time goes with the transistor count: about half is the divider and a quarter the
+# idle calhold_ring, and neither moves the iteration count or the time step by more than 15%.
 def main():
     started = time.time()
     try:

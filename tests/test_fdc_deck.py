@@ -64,11 +64,11 @@ def test_reading_starts_every_node_but_the_initial_conditions_from_the_operating
     assert nodesets(reading_deck()) == {"v(vdd)": 1.8, "v(xbias.enb)": 2e-7, "v(ib_ring)": 0.546}
 
 
-def test_reading_keeps_bypass_and_the_operating_point_run_drops_it():
+def test_neither_the_reading_nor_the_operating_point_run_uses_device_bypass():
     operating_point = fdc.operating_point_deck("header.spice", "cells.spice", 1.8, 6, 15, 50e-9)
     reading = reading_deck()
-    assert ".option bypass=1" in reading.splitlines()
-    assert not [line for line in operating_point.splitlines() if "bypass=" in line]
+    for deck in (reading, operating_point):
+        assert not [line for line in deck.splitlines() if "bypass=" in line]
     assert [line for line in operating_point.splitlines() if line.startswith("tran")] == ["tran 4e-11 4e-11"]
     circuit = fdc.reading_circuit(1.8, 6, 15, 50e-9)
     for deck in (reading, operating_point):
