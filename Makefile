@@ -8,7 +8,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all check tests rtl loop plots crossings ringhold params signoff clean python
+.PHONY: all check tests rtl loop plots crossings ringhold fdc params signoff clean python
 
 all: rtl loop plots
 
@@ -60,6 +60,10 @@ crossings: python
 # HELD RING FROM ENABLE, OUTSIDE CI
 ringhold: python
 	signoff sim sweeps/ringhold.toml ringhold --corner tt,ss_hot,ff_cold -j 3
+
+# TRANSISTOR FDC READING, OUTSIDE CI
+fdc: rtl python
+	signoff sim sweeps/fdc.toml fdc --corner tt,ss_hot,ff_cold -j 3
 
 # MODEL PARAMETERS AT TT
 # wadringclock/model/data/tt.json and rtl/icp_table.svh are generated here and committed
