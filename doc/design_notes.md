@@ -195,6 +195,27 @@ and whether they are schematic, extracted or model figures.
   0.50, 0.58, 0.68 and 0.84 V) while the tuning chain's diode current rises from 86 to 193 uA. The ring runs
   faster on less tuning current there. Not traced yet; the first ring passed the same case.
 
+- The split ring's band 7 fell with vtune at 1.89 V and 125 C (tt 1553 to 1298 MHz from tap 0 to 8, ss 1271 to
+  1141 MHz from 0.42 to 0.68 V; scratch runs of bias, ring and buffer, schematic), which broke the drift bench's
+  search at ss_hot. The fixed part was not the cause: the replica's gate is V_mid, so nfix stayed at 0.818 V and
+  its diode at 62.8 uA at every level. The wide fixed starvers (20/0.9 nfet, 48/0.3 pfet) put their triode
+  channel charge on vn and vp, so where the fixed current is small the fast bands drew each edge from that charge,
+  swung only part of the supply (n1 0.32 to 1.42 V at 1.89 V) and slowed as the current rose: with the tuning
+  lines held, nfix from 0.82 to 0.86 V took the ring from 1259 to 1133 MHz.
+- Four attempts on the starvers' widths, each a staircase over taps at the corner points (scratch, schematic).
+  Every starver and diode at half width rose everywhere but left band 7 at 881 MHz at tap 31 at ss_hot, because
+  the tuning chain ran out of headroom (ntune 1.56 V). The fixed ones alone at half width still fell at ff, 1.89 V,
+  125 C (966 to 948 MHz from tap 0 to 2). At a third they rose at the hot points with 1081 MHz at the top at
+  ss_hot, and narrowing one side alone still fell on the other. The ring now has its fixed starvers and their
+  diodes at 0.3 of their width with the same currents. Their flicker at a given current and length is the same
+  and their gm/I falls. The nfix line moved to 1.06 to 1.17 V, where the nfet bypass switch is off at ss_hot, so
+  it has a pfet switch with a dummy beside it.
+- On that ring every band rises with vtune at the three corners and every ss, tt, ff point at 1.71 and 1.89 V, -40
+  and 125 C for bands 4 to 7 over all 32 taps (bands 0 to 3 at three hot points), within five steps of at most
+  -0.34 MHz that were the staircase's start-up. The drift bench gives 514.2 / 403.8 / 453.2 mV, f_high is 1076.6
+  MHz at ss_hot (1229.5 before) and the model's jitter at ss_hot is 4.51 ps with the FM check at 2.24 dB
+  (`signoff sim` at each corner, schematic and model).
+
 ## Drift bench
 
 - A DC sweep of vctrl through the pump needed dynamic gmin stepping at every point, about 0.4 s a point, so a
@@ -213,6 +234,12 @@ and whether they are schematic, extracted or model figures.
   from 0.66 to 0.82 V still rose 9 ns after the step (544, 576, 589 and 593 MHz period by period), and the
   same level read 582.6 MHz in one run and 587.1 MHz in another, so the printed gains move by up to 17% with
   a 1 ns shift of the start (drift bench, schematic). The margin row moved by under 6 mV. Not fixed yet.
+
+- The drift bench runs the divider's clock gate and driver (same sizes, with 45 fF for the flip-flop clocks) in
+  place of the divider. The counter took five sixths of the run time and moved the ring by at most 0.0006% (ss_hot,
+  bands 0, 3 and 7); a divider held in reset saved nothing (78 s against 85 s). The bench went from 10.6 to 25
+  minutes a corner to 4.2 to 4.4. The ring bench uses the same stand-in (8.1 to 1.4 minutes at tt with every
+  figure unchanged to 0.01 MHz).
 
 ## Bias
 
@@ -444,6 +471,25 @@ and whether they are schematic, extracted or model figures.
   10 cycles: 42 cycles at tt, 46 at ss_hot and 39 at ff_cold. At ff_cold the transistor loop settles to
   about +22 ps, its static phase error, rather than to a tail.
 
+- The whole transistor loop took 36 to 38 minutes a corner on the split ring, past the specification's 30, so two
+  runs stand in its place. The settling run keeps bias, phase detector, pump, filter, calhold and the reference's
+  50 ohm on transistors, with a behavioural oscillator (the band's table curve, scaled to the search's Kvco and
+  moved to the held run's frequency at the preset, into a 1 pF phase integrator, with the ring's 254 to 285 fF on
+  vtune measured by an AC run) and a behavioural divider (the held run's delay and edge). The transistor run is
+  the whole deck for ten reference cycles, started in lock 50 ps off the divider's first edge, with the sign of
+  the offset that the held ring's own frequency error would enlarge, so drift alone cannot pass as a correction.
+  A 100 ps offset would have left about 90 ps after one cycle against the 100 ps row.
+- Started from its disabled state the ring's off band plates and their hold levels settle over about 60 ns (tt
+  1003 to 998.8 MHz), so the held and transistor runs start from the state at the end of a 100 ns run of the ring
+  alone.
+- At ff_cold a 50 ps largest step jumped across the behavioural divider's 33 ps edge, the PFD's down flop never
+  set and the settling run slipped cycles (agreement 659%). `trtol=1` at 50 ps resolves each edge; breakpoints
+  around each reference edge were slower, and steps of 100 ps or more moved single edges by 20 to 100 ps.
+- The loop deck's operating point needed about 50 s of gmin stepping, so the held run's operating point is given
+  as nodesets to the later runs of the same deck (they agreed within 0.14 mV).
+- Open: the ring-and-buffer deck runs 1 to 2 MHz slower than the ring inside `pll_analog` at the same vtune, which
+  costs a second held run at ss_hot and ff_cold.
+
 ## FDC logic and co-simulation
 
 - ngspice's vlnggen names its library after a source that ends in `.v`, so SystemVerilog sources gave a file
@@ -647,6 +693,21 @@ and whether they are schematic, extracted or model figures.
   3,389 time points (4.9 each, against 5.1 for the whole reading before the hold) in 159 s (plain ngspice,
   schematic), so the hold did not add iterations and the machine ran about 2.4 times slower than in the runs
   above.
+
+- The reading deck ran with ngspice's device bypass. On the split ring the stale gate charges of bypassed devices
+  pushed about 0.2 uA into the fixed nfet line (800 kohm, 5 pF) once the low-pass bypass opened at 100 ns, no
+  physical current can do that. The line rose about 4 mV each 100 ns and the held ring climbed from 998 to
+  1117 MHz over a reading at tt, so the integrator saturated and the error read 2.29% at tt and 1.20% at ss_hot
+  (`signoff sim`, schematic). With the low-pass bypass held closed, or with device bypass off, the same deck held
+  the ring flat (997.7 and 997.2 MHz over 400 to 600 ns, scratch runs); a 20 ps step, gear integration and
+  switches without dummies still drifted. The reading deck now runs without device bypass, which costs 10 to 25%
+  more time.
+- The reading deck's time follows its transistor count (911: divider 387, calhold_ring 208 of which 114 decode
+  the tap, FDC 195, ring 95). Cuts of 100 ns with one block at a time replaced by its loads put the divider at about
+  half the time (64% at ff_cold) and the idle calhold_ring at about a quarter; neither sets the time step, and
+  tolerances, itl4 and KLU did not help. About 5 Newton iterations a point at tt and 7.6 at ff_cold are intrinsic.
+  A whole reading takes about 65 to 75 minutes at tt and about 130 at ff_cold, so the bench runs outside CI as
+  `make fdc` until a leaner divider and the tap decode in the logic bring it down.
 
 ## Logic
 
