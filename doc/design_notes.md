@@ -695,8 +695,8 @@ and whether they are schematic, extracted or model figures.
   above.
 
 - The reading deck ran with ngspice's device bypass. On the split ring the stale gate charges of bypassed devices
-  pushed about 0.2 uA into the fixed nfet line (800 kohm, 5 pF) once the low-pass bypass opened at 100 ns, no
-  physical current can do that. The line rose about 4 mV each 100 ns and the held ring climbed from 998 to
+  pushed about 0.2 uA into the fixed nfet line (800 kohm, 5 pF) once the low-pass bypass opened at 100 ns, which
+  no physical gate current can supply. The line rose about 4 mV each 100 ns and the held ring climbed from 998 to
   1117 MHz over a reading at tt, so the integrator saturated and the error read 2.29% at tt and 1.20% at ss_hot
   (`signoff sim`, schematic). With the low-pass bypass held closed, or with device bypass off, the same deck held
   the ring flat (997.7 and 997.2 MHz over 400 to 600 ns, scratch runs); a 20 ps step, gear integration and
