@@ -200,17 +200,22 @@ the standing copy of the fixed current, and the fixed line's resistor.
 
 ## Transistor loop
 
-The closed loop is the whole `pll_analog` on transistors (about 1,300 MOSFETs, every block, the FDC powered
-down), at N = 20 and 1 GHz. The `loop` bench finds the band, the control voltage and the ring's gain from
-short runs of the ring (first the ring table's deck, then the search deck with the divider), sets the pump
-code for 2 MHz, and measures the filter's preset in the loop's own deck with the loop open. It closes the loop
-with a 1.1 ns phase step and runs until the continuous-time loop with the corner's own Icp, Kvco, R, C1 and C2
-leaves at most half the lock limit over the last 10 cycles (42 reference cycles at tt, 46 at ss_hot and 39 at
-ff_cold). Lock error is the largest phase error of div_out against ref over the last 10 cycles. The same bench
-compares the phase-step response with the model's, built from the same measured parameters. The whole
-transistor run took 19.4 to 22.3 minutes a corner in the CI run of 36381f2 and 27.5 to 30.0 minutes in the more
-loaded run of f63db37, on the first ring. With the split ring the run at tt took 36.5 minutes in the CI run of
-94f0a72, past the specification's 30 minutes, and the two-run form that should then stand in is not built yet.
+The whole `pll_analog` on transistors (about 1,300 MOSFETs, every block, the FDC powered down) took 36 to 38
+minutes a corner for its 43 to 46 reference cycles on the split ring, past the specification's 30, so the `loop`
+bench runs the specification's two-run form at N = 20 and 1 GHz. It first finds the band, the control voltage
+and the ring's gain from short runs of the ring, sets the pump code for 2 MHz, and measures the preset in the
+loop's own deck with the loop open (the held run, which also gives the divider's delay and edge).
+
+- The settling run keeps the bias, phase detector, pump, filter, control hold and the reference's 50 ohm on
+  transistors, with a behavioural oscillator and divider fitted at the corner: the band's table curve, scaled to
+  the search's Kvco and moved to the held run's frequency at the preset, into a phase integrator, and a divider
+  edge with the held run's delay and rise time. It starts with a 1.1 ns phase step and runs until the
+  continuous-time loop with the corner's own Icp, Kvco, R, C1 and C2 leaves at most half the lock limit over the
+  last 10 cycles. It gives the step and the step response against which the model is compared.
+- The transistor run is the whole deck for ten reference cycles, started in lock from the held preset with the
+  reference 50 ps off the divider's first edge, on the side that the held ring's own frequency error would
+  enlarge. It gives the lock error (the largest phase error over the ten cycles), the count, the spur and the
+  power, and the bench fails unless the error falls with the right sign.
 
 ![Lock transient at tt](doc/img/lock_transient.png)
 
