@@ -235,12 +235,15 @@ Each stage is starved by two pairs of devices. The fixed pair carries the floor 
 replica current at V_mid, copied onto the gate lines `nfix` and `pfix` through 800 kohm and 5 pF (a 40 kHz
 corner, far below the loop's 2 MHz), so the bias chain's flicker reaches the stages only through the lines'
 resistors. A switch across each resistor, closed while `lpf_bypass` is high (from enable until the band search
-ends), settles the lines within the start-up. The tuning pair carries the degenerated V-to-I's current on
-`ntune` and `ptune` through large copies of ratio one to three, together with a standing copy of the fixed
-current (`xstand`), which keeps the tuning chain fast where the V-to-I is off at the low taps. Each band plate
-is held at VDD/2 through 51 kohm while its switch is off, so the ring no longer speeds up for microseconds
-after a band change. At 1 GHz at tt the ring takes 4.8 mW in band 6 (0.80 V) and 6.7 mW in band 5 (1.00 V),
-against 1.6 mW for the first ring (plain ngspice runs of the bias, ring and buffer, schematic).
+ends), settles the lines within the start-up; the nfix line sits near 1.1 V, so its switch is a pfet and an
+nfet side by side. The tuning pair carries the degenerated V-to-I's current on `ntune` and `ptune` through large
+copies of ratio one to three, together with a standing copy of the fixed current (`xstand`), which keeps the
+tuning chain fast where the V-to-I is off at the low taps. The fixed starvers are narrow (0.3 of the tuning
+side's share of the width), because wide ones stored enough channel charge on the stages' supply nodes that the
+fast bands slowed as their current rose. Each band plate is held at VDD/2 through 51 kohm while its switch is
+off, so the ring no longer speeds up for microseconds after a band change. At 1 GHz at tt the bias, ring and
+buffer take 5.35 mW in band 7, 7.12 mW in band 6 and 9.14 mW in band 5, against 1.6 mW for the first ring (plain
+ngspice staircase, schematic).
 
 The ring's floor current falls with temperature and a replica of the V-to-I device returns its current at
 V_mid, so a lock closed at one end of the temperature range holds at the other. The `drift` bench sets the
