@@ -238,8 +238,8 @@ resistors. A switch across each resistor, closed while `lpf_bypass` is high (fro
 ends), settles the lines within the start-up; the nfix line sits near 1.1 V, so its switch is a pfet and an
 nfet side by side. The tuning pair carries the degenerated V-to-I's current on `ntune` and `ptune` through large
 copies of ratio one to three, together with a standing copy of the fixed current (`xstand`), which keeps the
-tuning chain fast where the V-to-I is off at the low taps. The fixed starvers are narrow (0.3 of the tuning
-side's share of the width), because wide ones stored enough channel charge on the stages' supply nodes that the
+tuning chain fast where the V-to-I is off at the low taps. The fixed starvers are narrow (6/0.9 um nfet and
+14.4/0.3 um pfet, 0.3 of their first width), because wide ones stored enough channel charge on the stages' supply nodes that the
 fast bands slowed as their current rose. Each band plate is held at VDD/2 through 51 kohm while its switch is
 off, so the ring no longer speeds up for microseconds after a band change. At 1 GHz at tt the bias, ring and
 buffer take 5.35 mW in band 7, 7.12 mW in band 6 and 9.14 mW in band 5, against 1.6 mW for the first ring (plain
