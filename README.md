@@ -310,44 +310,30 @@ ring has not been run at the crossings yet.
 
 Each item is in `signoff/pending` with its figures.
 
-- The drift row, met on the first ring, is missed on the split ring at ss_hot: at ss, 125 C, 1.89 V band 7 runs
-  1271.4 MHz at 0.42 V and falls to 1141.3 MHz at 0.68 V before it rises (plain ngspice runs of bias, ring and
-  buffer, schematic), although the tuning current rises from 86 to 193 uA over that span, so the drift bench's
-  search stops on a curve that does not rise. The cause is not traced yet. It is listed, and it comes first.
-- The held ring drifts by 0.0304 count between the gain readings at ss_hot on the split ring (`make ringhold`,
-  schematic) against the 0.002 that calibration needs, from the fixed lines' relaxation after the tap steps.
-  The bypass held until the loop closes, more capacitance on the lines, or the low-pass ahead of a
-  source-degenerated stage are the levers. tt and ff_cold have no figure yet.
-- The FM check of the ring's bias chain agrees with the ISF estimate's part from the same devices within 2.7 dB
-  at tt and 2.2 dB at ff_cold but not at ss_hot (6.0 dB against our 3 dB; model bench, `signoff sim` at each
-  corner, schematic). The estimate reads high: with the stage nodes held, a current into a gate line reaches them
-  more strongly than the running ring shows, and `.noise` gives each device's weighted amplitude without its
-  sign. The jitter row keeps the estimate, which errs high.
+- The transistor FDC bench does not run in CI. A reading of the split ring takes about 65 to 75 minutes at tt
+  and, from a 100 ns cut, about 130 minutes at ff_cold, half of it in the divider and a quarter in the control
+  hold's idle tap decode, so it runs as `make fdc` outside CI. With device bypass its reading read 2.29% at tt and
+  1.20% at ss_hot against 0.05%, because the bypassed devices' stale gate charges pumped the 800 kohm fixed line
+  and the held ring climbed from 998 to 1117 MHz over the reading (`signoff sim`, schematic). The reading deck
+  now runs without device bypass. A leaner divider and the tap decode in the logic are the levers.
+- The FDC modulus path has no timing margin yet: y is registered on the falling edge of clk_div with an adder
+  after it, about 0.54 ns before the divider's latch at 1.3 GHz against the 3 ns aimed at.
+- The worst lock path, a band move, keeps only 0.32 us under 15 us at tt (model bench, `signoff sim`, model), short
+  of the 0.5 us aimed at.
+- The held ring drifts by 0.0304 count between the gain readings at ss_hot (`make ringhold`, schematic, on the
+  split ring before its fixed starvers were narrowed) against the 0.002 that calibration needs, from the fixed
+  lines' relaxation after the tap steps. tt and ff_cold have no figure, and the bench was not run on this ring.
 - The logic's OpenROAD flow, the ring's layout, the datasheet and the layout fault.
-- Run times. In the clean-clone CI run of 36381f2 the bench runs added up to 254.6 minutes against an aim of
-  200, and CI's wall time was 63.2 minutes against 35, so a 2-core machine would not finish CI within its 120
-  minutes. The split ring adds to it: in the CI run of 94f0a72 the model bench took 12.0 to 15.3 minutes a corner
-  (3.6 to 3.9 before), since the ring table, the kicks from 120 ns and the FM check run a larger ring, and the
-  drift bench's levels are 20 ns instead of 9. The FDC bench is the largest part (26.8 to 52.9 minutes a corner
-  before), then the loop bench. A leaner divider and a calhold whose idle devices cost nothing are the levers left.
-- The FDC figures of the CI run of 36381f2 came from a reading deck whose operating point was false at every
-  corner (device bypass). The bench now starts from a true one, and has not yet been rerun at every corner.
-- The ring's band plates floated while their switch was off and charged over microseconds, so the ring sped up
-  by up to 2.5% after a band change and the tap search read it slow. The ring now holds an off plate at VDD/2,
-  and the loop and FDC benches start from the operating point without a plate preset. The search's error with
-  the hold has not been remeasured.
-- After the temperature compensation the ring's spread over corners grew: band 0 at tap 0 runs 575.3 MHz at
-  ff_cold (4% below the specification's 600 MHz), and the gain falls to 196.8 MHz/V at 1.89 V, -40 C, 600 MHz
-  (ring and drift benches in the CI run, schematic). The divider counts up to 2.0, 1.5 and 2.4 GHz at tt,
-  ss_hot and ff_cold, short of 1.3 times the top band (plain ngspice with the divider bench's frequency
-  forced, schematic).
+- Run times, printed by CI.
+- The top band keeps 8% over 1000 MHz at ss_hot on the schematic, where an extracted ring may run at 0.45 to 0.8
+  of it. The divider counts up to 2.0, 1.5 and 2.4 GHz at tt, ss_hot and ff_cold, short of 1.3 times the first
+  split ring's top band (plain ngspice with the divider bench's frequency forced, schematic).
 - The FDC's first samples start 1.5 to 1.9 steps from where the running FDC holds its integrator, and the
-  integrator swings 0.76 V at ff_cold against the 0.625 V planned (fdc bench in the CI run, schematic). Every
-  reading meets the FDC row.
+  integrator swung 0.76 V at ff_cold against the 0.625 V planned (fdc bench in the CI run of f63db37, first ring).
 - Below tap 5 the ring's gain grows faster than the tap search's m rule allows for, so a few targets there
   fall back to the table (model sweep of the rule over the typical parameters before their regeneration).
 - At the crossed corners the control hold settles in 28.5 ns at ss, 1.71 V, -40 C, and the transistor FDC bench
-  was not run there.
+  was not run there. The split ring has not been run at the crossings.
 
 ## Use
 
