@@ -53,7 +53,9 @@ smaller, so the bound is conservative.
 
 `python3 benches/model.py model` measures the blocks of the corner through `$SIGNOFF_HEADER` and
 `$SIGNOFF_NETLIST`, runs the RTL's lock sequence through cocotb around the logic bench's plant at every N in both
-modes, and then runs the model. It prints these figures, and the extras above on stderr.
+modes, and again in FDC mode on the corner's ring reshaped so that the tap search ends at the upper window end
+of the band nearest N f_ref and moves up a band (at every N whose nearest band is not the top one), and then
+runs the model. It prints these figures, and the extras above on stderr.
 
 | Figure | Meaning |
 |---|---|
@@ -64,7 +66,7 @@ modes, and then runs the model. It prints these figures, and the extras above on
 | ring_jitter_ps | the ring's own part of it, through the same loop |
 | fm_l_1mhz_dbc_hz, isf_bias_l_1mhz_dbc_hz | the bias chain's L(1 MHz) at 1 GHz by the FM check and by the ring estimate |
 | fm_check_db | magnitude of their difference (project row, at most 3 dB) |
-| lock_fdc_us, lock_fallback_us | longest time from enable to `locked` in the RTL run, over N |
+| lock_fdc_us, lock_fallback_us | longest time from enable to lock in the RTL run, over N and, in FDC mode, the band-move path; lock is the later of `locked` and the first of ten carries within 100 ps |
 | fdc_slope_db, fdc_gamma0_q_lsb | Galton's test case and its run with γ = 0 |
 
 `python3 benches/model.py loop` is the `loop` bench. It makes its own short runs of the ring, the ring with its
