@@ -70,10 +70,12 @@ runs the model. It prints these figures, and the extras above on stderr.
 | fdc_slope_db, fdc_gamma0_q_lsb | Galton's test case and its run with γ = 0 |
 
 `python3 benches/model.py loop` is the `loop` bench. It makes its own short runs of the ring, the ring with its
-divider, and the pump and filter at the corner (it shares no results with the model bench), then runs the whole
-transistor loop (`benches/loop.py`) and prints its figures with `agreement_pct`, the largest difference
-between the model's phase-step response, built from the transistor run's own Icp, Kvco, R, C1 and C2, and the
-transistors' response, as a share of the step.
+divider, and the pump and filter at the corner (it shares no results with the model bench), then runs the loop
+in the specification's two-run form (`benches/loop.py`): a settling run with a behavioural oscillator and
+divider fitted at the corner and every other block on transistors, and ten reference cycles of the whole
+transistor deck started in lock. It prints their figures with `agreement_pct`, the largest difference between
+the model's phase-step response, built from the run's own Icp, Kvco, R, C1 and C2, and the settling run's
+response, as a share of the step.
 
 ## Results
 
