@@ -541,11 +541,11 @@ def table_start(header, netlist, vdd, workdir):
     ends, then the chosen band's other taps), and that band's tuning curve (V, Hz)."""
     low, high = measure.RING_TAPS[0], measure.RING_TAPS[-1]
     ends = [(band, tap) for band in range(8) for tap in (low, high)]
-    frequencies = measure.table_frequencies(header, netlist, vdd, ends, workdir, "ends")
+    frequencies = measure.ring_frequencies(header, netlist, vdd, ends, workdir, "ends")
     band = ringsearch.choose_band({band: (frequencies[band, low], frequencies[band, high]) for band in range(8)},
                                   N * F_REF)
     inner = [(band, tap) for tap in measure.RING_TAPS[1:-1]]
-    frequencies.update(measure.table_frequencies(header, netlist, vdd, inner, workdir, "band"))
+    frequencies.update(measure.ring_frequencies(header, netlist, vdd, inner, workdir, "band"))
     volts = tap_volts(measure.RING_TAPS, vdd)
     curve = [frequencies[band, tap] for tap in measure.RING_TAPS]
     vtune, gain = ringsearch.curve_start(volts, curve, N * F_REF)

@@ -119,11 +119,11 @@ def test_table_start_picks_band_then_its_taps(monkeypatch):
     loop = bench()
     calls = []
 
-    def table_frequencies(header, netlist, vdd, points, workdir, name):
+    def ring_frequencies(header, netlist, vdd, points, workdir, name):
         calls.append(points)
         return {(band, tap): 600e6 + 100e6 * band + 20e6 * tap for band, tap in points}
 
-    monkeypatch.setattr(measure, "table_frequencies", table_frequencies)
+    monkeypatch.setattr(measure, "ring_frequencies", ring_frequencies)
     band, vtune, gain, volts, curve = loop.table_start("h", "n", 1.8, "w")
     assert band == 1
     assert calls[0] == [(b, tap) for b in range(8) for tap in (0, 31)]
@@ -136,7 +136,7 @@ def test_table_start_picks_band_then_its_taps(monkeypatch):
 
 def test_table_start_fails_when_no_band_reaches(monkeypatch):
     loop = bench()
-    monkeypatch.setattr(measure, "table_frequencies",
+    monkeypatch.setattr(measure, "ring_frequencies",
                         lambda header, netlist, vdd, points, workdir, name: {point: 500e6 for point in points})
     with pytest.raises(ringsearch.RingSearchError, match="no band reaches"):
         loop.table_start("h", "n", 1.8, "w")
