@@ -23,69 +23,66 @@ cap_mim_m3_1, simulated in ngspice. The control logic `pll_ctrl` is synthesisabl
 
 ## Results
 
-The figures below are from one run of `.ci/run` on a clean clone of commit 94f0a72 (`signoff run
-signoff/pll.toml`, 21 December 2026), the first with the split ring, at the specification's three corners: tt
+The figures below are from one run of `.ci/run` on a clean clone of commit 3a09dff (`signoff run
+signoff/pll.toml`, 21 December 2026), which ended in SIGNOFF OPEN, at the specification's three corners: tt
 (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, resistors and capacitors high) and ff_cold (ff, 1.89 V, -40 C, low).
-Later commits change documents, the pending list, the fdc bench's time-out (90 to 110 minutes) and the
-ringhold make target, which CI does not run. Circuit
-figures are from the transistor-level schematics (no layout is drawn yet); model figures come from the
-phase-domain model with block parameters measured on the same schematics in the same run. Where that run had not
-reached a bench when this page was written, the row says so.
+Later commits change documents and the pending list only. Circuit figures are from the transistor-level
+schematics (no layout is drawn yet); model figures come from the phase-domain model with block parameters
+measured on the same schematics in the same run. The FDC row runs outside CI (`make fdc`), and its figures are
+from `signoff sim` of that bench on the same circuits.
 
 | Row | Specification's limit | tt | ss_hot | ff_cold | Bench | Kind | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest frequency, band 0 at tap 0 | at most 600 MHz | 383.0 | 280.9 | 526.9 | ring | schematic | met |
-| Highest frequency, band 7 at tap 31 | at least 1000 MHz | 1535.2 | 1229.5 | 2009.5 | ring | schematic | met |
-| Overlap of adjacent bands, worst pair | at least 15% | 56.6 | 40.9 | 64.8 | ring | schematic | met |
+| Lowest frequency, band 0 at tap 0 | at most 600 MHz | 318.4 | 233.3 | 438.7 | ring | schematic | met |
+| Highest frequency, band 7 at tap 31 | at least 1000 MHz | 1364.0 | 1076.6 | 1799.7 | ring | schematic | met |
+| Overlap of adjacent bands, worst pair | at least 15% | 76.6 | 70.8 | 80.8 | ring | schematic | met |
 | Static phase error, worst of 16 mismatch samples | at most 120 ps | 33.3 | 39.5 | 22.9 | pfdcp | schematic | met |
-| FDC error, one 128-cycle reading at N = 20 | at most 0.05% | not reached | not reached | not reached | fdc | schematic | |
-| Bandwidth (unity gain), worst over N = 12 to 20 | 1.6 to 2.4 MHz | 2.135 | 2.133 | 2.247 | model | model | met |
-| Phase margin, worst over N | at least 50 deg | 61.50 | 60.48 | 60.10 | model | model | met |
+| FDC error, one 128-cycle reading at N = 20 | at most 0.05% | 0.0056 | 0.0060 | not run | fdc (`make fdc`, outside CI) | schematic | open |
+| Bandwidth (unity gain), worst over N = 12 to 20 | 1.6 to 2.4 MHz | 2.147 | 1.896 | 2.238 | model | model | met |
+| Phase margin, worst over N | at least 50 deg | 61.48 | 60.66 | 60.24 | model | model | met |
 | Calibration failures over N | 0 | 0 | 0 | 0 | model | model | met |
-| Integrated jitter at 1 GHz, 10 kHz to 25 MHz (estimate) | at most 12 ps (stretch 9) | 4.82 | 7.64 | 5.06 | model | model | met, stretch met |
-| Lock time from enable, FDC mode, worst over N | at most 15 us | 11.54 | 11.54 | 11.54 | model | model | met |
-| Lock time from enable, fallback mode, worst over N | at most 15 us | 3.52 | 3.90 | 3.50 | model | model | met |
+| Integrated jitter at 1 GHz, 10 kHz to 25 MHz (estimate) | at most 12 ps (stretch 9) | 4.73 | 4.53 | 4.80 | model | model | met, stretch met |
+| Lock time from enable, FDC mode, worst over N and the band-move path | at most 15 us | 14.68 | 14.74 | 14.46 | model | model | met |
+| Lock time from enable, fallback mode, worst over N | at most 15 us | 3.92 | 4.64 | 3.76 | model | model | met |
 | FDC quantization error slope at M = 8 | 13.5 to 16.5 dB/octave | 15.78 | 15.78 | 15.78 | model | model | met |
 | FDC integrator excursion with gamma = 0 | at least 100 LSB | 26040 | 26040 | 26040 | model | model | met |
-| Lock error over the last 10 reference cycles | at most 100 ps | 4.68 | 18.47 | not reached | loop | schematic | |
-| Output cycles over the last 10 reference cycles, less 10 N | 0 | 0 | 0 | not reached | loop | schematic | |
-| Phase step at the start of the run | at least 1000 ps | 1101 | 1101 | not reached | loop | schematic | |
-| Reference spur at 1 GHz | at most -32 dBc (stretch -35) | -59.4 | -66.6 | not reached | loop | schematic | |
-| Power at 1 GHz, FDC off | at most 14 mW at tt | 6.29 | 5.03 | not reached | loop | schematic | |
-| Model against transistors, phase-step response | at most 20% | 10.22 | 12.13 | not reached | loop | model and schematic | |
-| Logic bench failures and cases | 0 failures, at least 6 cases | 0 of 12 | | | logic | RTL with the model | met |
+| Lock error over ten reference cycles started in lock | at most 100 ps | 40.9 | 42.3 | 45.4 | loop, transistor run | schematic | met |
+| Output cycles over those ten cycles, less 10 N | 0 | 0 | 0 | 0 | loop, transistor run | schematic | met |
+| Phase step at the start of the settling run | at least 1000 ps | 1101 | 1101 | 1106 | loop, settling run | schematic with behavioural oscillator and divider | met |
+| Reference spur at 1 GHz | at most -32 dBc (stretch -35) | -63.0 | -61.0 | -71.4 | loop, transistor run | schematic | met, stretch met |
+| Power at 1 GHz, FDC off | at most 14 mW at tt | 6.26 | 7.27 | 9.53 | loop, transistor run | schematic | met |
+| Model against transistors, phase-step response | at most 20% | 7.75 | 7.13 | 7.01 | loop, settling run | model and schematic with behavioural oscillator and divider | met |
+| Logic bench failures and cases | 0 failures, at least 6 cases | 0 of 18 | | | logic | RTL with the model | met |
 | Unknown outputs after reset | 0 | 0 | | | reset | RTL | met |
 | Flow violations and slack | see the specification | | | | flow | | not built yet |
 
-In the CI run of 36381f2, on the first ring, the rows that this run had not reached read: FDC error 0.0025 /
-0.0068 / 0.0043% (from a false operating point, see below), lock error 22.8 / 32.4 / 18.1 ps, no count error, a
-1101 ps step, spur -60.0 / -61.2 / -61.8 dBc, power 3.26 / 2.67 / 3.78 mW and agreement 4.39 / 5.46 / 5.33%. The
-split ring takes 4.8 to 6.7 mW at 1 GHz at tt where the first took 1.6 mW. The loop's whole transistor run at tt
-(43 reference cycles) took 36.5 minutes and at ss_hot (46) 38.0 minutes in the run of 94f0a72, past the
-specification's 30 minutes, where the first ring's took 19.6 and 19.4 in the run of 36381f2; the two-run form is not built (listed).
+The lock error now includes the decay of the 50 ps offset at which the transistor run starts, so it reads
+larger than the whole loop's 4.7 and 18.5 ps at tt and ss_hot in the run of 94f0a72. The transistor runs
+corrected their offset with the right sign at every corner (tt -49.3 to +36.6 ps, ss_hot -49.3 to +15.1 ps over
+the ten cycles, where the held ring alone would have drifted -5.4 and -22.9 ps). At ff_cold the loop settles in
+band 4, where the ring takes more current, hence the 9.5 mW. The FDC readings at tt and ss_hot took 83.9 and 73.6
+minutes, and the integrator swung 0.643 and 0.564 V against the 0.625 V planned.
 
 Bandwidth and phase margin are judged with the specification's FDC error bound added to each reading with the
 worse sign. Beside them the model bench prints:
 
 | Figure (model) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| unity-gain frequency over N, FDC mode (MHz) | 1.971 to 2.135 | 1.890 to 2.133 | 2.005 to 2.247 |
-| unity-gain frequency over N, fallback mode (MHz) | 1.880 to 2.193 | 1.088 to 1.543 | 2.698 to 3.204 |
-| closed-loop -3 dB frequency (MHz) | 3.08 to 3.38 | 3.02 to 3.47 | 3.10 to 3.52 |
-| peaking (dB) | 1.59 | 1.33 | 1.96 |
-| phase margin with the sampling as a T/2 delay (deg) | 55.1 | 53.8 | 54.2 |
-| pump codes chosen over N | 28 to 44 | 35 to 71 | 21 to 33 |
-| jitter by source, ring / resistor / pump / reference and divider (assumed floors) (ps) | 4.47 / 1.12 / 1.37 / 0.30 | 7.35 / 1.31 / 1.58 / 0.29 | 4.59 / 1.22 / 1.69 / 0.31 |
-| ring L(1 MHz) at 1 GHz, free-running (dBc/Hz) | -93.2 | -89.6 | -92.4 |
-| bias chain at 1 MHz, FM check / ISF estimate (dBc/Hz) | -98.3 / -95.6 | -98.9 / -92.9 | -96.5 / -94.2 |
+| unity-gain frequency over N, FDC mode (MHz) | 1.940 to 2.147 | 1.896 to 2.089 | 2.056 to 2.238 |
+| unity-gain frequency over N, fallback mode (MHz) | 1.791 to 2.115 | 1.042 to 1.557 | 2.851 to 3.114 |
+| closed-loop -3 dB frequency (MHz) | 3.03 to 3.40 | 3.03 to 3.39 | 3.18 to 3.50 |
+| peaking (dB) | 1.60 | 1.32 | 1.92 |
+| phase margin with the sampling as a T/2 delay (deg) | 55.0 | 54.1 | 54.2 |
+| pump codes chosen over N | 25 to 38 | 27 to 63 | 20 to 28 |
+| jitter by source, ring / resistor / pump / reference and divider (assumed floors) (ps) | 4.27 / 1.33 / 1.49 / 0.30 | 4.14 / 1.07 / 1.43 / 0.29 | 4.22 / 1.36 / 1.79 / 0.31 |
+| ring L(1 MHz) at 1 GHz, free-running (dBc/Hz) | -93.5 | -94.3 | -93.1 |
+| bias chain at 1 MHz, FM check / ISF estimate (dBc/Hz) | -97.4 / -95.6 | -100.4 / -98.0 | -96.2 / -94.7 |
 
-These are the model bench's figures in the clean-clone CI run of 94f0a72. The fallback table's reset values come
-from the tt block runs of the split ring, so the fallback mode holds 1.9 to 2.2 MHz at tt and spreads to 1.09 MHz
-at ss_hot and 3.20 MHz at ff_cold, while the FDC mode stays within 1.89 to 2.25 MHz over every N and corner.
+These are the model bench's figures in the clean-clone CI run of 3a09dff. The fallback table's reset values come
+from the tt block runs, so the fallback mode holds 1.8 to 2.1 MHz at tt and spreads to 1.04 MHz at ss_hot and
+3.11 MHz at ff_cold, while the FDC mode stays within 1.90 to 2.24 MHz over every N and corner.
 
-Rows of our own configuration, which hold the fixes of the design review. The pump, phase detector, divider,
-buffer and control hold did not change: their figures are from the CI run of 36381f2, and the run of 94f0a72
-read the same for the last four. The FM check's row is from the run of 94f0a72.
+Rows of our own configuration, which hold the fixes of the design review, from the same CI run.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench (schematic) |
 |---|---|---|---|---|---|
@@ -94,25 +91,17 @@ read the same for the last four. The FM check's row is from the run of 94f0a72.
 | Divider count errors, moduli 9 to 23 and a 15 to 16 step | 0 | 0 | 0 | 0 | divider |
 | clk_out rise and fall, 20 to 80%, 100 fF at 1 GHz | at most 120 ps | 45.0 / 37.1 | 54.8 / 46.9 | 37.6 / 29.1 | buffer |
 | vtune settling to 1 mV after a tap step, filter precharged from another tap | at most 20 ns | 13.0 | 17.4 | 8.8 | calhold |
-| Drift margin to the pump's window after a move across -40 to 125 C | at least 0 mV | 409.2 | missed, see below | not reached | drift |
-| Bias chain at 1 MHz, ISF estimate against the FM check | at most 3 dB | 2.68 | 5.98 | 2.24 | model (model) |
+| Drift margin to the pump's window after a move across -40 to 125 C | at least 0 mV | 514.2 | 403.8 | 453.2 | drift |
+| Bias chain at 1 MHz, ISF estimate against the FM check | at most 3 dB | 1.72 | 2.32 | 1.44 | model (model) |
 
-On the first ring the drift margin was 491.2 / 439.9 / 470.3 mV (CI run of 36381f2). On the split ring the
-drift bench gave 300.5 mV at tt and 444.8 mV at ff_cold (`signoff sim` at each corner, schematic) before its
-degeneration was set to 0.75, and has not been run whole since outside this CI run. The FM check misses at
-ss_hot and is listed.
+The FDC bench starts its reading from the circuit's own operating point, found in a run without device bypass,
+and since the split ring its reading deck runs without device bypass too: with it, the bypassed devices' stale
+gate charges pumped the ring's 800 kohm fixed line and the held ring climbed by 12% over a reading.
 
-The FDC bench starts its reading from the circuit's own operating point, with only the ring's stage nodes
-forced as in the tap search. The reading deck needs device bypass for its speed, and with bypass its operating
-point came out false at every corner (the logic near mid-supply and 0.33 to 1.64 A from the supply), so the
-bench first finds the operating point in a run without bypass, gives it to the reading as nodesets, and fails
-when the reading starts more than 5 mV from it at any node. The FDC error row above came from the false
-start.
-
-In this CI run the `loop` bench's whole transistor runs took 19.6 min at tt (42 reference cycles), 19.4 min at
-ss_hot (46) and 22.3 min at ff_cold (39). The same decks took 27.5 to 30.0 min in the CI run of f63db37, when
-every core of the machine was loaded for longer. The expected unity-gain frequencies from the measured Kvco and Icp were 2.04, 1.92 and
-2.08 MHz.
+In this CI run the `loop` bench took 27.5, 26.8 and 31.0 minutes at tt, ss_hot and ff_cold, of which the
+settling run took 4 to 7 and the ten transistor cycles 7 to 8. The expected unity-gain frequencies from the
+measured Kvco and Icp were 2.02, 1.94 and 2.07 MHz. The bench runs added up to 209.1 minutes and CI's wall time
+was 48.1 minutes on 8 cores (listed under run times).
 
 ## Operation
 
