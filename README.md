@@ -136,8 +136,8 @@ The worst FDC sequence takes 748 cycles (14.96 us) against the specification's 1
 
 Enable to lock in FDC and fallback modes at N = 20, drawn by `scripts/plot_sequence.py` from the RTL on
 Verilator against the behavioural plant with the typical parameters (model), by `scripts/plot_sequence.py
-wadringclock/model/data/tt.json --n 20`. The parameters come from the tt block runs of the
-temperature-compensated ring (`make params`).
+wadringclock/model/data/tt.json --n 20`. The parameters come from the tt block runs of the ring of this
+release (`make params`).
 
 ### Registers
 
@@ -183,9 +183,9 @@ sensitivity from short transients of about 3 mV, times the lines' `.noise` at th
 ![Phase noise by source](doc/img/phase_noise.png)
 
 Closed-loop phase noise of each source at 1 GHz at tt, drawn by `scripts/plot_noise.py` from the `model` bench
-run by `signoff sim` at tt on the ring of this release (model, an estimate from device noise; the reference
-floor of -150 dBc/Hz is assumed). The ring gives 4.47 ps of the 4.82 ps, led by the tuning chain's diodes and
-the standing copy of the fixed current, and the fixed line's resistor.
+of the clean-clone CI run of 3a09dff (model, an estimate from device noise; the reference floor of -150 dBc/Hz is
+assumed). The ring gives 4.27 ps of the 4.73 ps, led by the tuning chain's diodes and copies (xntunediode 1.8 ps,
+xntunecopy 1.5 ps, xtunediode 1.3 ps), then the inverters' nfets and the standing copy of the fixed current.
 
 ## Transistor loop
 
@@ -216,9 +216,10 @@ Phase error and control voltages of the tt run of the `loop` bench in the clean-
 ![Tuning curves](doc/img/tuning_curves.png)
 
 Ring frequency of every band at nine taps, loaded by the buffer, from the ring tables that the `model` bench
-measured in `signoff sim` runs at each corner on the ring of this release (schematic), drawn by
-`scripts/plot_tuning.py` from each corner's `parameters.json`. The divider is left out of those runs; it moved the frequency by at most 0.014% in a check
-against runs with it. `make plots` draws the same figure from the `ringtune` sweep of `sweeps/plots.toml`.
+measured at each corner in the clean-clone CI run of 3a09dff (schematic), drawn by `scripts/plot_tuning.py` from
+each corner's `parameters.json`. The divider is left out of those runs; it moved the frequency by at most 0.014%
+in a check against runs with it. `make plots` draws the same figure from the `ringtune` sweep of
+`sweeps/plots.toml`.
 
 Each stage is starved by two pairs of devices. The fixed pair carries the floor current less the V-to-I's
 replica current at V_mid, copied onto the gate lines `nfix` and `pfix` through 800 kohm and 5 pF (a 40 kHz
