@@ -300,21 +300,23 @@ ring has not been run at the crossings yet.
 
 Each item is in `signoff/pending` with its figures.
 
-- The transistor FDC bench does not run in CI. A reading of the split ring takes about 65 to 75 minutes at tt
-  and, from a 100 ns cut, about 130 minutes at ff_cold, half of it in the divider and a quarter in the control
-  hold's idle tap decode, so it runs as `make fdc` outside CI. With device bypass its reading read 2.29% at tt and
-  1.20% at ss_hot against 0.05%, because the bypassed devices' stale gate charges pumped the 800 kohm fixed line
-  and the held ring climbed from 998 to 1117 MHz over the reading (`signoff sim`, schematic). The reading deck
-  now runs without device bypass. A leaner divider and the tap decode in the logic are the levers.
+- The transistor FDC bench does not run in CI. A reading of the split ring took 83.9 minutes at tt and 73.6 at
+  ss_hot and would take about 130 at ff_cold (from a 100 ns cut), half of it in the divider and a quarter in the
+  control hold's idle tap decode, so it runs as `make fdc` outside CI. Without device bypass it read 0.0056% at tt
+  and 0.0060% at ss_hot against 0.05% (`signoff sim` of that bench, schematic); ff_cold was not run. With device
+  bypass it had read 2.29% and 1.20%, because the bypassed devices' stale gate charges pumped the 800 kohm fixed
+  line and the held ring climbed from 998 to 1117 MHz over the reading. A leaner divider and the tap decode in the
+  logic are the levers.
 - The FDC modulus path has no timing margin yet: y is registered on the falling edge of clk_div with an adder
   after it, about 0.54 ns before the divider's latch at 1.3 GHz against the 3 ns aimed at.
-- The worst lock path, a band move, keeps only 0.32 us under 15 us at tt (model bench, `signoff sim`, model), short
-  of the 0.5 us aimed at.
+- The worst lock path, a band move, keeps only 0.26 us under 15 us at ss_hot and 0.32 us at tt (model bench in the
+  CI run of 3a09dff, model), short of the 0.5 us aimed at.
 - The held ring drifts by 0.0304 count between the gain readings at ss_hot (`make ringhold`, schematic, on the
   split ring before its fixed starvers were narrowed) against the 0.002 that calibration needs, from the fixed
   lines' relaxation after the tap steps. tt and ff_cold have no figure, and the bench was not run on this ring.
 - The logic's OpenROAD flow, the ring's layout, the datasheet and the layout fault.
-- Run times, printed by CI.
+- Run times: the bench runs of the CI run of 3a09dff added up to 209.1 minutes against an aim of 200, and CI's
+  wall time was 48.1 minutes on 8 cores against 35.
 - The top band keeps 8% over 1000 MHz at ss_hot on the schematic, where an extracted ring may run at 0.45 to 0.8
   of it. The divider counts up to 2.0, 1.5 and 2.4 GHz at tt, ss_hot and ff_cold, short of 1.3 times the first
   split ring's top band (plain ngspice with the divider bench's frequency forced, schematic).
