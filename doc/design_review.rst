@@ -227,9 +227,10 @@ covered here yet.
        replica) reaches them on ``nfix`` and ``pfix``, each low-passed at 40 kHz behind 800 kohm and 5 pF. The
        tuning part from the degenerated V-to-I reaches them on ``ntune`` and ``ptune`` through copies of ratio
        one to three in large devices, with a standing copy of the fixed current (``xstand``) that keeps the
-       tuning chain fast where the V-to-I is off. The nfet starvers are 0.9 um long.
-     - ``model`` bench at every corner: ``jitter`` and ``jitter_stretch`` rows, ``ring_jitter_ps`` and the
-       noise budget by device in the bench's log.
+       tuning chain fast where the V-to-I is off. The nfet starvers are 0.9 um long, and the fixed ones are
+       narrow so that their channel charge does not slow the fast bands as their current rises.
+     - ``model`` bench at every corner: ``jitter`` and ``jitter_stretch`` rows (4.73 / 4.53 / 4.80 ps in the
+       clean-clone CI run of 3a09dff), ``ring_jitter_ps`` and the noise budget by device in the bench's log.
    * - 16
      - The estimate fitted white plus flicker to each phase point's ``.noise`` and carried the white level flat
        to 100 MHz, and it added every device coherently over the cycle.
@@ -237,8 +238,8 @@ covered here yet.
      - The estimate reads the ``.noise`` spectrum itself at each offset and takes each device on its own,
        added in power. The FM check stands beside it for the bias chain.
      - model tests with sources in disjoint halves of a cycle; ``fm_check`` row (the ISF estimate's
-       bias-chain part against the FM check within 3 dB) at every corner, met at tt and ff_cold and missed at
-       ss_hot (5.98 dB, listed in the pending list).
+       bias-chain part against the FM check within 3 dB) at every corner, met at 1.72 / 2.32 / 1.44 dB in the
+       clean-clone CI run of 3a09dff.
    * - 17
      - The lock wait left only on ``lock_found``: in fallback mode with a band override and ``phase_big`` once in
        12 cycles the sequencer stayed in the lock wait for ever while STATUS looked calibrated.
@@ -265,9 +266,9 @@ covered here yet.
        corner, on the corner's ring reshaped so that the tap search ends at the upper window end, and judges
        lock as the later of ``locked`` and the first of ten carries within 100 ps; the ``logic`` bench judges
        its cases the same way.
-     - ``lock_time_fdc`` row at every corner. The worst path keeps 0.52 us under 15 us at tt and 0.68 us at
-       ff_cold but 0.18 us at ss_hot (RTL on the plant with the parameters of the CI run of 94f0a72, model),
-       short of the 0.5 us aimed at (listed).
+     - ``lock_time_fdc`` row at every corner. The worst path keeps 0.32 us under 15 us at tt, 0.26 us at ss_hot
+       and 0.54 us at ff_cold (model bench in the clean-clone CI run of 3a09dff, model), short of the 0.5 us
+       aimed at (listed).
    * - 19
      - (band plates) A band plate whose switch is off floated and charged over microseconds, so the ring sped
        up by up to 2.5% after a band change and the benches had to preset the plates.
