@@ -320,8 +320,9 @@ Each item is in `signoff/pending` with its figures.
 - The top band keeps 8% over 1000 MHz at ss_hot on the schematic, where an extracted ring may run at 0.45 to 0.8
   of it. The divider counts up to 2.0, 1.5 and 2.4 GHz at tt, ss_hot and ff_cold, short of 1.3 times the first
   split ring's top band (plain ngspice with the divider bench's frequency forced, schematic).
-- The FDC's first samples start 1.5 to 1.9 steps from where the running FDC holds its integrator, and the
-  integrator swung 0.76 V at ff_cold against the 0.625 V planned (fdc bench in the CI run of f63db37, first ring).
+- The FDC's first samples start 1.5 to 1.9 steps from where the running FDC holds its integrator (77 and 94 mV of
+  summing-node lag at tt and ss_hot in the `make fdc` runs), and the integrator swung 0.643 V at tt on the split
+  ring and 0.76 V at ff_cold on the first ring against the 0.625 V planned.
 - Below tap 5 the ring's gain grows faster than the tap search's m rule allows for, so a few targets there
   fall back to the table (model sweep of the rule over the typical parameters before their regeneration).
 - At the crossed corners the control hold settles in 28.5 ns at ss, 1.71 V, -40 C, and the transistor FDC bench
@@ -340,8 +341,9 @@ Every recipe runs with `.venv/bin` first on its path and with pipefail, so a ben
 even where its output is piped into `tee`.
 
 Other targets are `make params` (the typical parameters and the fallback table from tt block runs),
-`make ringhold` (the held ring from enable through the calibration sequence at the three corners, outside CI)
-and `make crossings` (block benches at the crossed corners, outside CI).
+`make ringhold` (the held ring from enable through the calibration sequence at the three corners, outside CI),
+`make fdc` (the transistor FDC reading at the three corners, outside CI, over an hour a corner) and `make
+crossings` (block benches at the crossed corners, outside CI).
 
 The project needs these tools on the machine: ngspice 45 with d_cosim, Verilator (through ngspice's vlnggen
 and cocotb), Icarus Verilog, Tcl, Python 3.11 with its venv module (`make` installs the packages of
