@@ -300,8 +300,8 @@ covered here yet.
        search's first step on; the switch carries a half-size dummy, and the line moves by 14 uV when it
        opens at ss_hot.
      - RTL testbench and ``logic`` bench (the bypass against the sequencer's state); ``ringhold`` from enable
-       (``make ringhold``, outside CI), run at ss_hot only so far, where the split ring drifts 0.0304 count
-       between the readings against 0.002 (listed); still open.
+       (``make ringhold``, outside CI) at every corner on the ring with narrowed fixed starvers: 0.00307 count
+       between the readings at tt against 0.002 (listed), 0.00128 at ss_hot and 0.00195 at ff_cold; still open.
    * - 24
      - -88 dBc/Hz at 1 MHz meets 9 ps only while the 1/f^3 part reaches 3 MHz; a quiet bias leaves a 1/f^2 ring,
        and the plan's figure of merit was wrong.

@@ -247,13 +247,11 @@ timing as the RTL counts it: the band bits step through the band search's trials
 1 GHz, `lpf_bypass` opens as the band search ends (2.36 us), and vtune then holds the tap nearest 1 GHz through
 both readings. The mean frequencies over reading A's samples (5.61 to 8.17 us) and reading B's (8.33 to
 10.89 us) are taken from the ring's edges, and their difference in counts of 50 MHz must stay within 0.002.
-On the ring before its low-pass (schematic, `signoff sim` at each corner) the bench reads 0.0067 count at tt,
-0.0066 at ss_hot and 0.0013 at ff_cold, set by the floating band plates. On the split ring at ss_hot (schematic,
-`signoff sim` of the same bench) the plates hold within 0.1 mV, but the ring rises from 999.43 MHz in reading A's
-first quarter to 1002.05 MHz in reading B's last, 0.0304 count between the readings' means against the 0.002 that
-calibration needs. The fixed lines relax through their 800 kohm for about 5 us after vtune steps as the bypass
-opens, because the starvers' gate charge follows the ring's waveform. The bench takes 20 to 60 minutes a corner,
-and at tt and ff_cold it ran past its 30 minutes on a loaded machine.
+On the ring before its low-pass (schematic, `signoff sim` at each corner) the bench read 0.0067 count at tt,
+0.0066 at ss_hot and 0.0013 at ff_cold, set by the floating band plates, and the first split ring 0.0304 count at
+ss_hot from its fixed lines' relaxation. On the ring of this release it reads 0.00307 count at tt (1008.350 to
+1008.504 MHz), 0.00128 at ss_hot and 0.00195 at ff_cold (`signoff sim` at each corner, schematic), so tt still
+misses the 0.002 that calibration needs. The bench takes 22 to 29 minutes a corner.
 
 ## Verification
 
@@ -311,9 +309,9 @@ Each item is in `signoff/pending` with its figures.
   after it, about 0.54 ns before the divider's latch at 1.3 GHz against the 3 ns aimed at.
 - The worst lock path, a band move, keeps only 0.26 us under 15 us at ss_hot and 0.32 us at tt (model bench in the
   CI run of 3a09dff, model), short of the 0.5 us aimed at.
-- The held ring drifts by 0.0304 count between the gain readings at ss_hot (`make ringhold`, schematic, on the
-  split ring before its fixed starvers were narrowed) against the 0.002 that calibration needs, from the fixed
-  lines' relaxation after the tap steps. tt and ff_cold have no figure, and the bench was not run on this ring.
+- The held ring drifts by 0.00307 count between the gain readings at tt against the 0.002 that calibration needs,
+  and by 0.00128 at ss_hot and 0.00195 at ff_cold (`make ringhold`'s bench, `signoff sim` at each corner on this
+  ring, schematic); the ring before its fixed starvers were narrowed drifted 0.0304 count at ss_hot.
 - The logic's OpenROAD flow, the ring's layout, the datasheet and the layout fault.
 - Run times: the bench runs of the CI run of 3a09dff added up to 209.1 minutes against an aim of 200, and CI's
   wall time was 48.1 minutes on 8 cores against 35.
