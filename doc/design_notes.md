@@ -215,6 +215,10 @@ and whether they are schematic, extracted or model figures.
   -0.34 MHz that were the staircase's start-up. The drift bench gives 514.2 / 403.8 / 453.2 mV, f_high is 1076.6
   MHz at ss_hot (1229.5 before) and the model's jitter at ss_hot is 4.51 ps with the FM check at 2.24 dB
   (`signoff sim` at each corner, schematic and model).
+- With the fixed starvers narrowed, the held ring's drift between readings A and B from enable fell from 0.0304
+  count at ss_hot to 0.00128, and reads 0.00307 at tt and 0.00195 at ff_cold (`make ringhold`'s bench, `signoff
+  sim` at each corner, schematic). Smaller starvers put less gate charge on the 800 kohm lines when the waveform
+  changes after the vtune steps. tt still misses the 0.002 and is listed.
 
 ## Drift bench
 
