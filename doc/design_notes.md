@@ -217,8 +217,8 @@ and whether they are schematic, extracted or model figures.
   (`signoff sim` at each corner, schematic and model).
 - With the fixed starvers narrowed, the held ring's drift between readings A and B from enable fell from 0.0304
   count at ss_hot to 0.00128, and reads 0.00307 at tt and 0.00195 at ff_cold (`make ringhold`'s bench, `signoff
-  sim` at each corner, schematic). Smaller starvers put less gate charge on the 800 kohm lines when the waveform
-  changes after the vtune steps. tt still misses the 0.002 and is listed.
+  sim` at each corner, schematic). The narrower starvers' smaller gate charge on the 800 kohm lines is the likely
+  cause, and it was not traced further. tt still misses the 0.002 and is listed.
 
 ## Drift bench
 
