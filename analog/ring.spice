@@ -60,7 +60,7 @@ xfixcopy nfix_raw ib_fix vdd vdd sky130_fd_pr__pfet_01v8 w=216 l=0.5 as=62.64 ad
 xnfixdiode nfix_raw nfix_raw vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.9 as=0.696 ad=0.696 ps=5.38 pd=5.38 ; density of the fixed nfet starvers
 xnfixoff nfix_raw enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; small switch, static power-down only
 xsinkcopy sink ib_fix vdd vdd sky130_fd_pr__pfet_01v8 w=216 l=0.5 as=62.64 ad=62.64 ps=432.6 pd=432.6 ; same as xfixcopy; its own diode keeps the pfet line's charging apart from the nfet line's capacitor
-xsinkdiode sink sink vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.9 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; same as xnfixdiode
+xsinkdiode sink sink vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.9 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; the first ring's fixed nfet density, mirrored one to one by xnfixcopy
 xsinkoff sink enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; small switch, static power-down only
 xnfixcopy pfix_raw sink vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.9 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; same as xsinkdiode, one to one
 xpfixdiode pfix_raw pfix_raw vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 as=1.74 ad=1.74 ps=12.58 pd=12.58 ; density of the fixed pfet starvers
