@@ -493,6 +493,11 @@ and whether they are schematic, extracted or model figures.
   as nodesets to the later runs of the same deck (they agreed within 0.14 mV).
 - Open: the ring-and-buffer deck runs 1 to 2 MHz slower than the ring inside `pll_analog` at the same vtune, which
   costs a second held run at ss_hot and ff_cold.
+- The first clean-clone CI run after the loop bench's two runs and the model bench's paced table were merged
+  failed at the loop bench's first step at every corner: the loop bench called the ring table's old function for
+  a list of points, whose signature the paced table had replaced (TypeError). Each part had passed its own runs
+  and the unit tests mocked the function. The loop bench now takes its window ends and band taps from
+  `ring_frequencies`, and its test mocks that function; the CI run of 3a09dff passed the bench at every corner.
 
 ## FDC logic and co-simulation
 
