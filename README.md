@@ -209,7 +209,8 @@ loop's own deck with the loop open (the held run, which also gives the divider's
 ![Lock transient at tt](doc/img/lock_transient.png)
 
 Phase error and control voltages of the tt run of the `loop` bench in the clean-clone CI run of f63db37
-(schematic), drawn by `scripts/plot_lock.py`.
+(schematic, the whole transistor loop of the first ring before the two-run form), drawn by `scripts/plot_lock.py`.
+It has not been redrawn from the two-run form; `make plots` draws the ten-cycle transistor run.
 
 ## Ring and drift
 
@@ -279,7 +280,7 @@ settle_flag_every_16 and fallback_override_flag_every_12. The `reset` bench chec
 output of `pll_ctrl` is known after reset.
 
 Four `[[fault]]` entries, each a patch that signoff applies to a copy of the project, were all caught in the
-clean-clone CI run of 36381f2 (3 slips, one of them checked by two tests):
+clean-clone CI runs of 36381f2 and 3a09dff (3 slips, one of them checked by two tests):
 
 | Fault | Caught by |
 |---|---|
