@@ -348,13 +348,22 @@ def pump_filter_deck(header, netlist, vdd, vtune, code):
     ])
 
 
-def pump_and_filter(header, netlist, vdd, vtune, code, workdir):
-    log = ringsearch.run_ngspice(pump_filter_deck(header, netlist, vdd, vtune, code), workdir, "pumpfilter")
+def printed_values(log):
+    """Every `name = number` line that a run printed, by name; a value that is no number is left out."""
     values = {}
-    for line in log.read_text(errors="replace").splitlines():
+    for line in Path(log).read_text(errors="replace").splitlines():
         match = re.fullmatch(r"\s*(\w+) = (\S+)\s*", line)
         if match:
-            values[match.group(1)] = float(match.group(2))
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    return values
+
+
+def pump_and_filter(header, netlist, vdd, vtune, code, workdir):
+    log = ringsearch.run_ngspice(pump_filter_deck(header, netlist, vdd, vtune, code), workdir, "pumpfilter")
+    values = printed_values(log)
     missing = [name for name in ("r_ohm", "c1_f", "c2_f", "up_a", "down_a") if name not in values]
     if missing:
         raise BenchError(f"pump and filter run printed no {', '.join(missing)}; see {log}")
@@ -398,11 +407,7 @@ def ring_input_deck(header, netlist, vdd, band, vtune):
 def ring_input(header, netlist, vdd, band, vtune, workdir):
     """Capacitance of the ring's vtune input at the preset (F)."""
     log = ringsearch.run_ngspice(ring_input_deck(header, netlist, vdd, band, vtune), workdir, "ringinput")
-    match = re.search(r"^\s*input_f = (\S+)\s*$", log.read_text(errors="replace"), re.MULTILINE)
-    try:
-        value = float(match.group(1)) if match else math.nan
-    except ValueError:
-        value = math.nan
+    value = printed_values(log).get("input_f", math.nan)
     if not (math.isfinite(value) and 0 < value < 1e-9):
         raise BenchError(f"ring input run printed no usable input_f; see {log}")
     return value

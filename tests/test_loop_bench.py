@@ -140,3 +140,15 @@ def test_table_start_fails_when_no_band_reaches(monkeypatch):
                         lambda header, netlist, vdd, points, workdir, name: {point: 500e6 for point in points})
     with pytest.raises(ringsearch.RingSearchError, match="no band reaches"):
         loop.table_start("h", "n", 1.8, "w")
+
+
+def test_printed_values_reads_numbers_and_skips_garbage(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: x\nup_a = 2.7e-05\n  r_ohm = 9998.4  \ninput_f = nan?\nc1_f = abc\nnote = 1 = 2\n")
+    values = bench().printed_values(log)
+    assert values == {"up_a": pytest.approx(2.7e-05), "r_ohm": pytest.approx(9998.4)}
+
+
+def test_printed_values_fails_without_a_log(tmp_path):
+    with pytest.raises(OSError):
+        bench().printed_values(tmp_path / "missing.log")
