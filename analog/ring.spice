@@ -71,16 +71,18 @@ cw_pfix_raw pfix_raw vss 2f ; wire estimate
 cw_sink sink vss 2f ; wire estimate
 
 * FIXED LINE LOW-PASS
-* The corner sits far below the loop bandwidth, so above it the lines carry only their
-* resistors' noise. The bypass holds each line on its diode from enable until the band search
-* ends; the half-width dummy on the line side takes back the switch's charge when it opens.
-xrnfix nfix_raw nfix vss sky130_fd_pr__res_high_po w=0.35 l=795 ; about 800 kohm, 40 kHz with xcnfix
+* The corner sits a twelfth of the loop bandwidth, so the loop takes out what passes it. The
+* bypass holds each line on its diode from enable until the band search ends; the half-width
+* dummy on the line side takes back the switch's charge when it opens. The starvers' gate charge
+* follows the ring's waveform, so each line relaxes after the bypass opens with its own time
+* constant, which must be spent before the first gain reading.
+xrnfix nfix_raw nfix vss sky130_fd_pr__res_high_po w=0.35 l=199 ; about 200 kohm, 160 kHz with xcnfix, so the lines settle in about 1 us
 xcnfix nfix vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; about 5 pF
 xbypassnfix nfix_raw lpf_bypass nfix vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; brings the line up from zero after a power-down
 xdummynfix nfix bypass_b nfix vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; half of the switch, cancels its charge
 xbypassnfixp nfix_raw bypass_b nfix vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; the line sits at 1.0 to 1.2 V, where the nfet switch is off at ss_hot
 xdummynfixp nfix lpf_bypass nfix vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; half of xbypassnfixp, cancels its charge
-xrpfix pfix_raw pfix vss sky130_fd_pr__res_high_po w=0.35 l=795 ; same as xrnfix
+xrpfix pfix_raw pfix vss sky130_fd_pr__res_high_po w=0.35 l=199 ; same as xrnfix
 xcpfix pfix vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; same as xcnfix, to vdd since the pfets see their source-gate voltage
 xbypasspfix pfix_raw lpf_bypass pfix vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; the pfet line sits low, where the nfet has its overdrive
 xdummypfix pfix bypass_b pfix vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; same as xdummynfix

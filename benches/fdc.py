@@ -297,7 +297,7 @@ def fdc_deck(header, netlist, vdd, band, tap, release, start, stop, output, node
         f".include {netlist}",
         ".option method=trap",
         "* KLU is not used: it took 30 Newton iterations a time point on this deck against 4.7 without it.",
-        "* Device bypass is left off. Its stale gate charges pumped the ring's fixed line (800 kohm, 5 pF) up by",
+        "* Device bypass is left off. Its stale gate charges pumped the ring's fixed line (then 800 kohm, 5 pF) up by",
         "* 20 mV in 500 ns after the low-pass bypass opened, a frequency ramp of 12% over a reading at tt.",
         "",
         *circuit,

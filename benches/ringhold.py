@@ -25,7 +25,7 @@ EDGE = 100e-12
 SAVE_BEFORE = 50e-9       # waveform kept from this long before reading A
 TRACE_PIECES = 4          # parts of each reading window printed to the log
 PLATES = [f"xring.bank{stage}_{bit}" for stage in (1, 2, 3) for bit in range(3)]
-BIAS_NODES = ["xring.nbias", "xring.pbias"]
+BIAS_NODES = ["xring.nfix", "xring.pfix", "xring.nfix_raw", "xring.pfix_raw"]
 
 
 class BenchError(RuntimeError):

@@ -55,7 +55,7 @@ def bypass_source(vdd, hold=BYPASS_HOLD):
     """lpf_bypass closed for the first hold of a run from the operating point, as the band search holds it.
 
     Started from its operating point, the oscillating ring pulls its fixed gate lines by about a millivolt
-    (0.6% of frequency at ss_hot), and through their 800 kohm alone they would take that back over
+    (0.6% of frequency at ss_hot), and through their 200 kohm alone they would take that back over
     microseconds; through the closed bypass they settle with about 25 ns.
     """
     return f"vlpf_bypass lpf_bypass 0 pwl(0 {vdd} {hold:.4g} {vdd} {hold + 0.1e-9:.4g} 0)"
