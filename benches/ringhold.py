@@ -23,6 +23,10 @@ LEVEL = 9e-9              # each band or tap of a table run
 MEASURE = 6e-9
 EDGE = 100e-12
 SAVE_BEFORE = 50e-9       # waveform kept from this long before reading A
+SWITCHED_BANDS = ((3, 4), (4, 3))   # the band changes that switch every plate
+TRIAL = 34 * 20e-9        # one band trial before the change
+SETTLED = 2e-6            # run after the change
+FINAL = 0.4e-6            # settled frequency over the last part of that run
 TRACE_PIECES = 4          # parts of each reading window printed to the log
 PLATES = [f"xring.bank{stage}_{bit}" for stage in (1, 2, 3) for bit in range(3)]
 BIAS_NODES = ["xring.nfix", "xring.pfix", "xring.nfix_raw", "xring.pfix_raw"]
@@ -160,6 +164,24 @@ def held_run(header, netlist, vdd, timing, tap, step, workdir):
     return data, levels
 
 
+# BAND CHANGE
+
+def band_change_run(header, netlist, vdd, before, after, step, workdir):
+    """Ring at V_mid in band before for one trial with the bypass closed, then in band after with it open."""
+    folder = Path(workdir) / f"band{before}to{after}"
+    folder.mkdir(parents=True, exist_ok=True)
+    output = folder / "osc.txt"
+    output.unlink(missing_ok=True)
+    stop = TRIAL + SETTLED
+    lines = deck(header, netlist, vdd, f"dc {vdd}", [(0.0, vdd), (TRIAL, 0.0)], [(0.0, tap_volts(16, vdd))],
+                 [(0.0, before), (TRIAL, after)], step, stop, TRIAL - SAVE_BEFORE, output,
+                 extra=[f".ic v(xring.n1)={vdd} v(xring.n2)=0 v(xring.n3)=0", ""])
+    run(finish(lines), folder)
+    data = read_wrdata(output, ["v(osc)"])
+    rising = edges.crossings(data["time"], data["v(osc)"], 0.5 * vdd)
+    return ringhold.band_settle(rising, TRIAL, (stop - FINAL, stop))
+
+
 def steps_per_period(data, rising, start, stop):
     points = edges.count_between(data["time"], start, stop)
     periods = edges.count_between(rising, start, stop)
@@ -206,6 +228,15 @@ def main():
         held_start = time.monotonic()
         data, levels = held_run(header, netlist, vdd, timing, tap, step, workdir)
         held_minutes = (time.monotonic() - held_start) / 60
+
+        # settling after a band change, read before the tap search's first sample
+        settles = []
+        for before, after in SWITCHED_BANDS:
+            change_step = 1 / (STEPS_PER_PERIOD * max(table[before], table[after]))
+            first, final, settle = band_change_run(header, netlist, vdd, before, after, change_step, workdir)
+            say(f"band {before} to {after}: {first / 1e6:.3f} MHz at the first sample, {final / 1e6:.3f} MHz "
+                f"settled, {100 * settle:.4f}%")
+            settles.append(settle)
         rising = edges.crossings(data["time"], data["v(osc)"], 0.5 * vdd)
         result = ringhold.hold_drift(rising, timing.window_a, timing.window_b)
         resolution = min(steps_per_period(data, rising, *window) for window in (timing.window_a, timing.window_b))
@@ -232,6 +263,7 @@ def main():
     print(f"hold_window_b_start_us = {timing.window_b[0] * 1e6:.3f}")
     print(f"hold_window_b_stop_us = {timing.window_b[1] * 1e6:.3f}")
     print(f"hold_steps_per_period = {resolution:.1f}")
+    print(f"band_settle_pct = {100 * max(settles):.4f}")
     say(f"{corner}: held run took {held_minutes:.1f} min, bench {(time.monotonic() - started) / 60:.1f} min")
     return 0
 

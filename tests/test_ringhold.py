@@ -165,3 +165,29 @@ def test_empty_window_fails():
     rising = edges_of(lambda t: np.full(t.shape, 1.0e9), 5.5e-6, 11e-6)
     with pytest.raises(ringhold.HoldError):
         ringhold.window_frequency(rising, 7e-6, 6e-6)
+
+
+# BAND CHANGE
+
+def test_first_sample_window_follows_the_first_step():
+    start, stop = ringhold.first_sample_window(1e-6)
+    assert (start - 1e-6) / 20e-9 == pytest.approx(1.5)
+    assert (stop - start) / 20e-9 == pytest.approx(1.0)
+
+
+def test_band_settle_reads_a_ring_still_moving_at_the_first_sample():
+    # 1 GHz, 0.2% fast at the change and relaxing with 100 ns
+    def frequency(time):
+        return 1e9 * (1 + 0.002 * np.exp(-np.clip(time - 1e-6, 0, None) / 100e-9) * (time >= 1e-6))
+
+    rising = edges_of(frequency, 0.9e-6, 2e-6)
+    first, final, settle = ringhold.band_settle(rising, 1e-6, (1.6e-6, 2e-6))
+    expected = 0.002 * 100e-9 / 20e-9 * (np.exp(-30e-9 / 100e-9) - np.exp(-50e-9 / 100e-9))
+    assert final == pytest.approx(1e9, rel=1e-5)
+    assert settle == pytest.approx(expected, rel=0.02)
+
+
+def test_band_settle_fails_without_edges_in_the_first_sample():
+    rising = np.concatenate([np.arange(0.9e-6, 1.0e-6, 1e-9), np.arange(1.6e-6, 2e-6, 1e-9)])
+    with pytest.raises(ringhold.HoldError):
+        ringhold.band_settle(rising, 1e-6, (1.6e-6, 2e-6))

@@ -157,6 +157,19 @@ def hold_drift(rising, window_a, window_b, f_ref=F_REF):
     return Drift(f_a, f_b, abs(f_b - f_a) / f_ref)
 
 
+def first_sample_window(step_start, f_ref=F_REF):
+    """Count interval of the tap search's first sample, from the start of its first step."""
+    release = (TAP_STEPS[0][1] + RELEASE_OFFSET) / f_ref
+    return step_start + release, step_start + release + 1 / f_ref
+
+
+def band_settle(rising, step_start, final_window, f_ref=F_REF):
+    """Frequency over the first sample's count interval against the settled frequency, as a fraction."""
+    first = window_frequency(rising, *first_sample_window(step_start, f_ref))
+    final = window_frequency(rising, *final_window)
+    return first, final, abs(first / final - 1)
+
+
 def window_trace(rising, start, stop, pieces):
     """Mean frequency over each of pieces equal parts of [start, stop], for the log."""
     bounds = np.linspace(start, stop, pieces + 1)
