@@ -2,7 +2,7 @@
 module tap_search (
   input  logic              clk_ref,
   input  logic              rst_n,
-  input  logic              begin_pass,   // the next cycle starts a pass at tap 16
+  input  logic              begin_pass,   // the next cycle starts a pass
   input  logic              step_end,     // this cycle ends an FDC step
   input  logic signed [6:0] sum,
   input  logic              early,        // carries ran ahead of the reference
@@ -11,7 +11,7 @@ module tap_search (
   output logic              long_sum,     // this step sums 32 samples
   output logic              last_step,    // a step ending now completes the pass
   output logic              end_hit,      // a step ending now lands at an end of the window
-  output logic              end_high,     // that end is tap 31
+  output logic              end_high,     // that end is the upper one
   output logic        [4:0] tap_a,
   output logic        [4:0] tap_b,
   output logic        [2:0] m,
@@ -23,6 +23,8 @@ module tap_search (
 
   logic       [2:0] step;          // 0 to 3: 16 samples, 4 and 5: 32 samples
   logic       [4:0] result;
+  logic             half;          // pass over the half of the window next to the old band
+  logic             upper_half;    // that half is taps 16 to 31
   logic       [4:0] k;
   logic signed [6:0] sum_k;
   logic signed [6:0] sum_k1;
@@ -41,11 +43,19 @@ module tap_search (
 
   // The fifth decision lands at an end when tap 31 is still slow or tap 1
   // already fast. Tap 0 has not been summed by then, so k = 0 counts as an end.
-  assign slow      = counted < 0;
-  assign long_sum  = step >= 3'd4;
-  assign last_step = step == 3'd5;
-  assign end_hit   = step == 3'd4 && (slow ? tap == 5'd31 : tap == 5'd1);
-  assign end_high  = slow;
+  // A half pass meets tap 16 only in its last step, as k + 1 of the lower half
+  // or k of the upper half. A sum there on the far side of the target means
+  // that the target lies outside the half, which is also an end. A zero sum
+  // is not.
+  logic beyond_half;
+
+  assign slow        = counted < 0;
+  assign beyond_half = half && tap == 5'd16 && (upper_half ? counted > 0 : slow);
+  assign long_sum    = step >= 3'd4;
+  assign last_step   = step == 3'd5;
+  assign end_hit     = step == 3'd4 && (slow ? tap == 5'd31 : tap == 5'd1)
+                    || step == 3'd5 && beyond_half;
+  assign end_high    = slow;
 
   // READING TAPS
   // m is the largest gap whose predicted sum at reading B, widened by the
@@ -99,23 +109,40 @@ module tap_search (
   end
 
   // SEARCH
+  // A pass that begins as a step ends at a window end follows a band move one
+  // band toward N*f_ref. The band search read that band's V_mid on the far side
+  // of the target, so the target lies in the half next to the old band, and
+  // the pass starts at its second step with tap 16 taken as decided. A target
+  // outside that half ends the pass at tap 16, and calibration fails.
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
-      step    <= '0;
-      result  <= '0;
-      tap     <= 5'd16;
-      k       <= '0;
-      sum_k   <= '0;
-      sum_k1  <= '0;
-      tap_a   <= '0;
-      tap_b   <= '0;
-      m       <= '0;
-      pre_tap <= 5'd16;
+      step       <= '0;
+      result     <= '0;
+      half       <= 1'b0;
+      upper_half <= 1'b0;
+      tap        <= 5'd16;
+      k          <= '0;
+      sum_k      <= '0;
+      sum_k1     <= '0;
+      tap_a      <= '0;
+      tap_b      <= '0;
+      m          <= '0;
+      pre_tap    <= 5'd16;
     end else if (begin_pass) begin
-      step    <= '0;
-      result  <= '0;
-      tap     <= 5'd16;
       pre_tap <= 5'd16;
+      if (step_end && end_hit) begin
+        half       <= 1'b1;
+        upper_half <= !slow;
+        step       <= 3'd1;
+        result     <= slow ? 5'd0 : 5'd16;
+        tap        <= slow ? 5'd8 : 5'd24;
+      end else begin
+        half       <= 1'b0;
+        upper_half <= 1'b0;
+        step       <= '0;
+        result     <= '0;
+        tap        <= 5'd16;
+      end
     end else if (step_end) begin
       step <= step + 3'd1;
       if (step < 3'd3) begin
@@ -137,8 +164,11 @@ module tap_search (
         sum_k  <= sum_k_next;
         sum_k1 <= sum_k1_next;
         m      <= m_next;
-        pre_tap <= (sum_k_next < 0 ? -sum_k_next : sum_k_next)
-                   <= (sum_k1_next < 0 ? -sum_k1_next : sum_k1_next) ? k : k + 5'd1;
+        if (end_hit)
+          pre_tap <= slow ? 5'd31 : 5'd0;
+        else
+          pre_tap <= (sum_k_next < 0 ? -sum_k_next : sum_k_next)
+                     <= (sum_k1_next < 0 ? -sum_k1_next : sum_k1_next) ? k : k + 5'd1;
         if (6'(k) + 6'(m_next) > 6'd31) begin
           tap_a <= k + 5'd1;
           tap_b <= k + 5'd1 - 5'(m_next);

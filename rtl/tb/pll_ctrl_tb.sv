@@ -79,6 +79,7 @@ module pll_ctrl_tb;
   real gain_growth = 1.0;        // gain of band b is gain * gain_growth^b
   real v_centre    = 0.9;
   bit  ring_dead   = 1'b0;
+  real ring_drop   = 0.0;        // fractional slowing of the held ring once the band search ends
   int  n_value     = 20;
 
   function automatic real tap_volts(input int tap_index);
@@ -111,7 +112,7 @@ module pll_ctrl_tb;
       vtune = target;
     vtune_time = $realtime;
     if (!hold) return REF_PERIOD / n_value;
-    return 1.0e12 / ring_hz(int'(band), vtune);
+    return 1.0e12 / (ring_hz(int'(band), vtune) * (lpf_bypass ? 1.0 : 1.0 - ring_drop));
   endfunction
 
   logic ring = 1'b0;
@@ -219,6 +220,33 @@ module pll_ctrl_tb;
     if (dut.state != dut.sequencer.state_next) entered[dut.sequencer.state_next] = cycle;
   end
 
+  // TAP STEPS
+  // Tap and length in cycles of each tap-search step since the last start-up
+  string taps_visited = "";
+  string step_lengths = "";
+  int    step_start = -1;
+
+  always @(posedge clk_ref) begin
+    #1000;
+    if (state_now == STARTUP) begin
+      taps_visited = "";
+      step_lengths = "";
+      step_start   = -1;
+    end else if (state_now == TAP && dut.sequencer.count == 8'd0) begin
+      if (step_start >= 0) step_lengths = {step_lengths, $sformatf(" %0d", cycle - step_start)};
+      taps_visited = {taps_visited, $sformatf(" %0d", tap)};
+      step_start   = cycle;
+    end else if (state_now != TAP && step_start >= 0) begin
+      step_lengths = {step_lengths, $sformatf(" %0d", cycle - step_start)};
+      step_start   = -1;
+    end
+  end
+
+  task automatic expect_steps(input string taps, input string lengths);
+    if (taps_visited != taps) fail($sformatf("taps visited%s, expected %s", taps_visited, taps));
+    if (step_lengths != lengths) fail($sformatf("step lengths%s, expected %s", step_lengths, lengths));
+  endtask
+
   // ANALOG RULES AT EVERY CYCLE
   always @(posedge clk_ref) begin
     #1000;
@@ -293,6 +321,7 @@ module pll_ctrl_tb;
     phase_wraps   = 1'b0;
     garbled_y     = 1'b0;
     vtune_tau     = 0.0;
+    ring_drop     = 0.0;
     force_big     = 1'b0;
     settle_cycles = 40;
     n_value       = 20;
@@ -335,18 +364,21 @@ module pll_ctrl_tb;
 
   // ONE CALIBRATION AND LOCK
   // Enables the PLL, follows the sequence and checks each result that the
-  // models predict. Counts cycles from the start-up.
+  // models predict. Counts cycles from the start-up. moves_expected is -1 for
+  // a band move down. A full tap-search pass takes 158 cycles, and the pass
+  // after a band move starts at its second step, 21 cycles later.
   int lock_cycles;
 
   task automatic run_sequence(input bit fallback_mode, input bit expect_fail, input int kcal,
                               input int moves_expected, input logic [4:0] overrides);
     logic [31:0] data;
-    int band_expected, band_found, tap_a, tap_b, m, k, pre_expected;
+    int band_expected, band_found, tap_a, tap_b, m, k, pre_expected, moves;
     int read_a, read_b, difference, code_expected, table_entry;
     real ideal_code, y_a, y_b;
     bit  band_forced;
 
     band_forced = overrides[3];
+    moves = moves_expected < 0 ? -moves_expected : moves_expected;
     apb_write(ADDR_CTRL, {27'd0, overrides[4:3], 1'b0, fallback_mode, 1'b1});
     wait_state(STARTUP, 2);
     if (!band_forced) begin
@@ -385,7 +417,7 @@ module pll_ctrl_tb;
 
     if (!fallback_mode && !expect_fail) begin
       wait_state(READ_A, 300);
-      if (entered[READ_A] - entered[TAP] != 158 + moves_expected * 121)
+      if (entered[READ_A] - entered[TAP] != 158 + moves * 100)
         fail($sformatf("tap search took %0d cycles", entered[READ_A] - entered[TAP]));
       if (int'(band) != band_found + moves_expected)
         fail($sformatf("band %0d after the tap search, %0d before, %0d moves expected", band,
@@ -407,8 +439,6 @@ module pll_ctrl_tb;
       fail($sformatf("gain step took %0d cycles", entered[CLOSE] - entered[GAIN]));
     if (fallback_mode && !band_forced && entered[CLOSE] - entered[STARTUP] != 129)
       fail($sformatf("fallback closed %0d cycles after start-up", entered[CLOSE] - entered[STARTUP]));
-    if (expect_fail && moves_expected > 0 && entered[GAIN] - entered[TAP] != 121 * (moves_expected + 1))
-      fail($sformatf("failed tap search took %0d cycles", entered[GAIN] - entered[TAP]));
     @(negedge clk_ref);
     if (hold || pre || !pfd_en || div_rst || fdc_en) fail("controls wrong after close");
     if (!cal_done) fail("cal_done low after close");
@@ -618,10 +648,45 @@ module pll_ctrl_tb;
     apb_write(ADDR_OVERRIDE, 32'd0);
     run_sequence(1'b0, 1'b0, 3076, 0, 5'b01000);
 
-    // Target just above the searched band's window: one band move, then calibration
+    // Target just above the searched band's window: one band move, then
+    // calibration on the lower half of band 2 (target at tap 6.6)
     start_case("fdc_band_move", 20);
     set_ring(800.0e6, 1.2, 0.0128, 0.9, 6.25);
     run_sequence(1'b0, 1'b0, 3076, 1, 5'd0);
+    expect_steps(" 16 24 28 30 31 8 4 6 7 6", " 21 21 21 21 37 21 21 21 37 37");
+
+    // Target just below the window of the flat band 3, read nearer at V_mid:
+    // one band move down, then calibration on the upper half of band 2 (target
+    // at tap 26.5)
+    start_case("fdc_band_move_down", 20);
+    set_ring(605.1e6, 1.2, 19.53125, 0.9, 0.16);
+    run_sequence(1'b0, 1'b0, 3076, -1, 5'd0);
+    expect_steps(" 16 8 4 2 1 24 28 26 27 26", " 21 21 21 21 37 21 21 21 37 37");
+
+    // Ring 15% slower once the band search ends: after the move up the target
+    // lies above tap 16 of band 2, so the half pass ends with tap 16 slow and
+    // calibration takes the table
+    start_case("fail_half_window_low", 20);
+    set_ring(800.0e6, 1.2, 0.0128, 0.9, 6.25);
+    ring_drop = 0.15;
+    run_sequence(1'b0, 1'b1, 3076, 1, 5'd0);
+    expect_steps(" 16 24 28 30 31 8 12 14 15 16", " 21 21 21 21 37 21 21 21 37 37");
+    if (entered[GAIN] - entered[TAP] != 258)
+      fail($sformatf("failed tap search took %0d cycles, expected 258", entered[GAIN] - entered[TAP]));
+    if (band !== 3'd2 || dut.sequencer.pre_tap !== 5'd31)
+      fail($sformatf("band %0d and pre_tap %0d, expected 2 and 31", band, dut.sequencer.pre_tap));
+
+    // Ring 15% faster once the band search ends: after the move down the
+    // target lies below tap 16 of band 2, so the half pass ends with tap 16 fast
+    start_case("fail_half_window_high", 20);
+    set_ring(605.1e6, 1.2, 19.53125, 0.9, 0.16);
+    ring_drop = -0.15;
+    run_sequence(1'b0, 1'b1, 3076, -1, 5'd0);
+    expect_steps(" 16 8 4 2 1 24 20 18 17 16", " 21 21 21 21 37 21 21 21 37 37");
+    if (entered[GAIN] - entered[TAP] != 258)
+      fail($sformatf("failed tap search took %0d cycles, expected 258", entered[GAIN] - entered[TAP]));
+    if (band !== 3'd2 || dut.sequencer.pre_tap !== 5'd0)
+      fail($sformatf("band %0d and pre_tap %0d, expected 2 and 0", band, dut.sequencer.pre_tap));
 
     // Fallback mode
     start_case("fallback_n20", 20);
@@ -683,6 +748,9 @@ module pll_ctrl_tb;
     start_case("fail_end_twice", 20);
     set_ring(800.0e6, 1.2, 0.08, 0.9, 1.0);
     run_sequence(1'b0, 1'b1, 3076, 1, 5'd0);
+    expect_steps(" 16 24 28 30 31 8 4 2 1", " 21 21 21 21 37 21 21 21 37");
+    if (entered[GAIN] - entered[TAP] != 221)
+      fail($sformatf("failed tap search took %0d cycles, expected 221", entered[GAIN] - entered[TAP]));
 
     // Quantizer stuck at code 10, taken as 0: the FDC loop is open, so the
     // carries drift against the reference and reading A misses its time
