@@ -37,6 +37,10 @@ k + 1 − m. Each reading is the ring's count above N, moved by the reading erro
 code is round(KCAL N m / (r_B − r_A)) with KCAL = 3076, and the difference takes its sign from the order of the taps.
 Calibration fails when a reading exceeds 0.75 count, or when the code falls outside 12 to 127.
 
+After a band move the logic searches only the half of the new band next to the old one and fails when the
+target lies outside it. The band nearest at VDD/2 always leaves the target in that half, so the model's
+search does not repeat this rule.
+
 The reading error is added to both readings with each sign, once widening and once narrowing r_B − r_A. We judge
 the bandwidth on the case farthest from 2 MHz over N = 12 to 20 and both signs, and the phase margin on the lowest.
 The loop then runs at the lock voltage of the chosen band with the ring's local gain there, so the difference
