@@ -264,11 +264,15 @@ covered here yet.
      - high
      - The ``model`` bench runs the band-move path at every N whose nearest band is not the top one, at every
        corner, on the corner's ring reshaped so that the tap search ends at the upper window end, and judges
-       lock as the later of ``locked`` and the first of ten carries within 100 ps; the ``logic`` bench judges
-       its cases the same way.
-     - ``lock_time_fdc`` row at every corner. The worst path keeps 0.32 us under 15 us at tt, 0.26 us at ss_hot
-       and 0.54 us at ff_cold (model bench in the clean-clone CI run of 3a09dff, model), short of the 0.5 us
-       aimed at (listed).
+       lock as the later of ``locked`` and the first of ten carries within 100 ps. The pass after a band move
+       starts at its second step on the half of the new band next to the old one, since the band search read
+       that band's V_mid beyond the target. A target outside that half ends the pass at tap 16 and calibration
+       takes the table.
+     - ``lock_time_fdc`` row at every corner: 14.26 / 14.32 / 14.04 us at tt / ss_hot / ff_cold (model bench,
+       ``signoff sim`` at each corner on the RTL of 930b987, model), at least 0.68 us under 15 us. RTL testbench
+       cases ``fdc_band_move``, ``fdc_band_move_down``, ``fail_half_window_low``, ``fail_half_window_high`` and
+       ``fail_end_twice`` (taps visited and cycle counts); ``logic`` cases ``window_end_band_move`` and
+       ``convex_ring_band_move``.
    * - 19
      - (band plates) A band plate whose switch is off floated and charged over microseconds, so the ring sped
        up by up to 2.5% after a band change and the benches had to preset the plates.

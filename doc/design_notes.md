@@ -756,6 +756,15 @@ and whether they are schematic, extracted or model figures.
 - The band-move path, judged within 100 ps, locks at 14.82 us at ss_hot against 11.54 us for the path without a
   move (RTL on the plant with the parameters of the CI run of 94f0a72, model). The move costs 121 cycles and the
   settling after `locked` 0.86 us; the margin under 15 us is 0.18 us and is listed.
+- The band-move path spent a whole second tap pass. Since the band search read the new band's V_mid beyond the
+  target, the target lies in the half of the new band next to the old one, so the second pass now starts at its
+  second step on that half and saves 21 cycles. The worst lock is 14.26, 14.32 and 14.04 us at tt, ss_hot and
+  ff_cold (model bench, `signoff sim` at each corner, model). A ring that drifts by more than about 11% between
+  the band search and the tap search now leaves the target in the other half, where the earlier logic would have
+  calibrated on a whole second pass; such a pass ends at tap 16 and calibration takes the table with `cal_fail`.
+- The first end rule for that half pass tested tap 16 at the fifth decision, which lands only on odd taps, so it
+  never fired. A half pass meets tap 16 only in its last 32-sample step, and the end is now judged from that sum
+  (RTL cases `fail_half_window_low` and `fail_half_window_high` caught it).
 
 ## Logic testbench and plant
 
