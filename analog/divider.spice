@@ -168,21 +168,45 @@ xmph qb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=
 cw_qb qb vss 0.5f ; wire estimate
 .ends
 
+.subckt divider_ff_delay vdd vss ck d en enb qb
+* qb is held at the level of a low carry while en is low, high in the first stage of the delay and low
+* in the second. The other hold device of each stage has its gate tied off.
+xmp1 x1 d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; input stack, a whole period to settle
+xmp2 a ck x1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; input stack, a whole period to settle
+xmn1 a d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum width
+xmp3 b ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; precharge in half a period at 2 GHz
+xmn2 b a x2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; faster than the qb pull-down so that qb dips little
+xmn3 x2 ck vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; faster than the qb pull-down so that qb dips little
+xmp4 qb b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; drives one small gate
+xmn4 qb ck x3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; weaker than the b discharge so that qb dips little
+xmn5 x3 b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; weaker than the b discharge so that qb dips little
+xmph qb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; holds qb high with en low, first stage only
+xmnh qb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; holds qb low with en low, second stage only
+cw_qb qb vss 0.5f ; wire estimate
+.ends
+
 * The counter Q is loaded with mod at Q = 1 and counts down. The carry rises as Q reaches nhalf + 3 and
 * falls as Q reaches 3, so mod is latched three ring periods after the fall. The rise is decoded one count
 * ahead (Q = nhalf + 4), or from mod itself where the carry must rise at the load (mod = nhalf + 3). Reset
 * clears Q, and from Q = 0 the counter loads nhalf + 3, so the first carry rises on the first edge after
 * the release.
+*
+* The logic gets its own clock, clk_div, the carry delayed by two flip-flops on ck. It rises two ring
+* periods after the carry, once the quantizer has decided, and the logic registers y and the next modulus
+* on that edge. From that edge to the latch there remain nhalf + 1 ring periods, 7 at N = 12, which is
+* 5.38 ns at 1.3 GHz and leaves 4.38 ns to the modulus before its 1 ns set-up. A modulus register in the
+* TSPC logic was not chosen because the adder and the y decode would then be transistor logic of their own,
+* to be verified at every corner beside the counter.
 
-.subckt divider vdd vss en osc div_rst mod0 mod1 mod2 mod3 mod4 nhalf0 nhalf1 nhalf2 nhalf3 div_out
+.subckt divider vdd vss en osc div_rst mod0 mod1 mod2 mod3 mod4 nhalf0 nhalf1 nhalf2 nhalf3 div_out clk_div
 
 * CLOCK GATE AND DRIVER
 xmpc1 cka osc vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98 ; small, sets the load on osc
 xmpc2 cka en vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98 ; matches the osc pull-up
 xmnc1 cka osc xc vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98 ; small, sets the load on osc
 xmnc2 xc en vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98 ; two in series
-xmpc3 ck cka vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58 ; seven flip-flop clocks, about 45 fF
-xmnc3 ck cka vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58 ; seven flip-flop clocks, about 45 fF
+xmpc3 ck cka vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58 ; nine flip-flop clocks, about 55 fF
+xmnc3 ck cka vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; nine flip-flop clocks, about 55 fF
 cw_cka cka vss 1f ; wire estimate
 cw_ck ck vss 5f ; wire estimate
 xenb vdd vss en enb divider_inv
@@ -317,4 +341,13 @@ xmpo2 div_out divn vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps
 xmno2 div_out divn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58 ; drives the PFD, FDC and logic wiring
 cw_carry carry vss 1f ; wire estimate
 cw_divn divn vss 1f ; wire estimate
+
+* LATE CLOCK FOR THE LOGIC
+xlate1 vdd vss ck carry en vss late1b divider_ff_delay
+xlate2 vdd vss ck late1b vdd enb late2 divider_ff_delay
+xlate3 vdd vss late2 late3b divider_inv
+xmpl1 clk_div late3b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; drives the logic's clock tree root and wiring
+xmnl1 clk_div late3b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; drives the logic's clock tree root and wiring
+cw_late2 late2 vss 0.5f ; wire estimate
+cw_late3b late3b vss 0.5f ; wire estimate
 .ends

@@ -1,4 +1,4 @@
-* divider: modulus, carry width, reset latency and modulus race
+* divider: modulus, carry width, reset latency, modulus race and the logic clock
 
 * CORNER TEST FREQUENCY
 * The corner is told by its supply: 1.3 GHz at 1.71 V, 2.0 GHz at 1.89 V, 1.6 GHz otherwise.
@@ -87,14 +87,17 @@ vnh3 nh3_s 0 pwl(0 0 {323*per} 0 {323*per+80p} {vdd})
 rnh3 nh3_s nhalf3 200
 
 * DIVIDER AND ITS LOAD
-xdut vdd_div 0 en osc div_rst mod0 mod1 mod2 mod3 mod4 nhalf0 nhalf1 nhalf2 nhalf3 div_out divider
+xdut vdd_div 0 en osc div_rst mod0 mod1 mod2 mod3 mod4 nhalf0 nhalf1 nhalf2 nhalf3 div_out clk_div divider
 xldp div_load div_out vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xldn div_load div_out 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 cwire div_out 0 20f
+xlcp clk_load clk_div vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xlcn clk_load clk_div 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+cwire_clk clk_div 0 20f
 
 .control
 set num_threads=1
-save osc div_out div_rst vsense#branch vdd_div#branch
+save osc div_out clk_div div_rst vsense#branch vdd_div#branch
 tran $&step_c $&stop_c
 
 * EXPECTED CARRIES
@@ -109,6 +112,7 @@ let tt = time
 let vo = v(osc)
 let vd = v(div_out)
 let vr = v(div_rst)
+let vl = v(clk_div)
 let io = i(vsense)
 let idd = -i(vdd_div)
 let vh = vdd_c/2
@@ -122,16 +126,23 @@ let osc_rise = (vo[0,$&before_last] lt vh)*(vo[1,$&last] ge vh)
 let out_rise = (vd[0,$&before_last] lt vh)*(vd[1,$&last] ge vh)
 let out_fall = (vd[0,$&before_last] ge vh)*(vd[1,$&last] lt vh)
 let rst_fall = (vr[0,$&before_last] ge vh)*(vr[1,$&last] lt vh)
-let crossing = osc_rise + out_rise + out_fall + rst_fall
+let late_rise = (vl[0,$&before_last] lt vh)*(vl[1,$&last] ge vh)
+let late_fall = (vl[0,$&before_last] ge vh)*(vl[1,$&last] lt vh)
+let crossing = osc_rise + out_rise + out_fall + rst_fall + late_rise + late_fall
 let rise_edge = vector(80)
 let fall_edge = vector(80)
 let rise_delay = vector(80)
 let rel_edge = vector(4)
+let late_rise_edge = vector(80)
+let late_fall_edge = vector(80)
+let late_delay = vector(80)
 let nosc = 0
 let tosc = 0
 let nrise = 0
 let nfall = 0
 let nrel = 0
+let nlrise = 0
+let nlfall = 0
 let first_in = 0
 let first_out = n
 let s = 0
@@ -163,6 +174,21 @@ while s < last
         let fall_edge[$k] = nosc
       end
       let nfall = nfall + 1
+    end
+    if late_rise[s] > 0
+      if nlrise < 80
+        set k = "$&nlrise"
+        let late_rise_edge[$k] = nosc
+        let late_delay[$k] = tt[i-1] + (vh - vl[i-1])*dt/(vl[i] - vl[i-1]) - tosc
+      end
+      let nlrise = nlrise + 1
+    end
+    if late_fall[s] > 0
+      if nlfall < 80
+        set k = "$&nlfall"
+        let late_fall_edge[$k] = nosc
+      end
+      let nlfall = nlfall + 1
     end
     if rst_fall[s] > 0
       if nrel < 4
@@ -210,6 +236,24 @@ while j < carries
   end
   let j = j + 1
 end
+
+* LOGIC CLOCK
+* clk_div must rise and fall exactly two ring periods after each carry edge
+let late_errors = abs(nlrise - carries) + abs(nlfall - carries)
+let j = 0
+while j < carries
+  set k = "$&j"
+  if late_rise_edge[$k] - rise_edge[$k] ne 2
+    let late_errors = late_errors + 1
+  end
+  if late_fall_edge[$k] - fall_edge[$k] ne 2
+    let late_errors = late_errors + 1
+  end
+  let j = j + 1
+end
+let late_ps = 1e12*mean(late_delay[0,31])
+let late_room = 1e9*((width_expect[0] + 1)*per_c - 1e-12*late_ps) - 1
+
 let k_a = rise_edge[0] - rel_edge[0]
 let k_b = rise_edge[20] - rel_edge[1]
 if k_a ne k_b
@@ -226,6 +270,9 @@ echo "f_test_mhz = $&f_mhz"
 echo "carries = $&nrise"
 echo "k_edges = $&k_a"
 echo "clk_to_out_ps = $&delay_ps"
+echo "late_errors = $&late_errors"
+echo "clk_to_late_ps = $&late_ps"
+echo "mod_room_ns = $&late_room"
 echo "cin_osc_ff = $&cin_ff"
 echo "idd_test_ua = $&idd_ua"
 echo "idd_off_ua = $&off_ua"

@@ -1,4 +1,4 @@
-// FDC modulus control and sinc2 decimator, clocked by the divider carry.
+// FDC modulus control and sinc2 decimator, clocked by the divider's late clock.
 module fdc_logic (
   input  logic              clk_div,
   input  logic              restart,        // asynchronous, high holds the FDC idle
@@ -27,25 +27,32 @@ module fdc_logic (
     endcase
   end
 
-  // Y REGISTERS
-  // The quantizer decides within one ring period of the carry's rising edge,
-  // so y is taken on the falling edge, in time for the divider's latch at its
-  // terminal count. Taking it one carry later makes the loop unstable.
+  // Y AND MODULUS REGISTERS
+  // clk_div is the divider's late clock, which rises two ring periods after
+  // the carry, once the quantizer has decided. The next modulus is computed
+  // from fdc_y ahead of its register, so the count started by carry n uses
+  // y[n] and the path to the divider's latch is clock to Q and the idle mux.
   logic signed [1:0] y_now;
-  logic signed [1:0] y_last;
+  logic        [4:0] modulus_next;
+  logic        [4:0] modulus_held;
+  logic              modulus_valid;
 
-  always_ff @(negedge clk_div or posedge restart) begin
+  assign modulus_next = n + 5'(2 * y_sample) - 5'(y_now);
+
+  always_ff @(posedge clk_div or posedge restart) begin
     if (restart) begin
-      y_now  <= '0;
-      y_last <= '0;
+      y_now         <= '0;
+      modulus_held  <= '0;
+      modulus_valid <= 1'b0;
     end else begin
-      y_now  <= y_sample;
-      y_last <= y_now;
+      y_now         <= y_sample;
+      modulus_held  <= modulus_next;
+      modulus_valid <= 1'b1;
     end
   end
 
   // MODULUS
-  assign modulus = n + 5'(2 * y_now) - 5'(y_last);
+  assign modulus = modulus_valid ? modulus_held : n;
 
   // SINC2 DECIMATOR
   // Two cascaded 64-sample sums give the triangular window 0, 1 .. 64 .. 1
@@ -57,7 +64,7 @@ module fdc_logic (
   assign weight = (sample_index[7:6] == 2'b00) ? sample_index[6:0]
                                                : 7'(8'd128 - sample_index);
 
-  always_ff @(negedge clk_div or posedge restart) begin
+  always_ff @(posedge clk_div or posedge restart) begin
     if (restart) begin
       sample_index  <= '0;
       sum           <= '0;

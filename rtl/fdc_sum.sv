@@ -1,4 +1,4 @@
-// Plain sum of 16 or 32 FDC samples for the tap search, clocked by the divider carry.
+// Plain sum of 16 or 32 FDC samples for the tap search, clocked by the divider's late clock.
 module fdc_sum (
   input  logic              clk_div,
   input  logic              restart,       // asynchronous, high holds the sum idle
@@ -13,8 +13,8 @@ module fdc_sum (
 
   assign samples = long_sum ? 6'd32 : 6'd16;
 
-  // y is taken on the carry's falling edge, as in fdc_logic
-  always_ff @(negedge clk_div or posedge restart) begin
+  // y is taken on the late clock's rising edge, as in fdc_logic
+  always_ff @(posedge clk_div or posedge restart) begin
     if (restart) begin
       sample_count <= '0;
       sum          <= '0;

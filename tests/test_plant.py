@@ -54,6 +54,43 @@ def test_held_ring_gives_the_carry_period(tap, n):
     assert falls[:5] - rises[:5] == pytest.approx(np.full(5, (n // 2) / f_ring), rel=1e-9)
 
 
+@pytest.mark.parametrize("n", [12, 20])
+def test_logic_clock_follows_the_carry_two_periods_late(n):
+    f_ring = 800e6
+    plant = Plant(linear_parameters(f_mid=f_ring))
+    held(plant, 16, n)
+    plant.set_controls(tap=int(np.argmin(np.abs(tap_volts(np.arange(32), VDD) - 0.9))), div_rst=0)
+    f_ring = plant.frequency()
+    edges = run(plant, 1e-6)
+    rises, falls = times(edges, "carry_rise"), times(edges, "carry_fall")
+    late_rises, late_falls = times(edges, "late_rise"), times(edges, "late_fall")
+    count = min(rises.size, late_rises.size) - 1
+    assert count > 10
+    assert late_rises[:count] - rises[:count] == pytest.approx(np.full(count, 2 / f_ring), rel=1e-9)
+    assert late_falls[:count] - falls[:count] == pytest.approx(np.full(count, 2 / f_ring), rel=1e-9)
+    assert [edge.pins for edge in edges if edge.kind == "late_rise"][0] == {"clk_div": 1}
+    assert not any("clk_div" in edge.pins for edge in edges if edge.kind.startswith("carry"))
+
+
+def test_logic_clock_follows_a_cut_carry_and_drops_with_en():
+    plant = Plant(linear_parameters())
+    held(plant, 16, 16)
+    plant.set_controls(div_rst=0)
+    while plant.step().kind != "carry_rise":
+        pass
+    plant.set_controls(div_rst=1)
+    kinds = [edge.kind for edge in run(plant, plant.time + 10e-9)]
+    assert kinds.count("late_rise") == 1 and kinds.count("late_fall") == 1
+    assert kinds.index("late_rise") < kinds.index("late_fall")
+
+    plant.set_controls(div_rst=0)
+    while plant.step().kind != "late_rise":
+        pass
+    assert plant.pins()["clk_div"] == 1
+    assert plant.set_controls(en=0) == {"clk_div": 0}
+    assert not times(run(plant, plant.time + 100e-9), "late_fall").size
+
+
 def test_divider_holds_while_reset():
     plant = Plant(linear_parameters())
     held(plant, 16, 16)
@@ -72,13 +109,13 @@ def test_reference_edges_and_step():
 
 # FDC
 class Counter:
-    """y registered on the carry's fall, modulus N + 2y[n] - y[n-1]."""
+    """y registered on the logic clock's rise, modulus N + 2y[n] - y[n-1]."""
 
     def __init__(self, n):
         self.n, self.now, self.last, self.samples = n, 0, 0, []
 
     def __call__(self, plant, edge):
-        if edge.kind == "carry_fall":
+        if edge.kind == "late_rise":
             self.last, self.now = self.now, plant.y
             self.samples.append(plant.y)
             plant.set_controls(mod=self.n + 2 * self.now - self.last)
@@ -187,9 +224,10 @@ def test_phase_big_set_by_a_pulse_still_running():
     # a DN pulse from 12 ns before the reference's rise is 2 ns old at its fall
     plant = locked_to_reference(-12e-9, enable_at="ref_rise")
     edges = run(plant, plant.time + 0.6 * T_REF)
-    assert [edge.kind for edge in edges if edge.pins] == ["carry_rise", "ref_fall"]
+    assert [edge.kind for edge in edges if edge.kind == "carry_rise" or edge.pins.keys() - {"clk_div"}] == \
+        ["carry_rise", "ref_fall"]
     assert plant.down_since is not None
-    assert edges[-1].pins.get("phase_big") == 1
+    assert [edge for edge in edges if edge.kind == "ref_fall"][-1].pins.get("phase_big") == 1
 
 
 @pytest.mark.parametrize("pattern", [[1, 0], [1, 1, 1, 0, 0, 0, 0, 0], [0] * 15 + [1]])

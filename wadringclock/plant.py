@@ -11,6 +11,7 @@ PFD_RESET_DELAY = 150e-12     # middle of the PFD's 100 to 200 ps reset
 PHASE_BIG_WIDTH = 1e-9        # pulse width that sets the held lock-window flag
 LATCH_AFTER_FALL = 2          # ring periods from the carry's fall to the modulus latch
 QUANTIZER_DELAY = 0.5         # ring periods from the carry's rise to the quantizer's decision
+LOGIC_CLOCK_DELAY = 2         # ring periods from each carry edge to the same edge of the logic's clk_div
 QUADRATURE = np.polynomial.legendre.leggauss(8)
 
 CONTROLS = ("rst_n", "en", "band", "icp", "mod", "nhalf", "fdc_ih", "div_rst", "pfd_en", "hold", "pre", "tap",
@@ -64,9 +65,12 @@ class Plant:
         # divider
         self.counting = False
         self.carry = 0
+        self.logic_clock = 0              # the carry two ring periods late, the logic's clk_div
         self.rise_phase = None
         self.fall_phase = None
         self.latch_phase = None
+        self.late_rise_phase = None
+        self.late_fall_phase = None
         self.decide_phase = None
         self.count_start = None
         self.modulus = None
@@ -110,8 +114,16 @@ class Plant:
         pins = {}
         divider_off = not (c["en"] and c["rst_n"]) or c["div_rst"]
         if divider_off:
-            if self.carry:
-                pins["clk_div"] = 0
+            # The late clock follows a cut carry while the ring runs, and is held low with the ring stopped. A
+            # cut carry still lasts one ring period, as the divider's reset is itself a flip-flop.
+            ring_running = c["en"] and c["rst_n"]
+            if self.carry and ring_running:
+                self.late_fall_phase = max(self.phase, self.count_start + 1) + LOGIC_CLOCK_DELAY
+            if not ring_running:
+                self.late_rise_phase = self.late_fall_phase = None
+                if self.logic_clock:
+                    pins["clk_div"] = 0
+                self.logic_clock = 0
             self.counting = False
             self.carry = 0
             self.rise_phase = self.fall_phase = self.latch_phase = None
@@ -152,7 +164,7 @@ class Plant:
 
     def pins(self):
         """Levels of every pin that the plant drives."""
-        return {"clk_ref": self.ref_level, "clk_div": self.carry, "fdc_y": Y_CODE[self.y], "phase_big": self.phase_big}
+        return {"clk_ref": self.ref_level, "clk_div": self.logic_clock, "fdc_y": Y_CODE[self.y], "phase_big": self.phase_big}
 
     def set_reference(self, f_ref):
         """Reference period from the next rising edge on."""
@@ -229,7 +241,9 @@ class Plant:
     # EVENTS
     def _next_phase_event(self):
         pending = [(p, kind) for p, kind in ((self.rise_phase, "carry_rise"), (self.fall_phase, "carry_fall"),
-                                               (self.latch_phase, "latch"), (self.decide_phase, "decide"))
+                                               (self.latch_phase, "latch"), (self.decide_phase, "decide"),
+                                               (self.late_rise_phase, "late_rise"),
+                                               (self.late_fall_phase, "late_fall"))
                    if p is not None]
         return min(pending) if pending else (None, None)
 
@@ -306,9 +320,10 @@ class Plant:
 
     def _carry_rise(self):
         c = self.controls
-        pins = {"clk_div": 1}
+        pins = {}
         self.carry = 1
         self.count_start = self.rise_phase
+        self.late_rise_phase = self.rise_phase + LOGIC_CLOCK_DELAY
         self.fall_phase = self.rise_phase + c["nhalf"]
         self.latch_phase = self.fall_phase + LATCH_AFTER_FALL
         self.rise_phase = None
@@ -343,7 +358,18 @@ class Plant:
 
     def _carry_fall(self):
         self.carry = 0
+        self.late_fall_phase = self.fall_phase + LOGIC_CLOCK_DELAY
         self.fall_phase = None
+        return {}
+
+    def _late_rise(self):
+        self.late_rise_phase = None
+        self.logic_clock = 1
+        return {"clk_div": 1}
+
+    def _late_fall(self):
+        self.late_fall_phase = None
+        self.logic_clock = 0
         return {"clk_div": 0}
 
     def _latch(self):

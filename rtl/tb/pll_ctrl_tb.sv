@@ -128,26 +128,41 @@ module pll_ctrl_tb;
   // DIVIDER MODEL
   // A count of mod ring periods from each carry, which is high for nhalf of
   // them. mod is taken two ring periods after the carry falls, so that the
-  // shortest count (9 at N = 12) still ends on time.
+  // shortest count (9 at N = 12) still ends on time. The logic's clk_div is
+  // the carry through two flip-flops on the ring, held low while en is low.
+  // The carry moves by nonblocking assignments, so that the first of them
+  // takes the carry from before the same ring edge.
   logic carry = 1'b0;
+  logic late_first = 1'b0;
+  logic late_clock = 1'b0;
   int   divider_count = 0;
   int   mod_latched = 20;
 
-  assign clk_div = carry;
+  assign clk_div = late_clock;
 
   always @(posedge ring or posedge div_rst) begin
     if (div_rst) begin
       divider_count = 0;
-      carry         = 1'b0;
+      carry         <= 1'b0;
       mod_latched   = int'(mod);
     end else begin
       divider_count++;
-      if (divider_count == int'(nhalf))     carry = 1'b0;
+      if (divider_count == int'(nhalf))     carry <= 1'b0;
       if (divider_count == int'(nhalf) + 2) mod_latched = int'(mod);
       if (divider_count == mod_latched) begin
         divider_count = 0;
-        carry         = 1'b1;
+        carry         <= 1'b1;
       end
+    end
+  end
+
+  always @(posedge ring or negedge en) begin
+    if (en !== 1'b1) begin
+      late_first <= 1'b0;
+      late_clock <= 1'b0;
+    end else begin
+      late_first <= carry;
+      late_clock <= late_first;
     end
   end
 
