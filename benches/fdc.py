@@ -29,7 +29,10 @@ SEARCH_STOP = 30e-9
 TAPS = 32
 TAP_OFFSET = 16
 LADDER = 64
-LOGIC_DELAY = 1e-9        # clock to modulus of the synthesised logic, roughly
+# Clock to modulus of the logic at the slow corner, from sky130_fd_sc_hd__ss_100C_1v60.lib at 0.3 ns input slew
+# and 5 fF: dfrtp_1 CLK to Q 0.86 ns, two mux2_1 A1 to X (the idle mux and pll_ctrl's) 0.78 ns each and a buf_2
+# to the analog block 0.35 ns, all falling. d_cosim puts it on every output. The flow's own figure replaces it.
+LOGIC_DELAY = 2.76e-9
 DELTA_V = 0.05            # quantizer step of the integrator
 START_SAMPLES = 10        # ring frequency over these first samples against the whole reading
 SAMPLE_SETTLE = 0.3e-9    # held sample after the carry's rising edge
@@ -101,8 +104,9 @@ def ring_runs_deck(header, netlist, vdd, runs, workdir, release, stop):
         *step_source("divrst", "div_rst", vdd, release),
         *sources("mod", N, 5, vdd),
         *sources("nhalf", NHALF, 4, vdd),
-        "xdiv vdd 0 en osc div_rst mod0 mod1 mod2 mod3 mod4 nhalf0 nhalf1 nhalf2 nhalf3 div_out divider",
+        "xdiv vdd 0 en osc div_rst mod0 mod1 mod2 mod3 mod4 nhalf0 nhalf1 nhalf2 nhalf3 div_out clk_div divider",
         "cdiv div_out 0 10f ; phase detector input",
+        "cclk_div clk_div 0 10f ; logic clock input",
         "* The bias starts from its operating point, and the ring from a forced edge.",
         ".ic v(osc)=0",
         ".control",
@@ -235,8 +239,9 @@ def reading_circuit(vdd, band, tap, release):
         "* DIVIDER",
         *step_source("divrst", "div_rst", vdd, release),
         *sources("nhalf", NHALF, 4, vdd),
-        "xdiv vdd 0 en osc div_rst mod0 mod1 mod2 mod3 mod4 nhalf0 nhalf1 nhalf2 nhalf3 div_out divider",
+        "xdiv vdd 0 en osc div_rst mod0 mod1 mod2 mod3 mod4 nhalf0 nhalf1 nhalf2 nhalf3 div_out clk_div divider",
         "cdiv div_out 0 10f ; phase detector input",
+        "cclk_div clk_div 0 10f ; logic clock input",
         "",
         "* REFERENCE",
         f"vref ref_source 0 pulse(0 {vdd} {REF_DELAY:.6g} 50p 50p {REF_PERIOD / 2 - 50e-12:.6g} {REF_PERIOD:.6g})",
@@ -251,7 +256,7 @@ def reading_circuit(vdd, band, tap, release):
         "",
         "* LOGIC",
         *sources("n", N, 5, vdd),
-        "aadc [div_out fdc_rst n4 n3 n2 n1 n0 fdc_y1 fdc_y0] [dclk drestart dn4 dn3 dn2 dn1 dn0 dy1 dy0] to_digital",
+        "aadc [clk_div fdc_rst n4 n3 n2 n1 n0 fdc_y1 fdc_y0] [dclk drestart dn4 dn3 dn2 dn1 dn0 dy1 dy0] to_digital",
         f".model to_digital adc_bridge(in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=10p fall_delay=10p)",
         "alogic [dclk drestart dn4 dn3 dn2 dn1 dn0 dy1 dy0]",
         f"+ [dm4 dm3 dm2 dm1 dm0 ddone {words} di3 di2 di1 di0] fdc_logic",

@@ -4,8 +4,8 @@ FDC logic through d_cosim with a pulse clock
 vdd vdd 0 {vdd}
 
 * INPUTS
-* Carry at 50 MHz with y held at +1, so every count is N + 1 after the second sample
-vclk clk_src 0 pulse(0 {vdd} 30n 50p 50p 10n 20n)
+* Late clock at 50 MHz with y held at +1, so every count is N + 1 after the second sample
+vclk clk_src 0 pulse(0 {vdd} 40n 50p 50p 10n 20n)
 rclk clk_src clk 50
 vrestart restart_src 0 pwl(0 {vdd} 25n {vdd} 25.05n 0)
 rrestart restart_src restart 50

@@ -115,7 +115,7 @@ def loop_deck(header, netlist, vdd, setting, code, state, first_ref, stop, wavef
     preset_nodes = {"xpll.vctrl", "xpll.c1", *(f"xpll.{node}" for node in state)}
     nodesets = [f"v({node})={volts:.6g}" for node, volts in (guesses or {}).items() if node not in preset_nodes]
 
-    ports = ("ref clk_out div_out en lpf_bypass band0 band1 band2 icp0 icp1 icp2 icp3 icp4 icp5 icp6 mod0 mod1 mod2 mod3 mod4 "
+    ports = ("ref clk_out div_out clk_div en lpf_bypass band0 band1 band2 icp0 icp1 icp2 icp3 icp4 icp5 icp6 mod0 mod1 mod2 mod3 mod4 "
              "nhalf0 nhalf1 nhalf2 nhalf3 fdc_ih0 fdc_ih1 fdc_ih2 fdc_ih3 fdc_ih4 div_rst pfd_en hold pre "
              "tap0 tap1 tap2 tap3 tap4 pre_tap0 pre_tap1 pre_tap2 pre_tap3 pre_tap4 fdc_en fdc_rst fdc_y0 fdc_y1 phase_big")
     vectors = " ".join(["v(ref) v(div_out) v(clk_out) v(xpll.osc) isupply v(xpll.vctrl) v(xpll.c1)", *[f"v({plate})" for plate in plates]])
@@ -145,7 +145,7 @@ def loop_deck(header, netlist, vdd, setting, code, state, first_ref, stop, wavef
         "* LOOP",
         f"xpll vdd 0 {ports} pll_analog",
         "cload clk_out 0 100f",
-        *[f"c{name} {name} 0 5f ; logic input" for name in ("fdc_y0", "fdc_y1", "phase_big")],
+        *[f"c{name} {name} 0 5f ; logic input" for name in ("fdc_y0", "fdc_y1", "phase_big", "clk_div")],
         # outputs of the powered-down FDC may float, which leaves the operating point singular
         *[f"r{name} {name} 0 1g" for name in ("fdc_y0", "fdc_y1")],
         # the ring starts from the settled state of its own run, and the low-pass bypass stays open as in lock

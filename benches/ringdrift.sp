@@ -31,7 +31,7 @@ xring vdd 0 en en ib_ring vtune band0 band1 band2 osc ring
 
 * LOAD
 * the divider counting at N = 20 and the buffer driving 100 fF, as in the PLL
-xdiv vdd 0 en osc 0 0 0 vdd 0 vdd 0 vdd 0 vdd div_out divider
+xdiv vdd 0 en osc 0 0 0 vdd 0 vdd 0 vdd 0 vdd div_out clk_div divider
 xbuf vdd 0 en osc clk_out buffer
 cout clk_out 0 100f
 

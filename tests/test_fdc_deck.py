@@ -100,3 +100,14 @@ def test_reading_deck_logs_its_iterations_after_the_transient():
     lines = reading_deck(6).splitlines()
     tran = next(index for index, line in enumerate(lines) if line.startswith("tran"))
     assert lines[tran + 1] == "rusage traniter tranpoints trantime"
+
+
+# LOGIC
+
+def test_logic_runs_on_the_late_clock_with_the_slow_cells_delay():
+    deck = reading_deck()
+    bridge = next(line for line in deck.splitlines() if line.startswith("aadc"))
+    assert bridge.split("[")[1].split()[0] == "clk_div"
+    assert "div_out clk_div divider" in deck
+    model = next(line for line in deck.splitlines() if "d_cosim" in line)
+    assert "delay=2.76e-09" in model

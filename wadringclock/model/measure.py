@@ -1110,8 +1110,9 @@ def check_deck(header, netlist, vdd, points, stop, workdir):
         "vdivrst div_rst 0 dc 0",
         *[f"vmod{i} mod{i} 0 dc {vdd * b}" for i, b in enumerate(bits(20, 5))],
         *[f"vnhalf{i} nhalf{i} 0 dc {vdd * b}" for i, b in enumerate(bits(10, 4))],
-        "xdiv vdd 0 en osc div_rst mod0 mod1 mod2 mod3 mod4 nhalf0 nhalf1 nhalf2 nhalf3 div_out divider",
+        "xdiv vdd 0 en osc div_rst mod0 mod1 mod2 mod3 mod4 nhalf0 nhalf1 nhalf2 nhalf3 div_out clk_div divider",
         "cdiv div_out 0 10f ; phase detector input",
+        "cclk_div clk_div 0 10f ; logic clock input",
         "", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for band, tap in points:
         lines += band_alters(band, vdd)
