@@ -120,7 +120,7 @@ xmn1 a d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.
 xmp3 b ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; precharge in half a period at 2 GHz
 xmn2 b a x2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 ; fast discharge keeps the qb dip small
 xmn3 x2 ck vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 ; fast discharge keeps the qb dip small
-xmp4 qb b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; drives six reset gates
+xmp4 qb b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; drives eight reset gates
 xmn4 qb ck x3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; weaker than the b discharge so that qb dips little
 xmn5 x3 b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; weaker than the b discharge so that qb dips little
 xmnh qb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; holds the counter in reset while en is low
@@ -168,9 +168,9 @@ xmph qb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=
 cw_qb qb vss 0.5f ; wire estimate
 .ends
 
-.subckt divider_ff_delay vdd vss ck d en enb qb
-* qb is held at the level of a low carry while en is low, high in the first stage of the delay and low
-* in the second. The other hold device of each stage has its gate tied off.
+.subckt divider_ff_delay vdd vss ck d holdb hold qb
+* qb is held at the level of a low carry while the divider is reset or off, high in the first stage of the
+* delay and low in the second. The other hold device of each stage has its gate tied off.
 xmp1 x1 d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; input stack, a whole period to settle
 xmp2 a ck x1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; input stack, a whole period to settle
 xmn1 a d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum width
@@ -180,8 +180,8 @@ xmn3 x2 ck vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd
 xmp4 qb b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; drives one small gate
 xmn4 qb ck x3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; weaker than the b discharge so that qb dips little
 xmn5 x3 b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; weaker than the b discharge so that qb dips little
-xmph qb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; holds qb high with en low, first stage only
-xmnh qb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; holds qb low with en low, second stage only
+xmph qb holdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; holds qb high, first stage only
+xmnh qb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; holds qb low, second stage only
 cw_qb qb vss 0.5f ; wire estimate
 .ends
 
@@ -343,8 +343,12 @@ cw_carry carry vss 1f ; wire estimate
 cw_divn divn vss 1f ; wire estimate
 
 * LATE CLOCK FOR THE LOGIC
-xlate1 vdd vss ck carry en vss late1b divider_ff_delay
-xlate2 vdd vss ck late1b vdd enb late2 divider_ff_delay
+* Both stages are held by the reset, which is also low while en is low. Without the hold the bench's
+* operating point left clk_div high at the start, one falling edge too many.
+xrst vdd vss rstb rst divider_inv
+xlate1 vdd vss ck carry rstb vss late1b divider_ff_delay
+xlate2 vdd vss ck late1b vdd rst late2 divider_ff_delay
+cw_rst rst vss 0.5f ; wire estimate
 xlate3 vdd vss late2 late3b divider_inv
 xmpl1 clk_div late3b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; drives the logic's clock tree root and wiring
 xmnl1 clk_div late3b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; drives the logic's clock tree root and wiring

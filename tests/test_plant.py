@@ -72,23 +72,23 @@ def test_logic_clock_follows_the_carry_two_periods_late(n):
     assert not any("clk_div" in edge.pins for edge in edges if edge.kind.startswith("carry"))
 
 
-def test_logic_clock_follows_a_cut_carry_and_drops_with_en():
+@pytest.mark.parametrize("control", ["div_rst", "en"])
+def test_logic_clock_drops_at_once_with_the_divider_held(control):
     plant = Plant(linear_parameters())
     held(plant, 16, 16)
     plant.set_controls(div_rst=0)
     while plant.step().kind != "carry_rise":
         pass
-    plant.set_controls(div_rst=1)
-    kinds = [edge.kind for edge in run(plant, plant.time + 10e-9)]
-    assert kinds.count("late_rise") == 1 and kinds.count("late_fall") == 1
-    assert kinds.index("late_rise") < kinds.index("late_fall")
+    assert plant.set_controls(div_rst=1) == {}
+    assert not times(run(plant, plant.time + 100e-9), "late_rise").size
 
     plant.set_controls(div_rst=0)
     while plant.step().kind != "late_rise":
         pass
     assert plant.pins()["clk_div"] == 1
-    assert plant.set_controls(en=0) == {"clk_div": 0}
-    assert not times(run(plant, plant.time + 100e-9), "late_fall").size
+    assert plant.set_controls(**{control: int(control == "div_rst")}) == {"clk_div": 0}
+    kinds = [edge.kind for edge in run(plant, plant.time + 100e-9)]
+    assert "late_rise" not in kinds and "late_fall" not in kinds
 
 
 def test_divider_holds_while_reset():

@@ -114,16 +114,11 @@ class Plant:
         pins = {}
         divider_off = not (c["en"] and c["rst_n"]) or c["div_rst"]
         if divider_off:
-            # The late clock follows a cut carry while the ring runs, and is held low with the ring stopped. A
-            # cut carry still lasts one ring period, as the divider's reset is itself a flip-flop.
-            ring_running = c["en"] and c["rst_n"]
-            if self.carry and ring_running:
-                self.late_fall_phase = max(self.phase, self.count_start + 1) + LOGIC_CLOCK_DELAY
-            if not ring_running:
-                self.late_rise_phase = self.late_fall_phase = None
-                if self.logic_clock:
-                    pins["clk_div"] = 0
-                self.logic_clock = 0
+            # the divider's reset holds both flip-flops of the late clock low
+            if self.logic_clock:
+                pins["clk_div"] = 0
+            self.logic_clock = 0
+            self.late_rise_phase = self.late_fall_phase = None
             self.counting = False
             self.carry = 0
             self.rise_phase = self.fall_phase = self.latch_phase = None

@@ -129,7 +129,8 @@ module pll_ctrl_tb;
   // A count of mod ring periods from each carry, which is high for nhalf of
   // them. mod is taken two ring periods after the carry falls, so that the
   // shortest count (9 at N = 12) still ends on time. The logic's clk_div is
-  // the carry through two flip-flops on the ring, held low while en is low.
+  // the carry through two flip-flops on the ring, held low by div_rst and
+  // while en is low.
   // The carry moves by nonblocking assignments, so that the first of them
   // takes the carry from before the same ring edge.
   logic carry = 1'b0;
@@ -156,8 +157,8 @@ module pll_ctrl_tb;
     end
   end
 
-  always @(posedge ring or negedge en) begin
-    if (en !== 1'b1) begin
+  always @(posedge ring or negedge en or posedge div_rst) begin
+    if (en !== 1'b1 || div_rst) begin
       late_first <= 1'b0;
       late_clock <= 1'b0;
     end else begin
