@@ -193,10 +193,10 @@ cw_qb qb vss 0.5f ; wire estimate
 *
 * The logic gets its own clock, clk_div, the carry delayed by two flip-flops on ck. It rises two ring
 * periods after the carry, once the quantizer has decided, and the logic registers y and the next modulus
-* on that edge. From that edge to the latch there remain nhalf + 1 ring periods, 7 at N = 12, which is
-* 5.38 ns at 1.3 GHz and leaves 4.38 ns to the modulus before its 1 ns set-up. A modulus register in the
-* TSPC logic was not chosen because the adder and the y decode would then be transistor logic of their own,
-* to be verified at every corner beside the counter.
+* on that edge. From the ring edge that launches it to the latch there remain nhalf + 1 ring periods, 7 at
+* N = 12, which is 5.38 ns at 1.3 GHz. Less the late clock's own 0.45 ns at ss_hot and the modulus set-up of
+* 1 ns, the logic keeps 3.9 ns. A modulus register in the TSPC logic was not chosen because the adder and the
+* y decode would then be transistor logic of their own, to be verified at every corner beside the counter.
 
 .subckt divider vdd vss en osc div_rst mod0 mod1 mod2 mod3 mod4 nhalf0 nhalf1 nhalf2 nhalf3 div_out clk_div
 
