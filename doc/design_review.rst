@@ -25,9 +25,9 @@ Findings of the first review
        left the reference period after about 160 samples.
      - high
      - The count started by carry n uses y[n]: the quantizer decides within a ring period, y is registered
-       on the carry's falling edge and the divider latches the modulus three ring periods later.
-     - ``fdc`` bench at every corner (``fdc.error_pct``); RTL testbench of the modulus timing. The model test
-       in which the extra delay diverges is not built yet.
+       two ring periods after the carry's rise, nhalf + 1 ring periods before the divider latches the modulus.
+     - ``fdc`` bench (``make fdc``, outside CI); RTL testbench of the modulus timing; model test
+       ``test_galton_timing_tracks_and_one_more_sample_diverges``; the planted one-sample-late bug.
    * - 2
      - Modulus race: a modulus change from 01111 to 10000 at the reload could be loaded as 11111.
      - high
@@ -206,8 +206,7 @@ Findings of the review of the calibrated loop
 
 The calibrated loop was read again with its measured figures, with two checks of its own (the ring's
 bias-chain noise by frequency modulation, and the loop's margin by separate arithmetic), mutants of the lock
-detector and a clean clone tried as a new user. Findings 20 and 26 (the FDC modulus path's timing) are not
-covered here yet.
+detector and a clean clone tried as a new user.
 
 .. list-table::
    :header-rows: 1
@@ -281,6 +280,19 @@ covered here yet.
        with its bit. The ``loop`` and ``fdc`` benches no longer preset the plates.
      - ``ringhold`` run from enable (``make ringhold``, outside CI; the plates held within 0.1 mV at ss_hot);
        ``loop`` and ``fdc`` benches from the circuit's own state at every corner.
+   * - 20
+     - The co-simulation has zero delay, so no bench saw the modulus path: y was registered on the carry's
+       falling edge with an adder after it, about 0.54 ns before the divider's latch at 1.3 GHz.
+     - high
+     - The divider gives the logic its own clock, ``clk_div``, the carry delayed by two TSPC flip-flops on the
+       ring's clock, so it rises two ring periods after each carry, once the quantizer has decided. The logic
+       computes N + 2y[n] - y[n-1] from ``fdc_y`` ahead of its register and registers it with y on that edge,
+       so the count started by carry n still uses y[n]. ``div_out`` stays the carry for the phase detector and
+       the FDC.
+     - RTL testbench: a behavioural divider at 1.3 GHz and the smallest nhalf, moduli 9 to 23, fails a modulus
+       change later than 4 ns before a latch or a count that does not use y[n]; ``divider_logic_clock`` row at
+       every corner (the late clock exactly two ring periods after each of 32 carries); the fdc bench with the
+       slow corner's cell delays on the modulus (``make fdc``, outside CI).
    * - 21
      - A fresh machine could not run ``make``: only ``.ci/run`` installed the Python packages, and
        ``signoff sim ... | tee`` hid a bench's failure.
@@ -321,6 +333,18 @@ covered here yet.
        part (what is left at the top of the sweep) with the cycle mean of its weighted density.
      - model tests: slow sources in disjoint halves give half the coherent power, white sources the same
        power either way.
+   * - 26
+     - Clock to Q alone is 0.54 to 0.73 ns for sky130_fd_sc_hd flip-flops at ss, so the modulus path needs
+       room for the standard cells, not a fraction of a ring period.
+     - high
+     - The launching edge comes nhalf + 1 ring periods before the latch: 5.38 ns at 1.3 GHz at N = 12, 3.93 ns
+       at ss_hot after the late clock's own 0.45 ns and the latch's 1 ns set-up (divider bench, schematic). The
+       cells on the path (flip-flop, two idle multiplexers, a buffer) take an estimated 2.76 ns from the ss
+       Liberty tables at 1.60 V and 100 C, and the fdc bench's co-simulation delays the modulus by that much
+       until the flow gives its own figure.
+     - divider bench's ``mod_room_ns`` (3.04 / 3.93 / 2.24 ns at the bench's test frequencies of 1.6, 1.3 and
+       2.0 GHz at tt / ss_hot / ff_cold, ``signoff sim`` at each corner, schematic); the flow's maximum-delay
+       constraint is not written yet.
    * - 27
      - The ISF's kicks were spaced by the ring table's period, so with a ring 1.2% slower the kicks missed the
        ISF's negative lobe.

@@ -376,6 +376,16 @@ and whether they are schematic, extracted or model figures.
   (1980 MHz) and ff_passives_high (2178 MHz), and fails at ss_cold (1697 MHz, 100 errors) and
   ss_passives_low (1886 MHz, 106 errors) (plain ngspice, schematic).
 
+- The FDC's modulus was registered on the carry's falling edge with an adder after it, about 0.54 ns before
+  the divider's latch at 1.3 GHz. The divider now gives the logic a late clock (`clk_div`, the carry delayed by
+  two TSPC flip-flops on the ring's clock), and the logic registers y and the next modulus on its rising edge:
+  nhalf + 1 ring periods before the latch, 3.93 ns at 1.3 GHz at ss_hot after the late clock's own delay and the
+  latch's 1 ns set-up (divider bench, `signoff sim`, schematic). It costs about 36 uA at 1 GHz.
+- The divider bench's new logic-clock check first counted 33 errors at tt: the second stage of the late clock is
+  a dynamic TSPC node, and the bench's operating point left `clk_div` high at the start, so one extra falling
+  edge shifted every later comparison. Both stages are now held by the divider's reset, which is also low while
+  en is low, and the check counts 0 at the three corners.
+
 ## Closed loop
 
 - The operating point of the whole loop was singular with the FDC powered down, because `fdc_y0` and `fdc_y1`
