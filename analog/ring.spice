@@ -114,23 +114,23 @@ cw_ptune ptune vss 10f ; wire estimate
 * with the bit, so a connected plate draws no current through its hold.
 xreleasep0 release0 connect0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; small inverter, logic only
 xreleasen0 release0 connect0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; half of the pfet for equal edges
-xrlevel0top release0 level0 vss sky130_fd_pr__res_high_po w=0.35 l=50 ; about 51 kohm, 18 uA in the pair while the bit is off
-xrlevel0bottom level0 vss vss sky130_fd_pr__res_high_po w=0.35 l=50 ; same as xrlevel0top, VDD/2
-xclevel0 level0 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; about 0.3 pF, holds the level against the plates' ripple
+xrlevel0top release0 level0 vss sky130_fd_pr__res_high_po w=0.35 l=25 ; about 25 kohm, 36 uA in the pair while the bit is off, so the level follows its bit within a few ns
+xrlevel0bottom level0 vss vss sky130_fd_pr__res_high_po w=0.35 l=25 ; same as xrlevel0top, VDD/2
+xclevel0 level0 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; about 0.1 pF, holds the level against the plates' ripple
 cw_release0 release0 vss 1f ; wire estimate
 cw_level0 level0 vss 5f ; wire estimate
 xreleasep1 release1 connect1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; same as xreleasep0
 xreleasen1 release1 connect1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; same as xreleasen0
-xrlevel1top release1 level1 vss sky130_fd_pr__res_high_po w=0.35 l=50 ; same as xrlevel0top
-xrlevel1bottom level1 vss vss sky130_fd_pr__res_high_po w=0.35 l=50 ; same as xrlevel0bottom
-xclevel1 level1 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; same as xclevel0
+xrlevel1top release1 level1 vss sky130_fd_pr__res_high_po w=0.35 l=25 ; same as xrlevel0top
+xrlevel1bottom level1 vss vss sky130_fd_pr__res_high_po w=0.35 l=25 ; same as xrlevel0bottom
+xclevel1 level1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; same as xclevel0
 cw_release1 release1 vss 1f ; wire estimate
 cw_level1 level1 vss 5f ; wire estimate
 xreleasep2 release2 connect2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; same as xreleasep0
 xreleasen2 release2 connect2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; same as xreleasen0
-xrlevel2top release2 level2 vss sky130_fd_pr__res_high_po w=0.35 l=50 ; same as xrlevel0top
-xrlevel2bottom level2 vss vss sky130_fd_pr__res_high_po w=0.35 l=50 ; same as xrlevel0bottom
-xclevel2 level2 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; same as xclevel0
+xrlevel2top release2 level2 vss sky130_fd_pr__res_high_po w=0.35 l=25 ; same as xrlevel0top
+xrlevel2bottom level2 vss vss sky130_fd_pr__res_high_po w=0.35 l=25 ; same as xrlevel0bottom
+xclevel2 level2 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; same as xclevel0
 cw_release2 release2 vss 1f ; wire estimate
 cw_level2 level2 vss 5f ; wire estimate
 

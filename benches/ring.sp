@@ -40,9 +40,9 @@ xgatep div_clock osc vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.
 xgateoff div_clock en vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98
 xgaten div_clock osc gate_source 0 sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98
 xgateen gate_source en 0 0 sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98
-xclockp clock div_clock vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xclockn clock div_clock 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58
-cclock clock 0 50f ; seven flip-flop clocks and their wire estimate
+xclockp clock div_clock vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xclockn clock div_clock 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+cclock clock 0 60f ; nine flip-flop clocks and their wire estimate
 cw_div_clock div_clock 0 1f ; wire estimate
 xbuf vdd 0 en osc clk_out buffer
 cout clk_out 0 100f

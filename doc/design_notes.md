@@ -219,6 +219,20 @@ and whether they are schematic, extracted or model figures.
   count at ss_hot to 0.00128, and reads 0.00307 at tt and 0.00195 at ff_cold (`make ringhold`'s bench, `signoff
   sim` at each corner, schematic). The narrower starvers' smaller gate charge on the 800 kohm lines is the likely
   cause, and it was not traced further. tt still misses the 0.002 and is listed.
+- The held drift at tt was the fixed lines' relaxation after the bypass opens: their nfix and pfix means moved by
+  tens of uV between the readings and the ring rose by 0.88 of the step before each 0.64 us, the lines' 4 us time
+  constant. Three lines were tried at tt (`signoff sim` of the ringhold bench on scratch copies of the ring,
+  schematic): 10 pF with 800 kohm read 0.00259 count, 400 kohm with 5 pF 0.00064 and 200 kohm with 5 pF 0.00006.
+  The lines are now 200 kohm and 5 pF (160 kHz, a twelfth of the loop bandwidth), so they settle within about a
+  microsecond and long before reading A. The model's jitter rose from 4.73, 4.53 and 4.80 ps to 5.61, 5.13 and
+  5.93 ps at tt, ss_hot and ff_cold (model bench, `signoff sim` at each corner, model), because the bias core's
+  xn1 and xfixdiode now pass up to 160 kHz; the lines' resistors give 0.68 ps at tt.
+- The ringhold bench now also changes the band from 3 to 4 and from 4 to 3 at V_mid as the band search ends, and
+  reads the ring over the tap search's first sample (30 to 50 ns after the change) against its settled frequency.
+  On the plate levels of 51 kohm and 0.3 pF the ring was 0.123% slow at tt and 0.230% at ss_hot there, and it
+  settled with about 15 ns, the same with the bypass opening late or never, so the lines are not the cause. A
+  plate level from 25 kohm and 0.1 pF gave about 0.02% at tt and 0.03% at ss_hot in the same decks (plain ngspice,
+  schematic); plate holds of 25 kohm as well moved band 4 by 1.7% and were left.
 
 ## Drift bench
 
