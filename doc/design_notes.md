@@ -219,9 +219,9 @@ and whether they are schematic, extracted or model figures.
   count at ss_hot to 0.00128, and reads 0.00307 at tt and 0.00195 at ff_cold (`make ringhold`'s bench, `signoff
   sim` at each corner, schematic). The narrower starvers' smaller gate charge on the 800 kohm lines is the likely
   cause, and it was not traced further. tt still misses the 0.002 and is listed.
-- The held drift at tt was the fixed lines' relaxation after the bypass opens: their nfix and pfix means moved by
-  tens of uV between the readings and the ring rose by 0.88 of the step before each 0.64 us, the lines' 4 us time
-  constant. Three lines were tried at tt (`signoff sim` of the ringhold bench on scratch copies of the ring,
+- The held drift at tt was the fixed lines' relaxation after the bypass opens: over the readings the ring rose by
+  0.88 of the step before each 0.64 us, the lines' 4 us time constant, and with 10 pF lines the nfix mean moved
+  by 128 uV between the readings. Three lines were tried at tt (`signoff sim` of the ringhold bench on scratch copies of the ring,
   schematic): 10 pF with 800 kohm read 0.00259 count, 400 kohm with 5 pF 0.00064 and 200 kohm with 5 pF 0.00006.
   The lines are now 200 kohm and 5 pF (160 kHz, a twelfth of the loop bandwidth), so they settle within about a
   microsecond and long before reading A. The model's jitter rose from 4.73, 4.53 and 4.80 ps to 5.61, 5.13 and
