@@ -223,7 +223,7 @@ detector and a clean clone tried as a new user.
        (free-running -72.1 dBc/Hz at 1 MHz, 52 / 62 / 48 ps at tt / ss_hot / ff_cold).
      - high
      - The starving current comes in two parts on their own starvers. The fixed part (floor less the
-       replica) reaches them on ``nfix`` and ``pfix``, each low-passed at 40 kHz behind 800 kohm and 5 pF. The
+       replica) reaches them on ``nfix`` and ``pfix``, each low-passed at 160 kHz behind 200 kohm and 5 pF. The
        tuning part from the degenerated V-to-I reaches them on ``ntune`` and ``ptune`` through copies of ratio
        one to three in large devices, with a standing copy of the fixed current (``xstand``) that keeps the
        tuning chain fast where the V-to-I is off. The nfet starvers are 0.9 um long, and the fixed ones are
@@ -305,8 +305,9 @@ detector and a clean clone tried as a new user.
      - The fixed part's low-pass is a noise source of its own: above its corner the line's noise is
        4kT f_p / (2 pi C f^2) times the line's sensitivity, two to four times Kvco.
      - high
-     - The corner is 40 kHz with 5 pF a line, and each line's resistor has its own entry in the budget by device
-       (``xrnfix``, ``xrpfix``).
+     - The corner is 160 kHz with 200 kohm and 5 pF a line, a twelfth of the loop bandwidth, so that the line
+       settles long before the gain readings (finding 23); each line's resistor has its own entry in the budget
+       by device (``xrnfix``, ``xrpfix``).
      - ``model`` bench noise budget by device at every corner.
    * - 23
      - A bypass that opened right after start-up left the line settling through the gain readings, about

@@ -3,7 +3,7 @@
 wadringclock is an integer-N charge-pump PLL for SKY130 1.8 V systems on chip. It makes a 600 to 1000 MHz
 clock from a 50 MHz reference with N from 12 to 20, at 1.71 to 1.89 V and -40 to 125 C. The oscillator is a
 three-stage current-starved ring with eight bands and a temperature-compensated V-to-I, whose fixed starving
-current reaches the stages through a 40 kHz low-pass and its tuning current through large copies of ratio one to
+current reaches the stages through a 160 kHz low-pass and its tuning current through large copies of ratio one to
 three. The loop bandwidth is
 held at 2 MHz by setting the pump current from the ring's gain, which a second-order delta-sigma
 frequency-to-digital converter (FDC) measures during calibration, reusing the loop's divider as its counter.
@@ -18,7 +18,7 @@ cap_mim_m3_1, simulated in ngspice. The control logic `pll_ctrl` is synthesisabl
        └──► FDC: flip-flop ─► pump (+I_h, -I_gamma) ─► integrator ─► S/H ─► quantizer ─► fdc_y
                       │                                                                   │
                       ▼                                                                   ▼
-        pll_ctrl (50 MHz): sequencer, band and tap search, sinc2 readings, gain calibration, lock detect, registers
+        pll_ctrl (clk_ref, and clk_div two ring periods after each carry): sequencer, searches, sinc2 readings, gain calibration, lock detect, registers
 ```
 
 ## Results
@@ -108,11 +108,15 @@ was 48.1 minutes on 8 cores (listed under run times).
 After `CTRL.enable` the sequencer holds the ring at V_mid (tap 16), searches the band by counting divider
 edges over 32 reference cycles, and in FDC mode searches the pair of ladder taps that brackets N f_ref from
 the sign of the FDC's samples. It then takes two 128-sample sinc2 readings, A at tap k and B at tap k + m, and
-sets the pump code to KCAL N m / (r_B - r_A). The filter is precharged to the closing tap during the
+sets the pump code to KCAL N m / (r_B - r_A). The FDC's samples are registered on `clk_div`, which the divider
+raises two ring periods after each carry, once the quantizer has decided, and the next modulus N + 2y[n] - y[n-1]
+is registered on the same edge, nhalf + 1 ring periods before the divider latches it. The filter is precharged to the closing tap during the
 readings, so the loop closes with a small phase step and settles in about 50 reference cycles. Fallback mode
 skips the tap search and the readings and takes the code from the per-band table, scaled by N/16.
-Calibration falls back to the table and sets `cal_fail` when the tap search ends at a window end twice, a
-reading exceeds 0.75 count, or the code falls outside 12 to 127. `locked` is set after 16 reference cycles in
+When the tap search ends at a window end, the band moves one step toward N f_ref and the search runs again once,
+starting at its second step on the half of the new band next to the old one, since the band search read that
+band's V_mid beyond the target. Calibration falls back to the table and sets `cal_fail` when the tap search ends
+at a window end twice, a reading exceeds 0.75 count, or the code falls outside 12 to 127. `locked` is set after 16 reference cycles in
 a row without the held `phase_big` flag, and 4 cycles with it in 8 restart the sequence at the band search.
 A lock wait that has not found lock after 128 cycles also restarts at the band search (or at the step after it
 when the band is overridden). The second such time-out sets `lock_fail` and leaves the loop closed in the lock
@@ -125,12 +129,12 @@ start-up and band search closes it again, after a restart or a loss of lock too.
 |---|---|
 | start-up, ring at V_mid | 16 |
 | band search, three trials of 34 | 102 |
-| tap search, four steps of 21 and a last step of 37 for each tap of the pair | 158 (121 more with a band move) |
+| tap search, four steps of 21 and a last step of 37 for each tap of the pair | 158 (100 more with a band move) |
 | readings A and B | 2 x 136 |
 | gain calibration | 11 |
 | close, settle and lock detection | about 66 |
 
-The worst FDC sequence takes 748 cycles (14.96 us) against the specification's 15 us.
+The worst FDC sequence takes 727 cycles (14.54 us) against the specification's 15 us.
 
 ![Lock sequence](doc/img/lock_sequence.png)
 
@@ -223,16 +227,17 @@ in a check against runs with it. `make plots` draws the same figure from the `ri
 `sweeps/plots.toml`.
 
 Each stage is starved by two pairs of devices. The fixed pair carries the floor current less the V-to-I's
-replica current at V_mid, copied onto the gate lines `nfix` and `pfix` through 800 kohm and 5 pF (a 40 kHz
-corner, far below the loop's 2 MHz), so the bias chain's flicker reaches the stages only through the lines'
-resistors. A switch across each resistor, closed while `lpf_bypass` is high (from enable until the band search
+replica current at V_mid, copied onto the gate lines `nfix` and `pfix` through 200 kohm and 5 pF (a 160 kHz
+corner, a twelfth of the loop's 2 MHz), so the loop takes out most of the bias chain's flicker that passes the
+lines. A switch across each resistor, closed while `lpf_bypass` is high (from enable until the band search
 ends), settles the lines within the start-up; the nfix line sits near 1.1 V, so its switch is a pfet and an
 nfet side by side. The tuning pair carries the degenerated V-to-I's current on `ntune` and `ptune` through large
 copies of ratio one to three, together with a standing copy of the fixed current (`xstand`), which keeps the
 tuning chain fast where the V-to-I is off at the low taps. The fixed starvers are narrow (6/0.9 um nfet and
 14.4/0.3 um pfet, 0.3 of their first width), because wide ones stored enough channel charge on the stages' supply nodes that the
 fast bands slowed as their current rose. Each band plate is held at VDD/2 through 51 kohm while its switch is
-off, so the ring no longer speeds up for microseconds after a band change. At 1 GHz at tt the bias, ring and
+off, from a level of 25 kohm and 0.1 pF that follows its bit within a few ns, so the ring settles within the tap
+search's first delay after a band change. At 1 GHz at tt the bias, ring and
 buffer take 5.35 mW in band 7, 7.12 mW in band 6 and 9.14 mW in band 5, against 1.6 mW for the first ring (plain
 ngspice staircase, schematic).
 
