@@ -23,10 +23,10 @@ cap_mim_m3_1, simulated in ngspice. The control logic `pll_ctrl` is synthesisabl
 
 ## Results
 
-The figures below are from one run of `.ci/run` on a clean clone of commit 3a09dff (`signoff run
+The figures below are from one run of `.ci/run` on a clean clone of commit 11e6b2b (`signoff run
 signoff/pll.toml`, 21 December 2026), which ended in SIGNOFF OPEN, at the specification's three corners: tt
 (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, resistors and capacitors high) and ff_cold (ff, 1.89 V, -40 C, low).
-Later commits change documents and the pending list only. Circuit figures are from the transistor-level
+Later commits change documents, the pending list and the `ringtune` deck that only `make` runs. Circuit figures are from the transistor-level
 schematics (no layout is drawn yet); model figures come from the phase-domain model with block parameters
 measured on the same schematics in the same run. The FDC row runs outside CI (`make fdc`), and its figures are
 from `signoff sim` of that bench on the same circuits.
@@ -34,53 +34,52 @@ from `signoff sim` of that bench on the same circuits.
 | Row | Specification's limit | tt | ss_hot | ff_cold | Bench | Kind | Status |
 |---|---|---|---|---|---|---|---|
 | Lowest frequency, band 0 at tap 0 | at most 600 MHz | 318.4 | 233.3 | 438.7 | ring | schematic | met |
-| Highest frequency, band 7 at tap 31 | at least 1000 MHz | 1364.0 | 1076.6 | 1799.7 | ring | schematic | met |
-| Overlap of adjacent bands, worst pair | at least 15% | 76.6 | 70.8 | 80.8 | ring | schematic | met |
+| Highest frequency, band 7 at tap 31 | at least 1000 MHz | 1361.8 | 1074.5 | 1797.3 | ring | schematic | met |
+| Overlap of adjacent bands, worst pair | at least 15% | 76.7 | 70.9 | 80.9 | ring | schematic | met |
 | Static phase error, worst of 16 mismatch samples | at most 120 ps | 33.3 | 39.5 | 22.9 | pfdcp | schematic | met |
 | FDC error, one 128-cycle reading at N = 20 | at most 0.05% | 0.0056 | 0.0060 | not run | fdc (`make fdc`, outside CI) | schematic | open |
-| Bandwidth (unity gain), worst over N = 12 to 20 | 1.6 to 2.4 MHz | 2.147 | 1.896 | 2.238 | model | model | met |
-| Phase margin, worst over N | at least 50 deg | 61.48 | 60.66 | 60.24 | model | model | met |
+| Bandwidth (unity gain), worst over N = 12 to 20 | 1.6 to 2.4 MHz | 2.146 | 2.117 | 2.238 | model | model | met |
+| Phase margin, worst over N | at least 50 deg | 61.48 | 60.55 | 60.23 | model | model | met |
 | Calibration failures over N | 0 | 0 | 0 | 0 | model | model | met |
-| Integrated jitter at 1 GHz, 10 kHz to 25 MHz (estimate) | at most 12 ps (stretch 9) | 4.73 | 4.53 | 4.80 | model | model | met, stretch met |
-| Lock time from enable, FDC mode, worst over N and the band-move path | at most 15 us | 14.68 | 14.74 | 14.46 | model | model | met |
-| Lock time from enable, fallback mode, worst over N | at most 15 us | 3.92 | 4.64 | 3.76 | model | model | met |
+| Integrated jitter at 1 GHz, 10 kHz to 25 MHz (estimate) | at most 12 ps (stretch 9) | 5.62 | 5.15 | 5.92 | model | model | met, stretch met |
+| Lock time from enable, FDC mode, worst over N and the band-move path | at most 15 us | 14.26 | 14.32 | 14.04 | model | model | met |
+| Lock time from enable, fallback mode, worst over N | at most 15 us | 3.92 | 4.66 | 3.76 | model | model | met |
 | FDC quantization error slope at M = 8 | 13.5 to 16.5 dB/octave | 15.78 | 15.78 | 15.78 | model | model | met |
 | FDC integrator excursion with gamma = 0 | at least 100 LSB | 26040 | 26040 | 26040 | model | model | met |
-| Lock error over ten reference cycles started in lock | at most 100 ps | 40.9 | 42.3 | 45.4 | loop, transistor run | schematic | met |
+| Lock error over ten reference cycles started in lock | at most 100 ps | 42.8 | 41.5 | 47.7 | loop, transistor run | schematic | met |
 | Output cycles over those ten cycles, less 10 N | 0 | 0 | 0 | 0 | loop, transistor run | schematic | met |
-| Phase step at the start of the settling run | at least 1000 ps | 1101 | 1101 | 1106 | loop, settling run | schematic with behavioural oscillator and divider | met |
-| Reference spur at 1 GHz | at most -32 dBc (stretch -35) | -63.0 | -61.0 | -71.4 | loop, transistor run | schematic | met, stretch met |
-| Power at 1 GHz, FDC off | at most 14 mW at tt | 6.26 | 7.27 | 9.53 | loop, transistor run | schematic | met |
-| Model against transistors, phase-step response | at most 20% | 7.75 | 7.13 | 7.01 | loop, settling run | model and schematic with behavioural oscillator and divider | met |
+| Phase step at the start of the settling run | at least 1000 ps | 1101 | 1101 | 1108 | loop, settling run | schematic with behavioural oscillator and divider | met |
+| Reference spur at 1 GHz | at most -32 dBc (stretch -35) | -63.9 | -62.2 | -64.6 | loop, transistor run | schematic | met, stretch met |
+| Power at 1 GHz, FDC off | at most 14 mW at tt | 6.41 | 7.41 | 9.63 | loop, transistor run | schematic | met |
+| Model against transistors, phase-step response | at most 20% | 8.05 | 7.77 | 7.34 | loop, settling run | model and schematic with behavioural oscillator and divider | met |
 | Logic bench failures and cases | 0 failures, at least 6 cases | 0 of 18 | | | logic | RTL with the model | met |
 | Unknown outputs after reset | 0 | 0 | | | reset | RTL | met |
 | Flow violations and slack | see the specification | | | | flow | | not built yet |
 
-The lock error now includes the decay of the 50 ps offset at which the transistor run starts, so it reads
-larger than the whole loop's 4.7 and 18.5 ps at tt and ss_hot in the run of 94f0a72. The transistor runs
-corrected their offset with the right sign at every corner (tt -49.3 to +36.6 ps, ss_hot -49.3 to +15.1 ps over
-the ten cycles, where the held ring alone would have drifted -5.4 and -22.9 ps). At ff_cold the loop settles in
-band 4, where the ring takes more current, hence the 9.5 mW. The FDC readings at tt and ss_hot took 83.9 and 73.6
-minutes, and the integrator swung 0.643 and 0.564 V against the 0.625 V planned.
+The lock error includes the decay of the 50 ps offset at which the transistor run starts, so it reads larger
+than the whole loop's 4.7 and 18.5 ps at tt and ss_hot in the run of 94f0a72. The transistor runs corrected their
+offset with the right sign at every corner (tt -49.6 to +38.8 ps, ss_hot -49.4 to +15.9 ps, ff_cold +48.6 to +34.0
+ps over the ten cycles, where the held ring alone would have drifted -6.1, -4.4 and +31.9 ps). At ff_cold the loop
+settles in band 4, where the ring takes more current, hence the 9.6 mW.
 
 Bandwidth and phase margin are judged with the specification's FDC error bound added to each reading with the
 worse sign. Beside them the model bench prints:
 
 | Figure (model) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| unity-gain frequency over N, FDC mode (MHz) | 1.940 to 2.147 | 1.896 to 2.089 | 2.056 to 2.238 |
-| unity-gain frequency over N, fallback mode (MHz) | 1.791 to 2.115 | 1.042 to 1.557 | 2.851 to 3.114 |
-| closed-loop -3 dB frequency (MHz) | 3.03 to 3.40 | 3.03 to 3.39 | 3.18 to 3.50 |
-| peaking (dB) | 1.60 | 1.32 | 1.92 |
-| phase margin with the sampling as a T/2 delay (deg) | 55.0 | 54.1 | 54.2 |
+| unity-gain frequency over N, FDC mode (MHz) | 1.938 to 2.146 | 1.891 to 2.117 | 2.054 to 2.238 |
+| unity-gain frequency over N, fallback mode (MHz) | 1.787 to 2.112 | 1.035 to 1.555 | 2.849 to 3.114 |
+| closed-loop -3 dB frequency (MHz) | 3.03 to 3.40 | 3.02 to 3.44 | 3.18 to 3.50 |
+| peaking (dB) | 1.60 | 1.32 | 1.93 |
+| phase margin with the sampling as a T/2 delay (deg) | 55.0 | 54.0 | 54.2 |
 | pump codes chosen over N | 25 to 38 | 27 to 63 | 20 to 28 |
-| jitter by source, ring / resistor / pump / reference and divider (assumed floors) (ps) | 4.27 / 1.33 / 1.49 / 0.30 | 4.14 / 1.07 / 1.43 / 0.29 | 4.22 / 1.36 / 1.79 / 0.31 |
-| ring L(1 MHz) at 1 GHz, free-running (dBc/Hz) | -93.5 | -94.3 | -93.1 |
-| bias chain at 1 MHz, FM check / ISF estimate (dBc/Hz) | -97.4 / -95.6 | -100.4 / -98.0 | -96.2 / -94.7 |
+| jitter by source, ring / resistor / pump / reference and divider (assumed floors) (ps) | 5.23 / 1.33 / 1.49 / 0.30 | 4.82 / 1.07 / 1.43 / 0.29 | 5.46 / 1.36 / 1.79 / 0.31 |
+| ring L(1 MHz) at 1 GHz, free-running (dBc/Hz) | -92.0 | -93.4 | -90.7 |
+| bias chain at 1 MHz, FM check / ISF estimate (dBc/Hz) | -95.1 / -93.4 | -98.3 / -96.2 | -92.8 / -91.6 |
 
-These are the model bench's figures in the clean-clone CI run of 3a09dff. The fallback table's reset values come
+These are the model bench's figures in the clean-clone CI run of 11e6b2b. The fallback table's reset values come
 from the tt block runs, so the fallback mode holds 1.8 to 2.1 MHz at tt and spreads to 1.04 MHz at ss_hot and
-3.11 MHz at ff_cold, while the FDC mode stays within 1.90 to 2.24 MHz over every N and corner.
+3.11 MHz at ff_cold, while the FDC mode stays within 1.89 to 2.24 MHz over every N and corner.
 
 Rows of our own configuration, which hold the fixes of the design review, from the same CI run.
 
@@ -91,17 +90,19 @@ Rows of our own configuration, which hold the fixes of the design review, from t
 | Divider count errors, moduli 9 to 23 and a 15 to 16 step | 0 | 0 | 0 | 0 | divider |
 | clk_out rise and fall, 20 to 80%, 100 fF at 1 GHz | at most 120 ps | 45.0 / 37.1 | 54.8 / 46.9 | 37.6 / 29.1 | buffer |
 | vtune settling to 1 mV after a tap step, filter precharged from another tap | at most 20 ns | 13.0 | 17.4 | 8.8 | calhold |
-| Drift margin to the pump's window after a move across -40 to 125 C | at least 0 mV | 514.2 | 403.8 | 453.2 | drift |
-| Bias chain at 1 MHz, ISF estimate against the FM check | at most 3 dB | 1.72 | 2.32 | 1.44 | model (model) |
+| Drift margin to the pump's window after a move across -40 to 125 C | at least 0 mV | 520.8 | 400.8 | 452.9 | drift |
+| Bias chain at 1 MHz, ISF estimate against the FM check | at most 3 dB | 1.66 | 2.09 | 1.15 | model (model) |
+| Logic clock edges not two ring periods after the carry's | 0 | 0 | 0 | 0 | divider |
 
 The FDC bench starts its reading from the circuit's own operating point, found in a run without device bypass,
 and since the split ring its reading deck runs without device bypass too: with it, the bypassed devices' stale
-gate charges pumped the ring's 800 kohm fixed line and the held ring climbed by 12% over a reading.
+gate charges pumped the ring's fixed line (800 kohm then) and the held ring climbed by 12% over a reading.
 
-In this CI run the `loop` bench took 27.5, 26.8 and 31.0 minutes at tt, ss_hot and ff_cold, of which the
-settling run took 4 to 7 and the ten transistor cycles 7 to 8. The expected unity-gain frequencies from the
-measured Kvco and Icp were 2.02, 1.94 and 2.07 MHz. The bench runs added up to 209.1 minutes and CI's wall time
-was 48.1 minutes on 8 cores (listed under run times).
+In this CI run the `loop` bench took 34.4, 34.2 and 36.7 minutes at tt, ss_hot and ff_cold, of which the
+settling run took 6 to 10 and the ten transistor cycles 8 to 10. The expected unity-gain frequencies from the
+measured Kvco and Icp were 2.02, 1.95 and 2.07 MHz. The bench runs added up to 271.0 minutes and CI's wall time
+was 55.3 minutes on 8 cores, with three transistor FDC readings and a `make` of another clone beside it for most
+of the run (listed under run times).
 
 ## Operation
 
@@ -187,9 +188,10 @@ sensitivity from short transients of about 3 mV, times the lines' `.noise` at th
 ![Phase noise by source](doc/img/phase_noise.png)
 
 Closed-loop phase noise of each source at 1 GHz at tt, drawn by `scripts/plot_noise.py` from the `model` bench
-of the clean-clone CI run of 3a09dff (model, an estimate from device noise; the reference floor of -150 dBc/Hz is
-assumed). The ring gives 4.27 ps of the 4.73 ps, led by the tuning chain's diodes and copies (xntunediode 1.8 ps,
-xntunecopy 1.5 ps, xtunediode 1.3 ps), then the inverters' nfets and the standing copy of the fixed current.
+of the clean-clone CI run of 11e6b2b (model, an estimate from device noise; the reference floor of -150 dBc/Hz is
+assumed). The ring gives 5.23 ps of the 5.62 ps, led by the tuning chain's diodes and copies (xntunediode 1.8 ps,
+xntunecopy 1.5 ps, xtunediode 1.3 ps) and the bias core's xn1 (1.6 ps) and xfixdiode (1.0 ps), whose flicker
+passes the fixed lines' 160 kHz low-pass and is taken out by the loop above it.
 
 ## Transistor loop
 
@@ -221,7 +223,7 @@ It has not been redrawn from the two-run form; `make plots` draws the ten-cycle 
 ![Tuning curves](doc/img/tuning_curves.png)
 
 Ring frequency of every band at nine taps, loaded by the buffer, from the ring tables that the `model` bench
-measured at each corner in the clean-clone CI run of 3a09dff (schematic), drawn by `scripts/plot_tuning.py` from
+measured at each corner in the clean-clone CI run of 11e6b2b (schematic), drawn by `scripts/plot_tuning.py` from
 each corner's `parameters.json`. The divider is left out of those runs; it moved the frequency by at most 0.014%
 in a check against runs with it. `make plots` draws the same figure from the `ringtune` sweep of
 `sweeps/plots.toml`.
@@ -285,7 +287,7 @@ settle_flag_every_16 and fallback_override_flag_every_12. The `reset` bench chec
 output of `pll_ctrl` is known after reset.
 
 Four `[[fault]]` entries, each a patch that signoff applies to a copy of the project, were all caught in the
-clean-clone CI runs of 36381f2 and 3a09dff (3 slips, one of them checked by two tests):
+clean-clone CI runs of 36381f2, 3a09dff and 11e6b2b (3 slips, one of them checked by two tests):
 
 | Fault | Caught by |
 |---|---|

@@ -188,37 +188,40 @@ its jitter over 10 kHz to 25 MHz, with the ring's total below them. The ring's t
 
 ### Budget before and after the quiet ring
 
-The first ring's budget comes from the model bench with this estimate on its single starving chain, the split
-ring's from the model bench on the ring of this release (both `signoff sim` at one corner, schematic, model).
+The first ring's budget comes from the model bench with this estimate on its single starving chain (`signoff
+sim` at one corner), the split ring's from the model bench in the clean-clone CI run of 11e6b2b (blocks on the
+schematic, model).
 Shares are of the free-running L at 1 MHz and 10 MHz; ps is each device's jitter alone through the loop.
 
 | tt, first ring | share 1 / 10 MHz | ps | | tt, split ring | share 1 / 10 MHz | ps |
 |---|---|---|---|---|---|---|
-| xndiode | 61.0 / 33.2% | 35.3 | | xntunediode | 17.0 / 8.9% | 1.66 |
-| xnmirror | 10.4 / 5.7% | 14.6 | | xntunecopy | 10.9 / 6.8% | 1.35 |
-| xpdiode | 6.9 / 18.6% | 14.4 | | xtunediode | 6.7 / 13.0% | 1.23 |
-| xbias.xn1 | 5.8 / 6.7% | 11.6 | | xstand | 5.1 / 5.0% | 0.97 |
-| xrfloor | | 4.07 | | xin1, xin2, xin3 | 5.2 / 3.3% each | 0.93 each |
-| | | | | xrnfix | 3.9 / 0.1% | 0.88 |
-| ring | L(1 MHz) -72.23 dBc/Hz | 47.58 | | ring | L(1 MHz) -93.19 dBc/Hz | 4.47 |
+| xndiode | 61.0 / 33.2% | 35.3 | | xntunediode | 15.3 / 11.0% | 1.82 |
+| xnmirror | 10.4 / 5.7% | 14.6 | | xbias.xn1 | 7.1 / 0.1% | 1.58 |
+| xpdiode | 6.9 / 18.6% | 14.4 | | xntunecopy | 9.6 / 8.2% | 1.46 |
+| xbias.xn1 | 5.8 / 6.7% | 11.6 | | xtunediode | 5.9 / 16.0% | 1.34 |
+| xrfloor | | 4.07 | | xfixdiode | 4.1 / 0.1% | 1.01 |
+| | | | | xin1, xin2, xin3 | 3.5 / 3.0% each | 0.88 each |
+| | | | | xrnfix | 2.2 / 0.1% | 0.69 |
+| ring | L(1 MHz) -72.23 dBc/Hz | 47.58 | | ring | L(1 MHz) -92.02 dBc/Hz | 5.23 |
 
 | ss_hot, first ring | ps | | ss_hot, split ring | share 1 / 10 MHz | ps |
 |---|---|---|---|---|---|
-| xndiode | 39.5 | | xntunediode | 11.4 / 5.7% | 2.24 |
-| xpdiode | 19.0 | | xntunecopy | 10.8 / 5.9% | 2.19 |
-| xbias.xn1 | 17.7 | | xtunediode | 5.5 / 9.5% | 1.80 |
-| xnmirror | 17.5 | | xin1, xin2, xin3 | 6.4 / 4.0% each | 1.70 each |
-| xrfloor | 6.4 | | xstand | 5.4 / 5.5% | 1.66 |
-| | | | xsnf1, xsnf2, xsnf3 | 4.0 / 5.3% each | 1.48 each |
-| | | | xrnfix | 2.3 / 0.0% | 1.20 |
-| ring, L(1 MHz) -70.97 dBc/Hz | 60.07 | | ring, L(1 MHz) -89.60 dBc/Hz | | 7.35 |
+| xndiode | 39.5 | | xntunediode | 10.8 / 6.1% | 1.38 |
+| xpdiode | 19.0 | | xbias.xn1 | 4.1 / 0.0% | 1.25 |
+| xbias.xn1 | 17.7 | | xntunecopy | 8.4 / 5.9% | 1.24 |
+| xnmirror | 17.5 | | xin1, xin2, xin3 | 7.7 / 5.4% each | 1.19 each |
+| xrfloor | 6.4 | | xtunediode | 5.6 / 11.4% | 1.16 |
+| | | | xsnt1, xsnt2, xsnt3 | 3.0 / 5.1% each | 0.82 each |
+| | | | xrpfix | 1.3 / 0.0% | 0.52 |
+| ring, L(1 MHz) -70.97 dBc/Hz | 60.07 | | ring, L(1 MHz) -93.41 dBc/Hz | | 4.82 |
 
-The model's total jitter is 4.82, 7.64 and 5.06 ps at tt, ss_hot and ff_cold on the split ring (47.62 and 60.11 ps
-at tt and ss_hot on the first ring). The FM check reads the split ring's bias chain at -98.31, -98.91 and -96.47
-dBc/Hz at 1 MHz, against the estimate's -95.64, -92.93 and -94.23 for the same devices, so the `fm_check` row is
-met at tt (2.68 dB) and ff_cold (2.24 dB) and missed at ss_hot (5.98 dB). The FM check's largest devices at
-ss_hot are xntunediode (30%), xstand (19%), xtunediode (14%) and xrnfix (11%); which of them the held-node
-estimate overstates most has not been traced.
+The model's total jitter is 5.62, 5.15 and 5.92 ps at tt, ss_hot and ff_cold on the split ring (47.62 and 60.11 ps
+at tt and ss_hot on the first ring). The fixed lines' low-pass is at 160 kHz (200 kohm and 5 pF), so that the
+lines settle before the gain readings, and the bias core's xn1 and the fixed diode xfixdiode pass below it; at
+40 kHz (800 kohm) the same ring gave 4.73, 4.53 and 4.80 ps. The FM check reads the split ring's bias chain at
+-95.06, -98.27 and -92.75 dBc/Hz at 1 MHz, against the estimate's -93.40, -96.18 and -91.60 for the same devices,
+so the `fm_check` row is met at every corner (1.66, 2.09 and 1.15 dB). These figures are from the model bench in
+the clean-clone CI run of 11e6b2b.
 
 ## FDC
 
