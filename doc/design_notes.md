@@ -259,6 +259,12 @@ and whether they are schematic, extracted or model figures.
   minutes a corner to 4.2 to 4.4. The ring bench uses the same stand-in (8.1 to 1.4 minutes at tt with every
   figure unchanged to 0.01 MHz).
 
+- The drift bench's stand-in for the divider had 45 fF on its clock node without the divider's 5 fF wire estimate,
+  where the ring bench had 50 fF. With the divider's late clock its driver grew to 6/3 um for nine flip-flop
+  clocks, and both stand-ins now carry that driver and 60 fF. The drift margin read 520.8, 400.8 and 452.9 mV in
+  the clean-clone CI run of 11e6b2b (514.2, 403.8 and 453.2 before, on the lines of 800 kohm and the plate levels
+  of 0.3 pF).
+
 ## Bias
 
 - A start-up pfet of w = 0.42 um, l = 20 um hits a model-bin error at ss (negative Pclm). It is now
