@@ -214,9 +214,10 @@ loop's own deck with the loop open (the held run, which also gives the divider's
 
 ![Lock transient at tt](doc/img/lock_transient.png)
 
-Phase error and control voltages of the tt run of the `loop` bench in the clean-clone CI run of f63db37
-(schematic, the whole transistor loop of the first ring before the two-run form), drawn by `scripts/plot_lock.py`.
-It has not been redrawn from the two-run form; `make plots` draws the ten-cycle transistor run.
+Phase error and control voltages of the ten transistor cycles of the `loop` bench at tt, started in lock with the
+reference 50 ps off the divider's first edge, from `make` on a clean clone of 9d4f188 with an empty HOME
+(schematic), drawn by `scripts/plot_lock.py`. The error swings from -50 ps to +43 ps and turns back by the
+tenth cycle; the 2 MHz loop needs about 50 reference cycles to settle.
 
 ## Ring and drift
 
