@@ -278,8 +278,11 @@ detector and a clean clone tried as a new user.
      - high
      - Each plate is held at VDD/2 through 51 kohm while its switch is off, from a level that falls to zero
        with its bit. The ``loop`` and ``fdc`` benches no longer preset the plates.
-     - ``ringhold`` run from enable (``make ringhold``, outside CI; the plates held within 0.1 mV at ss_hot);
-       ``loop`` and ``fdc`` benches from the circuit's own state at every corner.
+     - ``ringhold`` bench (``make ringhold``, outside CI): after a band change from 3 to 4 and from 4 to 3 the
+       ring is within 0.0212 / 0.0300 / 0.0174% of its settled frequency over the tap search's first sample at
+       tt / ss_hot / ff_cold against 0.05% (``signoff sim`` at each corner on the ring of 11e6b2b, schematic), with
+       plate levels of 25 kohm and 0.1 pF; ``loop`` and ``fdc`` benches from the circuit's own state at every
+       corner.
    * - 20
      - The co-simulation has zero delay, so no bench saw the modulus path: y was registered on the carry's
        falling edge with an adder after it, about 0.54 ns before the divider's latch at 1.3 GHz.
@@ -317,8 +320,10 @@ detector and a clean clone tried as a new user.
        search's first step on; the switch carries a half-size dummy, and the line moves by 14 uV when it
        opens at ss_hot.
      - RTL testbench and ``logic`` bench (the bypass against the sequencer's state); ``ringhold`` from enable
-       (``make ringhold``, outside CI) at every corner on the ring with narrowed fixed starvers: 0.00307 count
-       between the readings at tt against 0.002 (listed), 0.00128 at ss_hot and 0.00195 at ff_cold; still open.
+       (``make ringhold``, outside CI): 0.000040 / 0.000080 / 0.000014 count between the readings at tt / ss_hot /
+       ff_cold against 0.002 (``signoff sim`` at each corner on the ring of 11e6b2b, schematic), since the fixed
+       lines are 200 kohm and settle within about a microsecond of the bypass opening (0.00307 count at tt with
+       800 kohm).
    * - 24
      - -88 dBc/Hz at 1 MHz meets 9 ps only while the 1/f^3 part reaches 3 MHz; a quiet bias leaves a 1/f^2 ring,
        and the plan's figure of merit was wrong.

@@ -37,7 +37,7 @@ from `signoff sim` of that bench on the same circuits.
 | Highest frequency, band 7 at tap 31 | at least 1000 MHz | 1361.8 | 1074.5 | 1797.3 | ring | schematic | met |
 | Overlap of adjacent bands, worst pair | at least 15% | 76.7 | 70.9 | 80.9 | ring | schematic | met |
 | Static phase error, worst of 16 mismatch samples | at most 120 ps | 33.3 | 39.5 | 22.9 | pfdcp | schematic | met |
-| FDC error, one 128-cycle reading at N = 20 | at most 0.05% | 0.0056 | 0.0060 | not run | fdc (`make fdc`, outside CI) | schematic | open |
+| FDC error, one 128-cycle reading at N = 20, slow-corner cell delays on the modulus | at most 0.05% | 0.0045 | 0.0061 | FF_COLD_TABLE | fdc (`make fdc`, outside CI) | schematic | open |
 | Bandwidth (unity gain), worst over N = 12 to 20 | 1.6 to 2.4 MHz | 2.146 | 2.117 | 2.238 | model | model | met |
 | Phase margin, worst over N | at least 50 deg | 61.48 | 60.55 | 60.23 | model | model | met |
 | Calibration failures over N | 0 | 0 | 0 | 0 | model | model | met |
@@ -251,16 +251,24 @@ the other end, and measures the margin to the edge of the pump's working window 
 pump's up and down currents at code 127 stay within 10% of their values at V_mid). It covers 1.71 and 1.89 V,
 both directions, 600, 800 and 1000 MHz and a target half-way between two bands.
 
-The `ringhold` bench (`make ringhold`, outside CI) runs the bias, the ring and the buffer into 100 fF from enable through the sequence's
-timing as the RTL counts it: the band bits step through the band search's trials at V_mid to the band nearest
-1 GHz, `lpf_bypass` opens as the band search ends (2.36 us), and vtune then holds the tap nearest 1 GHz through
-both readings. The mean frequencies over reading A's samples (5.61 to 8.17 us) and reading B's (8.33 to
-10.89 us) are taken from the ring's edges, and their difference in counts of 50 MHz must stay within 0.002.
-On the ring before its low-pass (schematic, `signoff sim` at each corner) the bench read 0.0067 count at tt,
-0.0066 at ss_hot and 0.0013 at ff_cold, set by the floating band plates, and the first split ring 0.0304 count at
-ss_hot from its fixed lines' relaxation. On the ring of this release it reads 0.00307 count at tt (1008.350 to
-1008.504 MHz), 0.00128 at ss_hot and 0.00195 at ff_cold (`signoff sim` at each corner, schematic), so tt still
-misses the 0.002 that calibration needs. The bench takes 22 to 29 minutes a corner.
+The `ringhold` bench (`make ringhold`, outside CI) runs the bias, the ring and the buffer into 100 fF from enable
+through the sequence's timing as the RTL counts it: the band bits step through the band search's trials at V_mid
+to the band nearest 1 GHz, `lpf_bypass` opens as the band search ends (2.36 us), and vtune then holds the tap
+nearest 1 GHz through both readings. The mean frequencies over reading A's samples (5.61 to 8.17 us) and reading
+B's (8.33 to 10.89 us) are taken from the ring's edges, and their difference in counts of 50 MHz must stay within
+0.002. The same bench changes the band from 3 to 4 and from 4 to 3 at V_mid (every plate switches) as the bypass
+opens, and reads the ring over the tap search's first sample, 30 to 50 ns after the change, against its settled
+frequency, which must be within 0.05%.
+
+| Row (ringhold bench, schematic) | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Held ring's drift between readings A and B | at most 0.002 count | 0.000040 | 0.000080 | 0.000014 |
+| Ring at the first tap-search sample after a band change, against settled | at most 0.05% | 0.0212 | 0.0300 | 0.0174 |
+
+These are from `signoff sim sweeps/ringhold.toml ringhold` at each corner on the ring of 11e6b2b (26 to 37
+minutes a corner). The ring before its low-pass drifted 0.0067 count at tt from its floating band plates, the
+first split ring 0.0304 count at ss_hot, and the ring with 800 kohm lines 0.00307 count at tt, from the lines'
+relaxation through their 4 us time constant after the bypass opens; the lines are now 200 kohm.
 
 ## Verification
 
@@ -307,29 +315,21 @@ ring has not been run at the crossings yet.
 
 Each item is in `signoff/pending` with its figures.
 
-- The transistor FDC bench does not run in CI. A reading of the split ring took 83.9 minutes at tt and 73.6 at
-  ss_hot and would take about 130 at ff_cold (from a 100 ns cut), half of it in the divider and a quarter in the
-  control hold's idle tap decode, so it runs as `make fdc` outside CI. Without device bypass it read 0.0056% at tt
-  and 0.0060% at ss_hot against 0.05% (`signoff sim` of that bench, schematic); ff_cold was not run. With device
-  bypass it had read 2.29% and 1.20%, because the bypassed devices' stale gate charges pumped the 800 kohm fixed
-  line and the held ring climbed from 998 to 1117 MHz over the reading. A leaner divider and the tap decode in the
-  logic are the levers.
-- The FDC modulus path has no timing margin yet: y is registered on the falling edge of clk_div with an adder
-  after it, about 0.54 ns before the divider's latch at 1.3 GHz against the 3 ns aimed at.
-- The worst lock path, a band move, keeps only 0.26 us under 15 us at ss_hot and 0.32 us at tt (model bench in the
-  CI run of 3a09dff, model), short of the 0.5 us aimed at.
-- The held ring drifts by 0.00307 count between the gain readings at tt against the 0.002 that calibration needs,
-  and by 0.00128 at ss_hot and 0.00195 at ff_cold (`make ringhold`'s bench, `signoff sim` at each corner on this
-  ring, schematic); the ring before its fixed starvers were narrowed drifted 0.0304 count at ss_hot.
-- The logic's OpenROAD flow, the ring's layout, the datasheet and the layout fault.
-- Run times: the bench runs of the CI run of 3a09dff added up to 209.1 minutes against an aim of 200, and CI's
-  wall time was 48.1 minutes on 8 cores against 35.
-- The top band keeps 8% over 1000 MHz at ss_hot on the schematic, where an extracted ring may run at 0.45 to 0.8
-  of it. The divider counts up to 2.0, 1.5 and 2.4 GHz at tt, ss_hot and ff_cold, short of 1.3 times the first
-  split ring's top band (plain ngspice with the divider bench's frequency forced, schematic).
-- The FDC's first samples start 1.5 to 1.9 steps from where the running FDC holds its integrator (77 and 94 mV of
-  summing-node lag at tt and ss_hot in the `make fdc` runs), and the integrator swung 0.643 V at tt on the split
-  ring and 0.76 V at ff_cold on the first ring against the 0.625 V planned.
+- The transistor FDC bench does not run in CI. A reading took 89.5 minutes at tt and 77.6 at ss_hot and takes
+  over two hours at ff_cold, half of it in the divider and a quarter in the control hold's idle tap decode, so it
+  runs as `make fdc` outside CI. With the slow corner's cell delays on the modulus it reads 0.00450% at tt and
+  0.00607% at ss_hot against 0.05% (`signoff sim` of that bench on the ring and divider of 11e6b2b, schematic).
+  FF_COLD_README A leaner divider and the tap decode in the logic are the levers.
+- The logic's OpenROAD flow (with the modulus path's maximum-delay constraint), the ring's layout, the datasheet
+  and the layout fault.
+- Run times: the bench runs of the CI run of 11e6b2b added up to 271.0 minutes against an aim of 200, and CI's
+  wall time was 55.3 minutes on 8 cores against 35, with three FDC readings beside it.
+- The top band keeps 7% over 1000 MHz at ss_hot on the schematic (1074.5 MHz), where an extracted ring may run at
+  0.45 to 0.8 of it. The divider counts up to 2.0, 1.5 and 2.4 GHz at tt, ss_hot and ff_cold, short of 1.3 times
+  the first split ring's top band (plain ngspice with the divider bench's frequency forced, schematic).
+- The FDC's first samples start 1.5 to 1.9 steps from where the running FDC holds its integrator (76.8 and 93.9
+  mV of summing-node lag at tt and ss_hot in the `make fdc` runs), and the integrator swung 0.76 V at ff_cold on
+  the first ring against the 0.625 V planned (0.598 and 0.575 V at tt and ss_hot now).
 - Below tap 5 the ring's gain grows faster than the tap search's m rule allows for, so a few targets there
   fall back to the table (model sweep of the rule over the typical parameters before their regeneration).
 - At the crossed corners the control hold settles in 28.5 ns at ss, 1.71 V, -40 C, and the transistor FDC bench

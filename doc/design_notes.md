@@ -233,6 +233,9 @@ and whether they are schematic, extracted or model figures.
   settled with about 15 ns, the same with the bypass opening late or never, so the lines are not the cause. A
   plate level from 25 kohm and 0.1 pF gave about 0.02% at tt and 0.03% at ss_hot in the same decks (plain ngspice,
   schematic); plate holds of 25 kohm as well moved band 4 by 1.7% and were left.
+- On the ring of 11e6b2b (200 kohm lines, plate levels of 25 kohm and 0.1 pF) the ringhold bench reads a held
+  drift of 0.000040, 0.000080 and 0.000014 count and a band change within 0.0212, 0.0300 and 0.0174% at the first
+  sample, at tt, ss_hot and ff_cold (`signoff sim` at each corner, schematic).
 
 ## Drift bench
 
