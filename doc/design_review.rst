@@ -228,8 +228,9 @@ detector and a clean clone tried as a new user.
        one to three in large devices, with a standing copy of the fixed current (``xstand``) that keeps the
        tuning chain fast where the V-to-I is off. The nfet starvers are 0.9 um long, and the fixed ones are
        narrow so that their channel charge does not slow the fast bands as their current rises.
-     - ``model`` bench at every corner: ``jitter`` and ``jitter_stretch`` rows (4.73 / 4.53 / 4.80 ps in the
-       clean-clone CI run of 3a09dff), ``ring_jitter_ps`` and the noise budget by device in the bench's log.
+     - ``model`` bench at every corner: ``jitter`` and ``jitter_stretch`` rows (5.62 / 5.15 / 5.92 ps in the
+       clean-clone CI run of 11e6b2b, model), ``ring_jitter_ps`` and the noise budget by device in the bench's
+       log.
    * - 16
      - The estimate fitted white plus flicker to each phase point's ``.noise`` and carried the white level flat
        to 100 MHz, and it added every device coherently over the cycle.
@@ -237,8 +238,8 @@ detector and a clean clone tried as a new user.
      - The estimate reads the ``.noise`` spectrum itself at each offset and takes each device on its own,
        added in power. The FM check stands beside it for the bias chain.
      - model tests with sources in disjoint halves of a cycle; ``fm_check`` row (the ISF estimate's
-       bias-chain part against the FM check within 3 dB) at every corner, met at 1.72 / 2.32 / 1.44 dB in the
-       clean-clone CI run of 3a09dff.
+       bias-chain part against the FM check within 3 dB) at every corner, met at 1.66 / 2.09 / 1.15 dB in the
+       clean-clone CI run of 11e6b2b.
    * - 17
      - The lock wait left only on ``lock_found``: in fallback mode with a band override and ``phase_big`` once in
        12 cycles the sequencer stayed in the lock wait for ever while STATUS looked calibrated.
