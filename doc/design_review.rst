@@ -147,7 +147,8 @@ Cases of the second reading
        15.6 us.
      - medium
      - The last step sums 32 samples at each tap of the pair, and a band move is made before the second tap is
-       summed. With a settling cycle before each tap step's release the worst case is 748 cycles (14.96 us).
+       summed. With a settling cycle before each tap step's release and the pass after a band move starting at
+       its second step, the worst case is 727 cycles (14.54 us).
      - RTL testbench (cycle counts of the normal, band-move and fallback sequences); ``logic`` bench case
        ``window_end_band_move``; ``model.lock_fdc_us`` at every N and corner.
 
