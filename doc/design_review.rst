@@ -297,7 +297,9 @@ detector and a clean clone tried as a new user.
      - RTL testbench: a behavioural divider at 1.3 GHz and the smallest nhalf, moduli 9 to 23, fails a modulus
        change later than 4 ns before a latch or a count that does not use y[n]; ``divider_logic_clock`` row at
        every corner (the late clock exactly two ring periods after each of 32 carries); the fdc bench with the
-       slow corner's cell delays on the modulus (``make fdc``, outside CI).
+       slow corner's cell delays on the modulus (``make fdc``, outside CI): 0.00450 / 0.00607 / 0.00267% at tt /
+       ss_hot / ff_cold against 0.05% (``signoff sim`` at each corner on the ring and divider of 11e6b2b,
+       schematic).
    * - 21
      - A fresh machine could not run ``make``: only ``.ci/run`` installed the Python packages, and
        ``signoff sim ... | tee`` hid a bench's failure.

@@ -37,7 +37,7 @@ from `signoff sim` of that bench on the same circuits.
 | Highest frequency, band 7 at tap 31 | at least 1000 MHz | 1361.8 | 1074.5 | 1797.3 | ring | schematic | met |
 | Overlap of adjacent bands, worst pair | at least 15% | 76.7 | 70.9 | 80.9 | ring | schematic | met |
 | Static phase error, worst of 16 mismatch samples | at most 120 ps | 33.3 | 39.5 | 22.9 | pfdcp | schematic | met |
-| FDC error, one 128-cycle reading at N = 20, slow-corner cell delays on the modulus | at most 0.05% | 0.0045 | 0.0061 | FF_COLD_TABLE | fdc (`make fdc`, outside CI) | schematic | open |
+| FDC error, one 128-cycle reading at N = 20, slow-corner cell delays on the modulus | at most 0.05% | 0.0045 | 0.0061 | 0.0027 | fdc (`make fdc`, outside CI) | schematic | met outside CI |
 | Bandwidth (unity gain), worst over N = 12 to 20 | 1.6 to 2.4 MHz | 2.146 | 2.117 | 2.238 | model | model | met |
 | Phase margin, worst over N | at least 50 deg | 61.48 | 60.55 | 60.23 | model | model | met |
 | Calibration failures over N | 0 | 0 | 0 | 0 | model | model | met |
@@ -315,11 +315,11 @@ ring has not been run at the crossings yet.
 
 Each item is in `signoff/pending` with its figures.
 
-- The transistor FDC bench does not run in CI. A reading took 89.5 minutes at tt and 77.6 at ss_hot and takes
-  over two hours at ff_cold, half of it in the divider and a quarter in the control hold's idle tap decode, so it
-  runs as `make fdc` outside CI. With the slow corner's cell delays on the modulus it reads 0.00450% at tt and
-  0.00607% at ss_hot against 0.05% (`signoff sim` of that bench on the ring and divider of 11e6b2b, schematic).
-  FF_COLD_README A leaner divider and the tap decode in the logic are the levers.
+- The transistor FDC bench does not run in CI. A reading took 89.5, 77.6 and 151.0 minutes at tt, ss_hot and
+  ff_cold, half of it in the divider and a quarter in the control hold's idle tap decode, so it runs as `make fdc`
+  outside CI. With the slow corner's cell delays (2.76 ns) on the modulus it reads 0.00450%, 0.00607% and 0.00267%
+  against 0.05% (`signoff sim` of that bench at the three corners on the ring and divider of 11e6b2b, schematic).
+  A leaner divider and the tap decode in the logic are the levers.
 - The logic's OpenROAD flow (with the modulus path's maximum-delay constraint), the ring's layout, the datasheet
   and the layout fault.
 - Run times: the bench runs of the CI run of 11e6b2b added up to 271.0 minutes against an aim of 200, and CI's
@@ -328,8 +328,8 @@ Each item is in `signoff/pending` with its figures.
   0.45 to 0.8 of it. The divider counts up to 2.0, 1.5 and 2.4 GHz at tt, ss_hot and ff_cold, short of 1.3 times
   the first split ring's top band (plain ngspice with the divider bench's frequency forced, schematic).
 - The FDC's first samples start 1.5 to 1.9 steps from where the running FDC holds its integrator (76.8 and 93.9
-  mV of summing-node lag at tt and ss_hot in the `make fdc` runs), and the integrator swung 0.76 V at ff_cold on
-  the first ring against the 0.625 V planned (0.598 and 0.575 V at tt and ss_hot now).
+  mV of summing-node lag at tt and ss_hot in the `make fdc` runs), and the integrator swings 0.814 V at ff_cold
+  against the 0.625 V planned (0.598 and 0.575 V at tt and ss_hot).
 - Below tap 5 the ring's gain grows faster than the tap search's m rule allows for, so a few targets there
   fall back to the table (model sweep of the rule over the typical parameters before their regeneration).
 - At the crossed corners the control hold settles in 28.5 ns at ss, 1.71 V, -40 C, and the transistor FDC bench

@@ -751,6 +751,13 @@ and whether they are schematic, extracted or model figures.
   A whole reading takes about 65 to 75 minutes at tt and about 130 at ff_cold, so the bench runs outside CI as
   `make fdc` until a leaner divider and the tap decode in the logic bring it down.
 
+- With the divider's late clock and the slow corner's cell delays (2.76 ns) on the modulus in the co-simulation,
+  the reading on the ring and divider of 11e6b2b is 0.00450%, 0.00607% and 0.00267% at tt, ss_hot and ff_cold
+  (`signoff sim` of sweeps/fdc.toml, schematic, 89.5, 77.6 and 151.0 minutes). The integrator swings 0.598,
+  0.575 and 0.814 V against the 0.625 V planned. A first launch of these runs used the co-simulation library
+  built before the RTL change, because `signoff sim` does not build it; they were stopped and started again
+  after `make rtl`.
+
 ## Logic
 
 - The first pll_ctrl cleared the FDC logic's sums and readings with fdc_rst, which goes high again two cycles
