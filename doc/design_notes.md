@@ -237,6 +237,14 @@ and whether they are schematic, extracted or model figures.
   drift of 0.000040, 0.000080 and 0.000014 count and a band change within 0.0212, 0.0300 and 0.0174% at the first
   sample, at tt, ss_hot and ff_cold (`signoff sim` at each corner, schematic).
 
+- `make` on a clean clone stopped at its plots: the `ringtune` sweep ran 40 separate 74 ns runs of bias, ring,
+  whole divider and buffer, and timed out at 45 minutes with the machine loaded. Its 40 ns of start-up was also
+  too short for the split ring, whose fixed lines charge over about 300 ns, so the bands read far slow (band 0 at
+  tap 24 396.6 MHz against 603 in the ring table, tt, schematic). The sweep is now one run that steps every band
+  through its taps at 40 ns a level after 300 ns of start-up, with the divider's clock gate and driver as load,
+  and takes 5.5 minutes at tt. On the way its control script read `<` as a redirection, so every level printed
+  nothing, and its PWL times collided at four digits; it uses `lt` and times in ns with a decimal now.
+
 ## Drift bench
 
 - A DC sweep of vctrl through the pump needed dynamic gmin stepping at every point, about 0.4 s a point, so a
