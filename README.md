@@ -241,8 +241,10 @@ tuning chain fast where the V-to-I is off at the low taps. The fixed starvers ar
 fast bands slowed as their current rose. Each band plate is held at VDD/2 through 51 kohm while its switch is
 off, from a level of 25 kohm and 0.1 pF that follows its bit within a few ns, so the ring settles within the tap
 search's first delay after a band change. At 1 GHz at tt the bias, ring and
-buffer take 5.35 mW in band 7, 7.12 mW in band 6 and 9.14 mW in band 5, against 1.6 mW for the first ring (plain
-ngspice staircase, schematic).
+buffer took 5.35 mW in band 7, 7.12 mW in band 6 and 9.14 mW in band 5, against 1.6 mW for the first ring (plain
+ngspice staircase on the split ring before its lines and plate levels changed, schematic); the plate levels now
+draw 36 uA for each bit that is off, up to 0.19 mW in band 7. The whole loop at 1 GHz takes 6.41 mW at tt (loop
+bench, CI run of 11e6b2b).
 
 The ring's floor current falls with temperature and a replica of the V-to-I device returns its current at
 V_mid, so a lock closed at one end of the temperature range holds at the other. The `drift` bench sets the
