@@ -112,7 +112,7 @@ cw_ptune ptune vss 10f ; wire estimate
 * A plate whose switch is off is held at VDD/2 through its xph resistor, so it swings clear of
 * the switch's junction and settles within a few ns of a band change. The level falls to zero
 * with the bit, so a connected plate draws no current through its hold.
-xreleasep0 release0 connect0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; small inverter, logic only
+xreleasep0 release0 connect0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; small, its on-resistance is small beside the level divider's 50 kohm
 xreleasen0 release0 connect0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; half of the pfet for equal edges
 xrlevel0top release0 level0 vss sky130_fd_pr__res_high_po w=0.35 l=25 ; about 25 kohm, 36 uA in the pair while the bit is off, so the level follows its bit within a few ns
 xrlevel0bottom level0 vss vss sky130_fd_pr__res_high_po w=0.35 l=25 ; same as xrlevel0top, VDD/2
