@@ -307,7 +307,9 @@ detector and a clean clone tried as a new user.
      - ``make`` builds ``.venv`` from ``requirements.txt`` and runs every recipe, the benches that signoff
        starts included, with ``.venv/bin`` first on its path and with pipefail; ``make check`` and ``.ci/run``
        use the same environment.
-     - ``.ci/run`` on a clean clone with an empty HOME.
+     - ``.ci/run`` on a clean clone of 11e6b2b with an empty HOME (exit 0); ``make`` on a clean clone of 9d4f188
+       with an empty HOME (exit 0, every plot drawn). A first ``make`` on 75fb64c stopped with exit 2 when the
+       ``ringtune`` sweep timed out, and went no further.
    * - 22
      - The fixed part's low-pass is a noise source of its own: above its corner the line's noise is
        4kT f_p / (2 pi C f^2) times the line's sensitivity, two to four times Kvco.
