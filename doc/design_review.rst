@@ -308,7 +308,7 @@ detector and a clean clone tried as a new user.
        starts included, with ``.venv/bin`` first on its path and with pipefail; ``make check`` and ``.ci/run``
        use the same environment.
      - ``.ci/run`` on a clean clone of 11e6b2b with an empty HOME (exit 0); ``make`` on a clean clone of 9d4f188
-       with an empty HOME (exit 0, every plot drawn). A first ``make`` on 75fb64c stopped with exit 2 when the
+       with an empty HOME (exit 0, every plot drawn). A first ``make`` on 13685d8 stopped with exit 2 when the
        ``ringtune`` sweep timed out, and went no further.
    * - 22
      - The fixed part's low-pass is a noise source of its own: above its corner the line's noise is
