@@ -26,7 +26,7 @@ cap_mim_m3_1, simulated in ngspice. The control logic `pll_ctrl` is synthesisabl
 The figures below are from one run of `.ci/run` on a clean clone of commit 11e6b2b (`signoff run
 signoff/pll.toml`, 21 December 2026), which ended in SIGNOFF OPEN, at the specification's three corners: tt
 (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, resistors and capacitors high) and ff_cold (ff, 1.89 V, -40 C, low).
-Later commits change documents, the pending list and the `ringtune` deck that only `make` runs. Circuit figures are from the transistor-level
+Later commits change documents, the pending list, a comment in the ring's netlist and the `ringtune` deck that only `make` runs. Circuit figures are from the transistor-level
 schematics (no layout is drawn yet); model figures come from the phase-domain model with block parameters
 measured on the same schematics in the same run. The FDC row runs outside CI (`make fdc`), and its figures are
 from `signoff sim` of that bench on the same circuits.
