@@ -17,7 +17,7 @@ cw_bypass_b bypass_b vss 1f ; wire estimate
 * xvi is the replica scaled by the tuning chain's ratio, so the replica at V_mid still takes
 * back from the floor what xvi draws there and their threshold drifts cancel.
 xvi tune_in vtune vi_source vss sky130_fd_pr__nfet_01v8 w=184 l=0.5 as=53.36 ad=53.36 ps=368.6 pd=368.6 ; 46 times the replica, so the tuning chain runs near one to one
-xrdeg vi_source vi_bottom vss sky130_fd_pr__res_high_po w=31.74 l=60 ; 46 times as wide as xrdegr, about 630 ohm, sets Kvco
+xrdeg vi_source vi_bottom vss sky130_fd_pr__res_high_po w=0.69 l=60 m=46 ; 46 strips of xrdegr, about 630 ohm, sets Kvco
 xvien vi_bottom en vss vss sky130_fd_pr__nfet_01v8 w=184 l=0.15 as=53.36 ad=53.36 ps=368.6 pd=368.6 ; 46 times xvienr, under 1% of the degeneration
 xvir ib_replica v_mid replica_source vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; the V-to-I's replica at V_mid
 xrdegr replica_source replica_bottom vss sky130_fd_pr__res_high_po w=0.69 l=60 ; about 29 kohm, so the replica takes about half the floor at ss_hot and the bands reach down from V_mid
@@ -77,13 +77,13 @@ cw_sink sink vss 2f ; wire estimate
 * follows the ring's waveform, so each line relaxes after the bypass opens with its own time
 * constant, which must be spent before the first gain reading.
 xrnfix nfix_raw nfix vss sky130_fd_pr__res_high_po w=0.35 l=199 ; about 200 kohm, 160 kHz with xcnfix, so the lines settle in about 1 us
-xcnfix nfix vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; about 5 pF
+xcnfix nfix vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=4 ; about 5 pF in four units, the PCell stops at 30 um
 xbypassnfix nfix_raw lpf_bypass nfix vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; brings the line up from zero after a power-down
 xdummynfix nfix bypass_b nfix vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; half of the switch, cancels its charge
 xbypassnfixp nfix_raw bypass_b nfix vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; the line sits at 1.0 to 1.2 V, where the nfet switch is off at ss_hot
 xdummynfixp nfix lpf_bypass nfix vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; half of xbypassnfixp, cancels its charge
 xrpfix pfix_raw pfix vss sky130_fd_pr__res_high_po w=0.35 l=199 ; same as xrnfix
-xcpfix pfix vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; same as xcnfix, to vdd since the pfets see their source-gate voltage
+xcpfix pfix vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=4 ; same as xcnfix, to vdd since the pfets see their source-gate voltage
 xbypasspfix pfix_raw lpf_bypass pfix vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; the pfet line sits low, where the nfet has its overdrive
 xdummypfix pfix bypass_b pfix vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; same as xdummynfix
 xbypasspfixp pfix_raw bypass_b pfix vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; pulls the line down from VDD after a power-down, where the nfet is off
@@ -150,10 +150,10 @@ xstop1 n1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 p
 xcb1_0 n1 bank1_0 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 ; unit of about 15 fF
 xsw1_0 bank1_0 connect0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; wide switch, low on-resistance
 xph1_0 bank1_0 level0 vss sky130_fd_pr__res_high_po w=0.35 l=50 ; about 51 kohm, far above the plate's reactance at 1 GHz, settles it in a few ns
-xcb1_1 n1 bank1_1 sky130_fd_pr__cap_mim_m3_1 w=5.4 l=2.7 ; two units, about 30 fF
+xcb1_1 n1 bank1_1 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 m=2 ; two units, about 30 fF
 xsw1_1 bank1_1 connect1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; 2 times xsw1_0 for the capacitance
 xph1_1 bank1_1 level1 vss sky130_fd_pr__res_high_po w=0.35 l=50 ; same as xph1_0
-xcb1_2 n1 bank1_2 sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 ; four units, about 60 fF
+xcb1_2 n1 bank1_2 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 m=4 ; four units, about 60 fF
 xsw1_2 bank1_2 connect2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; 4 times xsw1_0 for the capacitance
 xph1_2 bank1_2 level2 vss sky130_fd_pr__res_high_po w=0.35 l=50 ; same as xph1_0
 cw_n1 n1 vss 4f ; wire estimate
@@ -170,10 +170,10 @@ xstop2 n2 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 
 xcb2_0 n2 bank2_0 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 ; same as xcb1_0, identical stages
 xsw2_0 bank2_0 connect0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; same as xsw1_0, identical stages
 xph2_0 bank2_0 level0 vss sky130_fd_pr__res_high_po w=0.35 l=50 ; same as xph1_0, identical stages
-xcb2_1 n2 bank2_1 sky130_fd_pr__cap_mim_m3_1 w=5.4 l=2.7 ; same as xcb1_1, identical stages
+xcb2_1 n2 bank2_1 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 m=2 ; same as xcb1_1, identical stages
 xsw2_1 bank2_1 connect1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; same as xsw1_1, identical stages
 xph2_1 bank2_1 level1 vss sky130_fd_pr__res_high_po w=0.35 l=50 ; same as xph1_1, identical stages
-xcb2_2 n2 bank2_2 sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 ; same as xcb1_2, identical stages
+xcb2_2 n2 bank2_2 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 m=4 ; same as xcb1_2, identical stages
 xsw2_2 bank2_2 connect2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; same as xsw1_2, identical stages
 xph2_2 bank2_2 level2 vss sky130_fd_pr__res_high_po w=0.35 l=50 ; same as xph1_2, identical stages
 cw_n2 n2 vss 4f ; wire estimate
@@ -190,10 +190,10 @@ xstop3 n3 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 
 xcb3_0 n3 bank3_0 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 ; same as xcb1_0, identical stages
 xsw3_0 bank3_0 connect0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; same as xsw1_0, identical stages
 xph3_0 bank3_0 level0 vss sky130_fd_pr__res_high_po w=0.35 l=50 ; same as xph1_0, identical stages
-xcb3_1 n3 bank3_1 sky130_fd_pr__cap_mim_m3_1 w=5.4 l=2.7 ; same as xcb1_1, identical stages
+xcb3_1 n3 bank3_1 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 m=2 ; same as xcb1_1, identical stages
 xsw3_1 bank3_1 connect1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; same as xsw1_1, identical stages
 xph3_1 bank3_1 level1 vss sky130_fd_pr__res_high_po w=0.35 l=50 ; same as xph1_1, identical stages
-xcb3_2 n3 bank3_2 sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 ; same as xcb1_2, identical stages
+xcb3_2 n3 bank3_2 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 m=4 ; same as xcb1_2, identical stages
 xsw3_2 bank3_2 connect2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; same as xsw1_2, identical stages
 xph3_2 bank3_2 level2 vss sky130_fd_pr__res_high_po w=0.35 l=50 ; same as xph1_2, identical stages
 cw_n3 n3 vss 4f ; wire estimate
