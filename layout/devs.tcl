@@ -115,10 +115,10 @@ proc gen {name type x y args} {
 #   g: a met1 column left of the guard ring, joined to every gate contact
 #   a, b: the two sets of source/drain stripes (a holds the outer ones), met2 bars that end right of
 #         the guard ring (w >= 1; a leaves upwards, b, which ends further right, either way), or for a
-#         narrow single finger, met2 stubs above (a) and below (b)
+#         narrow single finger, met2 stubs above (a) and below (b); flip puts a below and b above
 #   tap: the guard ring's met1 on top and bottom (y of each)
 # Returns a dict: g {x y1 y2}, a {x y}, b {x y}, tap {ytop ybottom}, box, and the stripes' x.
-proc mos {name type x y w l nf} {
+proc mos {name type x y w l nf {flip 0}} {
     set d [gen $name $type $x $y w $w l $l nf $nf guard 1 viagt 100 viagb 100 viagl 0 viagr 0 topc 1 botc 1]
     lassign [dict get $d box] bx1 by1 bx2 by2
     set stripes {}; set top {}; set bottom {}
@@ -156,6 +156,7 @@ proc mos {name type x y w l nf} {
     set xo [expr {$bx2 + 0.35}]
     if {$w >= 1.0} {
         set off [expr {min($w/2.0 - 0.25, 0.5)}]
+        if {$flip} { set off [expr {-$off}] }
         set ya [expr {$ymid + $off}]; set yb [expr {$ymid - $off}]
         foreach xc $xa { via1 $xc $ya }
         foreach xc $xb { via1 $xc $yb }
@@ -167,6 +168,7 @@ proc mos {name type x y w l nf} {
         via1 [lindex $xa 0] $ymid
         via1 [lindex $xb 0] $ymid
         set yu [expr {$by2 + 0.35}]; set yd [expr {$by1 - 0.35}]
+        if {$flip} { set t $yu; set yu $yd; set yd $t }
         wire metal2 0.26 [lindex $xa 0] $ymid [lindex $xa 0] $yu
         wire metal2 0.26 [lindex $xb 0] $ymid [lindex $xb 0] $yd
         set pa [list [lindex $xa 0] $yu]; set pb [list [lindex $xb 0] $yd]
