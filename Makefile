@@ -8,9 +8,9 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all check tests rtl loop plots crossings ringhold fdc params signoff clean python
+.PHONY: all check tests rtl layout loop plots crossings ringhold fdc params signoff clean python
 
-all: rtl loop plots
+all: rtl layout loop plots
 
 # PYTHON ENVIRONMENT
 python: $(VENV)/installed
@@ -24,13 +24,27 @@ $(VENV)/installed: requirements.txt
 rtl:
 	$(MAKE) -C rtl
 
+# RING LAYOUT
+# Magic exits 0 after a failed script, so the script's last line and the GDS are both required.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_SOURCES := $(wildcard layout/*.tcl)
+
+layout: build/ring.gds
+
+build/ring.gds: $(LAYOUT_SOURCES)
+	mkdir -p build
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring.tcl < /dev/null > build/ring_layout.log 2>&1
+	grep -q "^ring layout written" build/ring_layout.log || { tail -20 build/ring_layout.log; exit 1; }
+	test -s $@
+
 # TYPICAL-CORNER LOOP
-loop: rtl python
+loop: rtl layout python
 	mkdir -p build
 	signoff sim $(CONFIG) loop --corner tt | tee build/loop_tt.txt
 
 # PLOTS
-plots: loop python
+plots: loop layout python
 	signoff sim sweeps/plots.toml ringtune --corner tt,ss_hot,ff_cold -j 3
 	$(PYTHON) scripts/plot_tuning.py $(foreach c,tt ss_hot ff_cold,$(c)=build/signoff/plots.sim.ringtune/spec/ringtune/$(c)/run.log)
 	$(PYTHON) scripts/plot_lock.py build/signoff/pll.sim.loop/spec/loop/tt/loop/loop.txt
@@ -79,8 +93,14 @@ tests: rtl python
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) -C rtl test
 
-signoff: rtl python
-	signoff run $(CONFIG)
+# Both configurations run whole; the ring's short one runs beside the PLL's and is printed after it.
+signoff: rtl layout python
+	status=0; \
+	signoff run signoff/ring.toml > build/signoff_ring.txt 2>&1 & ring=$$!; \
+	signoff run $(CONFIG) || status=1; \
+	wait $$ring || status=1; \
+	cat build/signoff_ring.txt; \
+	exit $$status
 
 clean:
 	rm -rf build

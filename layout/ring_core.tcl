@@ -18,12 +18,12 @@ proc stage {k x y} {
     set tp [expr {$y + [dict get $ntrack $prev]}]
 
     # starvers and inverter
-    set snt [mos xsnt$k $nfet [expr {$x + 1.0}] [expr {$y + 1.8}] 7 0.9 2 1]
-    set snf [mos xsnf$k $nfet [expr {$x + 7.0}] [expr {$y + 1.8}] 6 0.9 1 1]
+    set snt [mos xsnt$k $nfet [expr {$x + 1.0}] [expr {$y + 1.8}] 7 0.9 4 1]
+    set snf [mos xsnf$k $nfet [expr {$x + 9.4}] [expr {$y + 1.8}] 6 0.9 2 1]
     set in [mos xin$k $nfet [expr {$x + 1.0}] [expr {$y + 11.6}] 6 0.2 2 1]
     set ip [mos xip$k $pfet [expr {$x + 1.0}] [expr {$y + 23.4}] 6 0.2 4]
-    set spt [mos xspt$k $pfet [expr {$x + 1.0}] [expr {$y + 32.6}] 8.5 0.3 4]
-    set spf [mos xspf$k $pfet [expr {$x + 6.7}] [expr {$y + 32.6}] 7.2 0.3 2]
+    set spt [mos xspt$k $pfet [expr {$x + 1.0}] [expr {$y + 32.6}] 8.5 0.3 8]
+    set spf [mos xspf$k $pfet [expr {$x + 8.9}] [expr {$y + 32.6}] 7.2 0.3 4]
 
     # isolating or dummy inverter, and the hold device
     set ison [mos xison$k $nfet [expr {$x + 7.0}] [expr {$y + 16.6}] 1 0.15 1 1]
@@ -69,11 +69,12 @@ proc stage {k x y} {
     rect metal1 [expr {$x + 1.2}] [expr {$y + 10.37}] [expr {$x + 1.6}] [expr {$y + 11.6}]
     rect metal1 [expr {$x + 1.2}] [expr {$y + 31.06}] [expr {$x + 1.6}] [expr {$y + 32.6}]
 
-    # isolating inverter's sources through the starvers' guard rings
+    # isolating inverter's sources through the guard rings of the inverter and the hold device
     lassign [dict get $ison a] px py
-    wire metal2 0.32 $px $py $px [expr {$y + 9.37}]
-    via1 $px [expr {$y + 9.37}]
-    wire metal1 0.23 [expr {$x + 8.4}] [expr {$y + 16.6}] [expr {$px + 0.13}] [expr {$y + 16.6}]
+    wire metal2 0.32 $px $py $px [expr {$y + 11.6}]
+    via1 $px [expr {$y + 11.6}]
+    wire metal1 0.23 [expr {$x + 2.8}] [expr {$y + 11.6}] [expr {$px + 0.13}] [expr {$y + 11.6}]
+    wire metal1 0.23 [expr {$x + 8.4}] [expr {$y + 16.6}] [expr {$x + 11.2}] [expr {$y + 16.6}]
     via1 $px [expr {$y + 16.6}]
     lassign [dict get $isop a] px py
     wire metal2 0.32 $px $py $px [expr {$y + 32.6}]
@@ -82,12 +83,10 @@ proc stage {k x y} {
     # hold device
     if {$k == 1} {
         lassign [dict get $stop a] px py
-        wire metal2 0.26 $px $py $px [expr {$y + 44.0}]
-        via1 $px [expr {$y + 44.0}]
+        wire metal2 0.26 $px $py $px [expr {$y + 32.6}]
+        via1 $px [expr {$y + 32.6}]
     } else {
         lassign [dict get $stop a] px py
-        wire metal2 0.26 $px $py $px [expr {$y + 0.6}]
-        via1 $px [expr {$y + 0.6}]
         via1 $px [expr {$y + 16.6}]
     }
     lassign [dict get $stop b] px py
