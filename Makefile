@@ -61,7 +61,7 @@ CROSSINGS := bias pump pfdcp phasebig divider buffer calhold fdcfront fdcint fdc
 CROSSED_CORNERS := ss_cold,ff_hot_low,ss_passives_low,ff_passives_high
 JOBS ?= 4
 
-crossings: python
+crossings: layout python
 	mkdir -p build/crossings
 	failed=""; \
 	for bench in $(CROSSINGS); do \
@@ -72,16 +72,16 @@ crossings: python
 	if [ -n "$$failed" ]; then echo "crossings failed:$$failed"; exit 1; fi
 
 # HELD RING FROM ENABLE, OUTSIDE CI
-ringhold: python
+ringhold: layout python
 	signoff sim sweeps/ringhold.toml ringhold --corner tt,ss_hot,ff_cold -j 3
 
 # TRANSISTOR FDC READING, OUTSIDE CI
-fdc: rtl python
+fdc: rtl layout python
 	signoff sim sweeps/fdc.toml fdc --corner tt,ss_hot,ff_cold -j 3
 
 # MODEL PARAMETERS AT TT
 # wadringclock/model/data/tt.json and rtl/icp_table.svh are generated here and committed
-params: python
+params: layout python
 	signoff sim sweeps/plots.toml blocks --corner tt
 	cp build/signoff/plots.sim.blocks/spec/blocks/tt/parameters.json wadringclock/model/data/tt.json
 	$(PYTHON) scripts/icp_table.py

@@ -140,14 +140,15 @@ cw_level2 level2 vss 5f ; wire estimate
 * The fixed starvers are narrow for their current. In triode their channel puts its charge on vn and vp,
 * and with wide ones the fast bands at 125 C and 1.89 V drew each edge from that charge, so the ring ran
 * faster on less current and its frequency fell as vtune rose from tap 0.
-* Every starver carries twice its mirror's diode current, because the drawn ring adds about 30 fF of wiring
-* to each node and ran its top band 31% slow at tt on currents set for the schematic.
-xspf1 vp1 pfix vdd vdd sky130_fd_pr__pfet_01v8 w=28.8 l=0.3 as=8.352 ad=8.352 ps=58.18 pd=58.18 ; 4.8 times xpfixdiode, the rest goes through xstand; narrow, see the stages' note
-xspt1 vp1 ptune vdd vdd sky130_fd_pr__pfet_01v8 w=68 l=0.3 as=19.72 ad=19.72 ps=136.6 pd=136.6 ; twice xptunediode, see the stages' note
+* The tuning starvers carry 2.4 times their mirrors' diode current, because the drawn ring adds about 30 fF
+* of wiring to each node and ran its top band 31% slow at tt on the currents set for the schematic. The fixed
+* starvers keep their ratio, so that band 0 at tap 0 stays below 600 MHz at ff_cold.
+xspf1 vp1 pfix vdd vdd sky130_fd_pr__pfet_01v8 w=14.4 l=0.3 as=4.176 ad=4.176 ps=29.38 pd=29.38 ; 2.4 times xpfixdiode, the rest goes through xstand; narrow, see the stages' note
+xspt1 vp1 ptune vdd vdd sky130_fd_pr__pfet_01v8 w=81.6 l=0.3 as=23.66 ad=23.66 ps=163.8 pd=163.8 ; 2.4 times xptunediode, see the stages' note
 xip1 n1 n3 vp1 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.2 as=6.96 ad=6.96 ps=48.58 pd=48.58 ; 0.2 um keeps loop gain at ff_cold and speed at ss_hot
 xin1 n1 n3 vn1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.2 as=3.48 ad=3.48 ps=24.58 pd=24.58 ; half of the pfet for equal edges
-xsnt1 vn1 ntune vss vss sky130_fd_pr__nfet_01v8 w=28 l=0.9 as=8.12 ad=8.12 ps=56.58 pd=56.58 ; two thirds of xntunediode; 0.9 um at the first ring's width for low flicker and gm/I
-xsnf1 vn1 nfix vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.9 as=3.48 ad=3.48 ps=24.58 pd=24.58 ; 5 times xnfixdiode, the rest goes through xstand; 0.9 um for low flicker and gm/I, narrow, see the stages' note
+xsnt1 vn1 ntune vss vss sky130_fd_pr__nfet_01v8 w=33.6 l=0.9 as=9.744 ad=9.744 ps=67.78 pd=67.78 ; 0.8 of xntunediode; 0.9 um at the first ring's width for low flicker and gm/I
+xsnf1 vn1 nfix vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.9 as=1.74 ad=1.74 ps=12.58 pd=12.58 ; 2.5 times xnfixdiode, the rest goes through xstand; 0.9 um for low flicker and gm/I, narrow, see the stages' note
 xstop1 n1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum size, static hold only
 xcb1_0 n1 bank1_0 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 ; unit of about 15 fF
 xsw1_0 bank1_0 connect0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; wide switch, low on-resistance
@@ -162,12 +163,12 @@ cw_n1 n1 vss 4f ; wire estimate
 cw_vp1 vp1 vss 2f ; wire estimate
 cw_vn1 vn1 vss 2f ; wire estimate
 
-xspf2 vp2 pfix vdd vdd sky130_fd_pr__pfet_01v8 w=28.8 l=0.3 as=8.352 ad=8.352 ps=58.18 pd=58.18 ; same as xspf1, identical stages
-xspt2 vp2 ptune vdd vdd sky130_fd_pr__pfet_01v8 w=68 l=0.3 as=19.72 ad=19.72 ps=136.6 pd=136.6 ; same as xspt1, identical stages
+xspf2 vp2 pfix vdd vdd sky130_fd_pr__pfet_01v8 w=14.4 l=0.3 as=4.176 ad=4.176 ps=29.38 pd=29.38 ; same as xspf1, identical stages
+xspt2 vp2 ptune vdd vdd sky130_fd_pr__pfet_01v8 w=81.6 l=0.3 as=23.66 ad=23.66 ps=163.8 pd=163.8 ; same as xspt1, identical stages
 xip2 n2 n1 vp2 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.2 as=6.96 ad=6.96 ps=48.58 pd=48.58 ; same as xip1, identical stages
 xin2 n2 n1 vn2 vss sky130_fd_pr__nfet_01v8 w=12 l=0.2 as=3.48 ad=3.48 ps=24.58 pd=24.58 ; same as xin1, identical stages
-xsnt2 vn2 ntune vss vss sky130_fd_pr__nfet_01v8 w=28 l=0.9 as=8.12 ad=8.12 ps=56.58 pd=56.58 ; same as xsnt1, identical stages
-xsnf2 vn2 nfix vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.9 as=3.48 ad=3.48 ps=24.58 pd=24.58 ; same as xsnf1, identical stages
+xsnt2 vn2 ntune vss vss sky130_fd_pr__nfet_01v8 w=33.6 l=0.9 as=9.744 ad=9.744 ps=67.78 pd=67.78 ; same as xsnt1, identical stages
+xsnf2 vn2 nfix vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.9 as=1.74 ad=1.74 ps=12.58 pd=12.58 ; same as xsnf1, identical stages
 xstop2 n2 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum size, static hold only
 xcb2_0 n2 bank2_0 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 ; same as xcb1_0, identical stages
 xsw2_0 bank2_0 connect0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; same as xsw1_0, identical stages
@@ -182,12 +183,12 @@ cw_n2 n2 vss 4f ; wire estimate
 cw_vp2 vp2 vss 2f ; wire estimate
 cw_vn2 vn2 vss 2f ; wire estimate
 
-xspf3 vp3 pfix vdd vdd sky130_fd_pr__pfet_01v8 w=28.8 l=0.3 as=8.352 ad=8.352 ps=58.18 pd=58.18 ; same as xspf1, identical stages
-xspt3 vp3 ptune vdd vdd sky130_fd_pr__pfet_01v8 w=68 l=0.3 as=19.72 ad=19.72 ps=136.6 pd=136.6 ; same as xspt1, identical stages
+xspf3 vp3 pfix vdd vdd sky130_fd_pr__pfet_01v8 w=14.4 l=0.3 as=4.176 ad=4.176 ps=29.38 pd=29.38 ; same as xspf1, identical stages
+xspt3 vp3 ptune vdd vdd sky130_fd_pr__pfet_01v8 w=81.6 l=0.3 as=23.66 ad=23.66 ps=163.8 pd=163.8 ; same as xspt1, identical stages
 xip3 n3 n2 vp3 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.2 as=6.96 ad=6.96 ps=48.58 pd=48.58 ; same as xip1, identical stages
 xin3 n3 n2 vn3 vss sky130_fd_pr__nfet_01v8 w=12 l=0.2 as=3.48 ad=3.48 ps=24.58 pd=24.58 ; same as xin1, identical stages
-xsnt3 vn3 ntune vss vss sky130_fd_pr__nfet_01v8 w=28 l=0.9 as=8.12 ad=8.12 ps=56.58 pd=56.58 ; same as xsnt1, identical stages
-xsnf3 vn3 nfix vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.9 as=3.48 ad=3.48 ps=24.58 pd=24.58 ; same as xsnf1, identical stages
+xsnt3 vn3 ntune vss vss sky130_fd_pr__nfet_01v8 w=33.6 l=0.9 as=9.744 ad=9.744 ps=67.78 pd=67.78 ; same as xsnt1, identical stages
+xsnf3 vn3 nfix vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.9 as=1.74 ad=1.74 ps=12.58 pd=12.58 ; same as xsnf1, identical stages
 xstop3 n3 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum size, static hold only
 xcb3_0 n3 bank3_0 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 ; same as xcb1_0, identical stages
 xsw3_0 bank3_0 connect0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; same as xsw1_0, identical stages

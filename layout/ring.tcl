@@ -28,10 +28,10 @@ foreach {name xjog} {nfix -0.8 ntune -0.2 enb 0.4 en 1.0 pfix 1.6 ptune 2.2} {
 
 # SUPPLY SPINES
 set ybottom [expr {$ydecode - 1.4}]
-set ytop [expr {$ys + 44.6}]
+set ytop [expr {$ys + 46.9}]
 rect metal2 -5.0 $ybottom -4.0 $ytop
 rect metal2 -3.0 $ybottom -2.0 $ytop
-foreach y [list [expr {$ys + 44.0}] [expr {$ydecode + 6.6}]] { via1 -4.5 $y }
+foreach y [list [expr {$ys + 46.3}] [expr {$ydecode + 6.6}]] { via1 -4.5 $y }
 foreach y [list [expr {$ys + 0.6}] $yres -2.5 [expr {$ydecode - 0.9}]] { via1 -2.5 $y }
 for {set t 0} {$t < 7} {incr t} { via1 -2.5 [expr {$ys - 1.5 - 3.57 - 5.0 * $t - 1.2}] }
 

@@ -6,37 +6,38 @@
 set pitch 15.5
 set x0 6.0
 set ys 77.5
-set ntrack {1 19.95 2 21.35 3 22.75}
+set ntrack {1 21.35 2 22.75 3 24.15}
 
-# one ring stage; returns the x of its output and input columns
+# one ring stage; returns the x of its isolating inverter's output
 proc stage {k x y} {
-    global ntrack
+    global ntrack ybus
     set nfet sky130_fd_pr__nfet_01v8
     set pfet sky130_fd_pr__pfet_01v8
     set prev [expr {$k == 1 ? 3 : $k - 1}]
     set tk [expr {$y + [dict get $ntrack $k]}]
     set tp [expr {$y + [dict get $ntrack $prev]}]
+    set yvn [expr {$y + 12.4}]
+    set yvp [expr {$y + 33.2}]
+    set yvdd [expr {$y + 46.3}]
 
     # starvers and inverter
-    set snt [mos xsnt$k $nfet [expr {$x + 1.0}] [expr {$y + 1.8}] 7 0.9 4 1]
-    set snf [mos xsnf$k $nfet [expr {$x + 9.4}] [expr {$y + 1.8}] 6 0.9 2 1]
-    set in [mos xin$k $nfet [expr {$x + 1.0}] [expr {$y + 11.6}] 6 0.2 2 1]
-    set ip [mos xip$k $pfet [expr {$x + 1.0}] [expr {$y + 23.4}] 6 0.2 4]
-    set spt [mos xspt$k $pfet [expr {$x + 1.0}] [expr {$y + 32.6}] 8.5 0.3 8]
-    set spf [mos xspf$k $pfet [expr {$x + 8.9}] [expr {$y + 32.6}] 7.2 0.3 4]
+    set snt [mos xsnt$k $nfet [expr {$x + 1.0}] [expr {$y + 1.8}] 8.4 0.9 4 1]
+    set snf [mos xsnf$k $nfet [expr {$x + 9.4}] [expr {$y + 1.8}] 6 0.9 1 1]
+    set in [mos xin$k $nfet [expr {$x + 1.0}] [expr {$y + 13.0}] 6 0.2 2 1]
+    set ip [mos xip$k $pfet [expr {$x + 1.0}] [expr {$y + 24.8}] 6 0.2 4]
+    set spt [mos xspt$k $pfet [expr {$x + 1.0}] [expr {$y + 34.0}] 10.2 0.3 8]
+    set spf [mos xspf$k $pfet [expr {$x + 9.4}] [expr {$y + 34.0}] 7.2 0.3 2]
 
     # isolating or dummy inverter, and the hold device
-    set ison [mos xison$k $nfet [expr {$x + 7.0}] [expr {$y + 16.6}] 1 0.15 1 1]
-    set isop [mos xisop$k $pfet [expr {$x + 7.0}] [expr {$y + 23.4}] 2 0.15 1]
+    set ison [mos xison$k $nfet [expr {$x + 7.0}] [expr {$y + 18.0}] 1 0.15 1 1]
+    set isop [mos xisop$k $pfet [expr {$x + 7.0}] [expr {$y + 24.8}] 2 0.15 1]
     if {$k == 1} {
-        set stop [mos xstop$k $pfet [expr {$x + 11.0}] [expr {$y + 23.4}] 0.42 0.15 1]
+        set stop [mos xstop$k $pfet [expr {$x + 11.0}] [expr {$y + 24.8}] 0.42 0.15 1]
     } else {
-        set stop [mos xstop$k $nfet [expr {$x + 11.0}] [expr {$y + 16.6}] 0.42 0.15 1 1]
+        set stop [mos xstop$k $nfet [expr {$x + 11.0}] [expr {$y + 18.0}] 0.42 0.15 1 1]
     }
 
     # source lines vn and vp
-    set yvn [expr {$y + 11.0}]
-    set yvp [expr {$y + 31.8}]
     foreach {m t} [list $in a $snt b $snf b] {
         lassign [dict get $m $t] px py
         wire metal2 0.32 $px $py $px $yvn
@@ -60,34 +61,34 @@ proc stage {k x y} {
     }
     foreach m [list $spt $spf] {
         lassign [dict get $m a] px py
-        wire metal2 0.32 $px $py $px [expr {$y + 44.0}]
-        via1 $px [expr {$y + 44.0}]
+        wire metal2 0.32 $px $py $px $yvdd
+        via1 $px $yvdd
         lassign [dict get $m box] bx1 by1 bx2 by2
-        rect metal1 [expr {$bx1 + 0.2}] $by2 [expr {$bx1 + 0.6}] [expr {$y + 44.0}]
+        rect metal1 [expr {$bx1 + 0.2}] $by2 [expr {$bx1 + 0.6}] $yvdd
     }
     # inverters' guard rings to the starvers' guard rings
-    rect metal1 [expr {$x + 1.2}] [expr {$y + 10.37}] [expr {$x + 1.6}] [expr {$y + 11.6}]
-    rect metal1 [expr {$x + 1.2}] [expr {$y + 31.06}] [expr {$x + 1.6}] [expr {$y + 32.6}]
+    rect metal1 [expr {$x + 1.2}] [lindex [dict get $snt box] 3] [expr {$x + 1.6}] [expr {$y + 13.0}]
+    rect metal1 [expr {$x + 1.2}] [lindex [dict get $ip box] 3] [expr {$x + 1.6}] [expr {$y + 34.0}]
 
-    # isolating inverter's sources through the guard rings of the inverter and the hold device
+    # isolating inverter's sources through the guard rings of the inverter, the hold device and a starver
     lassign [dict get $ison a] px py
-    wire metal2 0.32 $px $py $px [expr {$y + 11.6}]
-    via1 $px [expr {$y + 11.6}]
-    wire metal1 0.23 [expr {$x + 2.8}] [expr {$y + 11.6}] [expr {$px + 0.13}] [expr {$y + 11.6}]
-    wire metal1 0.23 [expr {$x + 8.4}] [expr {$y + 16.6}] [expr {$x + 11.2}] [expr {$y + 16.6}]
-    via1 $px [expr {$y + 16.6}]
+    wire metal2 0.32 $px $py $px [expr {$y + 13.0}]
+    via1 $px [expr {$y + 13.0}]
+    wire metal1 0.23 [expr {$x + 2.8}] [expr {$y + 13.0}] [expr {$px + 0.13}] [expr {$y + 13.0}]
+    wire metal1 0.23 [expr {$x + 8.4}] [expr {$y + 18.0}] [expr {$x + 11.2}] [expr {$y + 18.0}]
+    via1 $px [expr {$y + 18.0}]
     lassign [dict get $isop a] px py
-    wire metal2 0.32 $px $py $px [expr {$y + 32.6}]
-    via1 $px [expr {$y + 32.6}]
+    wire metal2 0.32 $px $py $px [expr {$y + 34.0}]
+    via1 $px [expr {$y + 34.0}]
+    wire metal1 0.23 [expr {$px - 0.13}] [expr {$y + 34.0}] [expr {$x + 9.6}] [expr {$y + 34.0}]
 
     # hold device
+    lassign [dict get $stop a] px py
     if {$k == 1} {
-        lassign [dict get $stop a] px py
-        wire metal2 0.26 $px $py $px [expr {$y + 32.6}]
-        via1 $px [expr {$y + 32.6}]
+        wire metal2 0.26 $px $py $px [expr {$y + 34.0}]
+        via1 $px [expr {$y + 34.0}]
     } else {
-        lassign [dict get $stop a] px py
-        via1 $px [expr {$y + 16.6}]
+        via1 $px [expr {$y + 18.0}]
     }
     lassign [dict get $stop b] px py
     wire metal2 0.26 $px $py $px $tk
@@ -111,7 +112,6 @@ proc stage {k x y} {
     wire metal2 0.32 $ox [lindex [dict get $isop b] 1] $ox [lindex [dict get $ison b] 1]
 
     # gate lines
-    global ybus
     via13 [lindex [dict get $spt g] 0] [expr {$y + [dict get $ybus ptune]}]
     via13 [lindex [dict get $spf g] 0] [expr {$y + [dict get $ybus pfix]}]
     via13 [lindex [dict get $snt g] 0] [expr {$y + [dict get $ybus ntune]}]
@@ -123,7 +123,7 @@ proc stage {k x y} {
     }
     return [dict create out $ox]
 }
-set ybus {ptune 39.5 pfix 37.5 ntune 7.5 nfix 5.5 en 24.4 enb 17.6}
+set ybus {ptune 41.5 pfix 39.5 ntune 7.5 nfix 5.5 en 25.8 enb 19.0}
 
 # one bank column under stage k: seven unit capacitors with their switches, rows from the top
 # (bits 2 2 2 2 1 1 0), and three plate holds of three strips each below them
@@ -266,23 +266,23 @@ proc level {bit x} {
 # output driver right of stage 3, fed from the isolating inverter's output
 proc driver {x osc_b_x} {
     global ys
-    set p [mos xdrvp sky130_fd_pr__pfet_01v8 $x [expr {$ys + 23.4}] 3 0.15 2]
-    set n [mos xdrvn sky130_fd_pr__nfet_01v8 $x [expr {$ys + 14.6}] 3 0.15 1 1]
+    set p [mos xdrvp sky130_fd_pr__pfet_01v8 $x [expr {$ys + 24.8}] 3 0.15 2]
+    set n [mos xdrvn sky130_fd_pr__nfet_01v8 $x [expr {$ys + 16.0}] 3 0.15 1 1]
     set gx [lindex [dict get $n g] 0]
     rect metal1 [expr {$gx - 0.15}] [lindex [dict get $n g] 2] [expr {$gx + 0.15}] [lindex [dict get $p g] 1]
-    wire metal1 0.3 $osc_b_x [expr {$ys + 19.7}] $gx [expr {$ys + 19.7}]
-    via1 $osc_b_x [expr {$ys + 19.7}]
+    wire metal1 0.3 $osc_b_x [expr {$ys + 21.1}] $gx [expr {$ys + 21.1}]
+    via1 $osc_b_x [expr {$ys + 21.1}]
     lassign [dict get $p b] pbx pby
     lassign [dict get $n b] nbx nby
-    path metal2 0.32 $pbx $pby $pbx [expr {$ys + 21.0}] $nbx [expr {$ys + 21.0}] $nbx $nby
-    pin osc metal2 $pbx [expr {$ys + 21.0}]
+    path metal2 0.32 $pbx $pby $pbx [expr {$ys + 22.4}] $nbx [expr {$ys + 22.4}] $nbx $nby
+    pin osc metal2 $pbx [expr {$ys + 22.4}]
     lassign [dict get $p a] px py
-    wire metal2 0.32 $px $py $px [expr {$ys + 44.0}]
-    via1 $px [expr {$ys + 44.0}]
+    wire metal2 0.32 $px $py $px [expr {$ys + 46.3}]
+    via1 $px [expr {$ys + 46.3}]
     lassign [dict get $n a] px py
     wire metal2 0.32 $px $py $px [expr {$ys + 0.6}]
     via1 $px [expr {$ys + 0.6}]
-    rect metal1 [expr {$x + 0.2}] [expr {$ys + 0.6}] [expr {$x + 0.6}] [expr {$ys + 14.6}]
+    rect metal1 [expr {$x + 0.2}] [expr {$ys + 0.6}] [expr {$x + 0.6}] [expr {$ys + 16.0}]
 }
 
 proc draw_core {} {
@@ -297,7 +297,7 @@ proc draw_core {} {
         if {$k == 3} { set osc_b_x [dict get $s out] }
     }
     driver [expr {$xend + 0.5}] $osc_b_x
-    rect nwell [expr {$x0 - 0.5}] [expr {$ys + 22.9}] [expr {$xend + 4.0}] [expr {$ys + 45.0}]
+    rect nwell [expr {$x0 - 0.5}] [expr {$ys + 24.3}] [expr {$xend + 4.0}] [expr {$ys + 47.5}]
 
     # ring tracks, gate lines
     dict for {k y} $ntrack { wire metal3 0.3 $x0 [expr {$ys + $y}] $xend [expr {$ys + $y}] }
@@ -305,7 +305,7 @@ proc draw_core {} {
 
     # supply straps of the stages
     wire metal1 1.2 -3.0 [expr {$ys + 0.6}] [expr {$xend + 4.0}] [expr {$ys + 0.6}]
-    wire metal1 1.2 -5.0 [expr {$ys + 44.0}] [expr {$xend + 4.0}] [expr {$ys + 44.0}]
+    wire metal1 1.2 -5.0 [expr {$ys + 46.3}] [expr {$xend + 4.0}] [expr {$ys + 46.3}]
 
     # BAND LINES AND GROUND STRAPS OF THE BANK
     for {set t 0} {$t < 7} {incr t} {
