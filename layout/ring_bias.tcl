@@ -145,8 +145,8 @@ proc draw_bias {} {
 
     # CHANNELS
     channel c1 18.3 {vi_bottom replica_bottom replica_source vi_source tune_in vtune en v_mid ib_replica mid_bottom mid_top floor_bottom floor_source ib_fix stack_top stack_mid enb bypass_b lpf_bypass}
-    channel c2 51.5 {tune_in nfix_raw sink pfix_raw lpf_bypass bypass_b} {nfix 56.5 en 57.5 enb 58.5 ntune 59.5 ptune 60.5 pfix 61.5}
-    channel c3 75.3 {en enb lpf_bypass bypass_b ptune pfix_raw ib_ring stack_top ib_replica ib_fix tune_in mid_top nfix_raw nfix pfix}
+    channel c2 50.9 {lpf_bypass bypass_b tune_in sink pfix_raw nfix_raw} {nfix 56.1 en 57.2 enb 58.3 ntune 59.4 ptune 60.5 pfix 61.6}
+    channel c3 75.3 {lpf_bypass bypass_b en enb ib_ring stack_top ptune pfix_raw ib_replica ib_fix tune_in mid_top nfix_raw nfix pfix}
     channel c4 115.8 {tune_in ntune nfix_raw sink ib_fix}
 
     # VOLTAGE TO CURRENT: DEGENERATION ARRAY
@@ -237,8 +237,6 @@ proc draw_bias {} {
     set x [right $m]
     set m [fet xntunecopy $nfet $x $yn2 6.8 0.9 2 ptune ntune $sn2]
     set x [right $m]
-    set m [fet xstand $nfet $x $yn2 2.4 1.8 2 tune_in nfix $sn2]
-    set x [right $m]
 
     # FIXED PART: ROW N2
     set m [fet xsinkdiode $nfet $x $yn2 4 0.9 2 sink sink $sn2]
@@ -253,10 +251,7 @@ proc draw_bias {} {
     set x [right $m]
 
     # FIXED LINE LOW-PASS: ROW N2
-    set m [pass xbypasspfix $nfet $x $yn2 2 0.15 2 pfix_raw pfix lpf_bypass $sn2]
-    set x [right $m]
-    set m [pass xdummypfix $nfet $x $yn2 2 0.15 1 pfix pfix bypass_b $sn2]
-    set x [right $m]
+    # each line leaves its resistor on the right, next to its switches and the capacitors
     set r [res xrpfix $x $yn2 0.35 9.95 20]
     tie $r $sn2
     set s [dict get $r strips]
@@ -266,6 +261,10 @@ proc draw_bias {} {
     lassign [lindex $s 19] xa ta ba
     rup $xa $ba pfix
     set x [right $r]
+    set m [pass xbypasspfix $nfet $x $yn2 2 0.15 2 pfix_raw pfix lpf_bypass $sn2]
+    set x [right $m]
+    set m [pass xdummypfix $nfet $x $yn2 2 0.15 1 pfix pfix bypass_b $sn2]
+    set x [right $m]
     set r [res xrnfix $x $yn2 0.35 9.95 20]
     tie $r $sn2
     set s [dict get $r strips]
@@ -278,6 +277,8 @@ proc draw_bias {} {
     set m [pass xbypassnfix $nfet $x $yn2 2 0.15 2 nfix_raw nfix lpf_bypass $sn2]
     set x [right $m]
     set m [pass xdummynfix $nfet $x $yn2 2 0.15 1 nfix nfix bypass_b $sn2]
+    set x [right $m]
+    set m [fet xstand $nfet $x $yn2 2.4 1.8 2 tune_in nfix $sn2]
     puts "ROW N2 ends at [right $m 0]"
 
     # ROW P1
@@ -313,6 +314,7 @@ proc draw_bias {} {
     set x [right $m]
     set m [fet xpfixoff $pfet $x $yp1 1 0.15 1 pfix_raw en $sp1]
     set x [right $m]
+    set x -90.0
     set m [pass xbypasspfixp $pfet $x $yp1 2 0.15 2 pfix_raw pfix bypass_b $sp1]
     set x [right $m]
     set m [pass xdummypfixp $pfet $x $yp1 2 0.15 1 pfix pfix lpf_bypass $sp1]
@@ -342,10 +344,10 @@ proc draw_bias {} {
     rise tune_in -145 c1 c2
     rise tune_in -145 c2 c3
     rise tune_in -145 c3 c4
-    rise en -100 c1 c2
-    rise en -100 c2 c3
-    rise enb -120 c1 c2
-    rise enb -120 c2 c3
+    rise en -108 c1 c2
+    rise en -108 c2 c3
+    rise enb -120.5 c1 c2
+    rise enb -120.5 c2 c3
     rise lpf_bypass -92 c1 c2
     rise lpf_bypass -92 c2 c3
     rise bypass_b -95 c1 c2
@@ -357,8 +359,8 @@ proc draw_bias {} {
     rise mid_top -122 c1 c3
     rise nfix_raw -104 c2 c3
     rise nfix_raw -104 c3 c4
-    rise nfix -89 c2 c3
-    rise pfix -97.5 c2 c3
+    rise nfix -73.5 c2 c3
+    rise pfix -86 c2 c3
     rise pfix_raw -110 c2 c3
     rise ntune -134 c2 c4
     rise ptune -160 c2 c3
