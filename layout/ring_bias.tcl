@@ -104,9 +104,6 @@ proc pass {name type x y w l nf anet bnet gnet ystrap} {
     gate $m $gnet
     return $m
 }
-proc right {device {gap 2.3}} {
-    return [expr {[lindex [dict get $device box] 2] + $gap}]
-}
 # strips of one resistor in series, joined alternately at top and bottom from the first strip
 proc chain {strips} {
     set n [llength $strips]
@@ -130,9 +127,7 @@ proc draw_bias {} {
 
     # FLOOR PLAN
     set xl -229.0
-    set xarray $xl
     set xrow -171.0
-    set xr -66.0
     set ytop 120.0
     set yn1 2.0
     set yn2 35.3
@@ -152,7 +147,7 @@ proc draw_bias {} {
     # VOLTAGE TO CURRENT: DEGENERATION ARRAY
     # strip 0 is the replica's xrdegr, strips 1 to 46 the parallel xrdeg
     use c1
-    set r [res xrdeg $xarray $yn1 0.69 60 47]
+    set r [res xrdeg $xl $yn1 0.69 60 47]
     tie $r $sn1
     set s [dict get $r strips]
     lassign [lindex $s 1] x1 t1 b1
@@ -174,20 +169,14 @@ proc draw_bias {} {
     touch replica_source $xj
 
     # VOLTAGE TO CURRENT: ROW N1
-    set x $xrow
-    set m [fet xvien $nfet $x $yn1 9.2 0.15 20 vi_bottom en $sn1]
-    set x [right $m]
-    set m [pass xvi $nfet $x $yn1 9.2 0.5 20 vi_source tune_in vtune $sn1]
-    set x [right $m]
-    set m [fet xvienr $nfet $x $yn1 2 0.15 2 replica_bottom en $sn1]
-    set x [right $m]
-    set m [pass xvir $nfet $x $yn1 2 0.5 2 replica_source ib_replica v_mid $sn1]
-    set x [right $m]
+    set m [fet xvien $nfet -171 $yn1 9.2 0.15 20 vi_bottom en $sn1]
+    set m [pass xvi $nfet -157.96 $yn1 9.2 0.5 20 vi_source tune_in vtune $sn1]
+    set m [fet xvienr $nfet -138.72 $yn1 2 0.15 2 replica_bottom en $sn1]
+    set m [pass xvir $nfet -134.32 $yn1 2 0.5 2 replica_source ib_replica v_mid $sn1]
 
     # V_MID
-    set m [fet xmidbottom $nfet $x $yn1 1 0.15 1 mid_bottom en $sn1]
-    set x [right $m]
-    set r [res xrmid $x $yn1 0.35 10 20]
+    set m [fet xmidbottom $nfet -129.3 $yn1 1 0.15 1 mid_bottom en $sn1]
+    set r [res xrmid -125.42 $yn1 0.35 10 20]
     tie $r $sn1
     set s [dict get $r strips]
     chain [lrange $s 0 9]
@@ -200,12 +189,10 @@ proc draw_bias {} {
     rup $xa $ba mid_top
     lassign [lindex $s 19] xa ta ba
     rup $xa $ba mid_bottom
-    set x [right $r]
 
     # FLOOR CURRENT: ROW N1
-    set m [fet xfloren $nfet $x $yn1 2 0.15 2 floor_bottom en $sn1]
-    set x [right $m]
-    set r [res xrfloor $x $yn1 0.69 10 5]
+    set m [fet xfloren $nfet -105.87 $yn1 2 0.15 2 floor_bottom en $sn1]
+    set r [res xrfloor -101.47 $yn1 0.69 10 5]
     tie $r $sn1
     set s [dict get $r strips]
     chain $s
@@ -213,46 +200,30 @@ proc draw_bias {} {
     rup $xa $ba floor_bottom
     lassign [lindex $s 4] xa ta ba
     rup $xa $ta floor_source
-    set x [right $r]
-    set m [pass xnfloor $nfet $x $yn1 3.2 4 1 floor_source ib_fix stack_top $sn1]
-    set x [right $m]
-    set m [pass xnstack2 $nfet $x $yn1 5 0.5 2 stack_mid stack_top stack_top $sn1]
-    set x [right $m]
-    set m [fet xnstack1 $nfet $x $yn1 5 0.5 2 stack_mid stack_mid $sn1]
-    set x [right $m]
+    set m [pass xnfloor $nfet -92.67 $yn1 3.2 4 1 floor_source ib_fix stack_top $sn1]
+    set m [pass xnstack2 $nfet -84.94 $yn1 5 0.5 2 stack_mid stack_top stack_top $sn1]
+    set m [fet xnstack1 $nfet -79.92 $yn1 5 0.5 2 stack_mid stack_mid $sn1]
 
     # ENABLE: ROW N1
-    set m [fet xenbn $nfet $x $yn1 0.5 0.15 1 enb en $sn1]
-    set x [right $m]
-    set m [fet xbypassn $nfet $x $yn1 0.5 0.15 1 bypass_b lpf_bypass $sn1]
-    set xn1 [right $m 0]
-    puts "ROW N1 ends at $xn1"
+    set m [fet xenbn $nfet -74.9 $yn1 0.5 0.15 1 enb en $sn1]
+    set m [fet xbypassn $nfet -71.02 $yn1 0.5 0.15 1 bypass_b lpf_bypass $sn1]
 
     # TUNING PART: ROW N2
     use c2
-    set x $xrow
-    set m [fet xntunediode $nfet $x $yn2 10.2 0.9 4 ntune ntune $sn2]
-    set x [right $m]
-    set m [fet xntuneoff $nfet $x $yn2 1 0.15 1 ntune enb $sn2]
-    set x [right $m]
-    set m [fet xntunecopy $nfet $x $yn2 6.8 0.9 2 ptune ntune $sn2]
-    set x [right $m]
+    set m [fet xntunediode $nfet -171 $yn2 10.2 0.9 4 ntune ntune $sn2]
+    set m [fet xntuneoff $nfet -162.8 $yn2 1 0.15 1 ntune enb $sn2]
+    set m [fet xntunecopy $nfet -158.92 $yn2 6.8 0.9 2 ptune ntune $sn2]
 
     # FIXED PART: ROW N2
-    set m [fet xsinkdiode $nfet $x $yn2 4 0.9 2 sink sink $sn2]
-    set x [right $m]
-    set m [fet xsinkoff $nfet $x $yn2 1 0.15 1 sink enb $sn2]
-    set x [right $m]
-    set m [fet xnfixcopy $nfet $x $yn2 4 0.9 2 pfix_raw sink $sn2]
-    set x [right $m]
-    set m [fet xnfixdiode $nfet $x $yn2 1.2 0.9 2 nfix_raw nfix_raw $sn2]
-    set x [right $m]
-    set m [fet xnfixoff $nfet $x $yn2 1 0.15 1 nfix_raw enb $sn2]
-    set x [right $m]
+    set m [fet xsinkdiode $nfet -153.1 $yn2 4 0.9 2 sink sink $sn2]
+    set m [fet xsinkoff $nfet -147.28 $yn2 1 0.15 1 sink enb $sn2]
+    set m [fet xnfixcopy $nfet -143.4 $yn2 4 0.9 2 pfix_raw sink $sn2]
+    set m [fet xnfixdiode $nfet -137.58 $yn2 1.2 0.9 2 nfix_raw nfix_raw $sn2]
+    set m [fet xnfixoff $nfet -131.76 $yn2 1 0.15 1 nfix_raw enb $sn2]
 
     # FIXED LINE LOW-PASS: ROW N2
     # each line leaves its resistor on the right, next to its switches and the capacitors
-    set r [res xrpfix $x $yn2 0.35 9.95 20]
+    set r [res xrpfix -127.88 $yn2 0.35 9.95 20]
     tie $r $sn2
     set s [dict get $r strips]
     chain $s
@@ -260,12 +231,9 @@ proc draw_bias {} {
     rup $xa $ba pfix_raw
     lassign [lindex $s 19] xa ta ba
     rup $xa $ba pfix
-    set x [right $r]
-    set m [pass xbypasspfix $nfet $x $yn2 2 0.15 2 pfix_raw pfix lpf_bypass $sn2]
-    set x [right $m]
-    set m [pass xdummypfix $nfet $x $yn2 2 0.15 1 pfix pfix bypass_b $sn2]
-    set x [right $m]
-    set r [res xrnfix $x $yn2 0.35 9.95 20]
+    set m [pass xbypasspfix $nfet -108.33 $yn2 2 0.15 2 pfix_raw pfix lpf_bypass $sn2]
+    set m [pass xdummypfix $nfet -103.93 $yn2 2 0.15 1 pfix pfix bypass_b $sn2]
+    set r [res xrnfix -100.05 $yn2 0.35 9.95 20]
     tie $r $sn2
     set s [dict get $r strips]
     chain $s
@@ -273,72 +241,40 @@ proc draw_bias {} {
     rup $xa $ba nfix_raw
     lassign [lindex $s 19] xa ta ba
     rup $xa $ba nfix
-    set x [right $r]
-    set m [pass xbypassnfix $nfet $x $yn2 2 0.15 2 nfix_raw nfix lpf_bypass $sn2]
-    set x [right $m]
-    set m [pass xdummynfix $nfet $x $yn2 2 0.15 1 nfix nfix bypass_b $sn2]
-    set x [right $m]
-    set m [fet xstand $nfet $x $yn2 2.4 1.8 2 tune_in nfix $sn2]
-    puts "ROW N2 ends at [right $m 0]"
+    set m [pass xbypassnfix $nfet -80.5 $yn2 2 0.15 2 nfix_raw nfix lpf_bypass $sn2]
+    set m [pass xdummynfix $nfet -76.1 $yn2 2 0.15 1 nfix nfix bypass_b $sn2]
+    set m [fet xstand $nfet -72.22 $yn2 2.4 1.8 2 tune_in nfix $sn2]
 
     # ROW P1
     use c3
-    set x $xrow
-    set m [fet xptunediode $pfet $x $yp1 8.5 0.3 4 ptune ptune $sp1]
-    set x [right $m]
-    set m [fet xptuneoff $pfet $x $yp1 1 0.15 1 ptune en $sp1]
-    set x [right $m]
-    set m [fet xpbias $pfet $x $yp1 2 1 2 ib_ring ib_ring $sp1]
-    set x [right $m]
-    set m [fet xpstack $pfet $x $yp1 2 1 2 stack_top ib_ring $sp1]
-    set x [right $m]
-    set m [fet xprdiode $pfet $x $yp1 8 0.5 2 ib_replica ib_replica $sp1]
-    set x [right $m]
-    set m [fet xproff $pfet $x $yp1 1 0.15 1 ib_replica en $sp1]
-    set x [right $m]
-    set m [fet xprmirror $pfet $x $yp1 8 0.5 2 ib_fix ib_replica $sp1]
-    set x [right $m]
-    set m [fet xfixdiode $pfet $x $yp1 8 0.5 2 ib_fix ib_fix $sp1]
-    set x [right $m]
-    set m [fet xfixoff $pfet $x $yp1 1 0.15 1 ib_fix en $sp1]
-    set x [right $m]
-    set m [fet xtuneoff $pfet $x $yp1 1 0.15 1 tune_in en $sp1]
-    set x [right $m]
-    set m [fet xmidtop $pfet $x $yp1 2 0.15 1 mid_top enb $sp1]
-    set x [right $m]
-    set m [fet xenbp $pfet $x $yp1 1 0.15 1 enb en $sp1]
-    set x [right $m]
-    set m [fet xbypassp $pfet $x $yp1 1 0.15 1 bypass_b lpf_bypass $sp1]
-    set x [right $m]
-    set m [fet xpfixdiode $pfet $x $yp1 3 0.3 2 pfix_raw pfix_raw $sp1]
-    set x [right $m]
-    set m [fet xpfixoff $pfet $x $yp1 1 0.15 1 pfix_raw en $sp1]
-    set x [right $m]
-    set x -90.0
-    set m [pass xbypasspfixp $pfet $x $yp1 2 0.15 2 pfix_raw pfix bypass_b $sp1]
-    set x [right $m]
-    set m [pass xdummypfixp $pfet $x $yp1 2 0.15 1 pfix pfix lpf_bypass $sp1]
-    set x [right $m]
-    set m [pass xbypassnfixp $pfet $x $yp1 2 0.15 2 nfix_raw nfix bypass_b $sp1]
-    set x [right $m]
-    set m [pass xdummynfixp $pfet $x $yp1 2 0.15 1 nfix nfix lpf_bypass $sp1]
-    set xp1 [right $m 0]
-    rect nwell $xrow [expr {$yp1 - 0.4}] $xp1 [expr {$yp1 + 10.6}]
-    puts "ROW P1 ends at $xp1"
+    set m [fet xptunediode $pfet -171 $yp1 8.5 0.3 4 ptune ptune $sp1]
+    set m [fet xptuneoff $pfet -165.2 $yp1 1 0.15 1 ptune en $sp1]
+    set m [fet xpbias $pfet -161.32 $yp1 2 1 2 ib_ring ib_ring $sp1]
+    set m [fet xpstack $pfet -155.3 $yp1 2 1 2 stack_top ib_ring $sp1]
+    set m [fet xprdiode $pfet -149.28 $yp1 8 0.5 2 ib_replica ib_replica $sp1]
+    set m [fet xproff $pfet -144.26 $yp1 1 0.15 1 ib_replica en $sp1]
+    set m [fet xprmirror $pfet -140.38 $yp1 8 0.5 2 ib_fix ib_replica $sp1]
+    set m [fet xfixdiode $pfet -135.36 $yp1 8 0.5 2 ib_fix ib_fix $sp1]
+    set m [fet xfixoff $pfet -130.34 $yp1 1 0.15 1 ib_fix en $sp1]
+    set m [fet xtuneoff $pfet -126.46 $yp1 1 0.15 1 tune_in en $sp1]
+    set m [fet xmidtop $pfet -122.58 $yp1 2 0.15 1 mid_top enb $sp1]
+    set m [fet xenbp $pfet -118.7 $yp1 1 0.15 1 enb en $sp1]
+    set m [fet xbypassp $pfet -114.82 $yp1 1 0.15 1 bypass_b lpf_bypass $sp1]
+    set m [fet xpfixdiode $pfet -110.94 $yp1 3 0.3 2 pfix_raw pfix_raw $sp1]
+    set m [fet xpfixoff $pfet -106.32 $yp1 1 0.15 1 pfix_raw en $sp1]
+    set m [pass xbypasspfixp $pfet -90 $yp1 2 0.15 2 pfix_raw pfix bypass_b $sp1]
+    set m [pass xdummypfixp $pfet -85.6 $yp1 2 0.15 1 pfix pfix lpf_bypass $sp1]
+    set m [pass xbypassnfixp $pfet -81.72 $yp1 2 0.15 2 nfix_raw nfix bypass_b $sp1]
+    set m [pass xdummynfixp $pfet -77.32 $yp1 2 0.15 1 nfix nfix lpf_bypass $sp1]
+    rect nwell $xrow [expr {$yp1 - 0.4}] -75.7 [expr {$yp1 + 10.6}]
 
     # ROW P2
     use c4
-    set x $xrow
-    set m [fet xtunediode $pfet $x $yp2 24 0.5 10 tune_in tune_in $sp2]
-    set x [right $m]
-    set m [fet xtunecopy $pfet $x $yp2 24 0.5 30 ntune tune_in $sp2]
-    set x [right $m]
-    set m [fet xfixcopy $pfet $x $yp2 18 0.5 12 nfix_raw ib_fix $sp2]
-    set x [right $m]
-    set m [fet xsinkcopy $pfet $x $yp2 18 0.5 12 sink ib_fix $sp2]
-    set xp2 [right $m 0]
-    rect nwell $xrow [expr {$yp2 - 0.4}] $xp2 [expr {$yp2 + 26.1}]
-    puts "ROW P2 ends at $xp2"
+    set m [fet xtunediode $pfet -171 $yp2 24 0.5 10 tune_in tune_in $sp2]
+    set m [fet xtunecopy $pfet -159.66 $yp2 24 0.5 30 ntune tune_in $sp2]
+    set m [fet xfixcopy $pfet -132.52 $yp2 18 0.5 12 nfix_raw ib_fix $sp2]
+    set m [fet xsinkcopy $pfet -119.6 $yp2 18 0.5 12 sink ib_fix $sp2]
+    rect nwell $xrow [expr {$yp2 - 0.4}] -108.95 [expr {$yp2 + 26.1}]
 
     # LINES BETWEEN CHANNELS
     rise tune_in -145 c1 c2
@@ -386,14 +322,15 @@ proc draw_bias {} {
     }
 
     # SUPPLY SPINES AND STRAPS
+    # Painted after the devices: in a fresh cell, Magic loses what was painted before its first generator call.
     rect metal2 -5.0 0 -4.0 $ytop
     rect metal2 -3.0 0 -2.0 $ytop
     foreach ys [list $sn1 $sn2] {
-        wire metal1 1.2 $xl $ys -2.5 $ys
+        rect metal1 $xl [expr {$ys - 0.6}] -2.0 [expr {$ys + 0.6}]
         foreach x {-2.7 -2.3} { via1 $x $ys }
     }
     foreach ys [list $sp1 $sp2] {
-        wire metal1 1.2 $xrow $ys -4.5 $ys
+        rect metal1 $xrow [expr {$ys - 0.6}] -4.0 [expr {$ys + 0.6}]
         foreach x {-4.7 -4.3} { via1 $x $ys }
     }
 
