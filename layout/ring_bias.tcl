@@ -213,18 +213,18 @@ namespace eval bias {
         fet xenbn $nfet -74.9 $yn1 0.5 0.15 1 enb en $sn1
         fet xbypassn $nfet -71.02 $yn1 0.5 0.15 1 bypass_b lpf_bypass $sn1
 
-        # TUNING PART: ROW N2
         use c2
-        fet xntunediode $nfet -171 $yn2 10.2 0.9 4 ntune ntune $sn2
-        fet xntuneoff $nfet -162.8 $yn2 1 0.15 1 ntune enb $sn2
-        fet xntunecopy $nfet -158.92 $yn2 6.8 0.9 2 ptune ntune $sn2
-
         # FIXED PART: ROW N2
-        fet xsinkdiode $nfet -153.1 $yn2 4 0.9 2 sink sink $sn2
-        fet xsinkoff $nfet -147.28 $yn2 1 0.15 1 sink enb $sn2
-        fet xnfixcopy $nfet -143.4 $yn2 4 0.9 2 pfix_raw sink $sn2
-        fet xnfixdiode $nfet -137.58 $yn2 1.2 0.9 2 nfix_raw nfix_raw $sn2
-        fet xnfixoff $nfet -131.76 $yn2 1 0.15 1 nfix_raw enb $sn2
+        fet xsinkdiode $nfet -171 $yn2 4 0.9 2 sink sink $sn2
+        fet xsinkoff $nfet -165.18 $yn2 1 0.15 1 sink enb $sn2
+        fet xnfixcopy $nfet -161.3 $yn2 4 0.9 2 pfix_raw sink $sn2
+        fet xnfixdiode $nfet -155.48 $yn2 1.2 0.9 2 nfix_raw nfix_raw $sn2
+        fet xnfixoff $nfet -149.66 $yn2 1 0.15 1 nfix_raw enb $sn2
+
+        # TUNING PART: ROW N2
+        fet xntunediode $nfet -145.78 $yn2 10.2 0.9 4 ntune ntune $sn2
+        fet xntuneoff $nfet -137.58 $yn2 1 0.15 1 ntune enb $sn2
+        fet xntunecopy $nfet -133.7 $yn2 6.8 0.9 2 ptune ntune $sn2
 
         # FIXED LINE LOW-PASS: ROW N2
         # each line leaves its resistor on the right, next to its switches and the capacitors
@@ -252,21 +252,21 @@ namespace eval bias {
 
         # ROW P1
         use c3
-        fet xptunediode $pfet -171 $yp1 8.5 0.3 4 ptune ptune $sp1
-        fet xptuneoff $pfet -165.2 $yp1 1 0.15 1 ptune en $sp1
-        fet xpbias $pfet -161.32 $yp1 2 1 2 ib_ring ib_ring $sp1
-        fet xpstack $pfet -155.3 $yp1 2 1 2 stack_top ib_ring $sp1
-        fet xprdiode $pfet -149.28 $yp1 8 0.5 2 ib_replica ib_replica $sp1
-        fet xproff $pfet -144.26 $yp1 1 0.15 1 ib_replica en $sp1
-        fet xprmirror $pfet -140.38 $yp1 8 0.5 2 ib_fix ib_replica $sp1
-        fet xfixdiode $pfet -135.36 $yp1 8 0.5 2 ib_fix ib_fix $sp1
-        fet xfixoff $pfet -130.34 $yp1 1 0.15 1 ib_fix en $sp1
-        fet xtuneoff $pfet -126.46 $yp1 1 0.15 1 tune_in en $sp1
-        fet xmidtop $pfet -122.58 $yp1 2 0.15 1 mid_top enb $sp1
-        fet xenbp $pfet -118.7 $yp1 1 0.15 1 enb en $sp1
-        fet xbypassp $pfet -114.82 $yp1 1 0.15 1 bypass_b lpf_bypass $sp1
-        fet xpfixdiode $pfet -110.94 $yp1 3 0.3 2 pfix_raw pfix_raw $sp1
-        fet xpfixoff $pfet -106.32 $yp1 1 0.15 1 pfix_raw en $sp1
+        fet xpbias $pfet -171 $yp1 2 1 2 ib_ring ib_ring $sp1
+        fet xpstack $pfet -164.98 $yp1 2 1 2 stack_top ib_ring $sp1
+        fet xprdiode $pfet -158.96 $yp1 8 0.5 2 ib_replica ib_replica $sp1
+        fet xproff $pfet -153.94 $yp1 1 0.15 1 ib_replica en $sp1
+        fet xprmirror $pfet -150.06 $yp1 8 0.5 2 ib_fix ib_replica $sp1
+        fet xfixdiode $pfet -145.04 $yp1 8 0.5 2 ib_fix ib_fix $sp1
+        fet xfixoff $pfet -140.02 $yp1 1 0.15 1 ib_fix en $sp1
+        fet xtuneoff $pfet -136.14 $yp1 1 0.15 1 tune_in en $sp1
+        fet xmidtop $pfet -132.26 $yp1 2 0.15 1 mid_top enb $sp1
+        fet xenbp $pfet -128.38 $yp1 1 0.15 1 enb en $sp1
+        fet xbypassp $pfet -124.5 $yp1 1 0.15 1 bypass_b lpf_bypass $sp1
+        fet xpfixdiode $pfet -120.62 $yp1 3 0.3 2 pfix_raw pfix_raw $sp1
+        fet xpfixoff $pfet -116 $yp1 1 0.15 1 pfix_raw en $sp1
+        fet xptunediode $pfet -102.44 $yp1 8.5 0.3 4 ptune ptune $sp1
+        fet xptuneoff $pfet -96.64 $yp1 1 0.15 1 ptune en $sp1
         pass xbypasspfixp $pfet -90 $yp1 2 0.15 2 pfix_raw pfix bypass_b $sp1
         pass xdummypfixp $pfet -85.6 $yp1 2 0.15 1 pfix pfix lpf_bypass $sp1
         pass xbypassnfixp $pfet -81.72 $yp1 2 0.15 2 nfix_raw nfix bypass_b $sp1
@@ -306,7 +306,7 @@ namespace eval bias {
         riser pfix -86 c2 c3
         riser pfix_raw -110 c2 c3
         riser ntune -134 c2 c4
-        riser ptune -160 c2 c3
+        riser ptune -101.5 c2 c3
         riser sink -138 c2 c4
 
         # FIXED LINE CAPACITORS
