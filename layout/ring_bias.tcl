@@ -1,5 +1,5 @@
-# The helpers are kept in their own namespace because the other half is drawn in the same interpreter
-# and Magic already has a command named down.
+# The helpers live in a namespace of their own, because the other half shares the interpreter and Magic
+# already has a command named down.
 namespace eval bias {
     # ROUTING HELPERS
     # Every row of devices has its supply strap below it and a channel of met3 tracks above it. Device
@@ -65,8 +65,9 @@ namespace eval bias {
     # a source bar down to the strap, and the guard ring onto the strap
     proc down {point ystrap} {
         lassign $point x y
-        wire metal2 0.32 $x $y $x $ystrap
-        via1 $x $ystrap
+        wire metal2 0.32 $x $y $x [expr {$ystrap - 0.3}]
+        via1 $x [expr {$ystrap - 0.3}]
+        via1 $x [expr {$ystrap + 0.3}]
     }
     proc tie {device ystrap} {
         lassign [dict get $device box] x1 y1 x2 y2
@@ -157,14 +158,20 @@ namespace eval bias {
         set s [dict get $r strips]
         lassign [lindex $s 1] x1 t1 b1
         lassign [lindex $s 46] x46 t46 b46
-        wire metal1 0.3 $x1 $t1 $x46 $t1
-        wire metal1 0.3 $x1 $b1 $x46 $b1
-        via1 $x46 $t46
-        wire metal2 0.32 $x46 $t46 $x46 [trackof c1 vi_source]
-        via2 $x46 [trackof c1 vi_source]
-        touch vi_source $x46
-        lassign [lindex $s 45] x45 t45 b45
-        strip_up $x45 $b45 vi_bottom
+        wire metal1 1.0 $x1 $t1 $x46 $t1
+        wire metal1 1.0 $x1 $b1 $x46 $b1
+        # four taps each way, since the whole tuning current passes here
+        foreach i {46 44 42 40} {
+            lassign [lindex $s $i] xa ta ba
+            via1 $xa $ta
+            wire metal2 0.32 $xa $ta $xa [trackof c1 vi_source]
+            via2 $xa [trackof c1 vi_source]
+            touch vi_source $xa
+        }
+        foreach i {45 43 41 39} {
+            lassign [lindex $s $i] xa ta ba
+            strip_up $xa $ba vi_bottom
+        }
         lassign [lindex $s 0] x0 t0 b0
         strip_up $x0 $b0 replica_bottom
         via1 $x0 $t0
@@ -332,13 +339,19 @@ namespace eval bias {
         # Painted after the devices: in a fresh cell, Magic loses what was painted before its first generator call.
         rect metal2 -5.0 0 -4.0 $ytop
         rect metal2 -3.0 0 -2.0 $ytop
+        # Every strap is doubled on met2 as far as the vdd spine and joined under the capacitors, to halve
+        # the drop that the large mirror currents leave along it.
         foreach ys [list $sn1 $sn2] {
             rect metal1 $xl [expr {$ys - 0.6}] -2.0 [expr {$ys + 0.6}]
+            rect metal2 $xrow [expr {$ys - 0.6}] -5.6 [expr {$ys + 0.6}]
             foreach x {-2.7 -2.3} { via1 $x $ys }
+            for {set i 0} {$i < 12} {incr i} { via1 [expr {-8.0 - 4.5 * $i}] $ys }
         }
         foreach ys [list $sp1 $sp2] {
             rect metal1 $xrow [expr {$ys - 0.6}] -4.0 [expr {$ys + 0.6}]
+            rect metal2 $xrow [expr {$ys - 0.6}] -4.0 [expr {$ys + 0.6}]
             foreach x {-4.7 -4.3} { via1 $x $ys }
+            for {set i 0} {$i < 12} {incr i} { via1 [expr {-8.0 - 4.5 * $i}] $ys }
         }
 
         # TRACKS AND PINS
