@@ -44,9 +44,13 @@ loop: rtl layout python
 	signoff sim $(CONFIG) loop --corner tt | tee build/loop_tt.txt
 
 # PLOTS
+# The tuning curves are the extracted ring's, with the schematic's drawn faint behind them.
 plots: loop layout python
 	signoff sim sweeps/plots.toml ringtune --corner tt,ss_hot,ff_cold -j 3
-	$(PYTHON) scripts/plot_tuning.py $(foreach c,tt ss_hot ff_cold,$(c)=build/signoff/plots.sim.ringtune/spec/ringtune/$(c)/run.log)
+	signoff sim sweeps/plots.toml ringtune --corner tt,ss_hot,ff_cold -j 3 --schematic --out build/signoff/plots.sim.ringtune_schematic
+	$(PYTHON) scripts/plot_tuning.py $(foreach c,tt ss_hot ff_cold,$(c)=build/signoff/plots.sim.ringtune/spec/ringtune/$(c)/run.log) \
+		$(foreach c,tt ss_hot ff_cold,--schematic $(c)=build/signoff/plots.sim.ringtune_schematic/spec/ringtune/$(c)/run.log)
+	$(PYTHON_EXE) scripts/plot_layout.py build/ring.gds doc/img/ring_layout.png --width 1400
 	$(PYTHON) scripts/plot_lock.py build/signoff/pll.sim.loop/spec/loop/tt/loop/loop.txt
 # The model bench exits non-zero while a row is missed, so its exit is ignored. An old table is removed first,
 # so that plot_noise.py stops on a run that wrote none.

@@ -11,7 +11,6 @@ xbandp1 connect1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.2
 xbandn1 connect1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; same as xbandn0, for band1
 xbandp2 connect2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; same as xbandp0, for band2
 xbandn2 connect2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; same as xbandn0, for band2
-cw_bypass_b bypass_b vss 1f ; wire estimate
 
 * VOLTAGE TO CURRENT
 * xvi is the replica scaled by the tuning chain's ratio, so the replica at V_mid still takes
@@ -25,16 +24,12 @@ xvienr replica_bottom en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1
 xprdiode ib_replica ib_replica vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; same density as xfixdiode
 xprmirror ib_fix ib_replica vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; one to one, returns the replica current to the floor
 xproff ib_replica en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; small switch, static power-down only
-cw_vi_source vi_source vss 4f ; wire estimate
-cw_replica_source replica_source vss 1f ; wire estimate
-cw_ib_replica ib_replica vss 2f ; wire estimate
 
 * V_MID FOR THE REPLICA
 xmidtop mid_top enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; small switch, static power-down only
 xrmidtop mid_top v_mid vss sky130_fd_pr__res_high_po w=0.35 l=100 ; about 100 kohm, 8 uA in the pair at 1.71 V
 xrmidbottom v_mid mid_bottom vss sky130_fd_pr__res_high_po w=0.35 l=100 ; same as xrmidtop, VDD/2 like tap 16
 xmidbottom mid_bottom en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; small switch, static power-down only
-cw_v_mid v_mid vss 2f ; wire estimate
 
 * FLOOR CURRENT
 * A falling floor is what holds the frequency at V_mid from -40 to 125 C, because the ring's
@@ -47,10 +42,6 @@ xnstack1 stack_mid stack_mid vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 a
 xnfloor ib_fix stack_top floor_source vss sky130_fd_pr__nfet_01v8 w=3.2 l=4 as=0.928 ad=0.928 ps=6.98 pd=6.98 ; far denser than the stack, so its drop falls less with temperature; long for flicker
 xrfloor floor_source floor_bottom vss sky130_fd_pr__res_high_po w=0.69 l=50 ; about 24 kohm, about 14 uA of floor at tt and 27 C
 xfloren floor_bottom en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; under 1% of xrfloor
-cw_stack_top stack_top vss 1f ; wire estimate
-cw_stack_mid stack_mid vss 1f ; wire estimate
-cw_floor_source floor_source vss 1f ; wire estimate
-cw_ib_ring ib_ring vss 2f ; wire estimate
 
 * FIXED PART
 * The floor less the replica current, copied into the fixed starvers' gate lines.
@@ -65,10 +56,6 @@ xsinkoff sink enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=
 xnfixcopy pfix_raw sink vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.9 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; same as xsinkdiode, one to one
 xpfixdiode pfix_raw pfix_raw vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 as=1.74 ad=1.74 ps=12.58 pd=12.58 ; density of the fixed pfet starvers
 xpfixoff pfix_raw en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; small switch, static power-down only
-cw_ib_fix ib_fix vss 2f ; wire estimate
-cw_nfix_raw nfix_raw vss 2f ; wire estimate
-cw_pfix_raw pfix_raw vss 2f ; wire estimate
-cw_sink sink vss 2f ; wire estimate
 
 * FIXED LINE LOW-PASS
 * The corner sits a twelfth of the loop bandwidth, so the loop takes out what passes it. The
@@ -88,8 +75,6 @@ xbypasspfix pfix_raw lpf_bypass pfix vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1
 xdummypfix pfix bypass_b pfix vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; same as xdummynfix
 xbypasspfixp pfix_raw bypass_b pfix vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; pulls the line down from VDD after a power-down, where the nfet is off
 xdummypfixp pfix lpf_bypass pfix vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; half of xbypasspfixp, cancels its charge
-cw_nfix nfix vss 10f ; wire estimate
-cw_pfix pfix vss 10f ; wire estimate
 
 * TUNING PART
 * Every copy is one to one and large, since a diode's flicker reaches every stage at once.
@@ -104,9 +89,6 @@ xntunecopy ptune ntune vss vss sky130_fd_pr__nfet_01v8 w=13.6 l=0.9 as=3.944 ad=
 xptunediode ptune ptune vdd vdd sky130_fd_pr__pfet_01v8 w=34 l=0.3 as=9.86 ad=9.86 ps=68.58 pd=68.58 ; one to one with each tuning pfet starver
 xptuneoff ptune en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; small switch, static power-down only
 xstand tune_in nfix vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=1.8 as=1.392 ad=1.392 ps=10.18 pd=10.18 ; xnfixdiode's density at four times its area, a standing current that keeps the tuning chain fast where xvi is off
-cw_tune_in tune_in vss 10f ; wire estimate
-cw_ntune ntune vss 10f ; wire estimate
-cw_ptune ptune vss 10f ; wire estimate
 
 * PLATE HOLD LEVELS
 * A plate whose switch is off is held at VDD/2 through its xph resistor, so it swings clear of
@@ -117,22 +99,16 @@ xreleasen0 release0 connect0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.1
 xrlevel0top release0 level0 vss sky130_fd_pr__res_high_po w=0.35 l=25 ; about 25 kohm, 36 uA in the pair while the bit is off, so the level follows its bit within a few ns
 xrlevel0bottom level0 vss vss sky130_fd_pr__res_high_po w=0.35 l=25 ; same as xrlevel0top, VDD/2
 xclevel0 level0 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; about 0.1 pF, holds the level against the plates' ripple
-cw_release0 release0 vss 1f ; wire estimate
-cw_level0 level0 vss 5f ; wire estimate
 xreleasep1 release1 connect1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; same as xreleasep0
 xreleasen1 release1 connect1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; same as xreleasen0
 xrlevel1top release1 level1 vss sky130_fd_pr__res_high_po w=0.35 l=25 ; same as xrlevel0top
 xrlevel1bottom level1 vss vss sky130_fd_pr__res_high_po w=0.35 l=25 ; same as xrlevel0bottom
 xclevel1 level1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; same as xclevel0
-cw_release1 release1 vss 1f ; wire estimate
-cw_level1 level1 vss 5f ; wire estimate
 xreleasep2 release2 connect2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; same as xreleasep0
 xreleasen2 release2 connect2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; same as xreleasen0
 xrlevel2top release2 level2 vss sky130_fd_pr__res_high_po w=0.35 l=25 ; same as xrlevel0top
 xrlevel2bottom level2 vss vss sky130_fd_pr__res_high_po w=0.35 l=25 ; same as xrlevel0bottom
 xclevel2 level2 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; same as xclevel0
-cw_release2 release2 vss 1f ; wire estimate
-cw_level2 level2 vss 5f ; wire estimate
 
 * STAGES
 * Stage 1 is held high and stages 2 and 3 low while disabled, so the ring
@@ -140,14 +116,14 @@ cw_level2 level2 vss 5f ; wire estimate
 * The fixed starvers are narrow for their current. In triode their channel puts its charge on vn and vp,
 * and with wide ones the fast bands at 125 C and 1.89 V drew each edge from that charge, so the ring ran
 * faster on less current and its frequency fell as vtune rose from tap 0.
-* The tuning starvers carry 2.4 times their mirrors' diode current, because the drawn ring adds about 30 fF
-* of wiring to each node and ran its top band 31% slow at tt on the currents set for the schematic. The fixed
+* The tuning starvers carry twice their mirrors' diode current, because the drawn ring adds about 35 fF of
+* wiring to each node and ran its top band 31% slow at tt on the currents set for the schematic. The fixed
 * starvers keep their ratio, so that band 0 at tap 0 stays below 600 MHz at ff_cold.
 xspf1 vp1 pfix vdd vdd sky130_fd_pr__pfet_01v8 w=14.4 l=0.3 as=4.176 ad=4.176 ps=29.38 pd=29.38 ; 2.4 times xpfixdiode, the rest goes through xstand; narrow, see the stages' note
-xspt1 vp1 ptune vdd vdd sky130_fd_pr__pfet_01v8 w=81.6 l=0.3 as=23.66 ad=23.66 ps=163.8 pd=163.8 ; 2.4 times xptunediode, see the stages' note
+xspt1 vp1 ptune vdd vdd sky130_fd_pr__pfet_01v8 w=68 l=0.3 as=19.72 ad=19.72 ps=136.6 pd=136.6 ; twice xptunediode, see the stages' note
 xip1 n1 n3 vp1 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.2 as=6.96 ad=6.96 ps=48.58 pd=48.58 ; 0.2 um keeps loop gain at ff_cold and speed at ss_hot
 xin1 n1 n3 vn1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.2 as=3.48 ad=3.48 ps=24.58 pd=24.58 ; half of the pfet for equal edges
-xsnt1 vn1 ntune vss vss sky130_fd_pr__nfet_01v8 w=33.6 l=0.9 as=9.744 ad=9.744 ps=67.78 pd=67.78 ; 0.8 of xntunediode; 0.9 um at the first ring's width for low flicker and gm/I
+xsnt1 vn1 ntune vss vss sky130_fd_pr__nfet_01v8 w=28 l=0.9 as=8.12 ad=8.12 ps=56.58 pd=56.58 ; two thirds of xntunediode; 0.9 um at the first ring's width for low flicker and gm/I
 xsnf1 vn1 nfix vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.9 as=1.74 ad=1.74 ps=12.58 pd=12.58 ; 2.5 times xnfixdiode, the rest goes through xstand; 0.9 um for low flicker and gm/I, narrow, see the stages' note
 xstop1 n1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum size, static hold only
 xcb1_0 n1 bank1_0 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 ; unit of about 15 fF
@@ -159,15 +135,12 @@ xph1_1 bank1_1 level1 vss sky130_fd_pr__res_high_po w=0.35 l=50 ; same as xph1_0
 xcb1_2 n1 bank1_2 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 m=4 ; four units, about 60 fF
 xsw1_2 bank1_2 connect2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; 4 times xsw1_0 for the capacitance
 xph1_2 bank1_2 level2 vss sky130_fd_pr__res_high_po w=0.35 l=50 ; same as xph1_0
-cw_n1 n1 vss 4f ; wire estimate
-cw_vp1 vp1 vss 2f ; wire estimate
-cw_vn1 vn1 vss 2f ; wire estimate
 
 xspf2 vp2 pfix vdd vdd sky130_fd_pr__pfet_01v8 w=14.4 l=0.3 as=4.176 ad=4.176 ps=29.38 pd=29.38 ; same as xspf1, identical stages
-xspt2 vp2 ptune vdd vdd sky130_fd_pr__pfet_01v8 w=81.6 l=0.3 as=23.66 ad=23.66 ps=163.8 pd=163.8 ; same as xspt1, identical stages
+xspt2 vp2 ptune vdd vdd sky130_fd_pr__pfet_01v8 w=68 l=0.3 as=19.72 ad=19.72 ps=136.6 pd=136.6 ; same as xspt1, identical stages
 xip2 n2 n1 vp2 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.2 as=6.96 ad=6.96 ps=48.58 pd=48.58 ; same as xip1, identical stages
 xin2 n2 n1 vn2 vss sky130_fd_pr__nfet_01v8 w=12 l=0.2 as=3.48 ad=3.48 ps=24.58 pd=24.58 ; same as xin1, identical stages
-xsnt2 vn2 ntune vss vss sky130_fd_pr__nfet_01v8 w=33.6 l=0.9 as=9.744 ad=9.744 ps=67.78 pd=67.78 ; same as xsnt1, identical stages
+xsnt2 vn2 ntune vss vss sky130_fd_pr__nfet_01v8 w=28 l=0.9 as=8.12 ad=8.12 ps=56.58 pd=56.58 ; same as xsnt1, identical stages
 xsnf2 vn2 nfix vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.9 as=1.74 ad=1.74 ps=12.58 pd=12.58 ; same as xsnf1, identical stages
 xstop2 n2 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum size, static hold only
 xcb2_0 n2 bank2_0 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 ; same as xcb1_0, identical stages
@@ -179,15 +152,12 @@ xph2_1 bank2_1 level1 vss sky130_fd_pr__res_high_po w=0.35 l=50 ; same as xph1_1
 xcb2_2 n2 bank2_2 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 m=4 ; same as xcb1_2, identical stages
 xsw2_2 bank2_2 connect2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; same as xsw1_2, identical stages
 xph2_2 bank2_2 level2 vss sky130_fd_pr__res_high_po w=0.35 l=50 ; same as xph1_2, identical stages
-cw_n2 n2 vss 4f ; wire estimate
-cw_vp2 vp2 vss 2f ; wire estimate
-cw_vn2 vn2 vss 2f ; wire estimate
 
 xspf3 vp3 pfix vdd vdd sky130_fd_pr__pfet_01v8 w=14.4 l=0.3 as=4.176 ad=4.176 ps=29.38 pd=29.38 ; same as xspf1, identical stages
-xspt3 vp3 ptune vdd vdd sky130_fd_pr__pfet_01v8 w=81.6 l=0.3 as=23.66 ad=23.66 ps=163.8 pd=163.8 ; same as xspt1, identical stages
+xspt3 vp3 ptune vdd vdd sky130_fd_pr__pfet_01v8 w=68 l=0.3 as=19.72 ad=19.72 ps=136.6 pd=136.6 ; same as xspt1, identical stages
 xip3 n3 n2 vp3 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.2 as=6.96 ad=6.96 ps=48.58 pd=48.58 ; same as xip1, identical stages
 xin3 n3 n2 vn3 vss sky130_fd_pr__nfet_01v8 w=12 l=0.2 as=3.48 ad=3.48 ps=24.58 pd=24.58 ; same as xin1, identical stages
-xsnt3 vn3 ntune vss vss sky130_fd_pr__nfet_01v8 w=33.6 l=0.9 as=9.744 ad=9.744 ps=67.78 pd=67.78 ; same as xsnt1, identical stages
+xsnt3 vn3 ntune vss vss sky130_fd_pr__nfet_01v8 w=28 l=0.9 as=8.12 ad=8.12 ps=56.58 pd=56.58 ; same as xsnt1, identical stages
 xsnf3 vn3 nfix vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.9 as=1.74 ad=1.74 ps=12.58 pd=12.58 ; same as xsnf1, identical stages
 xstop3 n3 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum size, static hold only
 xcb3_0 n3 bank3_0 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 ; same as xcb1_0, identical stages
@@ -199,9 +169,6 @@ xph3_1 bank3_1 level1 vss sky130_fd_pr__res_high_po w=0.35 l=50 ; same as xph1_1
 xcb3_2 n3 bank3_2 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 m=4 ; same as xcb1_2, identical stages
 xsw3_2 bank3_2 connect2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; same as xsw1_2, identical stages
 xph3_2 bank3_2 level2 vss sky130_fd_pr__res_high_po w=0.35 l=50 ; same as xph1_2, identical stages
-cw_n3 n3 vss 4f ; wire estimate
-cw_vp3 vp3 vss 2f ; wire estimate
-cw_vn3 vn3 vss 2f ; wire estimate
 
 * OUTPUT
 * Dummy inverters on n1 and n2 match the load that the isolating inverter puts on n3.
@@ -213,8 +180,4 @@ xisop3 osc_b n3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.
 xison3 osc_b n3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; half of the pfet for equal edges
 xdrvp osc osc_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58 ; drives divider and buffer inputs, about 30 fF
 xdrvn osc osc_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; half of the pfet for equal edges
-cw_dummy1 dummy1 vss 1f ; wire estimate
-cw_dummy2 dummy2 vss 1f ; wire estimate
-cw_osc_b osc_b vss 1f ; wire estimate
-cw_osc osc vss 2f ; wire estimate
 .ends ring

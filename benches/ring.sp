@@ -29,6 +29,11 @@ rband0 band0_source band0 1k
 rband1 band1_source band1 1k
 rband2 band2_source band2 1k
 
+* FIXTURES
+* Where bias and buffer are cells of the configuration, signoff drops these copies for its own.
+.include analog/bias.spice
+.include analog/buffer.spice
+
 * DEVICE UNDER TEST
 xring vdd 0 en lpf_bypass ib_ring vtune band0 band1 band2 osc ring
 

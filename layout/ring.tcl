@@ -17,6 +17,7 @@ draw_core
 
 # GATE LINES FROM THE BIAS TO THE STAGES
 # Each line leaves the bias half on met3 at x = -1 and steps on met2 to its height over the stages.
+set ybias {nfix 56.1 en 57.2 enb 58.3 ntune 59.4 ptune 60.5 pfix 61.6}
 foreach {name xjog} {nfix -0.8 ntune -0.2 enb 0.4 en 1.0 pfix 1.6 ptune 2.2} {
     set from [dict get $ybias $name]
     set to [expr {$ys + [dict get $ybus $name]}]

@@ -21,11 +21,11 @@ proc stage {k x y} {
     set yvdd [expr {$y + 46.3}]
 
     # starvers and inverter
-    set snt [mos xsnt$k $nfet [expr {$x + 1.0}] [expr {$y + 1.8}] 8.4 0.9 4 1]
+    set snt [mos xsnt$k $nfet [expr {$x + 1.0}] [expr {$y + 1.8}] 7 0.9 4 1]
     set snf [mos xsnf$k $nfet [expr {$x + 9.4}] [expr {$y + 1.8}] 6 0.9 1 1]
     set in [mos xin$k $nfet [expr {$x + 1.0}] [expr {$y + 13.0}] 6 0.2 2 1]
     set ip [mos xip$k $pfet [expr {$x + 1.0}] [expr {$y + 24.8}] 6 0.2 4]
-    set spt [mos xspt$k $pfet [expr {$x + 1.0}] [expr {$y + 34.0}] 10.2 0.3 8]
+    set spt [mos xspt$k $pfet [expr {$x + 1.0}] [expr {$y + 34.0}] 8.5 0.3 8]
     set spf [mos xspf$k $pfet [expr {$x + 9.4}] [expr {$y + 34.0}] 7.2 0.3 2]
 
     # isolating or dummy inverter, and the hold device

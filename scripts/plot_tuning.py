@@ -46,16 +46,26 @@ def read_curves(log):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Tuning curves of the ring from ringtune runs.")
     parser.add_argument("logs", nargs="+", help="CORNER=run.log of the ringtune bench, or CORNER=parameters.json of the model bench")
+    parser.add_argument("--schematic", action="append", default=[], metavar="CORNER=LOG",
+                        help="the same corner's run on the schematic, drawn faint behind")
     parser.add_argument("--output", default="doc/img/tuning_curves.png")
     args = parser.parse_args(argv)
+    behind = {}
+    for item in args.schematic:
+        corner, _, log = item.partition("=")
+        behind[corner] = read_curves(log)
 
     figure, axes = plt.subplots(1, len(args.logs), sharey=True, figsize=(3.2 * len(args.logs), 3.4), squeeze=False)
     for axis, item in zip(axes[0], args.logs):
         corner, _, log = item.partition("=")
         curves = read_curves(log)
+        for band, points in sorted(behind.get(corner, {}).items()):
+            taps = sorted(points)
+            axis.plot(taps, [points[tap] for tap in taps], "-", color=f"C{band}", alpha=0.25, linewidth=1)
         for band in sorted(curves):
             taps = sorted(curves[band])
-            axis.plot(taps, [curves[band][tap] for tap in taps], "o-", markersize=3, linewidth=1, label=f"band {band}")
+            axis.plot(taps, [curves[band][tap] for tap in taps], "o-", color=f"C{band}", markersize=3, linewidth=1,
+                      label=f"band {band}")
         axis.axhspan(600, 1000, color="grey", alpha=0.12)
         axis.set_title(corner, fontsize=9)
         axis.set_xlabel("ladder tap")
