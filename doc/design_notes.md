@@ -245,6 +245,36 @@ and whether they are schematic, extracted or model figures.
   and takes 5.5 minutes at tt. On the way its control script read `<` as a redirection, so every level printed
   nothing, and its PWL times collided at four digits; it uses `lt` and times in ns with a decimal now.
 
+## Ring layout
+
+- The ring is drawn by `layout/ring.tcl` on the kit's generators in two halves: the bias, V-to-I, mirrors and
+  fixed-line low-pass left of two supply spines, and the three stages with the bank below them on the right.
+  Each stage is a column of 15.5 um, its seven bank units and three plate holds under it, so the 21 units form
+  one array. The ring nodes run on three met3 tracks of equal length over all three columns, which makes the
+  return from stage 3 the same wire as the other two. Extracted (C only), each ring node carries 35.3, 35.8 and
+  35.9 fF of wiring against the 4 fF that the schematic estimated; about 6 fF of it lies between the
+  inverters' own drain and source stripes and 7 fF between the node's met4 strap and the bank plates below it.
+- Added to the schematic, the core's extracted capacitance ran the top band at 939 MHz at tt against 1361 MHz
+  (a scratch copy of the ring with the wiring of the first core layout, schematic devices). Scaling the starvers
+  moved both ends of the range: twice the width on every starver gave 1129 MHz at ss_hot but about 680 MHz for
+  band 0 at tap 0 at ff_cold, over the 600 MHz of range_low. The fixed starvers set the low end and the tuning
+  starvers most of the top, so only the tuning starvers were widened: 2.4 times gave 1136 MHz at ss_hot and
+  539 MHz at ff_cold in that estimate, and 1536.9, 1228.8 and 1998.3 MHz at the top and 389.7, 294.1 and
+  526.7 MHz at the bottom on the whole extracted ring. We kept twice the width, which leaves 13% at the top at
+  ss_hot for less gain: 1419.2, 1133.8 and 1846.2 MHz at band 7, tap 31 and 353.2, 265.3 and 477.3 MHz at
+  band 0, tap 0 at tt, ss_hot and ff_cold (signoff run of signoff/ring.toml, extracted).
+- Magic's first generator call in a session draws nothing, so devs.tcl makes one in a scratch cell. Once Magic
+  has loaded a DRC style, its GDS output loses the resistor implant (86/20), and the resistors extract as
+  res_generic_po, so the GDS is written before any DRC. A via1 painted over a via2 breaks the met1 enclosure of
+  the stacked contact; via1 is painted first. Whatever is painted into a fresh cell before its first generator
+  call is lost, so the bias half starts with a device.
+- With the bias and the buffer as cells of the ring's configuration, signoff failed the range row because they
+  have no layout. They are the bench's own schematic fixtures there, included by the deck, like its stand-in
+  for the divider; in the PLL's configuration, where they are cells, signoff drops those copies.
+- The MIM units of the bank and of the 5 pF lines are drawn as units (m=2 and m=4 of 2.7 um, m=4 of 25 um, since
+  the generator stops at 30 um), and xrdeg as 46 strips of xrdegr's size. The units' extra edge moved band 0 at
+  tap 0 from 318.4 to 310.8 MHz at tt before the layout (ring bench, schematic).
+
 ## Drift bench
 
 - A DC sweep of vctrl through the pump needed dynamic gmin stepping at every point, about 0.4 s a point, so a
