@@ -533,3 +533,34 @@ def test_failing_deck_fails(tmp_path):
 def test_measure_corner_fails_without_netlist(tmp_path):
     with pytest.raises(MeasureError, match="no such file"):
         measure.measure_corner(tmp_path / "header.spice", tmp_path / "cells.spice", 1.8, 27, "tt", tmp_path)
+
+
+def test_stage_devices_of_an_extracted_ring_follow_their_nets(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(
+        ".subckt bias vdd vss n1\nX0 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends bias\n"
+        ".subckt ring vdd vss en n1 n2 n3\n"
+        "X0 n1 n3 vp1 vdd sky130_fd_pr__pfet_01v8 ad=0.87 w=6 l=0.2\n"
+        "X1 dummy1 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15\n"
+        "X2 vi_source vi_bottom vss sky130_fd_pr__res_high_po_0p69 l=60\n"
+        "X3 n2 bank2_1 sky130_fd_pr__cap_mim_m3_1 l=2.7 w=2.7\n"
+        "X4 bank1_0 connect0 vss vss sky130_fd_pr__nfet_01v8\n+ w=2 l=0.15\n"
+        "X5 vn3 ntune vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.9\n"
+        "X6 bank3_2 level2 vss sky130_fd_pr__res_high_po_0p35 l=16.67\n"
+        "C0 n1 vss 1e-15\n.ends ring\n")
+    assert measure.stage_devices(netlist) == {"xring.x0", "xring.x3", "xring.x4", "xring.x5", "xring.x6"}
+    ring_noise = {"offset_hz": [1e5, 1e7], "stage_devices": ["xring.x0"],
+                  "device_l_dbc_hz": {"xring.x0": [-70.0, -90.0], "xring.x2": [-60.0, -100.0]}}
+    assert measure.stage_device("xring.x0", ring_noise) is True
+    assert measure.stage_device("xring.xsn1", ring_noise) is False
+    assert measure.chain_level(ring_noise, 1e6) == pytest.approx(-80.0)
+    assert measure.chain_level(ring_noise, 1e6, stage=True) == pytest.approx(-80.0)
+
+
+def test_stage_devices_need_a_ring_with_stage_nets(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ring vdd vss\nX0 a b vss vss sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends ring\n")
+    with pytest.raises(MeasureError, match="no device"):
+        measure.stage_devices(netlist)
+    with pytest.raises(MeasureError, match="cannot read"):
+        measure.stage_devices(tmp_path / "missing.spice")

@@ -66,6 +66,7 @@ FDC_ERROR_BOUND = 0.0005 * 20  # the specification's fdc_error bound at N = 20, 
 # DEVICES
 RING_INSTANCE = "xring"
 STAGE_DEVICE = re.compile(r"x(spf|spt|snf|snt|sp|sn|ip|in|stop|cb|sw|ph)[1-3](_\d+)?")
+STAGE_NET = re.compile(r"n[1-3]|vp[1-3]|vn[1-3]|bank[1-3]_\d")
 KIT_INTERNAL = re.compile(r"msky130_fd_pr__\w+|rbody|rhead")   # elements inside the kit's device subcircuits
 
 # FM CHECK
@@ -706,10 +707,40 @@ def device_spectra(data, source="noise table"):
     return spectra, kinds
 
 
-def stage_device(device):
-    """True for a device of one of the ring's stages; every other device is the bias chain's."""
+def stage_device(device, ring_noise=None):
+    """True for a device of one of the ring's stages; every other device is the bias chain's. An extracted ring's
+    devices are numbered, so the list that its noise measurement took from their nets is used where it exists."""
+    if ring_noise is not None and "stage_devices" in ring_noise:
+        return device in ring_noise["stage_devices"]
     ring, _, name = device.partition(".")
     return ring == RING_INSTANCE and STAGE_DEVICE.fullmatch(name) is not None
+
+
+def stage_devices(netlist):
+    """The ring's devices, as .noise names them, whose channel or either end lies on a stage's own net: a ring
+    node, a stage's starved supply or a band plate. The same rule picks the named stage devices of the schematic."""
+    try:
+        text = Path(netlist).read_text(errors="replace")
+    except OSError as error:
+        raise MeasureError(f"cannot read {netlist}: {error}") from error
+    picked, inside = set(), False
+    for line in text.replace("\n+", " ").splitlines():
+        words = line.split(";")[0].split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "ring"
+        elif words[0].lower().startswith(".ends"):
+            inside = False
+        elif inside and words[0][0] in "xX":
+            nodes = [word.lower() for word in words[1:] if "=" not in word][:-1]
+            model = next((word.lower() for word in words[1:] if "=" not in word and word.lower().startswith("sky130")), "")
+            ends = [nodes[0], nodes[2]] if "fet" in model and len(nodes) >= 4 else nodes[:2]
+            if any(STAGE_NET.fullmatch(node) for node in ends):
+                picked.add(f"{RING_INSTANCE}.{words[0].lower()}")
+    if not picked:
+        raise MeasureError(f"{netlist}: no device of the ring's stages")
+    return picked
 
 
 # RING PHASE NOISE
@@ -809,6 +840,7 @@ def measure_ring_noise(header, netlist, vdd, ring, workdir):
         "device_l_dbc_hz": {device: [round(float(v), 3) for v in phase_level(f0, rates[device], OFFSETS) + scale]
                             for device in order},
         "device_kind": {device: kinds[device] for device in order},
+        "stage_devices": sorted(stage_devices(netlist) & set(order)),
     }
 
 
@@ -829,7 +861,7 @@ def chain_level(ring_noise, offset, stage=False):
     """L at one offset in dBc/Hz of the bias chain's devices (stage=False) or the stages' (stage=True), added in
     power."""
     offsets, levels = device_levels(ring_noise)
-    picked = [values for device, values in levels.items() if stage_device(device) == stage]
+    picked = [values for device, values in levels.items() if stage_device(device, ring_noise) == stage]
     if not picked:
         raise MeasureError(f"ring noise: no {'stage' if stage else 'bias chain'} devices")
     at = np.log10(offset)
