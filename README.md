@@ -272,6 +272,36 @@ minutes a corner). The ring before its low-pass drifted 0.0067 count at tt from 
 first split ring 0.0304 count at ss_hot, and the ring with 800 kohm lines 0.00307 count at tt, from the lines'
 relaxation through their 4 us time constant after the bypass opens; the lines are now 200 kohm.
 
+## Ring layout
+
+![Ring layout](doc/img/ring_layout.png)
+
+The ring is drawn in Magic by `layout/ring.tcl` (`make layout` writes `build/ring.gds`), which places the kit's
+device generators at fixed coordinates and draws every wire itself, with the helpers of `layout/devs.tcl`. The
+bias half (`layout/ring_bias.tcl`: enable decode, V-to-I with its replica and V_mid, floor current, fixed and
+tuning mirrors, and the two 5 pF low-pass lines) lies left of a vdd and a vss spine; the three stages, the band
+bank, the plate levels, the band decode and the output driver (`layout/ring_core.tcl`) lie right of them. Each
+stage is a column of 15.5 um with its seven bank units and three plate holds beneath it, so the 21 units, each
+with its switch beside it, form one array. The three ring nodes run on met3 tracks of the same length across
+all three columns, so the return from stage 3 is wired like the other two nodes.
+
+| Figure | Value | Run |
+|---|---|---|
+| Area (`ring.area_um2`) | 39347 um2 (286.9 x 137.2 um) | signoff run of signoff/ring.toml on cda6eea |
+| Wiring capacitance (`ring.wiring_fF`) | 2581 fF | same run, extracted (C only) |
+| Wiring of each ring node, n1 / n2 / n3 | 35.3 / 35.8 / 35.9 fF | `signoff extract` of the same layout |
+| DRC (kit's KLayout deck and Magic's full rules) | zero errors | same run |
+| LVS (netgen) | match | same run |
+| Band 7 at tap 31, tt / ss_hot / ff_cold | 1419.2 / 1133.8 / 1846.2 MHz (at least 1000) | same run, extracted |
+| Band 0 at tap 0, tt / ss_hot / ff_cold | 353.2 / 265.3 / 477.3 MHz | same run, extracted |
+| Layout fault (one band switch's drain left off its capacitor) | caught by LVS | same run |
+
+`signoff run signoff/ring.toml` ended in SIGNOFF PASS. Drawn, each ring node carries about 35 fF of wiring
+against the 4 fF that the schematic estimated, and on the currents set for the schematic the top band ran 31%
+slow at tt. The tuning starvers now carry twice their mirrors' current (the fixed ones are unchanged, which
+keeps band 0 under 600 MHz at ff_cold), and `analog/ring.spice` has lost its estimated wire loads; every bench
+of `signoff/pll.toml` and of the sweeps simulates the extracted ring.
+
 ## Verification
 
 `make check` runs the unit tests (`tests/`), the RTL testbenches (`rtl/tb/`, Icarus) and

@@ -271,6 +271,11 @@ and whether they are schematic, extracted or model figures.
 - With the bias and the buffer as cells of the ring's configuration, signoff failed the range row because they
   have no layout. They are the bench's own schematic fixtures there, included by the deck, like its stand-in
   for the divider; in the PLL's configuration, where they are cells, signoff drops those copies.
+- The model splits the ring's noise into the stages' devices and the bias chain's by the devices' names, and
+  an extracted ring's devices are numbered, so every device of the drawn ring counted as the bias chain's. The
+  FM check then read 2.869 dB at tt against 3 (model bench, extracted ring, before the fix). The split now
+  takes the stage devices from their nets (a ring node, a starved supply or a band plate on the channel or on
+  either end), which picks the same 48 devices of the schematic as the names did.
 - The MIM units of the bank and of the 5 pF lines are drawn as units (m=2 and m=4 of 2.7 um, m=4 of 25 um, since
   the generator stops at 30 um), and xrdeg as 46 strips of xrdegr's size. The units' extra edge moved band 0 at
   tap 0 from 318.4 to 310.8 MHz at tt before the layout (ring bench, schematic).
