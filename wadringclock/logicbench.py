@@ -624,11 +624,12 @@ async def fallback_override_flag_every_12(bench, parameters, checks):
 async def wrong_override_band(bench, parameters, checks):
     """FDC mode with a band forced whose window cannot reach N*f_ref: the tap search fails at a window end,
     the table's code is taken, and the loop never locks."""
-    n = 16
-    nearest = expected.nearest_band(parameters, n)
-    band = 0 if nearest >= 4 else 7
-    if expected.tap_position(parameters, band, n) is not None:
-        raise BenchError(f"band {band} reaches N*f_ref at tap {expected.tap_position(parameters, band, n)}")
+    # The drawn ring's bands overlap so widely that every band reaches 800 MHz, so the case takes the ends of
+    # the range, where the far band cannot reach.
+    pairs = [(n, band) for n in (12, 20) for band in (7, 0) if expected.tap_position(parameters, band, n) is None]
+    if not pairs:
+        raise BenchError("every band reaches N*f_ref at N = 12 and at N = 20")
+    n, band = pairs[0]
     await bench.start(parameters)
     await bench.write(OVERRIDE, band)
     record = await never_locks(bench, n, BAND_OVERRIDE, want_cal_fail=True)
