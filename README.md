@@ -23,36 +23,38 @@ cap_mim_m3_1, simulated in ngspice. The control logic `pll_ctrl` is synthesisabl
 
 ## Results
 
-The figures below are from one run of `.ci/run` on a clean clone of commit 11e6b2b (`signoff run
-signoff/pll.toml`, 21 December 2026), which ended in SIGNOFF OPEN, at the specification's three corners: tt
-(1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, resistors and capacitors high) and ff_cold (ff, 1.89 V, -40 C, low).
-Later commits change documents, the pending list, a comment in the ring's netlist and the `ringtune` deck that only `make` runs. Circuit figures are from the transistor-level
-schematics (no layout is drawn yet); model figures come from the phase-domain model with block parameters
-measured on the same schematics in the same run. The FDC row runs outside CI (`make fdc`), and its figures are
-from `signoff sim` of that bench on the same circuits.
+The figures below are from one run of `.ci/run` on a clean clone of commit eb906b5 (`signoff run
+signoff/pll.toml`, 22 December 2026), at the specification's three corners: tt (1.8 V, 27 C), ss_hot (ss,
+1.71 V, 125 C, resistors and capacitors high) and ff_cold (ff, 1.89 V, -40 C, low). That run ended in SIGNOFF
+FAIL: the loop bench's transistor run at ff_cold missed its correction check on the drawn ring, and one case of
+the logic bench lost its premise on the drawn ring's wider bands (mended in a later commit, 0 failures of 18 in
+`signoff sim` of the logic bench). Both are described under the table and listed. The ring is the drawn
+layout, extracted with its wiring capacitance by signoff, in every bench ("extracted"); the other blocks are
+transistor-level schematics with estimated wire loads; model figures come from the phase-domain model with
+block parameters measured on the same netlists in the same run. The FDC row runs outside CI (`make fdc`).
 
 | Row | Specification's limit | tt | ss_hot | ff_cold | Bench | Kind | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest frequency, band 0 at tap 0 | at most 600 MHz | 318.4 | 233.3 | 438.7 | ring | schematic | met |
-| Highest frequency, band 7 at tap 31 | at least 1000 MHz | 1361.8 | 1074.5 | 1797.3 | ring | schematic | met |
-| Overlap of adjacent bands, worst pair | at least 15% | 76.7 | 70.9 | 80.9 | ring | schematic | met |
+| Lowest frequency, band 0 at tap 0 | at most 600 MHz | 353.2 | 265.3 | 477.3 | ring | extracted ring | met |
+| Highest frequency, band 7 at tap 31 | at least 1000 MHz | 1419.2 | 1133.8 | 1846.2 | ring | extracted ring | met |
+| Overlap of adjacent bands, worst pair | at least 15% | 86.1 | 81.7 | 89.1 | ring | extracted ring | met |
 | Static phase error, worst of 16 mismatch samples | at most 120 ps | 33.3 | 39.5 | 22.9 | pfdcp | schematic | met |
-| FDC error, one 128-cycle reading at N = 20, slow-corner cell delays on the modulus | at most 0.05% | 0.0045 | 0.0061 | 0.0027 | fdc (`make fdc`, outside CI) | schematic | met outside CI |
-| Bandwidth (unity gain), worst over N = 12 to 20 | 1.6 to 2.4 MHz | 2.146 | 2.117 | 2.238 | model | model | met |
-| Phase margin, worst over N | at least 50 deg | 61.48 | 60.55 | 60.23 | model | model | met |
-| Calibration failures over N | 0 | 0 | 0 | 0 | model | model | met |
-| Integrated jitter at 1 GHz, 10 kHz to 25 MHz (estimate) | at most 12 ps (stretch 9) | 5.62 | 5.15 | 5.92 | model | model | met, stretch met |
-| Lock time from enable, FDC mode, worst over N and the band-move path | at most 15 us | 14.26 | 14.32 | 14.04 | model | model | met |
-| Lock time from enable, fallback mode, worst over N | at most 15 us | 3.92 | 4.66 | 3.76 | model | model | met |
+| FDC error, one 128-cycle reading at N = 20, slow-corner cell delays on the modulus | at most 0.05% | 0.0036 | 0.0044 | not finished | fdc (`make fdc`, outside CI) | extracted ring | met outside CI at tt and ss_hot |
+| Bandwidth (unity gain), worst over N = 12 to 20 | 1.6 to 2.4 MHz | 2.170 | 2.134 | 2.245 | model | model, extracted ring | met |
+| Phase margin, worst over N | at least 50 deg | 61.46 | 60.48 | 59.92 | model | model, extracted ring | met |
+| Calibration failures over N | 0 | 0 | 0 | 0 | model | model, extracted ring | met |
+| Integrated jitter at 1 GHz, 10 kHz to 25 MHz (estimate) | at most 12 ps (stretch 9) | 6.18 | 5.17 | 5.42 | model | model, extracted ring | met, stretch met |
+| Lock time from enable, FDC mode, worst over N and the band-move path | at most 15 us | 14.28 | 14.38 | 14.06 | model | model, extracted ring | met |
+| Lock time from enable, fallback mode, worst over N | at most 15 us | 3.90 | 4.32 | 3.92 | model | model, extracted ring | met |
 | FDC quantization error slope at M = 8 | 13.5 to 16.5 dB/octave | 15.78 | 15.78 | 15.78 | model | model | met |
 | FDC integrator excursion with gamma = 0 | at least 100 LSB | 26040 | 26040 | 26040 | model | model | met |
-| Lock error over ten reference cycles started in lock | at most 100 ps | 42.8 | 41.5 | 47.7 | loop, transistor run | schematic | met |
-| Output cycles over those ten cycles, less 10 N | 0 | 0 | 0 | 0 | loop, transistor run | schematic | met |
-| Phase step at the start of the settling run | at least 1000 ps | 1101 | 1101 | 1108 | loop, settling run | schematic with behavioural oscillator and divider | met |
-| Reference spur at 1 GHz | at most -32 dBc (stretch -35) | -63.9 | -62.2 | -64.6 | loop, transistor run | schematic | met, stretch met |
-| Power at 1 GHz, FDC off | at most 14 mW at tt | 6.41 | 7.41 | 9.63 | loop, transistor run | schematic | met |
-| Model against transistors, phase-step response | at most 20% | 8.05 | 7.77 | 7.34 | loop, settling run | model and schematic with behavioural oscillator and divider | met |
-| Logic bench failures and cases | 0 failures, at least 6 cases | 0 of 18 | | | logic | RTL with the model | met |
+| Lock error over ten reference cycles started in lock | at most 100 ps | 36.5 | 42.0 | void (72.1) | loop, transistor run | extracted ring | met at tt and ss_hot; correction check failed at ff_cold |
+| Output cycles over those ten cycles, less 10 N | 0 | 0 | 0 | void (0) | loop, transistor run | extracted ring | met at tt and ss_hot |
+| Phase step at the start of the settling run | at least 1000 ps | 1103 | 1101 | void (1104) | loop, settling run | extracted ring with behavioural oscillator and divider | met at tt and ss_hot |
+| Reference spur at 1 GHz | at most -32 dBc (stretch -35) | -62.7 | -64.9 | void (-55.1) | loop, transistor run | extracted ring | met at tt and ss_hot |
+| Power at 1 GHz, FDC off | at most 14 mW at tt | 7.29 | 6.80 | void (9.10) | loop, transistor run | extracted ring | met |
+| Model against transistors, phase-step response | at most 20% | 7.48 | 6.25 | void (10.13) | loop, settling run | model and extracted ring with behavioural oscillator and divider | met at tt and ss_hot |
+| Logic bench failures and cases | 0 failures, at least 6 cases | 1 of 18 in CI, 0 of 18 after the mend | | | logic | RTL with the model | met after the mend (outside this CI run) |
 | Unknown outputs after reset | 0 | 0 | | | reset | RTL | met |
 | Flow violations and slack | see the specification | | | | flow | | not built yet |
 
@@ -63,23 +65,29 @@ ps over the ten cycles, where the held ring alone would have drifted -6.1, -4.4 
 settles in band 4, where the ring takes more current, hence the 9.6 mW.
 
 Bandwidth and phase margin are judged with the specification's FDC error bound added to each reading with the
-worse sign. Beside them the model bench prints:
+worse sign. Calibration absorbs the drawn ring's higher gain (its tuning starvers carry twice their mirrors'
+current): the pump codes fall and the bandwidth stays where it was on the schematic ring.
 
 | Figure (model) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| unity-gain frequency over N, FDC mode (MHz) | 1.938 to 2.146 | 1.891 to 2.117 | 2.054 to 2.238 |
-| unity-gain frequency over N, fallback mode (MHz) | 1.787 to 2.112 | 1.035 to 1.555 | 2.849 to 3.114 |
-| closed-loop -3 dB frequency (MHz) | 3.03 to 3.40 | 3.02 to 3.44 | 3.18 to 3.50 |
-| peaking (dB) | 1.60 | 1.32 | 1.93 |
-| phase margin with the sampling as a T/2 delay (deg) | 55.0 | 54.0 | 54.2 |
-| pump codes chosen over N | 25 to 38 | 27 to 63 | 20 to 28 |
-| jitter by source, ring / resistor / pump / reference and divider (assumed floors) (ps) | 5.23 / 1.33 / 1.49 / 0.30 | 4.82 / 1.07 / 1.43 / 0.29 | 5.46 / 1.36 / 1.79 / 0.31 |
-| ring L(1 MHz) at 1 GHz, free-running (dBc/Hz) | -92.0 | -93.4 | -90.7 |
-| bias chain at 1 MHz, FM check / ISF estimate (dBc/Hz) | -95.1 / -93.4 | -98.3 / -96.2 | -92.8 / -91.6 |
+| unity-gain frequency over N, FDC mode, drawn ring, CI run of eb906b5 (MHz) | 1.938 to 2.170 | 1.877 to 2.134 | 1.947 to 2.245 |
+| the same on the schematic ring, CI run of 11e6b2b (MHz) | 1.938 to 2.146 | 1.891 to 2.117 | 2.054 to 2.238 |
+| unity-gain frequency over N, fallback mode, drawn ring (MHz) | 1.879 to 2.283 | 1.187 to 1.641 | 2.928 to 3.572 |
+| the same on the schematic ring (MHz) | 1.787 to 2.112 | 1.035 to 1.555 | 2.849 to 3.114 |
+| pump codes chosen over N, drawn ring | 20 to 31 | 26 to 50 | 14 to 25 |
+| ring's part of the jitter, drawn ring (ps) | 5.60 | 4.68 | 4.81 |
+| bias chain at 1 MHz, FM check against the ISF estimate, drawn ring (dB) | 2.06 | 2.52 | 1.48 |
 
-These are the model bench's figures in the clean-clone CI run of 11e6b2b. The fallback table's reset values come
-from the tt block runs, so the fallback mode holds 1.8 to 2.1 MHz at tt and spreads to 1.04 MHz at ss_hot and
-3.11 MHz at ff_cold, while the FDC mode stays within 1.89 to 2.24 MHz over every N and corner.
+The fallback table's reset values come from the tt block runs on the drawn ring (`make params`), so the fallback
+mode holds 1.9 to 2.3 MHz at tt and spreads to 1.19 MHz at ss_hot and 3.57 MHz at ff_cold, while the FDC mode
+stays within 1.88 to 2.25 MHz over every N and corner.
+
+On the drawn ring at ff_cold the loop bench's ten transistor cycles, started in lock with the divider 50 ps
+early, ended at +69.7 ps where the continuous-time loop with the run's own Icp, Kvco and filter gives +8.4 ps,
+so the bench's check that the error shrinks failed and its ff_cold figures are void. At tt (-49.5 to +32.5 ps,
+against +6.9 ps) and ss_hot (-49.3 to +3.9 ps, against +6.0 ps) the check held, but the tt run also went past
+the continuous-time loop, so the drawn ring's loop corrects harder than its measured Kvco and Icp predict. The
+cause is not traced yet, and the rows are listed.
 
 Rows of our own configuration, which hold the fixes of the design review, from the same CI run.
 
