@@ -295,7 +295,7 @@ all three columns, so the return from stage 3 is wired like the other two nodes.
 
 | Figure | Value | Run |
 |---|---|---|
-| Area (`ring.area_um2`) | 39347 um2 (286.9 x 137.2 um) | signoff run of signoff/ring.toml on cda6eea |
+| Area (`ring.area_um2`) | 39347 um2 (286.9 x 137.2 um) | signoff run of signoff/ring.toml on cda6eea and in the CI run of eb906b5 |
 | Wiring capacitance (`ring.wiring_fF`) | 2581 fF | same run, extracted (C only) |
 | Wiring of each ring node, n1 / n2 / n3 | 35.3 / 35.8 / 35.9 fF | `signoff extract` of the same layout |
 | DRC (kit's KLayout deck and Magic's full rules) | zero errors | same run |
@@ -304,7 +304,7 @@ all three columns, so the return from stage 3 is wired like the other two nodes.
 | Band 0 at tap 0, tt / ss_hot / ff_cold | 353.2 / 265.3 / 477.3 MHz | same run, extracted |
 | Layout fault (one band switch's drain left off its capacitor) | caught by LVS | same run |
 
-`signoff run signoff/ring.toml` ended in SIGNOFF PASS. Drawn, each ring node carries about 35 fF of wiring
+`signoff run signoff/ring.toml` ended in SIGNOFF PASS in both runs. Drawn, each ring node carries about 35 fF of wiring
 against the 4 fF that the schematic estimated, and on the currents set for the schematic the top band ran 31%
 slow at tt. The tuning starvers now carry twice their mirrors' current (the fixed ones are unchanged, which
 keeps band 0 under 600 MHz at ff_cold), and `analog/ring.spice` has lost its estimated wire loads; every bench
@@ -312,8 +312,8 @@ of `signoff/pll.toml` and of the sweeps simulates the extracted ring.
 
 ## Verification
 
-`make check` runs the unit tests (`tests/`), the RTL testbenches (`rtl/tb/`, Icarus) and
-`signoff run signoff/pll.toml`. The `logic` bench runs 18 cases of `pll_ctrl` on Verilator through cocotb
+`make check` runs the unit tests (`tests/`), the RTL testbenches (`rtl/tb/`, Icarus), `make layout` and
+`signoff run` whole on both configurations, `signoff/pll.toml` and `signoff/ring.toml`. The `logic` bench runs 18 cases of `pll_ctrl` on Verilator through cocotb
 around the behavioural plant, among them FDC mode at N = 12, 16 and 20, fallback, a gain that calibration
 cannot reach, a target between taps 29 and 30, a band move at a window end, a ring 3 counts slow at N = 12, loss
 and regain of lock, a restart in a reading and the register overrides. Lock is judged as ten carries within the
@@ -343,6 +343,7 @@ clean-clone CI runs of 36381f2, 3a09dff and 11e6b2b (3 slips, one of them checke
 | held lock-window flag taken from the wrong node of its flip-flop | `phasebig` row at every corner |
 | bit 5 of the pump DAC drawn at the weight of bit 4 | `model` bandwidth row at every corner |
 | FDC modulus one sample late | RTL testbench, and the `logic` bench's failures row |
+| one band switch's drain left off its capacitor in the ring's layout | LVS of signoff/ring.toml (its runs on cda6eea and eb906b5) |
 
 The design review of the plan and the run that covers each finding are in `doc/design_review.rst`, and each
 design failure met on the way is in `doc/design_notes.md`. The crossed corners (ss at 1.71 V and -40 C, ff at
@@ -355,25 +356,24 @@ ring has not been run at the crossings yet.
 
 Each item is in `signoff/pending` with its figures.
 
-- The transistor FDC bench does not run in CI. A reading took 89.5, 77.6 and 151.0 minutes at tt, ss_hot and
-  ff_cold, half of it in the divider and a quarter in the control hold's idle tap decode, so it runs as `make fdc`
-  outside CI. With the slow corner's cell delays (2.76 ns) on the modulus it reads 0.00450%, 0.00607% and 0.00267%
-  against 0.05% (`signoff sim` of that bench at the three corners on the ring and divider of 11e6b2b, schematic).
-  A leaner divider and the tap decode in the logic are the levers.
-- The logic's OpenROAD flow (with the modulus path's maximum-delay constraint), the ring's layout, the datasheet
-  and the layout fault.
-- Run times: the bench runs of the CI run of 11e6b2b added up to 271.0 minutes against an aim of 200, and CI's
-  wall time was 55.3 minutes on 8 cores against 35, with three FDC readings beside it.
-- The top band keeps 7% over 1000 MHz at ss_hot on the schematic (1074.5 MHz), where an extracted ring may run at
-  0.45 to 0.8 of it. The divider counts up to 2.0, 1.5 and 2.4 GHz at tt, ss_hot and ff_cold, short of 1.3 times
-  the first split ring's top band (plain ngspice with the divider bench's frequency forced, schematic).
-- The FDC's first samples start 1.5 to 1.9 steps from where the running FDC holds its integrator (76.8 and 93.9
-  mV of summing-node lag at tt and ss_hot in the `make fdc` runs), and the integrator swings 0.814 V at ff_cold
-  against the 0.625 V planned (0.598 and 0.575 V at tt and ss_hot).
+- On the drawn ring the loop bench's transistor run at ff_cold fails its correction check (-49.7 to +69.7 ps
+  over ten cycles where the continuous-time loop gives +8.4 ps), so its ff_cold figures are void; the loop
+  rows hold at tt and ss_hot and held at every corner on the schematic ring.
+- The transistor FDC bench does not run in CI. On the drawn ring a reading took 173.8 and 154.3 minutes at tt
+  and ss_hot beside other runs and reads 0.00359% and 0.00438% against 0.05% (`signoff sim` of sweeps/fdc.toml
+  on eb906b5, extracted ring); the ff_cold reading was not finished. A leaner divider and the tap decode in the
+  logic are the levers.
+- The `ringhold` bench has not been rerun on the drawn ring.
+- The logic's OpenROAD flow (with the modulus path's maximum-delay constraint) and the datasheet.
+- Run times: the bench runs of the CI run of eb906b5 and its wall time are over the aims of 200 minutes and 35
+  minutes (listed under run times); the drawn ring's netlist made the model bench's block runs about twice as
+  long.
+- The FDC's first samples start 1.5 to 1.9 steps from where the running FDC holds its integrator, and the
+  integrator swings 0.639 V at tt on the drawn ring against the 0.625 V planned.
 - Below tap 5 the ring's gain grows faster than the tap search's m rule allows for, so a few targets there
   fall back to the table (model sweep of the rule over the typical parameters before their regeneration).
 - At the crossed corners the control hold settles in 28.5 ns at ss, 1.71 V, -40 C, and the transistor FDC bench
-  was not run there. The split ring has not been run at the crossings.
+  was not run there. Neither the split ring nor the drawn ring has been run at the crossings.
 
 ## Use
 
