@@ -283,8 +283,8 @@ and whether they are schematic, extracted or model figures.
 - In the CI run of eb906b5 the loop bench's ten transistor cycles at ff_cold went from -49.7 to +69.7 ps where
   the continuous-time loop with the run's Icp (26.8 uA), Kvco (1226.8 MHz/V) and filter gives +8.4 ps, and the
   tt run went to +32.5 ps against +6.9 ps, so the drawn ring's loop corrects harder than its measured gain
-  predicts. On the schematic ring the same runs ended at +34.0 ps (ff_cold) against a held-ring drift of +31.9
-  ps. The cause is not traced yet; the spur at ff_cold also rose from -64.6 to -55.1 dBc.
+  predicts. On the schematic ring the ff_cold run went from +48.6 to +34.0 ps, where the held ring alone would
+  have drifted +31.9 ps (CI run of 11e6b2b). The cause is not traced yet; the spur at ff_cold also rose from -64.6 to -55.1 dBc.
 - The MIM units of the bank and of the 5 pF lines are drawn as units (m=2 and m=4 of 2.7 um, m=4 of 25 um, since
   the generator stops at 30 um), and xrdeg as 46 strips of xrdegr's size. The units' extra edge moved band 0 at
   tap 0 from 318.4 to 310.8 MHz at tt before the layout (ring bench, schematic).
