@@ -231,11 +231,10 @@ tenth cycle; the 2 MHz loop needs about 50 reference cycles to settle.
 
 ![Tuning curves](doc/img/tuning_curves.png)
 
-Ring frequency of every band at nine taps, loaded by the buffer, from the ring tables that the `model` bench
-measured at each corner in the clean-clone CI run of 11e6b2b (schematic), drawn by `scripts/plot_tuning.py` from
-each corner's `parameters.json`. The divider is left out of those runs; it moved the frequency by at most 0.014%
-in a check against runs with it. `make plots` draws the same figure from the `ringtune` sweep of
-`sweeps/plots.toml`.
+Ring frequency of every band at five taps, loaded by the buffer and the divider's clock gate and driver, from
+the `ringtune` sweep of `sweeps/plots.toml` at each corner on the drawn ring (extracted), with the same sweep on
+the schematic drawn faint behind it (`signoff sim` on eb906b5, drawn by `scripts/plot_tuning.py`; `make plots`
+makes both). The schematic has no wire loads now, so the faint curves show what the wiring of the layout costs.
 
 Each stage is starved by two pairs of devices. The fixed pair carries the floor current less the V-to-I's
 replica current at V_mid, copied onto the gate lines `nfix` and `pfix` through 200 kohm and 5 pF (a 160 kHz
