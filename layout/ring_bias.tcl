@@ -121,6 +121,17 @@ namespace eval bias {
             }
         }
     }
+    # one resistor of n strips in series on a strap, its ends on the nets first and last
+    proc line {name x y w l n first last ystrap} {
+        set r [res $name $x $y $w $l $n]
+        tie $r $ystrap
+        set s [dict get $r strips]
+        chain $s
+        lassign [lindex $s 0] xa ta ba
+        strip_up $xa $ba $first
+        lassign [lindex $s end] xa ta ba
+        strip_up $xa [expr {$n % 2 ? $ta : $ba}] $last
+    }
 
     # BIAS HALF
     proc draw {} {
@@ -204,14 +215,7 @@ namespace eval bias {
 
         # FLOOR CURRENT: ROW N1
         fet xfloren $nfet -105.87 $yn1 2 0.15 2 floor_bottom en $sn1
-        set r [res xrfloor -101.47 $yn1 0.69 10 5]
-        tie $r $sn1
-        set s [dict get $r strips]
-        chain $s
-        lassign [lindex $s 0] xa ta ba
-        strip_up $xa $ba floor_bottom
-        lassign [lindex $s 4] xa ta ba
-        strip_up $xa $ta floor_source
+        line xrfloor -101.47 $yn1 0.69 10 5 floor_bottom floor_source $sn1
         pass xnfloor $nfet -92.67 $yn1 3.2 4 1 floor_source ib_fix stack_top $sn1
         pass xnstack2 $nfet -84.94 $yn1 5 0.5 2 stack_mid stack_top stack_top $sn1
         fet xnstack1 $nfet -79.92 $yn1 5 0.5 2 stack_mid stack_mid $sn1
@@ -235,24 +239,10 @@ namespace eval bias {
 
         # FIXED LINE LOW-PASS: ROW N2
         # each line leaves its resistor on the right, next to its switches and the capacitors
-        set r [res xrpfix -127.88 $yn2 0.35 9.95 20]
-        tie $r $sn2
-        set s [dict get $r strips]
-        chain $s
-        lassign [lindex $s 0] xa ta ba
-        strip_up $xa $ba pfix_raw
-        lassign [lindex $s 19] xa ta ba
-        strip_up $xa $ba pfix
+        line xrpfix -127.88 $yn2 0.35 9.95 20 pfix_raw pfix $sn2
         pass xbypasspfix $nfet -108.33 $yn2 2 0.15 2 pfix_raw pfix lpf_bypass $sn2
         pass xdummypfix $nfet -103.93 $yn2 2 0.15 1 pfix pfix bypass_b $sn2
-        set r [res xrnfix -100.05 $yn2 0.35 9.95 20]
-        tie $r $sn2
-        set s [dict get $r strips]
-        chain $s
-        lassign [lindex $s 0] xa ta ba
-        strip_up $xa $ba nfix_raw
-        lassign [lindex $s 19] xa ta ba
-        strip_up $xa $ba nfix
+        line xrnfix -100.05 $yn2 0.35 9.95 20 nfix_raw nfix $sn2
         pass xbypassnfix $nfet -80.5 $yn2 2 0.15 2 nfix_raw nfix lpf_bypass $sn2
         pass xdummynfix $nfet -76.1 $yn2 2 0.15 1 nfix nfix bypass_b $sn2
         fet xstand $nfet -72.22 $yn2 2.4 1.8 2 tune_in nfix $sn2
