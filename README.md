@@ -334,8 +334,10 @@ after four flags in a row failed flags_alternate, and a clean count that a flag 
 settle_flag_every_16 and fallback_override_flag_every_12. The `reset` bench checks in Icarus that every
 output of `pll_ctrl` is known after reset.
 
-Four `[[fault]]` entries, each a patch that signoff applies to a copy of the project, were all caught in the
-clean-clone CI runs of 36381f2, 3a09dff and 11e6b2b (3 slips, one of them checked by two tests):
+The `[[fault]]` entries, each a patch that signoff applies to a copy of the project, were all caught in the
+clean-clone CI runs of 36381f2, 3a09dff and 11e6b2b (3 slips, one of them checked by two tests), and the ring's
+layout fault in the runs of signoff/ring.toml. In the CI run of eb906b5 the logic bench's own failure (since
+mended) left the modulus fault's logic-bench entry nothing to catch, so signoff failed it; the others were caught:
 
 | Fault | Caught by |
 |---|---|
@@ -364,9 +366,9 @@ Each item is in `signoff/pending` with its figures.
   logic are the levers.
 - The `ringhold` bench has not been rerun on the drawn ring.
 - The logic's OpenROAD flow (with the modulus path's maximum-delay constraint) and the datasheet.
-- Run times: the bench runs of the CI run of eb906b5 and its wall time are over the aims of 200 minutes and 35
-  minutes (listed under run times); the drawn ring's netlist made the model bench's block runs about twice as
-  long.
+- Run times: the bench runs of the CI run of eb906b5 added up to 574.1 minutes against an aim of 200, and CI's
+  wall time was 112.8 minutes against 35, with other runs beside it; the drawn ring's netlist made the block
+  runs of the model and loop benches about twice as long.
 - The FDC's first samples start 1.5 to 1.9 steps from where the running FDC holds its integrator, and the
   integrator swings 0.639 V at tt on the drawn ring against the 0.625 V planned.
 - Below tap 5 the ring's gain grows faster than the tap search's m rule allows for, so a few targets there
