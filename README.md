@@ -75,12 +75,21 @@ current): the pump codes fall and the bandwidth stays where it was on the schema
 | unity-gain frequency over N, fallback mode, drawn ring (MHz) | 1.879 to 2.283 | 1.187 to 1.641 | 2.928 to 3.572 |
 | the same on the schematic ring (MHz) | 1.787 to 2.112 | 1.035 to 1.555 | 2.849 to 3.114 |
 | pump codes chosen over N, drawn ring | 20 to 31 | 26 to 50 | 14 to 25 |
-| ring's part of the jitter, drawn ring (ps) | 5.60 | 4.68 | 4.81 |
+| jitter by source, ring / resistor / pump / reference and divider (assumed floors), drawn ring (ps) | 5.60 / 1.88 / 1.77 / 0.30 | 4.68 / 1.40 / 1.63 / 0.29 | 4.81 / 1.54 / 1.90 / 0.31 |
+| ring L(1 MHz) at 1 GHz, free-running, drawn ring (dBc/Hz) | -91.2 | -93.5 | -91.8 |
+| bias chain at 1 MHz, FM check / ISF estimate, drawn ring (dBc/Hz) | -94.0 / -92.0 | -97.8 / -95.2 | -94.0 / -92.5 |
 | bias chain at 1 MHz, FM check against the ISF estimate, drawn ring (dB) | 2.06 | 2.52 | 1.48 |
 
 The fallback table's reset values come from the tt block runs on the drawn ring (`make params`), so the fallback
 mode holds 1.9 to 2.3 MHz at tt and spreads to 1.19 MHz at ss_hot and 3.57 MHz at ff_cold, while the FDC mode
 stays within 1.88 to 2.25 MHz over every N and corner.
+
+The ring's noise budget by device (model bench, tt, CI run of eb906b5, extracted ring, whose devices the
+extraction numbers) is led by the tuning chain's nfet mirror: the four fingers of xntunediode take 6.0% each
+and the two of xntunecopy 8.2% each of the free-running L(1 MHz), then the bias block's xn1 3.6% and the two fingers of xstand 2.8% each
+(devices named by reading each one's nets in the extracted netlist); the whole ring gives 5.60 ps through the loop at N = 20.
+The FM check from the gate lines' frequency sensitivity is the second method beside the ISF estimate for the
+bias chain (row above).
 
 On the drawn ring at ff_cold the loop bench's ten transistor cycles, started in lock with the divider 50 ps
 early, ended at +69.7 ps where the continuous-time loop with the run's own Icp, Kvco and filter gives +8.4 ps,
