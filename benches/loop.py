@@ -29,24 +29,28 @@ RELEASE = 5e-9
 PFD_CLOSE = 1e-9
 
 # STEP AND RUN LENGTH
-# The whole transistor loop ran 36 to 38 minutes of ngspice a corner for the 39 to 46 cycles of its settling,
-# past the specification's 30 minutes, so two runs stand in its place. The settling run keeps the pump, filter,
-# hold, phase detector, bias and the reference's 50 ohm on transistors and puts a behavioural oscillator and
-# divider in place of the ring and the divider. It starts from the preset with the 1.1 ns step, which keeps the
-# start 10% above the specification's 1000 ps, and lasts until the continuous-time loop with the corner's own
-# Kvco, Icp, R, C1 and C2 leaves at most half the lock limit over the last 10 cycles (46 cycles at ss_hot, where
-# the filter zero is slowest). It gives the step and the step response. The transistor run is the whole deck
-# for 10 reference cycles, started in lock at the held preset with the divider's first edge placed 50 ps from
-# the reference. It gives the lock error, count, spur and power, and must show the error falling. 50 ps stays
-# at half the lock limit and well above the static phase error (about 22 ps at ff_cold). The offset gets the
-# sign that the held ring's own frequency error would enlarge, so that drift alone never passes as a
-# correction. The held and transistor runs start the ring from the end of a 100 ns run of the ring alone,
-# because from its disabled state the band plates and their hold levels slowed it by 0.4% over the first 60 ns,
-# more than ten cycles of the loop can take out. In `signoff sim`, two corners at a time on the shared machine,
+# The whole transistor loop ran 36 to 38 minutes of ngspice a corner for the 39 to 46 cycles of its settling, past
+# the specification's 30 minutes, so two runs stand in its place. The settling run keeps the pump, filter, hold,
+# phase detector, bias and the reference's 50 ohm on transistors and puts a behavioural oscillator and divider in
+# place of the ring and the divider. It starts from the preset with the 1.1 ns step, which keeps the start 10% above
+# the specification's 1000 ps, and lasts until the continuous-time loop with the corner's own Kvco, Icp, R, C1 and
+# C2 leaves at most half the lock limit over the last 10 cycles (46 cycles at ss_hot, where the filter zero is
+# slowest). It gives the step, the step response and the lock point. The transistor run is the whole deck for 10
+# reference cycles, started in lock at the held preset with the divider's first edge placed 50 ps from the lock
+# point toward zero phase. It gives the lock error, count, spur and power, and must show the error falling. The loop
+# settles not to zero phase but to its static phase error at the chosen pump code, tens of ps at the low codes, so a
+# start 50 ps from zero phase began about 100 ps from the lock point at ff_cold. The lock point is the settling
+# run's mean error over its last LOCK_EDGES reference edges less the continuous-time loop's remaining step tail
+# there. Toward zero phase the start stays inside the lock limit for a lock point of either sign. The correction is
+# judged about the lock point and net of the held ring's computed drift over the run, so that drift alone never
+# passes as a correction. The held and transistor runs start the ring from the end of a 100 ns run of the ring
+# alone, because from its disabled state the band plates and their hold levels slowed it by 0.4% over the first 60
+# ns, more than ten cycles of the loop can take out. In `signoff sim`, two corners at a time on the shared machine,
 # the bench took 23.4 minutes at tt and 25.1 at ss_hot (two held runs): 7 to 9 minutes of ring table, search and
 # held runs, 6.4 to 7.1 of settling run at the 50 ps step and 8.7 to 9.2 of transistor run.
 STEP = 1.1e-9
 OFFSET = 50e-12
+LOCK_EDGES = 5                 # settling run's last edges whose mean gives the lock point; averages the edges' wander
 COUNTED_CYCLES = 10
 COUNT_TAIL = 0.5e-9            # after the last counted reference edge, for its divider edge
 SETTLED = 50e-12
@@ -85,6 +89,13 @@ def pump_code(kvco, vdd):
     if not CODE_MIN <= code <= CODE_MAX:
         say(f"pump code {code} for {kvco / 1e6:.0f} MHz/V is outside {CODE_MIN} to {CODE_MAX}; clipped")
     return int(min(max(code, CODE_MIN), CODE_MAX))
+
+
+def start_error(lock_point):
+    """Offset of the transistor run's start from the lock point, toward zero phase, and the phase error that
+    places at the divider's first edge."""
+    offset = -math.copysign(OFFSET, lock_point)
+    return offset, lock_point + offset
 
 
 def off_plates(band):
@@ -217,9 +228,116 @@ def start_deck(header, netlist, vdd, band, vtune, wavefile):
     ])
 
 
+def netlist_lines(path, seen=None):
+    """Lines of a netlist and of the files it includes, continuations joined and comments dropped."""
+    path = Path(path).resolve()
+    seen = set() if seen is None else seen
+    if path in seen:
+        return []
+    seen.add(path)
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as failure:
+        raise BenchError(f"cannot read netlist {path}: {failure}") from failure
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";", 1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    joined = []
+    for line in lines:
+        words = line.split()
+        if words[0].lower() in (".include", ".inc") and len(words) > 1:
+            joined += netlist_lines(path.parent / words[1].strip("'\""), seen)
+        else:
+            joined.append(line)
+    return joined
+
+
+def subcircuit(netlist, cell):
+    """Ports and element lines of a subcircuit, lower case."""
+    ports, elements, inside = None, [], False
+    for line in netlist_lines(netlist):
+        words = line.lower().split()
+        if words[0] == ".subckt" and len(words) > 1 and words[1] == cell:
+            if ports is not None:
+                raise BenchError(f"{netlist} defines subcircuit {cell} twice")
+            ports, inside = [word for word in words[2:] if "=" not in word], True
+        elif inside and words[0] == ".ends":
+            inside = False
+        elif inside:
+            elements.append(words)
+    if ports is None:
+        raise BenchError(f"{netlist} holds no subcircuit {cell}")
+    if inside:
+        raise BenchError(f"{netlist}: subcircuit {cell} has no .ends")
+    return ports, elements
+
+
+def bypass_followers(netlist, cell="ring", control="lpf_bypass", supplies=("vdd", "vss")):
+    """Inner nodes of the ring that follow lpf_bypass alone: each group of nodes joined by channels (not through
+    a supply) whose every channel is gated by lpf_bypass or by a node already found, and which nothing else but
+    capacitance ties to the rest."""
+    ports, elements = subcircuit(netlist, cell)
+    missing = [port for port in (control, *supplies) if port not in ports]
+    if missing:
+        raise BenchError(f"subcircuit {cell} in {netlist} has no port {', '.join(missing)}")
+
+    # channels and other ties
+    channels, tied = [], set(ports)
+    for words in elements:
+        nodes = [word for word in words if "=" not in word]
+        kind, model = nodes[0][0], nodes[-1]
+        if kind == "c" or (kind == "x" and "cap" in model) or kind == "d":
+            continue
+        if kind == "m" or (kind == "x" and "fet" in model):
+            if len(nodes) < 6:
+                raise BenchError(f"subcircuit {cell}: transistor line {' '.join(words)} has too few nodes")
+            drain, gate, source = nodes[1:4]
+            channels.append((gate, drain, source))
+        else:
+            tied.update(nodes[1:-1] if kind == "x" else nodes[1:3])
+
+    # groups joined by channels
+    group = {}
+
+    def root(node):
+        while group.setdefault(node, node) != node:
+            node = group[node]
+        return node
+
+    for _, drain, source in channels:
+        if drain not in supplies and source not in supplies:
+            group[root(drain)] = root(source)
+    members = {}
+    for _, drain, source in channels:
+        for node in (drain, source):
+            if node not in supplies:
+                members.setdefault(root(node), set()).add(node)
+    gates = {key: {gate for gate, drain, source in channels if {drain, source} & nodes}
+             for key, nodes in members.items()}
+
+    # grow from the control
+    followers, grown = set(), True
+    while grown:
+        grown = False
+        for key, nodes in members.items():
+            if nodes <= followers or nodes & tied:
+                continue
+            if gates[key] <= followers | {control}:
+                followers |= nodes
+                grown = True
+    return followers
+
+
 def start_state(header, netlist, vdd, band, vtune, workdir):
     """Ring's node voltages at the end of its own settled run (keyed as in the loop deck, xring.NODE) and its
-    frequency over the run's last START_WINDOW."""
+    frequency over the run's last START_WINDOW, with the nodes that follow lpf_bypass left out."""
+    followers = {f"xring.{node}" for node in bypass_followers(netlist)}
     wavefile = Path(workdir).resolve() / "start.txt"
     wavefile.unlink(missing_ok=True)
     ringsearch.run_ngspice(start_deck(header, netlist, vdd, band, vtune, wavefile), workdir, "start")
@@ -230,7 +348,15 @@ def start_state(header, netlist, vdd, band, vtune, workdir):
     state = {name: float(values[-1]) for name, values in data.items() if name.startswith("xring.") and "#" not in name}
     if not {"xring.n1", "xring.n2", "xring.n3"} <= set(state):
         raise BenchError(f"ring start run wrote no stage nodes; see {wavefile}")
-    return state, edges.frequency(rising)
+
+    # The start run holds lpf_bypass high, the loop deck low. Preset from that run, the inverted bypass swung to
+    # VDD in the loop deck's first 0.5 ns and kicked the fixed lines by about 7 mV, so its nodes are left to the
+    # operating point.
+    absent = sorted(followers - set(state))
+    if absent:
+        raise BenchError(f"ring start run wrote no {', '.join(absent)}, which follow lpf_bypass; see {wavefile}")
+    state = {name: volts for name, volts in state.items() if name not in followers}
+    return state, edges.frequency(rising), sorted(followers)
 
 
 # HELD RING
@@ -527,10 +653,10 @@ def run_settling(header, netlist, vdd, setting, code, behaviour, first_ref, stop
 class LoopRun:
     """One corner's two runs.
 
-    figures holds step_ps from the settling run and lock_error_ps, count_error, spur_dbc and power_mw from the
-    transistor run. response_time and response_error are the settling run's phase error after the step (s
-    against s, None when the waveform gives none). parameters holds what a model needs to repeat the settling
-    run: icp_a, kvco_hz_per_v, r_ohm, c1_f, c2_f, n and step_s.
+    figures holds step_ps and lock_point_ps from the settling run and lock_error_ps, count_error, spur_dbc and
+    power_mw from the transistor run. response_time and response_error are the settling run's phase error after
+    the step (s against s, None when the waveform gives none). parameters holds what a model needs to repeat the
+    settling run: icp_a, kvco_hz_per_v, r_ohm, c1_f, c2_f, n and step_s.
     """
     figures: dict
     failures: dict
@@ -582,9 +708,11 @@ def run(header, netlist, vdd, workdir, corner="?"):
 
     # settled ring state, then the preset in the loop's own deck
     started = time.monotonic()
-    state, settled = start_state(header, netlist, vdd, setting.band, setting.vtune, workdir / "start")
+    state, settled, followers = start_state(header, netlist, vdd, setting.band, setting.vtune, workdir / "start")
     say(f"{corner}: ring and buffer alone run {settled / 1e6:.3f} MHz at {setting.vtune:.5f} V after "
-        f"{START_RUN * 1e9:.0f} ns, whose state starts the ring in the loop deck, {minutes(started):.1f} min")
+        f"{START_RUN * 1e9:.0f} ns, whose state starts the ring in the loop deck, {minutes(started):.1f} min; "
+        f"{len(state)} nodes preset, left to the operating point as followers of lpf_bypass: "
+        f"{', '.join(followers) or 'none'}")
     started = time.monotonic()
     preset, history = find_preset(header, netlist, vdd, setting, code, state, workdir)
     held = history[-1]
@@ -623,7 +751,7 @@ def run(header, netlist, vdd, workdir, corner="?"):
     say(f"{corner}: settling run (behavioural oscillator and divider) of {cycles} reference cycles "
         f"({stop * 1e6:.2f} us) took {minutes(started):.1f} min")
 
-    response_time = response_error = None
+    response_time = response_error = lock_point = None
     try:
         data = read_wrdata(settling_wavefile, ["v(ref)", "v(div_out)"])
         reference = lockmeasure.rising_edges(data["time"], data["v(ref)"], vdd)
@@ -631,26 +759,35 @@ def run(header, netlist, vdd, workdir, corner="?"):
         figures["step_ps"] = 1e12 * lockmeasure.step_error(reference, divided)
         settled = lockmeasure.lock_error(reference, divided)
         response_time, response_error = lockmeasure.step_response(settling_wavefile, vdd)
-    except (lockmeasure.LockError, edges.EdgeError, WaveformError) as failure:
+        lock_point, last_error, tail = loopgain.lock_point(response_time, response_error, *loop, last=LOCK_EDGES)
+    except (lockmeasure.LockError, edges.EdgeError, WaveformError, loopgain.LoopGainError) as failure:
         failures["step_response"] = f"settling run (behavioural oscillator and divider): {failure}"
     else:
         model = loopgain.step_error(response_time, response_error[0], *loop)
-        tail = response_time >= response_time[-1] - 9.5 / F_REF
+        window = response_time >= response_time[-1] - 9.5 / F_REF
         say(f"{corner}: settling run (behavioural oscillator and divider): step {figures['step_ps']:.1f} ps, "
             f"largest phase error over the last 10 cycles {1e12 * settled:.1f} ps (diagnostic), where a "
-            f"continuous-time loop with these parameters gives {1e12 * np.max(np.abs(model[tail])):.1f} ps; the two "
-            f"differ by at most {100 * np.max(np.abs(model - response_error)) / abs(response_error[0]):.1f}% of the step")
+            f"continuous-time loop with these parameters gives {1e12 * np.max(np.abs(model[window])):.1f} ps; the "
+            f"two differ by at most {100 * np.max(np.abs(model - response_error)) / abs(response_error[0]):.1f}% "
+            f"of the step")
+        figures["lock_point_ps"] = 1e12 * lock_point
+        say(f"{corner}: settling run: lock point {1e12 * lock_point:+.1f} ps, the mean phase error "
+            f"{1e12 * last_error:+.1f} ps over its last {LOCK_EDGES} reference edges less the continuous-time "
+            f"loop's tail of {1e12 * tail:+.1f} ps there")
 
-    # transistor run, started in lock with the divider's first edge off the reference by the offset
+    # transistor run, started in lock with the divider's first edge 50 ps from the lock point toward zero phase
+    # Without a lock point the run still gives its lock figures, and the correction fails unjudged.
     drift = COUNTED_CYCLES * (N / held.frequency - 1 / F_REF)
-    offset = math.copysign(OFFSET, drift)
-    first_ref = held.first_divider_edge - offset
+    centre = 0.0 if lock_point is None else lock_point
+    offset, placed = start_error(centre)
+    first_ref = held.first_divider_edge - placed
     stop = first_ref + COUNTED_CYCLES / F_REF + COUNT_TAIL
     started = time.monotonic()
     wavefile = run_loop(header, netlist, vdd, preset, code, state, first_ref, stop, workdir, "loop",
                         guesses=held.solution)
     say(f"{corner}: transistor run of {COUNTED_CYCLES} reference cycles ({stop * 1e6:.3f} us) from the held preset, "
-        f"divider's first edge placed {1e12 * offset:+.0f} ps from the reference, took {minutes(started):.1f} min")
+        f"divider's first edge placed {1e12 * placed:+.1f} ps from the reference, {1e12 * offset:+.0f} ps from the "
+        f"lock point, took {minutes(started):.1f} min")
 
     locked, lock_failures = lockmeasure.measure(wavefile, vdd, N, COUNTED_CYCLES)
     locked.pop("step_ps", None)
@@ -658,20 +795,22 @@ def run(header, netlist, vdd, workdir, corner="?"):
     figures.update(locked)
     failures.update({name: f"transistor run: {reason}" for name, reason in lock_failures.items()})
     try:
-        data = read_wrdata(wavefile, ["v(ref)", "v(div_out)"])
-        reference = lockmeasure.rising_edges(data["time"], data["v(ref)"], vdd)
-        divided = lockmeasure.rising_edges(data["time"], data["v(div_out)"], vdd)
-        check = lockmeasure.correction(reference, divided, offset)
+        check = lockmeasure.run_correction(wavefile, vdd, centre, offset, drift)
     except (lockmeasure.LockError, edges.EdgeError, WaveformError) as failure:
         failures["correction"] = f"transistor run: {failure}"
     else:
-        model = loopgain.step_error(np.array([0.0, reference[-1] - reference[0]]), check.first, *loop)
-        say(f"{corner}: transistor run: phase error {1e12 * check.first:+.1f} ps at the first reference edge and "
-            f"{1e12 * check.last:+.1f} ps at the last (a continuous-time loop gives {1e12 * model[-1]:+.1f} ps; "
-            f"the held ring alone would drift {1e12 * drift:+.1f} ps); correction "
-            + ("of the right sign" if check.failure is None else f"FAILED: {check.failure}"))
-        if check.failure:
+        model = loopgain.step_error(np.array([0.0, COUNTED_CYCLES / F_REF]), check.start, *loop)
+        verdict = "of the right sign" if check.failure is None else f"FAILED: {check.failure}"
+        if lock_point is None:
+            verdict = "not judged, the settling run gave no lock point"
+            failures["correction"] = "transistor run: no lock point from the settling run to judge the correction by"
+        elif check.failure:
             failures["correction"] = f"transistor run: {check.failure}"
+        say(f"{corner}: transistor run: phase error {1e12 * check.first:+.1f} ps at the first reference edge and "
+            f"{1e12 * check.last:+.1f} ps at the last; from the lock point {1e12 * check.start:+.1f} to "
+            f"{1e12 * (check.last - centre):+.1f} ps, {1e12 * check.end:+.1f} ps net of the held "
+            f"ring's computed drift of {1e12 * drift:+.1f} ps (a continuous-time loop gives {1e12 * model[-1]:+.1f} "
+            f"ps); correction {verdict}")
     for name in ("lock_error_ps", "count_error", "spur_dbc", "power_mw"):
         if name in figures:
             say(f"{corner}: transistor run: {name} = {figures[name]:.4g}")
@@ -702,7 +841,8 @@ def main():
         return 1
 
     figures = result.figures
-    for name in ("lock_error_ps", "count_error", "step_ps", "spur_dbc", "power_mw", "expected_fc_mhz"):
+    for name in ("lock_error_ps", "count_error", "step_ps", "spur_dbc", "power_mw", "expected_fc_mhz",
+                 "lock_point_ps"):
         if name in figures:
             value = figures[name]
             print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4g}")

@@ -18,7 +18,7 @@ ROWS = ("bw_mhz", "pm_deg", "cal_failures", "jitter_ps", "ring_jitter_ps", "lock
         "fdc_slope_db", "fdc_gamma0_q_lsb", "fm_l_1mhz_dbc_hz", "isf_bias_l_1mhz_dbc_hz", "fm_check_db")
 NOISE_OFFSETS_HZ = np.geomspace(10e3, 100e6, 161)
 SOURCES = ("ring", "resistor", "pump", "reference", "divider")
-LOOP_FIGURES = ("lock_error_ps", "count_error", "step_ps", "spur_dbc", "power_mw", "expected_fc_mhz")
+LOOP_FIGURES = ("lock_error_ps", "count_error", "step_ps", "spur_dbc", "power_mw", "expected_fc_mhz", "lock_point_ps")
 EDGE_TOLERANCE = 0.1
 BUDGET_DEVICES = 10
 
@@ -159,6 +159,42 @@ def code_difference(params, chosen):
     return max(differences) if differences else None
 
 
+def lock_gains(params, chosen=None):
+    """Band, pump code and the ring's gain at the lock point (Hz/V) at each N, as the RTL's calibration chose them
+    (chosen, N to ((band, taps and m), code) or None), or else as the model's own calibration without reading
+    error. A failed N gives None."""
+    gains = dict.fromkeys(calibration.N_VALUES)
+    for n in calibration.N_VALUES:
+        if chosen is None:
+            own = calibration.calibrate(params, n, 0.0, 1)
+            if own.failure:
+                continue
+            band, code = own.band, own.code
+        elif chosen.get(n) is None:
+            continue
+        else:
+            band, code = chosen[n][0][0], chosen[n][1]
+        try:
+            gains[n] = (band, code, calibration.loop_at(params, band, n, code).kvco)
+        except (calibration.CalibrationError, LoopError):
+            pass
+    return gains
+
+
+def print_lock_gains(corner, gains, source):
+    """One line of pump code and Kvco at the lock point over N, with the range of Kvco."""
+    done = {n: gain for n, gain in gains.items() if gain}
+    if not done:
+        say(f"{corner}: no lock point at any N from {source}")
+        return
+    kvco = [gain[2] for gain in done.values()]
+    say(f"{corner}: pump code and ring Kvco at the lock point over N, from {source}: "
+        + ", ".join(f"N = {n} band {gain[0]} code {gain[1]} {gain[2] / 1e6:.0f} MHz/V" if gain else f"N = {n} none"
+                    for n, gain in gains.items())
+        + f"; Kvco {min(kvco) / 1e6:.0f} to {max(kvco) / 1e6:.0f} MHz/V, codes {min(gain[1] for gain in done.values())}"
+          f" to {max(gain[1] for gain in done.values())}")
+
+
 # MODEL
 
 def model_figures(params, taps_of_n=None):
@@ -198,8 +234,10 @@ def model_part(corner, workdir):
         rows.pop("cal_failures")
         missing.update(dict.fromkeys(("lock_fdc_us", "lock_fallback_us", "cal_failures"), str(failure)))
         taps_of_n = None
+        print_lock_gains(corner["name"], lock_gains(params), "the model's calibration without reading error")
     else:
         taps_of_n = {n: pick[0] if pick else None for n, pick in chosen.items()}
+        print_lock_gains(corner["name"], lock_gains(params, chosen), "the RTL's calibration")
         rows, extras, _, missing = model_figures(params, taps_of_n)
         rows.update(lock)
         difference = code_difference(params, chosen)

@@ -196,49 +196,124 @@ def test_rise_times_skip_a_runt():
         lockmeasure.rise_times(time, np.zeros(time.size), 1.8)
 
 
-# CORRECTION FROM AN OFFSET
+# CORRECTION ABOUT THE LOCK POINT
 
-def decaying(ref, first, last):
+LOCK_POINT = 49e-12
+
+
+def ramped(ref, first, last):
     error = first + (last - first) * np.arange(ref.size) / (ref.size - 1)
     return ref + error
 
 
-@pytest.mark.parametrize("offset", [50e-12, -50e-12])
-def test_correction_of_the_right_sign(offset):
+def test_correction_of_a_known_run():
+    # lock point +49 ps, start 50 ps toward zero phase; the held ring drifts +20 ps and the loop leaves -15 ps
     ref = reference(cycles=11)
-    check = lockmeasure.correction(ref, decaying(ref, offset, 0.2 * offset), offset)
-    assert check.first == pytest.approx(offset, abs=1e-15)
-    assert check.last == pytest.approx(0.2 * offset, abs=1e-15)
+    check = lockmeasure.correction(ref, ramped(ref, -1e-12, 54e-12), LOCK_POINT, -50e-12, 20e-12)
+    assert check.first == pytest.approx(-1e-12, abs=1e-15)
+    assert check.last == pytest.approx(54e-12, abs=1e-15)
+    assert check.start == pytest.approx(-50e-12, abs=1e-15)
+    assert check.end == pytest.approx(-15e-12, abs=1e-15)
     assert check.failure is None
 
 
-def test_correction_through_zero_is_of_the_right_sign():
+@pytest.mark.parametrize("lock_point, offset", [(LOCK_POINT, -50e-12), (-LOCK_POINT, 50e-12), (10e-12, -50e-12)])
+def test_correction_about_the_lock_point(lock_point, offset):
     ref = reference(cycles=11)
-    assert lockmeasure.correction(ref, decaying(ref, 50e-12, -10e-12), 50e-12).failure is None
+    first = lock_point + offset
+    check = lockmeasure.correction(ref, ramped(ref, first, lock_point + 0.2 * offset), lock_point, offset, 0.0)
+    assert check.start == pytest.approx(offset, abs=1e-15)
+    assert check.end == pytest.approx(0.2 * offset, abs=1e-15)
+    assert check.failure is None
 
 
-@pytest.mark.parametrize("first, last, offset, message", [
-    (50e-12, 100e-12, 50e-12, "no smaller"),            # growing error
-    (50e-12, -60e-12, 50e-12, "no smaller"),            # overshoot past the start
-    (50e-12, 10e-12, -50e-12, "not near"),              # start of the other sign
-    (100e-12, 10e-12, 50e-12, "not near"),              # placed twice the offset away
+def test_correction_through_the_lock_point_is_of_the_right_sign():
+    ref = reference(cycles=11)
+    check = lockmeasure.correction(ref, ramped(ref, -1e-12, LOCK_POINT + 10e-12), LOCK_POINT, -50e-12, 0.0)
+    assert check.failure is None
+
+
+# Each case flips its verdict under one fault of the rule. Drift alone (+40 ps, start -50 ps from the lock
+# point) passes without the drift term or with its sign swapped. A correction to -30 ps net passes with the
+# drift taken once and fails with it taken twice or with its sign swapped. A start 50 ps below +49 ps fails
+# with the lock point's sign swapped or doubled.
+@pytest.mark.parametrize("first, last, drift, message", [
+    (-1e-12, 39e-12, 40e-12, "no smaller"),
+    (-1e-12, 59e-12, 40e-12, None),
+    (-1e-12, 54e-12, 20e-12, None),
+    (-1e-12, LOCK_POINT + 10e-12 - 40e-12, -40e-12, None),
+    (-1e-12, LOCK_POINT - 55e-12, 0.0, "no smaller"),             # overshoot past the start
+    (-1e-12, LOCK_POINT + 60e-12, 0.0, "no smaller"),             # beyond the start on the other side
+    (-1e-12, LOCK_POINT - 80e-12, -20e-12, "no smaller"),         # growing error net of its drift
+    (99e-12, LOCK_POINT, 0.0, "not near"),                        # placed on the drift's side, not toward zero
+    (-51e-12, LOCK_POINT, 0.0, "not near"),                       # placed twice the offset away
+    (LOCK_POINT - 20e-12, LOCK_POINT, 0.0, "not near"),           # placed under half the offset away
 ])
-def test_correction_fails(first, last, offset, message):
+def test_correction_verdict(first, last, drift, message):
     ref = reference(cycles=11)
-    check = lockmeasure.correction(ref, decaying(ref, first, last), offset)
-    assert message in check.failure
+    check = lockmeasure.correction(ref, ramped(ref, first, last), LOCK_POINT, -50e-12, drift)
+    if message is None:
+        assert check.failure is None
+    else:
+        assert message in check.failure
 
 
-def test_correction_fails_on_missing_edges_and_bad_offset():
+@pytest.mark.parametrize("lock_point, offset, drift, message", [
+    (LOCK_POINT, 0.0, 0.0, "not zero"),
+    (LOCK_POINT, float("nan"), 0.0, "not zero"),
+    (float("nan"), -50e-12, 0.0, "finite"),
+    (LOCK_POINT, -50e-12, float("inf"), "finite"),
+    (49.0, -50e-12, 0.0, "half a reference period"),              # a lock point in ps, not in s
+])
+def test_correction_fails_on_bad_values(lock_point, offset, drift, message):
     ref = reference(cycles=11)
+    with pytest.raises(LockError, match=message):
+        lockmeasure.correction(ref, ramped(ref, -1e-12, 54e-12), lock_point, offset, drift)
+
+
+def test_correction_fails_on_missing_or_garbled_edges():
+    ref = reference(cycles=11)
+    divided = ramped(ref, -1e-12, 54e-12)
     with pytest.raises(LockError, match="within half a period"):
-        lockmeasure.correction(ref, decaying(ref, 50e-12, 10e-12)[:-1], 50e-12)
+        lockmeasure.correction(ref, divided[:-1], LOCK_POINT, -50e-12, 0.0)
+    with pytest.raises(LockError, match="within half a period"):
+        lockmeasure.correction(ref, divided[1:], LOCK_POINT, -50e-12, 0.0)
     with pytest.raises(LockError, match="two or more"):
-        lockmeasure.correction(ref[:1], ref[:1], 50e-12)
-    with pytest.raises(LockError, match="not zero"):
-        lockmeasure.correction(ref, ref, 0.0)
-    with pytest.raises(LockError, match="not zero"):
-        lockmeasure.correction(ref, ref, float("nan"))
+        lockmeasure.correction(ref[:1], divided[:1], LOCK_POINT, -50e-12, 0.0)
+    with pytest.raises(LockError, match="rise in time"):
+        lockmeasure.correction(ref[::-1], divided, LOCK_POINT, -50e-12, 0.0)
+
+
+def square_waves(path, columns, period=T_REF, ramp=20e-12):
+    """wrdata file of 1.8 V square waves that rise at the given edge times, name to times."""
+    corners = {name: np.stack([edges - ramp / 2, edges + ramp / 2, edges + period / 2 - ramp / 2,
+                               edges + period / 2 + ramp / 2], axis=1).ravel()
+               for name, edges in columns.items()}
+    time = np.union1d(np.concatenate(list(corners.values())), [0.0])
+    waves = [np.interp(time, corners[name], np.tile([0.0, 1.8, 1.8, 0.0], len(columns[name])), left=0.0, right=0.0)
+             for name in columns]
+    rows = ["time " + " ".join(columns)]
+    rows += [f"{t:.15e} " + " ".join(f"{wave[index]:.12e}" for wave in waves) for index, t in enumerate(time)]
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def test_correction_of_a_known_file(tmp_path):
+    ref = reference(cycles=11)
+    path = square_waves(tmp_path / "loop.txt", {"v(ref)": ref, "v(div_out)": ramped(ref, -1e-12, 54e-12)})
+    check = lockmeasure.run_correction(path, 1.8, LOCK_POINT, -50e-12, 20e-12)
+    assert check.start == pytest.approx(-50e-12, abs=0.01e-12)
+    assert check.end == pytest.approx(-15e-12, abs=0.01e-12)
+    assert check.failure is None
+
+
+@pytest.mark.parametrize("name, message", [
+    ("lock_garbled.txt", "unparsed number"),
+    ("lock_absent.txt", "cannot read"),
+])
+def test_correction_fails_on_bad_file(name, message):
+    with pytest.raises(WaveformError, match=message):
+        lockmeasure.run_correction(CASES / name, 1.8, LOCK_POINT, -50e-12, 0.0)
 
 
 # WAVEFORM FILES

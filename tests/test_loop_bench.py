@@ -152,3 +152,118 @@ def test_printed_values_reads_numbers_and_skips_garbage(tmp_path):
 def test_printed_values_fails_without_a_log(tmp_path):
     with pytest.raises(OSError):
         bench().printed_values(tmp_path / "missing.log")
+
+
+# START FROM THE LOCK POINT
+
+@pytest.mark.parametrize("lock_point, offset, placed", [
+    (49e-12, -50e-12, -1e-12),
+    (10e-12, -50e-12, -40e-12),
+    (-30e-12, 50e-12, 20e-12),
+    (120e-12, -50e-12, 70e-12),
+])
+def test_start_is_50_ps_from_the_lock_point_toward_zero(lock_point, offset, placed):
+    found_offset, found_placed = bench().start_error(lock_point)
+    assert found_offset == pytest.approx(offset, abs=1e-18)
+    assert found_placed == pytest.approx(placed, abs=1e-18)
+
+
+# NODES THAT FOLLOW THE BYPASS
+
+FOLLOWING = """* ring in the form of an extraction
+.subckt ring vdd vss en lpf_bypass ib_ring vtune band0 band1 band2 osc
+X1 bypass_b lpf_bypass vdd vdd sky130_fd_pr__pfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1
++ l=0.15
+X2 bypass_b lpf_bypass vss vss sky130_fd_pr__nfet_01v8 ad=0.145 pd=1.58 as=0.145 ps=1.58 w=0.5 l=0.15
+X3 bypass_bb bypass_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+X4 net_n1_2 bypass_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ; series finger
+X5 bypass_bb bypass_b net_n1_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+X6 nfix_raw lpf_bypass nfix vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
+X7 nfix bypass_b nfix vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+X12 nfix_raw nfix_raw vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.9
+X13 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+X14 q qb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+X15 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+X16 qb q vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+X8 mixed bypass_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+X9 mixed en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+X10 pulled bypass_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+X11 pulled vss sky130_fd_pr__res_high_po w=0.35 l=25
+Cw1 bypass_b en 2.7e-15
+Cw2 bypass_bb nfix 1e-15
+.ends
+"""
+
+
+def test_followers_of_an_extracted_form(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(FOLLOWING)
+    assert bench().bypass_followers(netlist) == {"bypass_b", "bypass_bb", "net_n1_2"}
+
+
+def test_followers_through_an_include(tmp_path):
+    (tmp_path / "ring.spice").write_text(FOLLOWING)
+    top = tmp_path / "top.spice"
+    top.write_text(".include ring.spice\n")
+    assert bench().bypass_followers(top) == {"bypass_b", "bypass_bb", "net_n1_2"}
+
+
+def test_followers_of_the_ring_schematic():
+    assert bench().bypass_followers(ROOT / "analog" / "ring.spice") == {"bypass_b"}
+
+
+@pytest.mark.parametrize("text, message", [
+    (FOLLOWING.replace(".subckt ring", ".subckt other"), "no subcircuit ring"),
+    (FOLLOWING.replace(" lpf_bypass ib_ring", " bypass ib_ring", 1), "no port lpf_bypass"),
+    (FOLLOWING.replace(".ends", ""), "no .ends"),
+    (FOLLOWING.replace("X9 mixed en vss vss", "X9 mixed en"), "too few nodes"),
+    (FOLLOWING + FOLLOWING, "twice"),
+])
+def test_followers_fail_on_a_garbled_netlist(tmp_path, text, message):
+    loop = bench()
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    with pytest.raises(loop.BenchError, match=message):
+        loop.bypass_followers(netlist)
+
+
+def test_followers_fail_without_a_netlist(tmp_path):
+    loop = bench()
+    with pytest.raises(loop.BenchError, match="cannot read"):
+        loop.bypass_followers(tmp_path / "missing.spice")
+
+
+def fake_start_run(names):
+    """run_ngspice stand-in that writes a start run's wrdata file with the given ring nodes."""
+    def run(deck, workdir, name):
+        time = np.arange(0, 10e-9, 10e-12)
+        columns = {"time": time, "osc": 0.9 + 0.9 * np.sin(2 * np.pi * 1e9 * time),
+                   **{name: np.full(time.size, 0.1 * index) for index, name in enumerate(names)}}
+        rows = [" ".join(columns)] + [" ".join(f"{column[row]:.6e}" for column in columns.values())
+                                      for row in range(time.size)]
+        (Path(workdir).resolve() / "start.txt").write_text("\n".join(rows) + "\n")
+        return Path(workdir) / "start.log"
+    return run
+
+
+def test_start_state_leaves_out_the_followers(tmp_path, monkeypatch):
+    loop = bench()
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(FOLLOWING)
+    names = ["xring.n1", "xring.n2", "xring.n3", "xring.nfix", "xring.bypass_b", "xring.bypass_bb",
+             "xring.net_n1_2", "xring.mixed"]
+    monkeypatch.setattr(ringsearch, "run_ngspice", fake_start_run(names))
+    state, frequency, followers = loop.start_state("h", netlist, 1.8, 5, 0.9, tmp_path)
+    assert set(state) == {"xring.n1", "xring.n2", "xring.n3", "xring.nfix", "xring.mixed"}
+    assert state["xring.nfix"] == pytest.approx(0.3)
+    assert followers == ["xring.bypass_b", "xring.bypass_bb", "xring.net_n1_2"]
+    assert frequency == pytest.approx(1e9, rel=1e-3)
+
+
+def test_start_state_fails_when_a_follower_is_not_in_the_run(tmp_path, monkeypatch):
+    loop = bench()
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(FOLLOWING)
+    monkeypatch.setattr(ringsearch, "run_ngspice", fake_start_run(["xring.n1", "xring.n2", "xring.n3", "xring.bypass_b"]))
+    with pytest.raises(loop.BenchError, match="xring.bypass_bb, xring.net_n1_2"):
+        loop.start_state("h", netlist, 1.8, 5, 0.9, tmp_path)

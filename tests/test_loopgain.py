@@ -80,3 +80,63 @@ def test_settling_cycles_grows_with_the_step_and_a_slower_zero():
 def test_settling_cycles_out_of_reach_fails():
     with pytest.raises(LoopGainError):
         loopgain.settling_cycles(1.1e-9, **DESIGN, f_ref=50e6, bound=1e-15, most=40)
+
+
+# LOCK POINT
+
+def settling(lock_point, wander=(2e-12, -1e-12, -2e-12, 1e-12, 0.0), cycles=40, step=1.1e-9):
+    times = np.arange(cycles + 1) / 50e6
+    error = loopgain.step_error(times, step, **DESIGN) + lock_point
+    error[0] = step
+    error[-len(wander):] += wander
+    return times, error
+
+
+@pytest.mark.parametrize("lock_point", [49e-12, -30e-12, 0.0])
+def test_lock_point_is_the_last_error_less_the_step_tail(lock_point):
+    times, error = settling(lock_point)
+    tail = float(np.mean(loopgain.step_error(times, 1.1e-9, **DESIGN)[-5:]))
+    # the tail must be large enough that leaving it out, or taking it with the wrong sign, shows
+    assert abs(tail) > 5e-12
+    point, settled, found = loopgain.lock_point(times, error, **DESIGN)
+    assert found == pytest.approx(tail, abs=1e-16)
+    assert settled == pytest.approx(lock_point + tail, abs=1e-16)
+    assert point == pytest.approx(lock_point, abs=0.01e-12)
+
+
+def test_lock_point_over_fewer_edges_sees_the_wander():
+    times, error = settling(49e-12)
+    point, _, _ = loopgain.lock_point(times, error, **DESIGN, last=1)
+    assert point == pytest.approx(49e-12, abs=0.01e-12)
+    point, _, _ = loopgain.lock_point(times, error, **DESIGN, last=2)
+    assert point == pytest.approx(49e-12 + 0.5e-12, abs=0.01e-12)
+
+
+@pytest.mark.parametrize("garble, message", [
+    ("nan", "finite"),
+    ("missing edge", "one period apart"),
+    ("late start", "start at the step"),
+    ("short", "needs 6 or more"),
+    ("no step", "is zero"),
+    ("unequal", "equal-length"),
+    ("bad gain", "kvco"),
+])
+def test_lock_point_fails_on_garbled_runs(garble, message):
+    times, error = settling(49e-12)
+    values = dict(DESIGN)
+    if garble == "nan":
+        error[-2] = np.nan
+    elif garble == "missing edge":
+        times, error = np.delete(times, 20), np.delete(error, 20)
+    elif garble == "late start":
+        times = times + 20e-9
+    elif garble == "short":
+        times, error = times[:5], error[:5]
+    elif garble == "no step":
+        error[0] = 0.0
+    elif garble == "unequal":
+        error = error[:-1]
+    elif garble == "bad gain":
+        values["kvco"] = -values["kvco"]
+    with pytest.raises(LoopGainError, match=message):
+        loopgain.lock_point(times, error, **values)

@@ -120,3 +120,32 @@ def test_fallback_bandwidth_follows_the_table_code():
     double = figures.fallback_figures(params, {20: (found.band, 2 * code)})
     assert 1.9 < same["fallback_bw_low_mhz"] == same["fallback_bw_high_mhz"] < 2.2
     assert double["fallback_bw_high_mhz"] > 1.7 * same["fallback_bw_high_mhz"]
+
+
+def test_lock_gains_follow_the_chosen_band_and_code(capsys):
+    module = bench()
+    params = CornerParameters.load(CASES / "model_corner.json")
+    own = module.lock_gains(params)
+    assert set(own) == set(calibration.N_VALUES) and all(own.values())
+    found = calibration.search(params, 20)
+    volts = calibration.lock_voltage(params, found.band, 20)
+    assert own[20][:2] == (found.band, calibration.calibrate(params, 20, 0.0, 1).code)
+    assert own[20][2] == pytest.approx(float(params.ring.gain(found.band, volts)), rel=1e-9)
+
+    # the RTL's band and code, a failed N, and a band that cannot reach its N
+    chosen = {n: ((band, 3, 28, 1), code) for n, (band, code, _) in own.items()}
+    chosen[14] = None
+    chosen[15] = ((7, 3, 28, 1), 40)
+    chosen[16] = ((own[16][0], 3, 28, 1), own[16][1] + 5)
+    gains = module.lock_gains(params, chosen)
+    assert gains[14] is None and gains[15] is None
+    assert gains[16] == (own[16][0], own[16][1] + 5, pytest.approx(own[16][2], rel=1e-9))
+
+    module.print_lock_gains("ff_cold", gains, "the RTL's calibration")
+    line = capsys.readouterr().err.strip()
+    assert line.startswith("model: ff_cold: pump code and ring Kvco at the lock point over N")
+    assert "N = 14 none" in line and f"N = 16 band {own[16][0]} code {own[16][1] + 5} " in line
+    kvco = [gain[2] / 1e6 for gain in gains.values() if gain]
+    assert line.endswith(f"Kvco {min(kvco):.0f} to {max(kvco):.0f} MHz/V, codes "
+                         f"{min(gain[1] for gain in gains.values() if gain)} to "
+                         f"{max(gain[1] for gain in gains.values() if gain)}")

@@ -177,30 +177,52 @@ def divider_timing(time, osc, divided, vdd, after=0.0):
 class Correction:
     first: float            # phase error at the first reference edge (s)
     last: float             # phase error at the last reference edge (s)
+    start: float            # first error from the lock point (s)
+    end: float              # last error from the lock point, less the held ring's drift (s)
     failure: str = None     # why the run shows no correction of the right sign, or None
 
 
-def correction(reference, feedback, offset):
-    """Phase error at the first and last reference edge of a run that starts offset away from lock (s, positive
-    when the feedback lags). The correction has the right sign when the first error has the offset's sign,
-    within half the offset, and the last is smaller in magnitude."""
+def correction(reference, feedback, lock_point, offset, drift):
+    """Phase error at the first and last reference edge of a run that starts offset away from its lock point
+    (s, positive when the feedback lags), judged about the lock point. drift is the error that the held ring
+    alone would add from the first to the last reference edge. The correction has the right sign when the start
+    has the offset's sign, within half the offset, and the end, net of the drift, is smaller in magnitude."""
     if not (math.isfinite(offset) and offset != 0):
         raise LockError(f"offset {offset} must be finite and not zero")
+    if not (math.isfinite(lock_point) and math.isfinite(drift)):
+        raise LockError(f"lock point {lock_point} and drift {drift} must be finite")
     reference = np.asarray(reference, dtype=float)
     if reference.size < 2:
         raise LockError(f"{reference.size} reference edges, a correction needs two or more")
+    if np.any(np.diff(reference) <= 0):
+        raise LockError("reference edges must rise in time")
+    half = 0.5 * float(np.min(np.diff(reference)))
+    if abs(lock_point) + abs(offset) >= half:
+        raise LockError(f"lock point {lock_point * 1e12:+.1f} ps and offset {offset * 1e12:+.1f} ps reach past half "
+                        f"a reference period")
     times, error = phase_track(reference, feedback)
     for end in (reference[0], reference[-1]):
         if end not in times:
             raise LockError(f"no divider edge within half a period of the reference edge at {end * 1e9:.3f} ns")
     first, last = float(error[times == reference[0]][0]), float(error[times == reference[-1]][0])
+    start, end = first - lock_point, last - lock_point - drift
     failure = None
-    if math.copysign(1, first) != math.copysign(1, offset) or abs(first - offset) > 0.5 * abs(offset):
-        failure = (f"the run starts {first * 1e12:+.1f} ps from lock, not near the {offset * 1e12:+.1f} ps placed")
-    elif abs(last) >= abs(first):
-        failure = (f"the phase error went from {first * 1e12:+.1f} to {last * 1e12:+.1f} ps, no smaller in "
-                   f"magnitude")
-    return Correction(first, last, failure)
+    if math.copysign(1, start) != math.copysign(1, offset) or abs(start - offset) > 0.5 * abs(offset):
+        failure = (f"the run starts {start * 1e12:+.1f} ps from its lock point of {lock_point * 1e12:+.1f} ps, not "
+                   f"near the {offset * 1e12:+.1f} ps placed")
+    elif abs(end) >= abs(start):
+        failure = (f"from the lock point the phase error went from {start * 1e12:+.1f} to {end * 1e12:+.1f} ps net "
+                   f"of the held ring's {drift * 1e12:+.1f} ps of drift, no smaller in magnitude")
+    return Correction(first, last, start, end, failure)
+
+
+def run_correction(path, vdd, lock_point, offset, drift, ref="v(ref)", feedback="v(div_out)"):
+    """correction() of the run in a wrdata file, over all its reference edges."""
+    data = read_wrdata(path, [ref, feedback])
+    time = next(iter(data.values()))
+    reference = rising_edges(time, data[ref.lower()], vdd)
+    divided = rising_edges(time, data[feedback.lower()], vdd)
+    return correction(reference, divided, lock_point, offset, drift)
 
 
 # WAVEFORM FILE

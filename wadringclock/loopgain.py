@@ -20,12 +20,16 @@ def open_loop_gain(frequency, icp, kvco, r, c1, c2, n):
     return np.abs(icp * kvco * impedance / (n * s))
 
 
-def unity_gain_hz(icp, kvco, r, c1, c2, n):
-    """Frequency at which the open-loop gain falls to 1."""
+def check_parameters(icp, kvco, r, c1, c2, n):
     values = {"icp": icp, "kvco": kvco, "r": r, "c1": c1, "c2": c2, "n": n}
     bad = [name for name, value in values.items() if not (math.isfinite(value) and value > 0)]
     if bad:
         raise LoopGainError(f"loop parameters must be positive and finite: {', '.join(bad)}")
+
+
+def unity_gain_hz(icp, kvco, r, c1, c2, n):
+    """Frequency at which the open-loop gain falls to 1."""
+    check_parameters(icp, kvco, r, c1, c2, n)
 
     low, high = 1e3, 1e10
     excess = lambda f: math.log(float(open_loop_gain(f, icp, kvco, r, c1, c2, n)))
@@ -60,3 +64,26 @@ def settling_cycles(step, icp, kvco, r, c1, c2, n, f_ref, bound, window=10, fewe
         if np.max(error[cycles - window:cycles]) <= bound:
             return cycles
     raise LoopGainError(f"the phase error stays above {bound:.3g} over {window} cycles up to {most} cycles")
+
+
+def lock_point(times, error, icp, kvco, r, c1, c2, n, last=5):
+    """Phase error to which a run after a phase step settles: its mean error over the last reference edges less
+    the mean continuous-time tail of the step there. times run from the step's edge (time 0) and error[0] is
+    the step. Returns (lock point, mean error, mean tail), in the unit of error."""
+    times, error = np.asarray(times, dtype=float), np.asarray(error, dtype=float)
+    if times.ndim != 1 or times.shape != error.shape:
+        raise LoopGainError("edge times and phase errors must be equal-length lists")
+    if times.size < last + 1 or last < 1:
+        raise LoopGainError(f"{times.size} edges, a lock point over the last {last} needs {last + 1} or more")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(error))):
+        raise LoopGainError("edge times and phase errors must be finite")
+    if times[0] != 0 or np.any(np.diff(times) <= 0):
+        raise LoopGainError("edge times must start at the step (0) and rise")
+    if not np.allclose(np.diff(times), times[1], rtol=1e-3, atol=0):
+        raise LoopGainError("edge times must be one period apart; an edge is missing")
+    if error[0] == 0:
+        raise LoopGainError("the first error, the step, is zero")
+    check_parameters(icp, kvco, r, c1, c2, n)
+    tail = step_error(times, error[0], icp, kvco, r, c1, c2, n)[-last:]
+    settled = float(np.mean(error[-last:]))
+    return settled - float(np.mean(tail)), settled, float(np.mean(tail))
