@@ -142,10 +142,15 @@ cw_vcas_p vcas_p vss 2f ; wire estimate
 cw_vcas_n vcas_n vss 2f ; wire estimate
 
 * STEERING SWITCHES
-xsw_up vctrl upb source vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=4 mult=4 ; wide for headroom at the top tap
-xsw_up_dummy vdum up source vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=4 mult=4 ; same as xsw_up for equal steering
-xsw_dn vctrl dn sink vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; wide for headroom at the bottom tap
-xsw_dn_dummy vdum dnb sink vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; same as xsw_dn for equal steering
+xsw_up vctrl upb source vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; small channel charge, enough headroom at the top tap
+xsw_up_dummy vdum up source vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; same as xsw_up for equal steering
+* The down switches are transmission gates. Near the top tap the nfet alone is barely on, and its threshold
+* mismatch against the dummy then sets the sink node's voltage in each state, whose difference the node's
+* capacitance carries into vctrl at every pulse.
+xsw_dn vctrl dn sink vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; small channel charge, enough headroom at the bottom tap
+xsw_dn_p vctrl dnb sink vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; conducts near the top tap, where xsw_dn is weak
+xsw_dn_dummy vdum dnb sink vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; same as xsw_dn for equal steering
+xsw_dn_dummy_p vdum dn sink vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; same as xsw_dn_p for equal steering
 
 * DUMMY NODE
 xcdum0 vdum vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 8 pF, dominant pole of the trim loop

@@ -110,6 +110,15 @@ xmn0 y sb d0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.
 xmp0 y s d0 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 ; balances the nfet
 .ends
 
+.subckt divider_output vdd vss carry div_out
+* The phase detector's bench drives its div input through this same stage.
+xmpo1 divn carry vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 ; fanout of four
+xmno1 divn carry vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; fanout of four
+xmpo2 div_out divn vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58 ; drives the PFD, FDC and logic wiring
+xmno2 div_out divn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58 ; drives the PFD, FDC and logic wiring
+cw_divn divn vss 1f ; wire estimate
+.ends
+
 * The nine-transistor TSPC flip-flop samples on the rising edge of ck and gives qb, the inverse of its
 * input. Its input stage carries the logic in front of it.
 
@@ -335,12 +344,8 @@ xfallb vdd vss qb4 qb3 q2 qb1 qb0 fallb divider_nand5
 * CARRY REGISTER AND DRIVER
 xffc vdd vss ck rstb eq carry fallb en carryb divider_ff_carry
 xcarry vdd vss carryb carry divider_buf
-xmpo1 divn carry vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 ; fanout of four
-xmno1 divn carry vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; fanout of four
-xmpo2 div_out divn vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58 ; drives the PFD, FDC and logic wiring
-xmno2 div_out divn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58 ; drives the PFD, FDC and logic wiring
+xout vdd vss carry div_out divider_output
 cw_carry carry vss 1f ; wire estimate
-cw_divn divn vss 1f ; wire estimate
 
 * LATE CLOCK FOR THE LOGIC
 * Both stages are held by the reset, which is also low while en is low. Without the hold the bench's

@@ -63,7 +63,7 @@ cw_ql div_load vss 0.5f ; wire estimate
 * cross high, so each dummy switch lets go only after its output switch has taken the current.
 xtg_up vdd vss qb_up qt_up vdd vss pfd_tgate wn=0.84 wp=1.68 ; stands in for one inverter delay so UP lines up with UPB
 xup vdd vss qt_up up pfd_inv wn=3 wp=1 ; weak pull-up
-xupb vdd vss q_up upb pfd_inv wn=3 wp=1 ; weak pull-up
+xupb vdd vss q_up upb pfd_inv wn=3 wp=2 ; pull-up half the pull-down, which ends UP as early as DN
 xtg_dn vdd vss qb_dn qt_dn vdd vss pfd_tgate wn=0.84 wp=1.68
 xdn vdd vss qt_dn dn pfd_inv wn=0.6 wp=6 ; weak pull-down
 xdnb vdd vss q_dn dnb pfd_inv wn=0.6 wp=6 ; weak pull-down
