@@ -83,7 +83,7 @@ xdummypfixp pfix lpf_bypass pfix vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 
 xtunediode tune_in tune_in vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.5 as=69.6 ad=69.6 ps=480.6 pd=480.6 ; low density keeps xvi saturated at tap 31
 xtuneoff tune_in en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; small switch, static power-down only
 xtunecopy ntune tune_in vdd vdd sky130_fd_pr__pfet_01v8 w=720 l=0.5 as=208.8 ad=208.8 ps=1441 pd=1441 ; three times xtunediode, feeds the larger nfet diode
-xntunediode ntune ntune vss vss sky130_fd_pr__nfet_01v8 w=40.8 l=0.9 as=11.83 ad=11.83 ps=82.18 pd=82.18 ; three times each tuning nfet starver, so its flicker reaches the stages at a third
+xntunediode ntune ntune vss vss sky130_fd_pr__nfet_01v8 w=40.8 l=0.9 as=11.83 ad=11.83 ps=82.18 pd=82.18 ; 1.46 times each tuning nfet starver, so each starver copies its flicker at 0.69
 xntuneoff ntune enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; small switch, static power-down only
 xntunecopy ptune ntune vss vss sky130_fd_pr__nfet_01v8 w=13.6 l=0.9 as=3.944 ad=3.944 ps=27.78 pd=27.78 ; a third of xntunediode, one to one with the tuning pfet starvers
 xptunediode ptune ptune vdd vdd sky130_fd_pr__pfet_01v8 w=34 l=0.3 as=9.86 ad=9.86 ps=68.58 pd=68.58 ; one to one with each tuning pfet starver

@@ -365,3 +365,73 @@ detector and a clean clone tried as a new user.
        leave no gap wider than two spacings. The kicks start 120 ns into the run, after the fixed lines have
        settled through the closed bypass.
      - model test of the kicks' coverage (a pass and a gap that fails); the check runs in every ``model`` run.
+
+Findings of the review of the drawn ring
+----------------------------------------
+
+The design was read again after the ring's layout landed: the ring's netlist and extraction, the loop bench's
+decks and the whole transistor run's waveform at ff_cold, the pump and the pfdcp bench, with a clean-clone CI
+run of f6de093 and the pfdcp bench at code 12 on a copy. A further reading of the fixes added findings 33 to
+36. Findings 30 and 32 concern the FDC bench's time in CI and are still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - The static phase error was judged at code 50 only, while calibration on the drawn ring picks codes 14
+       to 50 and the DAC reaches 12. At code 12 the pfdcp bench gave 144.3, 170.5 and 146.2 ps worst of 16
+       samples at tt, ss_hot and ff_cold. The bench drove ref and div alike and could not see the loop's input
+       asymmetry.
+     - high
+     - The row is judged at code 50 and at code 12 with the filter at taps 0, 16 and 31, with ref from the
+       loop's reference source and div from the divider's own output stage. The steering switches were cut to
+       a quarter and the down switches made transmission gates, which took the charge per cycle that does not
+       scale with the code from 1.5 to 3.2 fC down to 0.30 to 0.85 fC at tt.
+     - ``pfdcp`` row at every corner, 16 samples: 90.8, 103.9 and 119.0 ps worst (``signoff sim`` of
+       046bb2e, schematic); the sweep over codes 12, 24, 50 and 127 in the design notes.
+   * - 29
+     - The transistor run started 50 ps from zero phase, not from the loop's lock point, so at ff_cold it
+       started about 100 ps from where the loop settles and the correction check failed. The held and
+       transistor runs also preset the ring's inverted bypass from a start run with the bypass closed.
+     - high
+     - The run starts 50 ps from the lock point toward zero phase and the correction is judged about that
+       point. Nothing that follows ``lpf_bypass`` is preset from the start run.
+     - ``loop`` bench at every corner, which prints the lock point.
+   * - 31
+     - The drawn ring's Kvco is 1227 MHz/V at ff_cold, past the plan's 250 to 1000 MHz/V, which drives the
+       pump codes down toward 12.
+     - medium
+     - The pump's fixed charge was cured instead (finding 28), so the low codes hold the static phase error
+       row. The ring is unchanged.
+     - ``model`` bench prints Kvco at the lock point and the codes chosen at every corner; ``pfdcp`` at
+       code 12.
+   * - 33
+     - Starting on the side of the held ring's drift could place the run 100 to 120 ps from a lock point of
+       +50 to +70 ps, and the settling run's last error still holds the step's tail.
+     - high
+     - The lock point is the settling run's last error less the continuous-time tail, the start is 50 ps
+       from it toward zero phase, and the correction is judged net of the held ring's computed drift.
+     - ``loop`` bench at every corner; lockmeasure and loop bench tests.
+   * - 34
+     - The 0.5 fC allowance assumed 12 uA at code 12, but Icp(12) is 9.54 uA at ss_hot.
+     - medium
+     - The fixed charge, nominal plus twice its mismatch, is budgeted at 0.39 fC.
+     - ``pfdcp`` at code 12 at ss_hot. The nominal fixed charge at tap 0 is 0.85 fC at tt, past this budget,
+       and the row holds with 1 ps of margin at ff_cold.
+   * - 35
+     - Raising the codes in use cannot close a row judged at code 12 while calibration can still reach 12.
+     - high
+     - The codes were not raised. ``CODE_MIN`` stays 12 and the bench judges code 12.
+     - ``pfdcp`` at code 12; ``model`` calibration failures.
+   * - 36
+     - The switches' channel charge moves across the window, so a fixed charge measured at VDD/2 says little
+       about taps 0 and 31.
+     - medium
+     - The bench presets the filter at taps 0, 16 and 31 at code 12 and takes the worst.
+     - ``pfdcp`` row; before the cure the fixed charge was 1.9, 1.5 and 3.2 fC at taps 0, 16 and 31 (tt).

@@ -357,6 +357,36 @@ and whether they are schematic, extracted or model figures.
   charge tolerances are now tight (`reltol=1e-4 chgtol=1e-16`), and the charge sums agree to 0.1 ps between
   5 and 100 ps steps (plain ngspice, schematic).
 
+- The pfdcp bench set code 50, while calibration on the drawn ring picks codes 14 to 50 and the DAC and the
+  table reach 12. At code 12 the same bench gave 144.3, 170.5 and 146.2 ps worst of 16 samples at tt, ss_hot
+  and ff_cold. The bench now judges code 50 at tap 16 and code 12 at taps 0, 16 and 31, takes ref from the
+  loop's reference source (80 ps edges through 50 ohm) and div from the divider's own output stage
+  (`divider_output`, which the divider instantiates), and finds the div lag at which the charge per cycle is
+  zero from the measured lags of a late and an early cycle.
+- A sweep over codes 12, 24, 50 and 127 at tt (nominal devices, plain ngspice of the new bench at each code
+  and tap, schematic) splits each lock point into a part that does not depend on the code (the PFD's and
+  switches' timing) and a part that goes as 1/code (charge per cycle that does not scale with the code).
+  Before the change below, the lock lag at code 12 was +116.8, +70.4 and +228.6 ps at taps 0, 16 and 31, of
+  which +155.9, +124.2 and +264.9 ps came from a fixed sink of about 1.9, 1.5 and 3.2 fC, and the timing part
+  was -35 to -51 ps. A second split with a series source on each switch showed the fixed charge in the switch
+  that is most strongly on: the 16 um up pfet at the top tap (-4.6 fC at tt) and the 4 um down nfet at the
+  bottom tap (-2.5 fC). It scaled with the switch width, and halving both switches halved it.
+- With the up switches at 4 um and the down nfets at 1 um, the fixed charge fell below 1 fC, but at ss_hot
+  the 1 um down nfet is barely on near the top tap (1.26 V at 1.71 V, its source 1.2 V above the body), so its
+  threshold mismatch against the dummy moved the sink node between the two states and gave up to 168 ps at
+  tap 31 (6 samples). The down switches are now transmission gates (a 1 um pfet beside each 1 um nfet).
+  Halving the sink cascode as well cut tap 31 further but starved the sink at code 127 at ff_cold (19.2%
+  up/down mismatch), so the cascode stays at 16 fingers. The upb driver's pull-up doubled, to 2 um, which
+  takes about 12 ps off the timing part.
+- After the change the same sweep gives lock lags at code 12 of +32.0, -11.3 and -3.7 ps at taps 0, 16 and
+  31, and -28 to -40 ps at code 127, with fixed parts of 0.85, 0.38 and 0.30 fC. The pfdcp row with 16
+  samples reads 90.8, 103.9 and 119.0 ps worst at tt, ss_hot and ff_cold (`signoff sim` of commit 046bb2e,
+  schematic), against 120 ps. The worst samples are code 12 at tap 0 at ff_cold, where the down nfet is
+  strongly on and the 4 um up pfet weak (mean +61.5 ps, sigma 34.0 ps), and code 12 at tap 31 at ss_hot
+  (sigma 64.6 ps). The fixed charge at tap 0 still exceeds the 0.39 fC that the error budget allows it, so
+  the row's margin is thin there. Up/down mismatch is 2.82% at code 127 at tap 0 at ss_hot (2.01% before),
+  against the project's 3%.
+
 ## Control hold and FDC
 
 - The ring's control input settled in 23 ns after a tap change: a 16 kohm ladder and three transmission gates
