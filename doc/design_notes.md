@@ -386,6 +386,10 @@ and whether they are schematic, extracted or model figures.
   (sigma 64.6 ps). The fixed charge at tap 0 still exceeds the 0.39 fC that the error budget allows it, so
   the row's margin is thin there. Up/down mismatch is 2.82% at code 127 at tap 0 at ss_hot (2.01% before),
   against the project's 3%.
+- A transmission gate on the up side as well (a 1 um nfet beside each up pfet, gated by up and upb) raised
+  code 12 at tap 0 at ff_cold to 274.7 ps worst of 16 samples (plain ngspice of the bench, schematic),
+  because that nfet is strongly on at the bottom tap and adds its channel charge there. The up switches stay
+  pfets.
 
 ## Control hold and FDC
 
