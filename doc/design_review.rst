@@ -402,7 +402,8 @@ run of f6de093 and the pfdcp bench at code 12 on a copy. A further reading of th
      - high
      - The run starts 50 ps from the lock point toward zero phase and the correction is judged about that
        point. Nothing that follows ``lpf_bypass`` is preset from the start run.
-     - ``loop`` bench at every corner, which prints the lock point.
+     - ``loop`` bench at every corner, which prints the lock point: +0.4, -20.3 and +10.5 ps at tt, ss_hot
+       and ff_cold, and the correction held at each (CI run of dad86d2, extracted ring).
    * - 31
      - The drawn ring's Kvco is 1227 MHz/V at ff_cold, past the plan's 250 to 1000 MHz/V, which drives the
        pump codes down toward 12.
@@ -417,7 +418,8 @@ run of f6de093 and the pfdcp bench at code 12 on a copy. A further reading of th
      - high
      - The lock point is the settling run's last error less the continuous-time tail, the start is 50 ps
        from it toward zero phase, and the correction is judged net of the held ring's computed drift.
-     - ``loop`` bench at every corner; lockmeasure and loop bench tests.
+     - ``loop`` bench at every corner (from the lock point -49.5 to -5.0, +50.9 to -27.5 and -50.5 to
+       -6.1 ps, CI run of dad86d2); lockmeasure and loop bench tests.
    * - 34
      - The 0.5 fC allowance assumed 12 uA at code 12, but Icp(12) is 9.54 uA at ss_hot.
      - medium

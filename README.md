@@ -23,24 +23,24 @@ cap_mim_m3_1, simulated in ngspice. The control logic `pll_ctrl` is synthesisabl
 
 ## Results
 
-The figures below are from one run of `.ci/run` on a clean clone of commit eb906b5 (`signoff run
-signoff/pll.toml`, 22 December 2026), at the specification's three corners: tt (1.8 V, 27 C), ss_hot (ss,
-1.71 V, 125 C, resistors and capacitors high) and ff_cold (ff, 1.89 V, -40 C, low). That run ended in SIGNOFF
-FAIL: the loop bench's transistor run at ff_cold missed its correction check on the drawn ring, and one case of
-the logic bench lost its premise on the drawn ring's wider bands (mended in a later commit, 0 failures of 18 in
-`signoff sim` of the logic bench). Both are described under the table and listed. The ring is the drawn
-layout, extracted with its wiring capacitance by signoff, in every bench ("extracted"); the other blocks are
-transistor-level schematics with estimated wire loads; model figures come from the phase-domain model with
-block parameters measured on the same netlists in the same run. The FDC row runs outside CI (`make fdc`).
+The figures below are from one run of `.ci/run` on a clean clone of commit dad86d2 (`signoff run
+signoff/pll.toml`, 22 December 2026, with nothing else running on the machine), at the specification's three
+corners: tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, resistors and capacitors high) and ff_cold (ff, 1.89 V,
+-40 C, low). That run ended in SIGNOFF OPEN for signoff/pll.toml (31 of 38 items; the open ones are the FDC row
+and the six flow rows, all listed) and SIGNOFF PASS for signoff/ring.toml, and its four faults were caught. The
+ring is the drawn layout, extracted with its wiring capacitance by signoff, in every bench ("extracted"); the
+other blocks are transistor-level schematics with estimated wire loads; model figures come from the
+phase-domain model with block parameters measured on the same netlists in the same run. The FDC row runs
+outside CI (`make fdc`).
 
 | Row | Specification's limit | tt | ss_hot | ff_cold | Bench | Kind | Status |
 |---|---|---|---|---|---|---|---|
 | Lowest frequency, band 0 at tap 0 | at most 600 MHz | 353.2 | 265.3 | 477.3 | ring | extracted ring | met |
 | Highest frequency, band 7 at tap 31 | at least 1000 MHz | 1419.2 | 1133.8 | 1846.2 | ring | extracted ring | met |
 | Overlap of adjacent bands, worst pair | at least 15% | 86.1 | 81.7 | 89.1 | ring | extracted ring | met |
-| Static phase error, worst of 16 mismatch samples | at most 120 ps | 33.3 | 39.5 | 22.9 | pfdcp | schematic | met |
+| Static phase error, worst of 16 mismatch samples at code 50 and at code 12 at taps 0, 16 and 31 | at most 120 ps | 90.8 | 103.9 | 119.0 | pfdcp | schematic | met |
 | FDC error, one 128-cycle reading at N = 20, slow-corner cell delays on the modulus | at most 0.05% | 0.0036 | 0.0044 | not finished | fdc (`make fdc`, outside CI) | extracted ring | met outside CI at tt and ss_hot |
-| Bandwidth (unity gain), worst over N = 12 to 20 | 1.6 to 2.4 MHz | 2.170 | 2.134 | 2.245 | model | model, extracted ring | met |
+| Bandwidth (unity gain), worst over N = 12 to 20 | 1.6 to 2.4 MHz | 2.170 | 2.133 | 2.245 | model | model, extracted ring | met |
 | Phase margin, worst over N | at least 50 deg | 61.46 | 60.48 | 59.92 | model | model, extracted ring | met |
 | Calibration failures over N | 0 | 0 | 0 | 0 | model | model, extracted ring | met |
 | Integrated jitter at 1 GHz, 10 kHz to 25 MHz (estimate) | at most 12 ps (stretch 9) | 6.18 | 5.17 | 5.42 | model | model, extracted ring | met, stretch met |
@@ -48,21 +48,23 @@ block parameters measured on the same netlists in the same run. The FDC row runs
 | Lock time from enable, fallback mode, worst over N | at most 15 us | 3.90 | 4.32 | 3.92 | model | model, extracted ring | met |
 | FDC quantization error slope at M = 8 | 13.5 to 16.5 dB/octave | 15.78 | 15.78 | 15.78 | model | model | met |
 | FDC integrator excursion with gamma = 0 | at least 100 LSB | 26040 | 26040 | 26040 | model | model | met |
-| Lock error over ten reference cycles started in lock | at most 100 ps | 36.5 | 42.0 | void (72.1) | loop, transistor run | extracted ring | met at tt and ss_hot; correction check failed at ff_cold |
-| Output cycles over those ten cycles, less 10 N | 0 | 0 | 0 | void (0) | loop, transistor run | extracted ring | met at tt and ss_hot |
-| Phase step at the start of the settling run | at least 1000 ps | 1103 | 1101 | void (1104) | loop, settling run | extracted ring with behavioural oscillator and divider | met at tt and ss_hot |
-| Reference spur at 1 GHz | at most -32 dBc (stretch -35) | -62.7 | -64.9 | void (-55.1) | loop, transistor run | extracted ring | met at tt and ss_hot |
-| Power at 1 GHz, FDC off | at most 14 mW at tt | 7.29 | 6.80 | void (9.10) | loop, transistor run | extracted ring | met |
-| Model against transistors, phase-step response | at most 20% | 7.48 | 6.25 | void (10.13) | loop, settling run | model and extracted ring with behavioural oscillator and divider | met at tt and ss_hot |
-| Logic bench failures and cases | 0 failures, at least 6 cases | 1 of 18 in CI, 0 of 18 after the mend | | | logic | RTL with the model | met after the mend (outside this CI run) |
+| Lock error over ten reference cycles started near lock | at most 100 ps | 43.1 | 49.6 | 30.9 | loop, transistor run | extracted ring | met |
+| Output cycles over those ten cycles, less 10 N | 0 | 0 | 0 | 0 | loop, transistor run | extracted ring | met |
+| Phase step at the start of the settling run | at least 1000 ps | 1101 | 1103 | 1099 | loop, settling run | extracted ring with behavioural oscillator and divider | met |
+| Reference spur at 1 GHz | at most -32 dBc (stretch -35) | -66.2 | -65.7 | -62.8 | loop, transistor run | extracted ring | met, stretch met |
+| Power at 1 GHz, FDC off | at most 14 mW at tt | 7.29 | 6.81 | 9.10 | loop, transistor run | extracted ring | met |
+| Model against transistors, phase-step response | at most 20% | 5.39 | 8.63 | 4.39 | loop, settling run | model and extracted ring with behavioural oscillator and divider | met |
+| Logic bench failures and cases | 0 failures, at least 6 cases | 0 of 18 | | | logic | RTL with the model | met |
 | Unknown outputs after reset | 0 | 0 | | | reset | RTL | met |
 | Flow violations and slack | see the specification | | | | flow | | not built yet |
 
-The lock error includes the decay of the 50 ps offset at which the transistor run starts, so it reads larger
-than the whole loop's 4.7 and 18.5 ps at tt and ss_hot in the run of 94f0a72. The transistor runs corrected their
-offset with the right sign at every corner (tt -49.6 to +38.8 ps, ss_hot -49.4 to +15.9 ps, ff_cold +48.6 to +34.0
-ps over the ten cycles, where the held ring alone would have drifted -6.1, -4.4 and +31.9 ps). At ff_cold the loop
-settles in band 4, where the ring takes more current, hence the 9.6 mW.
+The loop settles to its lock point, the static phase error of the pump at its code, which the settling run
+gives after the continuous-time loop's remaining tail is taken off: +0.4, -20.3 and +10.5 ps at tt, ss_hot and
+ff_cold. The ten transistor cycles start 50 ps from that point toward zero phase, so the lock error includes the
+decay of that offset. They went from -49.5 to -5.0 ps (tt), +50.9 to -27.5 ps (ss_hot) and -50.5 to -6.1 ps
+(ff_cold) measured from the lock point, where the held ring alone would have drifted -5.1, -9.7 and +1.0 ps.
+At ff_cold the loop settles in band 3 at code 21, where the ring takes more current, hence the 9.1 mW. The
+changed pump and the bench's new start moved none of the model's figures.
 
 Bandwidth and phase margin are judged with the specification's FDC error bound added to each reading with the
 worse sign. Calibration absorbs the drawn ring's higher gain (its tuning starvers carry twice their mirrors'
@@ -70,11 +72,12 @@ current): the pump codes fall and the bandwidth stays where it was on the schema
 
 | Figure (model) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| unity-gain frequency over N, FDC mode, drawn ring, CI run of eb906b5 (MHz) | 1.938 to 2.170 | 1.877 to 2.134 | 1.947 to 2.245 |
+| unity-gain frequency over N, FDC mode, drawn ring, CI run of dad86d2 (MHz) | 1.938 to 2.170 | 1.877 to 2.133 | 1.947 to 2.245 |
 | the same on the schematic ring, CI run of 11e6b2b (MHz) | 1.938 to 2.146 | 1.891 to 2.117 | 2.054 to 2.238 |
 | unity-gain frequency over N, fallback mode, drawn ring (MHz) | 1.879 to 2.283 | 1.187 to 1.641 | 2.928 to 3.572 |
 | the same on the schematic ring (MHz) | 1.787 to 2.112 | 1.035 to 1.555 | 2.849 to 3.114 |
 | pump codes chosen over N, drawn ring | 20 to 31 | 26 to 50 | 14 to 25 |
+| ring Kvco at the lock point over N, from the RTL's calibration, drawn ring (MHz/V) | 679 to 1054 | 603 to 863 | 965 to 1199 |
 | jitter by source, ring / resistor / pump / reference and divider (assumed floors), drawn ring (ps) | 5.60 / 1.88 / 1.77 / 0.30 | 4.68 / 1.40 / 1.63 / 0.29 | 4.81 / 1.54 / 1.90 / 0.31 |
 | ring L(1 MHz) at 1 GHz, free-running, drawn ring (dBc/Hz) | -91.2 | -93.5 | -91.8 |
 | bias chain at 1 MHz, FM check / ISF estimate, drawn ring (dBc/Hz) | -94.0 / -92.0 | -97.8 / -95.2 | -94.0 / -92.5 |
@@ -84,30 +87,23 @@ The fallback table's reset values come from the tt block runs on the drawn ring 
 mode holds 1.9 to 2.3 MHz at tt and spreads to 1.19 MHz at ss_hot and 3.57 MHz at ff_cold, while the FDC mode
 stays within 1.88 to 2.25 MHz over every N and corner.
 
-The ring's noise budget by device (model bench, tt, CI run of eb906b5, extracted ring, whose devices the
+The ring's noise budget by device (model bench, tt, CI run of eb906b5, extracted ring, the same jitter figures in the CI run of dad86d2, whose devices the
 extraction numbers) is led by the tuning chain's nfet mirror: the four fingers of xntunediode take 6.0% each
 and the two of xntunecopy 8.2% each of the free-running L(1 MHz), then the bias block's xn1 3.6% and the two fingers of xstand 2.8% each
 (devices named by reading each one's nets in the extracted netlist); the whole ring gives 5.60 ps through the loop at N = 20.
 The FM check from the gate lines' frequency sensitivity is the second method beside the ISF estimate for the
 bias chain (row above).
 
-On the drawn ring at ff_cold the loop bench's ten transistor cycles, started in lock with the divider 50 ps
-early, ended at +69.7 ps where the continuous-time loop with the run's own Icp, Kvco and filter gives +8.4 ps,
-so the bench's check that the error shrinks failed and its ff_cold figures are void. At tt (-49.5 to +32.5 ps,
-against +6.9 ps) and ss_hot (-49.3 to +3.9 ps, against +6.0 ps) the check held, but the tt run also went past
-the continuous-time loop, so the drawn ring's loop corrects harder than its measured Kvco and Icp predict. The
-cause is not traced yet, and the rows are listed.
-
 Rows of our own configuration, which hold the fixes of the design review, from the same CI run.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench (schematic) |
 |---|---|---|---|---|---|
-| Pump up/down mismatch, codes 12 and 127, taps 0, 16 and 31 | at most 3% | 0.22 | 2.01 | 0.30 | pump |
+| Pump up/down mismatch, codes 12 and 127, taps 0, 16 and 31 | at most 3% | 0.33 | 2.82 | 0.28 | pump |
 | Held lock-window flag wrong at a reference edge (+5 ns, -5 ns, 0.3 ns) | 0 | 0 | 0 | 0 | phasebig |
 | Divider count errors, moduli 9 to 23 and a 15 to 16 step | 0 | 0 | 0 | 0 | divider |
 | clk_out rise and fall, 20 to 80%, 100 fF at 1 GHz | at most 120 ps | 45.0 / 37.1 | 54.8 / 46.9 | 37.6 / 29.1 | buffer |
 | vtune settling to 1 mV after a tap step, filter precharged from another tap | at most 20 ns | 13.0 | 17.4 | 8.8 | calhold |
-| Drift margin to the pump's window after a move across -40 to 125 C | at least 0 mV | 520.8 | 400.8 | 452.9 | drift |
+| Drift margin to the pump's window after a move across -40 to 125 C | at least 0 mV | 388.2 | 363.0 | 360.5 | drift |
 | Bias chain at 1 MHz, ISF estimate against the FM check | at most 3 dB | 1.66 | 2.09 | 1.15 | model (model) |
 | Logic clock edges not two ring periods after the carry's | 0 | 0 | 0 | 0 | divider |
 
@@ -115,11 +111,13 @@ The FDC bench starts its reading from the circuit's own operating point, found i
 and since the split ring its reading deck runs without device bypass too: with it, the bypassed devices' stale
 gate charges pumped the ring's fixed line (800 kohm then) and the held ring climbed by 12% over a reading.
 
-In this CI run the `loop` bench took 34.4, 34.2 and 36.7 minutes at tt, ss_hot and ff_cold, of which the
-settling run took 6 to 10 and the ten transistor cycles 8 to 10. The expected unity-gain frequencies from the
-measured Kvco and Icp were 2.02, 1.95 and 2.07 MHz. The bench runs added up to 271.0 minutes and CI's wall time
-was 55.3 minutes on 8 cores, with three transistor FDC readings and a `make` of another clone beside it for most
-of the run (listed under run times).
+The drift margin fell from 536.4, 515.7 and 503.4 mV (CI run of f6de093) when the pump's steering switches
+were made smaller, which narrows the pump's working window at both ends.
+
+In this CI run the `loop` bench took 35.9, 36.8 and 42.4 minutes at tt, ss_hot and ff_cold, of which the
+settling run took 4.5 to 5.3 and the ten transistor cycles 7.7 to 8.8. The expected unity-gain frequencies from the
+measured Kvco and Icp were 2.04, 1.95 and 2.12 MHz. The bench runs added up to 381.7 minutes and CI's wall time
+was 82.9 minutes on 8 cores, with nothing else running, against aims of 200 and 35 (listed under run times).
 
 ## Operation
 
@@ -224,17 +222,21 @@ loop's own deck with the loop open (the held run, which also gives the divider's
   edge with the held run's delay and rise time. It starts with a 1.1 ns phase step and runs until the
   continuous-time loop with the corner's own Icp, Kvco, R, C1 and C2 leaves at most half the lock limit over the
   last 10 cycles. It gives the step and the step response against which the model is compared.
-- The transistor run is the whole deck for ten reference cycles, started in lock from the held preset with the
-  reference 50 ps off the divider's first edge, on the side that the held ring's own frequency error would
-  enlarge. It gives the lock error (the largest phase error over the ten cycles), the count, the spur and the
-  power, and the bench fails unless the error falls with the right sign.
+- The loop settles to its lock point, the pump's static phase error at its code. The bench takes it as the
+  settling run's mean error over its last five reference edges, less the continuous-time loop's tail there,
+  and prints it (`lock_point_ps`).
+- The transistor run is the whole deck for ten reference cycles from the held preset, with the divider's first
+  edge 50 ps from the lock point toward zero phase. Nothing that follows `lpf_bypass` in the ring is preset from
+  the ring's start run, whose bypass is closed. It gives the lock error (the largest phase error over the ten
+  cycles), the count, the spur and the power, and the bench fails unless the error, measured from the lock
+  point and net of the held ring's computed drift, starts near the placed offset and ends smaller.
 
 ![Lock transient at tt](doc/img/lock_transient.png)
 
-Phase error and control voltages of the ten transistor cycles of the `loop` bench at tt, started in lock with the
-reference 50 ps off the divider's first edge, from `make` on a clean clone of 9d4f188 with an empty HOME
-(schematic), drawn by `scripts/plot_lock.py`. The error swings from -50 ps to +43 ps and turns back by the
-tenth cycle; the 2 MHz loop needs about 50 reference cycles to settle.
+Phase error and control voltages of the ten transistor cycles of the `loop` bench at tt, started 50 ps from the
+lock point (+0.4 ps), from the CI run of dad86d2 on a clean clone (extracted ring, the other blocks schematic),
+drawn by `scripts/plot_lock.py`. The error rises from -49 ps and settles near -4.6 ps, about 5 ps from the lock
+point, by the eighth cycle. The kicks on vctrl are the pump's pulses at each reference edge.
 
 ## Ring and drift
 
@@ -366,18 +368,17 @@ ring has not been run at the crossings yet.
 
 Each item is in `signoff/pending` with its figures.
 
-- On the drawn ring the loop bench's transistor run at ff_cold fails its correction check (-49.7 to +69.7 ps
-  over ten cycles where the continuous-time loop gives +8.4 ps), so its ff_cold figures are void; the loop
-  rows hold at tt and ss_hot and held at every corner on the schematic ring.
 - The transistor FDC bench does not run in CI. On the drawn ring a reading took 173.8 and 154.3 minutes at tt
   and ss_hot beside other runs and reads 0.00359% and 0.00438% against 0.05% (`signoff sim` of sweeps/fdc.toml
   on eb906b5, extracted ring); the ff_cold reading was not finished. A leaner divider and the tap decode in the
   logic are the levers.
 - The `ringhold` bench has not been rerun on the drawn ring.
 - The logic's OpenROAD flow (with the modulus path's maximum-delay constraint) and the datasheet.
-- Run times: the bench runs of the CI run of eb906b5 added up to 574.1 minutes against an aim of 200, and CI's
-  wall time was 112.8 minutes against 35, with other runs beside it; the drawn ring's netlist made the block
-  runs of the model and loop benches about twice as long.
+- Run times: the bench runs of the CI run of dad86d2, with nothing else running, added up to 381.7 minutes
+  against an aim of 200, and CI's wall time was 82.9 minutes against 35. A 2-core machine would not finish
+  within CI's 120 minutes.
+- The static phase error holds with 1 ps of margin at ff_cold (code 12, tap 0), where the pump's fixed charge
+  of 0.85 fC at tt is still past the 0.39 fC that the error budget allows it.
 - The FDC's first samples start 1.5 to 1.9 steps from where the running FDC holds its integrator, and the
   integrator swings 0.639 V at tt on the drawn ring against the 0.625 V planned.
 - Below tap 5 the ring's gain grows faster than the tap search's m rule allows for, so a few targets there
