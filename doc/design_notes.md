@@ -363,6 +363,12 @@ and whether they are schematic, extracted or model figures.
   loop's reference source (80 ps edges through 50 ohm) and div from the divider's own output stage
   (`divider_output`, which the divider instantiates), and finds the div lag at which the charge per cycle is
   zero from the measured lags of a late and an early cycle.
+- The late, runt UP seen in the loop at ff_cold is the `up` line, which drives only the up dummy's gate. Its
+  driver has a weak pull-up (1 um against 3 um) so that the dummy lets go only after the output switch has
+  taken the current, and in a 150 ps pulse it reaches about 1.1 V (plain ngspice of the bench at code 12,
+  tt). That is enough to turn the dummy pfet off anywhere in the window, and `upb`, which drives the output
+  switch, swings rail to rail. The PFD's input paths were therefore not the cause of the lock point, and the
+  PFD is unchanged apart from the `upb` driver below.
 - A sweep over codes 12, 24, 50 and 127 at tt (nominal devices, plain ngspice of the new bench at each code
   and tap, schematic) splits each lock point into a part that does not depend on the code (the PFD's and
   switches' timing) and a part that goes as 1/code (charge per cycle that does not scale with the code).
