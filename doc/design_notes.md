@@ -365,8 +365,8 @@ and whether they are schematic, extracted or model figures.
   zero from the measured lags of a late and an early cycle.
 - The late, runt UP seen in the loop at ff_cold is the `up` line, which drives only the up dummy's gate. Its
   driver has a weak pull-up (1 um against 3 um) so that the dummy lets go only after the output switch has
-  taken the current, and in a 150 ps pulse it reaches about 1.1 V (plain ngspice of the bench at code 12,
-  tt). That is enough to turn the dummy pfet off anywhere in the window, and `upb`, which drives the output
+  taken the current, and in a 150 ps pulse it reaches about 1.1 V (plain ngspice of the former pfdcp
+  deck at code 12 at tt, before the change below). That is enough to turn the dummy pfet off anywhere in the window, and `upb`, which drives the output
   switch, swings rail to rail. The PFD's input paths were therefore not the cause of the lock point, and the
   PFD is unchanged apart from the `upb` driver below.
 - A sweep over codes 12, 24, 50 and 127 at tt (nominal devices, plain ngspice of the new bench at each code
