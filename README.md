@@ -77,7 +77,7 @@ current): the pump codes fall and the bandwidth stays where it was on the schema
 | unity-gain frequency over N, fallback mode, drawn ring (MHz) | 1.879 to 2.283 | 1.187 to 1.641 | 2.928 to 3.572 |
 | the same on the schematic ring (MHz) | 1.787 to 2.112 | 1.035 to 1.555 | 2.849 to 3.114 |
 | pump codes chosen over N, drawn ring | 20 to 31 | 26 to 50 | 14 to 25 |
-| ring Kvco at the lock point over N, from the RTL's calibration, drawn ring (MHz/V) | 679 to 1054 | 603 to 863 | 965 to 1199 |
+| ring Kvco at the lock point over N, from the RTL's calibration, drawn ring, CI run of dad86d2 (MHz/V) | 679 to 1054 | 603 to 863 | 965 to 1199 |
 | jitter by source, ring / resistor / pump / reference and divider (assumed floors), drawn ring (ps) | 5.60 / 1.88 / 1.77 / 0.30 | 4.68 / 1.40 / 1.63 / 0.29 | 4.81 / 1.54 / 1.90 / 0.31 |
 | ring L(1 MHz) at 1 GHz, free-running, drawn ring (dBc/Hz) | -91.2 | -93.5 | -91.8 |
 | bias chain at 1 MHz, FM check / ISF estimate, drawn ring (dBc/Hz) | -94.0 / -92.0 | -97.8 / -95.2 | -94.0 / -92.5 |
@@ -104,7 +104,7 @@ Rows of our own configuration, which hold the fixes of the design review, from t
 | clk_out rise and fall, 20 to 80%, 100 fF at 1 GHz | at most 120 ps | 45.0 / 37.1 | 54.8 / 46.9 | 37.6 / 29.1 | buffer |
 | vtune settling to 1 mV after a tap step, filter precharged from another tap | at most 20 ns | 13.0 | 17.4 | 8.8 | calhold |
 | Drift margin to the pump's window after a move across -40 to 125 C | at least 0 mV | 388.2 | 363.0 | 360.5 | drift |
-| Bias chain at 1 MHz, ISF estimate against the FM check | at most 3 dB | 1.66 | 2.09 | 1.15 | model (model) |
+| Bias chain at 1 MHz, ISF estimate against the FM check | at most 3 dB | 2.06 | 2.52 | 1.48 | model (model) |
 | Logic clock edges not two ring periods after the carry's | 0 | 0 | 0 | 0 | divider |
 
 The FDC bench starts its reading from the circuit's own operating point, found in a run without device bypass,
