@@ -348,7 +348,8 @@ output of `pll_ctrl` is known after reset.
 The `[[fault]]` entries, each a patch that signoff applies to a copy of the project, were all caught in the
 clean-clone CI runs of 36381f2, 3a09dff and 11e6b2b (3 slips, one of them checked by two tests), and the ring's
 layout fault in the runs of signoff/ring.toml. In the CI run of eb906b5 the logic bench's own failure (since
-mended) left the modulus fault's logic-bench entry nothing to catch, so signoff failed it; the others were caught:
+mended) left the modulus fault's logic-bench entry nothing to catch, so signoff failed it. In the CI run of
+dad86d2 every fault was caught:
 
 | Fault | Caught by |
 |---|---|
