@@ -8,7 +8,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all check tests rtl layout loop plots crossings ringhold fdc params signoff clean python
+.PHONY: all check tests rtl layout loop plots crossings ringhold fdc params first-carry signoff clean python
 
 all: rtl layout loop plots
 
@@ -89,6 +89,13 @@ params: layout python
 	signoff sim sweeps/plots.toml blocks --corner tt
 	cp build/signoff/plots.sim.blocks/spec/blocks/tt/parameters.json wadringclock/model/data/tt.json
 	$(PYTHON) scripts/icp_table.py
+
+# DIVIDER'S FIRST CARRY AT THE THREE CORNERS
+# wadringclock/model/data/first_carry.json is generated here and committed; the logic bench starts its plant's
+# divider with it
+first-carry: python
+	signoff sim $(CONFIG) divider --corner tt,ss_hot,ff_cold -j 3
+	$(PYTHON) scripts/first_carry.py
 
 # TESTS AND SIGN-OFF
 check: tests signoff

@@ -278,11 +278,17 @@ echo "idd_test_ua = $&idd_ua"
 echo "idd_off_ua = $&off_ua"
 echo "div_out_off_v = $&off_v"
 
-* SUPPLY CURRENT AT 1 GHZ
+* SUPPLY CURRENT AND FIRST CARRY AT 1 GHZ
+* div_rst falls half a ring period before a ring edge, as the logic releases it on clk_ref
 alterparam fosc = 1e9
 reset
-save vdd_div#branch
+save vdd_div#branch div_rst div_out
 tran $&step_c $&stop_1g_c
+let vh = vdd_c/2
+meas tran release_s when v(div_rst)=$&vh fall=1 > /dev/null
+meas tran first_carry_s when v(div_out)=$&vh rise=1 > /dev/null
+let first_carry = 1e9*(first_carry_s - release_s)
+echo "first_carry_periods = $&first_carry"
 let tt = time
 let idd = -i(vdd_div)
 let last = length(tt) - 1

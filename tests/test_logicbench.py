@@ -129,6 +129,22 @@ def test_command_fails_on_garbled_parameters(tmp_path):
     assert "garbled.json" in result.stderr
 
 
+@pytest.mark.parametrize("text", ['{"first_carry_periods": {"tt": 1.9, "ss_hot": -2.0}}\n',
+                                  '{"first_carry_periods": {}}\n', '{"first_carry_periods": 1.9}\n', '{"tt": 1.9\n'])
+def test_command_fails_on_garbled_first_carries(tmp_path, text):
+    garbled = tmp_path / "first_carry.json"
+    garbled.write_text(text)
+    result = run_command("--first-carry", str(garbled))
+    assert result.returncode != 0
+    assert "first_carry.json" in result.stderr
+
+
+def test_command_fails_without_first_carries(tmp_path):
+    result = run_command("--first-carry", str(tmp_path / "missing.json"))
+    assert result.returncode != 0
+    assert "missing.json" in result.stderr
+
+
 def test_command_fails_on_an_unknown_case():
     result = run_command("--cases", "fdc_n13")
     assert result.returncode != 0

@@ -564,3 +564,25 @@ def test_stage_devices_need_a_ring_with_stage_nets(tmp_path):
         measure.stage_devices(netlist)
     with pytest.raises(MeasureError, match="cannot read"):
         measure.stage_devices(tmp_path / "missing.spice")
+
+
+# DIVIDER'S FIRST CARRY
+def first_carry_log(release, carry):
+    return f"Circuit: * divider: first carry after the release\nrelease_s           =  {release}\ncarry_s             =  {carry}\n"
+
+
+@pytest.mark.parametrize("release, carry, periods", [(9.5e-9, 11.4e-9, 1.9), (9.5e-9, 10.3e-9, 0.8)])
+def test_first_carry_in_ring_periods(release, carry, periods):
+    assert measure.first_carry_periods(first_carry_log(release, carry)) == pytest.approx(periods)
+    assert measure.first_carry_periods(first_carry_log(release, carry), period=2e-9) == pytest.approx(periods / 2)
+
+
+@pytest.mark.parametrize("log", [
+    first_carry_log(11.4e-9, 9.5e-9),                      # carry before the release
+    "release_s           =  9.5e-09\n",                   # no carry
+    first_carry_log(9.5e-9, "nan0x"),
+    first_carry_log(9.5e-9, 11.4e-9) + "carry_s = 12e-9\n",
+])
+def test_first_carry_fails_on_garbled_or_missing_runs(log):
+    with pytest.raises(MeasureError):
+        measure.first_carry_periods(log)

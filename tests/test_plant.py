@@ -8,15 +8,16 @@ from wadringclock.plant import PFD_RESET_DELAY, Plant, PlantError
 
 VDD = 1.8
 T_REF = 1 / F_REF
+FIRST_CARRY = 1.9       # ring periods from the release to the first carry, near the divider bench's
 
 
-def linear_parameters(f_mid=800e6, kvco=500e6, r=10e3, c1=32e-12, c2=2e-12):
+def linear_parameters(f_mid=800e6, kvco=500e6, r=10e3, c1=32e-12, c2=2e-12, first_carry=FIRST_CARRY):
     """Every band the same straight line through f_mid at V_mid."""
     vtune = [0.0, 0.9, 1.8]
     row = [f_mid + kvco * (v - 0.9) for v in vtune]
     return CornerParameters(corner="tt", vdd=VDD, temp_c=27.0, ring=Ring(vtune_v=vtune, f_hz=[row] * 8),
                             pump=Pump(codes=[0, 127], current_a=[1e-12, 127e-6]), filter=Filter(r, c1, c2),
-                            fdc_error_count=0.0)
+                            fdc_error_count=0.0, first_carry_periods=first_carry)
 
 
 def run(plant, until, on_edge=None):
@@ -39,17 +40,18 @@ def times(edges, kind):
 
 
 # RING AND DIVIDER
-@pytest.mark.parametrize("tap, n", [(16, 16), (20, 12), (3, 20)])
-def test_held_ring_gives_the_carry_period(tap, n):
-    parameters = linear_parameters()
+@pytest.mark.parametrize("tap, n, first", [(16, 16, 1.9), (20, 12, 1.5), (3, 20, 2.5)])
+def test_held_ring_gives_the_carry_period(tap, n, first):
+    parameters = linear_parameters(first_carry=first)
     plant = Plant(parameters)
     held(plant, tap, n)
     plant.set_controls(div_rst=0)
     edges = run(plant, 2e-6)
 
+    # the counter leaves reset by loading nhalf + 3, so the first carry does not wait for a modulus
     f_ring = 800e6 + 500e6 * (float(tap_volts(tap, VDD)) - 0.9)
     rises, falls = times(edges, "carry_rise"), times(edges, "carry_fall")
-    assert rises[0] == pytest.approx(n / f_ring, rel=1e-9)
+    assert rises[0] == pytest.approx(first / f_ring, rel=1e-9)
     assert np.diff(rises) == pytest.approx(np.full(rises.size - 1, n / f_ring), rel=1e-9)
     assert falls[:5] - rises[:5] == pytest.approx(np.full(5, (n // 2) / f_ring), rel=1e-9)
 
@@ -109,16 +111,19 @@ def test_reference_edges_and_step():
 
 # FDC
 class Counter:
-    """y registered on the logic clock's rise, modulus N + 2y[n] - y[n-1]."""
+    """y registered on the logic clock's rise, modulus N + 2y[n] - y[n-1], and two short for the count that the
+    first carry starts, as pll_ctrl sets it."""
 
-    def __init__(self, n):
+    def __init__(self, n, first_short=2):
         self.n, self.now, self.last, self.samples = n, 0, 0, []
+        self.first_short = first_short
 
     def __call__(self, plant, edge):
         if edge.kind == "late_rise":
             self.last, self.now = self.now, plant.y
+            short = self.first_short if not self.samples else 0
             self.samples.append(plant.y)
-            plant.set_controls(mod=self.n + 2 * self.now - self.last)
+            plant.set_controls(mod=self.n + 2 * self.now - self.last - short)
         elif edge.kind == "ref_fall" and plant.controls["div_rst"]:
             plant.set_controls(div_rst=0, fdc_rst=0)
 
@@ -148,6 +153,17 @@ def test_fdc_tracks_from_the_first_sample(n, offset):
     run(plant, 20 * T_REF, counter)
     assert counter.samples[0] == 0
     assert sum(counter.samples[:16]) == pytest.approx(16 * offset, abs=2)
+
+
+def test_first_count_at_full_length_lags_the_sums():
+    # Without the short first count the divider's start delay comes out of the first sums, about two counts.
+    n, offset = 16, 0.75
+    plant = Plant(linear_parameters(f_mid=F_REF * (n + offset)))
+    held(plant, 16, n)
+    plant.set_controls(fdc_en=1, fdc_rst=1)
+    counter = Counter(n, first_short=0)
+    run(plant, 20 * T_REF, counter)
+    assert sum(counter.samples[:16]) <= 16 * offset - 2.5
 
 
 def test_quantizer_decides_after_the_carry_edge():
@@ -183,8 +199,8 @@ def locked_to_reference(offset, enable_at="ref_fall"):
     while plant.step().kind != "ref_rise":
         pass
 
-    # the first carry comes one reference period after the release
-    release = plant.time + offset % T_REF
+    # the first carry comes FIRST_CARRY ring periods after the release
+    release = plant.time + (offset - FIRST_CARRY / (n * F_REF)) % T_REF
     run(plant, release)
     plant.advance(release)
     plant.set_controls(div_rst=0)
@@ -281,8 +297,15 @@ def test_rejects_unknown_and_garbled_controls():
     with pytest.raises(PlantError, match="out of range"):
         plant.set_controls(tap=32)
     plant.set_controls(rst_n=1, en=1, div_rst=1, nhalf=10, mod=20)
+    plant.set_controls(mod=12, div_rst=0)
     with pytest.raises(PlantError, match="no room"):
-        plant.set_controls(mod=12, div_rst=0)
+        run(plant, 1e-6)
+
+
+@pytest.mark.parametrize("first", [None, 0.0, -1.9])
+def test_rejects_a_divider_without_its_first_carry(first):
+    with pytest.raises(PlantError, match="first carry"):
+        Plant(linear_parameters(first_carry=first))
 
 
 def test_rejects_missing_and_garbled_parameters(tmp_path):

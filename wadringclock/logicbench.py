@@ -4,6 +4,7 @@ import json
 import os
 import sys
 import traceback
+from dataclasses import replace
 from pathlib import Path
 
 import cocotb
@@ -431,7 +432,7 @@ async def slow_first_step(bench, parameters, checks):
 async def convex_ring(bench, parameters, checks):
     """A fixed ring from tests/cases whose gain rises by about 9% a tap near the target."""
     n = 16
-    shaped = CornerParameters.load(CONVEX_RING)
+    shaped = replace(CornerParameters.load(CONVEX_RING), first_carry_periods=parameters.first_carry_periods)
     await bench.start(shaped)
     record = await run_to_lock(bench, n, 0)
     check_lock(checks, record, n, F_REF)
@@ -682,6 +683,8 @@ async def run_case(bench, name, case, parameters):
 async def logic_cases(dut):
     request = json.loads(Path(os.environ["LOGICBENCH_REQUEST"]).read_text())
     parameters = CornerParameters.load(request["parameters"])
+    if "first_carry_periods" in request:
+        parameters = replace(parameters, first_carry_periods=float(request["first_carry_periods"]))
     bench = Bench(dut)
     results = []
     output = Path(os.environ["LOGICBENCH_RESULT"])

@@ -45,6 +45,10 @@ class Plant:
         r, c1, c2 = parameters.filter.r_ohm, parameters.filter.c1_f, parameters.filter.c2_f
         self.r, self.c1, self.c2 = r, c1, c2
         self.tau = r * c1 * c2 / (c1 + c2)
+        self.first_carry = parameters.first_carry_periods
+        if self.first_carry is None or not self.first_carry > 0:
+            raise PlantError(f"the divider's first carry after its release ({self.first_carry!r} ring periods) "
+                             f"is not given")
         self.vtune_limits = (float(self.ring.vtune_v[0]), float(self.ring.vtune_v[-1]))
 
         self.time = start
@@ -123,10 +127,11 @@ class Plant:
             self.carry = 0
             self.rise_phase = self.fall_phase = self.latch_phase = None
         elif not self.counting:
+            # The counter leaves reset at Q = 0 and loads nhalf + 3, so the first carry comes on the first ring
+            # edges after the release, whatever the modulus.
             self.counting = True
-            self.modulus = self._check_modulus(c["mod"])
             self.count_start = self.phase
-            self.rise_phase = self.phase + self.modulus
+            self.rise_phase = self.phase + self.first_carry
 
         if not (c["pfd_en"] and c["en"] and c["rst_n"]):
             self.up_since = self.down_since = self.reset_at = None

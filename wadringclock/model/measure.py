@@ -63,6 +63,11 @@ DENSITY_FLOOR = 1e-300
 OFFSETS = [1e3, 3e3, 1e4, 3e4, 1e5, 3e5, 1e6, 3e6, 1e7, 3e7, 1e8]
 FDC_ERROR_BOUND = 0.0005 * 20  # the specification's fdc_error bound at N = 20, in count
 
+# DIVIDER
+FIRST_CARRY_PERIOD = 1e-9
+FIRST_CARRY_RELEASE = 9.5 # periods of the clock to the release, half a period before an edge
+FIRST_CARRY_WAIT = 5      # periods after the release in which the first carry must come
+
 # DEVICES
 RING_INSTANCE = "xring"
 STAGE_DEVICE = re.compile(r"x(spf|spt|snf|snt|sp|sn|ip|in|stop|cb|sw|ph)[1-3](_\d+)?")
@@ -449,6 +454,67 @@ def measure_filter(header, netlist, workdir):
     data = read_table(workdir / "filter.txt", ["yr", "yi"])
     r, c1, c2 = fit_filter(data["frequency"], data["yr"] + 1j * data["yi"])
     return Filter(r_ohm=r, c1_f=c1, c2_f=c2)
+# DIVIDER'S FIRST CARRY
+
+def first_carry_deck(header, netlist, vdd, period=FIRST_CARRY_PERIOD):
+    """The divider at N = 20 clocked through two inverters sized as the ring's output stage, loaded as in the
+    loop, and released half a period before a ring edge."""
+    lines = deck_head("* divider: first carry after the release", header, netlist)
+    release = FIRST_CARRY_RELEASE * period
+    lines += [
+        "* CLOCK",
+        f"vsupply vdd 0 dc {vdd}",
+        f"vclk clk_src 0 pulse(0 {vdd} {period - 30e-12:.6g} 60p 60p {period / 2 - 60e-12:.6g} {period:.6g})",
+        "rclk clk_src clk_in 50",
+        "xdrv1p osc_n clk_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58",
+        "xdrv1n osc_n clk_in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58",
+        "xdrv2p osc osc_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58",
+        "xdrv2n osc osc_n 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58",
+        "",
+        "* DIVIDER AT N = 20",
+        f"ven en 0 dc {vdd}",
+        f"vrst rst_s 0 pwl(0 {vdd} {release - 40e-12:.6g} {vdd} {release + 40e-12:.6g} 0)",
+        "rrst rst_s div_rst 200",
+        *[f"vmod{i} mod{i} 0 dc {vdd * b}" for i, b in enumerate(bits(20, 5))],
+        *[f"vnhalf{i} nhalf{i} 0 dc {vdd * b}" for i, b in enumerate(bits(10, 4))],
+        "xdiv vdd 0 en osc div_rst mod0 mod1 mod2 mod3 mod4 nhalf0 nhalf1 nhalf2 nhalf3 div_out clk_div divider",
+        "cdiv div_out 0 20f ; phase detector, FDC and wiring",
+        "cclk_div clk_div 0 20f ; logic clock input and wiring",
+        "",
+        ".control",
+        "set num_threads=1",
+        f"tran {period / 50:.4g} {release + FIRST_CARRY_WAIT * period:.6g}",
+        f"meas tran release_s when v(div_rst)={vdd / 2:.6g} fall=1",
+        f"meas tran carry_s when v(div_out)={vdd / 2:.6g} rise=1",
+        ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def first_carry_periods(log, period=FIRST_CARRY_PERIOD):
+    """Ring periods from the release to the first carry, from the two measurements in a run's log."""
+    found = {}
+    for name, value in re.findall(r"^(release_s|carry_s)\s*=\s*(\S+)", log, re.MULTILINE):
+        if name in found:
+            raise MeasureError(f"first carry: {name} measured twice")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise MeasureError(f"first carry: {name} = {value} is not a number") from None
+    if set(found) != {"release_s", "carry_s"}:
+        raise MeasureError(f"first carry: the divider gave no carry within {FIRST_CARRY_WAIT} periods of its "
+                           f"release ({sorted(found)} measured)")
+    periods = (found["carry_s"] - found["release_s"]) / period
+    if not 0 < periods < FIRST_CARRY_WAIT:
+        raise MeasureError(f"first carry {periods:.3f} ring periods after the release")
+    return periods
+
+
+def measure_first_carry(header, netlist, vdd, workdir, period=FIRST_CARRY_PERIOD):
+    """Ring periods from the fall of div_rst to the first rise of div_out."""
+    log = run_ngspice(first_carry_deck(header, netlist, vdd, period), workdir, "first_carry")
+    return first_carry_periods(log, period)
+
+
 # PHASE NOISE
 
 def nearest_setting(ring, vdd, target=TARGET_HZ):
@@ -1103,6 +1169,7 @@ def measure_corner(header, netlist, vdd, temp_c, corner, workdir):
     pump, mismatch = measure_pump(header, netlist, vdd, workdir)
     loop_filter = measure_filter(header, netlist, workdir)
     ring_noise = measure_ring_noise(header, netlist, vdd, ring, workdir)
+    first_carry = measure_first_carry(header, netlist, vdd, workdir)
     sources = {
         "generated": "by python3 -m wadringclock.model.measure through signoff's netlists of the corner "
                      "(make params for tt); not edited by hand",
@@ -1125,10 +1192,13 @@ def measure_corner(header, netlist, vdd, temp_c, corner, workdir):
                       f"weighted amplitude and its white part through the cycle mean of its weighted density, the "
                       f"devices added in power, scaled to 1 GHz, schematic",
         "fdc_error_count": "the specification's fdc_error bound at N = 20 (0.05% of the reading), not measured here",
+        "first_carry_periods": f"divider at N = 20 clocked at {1e-9 / FIRST_CARRY_PERIOD:.0f} GHz through two "
+                               f"inverters, div_out and clk_div into 20 fF, from the fall of div_rst half a period "
+                               f"before a clock edge to the first rise of div_out, schematic",
     }
     return CornerParameters(corner=corner, vdd=float(vdd), temp_c=float(temp_c), ring=ring, pump=pump,
                             filter=loop_filter, fdc_error_count=FDC_ERROR_BOUND, ring_noise=ring_noise,
-                            sources=sources)
+                            sources=sources, first_carry_periods=first_carry)
 
 
 # CHECK OF THE RING TABLE
@@ -1218,6 +1288,7 @@ def main(argv=None):
     print(f"filter_c2_pf = {parameters.filter.c2_f * 1e12:.4f}")
     noise = parameters.ring_noise
     print(f"ring_l_1mhz_dbc_hz = {np.interp(6.0, np.log10(noise['offset_hz']), noise['l_dbc_hz']):.1f}")
+    print(f"first_carry_periods = {parameters.first_carry_periods:.3f}")
     print(f"measure_s = {elapsed:.1f}")
     return 0
 

@@ -91,6 +91,11 @@ class Filter:
             raise ParameterError("filter: R, C1 and C2 must be positive")
 
 
+def first_carry(raw):
+    value = raw.get("first_carry_periods")
+    return None if value is None else float(value)
+
+
 @dataclass
 class CornerParameters:
     corner: str
@@ -103,6 +108,7 @@ class CornerParameters:
     ring_noise: dict = field(default_factory=dict)   # offset_hz and l_dbc_hz lists at 1 GHz, from ISF and .noise
     reference_floor_dbc_hz: float = -150.0      # assumed, not measured
     sources: dict = field(default_factory=dict)      # run that made each part
+    first_carry_periods: float = None           # ring periods at 1 GHz from div_rst's fall to the first carry
 
     def save(self, path):
         Path(path).write_text(json.dumps(asdict(self), indent=1) + "\n")
@@ -115,6 +121,6 @@ class CornerParameters:
                        ring=Ring(**raw["ring"]), pump=Pump(**raw["pump"]), filter=Filter(**raw["filter"]),
                        fdc_error_count=float(raw["fdc_error_count"]), ring_noise=raw.get("ring_noise", {}),
                        reference_floor_dbc_hz=float(raw.get("reference_floor_dbc_hz", -150.0)),
-                       sources=raw.get("sources", {}))
+                       sources=raw.get("sources", {}), first_carry_periods=first_carry(raw))
         except (OSError, KeyError, TypeError, ValueError) as error:
             raise ParameterError(f"{path}: {error}") from error
