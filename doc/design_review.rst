@@ -437,3 +437,9 @@ run of f6de093 and the pfdcp bench at code 12 on a copy. A further reading of th
      - medium
      - The bench presets the filter at taps 0, 16 and 31 at code 12 and takes the worst.
      - ``pfdcp`` row; before the cure the fixed charge was 1.9, 1.5 and 3.2 fC at taps 0, 16 and 31 (tt).
+   * - 37
+     - The divider's first carry comes two ring periods after release, not a modulus, so FDC results read
+       early.
+     - high
+     - Release a cycle later, first count two short, phase detector enabled after it.
+     - ``logic`` bench at each corner's first carry.

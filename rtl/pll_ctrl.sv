@@ -97,11 +97,12 @@ module pll_ctrl (
   logic       lock_lost;
   logic       fdc_running;
   logic       logic_restart;
+  logic       loop_closed;
 
   pll_sequencer sequencer (
     .clk_ref, .rst_n,
     .enable, .mode, .restart, .band_override, .n_register, .n, .state,
-    .en, .lpf_bypass, .hold, .pre, .pfd_en, .fdc_en, .div_rst, .fdc_rst, .fdc_running, .logic_restart,
+    .en, .lpf_bypass, .hold, .pre, .pfd_en (loop_closed), .fdc_en, .div_rst, .fdc_rst, .fdc_running, .logic_restart,
     .tap, .pre_tap,
     .band_begin, .band_up, .band_down, .band_done, .band,
     .tap_begin, .tap_step_end, .fdc_early, .fdc_late, .tap_trial, .tap_long_sum,
@@ -166,6 +167,35 @@ module pll_ctrl (
     .pre_tap    (tap_pre)
   );
 
+  // FIRST COUNT
+  // The divider's first carry comes about two ring periods after a release,
+  // which lags the phase at which the FDC runs and the loop closes. The count
+  // that it starts is two periods short, so the second carry comes where the
+  // first was due: the FDC logic registers that modulus on the first clk_div
+  // edge and the closed loop holds it until the second. The phase detector is
+  // enabled after the first carry, which would otherwise pump down for nearly
+  // a reference period.
+  logic       started;          // clk_div has risen since the release
+  logic       restarted;        // and risen again
+  logic       first_count;
+  logic [4:0] n_short;
+  logic [4:0] n_first;
+
+  always_ff @(posedge clk_div or posedge div_rst) begin
+    if (div_rst) begin
+      started   <= 1'b0;
+      restarted <= 1'b0;
+    end else begin
+      started   <= 1'b1;
+      restarted <= started;
+    end
+  end
+
+  assign n_short     = n - 5'd2;
+  assign n_first     = started ? n : n_short;
+  assign first_count = started && !restarted;
+  assign pfd_en      = loop_closed && started;
+
   // READINGS
   logic signed [13:0] reading;
   logic               reading_done;
@@ -178,7 +208,7 @@ module pll_ctrl (
   fdc_logic readings (
     .clk_div,
     .restart (logic_restart),
-    .n,
+    .n       (n_first),
     .fdc_y,
     .modulus,
     .reading,
@@ -232,7 +262,7 @@ module pll_ctrl (
 
   // The modulus returns to N as soon as the divider is held, although the FDC
   // logic keeps its last y until the step ends.
-  assign mod    = fdc_running ? modulus : n;
+  assign mod    = fdc_running ? modulus : first_count ? n_short : n;
   assign nhalf  = n[4:1];
   assign fdc_ih = n;
 

@@ -101,13 +101,16 @@ module pll_sequencer (
 
   // FDC STEP TIMING
   // A step holds its tap from the first cycle, releases the divider and the
-  // integrator on the falling edge after cycle delay (the first carry then
-  // falls half a reference period after a reference edge), counts its
-  // samples, and holds the divider and integrator reset for the last two
-  // cycles. The result must be seen through the synchroniser by the last
-  // cycle, so the FDC logic keeps its results until the step ends.
-  // A tap-search step waits one cycle, so the divider is released 30 ns after
-  // the tap changes, because vtune takes up to 17.5 ns to settle to 1 mV.
+  // integrator on the falling edge of cycle delay, counts its samples, and
+  // holds the divider and integrator reset for the last two cycles. The
+  // divider leaves reset with its first carry about two ring periods after
+  // the release, so the last sample comes half a reference period after the
+  // edge of count samples + delay - 1 and is seen through the synchroniser at
+  // count samples + delay + 1. The FDC logic keeps its results until the step
+  // ends.
+  // A tap-search step waits two cycles, so the divider is released 50 ns
+  // after the tap changes, because vtune takes up to 17.5 ns to settle to
+  // 1 mV at the three corners.
   logic       fdc_step;
   logic [7:0] samples;
   logic [7:0] delay;
@@ -119,18 +122,18 @@ module pll_sequencer (
 
   assign fdc_step       = state == TAP || state == READ_A || state == READ_B;
   assign samples        = state != TAP ? 8'd128 : tap_long_sum ? 8'd32 : 8'd16;
-  assign delay          = state == TAP ? 8'd1 : 8'd4;
-  assign step_last      = samples + delay + 8'd3;
+  assign delay          = state == TAP ? 8'd2 : 8'd5;
+  assign step_last      = samples + delay + 8'd2;
   assign step_end       = fdc_step && count == step_last;
   assign ready          = state == TAP ? sum_ready : reading_ready;
-  assign release_window = fdc_step && count >= delay && count <= samples + delay + 8'd1;
+  assign release_window = fdc_step && count >= delay && count <= samples + delay;
 
-  // Samples that arrive before count samples + delay + 2 mean that the carries
-  // slipped ahead of the reference. The previous step's flag is still
+  // Samples that arrive before count samples + delay + 1 mean that the
+  // carries slipped ahead of the reference. The previous step's flag is still
   // clearing through the synchroniser at counts 0 and 1.
   logic early_now;
 
-  assign early_now     = fdc_step && count >= 8'd2 && count <= samples + delay + 8'd1 && ready;
+  assign early_now     = fdc_step && count >= 8'd2 && count <= samples + delay && ready;
   assign fdc_early     = early_seen || early_now;
   assign fdc_late      = !ready;
   assign reading_valid = ready && !fdc_early;
@@ -286,14 +289,14 @@ module pll_sequencer (
       fdc_en       <= ((state_next == STARTUP || state_next == BAND) && !fallback_next)
                       || state_next == TAP || state_next == READ_A || state_next == READ_B;
       div_free     <= free_next;
-      results_held <= fdc_step && !step_end && count >= samples + delay + 8'd1;
+      results_held <= fdc_step && !step_end && count >= samples + delay;
     end
   end
 
   // DIVIDER AND INTEGRATOR RELEASE
   // Released on the falling edge of clk_ref so that the first carry, about
-  // one reference period later, falls mid-period. This is a half-cycle path
-  // from the rising-edge state.
+  // two ring periods later, falls mid-period. This is a half-cycle path from
+  // the rising-edge state.
   always_ff @(negedge clk_ref or negedge rst_n) begin
     if (!rst_n) release_divider <= 1'b0;
     else        release_divider <= release_window;

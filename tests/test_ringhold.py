@@ -21,9 +21,9 @@ def test_sequence_follows_the_rtl_cycle_counts():
     assert [band for _, band in timing.band_steps] == [0, 4, 6, 7, 7]
     assert [time / cycle for time, _ in timing.band_steps] == pytest.approx([0, 16, 50, 84, 118])
     assert timing.bypass_open / cycle == pytest.approx(118)
-    # tap search 158 cycles, readings 136 each, release 4.5 cycles into a reading
-    assert np.array(timing.window_a) / cycle == pytest.approx([280.5, 408.5])
-    assert np.array(timing.window_b) / cycle == pytest.approx([416.5, 544.5])
+    # tap search 158 cycles, readings 136 each, release 5.5 cycles into a reading, 128 samples from it
+    assert np.array(timing.window_a) / cycle == pytest.approx([281.5, 408.5])
+    assert np.array(timing.window_b) / cycle == pytest.approx([417.5, 544.5])
 
 
 def test_sequence_needs_three_trials():
@@ -37,7 +37,7 @@ def test_constants_match_the_rtl():
     assert found["trial_last"] == (ringhold.BAND_TRIAL_CYCLES - 1,)
     assert found["target"] == (ringhold.BAND_COUNT_CYCLES,)
     assert found["samples"] == (ringhold.READING_SAMPLES, 32, 16)
-    assert found["delay"] == (1, ringhold.READING_DELAY)
+    assert found["delay"] == (2, ringhold.READING_DELAY)
     assert found["step_last"] == (ringhold.STEP_TAIL,)
     assert [samples for samples, _ in ringhold.TAP_STEPS] == [16] * 4 + [32] * 2
 
@@ -171,7 +171,7 @@ def test_empty_window_fails():
 
 def test_first_sample_window_follows_the_first_step():
     start, stop = ringhold.first_sample_window(1e-6)
-    assert (start - 1e-6) / 20e-9 == pytest.approx(1.5)
+    assert (start - 1e-6) / 20e-9 == pytest.approx(2.5)
     assert (stop - start) / 20e-9 == pytest.approx(1.0)
 
 
@@ -182,7 +182,7 @@ def test_band_settle_reads_a_ring_still_moving_at_the_first_sample():
 
     rising = edges_of(frequency, 0.9e-6, 2e-6)
     first, final, settle = ringhold.band_settle(rising, 1e-6, (1.6e-6, 2e-6))
-    expected = 0.002 * 100e-9 / 20e-9 * (np.exp(-30e-9 / 100e-9) - np.exp(-50e-9 / 100e-9))
+    expected = 0.002 * 100e-9 / 20e-9 * (np.exp(-50e-9 / 100e-9) - np.exp(-70e-9 / 100e-9))
     assert final == pytest.approx(1e9, rel=1e-5)
     assert settle == pytest.approx(expected, rel=0.02)
 

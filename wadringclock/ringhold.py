@@ -19,11 +19,11 @@ BAND_TRIALS = 3
 BAND_TRIAL_CYCLES = 34
 BAND_COUNT_CYCLES = 32
 BAND_START = 4                    # first trial band, 3'b100
-TAP_STEPS = ((16, 1), (16, 1), (16, 1), (16, 1), (32, 1), (32, 1))   # samples and delay of each step
+TAP_STEPS = ((16, 2), (16, 2), (16, 2), (16, 2), (32, 2), (32, 2))   # samples and delay of each step
 READING_SAMPLES = 128
-READING_DELAY = 4
-STEP_TAIL = 3                     # cycles of a step after its samples and delay
-RELEASE_OFFSET = 0.5              # the divider is released on the falling edge after the delay's last count
+READING_DELAY = 5
+STEP_TAIL = 2                     # cycles of a step after its samples and delay
+RELEASE_OFFSET = 0.5              # the divider is released on the falling edge of the delay's last count
 
 
 class HoldError(ValueError):
@@ -52,7 +52,8 @@ class Sequence:
 def sequence(trials, chosen, f_ref=F_REF):
     """Times of the FDC-mode sequence from enable for the trial bands and the chosen band, without a band move.
 
-    Each reading's window runs from its divider release to its last sample, 128 reference periods later.
+    Each reading's window runs from its divider release, which the first carry follows within a few ring periods,
+    to its last sample, 127 reference periods later.
     """
     if len(trials) != BAND_TRIALS:
         raise HoldError(f"{len(trials)} trial bands, the band search makes {BAND_TRIALS}")
@@ -66,7 +67,7 @@ def sequence(trials, chosen, f_ref=F_REF):
     windows = []
     for start in (reading_a, reading_b):
         release = start + READING_DELAY + RELEASE_OFFSET
-        windows.append((release * period, (release + READING_SAMPLES) * period))
+        windows.append((release * period, (release + READING_SAMPLES - 1) * period))
     return Sequence(steps, band_end * period, windows[0], windows[1], f_ref)
 
 

@@ -129,9 +129,10 @@ module pll_ctrl_tb;
   // DIVIDER MODEL
   // A count of mod ring periods from each carry, which is high for nhalf of
   // them. mod is taken two ring periods after the carry falls, so that the
-  // shortest count (9 at N = 12) still ends on time. The logic's clk_div is
-  // the carry through two flip-flops on the ring, held low by div_rst and
-  // while en is low.
+  // shortest count (9 at N = 12) still ends on time. As on transistors, the
+  // first carry after a release comes on the second ring edge, whatever mod
+  // is. The logic's clk_div is the carry through two flip-flops on the ring,
+  // held low by div_rst and while en is low.
   // The carry moves by nonblocking assignments, so that the first of them
   // takes the carry from before the same ring edge.
   logic carry = 1'b0;
@@ -139,20 +140,27 @@ module pll_ctrl_tb;
   logic late_clock = 1'b0;
   int   divider_count = 0;
   int   mod_latched = 20;
+  int   late_rises = 0;             // clk_div rises since the release
 
   assign clk_div = late_clock;
+
+  always @(posedge late_clock or posedge div_rst) begin
+    if (div_rst) late_rises = 0;
+    else         late_rises++;
+  end
 
   always @(posedge ring or posedge div_rst) begin
     if (div_rst) begin
       divider_count = 0;
       carry         <= 1'b0;
-      mod_latched   = int'(mod);
+      mod_latched   = 2;
     end else begin
       divider_count++;
       if (divider_count == int'(nhalf))     carry <= 1'b0;
       if (divider_count == int'(nhalf) + 2) mod_latched = int'(mod);
       if (divider_count == mod_latched) begin
         divider_count = 0;
+        mod_latched   = 0;          // until the latch takes mod
         carry         <= 1'b1;
       end
     end
@@ -172,8 +180,11 @@ module pll_ctrl_tb;
   // Flip-flop set by the reference and cleared by the carry, pump +N while
   // it is set and -N while the carry is high (in quantizer steps a reference
   // period), sampled at the carry's rising edge, comparators centred on the
-  // gamma charge, and y = +1 for a fast ring half a ring period later.
+  // gamma charge, and y = +1 for a fast ring half a ring period later. As on
+  // transistors, the integrator is held until the first carry after the
+  // release, so the first sample is 0.
   real  level = 0.0;
+  bit   integrating = 1'b0;
   real  level_time = 0.0;
   bit   flip_flop = 1'b0;
   bit   carry_seen = 1'b0;
@@ -189,11 +200,20 @@ module pll_ctrl_tb;
   always @(posedge clk_ref or negedge clk_ref or posedge carry or negedge carry
            or posedge fdc_rst or negedge fdc_rst) begin
     if (fdc_rst !== 1'b0 || fdc_en !== 1'b1) begin
-      level      = 0.0;
-      flip_flop  = 1'b0;
+      level       = 0.0;
+      flip_flop   = 1'b0;
+      integrating = 1'b0;
     end else begin
-      level = level + n_value * ((flip_flop ? 1.0 : 0.0) - (carry_seen ? 1.0 : 0.0))
-                      * ($realtime - level_time) / REF_PERIOD;
+      if (integrating)
+        level = level + n_value * ((flip_flop ? 1.0 : 0.0) - (carry_seen ? 1.0 : 0.0))
+                        * ($realtime - level_time) / REF_PERIOD;
+      // The flip-flop is taken as set at the first carry, so that a wrapping
+      // FDC does not measure it from a reference edge before the release.
+      if (carry && !carry_seen && !integrating) begin
+        level       = int'(nhalf);
+        flip_flop   = 1'b1;
+        integrating = 1'b1;
+      end
       if (carry && !carry_seen) begin
         if (!flip_flop && phase_wraps)
           level = level + n_value * ($realtime - reference_time) / REF_PERIOD;
@@ -275,8 +295,10 @@ module pll_ctrl_tb;
         fail($sformatf("fdc_ih %0d, expected N %0d", fdc_ih, n_value));
       if (nhalf !== 4'(n_value / 2) && state_now != IDLE)
         fail($sformatf("nhalf %0d, expected %0d", nhalf, n_value / 2));
-      if (fdc_rst && mod !== 5'(n_value) && state_now != IDLE)
-        fail($sformatf("mod %0d with the FDC idle, expected %0d", mod, n_value));
+      // two periods short for the count that the first carry starts
+      if (fdc_rst && mod !== 5'(n_value - 2 * int'(late_rises == 1)) && state_now != IDLE)
+        fail($sformatf("mod %0d with the FDC idle and %0d clk_div edges since the release, expected N %0d",
+                       mod, late_rises, n_value));
       if ((state_now == STARTUP || state_now == BAND) && (tap !== 5'd16 || pre_tap !== 5'd16))
         fail("start-up or band search away from V_mid");
       if (lpf_bypass !== (state_now == STARTUP || state_now == BAND))

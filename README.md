@@ -126,7 +126,12 @@ edges over 32 reference cycles, and in FDC mode searches the pair of ladder taps
 the sign of the FDC's samples. It then takes two 128-sample sinc2 readings, A at tap k and B at tap k + m, and
 sets the pump code to KCAL N m / (r_B - r_A). The FDC's samples are registered on `clk_div`, which the divider
 raises two ring periods after each carry, once the quantizer has decided, and the next modulus N + 2y[n] - y[n-1]
-is registered on the same edge, nhalf + 1 ring periods before the divider latches it. The filter is precharged to the closing tap during the
+is registered on the same edge, nhalf + 1 ring periods before the divider latches it. Each FDC step releases the
+divider on a falling edge of `clk_ref`, two cycles after a tap step's tap changes (50 ns) and five cycles into a
+reading. The divider leaves reset with its first carry about two ring periods after the release (1.90, 2.02 and
+1.81 periods at 1 GHz at tt, ss_hot and ff_cold, divider bench, schematic), so the count that this carry starts
+is two periods short and the second carry comes where the running FDC holds it, and the phase detector is
+enabled only after the first `clk_div` edge when the loop closes. The filter is precharged to the closing tap during the
 readings, so the loop closes with a small phase step and settles in about 50 reference cycles. Fallback mode
 skips the tap search and the readings and takes the code from the per-band table, scaled by N/16.
 When the tap search ends at a window end, the band moves one step toward N f_ref and the search runs again once,
@@ -274,10 +279,10 @@ both directions, 600, 800 and 1000 MHz and a target half-way between two bands.
 The `ringhold` bench (`make ringhold`, outside CI) runs the bias, the ring and the buffer into 100 fF from enable
 through the sequence's timing as the RTL counts it: the band bits step through the band search's trials at V_mid
 to the band nearest 1 GHz, `lpf_bypass` opens as the band search ends (2.36 us), and vtune then holds the tap
-nearest 1 GHz through both readings. The mean frequencies over reading A's samples (5.61 to 8.17 us) and reading
-B's (8.33 to 10.89 us) are taken from the ring's edges, and their difference in counts of 50 MHz must stay within
+nearest 1 GHz through both readings. The mean frequencies over reading A's samples (5.63 to 8.17 us) and reading
+B's (8.35 to 10.89 us) are taken from the ring's edges, and their difference in counts of 50 MHz must stay within
 0.002. The same bench changes the band from 3 to 4 and from 4 to 3 at V_mid (every plate switches) as the bypass
-opens, and reads the ring over the tap search's first sample, 30 to 50 ns after the change, against its settled
+opens, and reads the ring over the tap search's first sample, 50 to 70 ns after the change, against its settled
 frequency, which must be within 0.05%.
 
 | Row (ringhold bench, schematic) | Limit | tt | ss_hot | ff_cold |
@@ -286,7 +291,8 @@ frequency, which must be within 0.05%.
 | Ring at the first tap-search sample after a band change, against settled | at most 0.05% | 0.0212 | 0.0300 | 0.0174 |
 
 These are from `signoff sim sweeps/ringhold.toml ringhold` at each corner on the ring of 11e6b2b (26 to 37
-minutes a corner). The ring before its low-pass drifted 0.0067 count at tt from its floating band plates, the
+minutes a corner), when the sequence released the divider one cycle earlier, so the readings began 20 ns earlier
+and the first sample was read 30 to 50 ns after the band change; the bench has not been run on the later timing. The ring before its low-pass drifted 0.0067 count at tt from its floating band plates, the
 first split ring 0.0304 count at ss_hot, and the ring with 800 kohm lines 0.00307 count at tt, from the lines'
 relaxation through their 4 us time constant after the bypass opens; the lines are now 200 kohm.
 
@@ -323,8 +329,10 @@ of `signoff/pll.toml` and of the sweeps simulates the extracted ring.
 ## Verification
 
 `make check` runs the unit tests (`tests/`), the RTL testbenches (`rtl/tb/`, Icarus), `make layout` and
-`signoff run` whole on both configurations, `signoff/pll.toml` and `signoff/ring.toml`. The `logic` bench runs 18 cases of `pll_ctrl` on Verilator through cocotb
-around the behavioural plant, among them FDC mode at N = 12, 16 and 20, fallback, a gain that calibration
+`signoff run` whole on both configurations, `signoff/pll.toml` and `signoff/ring.toml`. The `logic` bench runs
+18 cases of `pll_ctrl` on Verilator through cocotb around the behavioural plant, each once with the divider's
+first carry after release of tt, ss_hot and ff_cold (`wadringclock/model/data/first_carry.json`, written by `make
+first-carry` from the divider bench), so 54 in all. Among them are FDC mode at N = 12, 16 and 20, fallback, a gain that calibration
 cannot reach, a target between taps 29 and 30, a band move at a window end, a ring 3 counts slow at N = 12, loss
 and regain of lock, a restart in a reading and the register overrides. Lock is judged as ten carries within the
 lock row's 100 ps, reached within 15 us of enable (the gain that calibration cannot reach leaves a ring outside
@@ -361,8 +369,8 @@ dad86d2 every fault was caught:
 The design review of the plan and the run that covers each finding are in `doc/design_review.rst`, and each
 design failure met on the way is in `doc/design_notes.md`. The crossed corners (ss at 1.71 V and -40 C, ff at
 1.71 V and 125 C, and the passives against the transistors) were run once on the schematics by `make
-crossings`. Every row holds there except the control hold's settling at ss, 1.71 V, -40 C (28.5 ns against the
-project's 20 ns), and the figures are in `doc/crossings.md`. Those runs were made on the first ring; the split
+crossings`. Every row holds there except the control hold's settling at ss, 1.71 V, -40 C (28.5 ns for the
+bench's step from tap 6 to tap 16, against the project's 20 ns), and the figures are in `doc/crossings.md`. Those runs were made on the first ring; the split
 ring has not been run at the crossings yet.
 
 ## What is not done yet
@@ -384,8 +392,8 @@ Each item is in `signoff/pending` with its figures.
   integrator swings 0.639 V at tt on the drawn ring against the 0.625 V planned.
 - Below tap 5 the ring's gain grows faster than the tap search's m rule allows for, so a few targets there
   fall back to the table (model sweep of the rule over the typical parameters before their regeneration).
-- At the crossed corners the control hold settles in 28.5 ns at ss, 1.71 V, -40 C, and the transistor FDC bench
-  was not run there. Neither the split ring nor the drawn ring has been run at the crossings.
+- At the crossed corners the control hold settles in 28.5 ns for the bench's step from tap 6 to tap 16 at ss,
+  1.71 V, -40 C, and the transistor FDC bench was not run there. Neither the split ring nor the drawn ring has been run at the crossings.
 
 ## Use
 
@@ -399,7 +407,8 @@ Two commands do all the set-up on a fresh machine:
 Every recipe runs with `.venv/bin` first on its path and with pipefail, so a bench that fails stops `make`
 even where its output is piped into `tee`.
 
-Other targets are `make params` (the typical parameters and the fallback table from tt block runs),
+Other targets are `make params` (the typical parameters and the fallback table from tt block runs), `make
+first-carry` (the divider's first carry after release at the three corners, which the logic bench uses),
 `make ringhold` (the held ring from enable through the calibration sequence at the three corners, outside CI),
 `make fdc` (the transistor FDC reading at the three corners, outside CI, over an hour a corner) and `make
 crossings` (block benches at the crossed corners, outside CI).

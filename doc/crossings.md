@@ -47,7 +47,7 @@ each 20 ns reference period and reports the start of the first period from which
 | divider | count_errors at the bench's test frequency | 0 | 0 | 0 | 0 | 0, the project's | met |
 | buffer | rise_ps | 55.7 | 46.8 | 54.8 | 37.6 | at most 120 ps, the project's | met |
 | buffer | fall_ps | 40.2 | 41.2 | 46.9 | 29.1 | at most 120 ps, the project's | met |
-| calhold | vtune_settle_ns | 28.5 | 12.2 | 12.7 | 12.9 | at most 20 ns, the project's | missed at ss_cold |
+| calhold | vtune_settle_ns | 28.5 | 12.2 | 12.7 | 12.9 | at most 20 ns, the project's | missed at ss_cold (the bench's step from tap 6 to tap 16) |
 
 The static phase error is the nominal circuit's. The specification's row holds every one of 16 mismatch samples,
 which stays with the three corners of `signoff/pll.toml`.
@@ -179,8 +179,8 @@ body at ground, has almost no overdrive and the pfet is below its threshold. Dou
 (wfirst = 12, wsecond = 16, in the same copy) gave 24.5 ns, because the wider switches add junction capacitance
 to the tap and to the output. Width alone does not mend it.
 
-The logic releases the divider 30 ns after a tap change, so the tap search still sees a settled vtune at
-ss_cold, with 1.5 ns to spare. We propose, untested, a single rank of 32 switches in place of the two in series,
+The logic releases the divider 50 ns after a tap change. A step that ends above mid-rail, such as tap 16 to 24,
+is not settled when the divider is released 50 ns after it. We propose, untested, a single rank of 32 switches in place of the two in series,
 so that one mid-rail gate leaves the path, with ladder A at half its resistance (4 kohm, about 0.2 mA more while
 the ladder is on) so that the tap recovers twice as fast. Both need the calhold bench at the three corners and
 at ss_cold, and the loop and fdc benches after them.

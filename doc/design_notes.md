@@ -910,6 +910,30 @@ and whether they are schematic, extracted or model figures.
   the rails.
 - cocotb's runner passes the calling process's sys.path to the simulator as PYTHONPATH and drops a PYTHONPATH given
   in extra_env, so the testbench puts the project's root on sys.path before it runs.
+- The plant started its divider with the first carry a whole modulus after `div_rst` fell. The transistor
+  divider leaves reset at Q = 0 and loads nhalf + 3, so its first carry comes 1.90, 2.02 and 1.81 ring periods
+  after the release at tt, ss_hot and ff_cold (divider bench's 1 GHz run, `signoff sim`, schematic), one
+  reference period before the sequencer expected it. With the plant's divider started that way, the logic bench
+  failed 11 of 18 cases at each corner's delay. Every in-range tap step arrived one count early and was counted as
+  fast, the search ran to a window end, and calibration fell back to the table. The plant takes the delay from
+  `first_carry_periods` (the model bench measures it at its corner, and `make first-carry` writes the three
+  corners' values that the logic bench runs every case with), and the RTL testbench's divider gives its first
+  carry on the second ring edge, with the FDC integrator held until that carry.
+- Releasing the divider one cycle later put the results back where the step's windows expect them, but three
+  cases still failed at every corner: `gain_out_of_range` with `lock_fail` after 27.9 us, `taps_29_30` bracketing
+  tap 30 for a target at 29.5, and `convex_ring_band_move` within 100 ps only from 15.14 to 15.22 us (logic
+  bench, model). The first carry lands about 1.9 + x/2 ring periods later than the phase at which the running
+  FDC holds it (x the ring's offset in counts), and the first samples pay that back, so a 16-sample sum reads about
+  two counts low (plant test at 1.9 periods). The close had the same cause: the first carry came about 2 ns after
+  the reference edge that enabled the phase detector, which took it as a divider edge and pumped down for nearly
+  a whole reference period.
+- pll_ctrl now makes the count that the first carry starts two ring periods short, so the second carry comes
+  where the first was due, for FDC steps and for the closed loop alike, and enables the phase detector after the
+  first clk_div edge. Every case passes with each corner's first carry. With the tt delay every band, tap and
+  code is the old plant's, every lock time within 0.06 us and every reading within 2/4096 count (logic bench,
+  model). The
+  transistor FDC bench still releases its divider so that the first carry falls at mid-period and runs
+  fdc_logic alone, so it does not see the short first count; it was not run again.
 
 ## Model
 
