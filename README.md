@@ -23,10 +23,10 @@ cap_mim_m3_1, simulated in ngspice. The control logic `pll_ctrl` is synthesisabl
 
 ## Results
 
-The figures below are from one run of `.ci/run` on a clean clone of commit dad86d2 (`signoff run
-signoff/pll.toml`, 22 December 2026, with nothing else running on the machine), at the specification's three
+The figures below are from one run of `.ci/run` on a clean clone of commit 570c77b (`signoff run
+signoff/pll.toml`, 23 December 2026, with nothing else running on the machine), at the specification's three
 corners: tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, resistors and capacitors high) and ff_cold (ff, 1.89 V,
--40 C, low). That run ended in SIGNOFF OPEN for signoff/pll.toml (31 of 38 items; the open ones are the FDC row
+-40 C, low). That run ended in SIGNOFF OPEN for signoff/pll.toml (34 of 41 items; the open ones are the FDC row
 and the six flow rows, all listed) and SIGNOFF PASS for signoff/ring.toml, and its four faults were caught. The
 ring is the drawn layout, extracted with its wiring capacitance by signoff, in every bench ("extracted"); the
 other blocks are transistor-level schematics with estimated wire loads; model figures come from the
@@ -43,8 +43,8 @@ outside CI (`make fdc`).
 | Bandwidth (unity gain), worst over N = 12 to 20 | 1.6 to 2.4 MHz | 2.170 | 2.133 | 2.245 | model | model, extracted ring | met |
 | Phase margin, worst over N | at least 50 deg | 61.46 | 60.48 | 59.92 | model | model, extracted ring | met |
 | Calibration failures over N | 0 | 0 | 0 | 0 | model | model, extracted ring | met |
-| Integrated jitter at 1 GHz, 10 kHz to 25 MHz (estimate) | at most 12 ps (stretch 9) | 6.18 | 5.17 | 5.42 | model | model, extracted ring | met, stretch met |
-| Lock time from enable, FDC mode, worst over N and the band-move path | at most 15 us | 14.28 | 14.38 | 14.06 | model | model, extracted ring | met |
+| Integrated jitter at 1 GHz, 10 kHz to 25 MHz (estimate) | at most 12 ps (stretch 9) | 6.18 | 5.17 | 5.41 | model | model, extracted ring | met, stretch met |
+| Lock time from enable, FDC mode, worst over N and the band-move path | at most 15 us | 14.28 | 14.38 | 14.08 | model | model, extracted ring | met |
 | Lock time from enable, fallback mode, worst over N | at most 15 us | 3.90 | 4.32 | 3.92 | model | model, extracted ring | met |
 | FDC quantization error slope at M = 8 | 13.5 to 16.5 dB/octave | 15.78 | 15.78 | 15.78 | model | model | met |
 | FDC integrator excursion with gamma = 0 | at least 100 LSB | 26040 | 26040 | 26040 | model | model | met |
@@ -54,7 +54,7 @@ outside CI (`make fdc`).
 | Reference spur at 1 GHz | at most -32 dBc (stretch -35) | -66.2 | -65.7 | -62.8 | loop, transistor run | extracted ring | met, stretch met |
 | Power at 1 GHz, FDC off | at most 14 mW at tt | 7.29 | 6.81 | 9.10 | loop, transistor run | extracted ring | met |
 | Model against transistors, phase-step response | at most 20% | 5.39 | 8.63 | 4.39 | loop, settling run | model and extracted ring with behavioural oscillator and divider | met |
-| Logic bench failures and cases | 0 failures, at least 6 cases | 0 of 18 | | | logic | RTL with the model | met |
+| Logic bench failures and cases, 18 cases at each corner's first carry | 0 failures, at least 6 cases | 0 of 54 | | | logic | RTL with the model | met |
 | Unknown outputs after reset | 0 | 0 | | | reset | RTL | met |
 | Flow violations and slack | see the specification | | | | flow | | not built yet |
 
@@ -72,22 +72,25 @@ current): the pump codes fall and the bandwidth stays where it was on the schema
 
 | Figure (model) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| unity-gain frequency over N, FDC mode, drawn ring, CI run of dad86d2 (MHz) | 1.938 to 2.170 | 1.877 to 2.133 | 1.947 to 2.245 |
+| unity-gain frequency over N, FDC mode, drawn ring, CI run of 570c77b (MHz) | 1.938 to 2.170 | 1.877 to 2.133 | 1.947 to 2.245 |
 | the same on the schematic ring, CI run of 11e6b2b (MHz) | 1.938 to 2.146 | 1.891 to 2.117 | 2.054 to 2.238 |
-| unity-gain frequency over N, fallback mode, drawn ring (MHz) | 1.879 to 2.283 | 1.187 to 1.641 | 2.928 to 3.572 |
+| unity-gain frequency over N, fallback mode, drawn ring (MHz) | 1.794 to 2.282 | 1.187 to 1.641 | 2.928 to 3.573 |
 | the same on the schematic ring (MHz) | 1.787 to 2.112 | 1.035 to 1.555 | 2.849 to 3.114 |
-| pump codes chosen over N, drawn ring | 20 to 31 | 26 to 50 | 14 to 25 |
-| ring Kvco at the lock point over N, from the RTL's calibration, drawn ring, CI run of dad86d2 (MHz/V) | 679 to 1054 | 603 to 863 | 965 to 1199 |
-| jitter by source, ring / resistor / pump / reference and divider (assumed floors), drawn ring (ps) | 5.60 / 1.88 / 1.77 / 0.30 | 4.68 / 1.40 / 1.63 / 0.29 | 4.81 / 1.54 / 1.90 / 0.31 |
+| pump codes chosen over N, drawn ring | 20 to 33 | 27 to 50 | 14 to 25 |
+| ring Kvco at the lock point over N, from the RTL's calibration, drawn ring, CI run of 570c77b (MHz/V) | 679 to 1054 | 547 to 863 | 965 to 1199 |
+| jitter by source, ring / resistor / pump / reference and divider (assumed floors), drawn ring (ps) | 5.60 / 1.88 / 1.77 / 0.30 | 4.68 / 1.40 / 1.63 / 0.29 | 4.81 / 1.54 / 1.89 / 0.31 |
 | ring L(1 MHz) at 1 GHz, free-running, drawn ring (dBc/Hz) | -91.2 | -93.5 | -91.8 |
 | bias chain at 1 MHz, FM check / ISF estimate, drawn ring (dBc/Hz) | -94.0 / -92.0 | -97.8 / -95.2 | -94.0 / -92.5 |
 | bias chain at 1 MHz, FM check against the ISF estimate, drawn ring (dB) | 2.06 | 2.52 | 1.48 |
 
 The fallback table's reset values come from the tt block runs on the drawn ring (`make params`), so the fallback
-mode holds 1.9 to 2.3 MHz at tt and spreads to 1.19 MHz at ss_hot and 3.57 MHz at ff_cold, while the FDC mode
-stays within 1.88 to 2.25 MHz over every N and corner.
+mode holds 1.8 to 2.3 MHz at tt and spreads to 1.19 MHz at ss_hot and 3.57 MHz at ff_cold, while the FDC mode
+stays within 1.88 to 2.25 MHz over every N and corner. At tt the band search now takes band 4 for N = 18, where
+it took band 5, and that moves the fallback mode's lowest bandwidth there from 1.879 to 1.794 MHz (the RTL's
+fallback sequences on the tt parameters of this CI run, before and after the divider's short first count, model).
+The short first count adds about one divider edge to the first trial's 32-cycle window.
 
-The ring's noise budget by device (model bench, tt, CI run of eb906b5, extracted ring, the same jitter figures in the CI run of dad86d2, whose devices the
+The ring's noise budget by device (model bench, tt, CI run of eb906b5, extracted ring, the same jitter figures in the CI run of 570c77b, whose devices the
 extraction numbers) is led by the tuning chain's nfet mirror: the four fingers of xntunediode take 6.0% each
 and the two of xntunecopy 8.2% each of the free-running L(1 MHz), then the bias block's xn1 3.6% and the two fingers of xstand 2.8% each
 (devices named by reading each one's nets in the extracted netlist); the whole ring gives 5.60 ps through the loop at N = 20.
@@ -114,10 +117,10 @@ gate charges pumped the ring's fixed line (800 kohm then) and the held ring clim
 The drift margin fell from 536.4, 515.7 and 503.4 mV (CI run of f6de093) when the pump's steering switches
 were made smaller, which narrows the pump's working window at both ends.
 
-In this CI run the `loop` bench took 35.9, 36.8 and 42.4 minutes at tt, ss_hot and ff_cold, of which the
-settling run took 4.5 to 5.3 and the ten transistor cycles 7.7 to 8.8. The expected unity-gain frequencies from the
-measured Kvco and Icp were 2.04, 1.95 and 2.12 MHz. The bench runs added up to 381.7 minutes and CI's wall time
-was 82.9 minutes on 8 cores, with nothing else running, against aims of 200 and 35 (listed under run times).
+In this CI run the `loop` bench took 17.7, 18.6 and 22.2 minutes at tt, ss_hot and ff_cold, of which the
+settling run took 2.1 to 3.3 and the ten transistor cycles 5.8 to 7.2. The expected unity-gain frequencies from the
+measured Kvco and Icp were 2.04, 1.95 and 2.12 MHz. The bench runs added up to 161.4 minutes and CI's wall time
+was 41.6 minutes on 8 cores, with nothing else running, against aims of 200 and 35 (listed under run times).
 
 ## Operation
 
@@ -129,7 +132,7 @@ raises two ring periods after each carry, once the quantizer has decided, and th
 is registered on the same edge, nhalf + 1 ring periods before the divider latches it. Each FDC step releases the
 divider on a falling edge of `clk_ref`, two cycles after a tap step's tap changes (50 ns) and five cycles into a
 reading. The divider leaves reset with its first carry about two ring periods after the release (1.90, 2.02 and
-1.81 periods at 1 GHz at tt, ss_hot and ff_cold, divider bench, schematic), so the count that this carry starts
+1.81 periods at 1 GHz at tt, ss_hot and ff_cold, divider bench of `make first-carry` on e3827f9, schematic), so the count that this carry starts
 is two periods short and the second carry comes where the running FDC holds it, and the phase detector is
 enabled only after the first `clk_div` edge when the loop closes. The filter is precharged to the closing tap during the
 readings, so the loop closes with a small phase step and settles in about 50 reference cycles. Fallback mode
@@ -357,7 +360,7 @@ The `[[fault]]` entries, each a patch that signoff applies to a copy of the proj
 clean-clone CI runs of 36381f2, 3a09dff and 11e6b2b (3 slips, one of them checked by two tests), and the ring's
 layout fault in the runs of signoff/ring.toml. In the CI run of eb906b5 the logic bench's own failure (since
 mended) left the modulus fault's logic-bench entry nothing to catch, so signoff failed it. In the CI run of
-dad86d2 every fault was caught:
+dad86d2 and in that of 570c77b every fault was caught:
 
 | Fault | Caught by |
 |---|---|
@@ -381,11 +384,12 @@ Each item is in `signoff/pending` with its figures.
   and ss_hot beside other runs and reads 0.00359% and 0.00438% against 0.05% (`signoff sim` of sweeps/fdc.toml
   on eb906b5, extracted ring); the ff_cold reading was not finished. A leaner divider and the tap decode in the
   logic are the levers.
-- The `ringhold` bench has not been rerun on the drawn ring.
+- The `ringhold` bench has not been rerun on the drawn ring, nor on the sequence that releases the divider a
+  cycle later.
 - The logic's OpenROAD flow (with the modulus path's maximum-delay constraint) and the datasheet.
-- Run times: the bench runs of the CI run of dad86d2, with nothing else running, added up to 381.7 minutes
-  against an aim of 200, and CI's wall time was 82.9 minutes against 35. A 2-core machine would not finish
-  within CI's 120 minutes.
+- Run times: CI's wall time in the CI run of 570c77b, with nothing else running, was 41.6 minutes on 8 cores
+  against an aim of 35. Its bench runs added up to 161.4 minutes, within the aim of 200 (381.7 in the CI run of
+  dad86d2). A 2-core machine has not been tried.
 - The static phase error holds with 1 ps of margin at ff_cold (code 12, tap 0), where the pump's fixed charge
   of 0.85 fC at tt is still past the 0.39 fC that the error budget allows it.
 - The FDC's first samples start 1.5 to 1.9 steps from where the running FDC holds its integrator, and the

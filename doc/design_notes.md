@@ -912,7 +912,8 @@ and whether they are schematic, extracted or model figures.
   in extra_env, so the testbench puts the project's root on sys.path before it runs.
 - The plant started its divider with the first carry a whole modulus after `div_rst` fell. The transistor
   divider leaves reset at Q = 0 and loads nhalf + 3, so its first carry comes 1.90, 2.02 and 1.81 ring periods
-  after the release at tt, ss_hot and ff_cold (divider bench's 1 GHz run, `signoff sim`, schematic), one
+  after the release at tt, ss_hot and ff_cold (divider bench's 1 GHz run, `make first-carry` on e3827f9,
+  schematic), one
   reference period before the sequencer expected it. With the plant's divider started that way, the logic bench
   failed 11 of 18 cases at each corner's delay. Every in-range tap step arrived one count early and was counted as
   fast, the search ran to a window end, and calibration fell back to the table. The plant takes the delay from
@@ -933,7 +934,11 @@ and whether they are schematic, extracted or model figures.
   code is the old plant's, every lock time within 0.06 us and every reading within 2/4096 count (logic bench,
   model). The
   transistor FDC bench still releases its divider so that the first carry falls at mid-period and runs
-  fdc_logic alone, so it does not see the short first count; it was not run again.
+  fdc_logic alone, so it does not see the short first count; it was not run again. In the clean-clone CI run of
+  570c77b the FDC mode holds 1.877 to 2.245 MHz and at least 59.92 deg over N at the three corners, with no
+  calibration failure, and locks within 14.28, 14.38 and 14.08 us at tt, ss_hot and ff_cold (model, extracted
+  ring). The band search's first trial now counts about one divider edge more, so at tt it takes band 4 for
+  N = 18 where it took band 5, which lowers the fallback mode's bandwidth there from 1.879 to 1.794 MHz.
 
 ## Model
 
