@@ -920,8 +920,8 @@ and whether they are schematic, extracted or model figures.
   `first_carry_periods` (the model bench measures it at its corner, and `make first-carry` writes the three
   corners' values that the logic bench runs every case with), and the RTL testbench's divider gives its first
   carry on the second ring edge, with the FDC integrator held until that carry.
-- Releasing the divider one cycle later put the results back where the step's windows expect them, but three
-  cases still failed at every corner: `gain_out_of_range` with `lock_fail` after 27.9 us, `taps_29_30` bracketing
+- Releasing the divider one cycle later (50 ns after a tap change) put the results back where the step's windows
+  expect them, but three cases still failed at every corner: `gain_out_of_range` with `lock_fail` after 27.9 us, `taps_29_30` bracketing
   tap 30 for a target at 29.5, and `convex_ring_band_move` within 100 ps only from 15.14 to 15.22 us (logic
   bench, model). The first carry lands about 1.9 + x/2 ring periods later than the phase at which the running
   FDC holds it (x the ring's offset in counts), and the first samples pay that back, so a 16-sample sum reads about
