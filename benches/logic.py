@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import json
 import os
 import sys
 from pathlib import Path
@@ -10,25 +9,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from wadringclock import logicbench  # noqa: E402
 
 PARAMETERS = logicbench.ROOT / "wadringclock" / "model" / "data" / "tt.json"
-FIRST_CARRY = logicbench.ROOT / "wadringclock" / "model" / "data" / "first_carry.json"
-
-
-def first_carries(path):
-    """Ring periods from the divider's release to its first carry, by corner, from the divider bench's runs."""
-    try:
-        periods = json.loads(Path(path).read_text())["first_carry_periods"]
-        periods = {corner: float(value) for corner, value in periods.items()}
-    except (OSError, KeyError, TypeError, ValueError, AttributeError) as error:
-        raise logicbench.ParameterError(f"{path}: {error}") from error
-    if not periods or any(not value > 0 for value in periods.values()):
-        raise logicbench.ParameterError(f"{path}: no positive first-carry delays in {periods}")
-    return periods
 
 
 def main():
     parser = argparse.ArgumentParser(description="pll_ctrl's cases against the plant")
     parser.add_argument("--parameters", default=str(PARAMETERS))
-    parser.add_argument("--first-carry", default=str(FIRST_CARRY))
+    parser.add_argument("--first-carry", default=str(logicbench.FIRST_CARRY))
     parser.add_argument("--cases", nargs="*", default=list(logicbench.CASES))
     arguments = parser.parse_args()
 
@@ -38,7 +24,7 @@ def main():
     parameters = Path(arguments.parameters)
     try:
         source = logicbench.CornerParameters.load(parameters).sources.get("ring", "no source given")
-        carries = first_carries(arguments.first_carry)
+        carries = logicbench.first_carries(arguments.first_carry)
     except logicbench.ParameterError as error:
         sys.exit(f"logic: {error}")
 

@@ -11,6 +11,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from sequence_trace import STATES, trace_sequence  # noqa: E402
+from wadringclock.logicbench import FIRST_CARRY, first_carries  # noqa: E402
 
 MODES = ("fdc", "fallback")
 TITLES = {"fdc": "FDC mode", "fallback": "fallback mode"}
@@ -38,6 +39,8 @@ def read_trace(path, mode):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Lock sequence of pll_ctrl around the plant in both modes.")
     parser.add_argument("parameters", help="corner parameters, such as wadringclock/model/data/tt.json")
+    parser.add_argument("--first-carry", default=str(FIRST_CARRY),
+                        help="the divider's first carry by corner, from make first-carry")
     parser.add_argument("--n", type=int, default=20)
     parser.add_argument("--workdir", default="build/sequence")
     parser.add_argument("--output", default="doc/img/lock_sequence.png")
@@ -46,8 +49,11 @@ def main(argv=None):
     try:
         if not Path(args.parameters).is_file():
             raise ValueError(f"{args.parameters}: no such file")
-        corner = json.loads(Path(args.parameters).read_text())["corner"]
-        traces = {mode: read_trace(trace_sequence(args.parameters, args.n, mode, Path(args.workdir) / mode), mode)
+        raw = json.loads(Path(args.parameters).read_text())
+        corner = raw["corner"]
+        first_carry = raw.get("first_carry_periods") or first_carries(args.first_carry)[corner]
+        traces = {mode: read_trace(trace_sequence(args.parameters, args.n, mode, Path(args.workdir) / mode,
+                                                  first_carry), mode)
                   for mode in MODES}
     except (OSError, KeyError, ValueError, RuntimeError) as error:
         print(f"plot_sequence: {error}", file=sys.stderr)

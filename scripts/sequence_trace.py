@@ -1,6 +1,7 @@
 import json
 import os
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import cocotb
@@ -33,7 +34,9 @@ async def sample(bench, samples):
 async def sequence_trace(dut):
     request = json.loads(Path(os.environ["LOGICBENCH_REQUEST"]).read_text())
     bench = logicbench.Bench(dut)
-    await bench.start(CornerParameters.load(request["parameters"]))
+    parameters = replace(CornerParameters.load(request["parameters"]),
+                         first_carry_periods=request["first_carry_periods"])
+    await bench.start(parameters)
     samples = []
     sampler = cocotb.start_soon(sample(bench, samples))
     control = logicbench.FALLBACK if request["mode"] == "fallback" else 0
@@ -47,9 +50,9 @@ async def sequence_trace(dut):
     Path(os.environ["LOGICBENCH_RESULT"]).write_text(json.dumps(trace) + "\n")
 
 
-def trace_sequence(parameters_path, n, mode, workdir):
-    """Enable to lock of pll_ctrl around the plant, with the sequencer's state, ring frequency and vtune at every
-    reference edge."""
+def trace_sequence(parameters_path, n, mode, workdir, first_carry_periods):
+    """Enable to lock of pll_ctrl around the plant whose divider gives its first carry first_carry_periods ring
+    periods after each release, with the sequencer's state, ring frequency and vtune at every reference edge."""
     workdir = Path(workdir).resolve()
     build_dir = workdir.parent / "logic_build"
     if build_dir not in runners:
@@ -57,7 +60,8 @@ def trace_sequence(parameters_path, n, mode, workdir):
     workdir.mkdir(parents=True, exist_ok=True)
     request_path = workdir / "request.json"
     result_path = workdir / "trace.json"
-    request_path.write_text(json.dumps({"parameters": str(Path(parameters_path).resolve()), "n": n, "mode": mode}))
+    request_path.write_text(json.dumps({"parameters": str(Path(parameters_path).resolve()), "n": n, "mode": mode,
+                                        "first_carry_periods": float(first_carry_periods)}))
     result_path.unlink(missing_ok=True)
 
     # The runner hands this process's sys.path to the simulator as PYTHONPATH.

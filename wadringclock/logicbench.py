@@ -29,6 +29,7 @@ READING_TOLERANCE = 8             # 1/4096 count, twice the sinc2 quantisation
 READING_LIMIT = 3072              # 0.75 count, past which calibration fails
 FREQUENCY_TOLERANCE = 1e-3
 CONVEX_RING = ROOT / "tests" / "cases" / "convex_ring.json"
+FIRST_CARRY = ROOT / "wadringclock" / "model" / "data" / "first_carry.json"
 
 CONTROL_PORTS = ("en", "band", "icp", "mod", "nhalf", "fdc_ih", "div_rst", "pfd_en", "hold", "pre", "tap",
                  "pre_tap", "fdc_en", "fdc_rst")
@@ -44,6 +45,18 @@ STARTUP, BAND_SEARCH, READING_A, READING_B, SETTLE = 1, 2, 4, 5, 8
 
 class BenchError(RuntimeError):
     pass
+
+
+def first_carries(path):
+    """Ring periods from the divider's release to its first carry, by corner, from the divider bench's runs."""
+    try:
+        periods = json.loads(Path(path).read_text())["first_carry_periods"]
+        periods = {corner: float(value) for corner, value in periods.items()}
+    except (OSError, KeyError, TypeError, ValueError, AttributeError) as error:
+        raise ParameterError(f"{path}: {error}") from error
+    if not periods or any(not value > 0 for value in periods.values()):
+        raise ParameterError(f"{path}: no positive first-carry delays in {periods}")
+    return periods
 
 
 def signed14(word):

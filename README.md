@@ -164,8 +164,9 @@ The worst FDC sequence takes 727 cycles (14.54 us) against the specification's 1
 
 Enable to lock in FDC and fallback modes at N = 20, drawn by `scripts/plot_sequence.py` from the RTL on
 Verilator against the behavioural plant with the typical parameters (model), by `scripts/plot_sequence.py
-wadringclock/model/data/tt.json --n 20`. The parameters come from the tt block runs of the ring of this
-release (`make params`).
+wadringclock/model/data/tt.json --n 20`, with the RTL and plant of 570c77b. The parameters come from the tt block runs of the ring of
+this release (`make params`), and the plant's divider gives its first carry 1.90 ring periods after each
+release, as the tt divider bench does (`make first-carry`).
 
 ### Registers
 
