@@ -454,11 +454,13 @@ def measure_filter(header, netlist, workdir):
     data = read_table(workdir / "filter.txt", ["yr", "yi"])
     r, c1, c2 = fit_filter(data["frequency"], data["yr"] + 1j * data["yi"])
     return Filter(r_ohm=r, c1_f=c1, c2_f=c2)
+
+
 # DIVIDER'S FIRST CARRY
 
 def first_carry_deck(header, netlist, vdd, period=FIRST_CARRY_PERIOD):
     """The divider at N = 20 clocked through two inverters sized as the ring's output stage, loaded as in the
-    loop, and released half a period before a ring edge."""
+    divider bench, and released half a period before a ring edge."""
     lines = deck_head("* divider: first carry after the release", header, netlist)
     release = FIRST_CARRY_RELEASE * period
     lines += [
@@ -478,7 +480,12 @@ def first_carry_deck(header, netlist, vdd, period=FIRST_CARRY_PERIOD):
         *[f"vmod{i} mod{i} 0 dc {vdd * b}" for i, b in enumerate(bits(20, 5))],
         *[f"vnhalf{i} nhalf{i} 0 dc {vdd * b}" for i, b in enumerate(bits(10, 4))],
         "xdiv vdd 0 en osc div_rst mod0 mod1 mod2 mod3 mod4 nhalf0 nhalf1 nhalf2 nhalf3 div_out clk_div divider",
+        "* LOADS, AS IN THE DIVIDER BENCH",
+        "xldp div_load div_out vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58",
+        "xldn div_load div_out 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58",
         "cdiv div_out 0 20f ; phase detector, FDC and wiring",
+        "xlcp clk_load clk_div vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58",
+        "xlcn clk_load clk_div 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58",
         "cclk_div clk_div 0 20f ; logic clock input and wiring",
         "",
         ".control",
@@ -1193,7 +1200,7 @@ def measure_corner(header, netlist, vdd, temp_c, corner, workdir):
                       f"devices added in power, scaled to 1 GHz, schematic",
         "fdc_error_count": "the specification's fdc_error bound at N = 20 (0.05% of the reading), not measured here",
         "first_carry_periods": f"divider at N = 20 clocked at {1e-9 / FIRST_CARRY_PERIOD:.0f} GHz through two "
-                               f"inverters, div_out and clk_div into 20 fF, from the fall of div_rst half a period "
+                               f"inverters, div_out and clk_div each into an inverter and 20 fF, from the fall of div_rst half a period "
                                f"before a clock edge to the first rise of div_out, schematic",
     }
     return CornerParameters(corner=corner, vdd=float(vdd), temp_c=float(temp_c), ring=ring, pump=pump,
