@@ -197,8 +197,8 @@ cw_qb qb vss 0.5f ; wire estimate
 * The counter Q is loaded with mod at Q = 1 and counts down. The carry rises as Q reaches nhalf + 3 and
 * falls as Q reaches 3, so mod is latched three ring periods after the fall. The rise is decoded one count
 * ahead (Q = nhalf + 4), or from mod itself where the carry must rise at the load (mod = nhalf + 3). Reset
-* clears Q, and from Q = 0 the counter loads nhalf + 3, so the first carry rises on the first edge after
-* the release.
+* clears Q, and from Q = 0 the counter loads nhalf + 3. The reset flip-flop takes the release on the first
+* ring edge, so the first carry rises on the second.
 *
 * The logic gets its own clock, clk_div, the carry delayed by two flip-flops on ck. It rises two ring
 * periods after the carry, once the quantizer has decided, and the logic registers y and the next modulus

@@ -127,8 +127,8 @@ class Plant:
             self.carry = 0
             self.rise_phase = self.fall_phase = self.latch_phase = None
         elif not self.counting:
-            # The counter leaves reset at Q = 0 and loads nhalf + 3, so the first carry comes on the first ring
-            # edges after the release, whatever the modulus.
+            # The counter leaves reset at Q = 0 and loads nhalf + 3, so the first carry comes on the second ring
+            # edge after the release, whatever the modulus.
             self.counting = True
             self.count_start = self.phase
             self.rise_phase = self.phase + self.first_carry
