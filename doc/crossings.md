@@ -180,8 +180,8 @@ body at ground, has almost no overdrive and the pfet is below its threshold. Dou
 to the tap and to the output. Width alone does not mend it.
 
 The logic releases the divider 50 ns after a tap change. A step that ends above mid-rail, such as tap 16 to 24,
-is not settled when the divider is released 50 ns after it. We propose, untested, a single rank of 32 switches in place of the two in series,
-so that one mid-rail gate leaves the path, with ladder A at half its resistance (4 kohm, about 0.2 mA more while
+is not settled when the divider is released 50 ns after it. We propose, untested, a single rank of 32 switches
+in place of the two in series, so that one mid-rail gate leaves the path, with ladder A at half its resistance (4 kohm, about 0.2 mA more while
 the ladder is on) so that the tap recovers twice as fast. Both need the calhold bench at the three corners and
 at ss_cold, and the loop and fdc benches after them.
 
