@@ -25,13 +25,13 @@ xen_b vdd vss en en_b chargepump_inv
 xbias ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=2 as=0.725 ad=0.725 ps=5.58 pd=5.58 m=10 mult=10 ; ten 1 uA units, arrays use m since the kit bins on total width
 xbias_off ib_cp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum size, static power-down only
 xtail_ref tail_ref ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=2 as=0.725 ad=0.725 ps=5.58 pd=5.58 m=5 mult=5 ; 5 uA
-xtail_p tail_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=2 mult=2 ; two DAC units, so the trim range follows the DAC over the corners
+xtail_p tail_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=32 mult=32 ; 32 DAC units for stage 1's gain, scaled from the DAC so that it follows the DAC over the corners
 xtail_nb nbias ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=2 as=0.725 ad=0.725 ps=5.58 pd=5.58 m=2 mult=2 ; 2 uA
 xnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=2 mult=2 ; two sink units carry 2 uA
 xnbias_off nbias en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum size, static power-down only
-xtail_n tail_n trim_nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=2 mult=2 ; two DAC units
-xtrim_nbias_source trim_nbias vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=2 mult=2 ; two DAC units, like xtail_p
-xtrim_nbias trim_nbias trim_nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=2 mult=2 ; two sink units, mirrored by xtail_n
+xtail_n tail_n trim_nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=32 mult=32 ; 32 DAC units, like xtail_p
+xtrim_nbias_source trim_nbias vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=32 mult=32 ; 32 DAC units, like xtail_p
+xtrim_nbias trim_nbias trim_nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=32 mult=32 ; 32 sink units, mirrored by xtail_n and xtail_2
 xtrim_nbias_off trim_nbias en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum size, static power-down only
 cw_trim_nbias trim_nbias vss 1f ; wire estimate
 cw_tail_ref tail_ref vss 1f ; wire estimate
@@ -67,10 +67,10 @@ cw_vref vref vss 2f ; wire estimate
 xpdiode pref_mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=10 mult=10 ; ten units carry 10 uA, so one unit is 1 uA
 xpdiode_cas vbp vcas_p pref_mid vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=2 mult=2 ; cascoded like the DAC so both see the same drain voltage
 xvbp_off vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum size, static power-down only
-xp_refn refn_mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=20 mult=20 ; 20 uA into the sink diode
-xp_refn_cas vbn vcas_p refn_mid vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=4 mult=4 ; cascode, twice xpdiode_cas for 20 uA
-xndiode nref_mid vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=20 mult=20 ; one unit is 1 uA
-xndiode_cas vbn vcas_n nref_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=3 mult=3 ; cascoded like the DAC
+xp_refn refn_mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=80 mult=80 ; 80 uA into the sink diode, whose speed sets the trim loop's second pole
+xp_refn_cas vbn vcas_p refn_mid vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=16 mult=16 ; cascode, eight times xpdiode_cas for 80 uA
+xndiode nref_mid vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=80 mult=80 ; one unit is 1 uA
+xndiode_cas vbn vcas_n nref_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=12 mult=12 ; cascoded like the DAC, 3 units for every 20 uA
 xvbn_off vbn en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum size, static power-down only
 cw_vbp vbp vss 5f ; wire estimate
 cw_pref_mid pref_mid vss 1f ; wire estimate
@@ -79,25 +79,43 @@ cw_nref_mid nref_mid vss 1f ; wire estimate
 cw_vbn vbn vss 5f ; wire estimate
 
 * REPLICA TRIM AMPLIFIER
-* Each pair adds its vctrl-side current to the sink diode and takes its vdum-side current away, so the
-* trim is zero at zero input wherever the tails stand, and the dummy node settles where the sink equals the source.
+* The dummy node stands off vctrl by the trim current that the loop needs over the amplifier's
+* transconductance, and the switch nodes carry that offset into vctrl as charge at every pulse (about
+* 3.4 ps of static phase error per mV at code 12). A single pair gives at most 1/(2 n UT) of transconductance
+* per unit of trim range, and a held switch drives the trim to the end of its range, so the amplifier has
+* two stages: complementary pairs with large tails into diode loads for the input range and the gain, then
+* one pair whose small tail bounds the range to a tenth of the sink diode's current.
+* Stage 1 sums the pairs' currents into trim_a, which carries more when vdum is above vctrl, and trim_b.
 * The nmos pair covers a high vctrl and the pmos pair a low one.
-xtrim_pd trim_pload vdum tail_p vdd sky130_fd_pr__pfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=8 mult=8 ; wide for weak inversion and tail headroom at mid taps
-xtrim_pc vbn vctrl tail_p vdd sky130_fd_pr__pfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=8 mult=8 ; same as xtrim_pd, the pair's other half
-xtrim_nd trim_m vdum tail_n vss sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=8 mult=8 ; wide for weak inversion and tail headroom at mid taps
-xtrim_nc trim_nload vctrl tail_n vss sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=8 mult=8 ; same as xtrim_nd, the pair's other half
-xtrim_m1 trim_m trim_m vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=2 as=0.725 ad=0.725 ps=5.58 pd=5.58 m=8 mult=8 ; long channel mirror, matched to xtrim_m2
-xtrim_m2 vbn trim_m vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=2 as=0.725 ad=0.725 ps=5.58 pd=5.58 m=8 mult=8 ; same as xtrim_m1, the mirror's other half
-* diode loads give each pair's unused side the drain voltage of its used side, which avoids a systematic offset
-xtrim_pload trim_pload trim_pload vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=4 mult=4 ; holds the unused drain near the sink diode voltage
-xtrim_nload trim_nload trim_nload vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=2 as=0.725 ad=0.725 ps=5.58 pd=5.58 m=8 mult=8 ; same as xtrim_m1 for equal drain voltage
-xtrim_psub vbn trim_pload vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=4 mult=4 ; same as xtrim_pload, the mirror's other half
-xtrim_nsub_source trim_nsub trim_nload vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=2 as=0.725 ad=0.725 ps=5.58 pd=5.58 m=8 mult=8 ; same as xtrim_nload, mirrors its current
-xtrim_nsub_diode trim_nsub trim_nsub vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=4 mult=4 ; same as xtrim_pload, long channel diode
+xtrim_pd trim_pdl vdum tail_p vdd sky130_fd_pr__pfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=8 mult=8 ; wide for weak inversion and tail headroom at mid taps
+xtrim_pc trim_pcl vctrl tail_p vdd sky130_fd_pr__pfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=8 mult=8 ; same as xtrim_pd, the pair's other half
+xtrim_pdl trim_pdl trim_pdl vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=16 mult=16 ; 1 uA a unit at balance, short for a fast pole
+xtrim_pdm trim_b trim_pdl vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=16 mult=16 ; same as xtrim_pdl, folds its current into trim_b
+xtrim_pcl trim_pcl trim_pcl vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=16 mult=16 ; same as xtrim_pdl
+xtrim_pcm trim_a trim_pcl vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=16 mult=16 ; same as xtrim_pdl, folds its current into trim_a
+xtrim_n1d trim_a vdum tail_n vss sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=8 mult=8 ; wide for weak inversion and tail headroom at mid taps
+xtrim_n1c trim_b vctrl tail_n vss sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=8 mult=8 ; same as xtrim_n1d, the pair's other half
+* low-threshold diode loads: a gain of 3 to 4.5 at tt, with their drains high enough for stage 2's tail at ss, -40 C
+xtrim_la trim_a trim_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 as=0.725 ad=0.725 ps=5.58 pd=5.58 ; narrow for strong inversion, where the load's gm falls below the pairs'
+xtrim_lb trim_b trim_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 as=0.725 ad=0.725 ps=5.58 pd=5.58 ; same as xtrim_la, the load's other half
+* Stage 2 adds its trim_b-side current to the sink diode and takes its trim_a-side current away, so the
+* trim is zero at zero input wherever the tails stand, and the dummy node settles where the sink equals the source.
+xtail_2 tail_2 trim_nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=8 mult=8 ; 8 units, so a held switch moves the sink by at most a tenth of the diode's 80
+xtrim_nd trim_m trim_b tail_2 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=2 mult=2 ; low threshold leaves the tail its drain voltage at ss, -40 C
+xtrim_nc trim_nload trim_a tail_2 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=2 mult=2 ; same as xtrim_nd, the pair's other half
+xtrim_m1 trim_m trim_m vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 as=0.725 ad=0.725 ps=5.58 pd=5.58 m=4 mult=4 ; 1 uA a unit at balance, short for a fast mirror pole
+xtrim_m2 vbn trim_m vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 as=0.725 ad=0.725 ps=5.58 pd=5.58 m=4 mult=4 ; same as xtrim_m1, the mirror's other half
+xtrim_nload trim_nload trim_nload vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 as=0.725 ad=0.725 ps=5.58 pd=5.58 m=4 mult=4 ; same as xtrim_m1 for equal drain voltage
+xtrim_nsub_source trim_nsub trim_nload vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 as=0.725 ad=0.725 ps=5.58 pd=5.58 m=4 mult=4 ; same as xtrim_nload, mirrors its current
+xtrim_nsub_diode trim_nsub trim_nsub vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=4 mult=4 ; 1 uA a unit, long channel diode
 xtrim_nsub vbn trim_nsub vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=4 mult=4 ; same as xtrim_nsub_diode, the mirror's other half
+cw_trim_a trim_a vss 1f ; wire estimate
+cw_trim_b trim_b vss 1f ; wire estimate
+cw_trim_pdl trim_pdl vss 1f ; wire estimate
+cw_trim_pcl trim_pcl vss 1f ; wire estimate
+cw_tail_2 tail_2 vss 1f ; wire estimate
 cw_trim_nsub trim_nsub vss 1f ; wire estimate
 cw_trim_m trim_m vss 1f ; wire estimate
-cw_trim_pload trim_pload vss 1f ; wire estimate
 cw_trim_nload trim_nload vss 1f ; wire estimate
 
 * CURRENT DAC
