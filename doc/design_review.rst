@@ -424,8 +424,8 @@ run of f6de093 and the pfdcp bench at code 12 on a copy. A further reading of th
      - The 0.5 fC allowance assumed 12 uA at code 12, but Icp(12) is 9.54 uA at ss_hot.
      - medium
      - The fixed charge, nominal plus twice its mismatch, is budgeted at 0.39 fC.
-     - ``pfdcp`` at code 12 at ss_hot. The nominal fixed charge at tap 0 is 0.85 fC at tt, past this budget,
-       and the row holds with 1 ps of margin at ff_cold.
+     - ``pfdcp`` at code 12 at ss_hot. The nominal fixed charge at tap 0 is 0.69 fC at tt, past this budget,
+       and the 32-sample row holds with 23 ps of margin (finding 38).
    * - 35
      - Raising the codes in use cannot close a row judged at code 12 while calibration can still reach 12.
      - high
@@ -443,3 +443,9 @@ run of f6de093 and the pfdcp bench at code 12 on a copy. A further reading of th
      - high
      - Release a cycle later, first count two short, phase detector enabled after it.
      - ``logic`` bench at each corner's first carry.
+   * - 38
+     - Sixteen samples hid the tail: over 32 seeds static phase error reached 302 ps at code 12, from the
+       trim amplifier's offset of the dummy node.
+     - high
+     - A two-stage trim amplifier with a bounded range.
+     - ``static_phase_error_32`` row at every corner.

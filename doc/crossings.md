@@ -50,7 +50,9 @@ each 20 ns reference period and reports the start of the first period from which
 | calhold | vtune_settle_ns | 28.5 | 12.2 | 12.7 | 12.9 | at most 20 ns, the project's | missed at ss_cold (the bench's step from tap 6 to tap 16) |
 
 The static phase error is the nominal circuit's. The specification's row holds every one of 16 mismatch samples,
-which stays with the three corners of `signoff/pll.toml`.
+which stays with the three corners of `signoff/pll.toml`. The pump's trim amplifier has had two stages since
+these runs (design notes, Phase detector and pump), and the pump, pfdcp and phasebig benches were not rerun at
+the crossings.
 
 Figures that have no row are set beside the design's own aims where it has one. The integrator's swing was not
 run at the crossings (it comes from the fdc bench), so its range is set beside the swing that the fdc bench measured at the three

@@ -397,6 +397,43 @@ and whether they are schematic, extracted or model figures.
   because that nfet is strongly on at the bottom tap and adds its channel charge there. The up switches stay
   pfets.
 
+- The 16 samples of the specification's row left out the tail. The same pfdcp bench over seeds 1 to 32 (row
+  static_phase_error_32) gave 139.5, 302.4 and 132.1 ps worst at tt, ss_hot and ff_cold, seed 30 at code 12
+  each time (`signoff sim` of bd51a1c, schematic). The cause was the replica trim amplifier: it holds the
+  dummy node off vctrl by the trim current that the loop needs divided by its transconductance, and the
+  switch nodes carry that offset into vctrl as charge at every pulse. A 20 mV offset put into the
+  amplifier's input moved the lock point at code 12 by 68 ps at tt, tap 0 (3.4 ps per mV; nominal devices,
+  plain ngspice of the bench). At the operating point, vdum - vctrl was -42.0 mV in seed 30 at tt, tap 0
+  (mean -9.4 mV, standard deviation 11.8 mV over the 32 seeds) and -39.4 mV at ss_hot, tap 31; the DACs'
+  unit mismatch set most of that spread (11.8 to 7.6 mV with the DACs' mismatch switched off). A single
+  pair gives at most 1/(2 n UT) of transconductance per unit of trim range, and the two 2 uA tails against
+  the 20 uA sink diode cost about 7 mV of offset for each 1% of sink current to be trimmed.
+- First attempt: tails of 32 units, an 80-unit sink diode and short pfet mirrors. Tails of 8 units on the
+  20-unit diode had let a 20 mV step on vctrl at code 127 overshoot by 66% at ff_cold (25% before); the
+  faster 80 uA diode brought that to 7%. The row then read 67.0, 83.2 and 65.3 ps worst of 32 (`signoff sim`
+  at each corner, schematic) and up/down mismatch 1.16%, but the drift margin at tt fell to -14.5 mV. The
+  drift bench holds one switch on, which drives the trim to the end of its range, now 40% of the sink
+  current, and the pump window's low edge at 1.71 V and 125 C rose from 0.362 to 0.765 V.
+- Second attempt: the same with 8-unit tails, a tenth of the diode's current as before. The window came
+  back (0.340 V) but the offset's spread did not (12.7 mV at tt, tap 0), since a pair's gain and range
+  scale together.
+- The amplifier now has two stages. The complementary pairs with 32-unit tails feed low-threshold pfet diode
+  loads (a gain of 3.1 at tap 0 and 4.4 at taps 16 and 31, tt, nominal devices), and one low-threshold
+  nmos pair with an 8-unit tail turns that into the trim, so a held switch moves the sink by a tenth of the
+  80 uA diode at most. With standard-threshold devices in stage 2 its tail sat at 30 to 43 mV at ss, 1.71 V,
+  -40 C; the low-threshold pair leaves it at least 97 mV.
+  The offset's spread is 6.1 mV at tt, tap 0 (mean -2.7 mV), the step overshoots 19% at ff_cold, and the
+  window's low edge is 0.319 V (plain ngspice of the bench's operating point over 32 seeds, of the step and
+  of the drift bench's pump deck, schematic). The pump's bias branches carry 158 uA more by their sizes.
+- After the change the row reads 83.4, 96.8 and 78.4 ps worst of 32 samples at tt, ss_hot and ff_cold, and
+  the specification's 16 samples 74.8, 82.6 and 77.3 ps (`signoff sim` of beb5ec3, schematic). Up/down
+  mismatch is 0.06, 0.99 and 0.11%, the drift margin 431.4, 408.5 and 403.5 mV, and the loop bench's lock
+  error 34.3, 51.4 and 38.1 ps, its spur -70.1, -64.9 and -63.8 dBc and its power 7.55, 7.00 and 9.43 mW
+  (`signoff sim` of beb5ec3 at each corner, schematic). The nominal fixed
+  charge at tt is 0.69, 0.36 and 0.08 fC at taps 0, 16 and 31 (0.86, 0.38 and 0.33 fC before; lock points
+  at codes 12 and 127, nominal devices, plain ngspice of the bench), so tap 0 is still past the 0.39 fC that the error budget allows it; the margin comes from the
+  smaller spread.
+
 ## Control hold and FDC
 
 - The ring's control input settled in 23 ns after a tap change: a 16 kohm ladder and three transmission gates
