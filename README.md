@@ -23,10 +23,10 @@ cap_mim_m3_1, simulated in ngspice. The control logic `pll_ctrl` is synthesisabl
 
 ## Results
 
-The figures below are from one run of `.ci/run` on a clean clone of commit 570c77b (`signoff run
+The figures below are from one run of `.ci/run` on a clean clone of commit d919bd8 (`signoff run
 signoff/pll.toml`, 23 December 2026, with nothing else running on the machine), at the specification's three
 corners: tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, resistors and capacitors high) and ff_cold (ff, 1.89 V,
--40 C, low). That run ended in SIGNOFF OPEN for signoff/pll.toml (34 of 41 items; the open ones are the FDC row
+-40 C, low). That run ended in SIGNOFF OPEN for signoff/pll.toml (35 of 42 items; the open ones are the FDC row
 and the six flow rows, all listed) and SIGNOFF PASS for signoff/ring.toml, and its four faults were caught. The
 ring is the drawn layout, extracted with its wiring capacitance by signoff, in every bench ("extracted"); the
 other blocks are transistor-level schematics with estimated wire loads; model figures come from the
@@ -38,22 +38,22 @@ outside CI (`make fdc`).
 | Lowest frequency, band 0 at tap 0 | at most 600 MHz | 353.2 | 265.3 | 477.3 | ring | extracted ring | met |
 | Highest frequency, band 7 at tap 31 | at least 1000 MHz | 1419.2 | 1133.8 | 1846.2 | ring | extracted ring | met |
 | Overlap of adjacent bands, worst pair | at least 15% | 86.1 | 81.7 | 89.1 | ring | extracted ring | met |
-| Static phase error, worst of 16 mismatch samples at code 50 and at code 12 at taps 0, 16 and 31 | at most 120 ps | 90.8 | 103.9 | 119.0 | pfdcp | schematic | met |
+| Static phase error, worst of 16 mismatch samples at code 50 and at code 12 at taps 0, 16 and 31 | at most 120 ps | 74.8 | 82.6 | 77.3 | pfdcp | schematic | met |
 | FDC error, one 128-cycle reading at N = 20, slow-corner cell delays on the modulus | at most 0.05% | 0.0036 | 0.0044 | not finished | fdc (`make fdc`, outside CI) | extracted ring | met outside CI at tt and ss_hot |
-| Bandwidth (unity gain), worst over N = 12 to 20 | 1.6 to 2.4 MHz | 2.170 | 2.133 | 2.245 | model | model, extracted ring | met |
-| Phase margin, worst over N | at least 50 deg | 61.46 | 60.48 | 59.92 | model | model, extracted ring | met |
+| Bandwidth (unity gain), worst over N = 12 to 20 | 1.6 to 2.4 MHz | 2.164 | 1.872 | 2.238 | model | model, extracted ring | met |
+| Phase margin, worst over N | at least 50 deg | 61.46 | 60.50 | 59.90 | model | model, extracted ring | met |
 | Calibration failures over N | 0 | 0 | 0 | 0 | model | model, extracted ring | met |
-| Integrated jitter at 1 GHz, 10 kHz to 25 MHz (estimate) | at most 12 ps (stretch 9) | 6.18 | 5.17 | 5.41 | model | model, extracted ring | met, stretch met |
+| Integrated jitter at 1 GHz, 10 kHz to 25 MHz (estimate) | at most 12 ps (stretch 9) | 6.07 | 5.06 | 5.29 | model | model, extracted ring | met, stretch met |
 | Lock time from enable, FDC mode, worst over N and the band-move path | at most 15 us | 14.28 | 14.38 | 14.08 | model | model, extracted ring | met |
 | Lock time from enable, fallback mode, worst over N | at most 15 us | 3.90 | 4.32 | 3.92 | model | model, extracted ring | met |
 | FDC quantization error slope at M = 8 | 13.5 to 16.5 dB/octave | 15.78 | 15.78 | 15.78 | model | model | met |
 | FDC integrator excursion with gamma = 0 | at least 100 LSB | 26040 | 26040 | 26040 | model | model | met |
-| Lock error over ten reference cycles started near lock | at most 100 ps | 43.1 | 49.6 | 30.9 | loop, transistor run | extracted ring | met |
+| Lock error over ten reference cycles started near lock | at most 100 ps | 34.3 | 51.4 | 38.1 | loop, transistor run | extracted ring | met |
 | Output cycles over those ten cycles, less 10 N | 0 | 0 | 0 | 0 | loop, transistor run | extracted ring | met |
 | Phase step at the start of the settling run | at least 1000 ps | 1101 | 1103 | 1099 | loop, settling run | extracted ring with behavioural oscillator and divider | met |
-| Reference spur at 1 GHz | at most -32 dBc (stretch -35) | -66.2 | -65.7 | -62.8 | loop, transistor run | extracted ring | met, stretch met |
-| Power at 1 GHz, FDC off | at most 14 mW at tt | 7.29 | 6.81 | 9.10 | loop, transistor run | extracted ring | met |
-| Model against transistors, phase-step response | at most 20% | 5.39 | 8.63 | 4.39 | loop, settling run | model and extracted ring with behavioural oscillator and divider | met |
+| Reference spur at 1 GHz | at most -32 dBc (stretch -35) | -70.1 | -64.9 | -63.8 | loop, transistor run | extracted ring | met, stretch met |
+| Power at 1 GHz, FDC off | at most 14 mW at tt | 7.55 | 7.00 | 9.43 | loop, transistor run | extracted ring | met |
+| Model against transistors, phase-step response | at most 20% | 7.47 | 10.68 | 4.86 | loop, settling run | model and extracted ring with behavioural oscillator and divider | met |
 | Logic bench failures and cases, 18 cases at each corner's first carry | 0 failures, at least 6 cases | 0 of 54 | | | logic | RTL with the model | met |
 | Unknown outputs after reset | 0 | 0 | | | reset | RTL | met |
 | Flow violations and slack | see the specification | | | | flow | | not built yet |
@@ -101,12 +101,13 @@ Rows of our own configuration, which hold the fixes of the design review, from t
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench (schematic) |
 |---|---|---|---|---|---|
-| Pump up/down mismatch, codes 12 and 127, taps 0, 16 and 31 | at most 3% | 0.33 | 2.82 | 0.28 | pump |
+| Static phase error, worst of 32 mismatch samples, as in the specification's row | at most 120 ps | 83.4 | 96.8 | 78.4 | pfdcp |
+| Pump up/down mismatch, codes 12 and 127, taps 0, 16 and 31 | at most 3% | 0.06 | 0.99 | 0.11 | pump |
 | Held lock-window flag wrong at a reference edge (+5 ns, -5 ns, 0.3 ns) | 0 | 0 | 0 | 0 | phasebig |
 | Divider count errors, moduli 9 to 23 and a 15 to 16 step | 0 | 0 | 0 | 0 | divider |
 | clk_out rise and fall, 20 to 80%, 100 fF at 1 GHz | at most 120 ps | 45.0 / 37.1 | 54.8 / 46.9 | 37.6 / 29.1 | buffer |
 | vtune settling to 1 mV after a tap step, filter precharged from another tap | at most 20 ns | 13.0 | 17.4 | 8.8 | calhold |
-| Drift margin to the pump's window after a move across -40 to 125 C | at least 0 mV | 388.2 | 363.0 | 360.5 | drift |
+| Drift margin to the pump's window after a move across -40 to 125 C | at least 0 mV | 431.4 | 408.5 | 403.5 | drift |
 | Bias chain at 1 MHz, ISF estimate against the FM check | at most 3 dB | 2.06 | 2.52 | 1.48 | model (model) |
 | Logic clock edges not two ring periods after the carry's | 0 | 0 | 0 | 0 | divider |
 
@@ -388,11 +389,11 @@ Each item is in `signoff/pending` with its figures.
 - The `ringhold` bench has not been rerun on the drawn ring, nor on the sequence that releases the divider a
   cycle later.
 - The logic's OpenROAD flow (with the modulus path's maximum-delay constraint) and the datasheet.
-- Run times: CI's wall time in the CI run of 570c77b, with nothing else running, was 41.6 minutes on 8 cores
-  against an aim of 35. Its bench runs added up to 161.4 minutes, within the aim of 200 (381.7 in the CI run of
+- Run times: CI's wall time in the CI run of d919bd8, with nothing else running, was 42.0 minutes on 8 cores
+  against an aim of 35. Its bench runs added up to 181.0 minutes, within the aim of 200 (381.7 in the CI run of
   dad86d2). A 2-core machine has not been tried.
-- The static phase error holds with 1 ps of margin at ff_cold (code 12, tap 0), where the pump's fixed charge
-  of 0.85 fC at tt is still past the 0.39 fC that the error budget allows it.
+- The pump's nominal fixed charge at tap 0 is 0.69 fC at tt, past the 0.39 fC that the error budget allows
+  it; the static phase error holds over 32 mismatch samples with 23 ps of margin (ss_hot).
 - The FDC's first samples start 1.5 to 1.9 steps from where the running FDC holds its integrator, and the
   integrator swings 0.639 V at tt on the drawn ring against the 0.625 V planned.
 - Below tap 5 the ring's gain grows faster than the tap search's m rule allows for, so a few targets there
