@@ -72,13 +72,13 @@ current): the pump codes fall and the bandwidth stays where it was on the schema
 
 | Figure (model) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| unity-gain frequency over N, FDC mode, drawn ring, CI run of 570c77b (MHz) | 1.938 to 2.170 | 1.877 to 2.133 | 1.947 to 2.245 |
+| unity-gain frequency over N, FDC mode, drawn ring, CI run of d919bd8 (MHz) | 1.933 to 2.164 | 1.872 to 2.128 | 1.940 to 2.238 |
 | the same on the schematic ring, CI run of 11e6b2b (MHz) | 1.938 to 2.146 | 1.891 to 2.117 | 2.054 to 2.238 |
 | unity-gain frequency over N, fallback mode, drawn ring (MHz) | 1.794 to 2.282 | 1.187 to 1.641 | 2.928 to 3.573 |
 | the same on the schematic ring (MHz) | 1.787 to 2.112 | 1.035 to 1.555 | 2.849 to 3.114 |
 | pump codes chosen over N, drawn ring | 20 to 33 | 27 to 50 | 14 to 25 |
 | ring Kvco at the lock point over N, from the RTL's calibration, drawn ring, CI run of 570c77b (MHz/V) | 679 to 1054 | 547 to 863 | 965 to 1199 |
-| jitter by source, ring / resistor / pump / reference and divider (assumed floors), drawn ring (ps) | 5.60 / 1.88 / 1.77 / 0.30 | 4.68 / 1.40 / 1.63 / 0.29 | 4.81 / 1.54 / 1.89 / 0.31 |
+| jitter by source, ring / resistor / pump / reference and divider (assumed floors), drawn ring, CI run of d919bd8 (ps) | 5.61 / 1.88 / 1.27 / 0.30 | 4.69 / 1.40 / 1.21 / 0.29 | 4.83 / 1.54 / 1.46 / 0.31 |
 | ring L(1 MHz) at 1 GHz, free-running, drawn ring (dBc/Hz) | -91.2 | -93.5 | -91.8 |
 | bias chain at 1 MHz, FM check / ISF estimate, drawn ring (dBc/Hz) | -94.0 / -92.0 | -97.8 / -95.2 | -94.0 / -92.5 |
 | bias chain at 1 MHz, FM check against the ISF estimate, drawn ring (dB) | 2.06 | 2.52 | 1.48 |
