@@ -31,7 +31,7 @@ xnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.
 xnbias_off nbias en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum size, static power-down only
 xtail_n tail_n trim_nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=32 mult=32 ; 32 DAC units, like xtail_p
 xtrim_nbias_source trim_nbias vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=32 mult=32 ; 32 DAC units, like xtail_p
-xtrim_nbias trim_nbias trim_nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=32 mult=32 ; 32 sink units, mirrored by xtail_n and xtail_2
+xtrim_nbias trim_nbias trim_nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=32 mult=32 ; 32 sink units, mirrored by xtail_n
 xtrim_nbias_off trim_nbias en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum size, static power-down only
 cw_trim_nbias trim_nbias vss 1f ; wire estimate
 cw_tail_ref tail_ref vss 1f ; wire estimate
@@ -83,40 +83,37 @@ cw_vbn vbn vss 5f ; wire estimate
 * transconductance, and the switch nodes carry that offset into vctrl as charge at every pulse (about
 * 3.4 ps of static phase error per mV at code 12). A single pair gives at most 1/(2 n UT) of transconductance
 * per unit of trim range, and a held switch drives the trim to the end of its range, so the amplifier has
-* two stages: complementary pairs with large tails into diode loads for the input range and the gain, then
+* two stages: complementary pairs with large tails into resistor loads for the input range and the gain, then
 * one pair whose small tail bounds the range to a tenth of the sink diode's current.
-* Stage 1 sums the pairs' currents into trim_a, which carries more when vdum is above vctrl, and trim_b.
-* The nmos pair covers a high vctrl and the pmos pair a low one.
-xtrim_pd trim_pdl vdum tail_p vdd sky130_fd_pr__pfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=8 mult=8 ; wide for weak inversion and tail headroom at mid taps
-xtrim_pc trim_pcl vctrl tail_p vdd sky130_fd_pr__pfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=8 mult=8 ; same as xtrim_pd, the pair's other half
-xtrim_pdl trim_pdl trim_pdl vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=16 mult=16 ; 1 uA a unit at balance, short for a fast pole
-xtrim_pdm trim_b trim_pdl vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=16 mult=16 ; same as xtrim_pdl, folds its current into trim_b
-xtrim_pcl trim_pcl trim_pcl vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=16 mult=16 ; same as xtrim_pdl
-xtrim_pcm trim_a trim_pcl vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=16 mult=16 ; same as xtrim_pdl, folds its current into trim_a
-xtrim_n1d trim_a vdum tail_n vss sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=8 mult=8 ; wide for weak inversion and tail headroom at mid taps
-xtrim_n1c trim_b vctrl tail_n vss sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=8 mult=8 ; same as xtrim_n1d, the pair's other half
-* low-threshold diode loads: a gain of 3 to 4.5 at tt, with their drains high enough for stage 2's tail at ss, -40 C
-xtrim_la trim_a trim_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 as=0.725 ad=0.725 ps=5.58 pd=5.58 ; narrow for strong inversion, where the load's gm falls below the pairs'
-xtrim_lb trim_b trim_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 as=0.725 ad=0.725 ps=5.58 pd=5.58 ; same as xtrim_la, the load's other half
-* Stage 2 adds its trim_b-side current to the sink diode and takes its trim_a-side current away, so the
+* Stage 1 sums the pairs' currents into trim_b, which carries more when vdum is above vctrl, and trim_a.
+* The pmos pair covers a low vctrl and the nmos pair a high one.
+xtrim_pd trim_a vdum tail_p vdd sky130_fd_pr__pfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=8 mult=8 ; wide for weak inversion and tail headroom at mid taps
+xtrim_pc trim_b vctrl tail_p vdd sky130_fd_pr__pfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=8 mult=8 ; same as xtrim_pd, the pair's other half
+xtrim_n1d trim_ndl vdum tail_n vss sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=8 mult=8 ; wide for weak inversion and tail headroom at mid taps
+xtrim_n1c trim_ncl vctrl tail_n vss sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=8 mult=8 ; same as xtrim_n1d, the pair's other half
+* The nmos pair's drains sit a pfet diode below VDD. Short wide diodes keep that drop small enough for the pair
+* to stay saturated at the top tap at ss, 1.71 V, -40 C, and their pole fast.
+xtrim_ndl trim_ndl trim_ndl vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 as=0.725 ad=0.725 ps=5.58 pd=5.58 m=16 mult=16 ; 1 uA a unit at balance
+xtrim_ndm trim_b trim_ndl vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 as=0.725 ad=0.725 ps=5.58 pd=5.58 m=16 mult=16 ; same as xtrim_ndl, folds its current into trim_b
+xtrim_ncl trim_ncl trim_ncl vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 as=0.725 ad=0.725 ps=5.58 pd=5.58 m=16 mult=16 ; same as xtrim_ndl
+xtrim_ncm trim_a trim_ncl vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 as=0.725 ad=0.725 ps=5.58 pd=5.58 m=16 mult=16 ; same as xtrim_ndl, folds its current into trim_a
+* Loads to ground keep stage 2's gates low enough for a pmos pair and its tail at ss, 1.71 V, -40 C. Their drop
+* is a current in DAC units times a res_high_po, so it follows VDD and not the resistor corner.
+xtrim_ra trim_a vss vss sky130_fd_pr__res_high_po w=1.41 l=80 ; 18.8 kohm, 0.3 V at 16 uA, a gain of about 4
+xtrim_rb trim_b vss vss sky130_fd_pr__res_high_po w=1.41 l=80 ; same as xtrim_ra, the load's other half
+* Stage 2 adds its trim_a-side current to the sink diode and takes its trim_b-side current away, so the
 * trim is zero at zero input wherever the tails stand, and the dummy node settles where the sink equals the source.
-xtail_2 tail_2 trim_nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=8 mult=8 ; 8 units, so a held switch moves the sink by at most a tenth of the diode's 80
-xtrim_nd trim_m trim_b tail_2 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=2 mult=2 ; low threshold leaves the tail its drain voltage at ss, -40 C
-xtrim_nc trim_nload trim_a tail_2 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=2 mult=2 ; same as xtrim_nd, the pair's other half
-xtrim_m1 trim_m trim_m vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 as=0.725 ad=0.725 ps=5.58 pd=5.58 m=4 mult=4 ; 1 uA a unit at balance, short for a fast mirror pole
-xtrim_m2 vbn trim_m vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 as=0.725 ad=0.725 ps=5.58 pd=5.58 m=4 mult=4 ; same as xtrim_m1, the mirror's other half
-xtrim_nload trim_nload trim_nload vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 as=0.725 ad=0.725 ps=5.58 pd=5.58 m=4 mult=4 ; same as xtrim_m1 for equal drain voltage
-xtrim_nsub_source trim_nsub trim_nload vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 as=0.725 ad=0.725 ps=5.58 pd=5.58 m=4 mult=4 ; same as xtrim_nload, mirrors its current
-xtrim_nsub_diode trim_nsub trim_nsub vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=4 mult=4 ; 1 uA a unit, long channel diode
+xtail_2 tail_2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=8 mult=8 ; 8 DAC units, so a held switch moves the sink by at most a tenth of the diode's 80
+xtrim_pa vbn trim_a tail_2 vdd sky130_fd_pr__pfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=2 mult=2 ; weak inversion for gain, drains straight into the sink diode
+xtrim_pb trim_nsub trim_b tail_2 vdd sky130_fd_pr__pfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=2 mult=2 ; same as xtrim_pa, the pair's other half
+xtrim_nsub_diode trim_nsub trim_nsub vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=4 mult=4 ; 1 uA a unit, at vbn's voltage like the sink diode
 xtrim_nsub vbn trim_nsub vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=4 mult=4 ; same as xtrim_nsub_diode, the mirror's other half
 cw_trim_a trim_a vss 1f ; wire estimate
 cw_trim_b trim_b vss 1f ; wire estimate
-cw_trim_pdl trim_pdl vss 1f ; wire estimate
-cw_trim_pcl trim_pcl vss 1f ; wire estimate
+cw_trim_ndl trim_ndl vss 1f ; wire estimate
+cw_trim_ncl trim_ncl vss 1f ; wire estimate
 cw_tail_2 tail_2 vss 1f ; wire estimate
 cw_trim_nsub trim_nsub vss 1f ; wire estimate
-cw_trim_m trim_m vss 1f ; wire estimate
-cw_trim_nload trim_nload vss 1f ; wire estimate
 
 * CURRENT DAC
 xbit0 vdd vss vbp vbn icp0 gate_p0 gate_n0 chargepump_bit
