@@ -449,3 +449,9 @@ run of f6de093 and the pfdcp bench at code 12 on a copy. A further reading of th
      - high
      - A two-stage trim amplifier with a bounded range.
      - ``static_phase_error_32`` row at every corner.
+   * - 39
+     - The trim amplifier's stage 2 used low-threshold devices for headroom at ss, 1.71 V, -40 C, against
+       the specification's device rule.
+     - medium
+     - Resistor loads to ground and a standard pmos stage 2.
+     - Device-type test over ``analog/``; ``static_phase_error_32`` row.

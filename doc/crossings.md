@@ -41,8 +41,8 @@ each 20 ns reference period and reports the start of the first period from which
 | ring | f_low_mhz (band 0, tap 0) | 433.8 | 355.0 | 483.1 | 376.3 | at most 600 MHz, the specification's | met |
 | ring | f_high_mhz (band 7, tap 31) | 1305.1 | 1525.6 | 1450.7 | 1675.6 | at least 1000 MHz, the specification's | met |
 | ring | overlap_pct, worst pair | 64.2 | 68.4 | 74.0 | 64.5 | at least 15%, the specification's | met |
-| pfdcp | static_phase_error_ps, nominal devices | 30.8 | 18.6 | 20.5 | 18.5 | at most 120 ps, the specification's | met |
-| pump | pump_mismatch_pct, worst case | 0.052 | 1.517 | 0.416 | 0.763 | at most 3%, the project's | met |
+| pfdcp | static_phase_error_ps, nominal devices | 93.1 | 18.6 | 20.5 | 18.5 | at most 120 ps, the specification's | met |
+| pump | pump_mismatch_pct, worst case | 0.109 | 1.517 | 0.416 | 0.763 | at most 3%, the project's | met |
 | phasebig | phase_big_misses | 0 | 0 | 0 | 0 | 0, the project's | met |
 | divider | count_errors at the bench's test frequency | 0 | 0 | 0 | 0 | 0, the project's | met |
 | buffer | rise_ps | 55.7 | 46.8 | 54.8 | 37.6 | at most 120 ps, the project's | met |
@@ -51,8 +51,14 @@ each 20 ns reference period and reports the start of the first period from which
 
 The static phase error is the nominal circuit's. The specification's row holds every one of 16 mismatch samples,
 which stays with the three corners of `signoff/pll.toml`. The pump's trim amplifier has had two stages since
-these runs (design notes, Phase detector and pump), and the pump, pfdcp and phasebig benches were not rerun at
-the crossings.
+the run at 4d01ae0, on standard-threshold devices since commit dae8b22. The pump, pfdcp and phasebig benches
+were rerun at ss_cold alone on that commit (`signoff sim sweeps/crossings.toml BENCH --corner ss_cold -j 8`,
+23 December 2026), so their ss_cold figures here come from that run and the other three crossings' from
+4d01ae0. The pfdcp bench no longer prints reset_pulse_ps and lock_supply_ua, which are from 4d01ae0 at every
+crossing. At ss_cold the static phase error is 93.1 ps, at code 12, tap 31. The run at 4d01ae0 gave 30.8 ps
+on the bench of that commit, which set code 50 alone, and the single-stage amplifier of commit bd51a1c gives
+77.2 ps on the present deck (plain ngspice, design notes, Phase detector and pump). No mismatch samples were run at the crossing, so the row's case is listed here as met by
+the nominal circuit only.
 
 Figures that have no row are set beside the design's own aims where it has one. The integrator's swing was not
 run at the crossings (it comes from the fdc bench), so its range is set beside the swing that the fdc bench measured at the three
@@ -78,10 +84,10 @@ Every other figure that the benches print, with no row or aim:
 | bias | supply_off_ua | 1.2e-05 | 0.00093 | 0.00066 | 1.5e-05 |
 | bias | supply_on_ua | 43.5 | 58.2 | 76.9 | 37.2 |
 | bias | settle_ns | 33.3 | 32.1 | 31.6 | 29.8 |
-| pump | icp12_ua | 12.15 | 10.59 | 12.73 | 11.86 |
-| pump | icp127_ua | 124.8 | 112.2 | 133.9 | 119.3 |
-| pump | icp_off_leak_na | 0.0026 | 0.38 | 0.56 | 0.0028 |
-| pump | pump_off_supply_na | 0.25 | 1611 | 68.7 | 0.84 |
+| pump | icp12_ua | 12.11 | 10.59 | 12.73 | 11.86 |
+| pump | icp127_ua | 124.5 | 112.2 | 133.9 | 119.3 |
+| pump | icp_off_leak_na | 0.00086 | 0.38 | 0.56 | 0.0028 |
+| pump | pump_off_supply_na | 0.41 | 1611 | 68.7 | 0.84 |
 | pfdcp | reset_pulse_ps | 179.8 | 129.9 | 179.8 | 109.9 |
 | pfdcp | lock_supply_ua | 158.1 | 169.5 | 201.4 | 151.6 |
 | divider | carries | 32 | 32 | 32 | 32 |

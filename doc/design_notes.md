@@ -417,11 +417,11 @@ and whether they are schematic, extracted or model figures.
 - Second attempt: the same with 8-unit tails, a tenth of the diode's current as before. The window came
   back (0.340 V) but the offset's spread did not (12.7 mV at tt, tap 0), since a pair's gain and range
   scale together.
-- The amplifier now has two stages. The complementary pairs with 32-unit tails feed low-threshold pfet diode
-  loads (a gain of 3.1 at tap 0 and 4.4 at taps 16 and 31, tt, nominal devices), and one low-threshold
-  nmos pair with an 8-unit tail turns that into the trim, so a held switch moves the sink by a tenth of the
-  80 uA diode at most. With standard-threshold devices in stage 2 its tail sat at 30 to 43 mV at ss, 1.71 V,
-  -40 C; the low-threshold pair leaves it at least 97 mV.
+- The fix gave the amplifier two stages. The complementary pairs with 32-unit tails fed low-threshold pfet
+  diode loads (a gain of 3.1 at tap 0 and 4.4 at taps 16 and 31, tt, nominal devices), and one low-threshold
+  nmos pair with an 8-unit tail turned that into the trim, so a held switch moves the sink by a tenth of the
+  80 uA diode at most. With standard-threshold devices in that stage 2 its tail sat at 30 to 43 mV at ss,
+  1.71 V, -40 C; the low-threshold pair left it at least 97 mV.
   The offset's spread is 6.1 mV at tt, tap 0 (mean -2.7 mV), the step overshoots 19% at ff_cold, and the
   window's low edge is 0.319 V (plain ngspice of the bench's operating point over 32 seeds, of the step and
   of the drift bench's pump deck, schematic). The pump's bias branches carry 158 uA more by their sizes.
@@ -433,6 +433,48 @@ and whether they are schematic, extracted or model figures.
   charge at tt is 0.69, 0.36 and 0.08 fC at taps 0, 16 and 31 (0.86, 0.38 and 0.33 fC before; lock points
   at codes 12 and 127, nominal devices, plain ngspice of the bench), so tap 0 is still past the 0.39 fC that the error budget allows it; the margin comes from the
   smaller spread.
+
+- The low-threshold devices broke the specification's rule that the loop uses nfet_01v8 and pfet_01v8, and
+  no check read device types. A test over every netlist in `analog/` now fails on any other device than
+  nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 (wire-estimate capacitors aside).
+- The stack that sets the amplifier's headroom is a load, stage 2's pair and its tail. A standard pfet diode
+  drops 1.18 V at 16 uA at ss, 1.71 V, -40 C, which leaves a standard nmos pair behind it no room for its
+  tail. Stage 1 now drives resistor loads to ground (18.8 kohm of
+  res_high_po, 0.3 V at 16 uA), and stage 2 is a standard pmos pair, whose tail keeps at least 0.16 V
+  there. The pmos pair drains straight into the loads, and the nmos pair through pfet mirrors of
+  w = 2.5 um, l = 0.5 um (1.12 V at 16 uA there), which keep it saturated at tap 31 (0.107 V across it).
+  Stage 2 drains one side into vbn and mirrors the other out of it. The trim range, the tails and the rest
+  of the pump did not change.
+- Attempts on the way (plain ngspice of the pump's operating point over taps 0 to 31 at five corners, of a
+  20 mV vctrl step at code 127 and of 32 mismatch seeds, schematic):
+  - 9.4 kohm loads halved the gain. The nominal offset at ss_hot, code 127, tap 0 was 27.1 mV (14.7 mV with
+    the low-threshold loads).
+  - One path for each input pair, with the nmos pair's loads at VDD and a stage 2 of each type, halved the
+    trim range at the end taps. The trim ran out at tap 0 (-244 mV at ss_hot) and in the gap at ss, -40 C,
+    where neither pair is fully on at tap 8.
+  - Folding mirrors of w = 1 um, l = 1 um drop 1.21 V, and the nmos pair went into triode at tap 31 at ss,
+    -40 C (Vds 0.03 V). Mirrors of w = 2.5 um, l = 1 um or w = 5 um, l = 0.5 um overshot the step by 25 to
+    29% at ff_cold, against 23% for the low-threshold amplifier and for the one built.
+- With resistor loads the gain follows the pairs' current. Where both pairs conduct at mid taps the loads sit
+  higher (0.41 V at tt, tap 8), and in the gap at ss, -40 C, tap 8 they fall to 0.10 V, where the nominal
+  offset is still 1.3 mV. Over 32 seeds at tt (operating point), the offset's standard deviation is
+  4.3 mV at tap 0 and 4.6 mV at tap 16 (5.9 and 3.9 mV with the low-threshold amplifier). Doubling the area
+  of the folding mirrors took it to 3.8 mV at tap 16, at the cost of their pole (the 25 to 29% overshoot
+  above), and doubling the pairs, the loads or stage 2 moved it by at most 0.1 mV. The DACs' mismatch,
+  which the trim must take up, sets most of the rest.
+- After the change (`signoff sim` of dae8b22, schematic) the pfdcp row reads 87.7, 94.0 and 86.5 ps worst of
+  16 samples at tt, ss_hot and ff_cold, and 87.7, 101.2 and 86.5 ps worst of 32. The nominal lock lags
+  agree with the low-threshold amplifier's to 0.3 ps at tt (plain ngspice of the bench), but the samples'
+  draws differ between the two netlists, so the worst sample and its value moved. At ss_hot the standard deviation
+  over the 32 samples is 39.4, 25.7 and 27.8 ps at code 12 and taps 0, 16 and 31 and 16.7 ps at code 50,
+  against 45.5, 28.9, 27.2 and 17.5 ps with the low-threshold amplifier (`signoff sim` of the same bench on
+  each). Up/down mismatch is 0.065, 1.06 and 0.128%.
+- At the ss, 1.71 V, -40 C crossing (`sweeps/crossings.toml`, nominal devices, schematic) the pump's
+  mismatch is 0.109%, phasebig misses none, and the static phase error is 93.1 ps, at code 12, tap 31. The
+  amplifier holds the dummy node within 0.7 mV of vctrl there. The low-threshold amplifier gave 91.2 ps and
+  the single-stage amplifier of bd51a1c 77.2 ps on the same deck, so the figure is the pump's at its top
+  tap when cold. No mismatch samples were run at the crossing. With the spread seen at the three corners,
+  samples there could pass 120 ps.
 
 ## Control hold and FDC
 
