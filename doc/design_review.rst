@@ -425,7 +425,7 @@ run of f6de093 and the pfdcp bench at code 12 on a copy. A further reading of th
      - medium
      - The fixed charge, nominal plus twice its mismatch, is budgeted at 0.39 fC.
      - ``pfdcp`` at code 12 at ss_hot. The nominal fixed charge at tap 0 is 0.69 fC at tt, past this budget,
-       and the 32-sample row holds with 23 ps of margin (finding 38).
+       and the 32-sample row holds with 19 ps of margin (finding 38).
    * - 35
      - Raising the codes in use cannot close a row judged at code 12 while calibration can still reach 12.
      - high

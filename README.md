@@ -23,7 +23,7 @@ cap_mim_m3_1, simulated in ngspice. The control logic `pll_ctrl` is synthesisabl
 
 ## Results
 
-The figures below are from one run of `.ci/run` on a clean clone of commit d919bd8 (`signoff run
+The figures below are from one run of `.ci/run` on a clean clone of commit efc95c9 (`signoff run
 signoff/pll.toml`, 23 December 2026, with nothing else running on the machine), at the specification's three
 corners: tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, resistors and capacitors high) and ff_cold (ff, 1.89 V,
 -40 C, low). That run ended in SIGNOFF OPEN for signoff/pll.toml (35 of 42 items; the open ones are the FDC row
@@ -38,33 +38,32 @@ outside CI (`make fdc`).
 | Lowest frequency, band 0 at tap 0 | at most 600 MHz | 353.2 | 265.3 | 477.3 | ring | extracted ring | met |
 | Highest frequency, band 7 at tap 31 | at least 1000 MHz | 1419.2 | 1133.8 | 1846.2 | ring | extracted ring | met |
 | Overlap of adjacent bands, worst pair | at least 15% | 86.1 | 81.7 | 89.1 | ring | extracted ring | met |
-| Static phase error, worst of 16 mismatch samples at code 50 and at code 12 at taps 0, 16 and 31 | at most 120 ps | 74.8 | 82.6 | 77.3 | pfdcp | schematic | met |
+| Static phase error, worst of 16 mismatch samples at code 50 and at code 12 at taps 0, 16 and 31 | at most 120 ps | 87.7 | 94.0 | 86.5 | pfdcp | schematic | met |
 | FDC error, one 128-cycle reading at N = 20, slow-corner cell delays on the modulus | at most 0.05% | 0.0036 | 0.0044 | not finished | fdc (`make fdc`, outside CI) | extracted ring | met outside CI at tt and ss_hot |
-| Bandwidth (unity gain), worst over N = 12 to 20 | 1.6 to 2.4 MHz | 2.164 | 1.872 | 2.238 | model | model, extracted ring | met |
+| Bandwidth (unity gain), worst over N = 12 to 20 | 1.6 to 2.4 MHz | 2.165 | 1.873 | 2.240 | model | model, extracted ring | met |
 | Phase margin, worst over N | at least 50 deg | 61.46 | 60.50 | 59.90 | model | model, extracted ring | met |
 | Calibration failures over N | 0 | 0 | 0 | 0 | model | model, extracted ring | met |
-| Integrated jitter at 1 GHz, 10 kHz to 25 MHz (estimate) | at most 12 ps (stretch 9) | 6.07 | 5.06 | 5.29 | model | model, extracted ring | met, stretch met |
+| Integrated jitter at 1 GHz, 10 kHz to 25 MHz (estimate) | at most 12 ps (stretch 9) | 6.06 | 5.05 | 5.28 | model | model, extracted ring | met, stretch met |
 | Lock time from enable, FDC mode, worst over N and the band-move path | at most 15 us | 14.28 | 14.38 | 14.08 | model | model, extracted ring | met |
 | Lock time from enable, fallback mode, worst over N | at most 15 us | 3.90 | 4.32 | 3.92 | model | model, extracted ring | met |
 | FDC quantization error slope at M = 8 | 13.5 to 16.5 dB/octave | 15.78 | 15.78 | 15.78 | model | model | met |
 | FDC integrator excursion with gamma = 0 | at least 100 LSB | 26040 | 26040 | 26040 | model | model | met |
-| Lock error over ten reference cycles started near lock | at most 100 ps | 34.3 | 51.4 | 38.1 | loop, transistor run | extracted ring | met |
+| Lock error over ten reference cycles started near lock | at most 100 ps | 35.9 | 51.1 | 35.2 | loop, transistor run | extracted ring | met |
 | Output cycles over those ten cycles, less 10 N | 0 | 0 | 0 | 0 | loop, transistor run | extracted ring | met |
 | Phase step at the start of the settling run | at least 1000 ps | 1101 | 1103 | 1099 | loop, settling run | extracted ring with behavioural oscillator and divider | met |
-| Reference spur at 1 GHz | at most -32 dBc (stretch -35) | -70.1 | -64.9 | -63.8 | loop, transistor run | extracted ring | met, stretch met |
-| Power at 1 GHz, FDC off | at most 14 mW at tt | 7.55 | 7.00 | 9.43 | loop, transistor run | extracted ring | met |
-| Model against transistors, phase-step response | at most 20% | 7.47 | 10.68 | 4.86 | loop, settling run | model and extracted ring with behavioural oscillator and divider | met |
+| Reference spur at 1 GHz | at most -32 dBc (stretch -35) | -70.1 | -65.0 | -65.2 | loop, transistor run | extracted ring | met, stretch met |
+| Power at 1 GHz, FDC off | at most 14 mW at tt | 7.59 | 7.03 | 9.49 | loop, transistor run | extracted ring | met |
+| Model against transistors, phase-step response | at most 20% | 7.39 | 10.71 | 5.05 | loop, settling run | model and extracted ring with behavioural oscillator and divider | met |
 | Logic bench failures and cases, 18 cases at each corner's first carry | 0 failures, at least 6 cases | 0 of 54 | | | logic | RTL with the model | met |
 | Unknown outputs after reset | 0 | 0 | | | reset | RTL | met |
 | Flow violations and slack | see the specification | | | | flow | | not built yet |
 
 The loop settles to its lock point, the static phase error of the pump at its code, which the settling run
-gives after the continuous-time loop's remaining tail is taken off: +0.4, -20.3 and +10.5 ps at tt, ss_hot and
+gives after the continuous-time loop's remaining tail is taken off: -1.7, -20.1 and +6.5 ps at tt, ss_hot and
 ff_cold. The ten transistor cycles start 50 ps from that point toward zero phase, so the lock error includes the
-decay of that offset. They went from -49.5 to -5.0 ps (tt), +50.9 to -27.5 ps (ss_hot) and -50.5 to -6.1 ps
-(ff_cold) measured from the lock point, where the held ring alone would have drifted -5.1, -9.7 and +1.0 ps.
-At ff_cold the loop settles in band 3 at code 21, where the ring takes more current, hence the 9.1 mW. The
-changed pump and the bench's new start moved none of the model's figures.
+decay of that offset. They went from +49.6 to -23.8 ps (tt), +50.9 to -28.8 ps (ss_hot) and -50.3 to -4.6 ps
+(ff_cold) measured from the lock point, where the held ring alone would have drifted -4.5, -9.5 and +1.0 ps.
+At ff_cold the loop settles in band 3 at code 21, where the ring takes more current, hence the 9.5 mW.
 
 Bandwidth and phase margin are judged with the specification's FDC error bound added to each reading with the
 worse sign. Calibration absorbs the drawn ring's higher gain (its tuning starvers carry twice their mirrors'
@@ -72,22 +71,22 @@ current): the pump codes fall and the bandwidth stays where it was on the schema
 
 | Figure (model) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| unity-gain frequency over N, FDC mode, drawn ring, CI run of d919bd8 (MHz) | 1.933 to 2.164 | 1.872 to 2.128 | 1.940 to 2.238 |
+| unity-gain frequency over N, FDC mode, drawn ring, CI run of efc95c9 (MHz) | 1.934 to 2.165 | 1.873 to 2.129 | 1.942 to 2.240 |
 | the same on the schematic ring, CI run of 11e6b2b (MHz) | 1.938 to 2.146 | 1.891 to 2.117 | 2.054 to 2.238 |
-| unity-gain frequency over N, fallback mode, drawn ring (MHz) | 1.794 to 2.282 | 1.187 to 1.641 | 2.928 to 3.573 |
+| unity-gain frequency over N, fallback mode, drawn ring (MHz) | 1.790 to 2.278 | 1.184 to 1.638 | 2.922 to 3.564 |
 | the same on the schematic ring (MHz) | 1.787 to 2.112 | 1.035 to 1.555 | 2.849 to 3.114 |
 | pump codes chosen over N, drawn ring | 20 to 33 | 27 to 50 | 14 to 25 |
 | ring Kvco at the lock point over N, from the RTL's calibration, drawn ring, CI run of 570c77b (MHz/V) | 679 to 1054 | 547 to 863 | 965 to 1199 |
-| jitter by source, ring / resistor / pump / reference and divider (assumed floors), drawn ring, CI run of d919bd8 (ps) | 5.61 / 1.88 / 1.27 / 0.30 | 4.69 / 1.40 / 1.21 / 0.29 | 4.83 / 1.54 / 1.46 / 0.31 |
+| jitter by source, ring / resistor / pump / reference and divider (assumed floors), drawn ring, CI run of efc95c9 (ps) | 5.61 / 1.88 / 1.24 / 0.30 | 4.69 / 1.40 / 1.19 / 0.29 | 4.82 / 1.54 / 1.44 / 0.31 |
 | ring L(1 MHz) at 1 GHz, free-running, drawn ring (dBc/Hz) | -91.2 | -93.5 | -91.8 |
 | bias chain at 1 MHz, FM check / ISF estimate, drawn ring (dBc/Hz) | -94.0 / -92.0 | -97.8 / -95.2 | -94.0 / -92.5 |
 | bias chain at 1 MHz, FM check against the ISF estimate, drawn ring (dB) | 2.06 | 2.52 | 1.48 |
 
 The fallback table's reset values come from the tt block runs on the drawn ring (`make params`), so the fallback
-mode holds 1.8 to 2.3 MHz at tt and spreads to 1.19 MHz at ss_hot and 3.57 MHz at ff_cold, while the FDC mode
-stays within 1.88 to 2.25 MHz over every N and corner. At tt the band search now takes band 4 for N = 18, where
+mode holds 1.8 to 2.3 MHz at tt and spreads to 1.18 MHz at ss_hot and 3.56 MHz at ff_cold, while the FDC mode
+stays within 1.87 to 2.24 MHz over every N and corner. At tt the band search now takes band 4 for N = 18, where
 it took band 5, and that moves the fallback mode's lowest bandwidth there from 1.879 to 1.794 MHz (the RTL's
-fallback sequences on the tt parameters of this CI run, before and after the divider's short first count, model).
+fallback sequences on the tt parameters of the CI run of 570c77b, before and after the divider's short first count, model).
 The short first count adds about one divider edge to the first trial's 32-cycle window.
 
 The ring's noise budget by device (model bench, tt, CI run of eb906b5, extracted ring, the same jitter figures in the CI run of 570c77b, whose devices the
@@ -101,13 +100,13 @@ Rows of our own configuration, which hold the fixes of the design review, from t
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench (schematic) |
 |---|---|---|---|---|---|
-| Static phase error, worst of 32 mismatch samples, as in the specification's row | at most 120 ps | 83.4 | 96.8 | 78.4 | pfdcp |
-| Pump up/down mismatch, codes 12 and 127, taps 0, 16 and 31 | at most 3% | 0.06 | 0.99 | 0.11 | pump |
+| Static phase error, worst of 32 mismatch samples, as in the specification's row | at most 120 ps | 87.7 | 101.2 | 86.5 | pfdcp |
+| Pump up/down mismatch, codes 12 and 127, taps 0, 16 and 31 | at most 3% | 0.06 | 1.06 | 0.13 | pump |
 | Held lock-window flag wrong at a reference edge (+5 ns, -5 ns, 0.3 ns) | 0 | 0 | 0 | 0 | phasebig |
 | Divider count errors, moduli 9 to 23 and a 15 to 16 step | 0 | 0 | 0 | 0 | divider |
 | clk_out rise and fall, 20 to 80%, 100 fF at 1 GHz | at most 120 ps | 45.0 / 37.1 | 54.8 / 46.9 | 37.6 / 29.1 | buffer |
 | vtune settling to 1 mV after a tap step, filter precharged from another tap | at most 20 ns | 13.0 | 17.4 | 8.8 | calhold |
-| Drift margin to the pump's window after a move across -40 to 125 C | at least 0 mV | 431.4 | 408.5 | 403.5 | drift |
+| Drift margin to the pump's window after a move across -40 to 125 C | at least 0 mV | 431.4 | 408.2 | 403.8 | drift |
 | Bias chain at 1 MHz, ISF estimate against the FM check | at most 3 dB | 2.06 | 2.52 | 1.48 | model (model) |
 | Logic clock edges not two ring periods after the carry's | 0 | 0 | 0 | 0 | divider |
 
@@ -118,10 +117,11 @@ gate charges pumped the ring's fixed line (800 kohm then) and the held ring clim
 The drift margin fell from 536.4, 515.7 and 503.4 mV (CI run of f6de093) when the pump's steering switches
 were made smaller, which narrows the pump's working window at both ends.
 
-In this CI run the `loop` bench took 17.7, 18.6 and 22.2 minutes at tt, ss_hot and ff_cold, of which the
-settling run took 2.1 to 3.3 and the ten transistor cycles 5.8 to 7.2. The expected unity-gain frequencies from the
-measured Kvco and Icp were 2.04, 1.95 and 2.12 MHz. The bench runs added up to 161.4 minutes and CI's wall time
-was 41.6 minutes on 8 cores, with nothing else running, against aims of 200 and 35 (listed under run times).
+In this CI run the `loop` bench took 44.2, 45.2 and 52.8 minutes at tt, ss_hot and ff_cold, of which the ring
+table took 14.0 to 15.1, the settling run 5.0 to 7.6 and the ten transistor cycles 8.5 to 9.2. The expected
+unity-gain frequencies from the measured Kvco and Icp were 1.99, 1.90 and 2.06 MHz. The bench runs added up to
+480.4 minutes and CI's wall time was 105 minutes on 8 cores, with nothing else running, against aims of 200 and
+35 (listed under run times).
 
 ## Operation
 
@@ -389,11 +389,16 @@ Each item is in `signoff/pending` with its figures.
 - The `ringhold` bench has not been rerun on the drawn ring, nor on the sequence that releases the divider a
   cycle later.
 - The logic's OpenROAD flow (with the modulus path's maximum-delay constraint) and the datasheet.
-- Run times: CI's wall time in the CI run of d919bd8, with nothing else running, was 42.0 minutes on 8 cores
-  against an aim of 35. Its bench runs added up to 181.0 minutes, within the aim of 200 (381.7 in the CI run of
-  dad86d2). A 2-core machine has not been tried.
+- Run times: CI's wall time in the CI run of efc95c9, with nothing else running, was 105 minutes on 8 cores
+  against an aim of 35, and its bench runs added up to 480.4 minutes against an aim of 200 (42.0 and 181.0 in
+  the CI run of d919bd8, made on another day). Every bench slowed, the ring-only ring table in the loop bench
+  too (14.0 to 15.1 minutes, where the whole loop bench took 17.3 to 22.9 before). On this machine one pfdcp
+  sample took 31.3 s with the earlier pump and 34.7 s with the present one, run alone. A 2-core machine has
+  not been tried.
 - The pump's nominal fixed charge at tap 0 is 0.69 fC at tt, past the 0.39 fC that the error budget allows
-  it; the static phase error holds over 32 mismatch samples with 23 ps of margin (ss_hot).
+  it; the static phase error holds over 32 mismatch samples with 19 ps of margin (ss_hot).
+- At the ss, 1.71 V, -40 C crossing the static phase error is 93.1 ps with nominal devices (code 12, tap 31);
+  no mismatch samples were run there (Crossed corners, Rows).
 - The FDC's first samples start 1.5 to 1.9 steps from where the running FDC holds its integrator, and the
   integrator swings 0.639 V at tt on the drawn ring against the 0.625 V planned.
 - Below tap 5 the ring's gain grows faster than the tap search's m rule allows for, so a few targets there

@@ -468,7 +468,11 @@ and whether they are schematic, extracted or model figures.
   draws differ between the two netlists, so the worst sample and its value moved. At ss_hot the standard deviation
   over the 32 samples is 39.4, 25.7 and 27.8 ps at code 12 and taps 0, 16 and 31 and 16.7 ps at code 50,
   against 45.5, 28.9, 27.2 and 17.5 ps with the low-threshold amplifier (`signoff sim` of the same bench on
-  each). Up/down mismatch is 0.065, 1.06 and 0.128%.
+  each). Up/down mismatch is 0.065, 1.06 and 0.128%. The clean-clone CI run of efc95c9 gave the same pfdcp
+  and pump figures, drift margins of 431.4, 408.2 and 403.8 mV, the loop bench's lock error 35.9, 51.1 and
+  35.2 ps, spur -70.1, -65.0 and -65.2 dBc and power 7.59, 7.03 and 9.49 mW, worst bandwidths of 2.165,
+  1.873 and 2.240 MHz with phase margins of 61.46, 60.50 and 59.90 degrees, and FDC-mode lock in 14.28,
+  14.38 and 14.08 us (model), at tt, ss_hot and ff_cold.
 - At the ss, 1.71 V, -40 C crossing (`sweeps/crossings.toml`, nominal devices, schematic) the pump's
   mismatch is 0.109%, phasebig misses none, and the static phase error is 93.1 ps, at code 12, tap 31. The
   amplifier holds the dummy node within 0.7 mV of vctrl there. The low-threshold amplifier gave 91.2 ps and
