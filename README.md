@@ -96,6 +96,13 @@ and the two of xntunecopy 8.2% each of the free-running L(1 MHz), then the bias 
 The FM check from the gate lines' frequency sensitivity is the second method beside the ISF estimate for the
 bias chain (row above).
 
+The pump's noise by device comes from the model bench's pump noise deck of the CI run of efc95c9 at tt (code 48,
+both switches held on, schematic), rerun in plain ngspice with a summary count. Its output current noise is 10.4
+pA/rtHz at 1 MHz, of which the DAC's sink units take 32% (xsink5 21.3%, xsink4 10.7%), the DAC bits' minimum-size
+pass gates 28% (xbit5.xtg_pn 19.1%), the sink diode xndiode 18.9%, the source units 8.7%, xp_refn 5.5% and the
+bias block 3.0%; the trim amplifier's devices and tails take 0.65% together. No second method was run for the
+pump's share of the jitter (1.24 ps at tt in the table above).
+
 Rows of our own configuration, which hold the fixes of the design review, from the same CI run.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench (schematic) |
